@@ -1,0 +1,32 @@
+# coil-pedestal
+
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/coil_pedestal.toml
+BENCH ?= vco
+CORNER ?= tt
+
+.PHONY: all build test test-python signoff bench loop clean
+
+all: build
+
+-include rtl/Makefile.inc
+
+build: rtl
+
+test: build test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing, for example: make bench BENCH=pfd_cp CORNER=slow
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: build
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

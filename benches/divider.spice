@@ -1,0 +1,203 @@
+divider testbench
+
+.include $ROOT/spice/divider.spice
+
+.param fin=2.625e9
+
+* supplies
+vddd vddd 0 {vdd}
+vdda vdda 0 {vdd}
+
+* bias, with bench loads on the outputs that this bench does not use
+xbias vdda 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+xloadcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* oscillator stand-in
+* Each side swings 0.6 V peak to peak around vdd/2 (1.2 V differential) through
+* 50 ohm, like the tank.
+vclkp srcp 0 sin({vdd/2} 0.3 {fin} 0 0 0) ac 0.5
+vclkn srcn 0 sin({vdd/2} 0.3 {fin} 0 0 180) ac 0.5 180
+rclkp srcp inp 50
+rclkn srcn inn 50
+
+* divider under test
+xdiv vddd 0 ib_cml inp inn p0 p1 p2 p3 out divider
+
+* PFD as the load on out, held disabled
+rref 0 ref 50
+xpfd vdda 0 ib_dly ref out 0 0 up upb dn dnb upp uppb dnp dnpb win pfd
+
+* modulator stand-in
+* A ring of 24 flip-flops, clocked by out, steps through the moduli below. Each
+* p bit is the OR of the states that set it and reaches the divider through a
+* kit buffer about 0.5 ns after out rises, as from the modulator.
+*   states 0 to 2     25 25 25
+*   states 3 to 16    23 23 24 24 25 25 26 26 27 27 28 28 29 29
+*   states 17 to 23   25 27 23 29 26 24 28
+aclk [out] [outd] clkbridge
+.model clkbridge adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
+a0  s23 outd null null s0  null ringset
+a1  s0  outd null null s1  null ring
+a2  s1  outd null null s2  null ring
+a3  s2  outd null null s3  null ring
+a4  s3  outd null null s4  null ring
+a5  s4  outd null null s5  null ring
+a6  s5  outd null null s6  null ring
+a7  s6  outd null null s7  null ring
+a8  s7  outd null null s8  null ring
+a9  s8  outd null null s9  null ring
+a10 s9  outd null null s10 null ring
+a11 s10 outd null null s11 null ring
+a12 s11 outd null null s12 null ring
+a13 s12 outd null null s13 null ring
+a14 s13 outd null null s14 null ring
+a15 s14 outd null null s15 null ring
+a16 s15 outd null null s16 null ring
+a17 s16 outd null null s17 null ring
+a18 s17 outd null null s18 null ring
+a19 s18 outd null null s19 null ring
+a20 s19 outd null null s20 null ring
+a21 s20 outd null null s21 null ring
+a22 s21 outd null null s22 null ring
+a23 s22 outd null null s23 null ring
+.model ringset d_dff(clk_delay=350p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model ring d_dff(clk_delay=350p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+abit0 [s0 s1 s2 s3 s4 s7 s8 s11 s12 s15 s16 s17 s18 s19 s20] m0 bitor
+abit1 [s3 s4 s9 s10 s11 s12 s18 s19 s21] m1 bitor
+abit2 [s3 s4 s13 s14 s15 s16 s19 s20 s23] m2 bitor
+abit3 [s0 s1 s2 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s20 s21 s22 s23] m3 bitor
+.model bitor d_or(rise_delay=1p fall_delay=1p)
+adac [m0 m1 m2 m3] [pa0 pa1 pa2 pa3] pdac
+.model pdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+rp0 pa0 pi0 50
+rp1 pa1 pi1 50
+rp2 pa2 pi2 50
+rp3 pa3 pi3 50
+xbuf0 pi0 0 0 vdda vdda p0 sky130_fd_sc_hd__buf_2
+xbuf1 pi1 0 0 vdda vdda p1 sky130_fd_sc_hd__buf_2
+xbuf2 pi2 0 0 vdda vdda p2 sky130_fd_sc_hd__buf_2
+xbuf3 pi3 0 0 vdda vdda p3 sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+option method=trap
+
+* input capacitance, one side of the tank, at the balanced operating point
+ac lin 1 2.625e9 2.625e9
+let input_capacitance_ff = abs(imag(i(vclkp)/v(inp)))/(2*pi*2.625e9)*1e15
+echo "input_capacitance_ff = $&input_capacitance_ff"
+destroy all
+
+let fsweep = vector(2)
+let fsweep[0] = 2.625e9
+let fsweep[1] = 3.0e9
+let nwords = 24
+let words = vector(24)
+compose words values 25 25 25 23 23 24 24 25 25 26 26 27 27 28 28 29 29 25 27 23 29 26 24 28
+let delays = vector(7)
+let errors = vector(2)
+let pass = 0
+let valid = 1
+let supply_current_ma = 0
+
+while pass < 2
+  let f = fsweep[pass]
+  let tin = 1/f
+  let tstep = tin/50
+  let tstop = 660*tin
+  alterparam fin = $&f
+  reset
+  tran $&tstep $&tstop 0 $&tstep
+  let vhalf = 0.5*v(vddd)[0]
+  let dq = v(xdiv.q1p) - v(xdiv.q1n)
+  let din = v(inp) - v(inn)
+
+  * count check
+  * A word issued after edge k sets the period from edge k+1 to k+2. The first
+  * two edges come while the chain settles from its operating point.
+  let nerr = 0
+  let k = 3
+  while k <= nwords
+    let k2 = k + 1
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(out)=$&vhalf rise=$&k
+    meas tran tb when v(out)=$&vhalf rise=$&k2
+    let cycles = (tb - ta)*f
+    let expected = words[k-1]
+    if ta < 0 or tb < 0 or abs(cycles - expected) > 0.25
+      let nerr = nerr + 1
+      echo "miscount at edge $&k: $&cycles cycles for $&expected"
+    end
+    let k = k + 1
+  end
+  let errors[pass] = nerr
+
+  * delay per modulus
+  * Taken at the end of the second period of each constant modulus. Each step
+  * walks back to the edge that caused the last one (clk2 falling, the first
+  * cell's output falling, then the input rising), and each look-back window is
+  * longer than that stage's delay and shorter than its signal's period.
+  if pass = 0
+    let m = 0
+    while m < 7
+      let edge = 6 + 2*m
+      let tout = -1
+      let tclk = -1
+      let tq = -1
+      let tedge = -1
+      meas tran tout when v(out)=$&vhalf rise=$&edge
+      let tw = tout - 0.8e-9
+      meas tran tclk when v(xdiv.clk2)=$&vhalf fall=1 td=$&tw
+      let tw = tclk - 0.4e-9
+      meas tran tq when dq=0 fall=1 td=$&tw
+      let tw = tq - tin
+      meas tran tedge when din=0 rise=1 td=$&tw
+      if tout < 0 or tclk < 0 or tq < 0 or tedge < 0
+        let valid = 0
+      end
+      let delays[m] = (tout - tedge)*1e12
+      let m = m + 1
+    end
+    let idiv = 0
+    meas tran idiv avg i(vddd) from=20n to=$&tstop
+    if idiv = 0
+      let valid = 0
+    end
+    let supply_current_ma = abs(idiv)*1e3
+  end
+  let pass = pass + 1
+end
+
+if valid = 0
+  echo "divider bench: a timing measure failed, no figures printed"
+  quit 1
+end
+let count_errors = errors[0]
+let fmax_ok = 0
+if errors[1] = 0
+  let fmax_ok = 1
+end
+let delay_23_ps = delays[0]
+let delay_24_ps = delays[1]
+let delay_25_ps = delays[2]
+let delay_26_ps = delays[3]
+let delay_27_ps = delays[4]
+let delay_28_ps = delays[5]
+let delay_29_ps = delays[6]
+let delay_spread_ps = vecmax(delays) - vecmin(delays)
+echo "count_errors = $&count_errors"
+echo "delay_23_ps = $&delay_23_ps"
+echo "delay_24_ps = $&delay_24_ps"
+echo "delay_25_ps = $&delay_25_ps"
+echo "delay_26_ps = $&delay_26_ps"
+echo "delay_27_ps = $&delay_27_ps"
+echo "delay_28_ps = $&delay_28_ps"
+echo "delay_29_ps = $&delay_29_ps"
+echo "delay_spread_ps = $&delay_spread_ps"
+echo "fmax_ok = $&fmax_ok"
+echo "supply_current_ma = $&supply_current_ma"
+.endc
+
+.end

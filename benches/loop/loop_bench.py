@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: block fits, run-time probe, settling run and transistor cycles at one corner."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lock_measure  # noqa: E402
+import loop_runs  # noqa: E402
+import loop_gain  # noqa: E402
+import spice_run  # noqa: E402
+from probe import ProbeError  # noqa: E402
+
+from loop_runs import ALPHA, F_REF, INT_WORD, T_REF  # noqa: E402
+
+ROOT = Path.cwd()
+F_TARGET = ALPHA * F_REF
+VCTRL_POINTS = [0.45, 0.60, 0.75, 0.825, 0.90, 1.05, 1.20]
+VMID_NOMINAL = 0.825
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError("%s is not set; the loop bench runs under signoff" % name)
+    return value
+
+
+FOLDER = Path(env("SIGNOFF_DIR"))
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+VDD = float(env("SIGNOFF_VDD"))
+
+
+def prelude(title):
+    return "\n".join([
+        "* " + title,
+        ".include %s" % HEADER,
+        ".include %s" % NETLIST,
+        ".include %s" % (ROOT / "spice" / "divider.spice"),
+        ".include %s" % (ROOT / "spice" / "pll.spice"),
+        ".options method=trap",
+        "Vdd vdd 0 {vdd}",
+        "",
+    ])
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+                     + lines + [".endc", ".end", ""])
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+# Oscillator with its real loads
+
+def oscillator_deck(title, band, vctrl_values, stop, save_divider=False):
+    band_bits = bits(band, 4)
+    lines = [prelude(title),
+             "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
+             "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+             "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+             "Vctl vctrl 0 %g" % vctrl_values[0]]
+    for k, bit in enumerate(band_bits):
+        lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    modulus_bits = bits(INT_WORD - 16, 4)
+    for k, bit in enumerate(modulus_bits):
+        lines.append("Vm%d m%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    lines += [
+        "Xvco vdd 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco",
+        "Xdiv vdd 0 ib_cml outp outn m0 m1 m2 m3 divclk divider",
+        "Xquad vdd 0 ib_cml outp outn ip in qp qn quad_div",
+        "Xconv0 vdd 0 ib_cml ip in c0 cml2cmos",
+        "Xconv90 vdd 0 ib_cml qp qn c90 cml2cmos",
+        "Xconv180 vdd 0 ib_cml in ip c180 cml2cmos",
+        "Xconv270 vdd 0 ib_cml qn qp c270 cml2cmos",
+        ".ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}",
+    ]
+    commands = []
+    for k, value in enumerate(vctrl_values):
+        commands += ["alter Vctl dc=%g" % value,
+                     "tran 2p %g 0 7p" % stop,
+                     "wrdata osc%d.dat v(outp) v(outn) v(divclk) v(vmid)" % k]
+    return "\n".join(lines) + "\n" + control(commands)
+
+
+def oscillator_frequency(columns, settle):
+    diff = [p - n for p, n in zip(columns["v(outp)"], columns["v(outn)"])]
+    edges = [t for t in lock_measure.rising_crossings(columns["time"], diff, 0.0) if t > settle]
+    if len(edges) < 8:
+        raise BenchError("oscillator gave %d edges after %.1f ns" % (len(edges), settle * 1e9))
+    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
+
+
+def measure_band(band, vctrl_values, stop=14e-9, name=None):
+    name = name or "osc_band%d" % band
+    log = spice_run.run(FOLDER, name, oscillator_deck(name, band, vctrl_values, stop), 1800)
+    results = []
+    for k in range(len(vctrl_values)):
+        path = FOLDER / ("osc%d.dat" % k)
+        columns = spice_run.read_columns(path, ["v(outp)", "v(outn)", "v(divclk)", "v(vmid)"])
+        results.append(columns)
+        renamed = FOLDER / ("%s_%d.dat" % (name, k))
+        path.replace(renamed)
+    del log
+    return results
+
+
+def search_band(vmid):
+    """Binary band search at vmid, as the sequencer does, then the nearer neighbour.
+
+    A set band bit switches its capacitor out, so a higher code is a faster oscillator.
+    """
+    code = 0
+    measured = {}
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        frequency, _ = oscillator_frequency(measure_band(trial, [vmid])[0], 6e-9)
+        measured[trial] = frequency
+        if frequency < F_TARGET:
+            code = trial
+    if code not in measured:
+        measured[code], _ = oscillator_frequency(measure_band(code, [vmid])[0], 6e-9)
+    neighbour = code + 1 if measured[code] < F_TARGET else code - 1
+    if 0 <= neighbour <= 15:
+        if neighbour not in measured:
+            measured[neighbour], _ = oscillator_frequency(measure_band(neighbour, [vmid])[0], 6e-9)
+        if abs(measured[neighbour] - F_TARGET) < abs(measured[code] - F_TARGET):
+            code = neighbour
+    return code, measured
+
+
+def divider_delay(columns, vco_edges):
+    """Divider delay beyond whole oscillator cycles, and the count of cycles per output."""
+    div_edges = [t for t in lock_measure.rising_crossings(columns["time"], columns["v(divclk)"], VDD / 2)
+                 if t > vco_edges[0]]
+    if len(div_edges) < 3:
+        raise BenchError("divider gave %d edges at vmid" % len(div_edges))
+    delays, counts = [], []
+    for t_div in div_edges:
+        before = [t for t in vco_edges if t < t_div]
+        delays.append(t_div - before[-1])
+    for first, second in zip(div_edges, div_edges[1:]):
+        counts.append(sum(1 for t in vco_edges if first < t <= second))
+    return sum(delays) / len(delays), counts
+
+
+def vctrl_load(band, vmid):
+    """Small-signal capacitance of the oscillator's vctrl pin at vmid, for the behavioural model."""
+    text = oscillator_deck("vctrl load", band, [vmid], 1e-9).split(".control")[0]
+    text = text.replace("Vctl vctrl 0 %g" % vmid, "Vctl vctrl 0 dc %g ac 1" % vmid)
+    commands = ["ac lin 1 1meg 1meg", "let cload = -imag(i(Vctl))/(2*pi*1e6)", "print cload"]
+    found = spice_run.figures(spice_run.run(FOLDER, "vctrl_load", text + control(commands), 600))
+    if "cload" not in found or not found["cload"] > 0:
+        raise BenchError("no positive vctrl load from the ac run")
+    return found["cload"]
+
+
+# Pump and filter
+
+def pump_currents(vmid):
+    lines = [prelude("pump currents at vmid"),
+             "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
+             "Xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5",
+             "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vupp upp 0 0", "Vuppb uppb 0 {vdd}",
+             "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vdnp dnp 0 0", "Vdnpb dnpb 0 {vdd}",
+             "Vpre pre 0 0",
+             "Vout out 0 %g" % vmid,
+             "Xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp pre vmid out pump"]
+    commands = [
+        "alter Vup dc=%g" % VDD, "alter Vupb dc=0", "alter Vupp dc=%g" % VDD, "alter Vuppb dc=0",
+        "op", "let iup = i(Vout)", "print iup",
+        "alter Vup dc=0", "alter Vupb dc=%g" % VDD, "alter Vupp dc=0", "alter Vuppb dc=%g" % VDD,
+        "alter Vdn dc=%g" % VDD, "alter Vdnb dc=0", "alter Vdnp dc=%g" % VDD, "alter Vdnpb dc=0",
+        "op", "let idn = -i(Vout)", "print idn",
+    ]
+    text = "\n".join(lines) + "\n" + control(commands)
+    found = spice_run.figures(spice_run.run(FOLDER, "pump", text, 600))
+    if "iup" not in found or "idn" not in found:
+        raise BenchError("pump deck printed no currents")
+    return found["iup"], found["idn"]
+
+
+def filter_transimpedance():
+    lines = [prelude("filter transimpedance"),
+             "Iin 0 in dc 0 ac 1",
+             "Rdc in 0 1e12",
+             "Xlf 0 in out filter"]
+    commands = ["ac dec 200 1k 1g", "wrdata filter.dat real(v(out)) imag(v(out))"]
+    spice_run.run(FOLDER, "filter", "\n".join(lines) + "\n" + control(commands), 600)
+    columns = spice_run.read_columns(FOLDER / "filter.dat", ["real(v(out))", "imag(v(out))"])
+    z = [complex(a, b) for a, b in zip(columns["real(v(out))"], columns["imag(v(out))"])]
+    return columns["time"], z
+
+
+def main():
+    started = time.time()
+    printed = {}
+
+    def emit(name, value):
+        printed[name] = value
+        print("%s = %.6g" % (name, value), flush=True)
+
+    # bias and band preset
+    first = measure_band(8, [VMID_NOMINAL], name="osc_vmid")[0]
+    vmid = first["v(vmid)"][-1]
+    emit("vmid_v", vmid)
+    band, searched = search_band(vmid)
+    emit("preset_band", band)
+
+    # oscillator fit in the preset band
+    fits = measure_band(band, VCTRL_POINTS, stop=14e-9, name="osc_fit")
+    table = []
+    for value, columns in zip(VCTRL_POINTS, fits):
+        frequency, _ = oscillator_frequency(columns, 6e-9)
+        table.append((value, frequency))
+    low = [f for v, f in table if v == 0.75][0]
+    high = [f for v, f in table if v == 0.90][0]
+    kvco = (high - low) / 0.15
+    if kvco <= 0:
+        raise BenchError("oscillator gain is not positive at vmid: %g Hz/V" % kvco)
+    emit("kvco_mhz_v", kvco / 1e6)
+    emit("f_vmid_ghz", [f for v, f in table if v == 0.825][0] / 1e9)
+
+    # divider delay and count at vmid
+    long_run = measure_band(band, [vmid], stop=60e-9, name="div_fit")[0]
+    _, vco_edges = oscillator_frequency(long_run, 6e-9)
+    delay, counts = divider_delay(long_run, vco_edges)
+    if any(c != INT_WORD for c in counts):
+        raise BenchError("divider counted %s at modulus %d" % (counts, INT_WORD))
+    emit("divider_delay_ps", delay * 1e12)
+
+    # pump and filter, and the loop's gain and phase
+    i_up, i_down = pump_currents(vmid)
+    icp = (i_up + i_down) / 2
+    emit("icp_up_ua", i_up * 1e6)
+    emit("icp_dn_ua", i_down * 1e6)
+    freqs, z21 = filter_transimpedance()
+    gain = loop_gain.loop_figures(freqs, z21, icp, kvco, ALPHA, T_REF)
+    emit("ac_crossover_khz", gain["crossover_hz"] / 1e3)
+    emit("ac_bandwidth_khz", gain["bandwidth_hz"] / 1e3)
+    emit("ac_phase_margin_deg", gain["phase_margin_deg"])
+
+    cvctrl = vctrl_load(band, vmid)
+    emit("vctrl_load_ff", cvctrl * 1e15)
+    result = loop_runs.run_loop(FOLDER, prelude, control, band, vmid, table, delay, emit, cvctrl)
+    emit("locked", 1 if result else 0)
+    emit("wall_s", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice_run.SpiceError, lock_measure.MeasureError, loop_gain.GainError,
+            loop_runs.RunError, ProbeError) as problem:
+        print("loop bench failed: %s" % problem, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,379 @@
+"""Settling run, transistor cycles and the whole transistor run of the loop bench."""
+
+import os
+from pathlib import Path
+
+import lock_measure
+import spice_run
+from probe import choose_form, control_lines, projected_seconds
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+INT_WORD = 25
+FRAC_WORD = 39322
+ALPHA = INT_WORD + FRAC_WORD / 65536
+T_VCO = T_REF / ALPHA
+PHASE_ERROR = 200e-12
+STEP_ERROR = 100e-12
+SETTLE_TIME = 10e-6
+TRANSISTOR_CYCLES = 10
+FULL_LIMIT_S = 20 * 60
+PROBE_STEPS = 2000
+PRESET_RELEASE = 20e-9
+FIRST_EDGE_AFTER = 30e-9
+PLACING_STOP = 45e-9
+REF_EDGE = 375e-12
+SIGN_THRESHOLD = 30e-12
+ROOT = Path.cwd()
+COSIM = ROOT / "build" / "rtl"
+
+
+# The Icarus shim cannot step back when ngspice rejects a time step, and says so. Every run that
+# allows this message checks its divider periods against whole oscillator cycles instead.
+SHIM_REVERSAL = ("in icarus shim vpi",)
+
+
+class RunError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def constant_words():
+    """Digital constants for the words, most significant bit first as d_cosim takes a vector."""
+    names, lines = [], []
+    for label, value, width in (("int", INT_WORD, 5), ("frac", FRAC_WORD, 16)):
+        for k, bit in reversed(list(enumerate(bits(value, width)))):
+            node = "%s%d_d" % (label, k)
+            names.append(node)
+            lines.append("A%s%d %s %s" % (label, k, node, "one" if bit else "zero"))
+    lines += [".model one d_pullup(load=0)", ".model zero d_pulldown(load=0)"]
+    return names, lines
+
+
+def bridges():
+    return [
+        ".model to_digital adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15"
+        " t_rise=100e-12 t_fall=100e-12)",
+    ]
+
+
+def reference(delay):
+    """100 MHz, 1.8 V square with 300 ps 10-90% edges from 50 ohm into 1 pF of pad and wiring."""
+    high = T_REF / 2 - REF_EDGE
+    return ["Vrefsrc refsrc 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (delay, REF_EDGE, REF_EDGE, high, T_REF),
+            "Rref refsrc ref_in 50",
+            "Cpad ref_in 0 1p"]
+
+
+def enable(time_on):
+    return ["Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12),
+            "Vped ped_en 0 {vdd}",
+            "Vpre preset 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (PRESET_RELEASE, PRESET_RELEASE + 100e-12),
+            "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})"]
+
+
+# Settling run: transistor loop core, behavioural oscillator and dividers
+
+def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enable_at, stop, extra=()):
+    cntl = " ".join("%.4f" % v for v, _ in table)
+    freq = " ".join("%.6e" % f for _, f in table)
+    lines = [prelude("loop settling run, behavioural oscillator and dividers")]
+    lines += reference(ref_delay) + enable(enable_at)
+    lines += [
+        "Xcore vdd 0 ref_in refclk divclk pfd_en ped_en preset vctrl win ib_vco ib_cml pll_core",
+        "Xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5",
+        "Xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5",
+        "",
+        "* behavioural oscillator fitted at this corner, with its measured vctrl load",
+        "Cvco vctrl 0 %.4g" % cvctrl,
+        "Aosc vctrl vco_d oscillator",
+        ".model oscillator d_osc(cntl_array=[%s] freq_array=[%s] duty_cycle=0.5 init_phase=0"
+        " rise_delay=1e-12 fall_delay=1e-12)" % (cntl, freq),
+        "",
+        "* behavioural divider with the RTL modulator",
+        "Arst [rst] [rst_d] to_digital",
+        "Adiv [vco_d rst_d] [div_d pd3 pd2 pd1 pd0] divider_model",
+        ".model divider_model d_cosim(simulation=\"ivlng\" delay=1e-12 sim_args=[\"rtl/divider_behav.vvp\""
+        " \"+int_word=%d\" \"+frac_word=%d\" \"+delay_ps=%.3f\"])" % (INT_WORD, FRAC_WORD, delay * 1e12),
+        "Aout [div_d pd0 pd1 pd2 pd3] [div_a p0 p1 p2 p3] to_analog",
+        "Xdivbuf div_a 0 0 vdd vdd divclk sky130_fd_sc_hd__buf_2",
+    ] + bridges() + list(extra) + [
+        ".ic v(vctrl)=%.5g v(xcore.cp_out)=%.5g" % (vinit, vinit),
+        ".save v(refclk) v(divclk) v(vctrl) v(xcore.cp_out) v(p0) v(p1) v(p2) v(p3)",
+    ]
+    commands = ["tran 5p %.6g 0 50p" % stop,
+                "wrdata settle.dat v(refclk) v(divclk) v(vctrl) v(xcore.cp_out) v(p0) v(p1) v(p2) v(p3)"]
+    return "\n".join(lines) + "\n" + control(commands)
+
+
+# Whole transistor deck
+
+LANES = ["ph0", "ph90", "ph180", "ph270"]
+
+
+def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe_steps=None):
+    lines = [prelude("loop on transistors")]
+    lines += reference(ref_delay) + enable(enable_at)
+    for k, bit in enumerate(bits(band, 4)):
+        lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
+    lines += ["Vlane lane_en 0 {vdd}",
+              "Xpll vdd 0 ref_in rst pfd_en ped_en preset lane_en b0 b1 b2 b3 p0 p1 p2 p3"
+              " refclk divclk win ph0 ph90 ph180 ph270 pll"]
+    for lane in LANES:
+        for k in range(4):
+            lines += ["Rl_%s_%d %s l_%s_%d 100" % (lane, k, lane, lane, k),
+                      "Cl_%s_%d l_%s_%d 0 150f" % (lane, k, lane, k)]
+    names, word_lines = constant_words()
+    lines += [
+        "",
+        "* RTL modulator, clocked by the transistor divider",
+        "Aclk [divclk rst] [divclk_d rst_d] to_digital",
+    ] + word_lines + [
+        "Amash [divclk_d rst_d %s] [pd3 pd2 pd1 pd0] mash_model" % " ".join(names),
+        ".model mash_model d_cosim(simulation=\"ivlng\" delay=1e-12 sim_args=[\"rtl/mash_cosim.vvp\"])",
+        "Aout [pd0 pd1 pd2 pd3] [p0 p1 p2 p3] to_analog",
+    ] + bridges() + [
+        ".ic v(xpll.vctrl)=%.5g v(xpll.xcore.cp_out)=%.5g v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}"
+        % (vinit, vinit),
+        ".save v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out) v(xpll.outp) v(xpll.outn)"
+        " v(p0) v(p1) v(p2) v(p3) v(ph0) v(ph90)",
+    ]
+    commands = []
+    before, after = control_lines(probe_steps) if probe_steps else ([], [])
+    commands += before
+    commands += ["tran 2p %.6g 0 7p" % stop]
+    commands += after
+    if not probe_steps:
+        commands += ["wrdata cycles.dat v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out)"
+                     " v(xpll.outp) v(xpll.outn) v(p0) v(p1) v(p2) v(p3)"]
+    return "\n".join(lines) + "\n" + control(commands)
+
+
+# Measurements on a run's waveforms
+
+def value_at(times, values, when):
+    for i in range(1, len(times)):
+        if times[i] >= when:
+            t0, t1 = times[i - 1], times[i]
+            share = 0.0 if t1 == t0 else (when - t0) / (t1 - t0)
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise RunError("no sample at %.4g s" % when)
+
+
+def p_codes(columns, div_edges, vdd):
+    """Modulator output p read 2 ns after each divider edge, when the buffered bits have settled."""
+    times = columns["time"]
+    codes = []
+    for edge in div_edges:
+        code = 0
+        for k in range(4):
+            level = value_at(times, columns["v(p%d)" % k], edge + 2e-9)
+            if abs(level - vdd / 2) < vdd / 4:
+                raise RunError("p%d undecided (%.3f V) after the divider edge at %.4g s" % (k, level, edge))
+            code |= (1 if level > vdd / 2 else 0) << k
+        codes.append(code)
+    return codes
+
+
+def latency_of(moduli, codes):
+    """Cycles between p being read after a divider edge and the divider cycle that it sets.
+
+    moduli[k] is the cycle ending at divider edge k + 1; codes[k] is read after edge k. The divider
+    takes p one or two cycles later by design. The latency with fewer wrong counts is returned,
+    with its count of wrong cycles.
+    """
+    best = None
+    for latency in (1, 2):
+        pairs = list(zip(moduli[latency - 1:], codes))
+        if len(pairs) < 8:
+            raise RunError("only %d divider cycles to compare with p" % len(pairs))
+        wrong = sum(1 for n, c in pairs if n != 16 + c)
+        if best is None or wrong < best[1]:
+            best = (latency, wrong)
+    return best
+
+
+def edges_of(columns, name, vdd, after=0.0):
+    return [t for t in lock_measure.rising_crossings(columns["time"], columns[name], vdd / 2) if t > after]
+
+
+def first_edges(log_folder, name, vdd):
+    columns = spice_run.read_columns(Path(log_folder) / name, ["v(refclk)", "v(divclk)"])
+    return edges_of(columns, "v(refclk)", vdd), edges_of(columns, "v(divclk)", vdd)
+
+
+def place_reference(ref_edges, div_edges, lead, nominal_delay):
+    """Source delay that puts a reference edge at the PFD lead seconds ahead of a chosen divider edge."""
+    chosen = [t for t in div_edges if t > FIRST_EDGE_AFTER]
+    if not chosen or not ref_edges:
+        raise RunError("no divider edge after %.0f ns in the placing run" % (FIRST_EDGE_AFTER * 1e9))
+    target = chosen[0] - lead
+    shift = (target - ref_edges[0]) % T_REF
+    return nominal_delay + shift, target, chosen[0]
+
+
+def counted_moduli(columns, div_edges):
+    """Oscillator cycles counted between consecutive divider edges."""
+    diff = [a - b for a, b in zip(columns["v(xpll.outp)"], columns["v(xpll.outn)"])]
+    vco_edges = lock_measure.rising_crossings(columns["time"], diff, 0.0)
+    return [sum(1 for t in vco_edges if first < t <= second) for first, second in zip(div_edges, div_edges[1:])]
+
+
+def period_moduli(div_edges, frequency):
+    """Modulus of each behavioural cycle from its period and the oscillator's frequency."""
+    moduli = []
+    for (first, second), f in zip(zip(div_edges, div_edges[1:]), frequency):
+        cycles = (second - first) * f
+        modulus = round(cycles)
+        if abs(cycles - modulus) > 0.25:
+            raise RunError("divider period of %.3f oscillator cycles at %.4g s" % (cycles, second))
+        moduli.append(modulus)
+    return moduli
+
+
+def pump_signs(columns, ref_edges, div_edges, offset):
+    """Sign of each pump correction, from the filter input's step across the PFD pulses."""
+    times = columns["time"]
+    cp = columns["v(xpll.xcore.cp_out)"]
+    diffs = lock_measure.pair_edges(ref_edges, div_edges, T_REF)
+    errors, judged = 0, 0
+    for t_div, d in zip(div_edges, diffs):
+        t_ref = t_div - d
+        if t_ref + 4.5e-9 > times[-1]:
+            break
+        step = value_at(times, cp, t_ref + 4.5e-9) - value_at(times, cp, t_ref - 0.5e-9)
+        error = d - offset
+        if abs(error) > SIGN_THRESHOLD:
+            judged += 1
+            if (step > 0) != (error > 0):
+                errors += 1
+    return diffs, errors, judged
+
+
+def link_logic(folder):
+    link = Path(folder) / "rtl"
+    if not link.exists():
+        link.symlink_to(COSIM)
+    for needed in ("mash_cosim.vvp", "divider_behav.vvp"):
+        if not (link / needed).exists():
+            raise RunError("missing %s; run make rtl first" % (COSIM / needed))
+
+
+TRANSISTOR_VECTORS = ["v(refclk)", "v(divclk)", "v(xpll.vctrl)", "v(xpll.xcore.cp_out)", "v(xpll.outp)",
+                      "v(xpll.outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+SETTLE_VECTORS = ["v(refclk)", "v(divclk)", "v(vctrl)", "v(xcore.cp_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+
+
+def transistor_checks(columns, vdd, enable_at, offset):
+    """Right count and right sign on a transistor run."""
+    div_edges = edges_of(columns, "v(divclk)", vdd, after=15e-9)
+    moduli = counted_moduli(columns, div_edges)
+    codes = p_codes(columns, div_edges, vdd)
+    latency, count_errors = latency_of(moduli, codes)
+    ref_edges = edges_of(columns, "v(refclk)", vdd, after=enable_at)
+    used = [t for t in div_edges if t > enable_at + 1e-9]
+    diffs, sign_errors, judged = pump_signs(columns, ref_edges, used, offset)
+    return {"moduli": moduli, "div_edges": div_edges, "latency": latency, "count_errors": count_errors,
+            "diffs": diffs,
+            "sign_errors": sign_errors, "judged": judged, "used": used}
+
+
+def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
+    folder = Path(folder)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    link_logic(folder)
+
+    # probe of the whole transistor deck
+    probe_text = transistor_deck(prelude, control, band, vmid, 0.0, SETTLE_TIME, SETTLE_TIME,
+                                 probe_steps=PROBE_STEPS)
+    probe_log = spice_run.run(folder, "probe", probe_text, 3600, stop_allowed=True, allowed=SHIM_REVERSAL)
+    projected = projected_seconds(probe_log, SETTLE_TIME, PROBE_STEPS)
+    form = choose_form(projected, FULL_LIMIT_S)
+    emit("projected_full_min", projected / 60)
+    emit("two_run_form", 1 if form == "two_run" else 0)
+    if form == "full":
+        return full_run(folder, prelude, control, band, vmid, vdd, emit)
+
+    # place the first reference edge from a short run of the settling deck
+    place = settling_deck(prelude, control, table, cvctrl, delay, vmid, 0.0, 1.0, 60e-9)
+    spice_run.run(folder, "settle_place", place, 1800, allowed=SHIM_REVERSAL)
+    ref_edges, div_edges = first_edges(folder, "settle.dat", vdd)
+    ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
+    enable_at = t_ref_first - 3e-9
+
+    # settling run
+    text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, SETTLE_TIME)
+    spice_run.run(folder, "settle", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    columns = spice_run.read_columns(folder / "settle.dat", SETTLE_VECTORS)
+    div_all = edges_of(columns, "v(divclk)", vdd)
+    frequency = [oscillator_at(table, value_at(columns["time"], columns["v(vctrl)"], t)) for t in div_all[1:]]
+    moduli = period_moduli(div_all, frequency)
+    latency, wrong = latency_of(moduli, p_codes(columns, div_all, vdd))
+    if wrong:
+        raise RunError("behavioural divider counted %d cycles against p wrongly" % wrong)
+    ref_edges = edges_of(columns, "v(refclk)", vdd, after=enable_at)
+    div_used = [t for t in div_all[1:] if t > enable_at + 1e-9]
+    moduli_used = moduli[len(moduli) - len(div_used):]
+    diffs = lock_measure.pair_edges(ref_edges, div_used, T_REF)
+    figures = lock_measure.lock_figures(diffs, moduli_used, ALPHA, T_VCO)
+    v_settled = columns["v(vctrl)"][-1]
+    emit("settle_latency_cycles", latency)
+    emit("settle_mean_ps", figures["mean_s"] * 1e12)
+    emit("settle_drift_ps", figures["drift_s"] * 1e12)
+    emit("settle_vctrl_v", v_settled)
+    raw_offset = sum(diffs[-32:]) / 32
+
+    # ten reference cycles on transistors, started in lock with a phase step
+    placing = transistor_deck(prelude, control, band, v_settled, 0.0, 1.0, PLACING_STOP)
+    spice_run.run(folder, "cycles_place", placing, 3600, allowed=SHIM_REVERSAL)
+    ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
+    ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, raw_offset + STEP_ERROR, 0.0)
+    enable_at = t_ref_first - 3e-9
+    stop = t_ref_first + (TRANSISTOR_CYCLES + 0.6) * T_REF
+    text = transistor_deck(prelude, control, band, v_settled, ref_delay, enable_at, stop)
+    spice_run.run(folder, "cycles", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
+    checks = transistor_checks(columns, vdd, enable_at, raw_offset)
+    emit("transistor_cycles", len(checks["diffs"]))
+    emit("transistor_latency_cycles", checks["latency"])
+    emit("transistor_count_errors", checks["count_errors"])
+    emit("transistor_sign_errors", checks["sign_errors"])
+    emit("transistor_sign_judged", checks["judged"])
+    if len(checks["diffs"]) < TRANSISTOR_CYCLES:
+        raise RunError("transistor run gave %d reference cycles" % len(checks["diffs"]))
+    transistor_ok = checks["count_errors"] == 0 and checks["sign_errors"] == 0 and checks["judged"] >= 3
+    return lock_measure.is_locked(figures, transistor_ok)
+
+
+def full_run(folder, prelude, control, band, vmid, vdd, emit):
+    placing = transistor_deck(prelude, control, band, vmid, 0.0, 1.0, PLACING_STOP)
+    spice_run.run(folder, "cycles_place", placing, 3600, allowed=SHIM_REVERSAL)
+    ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
+    ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
+    enable_at = t_ref_first - 3e-9
+    text = transistor_deck(prelude, control, band, vmid, ref_delay, enable_at, SETTLE_TIME)
+    spice_run.run(folder, "full", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
+    checks = transistor_checks(columns, vdd, enable_at, 0.0)
+    moduli_used = checks["moduli"][len(checks["moduli"]) - len(checks["used"]):]
+    figures = lock_measure.lock_figures(checks["diffs"], moduli_used[:len(checks["diffs"])], ALPHA, T_VCO)
+    emit("settle_mean_ps", figures["mean_s"] * 1e12)
+    emit("settle_drift_ps", figures["drift_s"] * 1e12)
+    emit("settle_vctrl_v", columns["v(xpll.vctrl)"][-1])
+    emit("transistor_latency_cycles", checks["latency"])
+    emit("transistor_count_errors", checks["count_errors"])
+    return lock_measure.is_locked(figures, checks["count_errors"] == 0)
+
+
+def oscillator_at(table, vctrl):
+    """The fitted table, linear between points and held at its ends, as d_osc reads it."""
+    if vctrl <= table[0][0]:
+        return table[0][1]
+    for (v0, f0), (v1, f1) in zip(table, table[1:]):
+        if vctrl <= v1:
+            return f0 + (vctrl - v0) * (f1 - f0) / (v1 - v0)
+    return table[-1][1]

@@ -1,0 +1,191 @@
+* pfd_cp: PFD, split pump and loop filter
+
+.param vhold=0.825 skew=0 tref=2n rhold=1m pre=0
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+* estimate of the oscillator's reference diode on ib_vco
+xmvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges
+vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
+rref refs refpad 50
+cpad refpad 0 1p
+xrx vdd 0 refpad ref ref_rx
+
+* logic clock load on ref
+xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
+xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
+cwref ref 0 20f
+cwclk clklog 0 20f
+
+* divider output through 50 ohm into the divider's own output buffer
+vdiv divs 0 pulse(0 {vdd} {tref+skew} 375p 375p 4.625n 10n)
+rdiv divs divin 50
+xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+cwdiv div 0 10f
+
+* logic controls through their buffers
+ven ens 0 {vdd}
+vped peds 0 {vdd}
+vpre pres 0 pwl(0 {pre*vdd} 1.5n {pre*vdd} 1.6n 0)
+xbufen ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufped peds 0 0 vdd vdd ped_en sky130_fd_sc_hd__buf_2
+xbufpre pres 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+
+* PFD and pump, output held by the bench or left on the filter
+xpfd vdd 0 ib_dly ref div en ped_en up upb dn dnb upp uppb dnp dnpb win pfd
+xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
+vmeas pout vpump 0
+rhold vpump hold {rhold}
+vhold hold 0 {vhold}
+xfilt 0 vpump vctrl filter
+* estimate of the oscillator's varactor and wiring load on vctrl
+cvco vctrl 0 0.8p
+
+* one pump a half, switches held, each on its own bias cell
+vsw_on on 0 {vdd}
+vsw_off off 0 0
+xb1 vdd 0 ib1 ibv1 ibc1 ibd1 vm1 bias
+xb2 vdd 0 ib2 ibv2 ibc2 ibd2 vm2 bias
+xb3 vdd 0 ib3 ibv3 ibc3 ibd3 vm3 bias
+xb4 vdd 0 ib4 ibv4 ibc4 ibd4 vm4 bias
+xh1 vdd 0 on off off on off on off on ib1 off vm1 h1 pump
+xh2 vdd 0 off on off on on off off on ib2 off vm2 h2 pump
+xh3 vdd 0 off on on off off on off on ib3 off vm3 h3 pump
+xh4 vdd 0 off on off on off on on off ib4 off vm4 h4 pump
+vh1 h1 dc 0
+vh2 h2 dc 0
+vh3 h3 dc 0
+vh4 h4 dc 0
+vdc dc 0 0.825
+
+.control
+set num_threads=1
+option method=trap
+
+* static half currents over the control window
+dc vdc 0.45 1.2 0.015
+let ip1 = i(vh1)
+let ip2 = i(vh2)
+let in1 = -i(vh3)
+let in2 = -i(vh4)
+let mis1 = 200*abs(ip1-in1)/(ip1+in1)
+let mis2 = 200*abs(ip2-in2)/(ip2+in2)
+let half_mismatch = vecmax(mis1) > vecmax(mis2) ? vecmax(mis1) : vecmax(mis2)
+let icp_up = 1e30
+let ip2_mid = 1e30
+let icp_dn = 1e30
+let in2_mid = 1e30
+meas dc icp_up find ip1 at=0.825
+meas dc ip2_mid find ip2 at=0.825
+meas dc icp_dn find in1 at=0.825
+meas dc in2_mid find in2 at=0.825
+set bad = 0
+let worst = max(max(icp_up, ip2_mid), max(icp_dn, in2_mid))
+if worst > 1e29
+  set bad = 1
+end
+let icp_up_ua = 1e6*(icp_up + ip2_mid)
+let icp_dn_ua = 1e6*(icp_dn + in2_mid)
+let half_mismatch_pct = half_mismatch
+set icp_up_ua = "$&icp_up_ua"
+set icp_dn_ua = "$&icp_dn_ua"
+set half_mismatch_pct = "$&half_mismatch_pct"
+
+* Every tran makes a new plot, so results are carried in variables.
+set spe = 0
+set tzero_mid = 0
+set td_max = 0
+set tped_min = 1
+set tped_max = 0
+
+* net charge per cycle at two skews, at each held voltage
+* The skew that gives zero charge is taken back to the PFD pins, where the ref and div
+* paths differ by the receiver and the divider buffer.
+foreach v 0.45 0.825 1.2
+  alterparam vhold = $v
+  alterparam skew = 0
+  reset
+  tran 2p 42n 0 20p
+  let q0 = 1e30
+  let pin0 = 1e30
+  let tu = 1e30
+  let tdn = 1e30
+  let tup = 1e30
+  let tdp = 1e30
+  let vhalf = v(vdd)[0]/2
+  meas tran q0 integ i(vmeas) from=31n to=41n
+  meas tran pin0 trig v(ref) val=vhalf rise=4 targ v(div) val=vhalf rise=4
+  meas tran tu trig v(up) val=vhalf rise=3 targ v(up) val=vhalf fall=3
+  meas tran tdn trig v(dn) val=vhalf rise=3 targ v(dn) val=vhalf fall=3
+  meas tran tup trig v(upp) val=vhalf rise=3 targ v(upp) val=vhalf fall=3
+  meas tran tdp trig v(dnp) val=vhalf rise=3 targ v(dnp) val=vhalf fall=3
+  let worst = max(max(max(abs(q0), abs(pin0)), tu), max(max(tdn, tup), tdp))
+  if worst > 1e29
+    set bad = 1
+  end
+  set q0 = "$&q0"
+  set pin0 = "$&pin0"
+  let td_max = max($td_max, max(tu, tdn))
+  let tped_min = min($tped_min, min(tup, tdp))
+  let tped_max = max($tped_max, max(tup, tdp))
+  set td_max = "$&td_max"
+  set tped_min = "$&tped_min"
+  set tped_max = "$&tped_max"
+
+  alterparam skew = 50p
+  reset
+  tran 2p 42n 0 20p
+  let q1 = 1e30
+  meas tran q1 integ i(vmeas) from=31n to=41n
+  if abs(q1) > 1e29
+    set bad = 1
+  end
+  let tzero = -5e-11*$q0/(q1-$q0)
+  let tpin = tzero + $pin0
+  set tzero = "$&tzero"
+  set tpin = "$&tpin"
+  echo "held $v V: zero-charge skew $tpin s at the pins"
+  let spe = max($spe, abs(tpin))
+  set spe = "$&spe"
+  if $v = 0.825
+    set tzero_mid = "$&tzero"
+  end
+end
+
+* locked ripple on the filter, preset to vmid, at the zero-charge skew
+alterparam rhold = 1g
+alterparam pre = 1
+alterparam skew = $tzero_mid
+reset
+tran 5p 100n 0 20p
+linearize v(vctrl)
+let tw = time[8000,19999]
+let yw = v(vctrl)[8000,19999]
+let tm = mean(tw)
+let ym = mean(yw)
+let slope = mean((tw-tm)*(yw-ym))/mean((tw-tm)*(tw-tm))
+let yd = yw - ym - slope*(tw-tm)
+let ca = 2*mean(yd*cos(2*pi*1e8*tw))
+let sa = 2*mean(yd*sin(2*pi*1e8*tw))
+let a1 = sqrt(ca*ca + sa*sa)
+
+if $bad = 0
+  let static_phase_error_ps = 1e12*$spe
+  let t_d_ps = 1e12*$td_max
+  let t_ped_min_ps = 1e12*$tped_min
+  let t_ped_max_ps = 1e12*$tped_max
+  let t_on_ps = t_d_ps + t_ped_max_ps
+  let icp_up_ua = $icp_up_ua
+  let icp_dn_ua = $icp_dn_ua
+  let half_mismatch_pct = $half_mismatch_pct
+  * oscillator gain of 120 MHz/V, as measured on the first-pass oscillator
+  let ref_spur_dbc = 20*log10(120e6*a1/2e8)
+  print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps icp_up_ua icp_dn_ua half_mismatch_pct ref_spur_dbc
+else
+  echo "pfd_cp: a measurement failed, no figures printed"
+end
+.endc
+.end

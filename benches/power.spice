@@ -1,0 +1,83 @@
+* coil-pedestal power: whole synthesiser with the lanes running into their loads
+.include $ROOT/spice/divider.spice
+.include $ROOT/spice/pll.spice
+
+Vdd vdd 0 {vdd}
+
+* reference: 1.8 V square, 300 ps 10-90% edges, 50 ohm into 1 pF of pad
+Vrefsrc refsrc 0 pulse(0 {vdd} 1n 375p 375p 4.625n 10n)
+Rref refsrc ref_in 50
+Cpad ref_in 0 1p
+
+* band 8, modulus 25, pump held in preset; lanes enabled out of reset
+Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})
+Vpfd pfd_en 0 0
+Vped ped_en 0 {vdd}
+Vpre preset 0 {vdd}
+Vlane lane_en 0 {vdd}
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 {vdd}
+Vp0 p0 0 {vdd}
+Vp1 p1 0 0
+Vp2 p2 0 0
+Vp3 p3 0 {vdd}
+
+Xpll vdd 0 ref_in rst pfd_en ped_en preset lane_en b0 b1 b2 b3 p0 p1 p2 p3
++ refclk divclk win ph0 ph90 ph180 ph270 pll
+
+* four lanes on each phase, 100 ohm and 150 fF each
+R0a ph0 l0a 100
+C0a l0a 0 150f
+R0b ph0 l0b 100
+C0b l0b 0 150f
+R0c ph0 l0c 100
+C0c l0c 0 150f
+R0d ph0 l0d 100
+C0d l0d 0 150f
+R1a ph90 l1a 100
+C1a l1a 0 150f
+R1b ph90 l1b 100
+C1b l1b 0 150f
+R1c ph90 l1c 100
+C1c l1c 0 150f
+R1d ph90 l1d 100
+C1d l1d 0 150f
+R2a ph180 l2a 100
+C2a l2a 0 150f
+R2b ph180 l2b 100
+C2b l2b 0 150f
+R2c ph180 l2c 100
+C2c l2c 0 150f
+R2d ph180 l2d 100
+C2d l2d 0 150f
+R3a ph270 l3a 100
+C3a l3a 0 150f
+R3b ph270 l3b 100
+C3b l3b 0 150f
+R3c ph270 l3c 100
+C3c l3c 0 150f
+R3d ph270 l3d 100
+C3d l3d 0 150f
+
+.ic v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}
+
+.control
+set num_threads=1
+option method=trap
+tran 2p 50n 0 7p
+
+* lanes must be running before the supply current is averaged
+let lane_edges = 0
+meas tran lane_edges when v(ph270)=0.9 rise=10 from=35n
+if lane_edges = 0
+  echo "power bench: lanes are not running"
+  quit 1
+end
+meas tran supply_avg avg i(Vdd) from=40n to=50n
+meas tran supply_v avg v(vdd) from=40n to=50n
+let total_mw = -supply_avg * supply_v * 1000
+echo "total_mw = $&total_mw"
+.endc
+.end

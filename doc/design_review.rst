@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan,
+and again later by reading the plan against the specification. Each row gives the failing case that
+was shown, its severity, the fix now in the design or the reason for none, and the test or run that
+covers it. "Pending" means the part that covers it is not built yet and the case stands in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first-cut filter (C1 85 pF, R1 8.7 kohm, C2 6.6 pF, R3 5 kohm, C3 5 pF) crosses over at
+       619 kHz with 45.7 degrees, and C3 at 76% of C2 eats the margin.
+     - high
+     - Bandwidth is the closed-loop -3 dB figure. New filter C1 320 pF, R1 5.7 kohm, C2 12.5 pF,
+       R3 28 kohm, C3 1.25 pF in all, with C3 at most C2/10.
+     - Loop bench prints ac_crossover_khz, ac_bandwidth_khz and ac_phase_margin_deg from an .ac run
+       of the filter cell with the oscillator gain and pump current measured in the same run. The
+       model's bandwidth and phase margin rows are pending.
+   * - R2
+     - The quantisation jitter was integrated over one sideband; both give 1.82 ps at the worst
+       loop gain.
+     - high
+     - Loop gain held within 0.7 to 1.3 of typical, budget recomputed.
+     - Pending (jitter budget and model).
+   * - R3
+     - A dithered MASH 1-1 moves the mean of 16 edge differences by 17 ps rms, so a 10 ps drift
+       criterion passes or fails by chance.
+     - medium
+     - The lock measure takes T_vco times the running sum of (N - alpha) off each edge difference.
+     - tests/test_lock_measure.py on a sequence from the RTL modulator (known offset, swapped sign,
+       slewing, garbled input, raw windows wandering by more than 10 ps).
+   * - R4
+     - Block runs, a 30-minute transistor loop and the model overrun the bench limit.
+     - high
+     - A 2,000-step probe projects the whole transistor run and picks it or the two-run form.
+     - Loop bench (projected_full_min, two_run_form) and tests/test_probe.py.
+   * - R5
+     - T_ped was bounded only from below, so the slow corner's static phase error reached 123 ps.
+     - medium
+     - T_ped from a delay starved by the bias, 1.0 to 1.6 ns, T_D at most 0.4 ns.
+     - pfd_cp bench prints t_d_ps and t_ped_ps at every corner; the static_phase_error row.
+   * - R6
+     - cal_fail could never rise: an oscillator 10% slow ends in band 15 and waits for ever.
+     - high
+     - Verify count, one step, cal_fail and a handshake time-out.
+     - Pending (sequencer and logic bench).
+   * - R7
+     - A serial latch chain gives each gate hand-off a quarter period, and the 270 degree lane's
+       first pulse is 145 ps wide.
+     - high
+     - The 180 and 270 degree latches take the enable from the 0 and 90 degree latches.
+     - Gate bench (gating row) at every corner.
+   * - R8
+     - With no clear at power-up a latch can pass runts while the tank's amplitude grows.
+     - high
+     - clr is rst_n through an RC delay of kit parts; the bias and oscillator never stop on reset.
+     - Gate bench power-up and reset cases.
+   * - R9
+     - With en low, U and D are low and win read high, so lock rose during the band search.
+     - high
+     - win is held low while en is low.
+     - pfd_en bench (win_max_v, switch_max_v, pump_leak_na). The lock detector's clearing is pending.
+   * - R10
+     - Band reach was smaller than the search tolerance, and nothing restarted a lost loop.
+     - high
+     - Bands about 1% apart covering two steps each; restart from preset.
+     - vco bench reach figures; the restart is pending with the sequencer.
+   * - R11
+     - A resistor divider vmid gives 0.784 V at 1.71 V.
+     - medium
+     - vmid from the bias, 0.825 V within 30 mV at every corner and supply.
+     - bias bench prints vmid_error_mv at every corner.

@@ -1,0 +1,49 @@
+# Logic builds, Icarus tests and ngspice co-simulation
+
+RTL_BUILD ?= build/rtl
+IVERILOG ?= iverilog
+VVP ?= vvp
+NGSPICE ?= ngspice
+IVERILOG_FLAGS ?= -g2012 -Wall
+COSIM_TIMEOUT ?= 900
+
+MASH_SOURCES := rtl/mash.sv
+RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping
+RTL_COSIM := mash_cosim divider_behav
+COSIM_CASES := cosim_mash cosim_divider
+
+.PHONY: rtl test-rtl test-cosim
+
+rtl: $(RTL_COSIM:%=$(RTL_BUILD)/%.vvp) $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+$(RTL_BUILD)/mash_cosim.vvp: $(MASH_SOURCES) model/mash_cosim.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s mash_cosim -o $@ $^
+
+$(RTL_BUILD)/divider_behav.vvp: $(MASH_SOURCES) model/divider_behav.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s divider_behav -o $@ $^
+
+$(RTL_BUILD)/test_%.vvp: $(MASH_SOURCES) tests/test_%.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s test_$* -o $@ $^
+
+# Every test runs, and the target fails if any of them failed
+test-rtl: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
+	@failed=0; \
+	for test in $(RTL_TESTS); do \
+	    $(VVP) -n $(RTL_BUILD)/$$test.vvp || failed=1; \
+	done; \
+	exit $$failed
+
+# The decks name build/rtl relative to the repository root, and ngspice can
+# hang when the .vvp is missing, so the decks run from here under a timeout.
+test-cosim: $(RTL_COSIM:%=$(RTL_BUILD)/%.vvp)
+	@test "$(RTL_BUILD)" = build/rtl || { echo "FAIL test-cosim: the decks expect RTL_BUILD = build/rtl"; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "FAIL test-cosim: PDK_ROOT is not set"; exit 1; }
+	@failed=0; \
+	for case in $(COSIM_CASES); do \
+	    timeout $(COSIM_TIMEOUT) $(NGSPICE) -b tests/cases/$$case.spice > $(RTL_BUILD)/$$case.log 2>&1 || failed=1; \
+	    grep -E '^(PASS|FAIL|FATAL)|^[a-z_]+ = ' $(RTL_BUILD)/$$case.log; \
+	done; \
+	exit $$failed

@@ -1,0 +1,17 @@
+* Ideal R, L and C model of the tank inductor, which the kit lacks and which is not drawn
+
+.subckt coil a b ct vss
+
+* series branch, 1 nH and 1.6 ohm a half, Q 10 at 2.56 GHz
+La a na 1n
+Ra na ct 1.6
+Lb b nb 1n
+Rb nb ct 1.6
+
+* oxide to substrate at each end
+Coxa a sa 50f
+Rsuba sa vss 500
+Coxb b sb 50f
+Rsubb sb vss 500
+
+.ends coil

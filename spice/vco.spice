@@ -1,0 +1,77 @@
+* Complementary cross-coupled LC oscillator with a 4-bit MIM bank
+
+.subckt vco vdd vss vctrl b0 b1 b2 b3 ib outp outn
+
+* tail mirror
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; 100 uA, gate near 0.82 V at every corner and temperature
+xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 ; 400 uA into the pfet diode
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 ; one sixteenth of the tail width
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.35 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; sixteen times the diode and wide for a low Vdsat at slow and cold, 4.6 mA measured at tt
+
+* cross-coupled pairs
+xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.06 pd=1.74 ps=10.32 ; lvt and wide, common mode near 0.8 V leaves the tail its headroom
+xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.06 pd=1.74 ps=10.32 ; lvt and wide, common mode near 0.8 V leaves the tail its headroom
+xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38 ; small to limit the drift of its own capacitance
+xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38 ; small to limit the drift of its own capacitance
+
+* tank
+xcoil outp outn ct vss coil
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; sets the middle band near 2.56 GHz
+
+* varactor gate bias
+* The varactor gates are AC coupled and biased at vgate, about 1.1 V, which puts
+* vctrl = 0.825 V on the steep edge of the accumulation C-V curve. vgate is taken
+* between vdd and the ib diode, so it does not move with temperature or process.
+xrtop vdd vgate vss sky130_fd_pr__res_high_po_0p35 l=147 ; 140 kohm, with xrbot 0.29 of vdd above the ib diode
+xrbot vgate ib vss sky130_fd_pr__res_high_po_0p35 l=77 ; 73 kohm, its 5 uA adds to ib
+xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
+
+* varactors
+xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
+xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
+xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, far above the tank impedance
+xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, far above the tank impedance
+xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
+xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
+Cw_well vctrl vss 100f ; wire estimate, with the n-well junction that the pfet model lacks
+
+* A bank bit high switches its capacitor out, so a higher code runs faster. The
+* inner nodes go to vdd when off to reverse-bias the switch junctions.
+
+* bank, bit 0
+xinv0a b0 vss vss vdd vdd g0 sky130_fd_sc_hd__inv_1
+xinv0b g0 vss vss vdd vdd h0 sky130_fd_sc_hd__inv_1
+xc0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 ; 82 fF, one step of about 1%
+xc0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 ; 82 fF, one step of about 1%
+xms0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; on-resistance for a switched Q above 30
+xr0p s0p h0 vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, well above the off-state reactance
+xr0n s0n h0 vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, well above the off-state reactance
+
+* bank, bit 1
+xinv1a b1 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
+xinv1b g1 vss vss vdd vdd h1 sky130_fd_sc_hd__inv_1
+xc1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95 ; twice bit 0
+xc1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95 ; twice bit 0
+xms1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 ; twice bit 0
+xr1p s1p h1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+xr1n s1n h1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+
+* bank, bit 2
+xinv2a b2 vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
+xinv2b g2 vss vss vdd vdd h2 sky130_fd_sc_hd__inv_1
+xc2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=12.53 l=12.53 ; four times bit 0
+xc2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=12.53 l=12.53 ; four times bit 0
+xms2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9 ; four times bit 0
+xr2p s2p h2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+xr2n s2n h2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+
+* bank, bit 3
+xinv3a b3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_2 ; drives the widest switch gate
+xinv3b g3 vss vss vdd vdd h3 sky130_fd_sc_hd__inv_1
+xc3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; eight times bit 0
+xc3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; eight times bit 0
+xms3 s3p g3 s3n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22 ; eight times bit 0
+xr3p s3p h3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+xr3n s3n h3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
+
+.ends vco

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "loop"))
+from loop_runs import (RunError, latency_of, oscillator_at, period_moduli, place_reference,  # noqa: E402
+                       pump_signs, T_REF)
+
+CODES = [9, 10, 8, 11, 9, 7, 12, 10, 9, 8, 11, 10]
+
+
+def test_latency_found_in_both_orders():
+    # cycle ending at edge k + 1 takes the code read after edge k + 1 - latency
+    one = [16 + c for c in CODES]
+    two = [25] + [16 + c for c in CODES]
+    assert latency_of(one, CODES) == (1, 0)
+    assert latency_of(two, CODES) == (2, 0)
+
+
+def test_wrong_counts_are_counted():
+    two = [25] + [16 + c for c in CODES]
+    two[5] += 1
+    latency, wrong = latency_of(two, CODES)
+    assert (latency, wrong) == (2, 1)
+    with pytest.raises(RunError):
+        latency_of(two[:4], CODES[:4])
+
+
+def test_period_moduli_reads_whole_cycles():
+    f = 2.56e9
+    edges = [0.0]
+    for n in (25, 26, 24, 27):
+        edges.append(edges[-1] + n / f)
+    assert period_moduli(edges, [f] * 4) == [25, 26, 24, 27]
+    edges[2] += 0.4 / f
+    with pytest.raises(RunError):
+        period_moduli(edges, [f] * 4)
+
+
+def test_oscillator_table_is_linear_and_held():
+    table = [(0.45, 2.50e9), (0.825, 2.56e9), (1.2, 2.60e9)]
+    assert oscillator_at(table, 0.6375) == pytest.approx(2.53e9)
+    assert oscillator_at(table, 0.1) == 2.50e9
+    assert oscillator_at(table, 1.5) == 2.60e9
+
+
+def test_reference_placed_ahead_of_the_divider():
+    ref = [0.5e-9 + k * T_REF for k in range(6)]
+    div = [1.7e-9 + k * T_REF for k in range(6)]
+    delay, target, chosen = place_reference(ref, div, 200e-12, 0.0)
+    assert chosen == pytest.approx(div[3])
+    assert target == pytest.approx(div[3] - 200e-12)
+    assert (ref[0] + delay - target) % T_REF == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(RunError):
+        place_reference(ref, [1e-9], 200e-12, 0.0)
+
+
+def pump_waveform(steps):
+    """Filter input stepping by each cycle's charge 1 ns after its reference edge."""
+    times, values, level = [0.0], [0.8], 0.8
+    for k, step in enumerate(steps):
+        t = (k + 1) * T_REF + 1e-9
+        times += [t - 1e-12, t]
+        values += [level, level + step]
+        level += step
+    times.append((len(steps) + 2) * T_REF)
+    values.append(level)
+    return {"time": times, "v(xpll.xcore.cp_out)": values}
+
+
+def test_pump_sign_follows_the_edge_difference():
+    ref = [(k + 1) * T_REF for k in range(4)]
+    late = [t + d for t, d in zip(ref, (150e-12, -120e-12, 90e-12, -200e-12))]
+    right = pump_waveform([1e-3, -1e-3, 1e-3, -1e-3])
+    wrong = pump_waveform([-1e-3, 1e-3, -1e-3, 1e-3])
+    assert pump_signs(right, ref, late, 0.0)[1:] == (0, 4)
+    assert pump_signs(wrong, ref, late, 0.0)[1:] == (4, 4)
+    # differences inside the threshold around the offset are not judged
+    assert pump_signs(right, ref, late, 100e-12)[2] == 3
