@@ -44,21 +44,23 @@ xfilt 0 vpump vctrl filter
 * estimate of the oscillator's varactor and wiring load on vctrl
 cvco vctrl 0 0.8p
 
-* one pump a half, switches held, each on its own bias cell
-vsw_on on 0 {vdd}
+* static halves, one pump on its own bias cell
+* The four halves share one ib_cp, as in the loop, so half_mismatch_pct is the
+* mismatch inside a pump and leaves out the spread of ib_cp from one bias cell to the
+* next, which moves up and down together.
+.param s1=0 s2=0 s3=0 s4=0
+vsu su 0 {s1*vdd}
+vsub sub 0 {(1-s1)*vdd}
+vsp sp 0 {s2*vdd}
+vspb spb 0 {(1-s2)*vdd}
+vsd sd 0 {s3*vdd}
+vsdb sdb 0 {(1-s3)*vdd}
+vsdp sdp 0 {s4*vdd}
+vsdpb sdpb 0 {(1-s4)*vdd}
 vsw_off off 0 0
-xb1 vdd 0 ib1 ibv1 ibc1 ibd1 vm1 bias
-xb2 vdd 0 ib2 ibv2 ibc2 ibd2 vm2 bias
-xb3 vdd 0 ib3 ibv3 ibc3 ibd3 vm3 bias
-xb4 vdd 0 ib4 ibv4 ibc4 ibd4 vm4 bias
-xh1 vdd 0 on off off on off on off on ib1 off vm1 h1 pump
-xh2 vdd 0 off on off on on off off on ib2 off vm2 h2 pump
-xh3 vdd 0 off on on off off on off on ib3 off vm3 h3 pump
-xh4 vdd 0 off on off on off on on off ib4 off vm4 h4 pump
-vh1 h1 dc 0
-vh2 h2 dc 0
-vh3 h3 dc 0
-vh4 h4 dc 0
+xbs vdd 0 ibs ibvs ibcs ibds vms bias
+xhs vdd 0 su sub sd sdb sp spb sdp sdpb ibs off vms hs pump
+vhs hs dc 0
 vdc dc 0 0.825
 
 .control
@@ -66,14 +68,31 @@ set num_threads=1
 option method=trap
 
 * static half currents over the control window
+alterparam s1 = 1
+reset
 dc vdc 0.45 1.2 0.015
-let ip1 = i(vh1)
-let ip2 = i(vh2)
-let in1 = -i(vh3)
-let in2 = -i(vh4)
+let ip1 = i(vhs)
+alterparam s1 = 0
+alterparam s2 = 1
+reset
+dc vdc 0.45 1.2 0.015
+let ip2 = i(vhs)
+alterparam s2 = 0
+alterparam s3 = 1
+reset
+dc vdc 0.45 1.2 0.015
+let in1 = -i(vhs)
+alterparam s3 = 0
+alterparam s4 = 1
+reset
+dc vdc 0.45 1.2 0.015
+let in2 = -i(vhs)
+let ip1 = dc1.ip1
+let ip2 = dc2.ip2
+let in1 = dc3.in1
 let mis1 = 200*abs(ip1-in1)/(ip1+in1)
 let mis2 = 200*abs(ip2-in2)/(ip2+in2)
-let half_mismatch = vecmax(mis1) > vecmax(mis2) ? vecmax(mis1) : vecmax(mis2)
+let half_mismatch = max(vecmax(mis1), vecmax(mis2))
 let icp_up = 1e30
 let ip2_mid = 1e30
 let icp_dn = 1e30

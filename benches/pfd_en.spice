@@ -3,10 +3,9 @@
 .param ped=1
 
 vdd vdd 0 {vdd}
-* bench fixtures for the bias
-iibd vdd ibd 20u
-iibp vdd ibp 20u
-vmid vmid 0 0.825
+xbias vdd 0 ibp ib_vco ib_cml ibd vmid bias
+* estimate of the oscillator's reference diode on ib_vco
+xmvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 
 * reference and divider through 50 ohm, 300 ps apart
 vref refs 0 pulse(0 {vdd} 2n 300p 300p 4.7n 10n)

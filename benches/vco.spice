@@ -59,6 +59,8 @@ let kv = 0*vector(3)
 let fd = 0*vector(27)
 let idd = 0
 let cv = 0
+let dq = 0*vector(2)
+let dw = 0*vector(2)
 
 * vctrl capacitance at band 7 and vmid
 alter vb0 dc = $&vnom
@@ -98,7 +100,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran vhi max vd from=16n to=26n > /dev/null
     meas tran vlo min vd from=16n to=26n > /dev/null
     meas tran iosc avg i(vosc) from=16n to=26n > /dev/null
+    let vdiv = v(divp) - v(divn)
+    let dper = 0
+    let dhi = 0
+    let dlo = 0
+    meas tran dper trig vdiv val=0 td=16n rise=1 targ vdiv val=0 td=16n rise=9 > /dev/null
+    meas tran dhi max vdiv from=16n to=26n > /dev/null
+    meas tran dlo min vdiv from=16n to=26n > /dev/null
     let fval = 20/per/1e9
+    let dratio = 0
+    if dper > 0
+      let dratio = 8/dper/1e9/fval
+    end
+    let dswing = (dhi - dlo)/2
     let aval = (vhi - vlo)/2
     let ival = abs(iosc)*1e3
     set pl = $curplot
@@ -111,6 +125,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let am[$code] = {$pl}.aval
       if $code = 7
         let idd = {$pl}.ival
+      end
+      if $code = 0
+        let dq[0] = {$pl}.dratio
+        let dw[0] = {$pl}.dswing
+      end
+      if $code = 15
+        let dq[1] = {$pl}.dratio
+        let dw[1] = {$pl}.dswing
       end
     end
     if $point = 2
@@ -290,11 +312,25 @@ end
 let idd_ma = idd
 let kvco_spread = vecmax(kv)/vecmin(kv)
 
+* first divider cell at half rate, bands 0 and 15
+let div_toggle_ok = 1
+let k = 0
+while k < 2
+  if abs(2*dq[k] - 1) > 0.005
+    let div_toggle_ok = 0
+  end
+  if dw[k] < 0.2
+    let div_toggle_ok = 0
+  end
+  let k = k + 1
+end
+
 print f_min_ghz f_max_ghz overlap_min
 print kvco_b0_mhz_v kvco_b7_mhz_v kvco_b15_mhz_v kvco_spread
 print reach_up_steps reach_down_steps reach_up_pct reach_down_pct
 print drift_pct reach_margin_pct
 print vctrl_cap_ff swing_v swing_min_v idd_ma
+print div_toggle_ok
 .endc
 
 .end

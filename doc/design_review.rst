@@ -60,7 +60,8 @@ First review
      - A serial latch chain gives each gate hand-off a quarter period, and the 270 degree lane's
        first pulse is 145 ps wide.
      - high
-     - The 180 and 270 degree latches take the enable from the 0 and 90 degree latches.
+     - The 180 and 270 degree latches take the enable from the 0 and 90 degree latches. The 90
+       degree latch takes it from the 0 degree latch, not from the synchroniser (see S1).
      - Gate bench (gating row) at every corner.
    * - R8
      - With no clear at power-up a latch can pass runts while the tank's amplitude grows.
@@ -82,3 +83,46 @@ First review
      - medium
      - vmid from the bias, 0.825 V within 30 mV at every corner and supply.
      - bias bench prints vmid_error_mv at every corner.
+
+Second review
+-------------
+
+These cases were found by reading the plan against the specification. Each was checked with the
+shortest simulation that shows it, or is listed where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The synchroniser changes one clock-to-output delay after phase 0 rises, and the 90 degree
+       latch closes when phase 90 rises 190 ps later. That hand-off has a quarter period, and at
+       some temperature and supply between the corners the enable falls as phase 90 rises.
+     - high
+     - The 90 degree latch takes its enable from the 0 degree latch, whose output moves only while
+       phase 0 is low, so no hand-off depends on the flip-flop delay. Clocking the second
+       synchroniser flip-flop on the falling edge of phase 0 was rejected, because its delay and the
+       latch's (about 600 ps at the slow corner) would land on the next rising edge of phase 0.
+     - Gate bench with 32 enable edges stepped T/32 apart, at every corner, and the project row
+       gating_sweep over -40, 27, 85 and 125 C and 1.71, 1.8 and 1.89 V at typical process.
+   * - S2
+     - The loop calibrates at 125 C and keeps a band up to 0.8% off, then the chip cools to -40 C
+       while locked, and the oscillator's fixed-band drift takes vctrl out of its window.
+     - high
+     - The varactor gates are AC-coupled to the tank and biased so that vmid sits on the steep part
+       of the C-V curve, which makes the reach above and below vmid about equal. The band must
+       reach a 0.7% band error plus the measured drift each way.
+     - vco bench prints drift_pct (fixed vctrl, -40 to 125 C, 1.71 to 1.89 V) and reach_margin_pct;
+       the project row band_reach holds the margin at zero or more at every corner.
+   * - S3
+     - The PFD and pump are not drawn, so the fractional spur, static phase error and loop lock
+       would pass on the schematic pump while wiring capacitance skews U_ped against D_ped.
+     - high
+     - The PFD and split pump are to be drawn in Magic with a configuration of kind analog, and the
+       model and loop benches are to take the extracted netlist and fail without it.
+     - Not built yet: pending as layout_pfd_pump, with the fractional_spur row.

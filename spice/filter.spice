@@ -1,10 +1,10 @@
 * filter: third-order passive loop filter
 
-* Values are for Kvco = 170 MHz/V at vmid and Icp = 100 uA, which keeps their product
+* Values are for Kvco = 157 MHz/V at vmid and Icp = 100 uA, which keeps their product
 * near the plan's 13 mA MHz/V (736 kHz, 61 degrees). The oscillator's varactor wells put
-* about 1.5 pF on vctrl, so that load is most of C3 and the MIM here only tops it up.
+* about 1.4 pF on vctrl, so that load is most of C3 and the MIM here only tops it up.
 * Every device below takes its size from these parameters.
-.subckt filter vss in out r1=4.4k c1=413p c2=16.1p r3=22k c3=0.1p
+.subckt filter vss in out r1=4.84k c1=375p c2=14.6p r3=22k c3=0.1p
 
 * MIM at 2 fF/um^2 with 0.15 um edge growth, C1 as 16 squares
 .param c1side={sqrt(c1/16/2e-15)-0.15}

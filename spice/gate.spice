@@ -44,9 +44,10 @@ XMr4 clri rcb  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 Xs1 cb0 en clri vss vss vdd vdd s1 sky130_fd_sc_hd__dfrtn_1
 Xs2 cb0 s1 clri vss vss vdd vdd s2 sky130_fd_sc_hd__dfrtn_1
 
-* Lane 90 takes its enable from lane 0, not from the synchroniser. Lane 0
-* releases it half a period after phase 0 rises whatever the flip-flop delay,
-* so no hand-off depends on that delay landing clear of phase 90.
+* Lane 90 takes its enable from lane 0, not from the synchroniser. e0 moves
+* only while phase 0 is low, when lane 90's latch is either shut or has a
+* quarter period of phase 90 low ahead of it, so no hand-off depends on the
+* flip-flop delay landing clear of the rising edge of phase 90.
 X0   vdd vss clri c0   s2  e0   g0   cb0   gate_lane
 X90  vdd vss clri c90  e0  e90  g90  cb90  gate_lane
 X180 vdd vss clri c180 e0  e180 g180 cb180 gate_lane

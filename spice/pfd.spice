@@ -25,28 +25,40 @@ xffdp div vdd pedrstb vss vss vdd vdd dped sky130_fd_sc_hd__dfrtp_1
 xmbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps ib_dly below 1.2 V
 
 * pedestal ramp
-* The ramp charges from vdd through a poly resistor and ends at the inverter's switching
-* point, so T_ped follows R C and not the bias current. The capacitor is an lvt nfet
-* held in inversion by vdd, because its gate oxide moves by a few percent over the
-* corners where a MIM moves by 14 %.
+* The ramp charges from vdd through a poly resistor, so T_ped follows R C and not the
+* bias current. The capacitor is an lvt nfet held in inversion by vdd, because its gate
+* oxide moves by a few percent over the corners where a MIM moves by 14 %.
 xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
-xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance a tenth of the resistor
-xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=8.8 $ about 9.5 kohm, sets fast at 1.0 ns
+xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
+xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=10.4 $ about 11 kohm, centres T_ped between the fast and slow corners
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
 xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, inverted down to 0.85 V of gate drive
-xrampinv ramp vss vss vdd vdd rampb sky130_fd_sc_hd__inv_1
-xlate rampb vss vss vdd vdd late sky130_fd_sc_hd__inv_1
 
 * pedestal reset
-xbusy u d vss vss vdd vdd busy sky130_fd_sc_hd__or2_1
-xexpire rampb busy vss vss vdd vdd expired sky130_fd_sc_hd__nor2_1
-xpedrst u d pedoff expired enb vss vss vdd vdd pedrstb sky130_fd_sc_hd__a311oi_1
+* The ramp drives its own transistors in the reset gate, so only this gate and the
+* flip-flops' reset path follow the RC. The gate is pedrstb = !(ramp idle + u d pedoff
+* + enb). Its ramp nfets are wide against a weak pfet stack, so it switches low on the
+* ramp, where the slope is steep and a slow process adds little delay.
+xidle u d vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
+xmnr pedrstb ramp nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold on the ramp
+xmni nr1 idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnu pedrstb u nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the U and D reset with ped_en low
+xmnd nu1 d nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmno nu2 pedoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne pedrstb enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmpe pe1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, it only has to release the reset before the next edge
+xmpu pe2 u pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd pe2 d pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpo pe2 pedoff pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr pedrstb ramp pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpi pedrstb idle pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lock window
 * win is decided at the rising edge of late, T_ped after the earlier of the ref and div
-* edges, and holds until that point of the next cycle. At lock it changes about 1.3 ns
+* edges, and holds until that point of the next cycle. At lock it changes about 1.2 ns
 * after the reference edge, so it is valid at every reference rising edge.
-xidle busy vss vss vdd vdd idle sky130_fd_sc_hd__inv_1
+xrampinv ramp vss vss vdd vdd rampb sky130_fd_sc_hd__inv_1
+xlate rampb vss vss vdd vdd late sky130_fd_sc_hd__inv_1
 xwin late idle en vss vss vdd vdd win sky130_fd_sc_hd__dfrtp_1
 
 * switch drivers
@@ -83,4 +95,5 @@ xdnpc dped2 vss vss vdd vdd dnpb sky130_fd_sc_hd__inv_2
 cwu u vss 2f
 cwd d vss 2f
 cwramp ramp vss 1f
+cwpedrst pedrstb vss 2f
 .ends pfd

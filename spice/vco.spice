@@ -4,9 +4,10 @@
 
 * tail mirror
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; 100 uA, gate near 0.82 V at every corner and temperature
-xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 ; 400 uA into the pfet diode
+xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=2.32 ps=24.5 ; about 570 uA, long so that pbias moves little with the supply
 xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 ; one sixteenth of the tail width
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.35 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; sixteen times the diode and wide for a low Vdsat at slow and cold, 4.6 mA measured at tt
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.35 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; sixteen times the diode and wide for a low Vdsat at slow and cold
+xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, the tail drain couples the second harmonic into pbias
 
 * cross-coupled pairs
 xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.06 pd=1.74 ps=10.32 ; lvt and wide, common mode near 0.8 V leaves the tail its headroom
@@ -19,18 +20,21 @@ xcoil outp outn ct vss coil
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; sets the middle band near 2.56 GHz
 
 * varactor gate bias
-* The varactor gates are AC coupled and biased at vgate, about 1.1 V, which puts
-* vctrl = 0.825 V on the steep edge of the accumulation C-V curve. vgate is taken
-* between vdd and the ib diode, so it does not move with temperature or process.
-xrtop vdd vgate vss sky130_fd_pr__res_high_po_0p35 l=147 ; 140 kohm, with xrbot 0.29 of vdd above the ib diode
-xrbot vgate ib vss sky130_fd_pr__res_high_po_0p35 l=77 ; 73 kohm, its 5 uA adds to ib
+* vgate is the Vgs of xmgref scaled by 1.49 through xrgtop and xrgbot. xmgref runs
+* at about 4 uA/um, below the density of the ib diode, which gives vgate a tempco
+* near +0.2 mV/K against the varactor's own drift. The 100 uA feed recharges
+* the varactor gates quickly after a change of amplitude.
+xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=22 ad=31.9 as=33.35 pd=6.38 ps=26.1 ; about 100 uA, long so that it moves little with the supply
+xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
+xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=84.5 ; 80 kohm
+xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
 
 * varactors
 xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
 xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
-xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, far above the tank impedance
-xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, far above the tank impedance
+xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=2 ; 2 kohm, settles the gate bias within a few ns at a small cost in Q
+xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=2 ; 2 kohm, settles the gate bias within a few ns at a small cost in Q
 xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
 xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
 Cw_well vctrl vss 100f ; wire estimate, with the n-well junction that the pfet model lacks

@@ -31,3 +31,19 @@ In the ``pfd_cp`` bench, with the pump's switches as load, T_ped is 1.33 ns at t
 is still over the 1.6 ns and 2.0 ns bounds, and fast has no room left to trade. Closing
 it needs less gate delay between the ramp and the pedestal flip-flops' reset, for
 example a ramp detector that drives the reset directly.
+
+The reset path was then shortened. The ramp now drives two nfets of a transistor-level
+gate, pedrstb = !(ramp idle + u d pedoff + enb), which drives the pedestal flip-flops'
+reset directly, so the ``inv_1``, ``nor2_1`` and ``a311oi_1`` in that path are gone. The
+first sizing of this gate had a strong pfet stack (three 2 um pfets in series against
+two 0.5 um nfets), meant to detect the ramp near vdd - |Vtp|. With the pump as load it
+gave T_ped of 1.58 ns at tt, 1.95 ns at slow and 1.34 ns at fast, a spread of 1.45. A
+high threshold sits where the ramp is flat, and at 1.71 V and 125 C it moved later, not
+earlier. A 4 um pfet stack made the slow corner worse (1.93 ns at the shorter resistor
+that gave 1.71 ns).
+
+Widening the ramp's pfet charger from 2 um to 6 um, so that its slow-corner
+on-resistance no longer adds to the RC, and turning the ratio round (2 um nfets against
+1 um pfets, so the ramp is detected low where it is steep) brought the spread down to
+1.33. With the resistor at 10.4 um the same probe gave 1.43 ns at slow, 1.08 ns at fast,
+1.40 ns at slow process cold and 1.27 ns at fast process hot on 1.71 V.

@@ -13,8 +13,26 @@ is about twice the 0.4% seen with an ideal reference, because ib_vco itself
 moves with temperature and supply and the tank common mode follows the pair
 current.
 
-This is not fixed yet. The candidate fixes are a higher tank common mode
-(a longer or narrower nfet pair) so that the window straddles the steep part
-of the C-V curve, and a larger varactor once the curve is centred. Either
-raises Kvco above the 140 MHz/V measured now, which the pump current must
-then absorb.
+The third cut holds vgate steadier (see the varactor bias note), which cut the
+drift and moved the window back toward the middle of the curve at the fast
+corner. The bench now prints these figures at vmid.
+
+==========  ========  ==========  ============  =========  ================
+Corner      Reach up  Reach down  Drift         Margin     Second cut margin
+==========  ========  ==========  ============  =========  ================
+tt          1.61%     1.91%       0.76%         +0.14%     +0.05%
+slow        1.33%     2.50%       1.25%         -0.61%     -0.88%
+fast        1.59%     1.65%       0.81%         +0.08%     -0.70%
+slow cold   2.57%     0.91%       1.25%         -1.03%     -1.25%
+fast hot    1.11%     2.18%       0.81%         -0.41%     -0.98%
+==========  ========  ==========  ============  =========  ================
+
+Slow cold is ``--corner slow --at temp=-40`` and fast hot is ``--corner fast
+--at temp=125 --at vdd=1.71``.
+
+This is still not met at slow and at both crossings, and the margin at tt and fast is thin. At slow
+the upward reach is short, so the window sits high on the varactor curve there,
+and the drift is largest because the tail, which is in triode, moves the
+current most there. The next step is a tail that
+runs out of triode, which needs a lower stack voltage at the pair current, and
+then a vgate that rises a little more at slow so that the window is centred.
