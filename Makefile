@@ -13,7 +13,7 @@ all: build
 
 build: rtl
 
-test: build test-python test-rtl
+test: build test-python test-rtl test-cosim
 
 test-python:
 	$(PYTHON) -m pytest -q tests

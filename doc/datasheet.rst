@@ -90,3 +90,35 @@ Registers
    * - lane_en
      - 1
      - Lane clocks run when lane_en is set, the loop is locked and the reference is present.
+
+Loop parameters
+---------------
+
+The oscillator's gain came out near 157 MHz/V at vmid in the schematic (vco bench, tt, band 7),
+against a first cut of 66 MHz/V, because each band must reach a band error plus the oscillator's
+fixed-band drift both ways from vmid. The pump was halved to keep the product of gain and pump
+current near that of the first cut, and the filter was recomputed from the measured gain and the varactor
+load on vctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Reference
+     - 100 MHz
+   * - Oscillator
+     - 2.5 to 2.625 GHz in 16 bands about 1.3% apart; a set band bit switches its capacitor out,
+       so a higher code runs faster
+   * - Kvco at vmid
+     - about 157 MHz/V at tt (136 to 191 MHz/V over bands at tt, slow and fast)
+   * - Pump
+     - Icp = 100 uA each way, four cascoded halves of 50 uA
+   * - Filter
+     - C1 375 pF, R1 4.84 kohm, C2 14.6 pF, R3 22 kohm, C3 0.1 pF plus about 1.4 pF of varactor
+       load
+   * - Divider
+     - Moduli 16 to 31 (16 + p), 23 to 29 used; p takes effect two output cycles after it changes
+   * - vmid
+     - 0.825 V from a bandgap-style reference in the bias

@@ -1,8 +1,8 @@
 * filter: third-order passive loop filter
 
-* Values are for Kvco = 157 MHz/V at vmid and Icp = 100 uA, which keeps their product
-* near the plan's 13 mA MHz/V (736 kHz, 61 degrees). The oscillator's varactor wells put
-* about 1.4 pF on vctrl, so that load is most of C3 and the MIM here only tops it up.
+* Values are for Kvco = 157 MHz/V at vmid and Icp = 100 uA, for about 750 kHz and 61 degrees.
+* The oscillator's varactor wells put about 1.4 pF on vctrl, so that load is most of C3 and
+* the MIM here only tops it up.
 * Every device below takes its size from these parameters.
 .subckt filter vss in out r1=4.84k c1=375p c2=14.6p r3=22k c3=0.1p
 

@@ -1,0 +1,81 @@
+Rows still missed after three attempts
+======================================
+
+Three rows were worked on three times each and still miss. They stay in signoff/pending with the
+best figure below until the whole specification is built, and each attempt's detail is in the
+failure notes named beside it. Every figure is from the schematic, in ``signoff sim`` runs of the
+row's bench.
+
+Static phase error (pfd_cp, 10 mismatch samples at tt, at most 100 ps)
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - Halves steered between out and vmid, 200 uA pump.
+     - 125.6 ps at tt with no mismatch (126 ps at out = 1.20 V), 224 ps at slow. Charge sharing on
+       the steering nodes (pump_source_switching.rst).
+   * - 2
+     - Dump node held at out by two unity-gain amplifiers, 100 uA pump, RC pedestal delay.
+     - 49 / 38 / 62 ps at tt / slow / fast; 29.9 to 122.9 ps over the 10 samples, one over.
+       The up current's spread (sigma 8.3 uA against 3.1 uA down) sets the worst sample.
+   * - 3
+     - Pedestal reset driven straight from the ramp detector.
+     - 28 / 36 / 40 ps at tt / slow / fast; 26 to 187 ps over the 10 samples, two over. The two
+       worst samples also showed a mis-paired pulse width in the bench, which is not explained yet
+       (pfd_pedestal_delay.rst, pump_steering_crossing.rst).
+
+Best figure: 122.9 ps worst sample (attempt 2).
+
+Band reach after calibration (vco, band_reach row, at least 0)
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - Varactor gates on the tank, nfet tail.
+     - reach_margin_pct -0.76 at tt; reach up only 0.9 band step (vco_reach_margin.rst).
+   * - 2
+     - Varactors AC-coupled, gates biased from a supply divider.
+     - +0.05 at tt, drift 1.02% (vco_varactor_bias.rst). Corners not run.
+   * - 3
+     - Gate bias from a scaled nfet Vgs, stiffer tail bias.
+     - +0.14 / -0.61 / +0.08 at tt / slow / fast, -1.03 slow cold. The tail runs in triode at
+       1.71 V, so the current and the drift follow the supply (vco_supply_drift.rst,
+       vco_slow_cold_headroom.rst).
+
+Best figure: -0.61% at slow (attempt 3).
+
+Pedestal width (pfd_cp, 1.0 to 1.6 ns at every corner)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - Ramp charged by the bias current.
+     - 1.29 / 1.55 / 1.05 ns at tt / slow / fast, and it follows the bias current, which moves from
+       0.68 to 1.46 of nominal at the crossings.
+   * - 2
+     - RC delay of res_high_po and a MOS gate capacitor.
+     - 1.33 / 1.70 / 1.05 ns; slow over the limit (pfd_pedestal_delay.rst).
+   * - 3
+     - Ramp detector drives the pedestal reset directly.
+     - 1.23 / 1.57 / 0.956 ns; fast under the limit. The spread of slow over fast is 1.64, more
+       than the window's 1.6, so no resistor fits both ends until the gate delay spread shrinks.
+
+Best figure: 0.956 ns at fast (attempt 3).

@@ -1,0 +1,24 @@
+Loop bench: settling tail of the first settling run
+===================================================
+
+What failed
+-----------
+
+The first settling run at tt lasted 6 us. The loop started 0.47% off in frequency (the preset
+band at vmid), and its 16-cycle means of the corrected edge difference fell from 750 ps to 70 ps
+over the run with a time constant of about 1.5 us. The run passed (mean 72 ps, drift 7.9 ps) only
+because the drift limit is 10 ps.
+
+Cause
+-----
+
+A type-2 loop settles a frequency step with a tail set by the filter's zero, R1 C1, which is
+about 1.8 us here. Acquiring a 0.5% step moves vctrl by about 0.07 V, and the phase error that
+builds up meanwhile decays with that tail.
+
+Fix
+---
+
+The settling run lasts 10 us, the budget for acquisition from 0.7% off in the lock-time estimate, so the
+last 32 cycles are judged well after the tail. The bench picks the preset band nearest the target
+at vmid, as the sequencer's search does, so no corner starts more than half a band step off.
