@@ -45,7 +45,9 @@ def prelude(title):
         ".include %s" % NETLIST,
         ".include %s" % (ROOT / "spice" / "divider.spice"),
         ".include %s" % (ROOT / "spice" / "pll.spice"),
-        ".options method=trap",
+        # The divider's latches keep the default operating-point search from converging at the
+        # fast corner; longer gmin and source stepping find it.
+        ".options method=trap itl1=1000 gminsteps=100 srcsteps=100",
         "Vdd vdd 0 {vdd}",
         "",
     ])
@@ -102,7 +104,7 @@ def oscillator_frequency(columns, settle):
 
 def measure_band(band, vctrl_values, stop=14e-9, name=None):
     name = name or "osc_band%d" % band
-    log = spice_run.run(FOLDER, name, oscillator_deck(name, band, vctrl_values, stop), 1800)
+    log = spice_run.run(FOLDER, name, oscillator_deck(name, band, vctrl_values, stop), 900)
     results = []
     for k in range(len(vctrl_values)):
         path = FOLDER / ("osc%d.dat" % k)
