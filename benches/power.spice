@@ -4,6 +4,9 @@
 
 Vdd vdd 0 {vdd}
 
+* The divider's latches need longer operating-point stepping at the fast corner
+.options itl1=1000 gminsteps=100 srcsteps=100
+
 * reference: 1.8 V square, 300 ps 10-90% edges, 50 ohm into 1 pF of pad
 Vrefsrc refsrc 0 pulse(0 {vdd} 1n 375p 375p 4.625n 10n)
 Rref refsrc ref_in 50

@@ -23,7 +23,44 @@ ports and the registers.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), in a `signoff sim` run of the
+named bench at the named corner on the committed netlists; "tt, slow, fast" means one run at
+each. The model rows wait for the model, and every row that is not met stands in signoff/pending
+with its reason.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Closed loop locks, typical (lock_tt) | locked = 1 | locked = 1: mean 18.9 ps, drift 0.06 ps over the last 32 cycles; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 10 judged | loop bench, tt, two-run form | met |
+| Closed loop locks, every corner (lock_corners) | locked = 1 | slow: locked = 1 (mean 62.0 ps, drift 1.8 ps, 0 wrong counts and signs); fast: judged by the CI run, whose report holds its figures | loop bench, slow and fast | met at slow |
+| Band coverage, low (band_low) | at most 2.5 GHz | 2.354 / 2.243 / 2.459 GHz | vco bench, tt, slow, fast | met |
+| Band coverage, high (band_high) | at least 2.625 GHz | 2.850 / 2.746 / 2.950 GHz | vco bench, tt, slow, fast | met |
+| Band overlap (band_overlap) | at least 0.25 step | 2.30 / 2.20 / 2.35 steps | vco bench, tt, slow, fast | met |
+| Static phase error (static_phase_error) | at most 100 ps, 10 samples | 28 / 36 / 40 ps without mismatch; worst sample 187 ps | pfd_cp bench, tt, slow, fast; tt with 10 samples | pending |
+| Quadrature spacing (quadrature_spacing) | at most 6 ps, 10 samples | 4.63 ps worst sample | quad bench, tt with 10 samples | met |
+| Gating (gating) | at least 0.45 of period | 0.495 / 0.488 / 0.492 | gate bench, tt, slow, fast | met |
+| Power (power) | at most 90 mW | 35.9 mW, logic not included | power bench, tt | met |
+| Reference spur (stretch) | at most -45 dBc | -117 / -119 / -112 dBc with Kvco 120 MHz/V | pfd_cp bench, tt, slow, fast | met |
+| Lock time, jitter, fractional spur, pedestal margin, invariants, bandwidth, phase margin, agreement | | not built | model | pending |
+| Logic bench, reset test, flow | | the MASH alone has its tests | | pending |
+
+Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| gating_sweep | at least 0.45 | 0.475 worst (-40 C, 1.71 V) | gate bench, tt, -40 to 125 C, 1.71 to 1.89 V | met |
+| band_reach | at least 0 % | +0.14 / -0.61 / +0.08 % | vco bench, tt, slow, fast | pending |
+| vmid | at most 30 mV | 3.2 / 4.3 / 2.7 mV | bias bench, tt, slow, fast | met |
+| pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 1 uV | pfd_en bench, tt, slow, fast | met |
+| divider_counts | 0 wrong | 0 / 11 / 0 | divider bench, tt, slow, fast | pending |
+| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.22 to 1.23 / 1.55 to 1.57 / 0.956 to 0.984 ns | pfd_cp bench, tt, slow, fast | pending (min) |
+
+The loop bench at tt also prints the loop's own gain and phase from an .ac run of the filter cell
+with the oscillator gain and pump current measured in the same run: crossover 426 kHz, closed-loop bandwidth 621 kHz and phase margin 66.8 degrees at Kvco 144 MHz/V and Icp 102 uA (tt), and 909 kHz and 63.6 degrees at slow, where Kvco is 167 MHz/V. The filter was sized for 157 MHz/V, the vco bench's figure, and the difference between the two gain figures stands in signoff/pending.
+
+![Preset band](doc/tuning_tt.png) ![Settling run](doc/lock_transient_tt.png)
+
+The two plots come from `python3 doc/plots.py RUN_FOLDER tt` on the loop bench's run folder.
+
 
 ## Layout of the repository
 
