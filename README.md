@@ -31,7 +31,7 @@ with its reason.
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | Closed loop locks, typical (lock_tt) | locked = 1 | locked = 1: mean 18.9 ps, drift 0.06 ps over the last 32 cycles; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 10 judged | loop bench, tt, two-run form | met |
-| Closed loop locks, every corner (lock_corners) | locked = 1 | slow: locked = 1 (mean 62.0 ps, drift 1.8 ps, 0 wrong counts and signs); fast: judged by the CI run, whose report holds its figures | loop bench, slow and fast | met at slow |
+| Closed loop locks, every corner (lock_corners) | locked = 1 | slow: locked = 1 (mean 62.0 ps, drift 1.8 ps, 0 wrong counts and signs); fast: no figure, the bench stops in its vctrl load run (see signoff/pending) | loop bench, slow and fast | pending |
 | Band coverage, low (band_low) | at most 2.5 GHz | 2.354 / 2.243 / 2.459 GHz | vco bench, tt, slow, fast | met |
 | Band coverage, high (band_high) | at least 2.625 GHz | 2.850 / 2.746 / 2.950 GHz | vco bench, tt, slow, fast | met |
 | Band overlap (band_overlap) | at least 0.25 step | 2.30 / 2.20 / 2.35 steps | vco bench, tt, slow, fast | met |
