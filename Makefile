@@ -10,10 +10,11 @@ CORNER ?= tt
 all: build
 
 -include rtl/Makefile.inc
+-include model/Makefile.inc
 
-build: rtl
+build: rtl model
 
-test: build test-python test-rtl test-cosim
+test: build test-python test-rtl test-cosim test-model
 
 test-python:
 	$(PYTHON) -m pytest -q tests
