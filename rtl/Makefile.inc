@@ -8,11 +8,14 @@ IVERILOG_FLAGS ?= -g2012 -Wall
 COSIM_TIMEOUT ?= 900
 
 MASH_SOURCES := rtl/mash.sv
-RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping
+LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
+LOGIC_TEST_HELPERS := tests/logic_plant_tb.sv
+RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping \
+             test_watchdog test_counter test_lock_detect test_coil_logic
 RTL_COSIM := mash_cosim divider_behav
 COSIM_CASES := cosim_mash cosim_divider
 
-.PHONY: rtl test-rtl test-cosim
+.PHONY: rtl test-rtl test-cosim lint-rtl
 
 rtl: $(RTL_COSIM:%=$(RTL_BUILD)/%.vvp) $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 
@@ -25,14 +28,25 @@ $(RTL_BUILD)/mash_cosim.vvp: $(MASH_SOURCES) model/mash_cosim.sv | $(RTL_BUILD)
 $(RTL_BUILD)/divider_behav.vvp: $(MASH_SOURCES) model/divider_behav.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s divider_behav -o $@ $^
 
-$(RTL_BUILD)/test_%.vvp: $(MASH_SOURCES) tests/test_%.sv | $(RTL_BUILD)
+$(RTL_BUILD)/test_%.vvp: $(LOGIC_SOURCES) $(LOGIC_TEST_HELPERS) tests/test_%.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s test_$* -o $@ $^
+
+$(RTL_BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tests/logic_reset_tb.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o $@ $^
 
 # Every test runs, and the target fails if any of them failed
 test-rtl: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 	@failed=0; \
 	for test in $(RTL_TESTS); do \
 	    $(VVP) -n $(RTL_BUILD)/$$test.vvp || failed=1; \
+	done; \
+	exit $$failed
+
+# Every module on its own, with no warning
+lint-rtl:
+	@failed=0; \
+	for module in $(basename $(notdir $(LOGIC_SOURCES))); do \
+	    verilator --lint-only -Wall $(LOGIC_SOURCES) --top-module $$module || failed=1; \
 	done; \
 	exit $$failed
 

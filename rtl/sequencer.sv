@@ -52,6 +52,7 @@ module sequencer (
     logic        verifying;
     logic        stepped;
     logic        retried;
+    logic        failing;
     logic        ref_lost_sync;
     logic        word_valid;
     logic        loop_closed;
@@ -85,7 +86,7 @@ module sequencer (
             stepped     <= 1'b0;
             retried     <= 1'b0;
             band        <= BAND_MIDDLE;
-            cal_fail    <= 1'b0;
+            failing     <= 1'b0;
             count_start <= 1'b0;
             restart     <= 1'b0;
         end else begin
@@ -101,7 +102,7 @@ module sequencer (
                 state    <= PRESET;
                 restart  <= 1'b1;
                 retried  <= 1'b0;
-                cal_fail <= 1'b0;
+                failing <= 1'b0;
             end else begin
                 case (state)
                     START: begin
@@ -119,7 +120,7 @@ module sequencer (
                         timer   <= SETTLE_LAST;
                         if (!word_valid) begin
                             state    <= FAILED;
-                            cal_fail <= 1'b1;
+                            failing <= 1'b1;
                         end else if (override_en) begin
                             state     <= SETTLE;
                             band      <= override_band;
@@ -141,7 +142,7 @@ module sequencer (
                         timer <= SETTLE_LAST;
                         if (count_timed_out) begin
                             state    <= FAILED;
-                            cal_fail <= 1'b1;
+                            failing <= 1'b1;
                         end else if (!verifying) begin
                             state     <= SETTLE;
                             band      <= band_decided;
@@ -150,7 +151,7 @@ module sequencer (
                         end else if (count > VERIFY_STEP && !stepped && !override_en) begin
                             if (band == 4'd0) begin
                                 state    <= FAILED;
-                                cal_fail <= 1'b1;
+                                failing <= 1'b1;
                             end else begin
                                 state   <= SETTLE;
                                 band    <= band - 4'd1;
@@ -158,7 +159,7 @@ module sequencer (
                             end
                         end else if (count >= VERIFY_HIGH || count <= VERIFY_LOW) begin
                             state    <= FAILED;
-                            cal_fail <= 1'b1;
+                            failing <= 1'b1;
                         end else begin
                             state <= CLOSE;
                         end
@@ -175,7 +176,7 @@ module sequencer (
                     end else if (timer == 12'd0) begin
                         if (retried) begin
                             state    <= FAILED;
-                            cal_fail <= 1'b1;
+                            failing <= 1'b1;
                         end else begin
                             state   <= PRESET;
                             restart <= 1'b1;
@@ -193,7 +194,7 @@ module sequencer (
                     end else if (timer == 12'd0) begin
                         if (retried) begin
                             state    <= FAILED;
-                            cal_fail <= 1'b1;
+                            failing <= 1'b1;
                         end else begin
                             state   <= PRESET;
                             restart <= 1'b1;
@@ -207,7 +208,7 @@ module sequencer (
                         state    <= PRESET;
                         restart  <= 1'b1;
                         retried  <= 1'b0;
-                        cal_fail <= 1'b0;
+                        failing <= 1'b0;
                     end
 
                     default: state <= START;
@@ -217,19 +218,21 @@ module sequencer (
     end
 
     // Outputs
-    // They follow the state one cycle late, so each is a clean flip-flop output.
+    // They follow the state one cycle late and together, each from its own flip-flop.
     assign loop_closed = (state == CLOSE) || (state == LOCK_WAIT) || (state == LOCKED)
                          || (state == HOLD);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            preset <= 1'b1;
-            pfd_en <= 1'b0;
-            locked <= 1'b0;
+            preset   <= 1'b1;
+            pfd_en   <= 1'b0;
+            locked   <= 1'b0;
+            cal_fail <= 1'b0;
         end else begin
-            preset <= !loop_closed;
-            pfd_en <= loop_closed;
-            locked <= (state == LOCKED);
+            preset   <= !loop_closed;
+            pfd_en   <= loop_closed;
+            locked   <= (state == LOCKED);
+            cal_fail <= failing;
         end
     end
 
