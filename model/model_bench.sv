@@ -1,0 +1,572 @@
+`timescale 1ns / 1fs
+
+// Model bench: the logic closed around the block models.
+//
+//   loop_model +params=FILE +run=scenarios [+scenario=NAME]
+//       every scenario (or one), then lock_time_us, ped_margin_ps,
+//       invariant_failures, scenario_failures and a PASS or FAIL line each
+//   loop_model +params=FILE +run=spur +out=FILE [+int_word=25] [+frac_word=N]
+//              [+mode=pedestal|conventional] [+cycles=65536] [+settle_us=20]
+//       locks, settles, then writes one line per reference cycle:
+//       cycle, oscillator phase less N times the reference (cycles), divider
+//       edge less reference edge (s), vctrl (V)
+//   loop_model +params=FILE +run=step +out=FILE +step_s=STEP [+step_after_us=20]
+//              [+int_word=25] [+frac_word=N] [+cycles=1000] [+before=50]
+//       locks, then delays the reference by STEP and writes from before
+//       cycles ahead of the step: cycle (0 at the step), time (s), vctrl (V),
+//       divider edge less reference edge (s), oscillator phase less N times the
+//       reference (s of oscillator time)
+//
+// A fatal error (parameter file, lost lock during a record, build) exits
+// non-zero.
+
+module model_bench;
+
+    import loop_model_pkg::*;
+
+    logic        rst_n = 0;
+    logic        reg_write = 0;
+    logic [1:0]  reg_addr = 0;
+    logic [15:0] reg_data = 0;
+    logic        ref_clk, div_clk, win;
+    logic [3:0]  p, band;
+    logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
+
+    coil_logic logic_core (.*);
+
+    loop_plant plant (
+        .ref_clk(ref_clk), .div_clk(div_clk), .win(win), .rst_n(rst_n),
+        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(ped_en), .gate_en(gate_en)
+    );
+
+    localparam real REF_PERIOD_NS = 10.0;
+    localparam real LOCK_LIMIT_US = 60.0;
+    localparam real GATE_LATENCY_NS = 4.0;
+
+    string params_file;
+    model_params base_params;
+
+    // Results
+    int invariant_failures = 0;
+    int scenario_failures = 0;
+    string scenario_name = "";
+    int scenario_errors;
+    real lock_time_us = -1.0;
+    real largest_lead = 0.0;
+    bit margin_open = 0;
+    int locked_band = -1;
+    real reset_release_ns;
+
+    // Reference outage, for the watchdog checks
+    bit reference_stopped = 0;
+    bit band_frozen_check = 0;
+    logic [3:0] band_frozen;
+
+    function automatic void invariant_fail(string message);
+        invariant_failures++;
+        $display("ASSERT FAIL %s: %s at %.3f us", scenario_name, message, $realtime / 1000.0);
+    endfunction
+
+    function automatic void scenario_fail(string message);
+        scenario_errors++;
+        $display("  %s: %s at %.3f us", scenario_name, message, $realtime / 1000.0);
+    endfunction
+
+    // Invariants
+
+    // Lanes stay gated until lock, and close once lock falls
+    always @(posedge gate_en)
+        if (!lock || ref_lost)
+            invariant_fail("gate_en high without lock");
+
+    always @(posedge plant.lanes_open)
+        if (!lock)
+            invariant_fail("lane gate opened without lock");
+
+    always @(negedge lock) begin
+        #(GATE_LATENCY_NS);
+        if (plant.lanes_open && !lock)
+            invariant_fail("lanes still running after lock fell");
+    end
+
+    // ref_lost only for a stopped reference
+    always @(posedge ref_lost)
+        if (!reference_stopped)
+            invariant_fail("ref_lost raised with the reference running");
+
+    // Band frozen while the reference is gone
+    always @(band)
+        if (band_frozen_check && band != band_frozen)
+            invariant_fail("band code changed while the reference was lost");
+
+    // Edge differences while locked in pedestal mode
+    always @(plant.cycle_done)
+        if (margin_open && lock && ped_en && !reference_stopped) begin
+            if (plant.last_lead > largest_lead)
+                largest_lead = plant.last_lead;
+            if (-plant.last_lead > largest_lead)
+                largest_lead = -plant.last_lead;
+        end
+
+    real lock_rise_ns;
+
+    always @(posedge lock) begin
+        lock_rise_ns = $realtime;
+        if (scenario_name != "")
+            margin_open = 1;
+    end
+
+    // Stimulus
+
+    task automatic power_up(model_params values);
+        rst_n = 0;
+        reg_write = 0;
+        reference_stopped = 0;
+        band_frozen_check = 0;
+        margin_open = 0;
+        plant.configure(values, 3.0e-9);
+        #(20 * REF_PERIOD_NS);
+        @(posedge ref_clk);
+        #(REF_PERIOD_NS / 4);
+        rst_n = 1;
+        reset_release_ns = $realtime;
+    endtask
+
+    task automatic write_register(logic [1:0] address, logic [15:0] data);
+        margin_open = 0;
+        @(posedge ref_clk);
+        #1;
+        reg_write = 1;
+        reg_addr = address;
+        reg_data = data;
+        @(posedge ref_clk);
+        #1;
+        reg_write = 0;
+    endtask
+
+    task automatic run_us(real microseconds);
+        #(microseconds * 1000.0);
+    endtask
+
+    // Waits for lock up to a limit; returns the time taken or -1
+    task automatic wait_lock(real limit_us, output real taken_us);
+        real start = $realtime;
+        while (!lock && $realtime - start < limit_us * 1000.0)
+            #(REF_PERIOD_NS);
+        taken_us = lock ? (lock_rise_ns - start) / 1000.0 : -1.0;
+    endtask
+
+    task automatic wait_cal_fail(real limit_us, output bit seen);
+        real start = $realtime;
+        while (!cal_fail && $realtime - start < limit_us * 1000.0)
+            #(REF_PERIOD_NS);
+        seen = cal_fail;
+    endtask
+
+    function automatic model_params scenario_params();
+        model_params copy = new(params_file);
+        return copy;
+    endfunction
+
+    // Average oscillator frequency against N f_ref over a stretch
+    task automatic check_frequency(real n_expected, real microseconds);
+        real phase_start = plant.phase, time_start = $realtime, ratio;
+        run_us(microseconds);
+        ratio = (plant.phase - phase_start) / (($realtime - time_start) * 1e-9) / plant.params.get("f_ref_hz");
+        if (ratio - n_expected > 1e-4 * n_expected || n_expected - ratio > 1e-4 * n_expected)
+            scenario_fail($sformatf("oscillator at %.5f times f_ref, want %.5f", ratio, n_expected));
+    endtask
+
+    task automatic expect_locked_running();
+        if (!lock) scenario_fail("not locked");
+        if (!gate_en) scenario_fail("gate_en low while locked");
+        if (!plant.lanes_open) scenario_fail("lanes not running while locked");
+        if (cal_fail) scenario_fail("cal_fail high");
+        if (ref_lost) scenario_fail("ref_lost high");
+    endtask
+
+    task automatic lock_or_fail(string what, output real taken_us);
+        wait_lock(LOCK_LIMIT_US, taken_us);
+        if (taken_us < 0.0)
+            scenario_fail($sformatf("no lock within %.0f us %s", LOCK_LIMIT_US, what));
+    endtask
+
+    // A restart must lock again without a power cycle
+    task automatic relock_or_fail(string what);
+        real taken_us;
+        wait (!lock || cal_fail);
+        wait_lock(LOCK_LIMIT_US, taken_us);
+        if (taken_us < 0.0)
+            invariant_fail($sformatf("no lock after %s without a power cycle", what));
+        if (cal_fail)
+            scenario_fail($sformatf("cal_fail after %s", what));
+    endtask
+
+    // Reference stopped just after a rising edge: within 16 divider edges
+    // ref_lost is up, the pump is off, lock and gate_en are down, and the band
+    // stays where it is until the reference returns
+    task automatic stop_reference_and_check();
+        int edges = 0;
+        @(posedge ref_clk);
+        #0.5;
+        reference_stopped = 1;
+        plant.stop_reference();
+        while (edges < 16) begin
+            @(posedge div_clk);
+            edges++;
+        end
+        #0.2;
+        if (!ref_lost) invariant_fail("ref_lost low 16 divider cycles after the reference stopped");
+        if (pfd_en || plant.pump_on()) invariant_fail("pump not tri-stated 16 divider cycles after the reference stopped");
+        if (lock) invariant_fail("lock high 16 divider cycles after the reference stopped");
+        if (gate_en) invariant_fail("gate_en high 16 divider cycles after the reference stopped");
+        band_frozen = band;
+        band_frozen_check = 1;
+    endtask
+
+    task automatic start_reference();
+        band_frozen_check = 0;
+        plant.start_reference(2.3e-9);
+        @(posedge ref_clk);
+        // ref_lost clears about 16 edges later, and the bench accepts it
+        // falling any time before lock
+        fork
+            begin
+                wait (!ref_lost);
+                reference_stopped = 0;
+            end
+        join_none
+    endtask
+
+    // Cold start to lock, for the scenarios that start in lock
+    task automatic start_locked(model_params values);
+        real taken_us;
+        power_up(values);
+        lock_or_fail("from reset", taken_us);
+        run_us(5.0);
+    endtask
+
+    task automatic expect_cal_fail(real limit_us);
+        bit seen;
+        wait_cal_fail(limit_us, seen);
+        if (!seen) begin
+            invariant_fail("cal_fail never rose");
+            return;
+        end
+        run_us(2.0);
+        if (!cal_fail) invariant_fail("cal_fail fell again");
+        if (pfd_en || plant.pump_on()) invariant_fail("pump not tri-stated after cal_fail");
+        if (gate_en || plant.lanes_open) invariant_fail("lanes not gated after cal_fail");
+        if (lock) invariant_fail("lock high after cal_fail");
+    endtask
+
+    // Scenarios
+
+    task automatic scenario_cold_start();
+        real taken_us;
+        power_up(scenario_params());
+        lock_or_fail("from reset", taken_us);
+        if (taken_us >= 0.0) begin
+            lock_time_us = ($realtime - reset_release_ns) / 1000.0;
+            locked_band = int'(band);
+        end
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.6, 5.0);
+    endtask
+
+    task automatic scenario_band_override();
+        real taken_us;
+        int chosen = locked_band >= 0 ? locked_band : 8;
+        power_up(scenario_params());
+        write_register(2'd2, 16'h10 | 16'(chosen));
+        lock_or_fail("with the band override", taken_us);
+        run_us(5.0);
+        expect_locked_running();
+        if (int'(band) != chosen)
+            scenario_fail($sformatf("band %0d, override %0d", band, chosen));
+        check_frequency(25.6, 5.0);
+    endtask
+
+    task automatic scenario_conventional();
+        start_locked(scenario_params());
+        write_register(2'd3, 16'b10);
+        run_us(1.0);
+        if (ped_en) scenario_fail("ped_en still high");
+        check_frequency(25.6, 10.0);
+        expect_locked_running();
+        write_register(2'd3, 16'b11);
+        run_us(5.0);
+        expect_locked_running();
+    endtask
+
+    task automatic scenario_lanes();
+        start_locked(scenario_params());
+        write_register(2'd3, 16'b01);
+        run_us(0.5);
+        if (gate_en || plant.lanes_open) scenario_fail("lanes still running with lane_en low");
+        if (!lock) scenario_fail("lock fell with lane_en");
+        write_register(2'd3, 16'b11);
+        run_us(0.5);
+        expect_locked_running();
+        check_frequency(25.6, 2.0);
+    endtask
+
+    task automatic scenario_reference_loss();
+        start_locked(scenario_params());
+        margin_open = 0;
+        stop_reference_and_check();
+        run_us(5.0);
+        if (plant.lanes_open) invariant_fail("lanes running with the reference gone");
+        start_reference();
+        relock_or_fail("the reference returned");
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.6, 2.0);
+    endtask
+
+    task automatic scenario_stopped_reference();
+        start_locked(scenario_params());
+        // Stop it mid-cycle this time, a quarter period after the edge
+        @(posedge ref_clk);
+        #(REF_PERIOD_NS / 4);
+        margin_open = 0;
+        stop_reference_and_check();
+        run_us(2.0);
+        if (plant.lanes_open) invariant_fail("lanes running with the reference gone");
+    endtask
+
+    task automatic scenario_register_write();
+        start_locked(scenario_params());
+        write_register(2'd1, 16'd52429);
+        relock_or_fail("a frac_word write");
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.8, 5.0);
+    endtask
+
+    task automatic scenario_relock();
+        start_locked(scenario_params());
+        margin_open = 0;
+        plant.shift_reference(5.0e-9);
+        relock_or_fail("a half-period reference step");
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.6, 2.0);
+    endtask
+
+    task automatic scenario_near_integer();
+        real taken_us;
+        power_up(scenario_params());
+        write_register(2'd1, 16'd1024);
+        lock_or_fail("at 25 + 1/64", taken_us);
+        run_us(20.0);
+        expect_locked_running();
+        check_frequency(25.0 + 1.0 / 64.0, 10.0);
+    endtask
+
+    task automatic scenario_double_write();
+        real taken_us;
+        power_up(scenario_params());
+        // After the bias wait and preset, decision 1 counts from about 2.9 us;
+        // two writes land inside that window
+        run_us(2.0);
+        write_register(2'd1, 16'd39000);
+        run_us(1.0);
+        write_register(2'd1, 16'd39322);
+        // A third write near the end of the restarted search's first window,
+        // where its count is on the way back
+        run_us(0.16 + 2.72);
+        write_register(2'd1, 16'd39322);
+        lock_or_fail("after three writes", taken_us);
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.6, 5.0);
+    endtask
+
+    task automatic scenario_cal_slow();
+        model_params values = scenario_params();
+        power_up(values);
+        plant.vco.scale = 0.9;
+        expect_cal_fail(LOCK_LIMIT_US + 30.0);
+    endtask
+
+    task automatic scenario_cal_fast();
+        model_params values = scenario_params();
+        power_up(values);
+        plant.vco.scale = 1.1;
+        expect_cal_fail(LOCK_LIMIT_US + 30.0);
+    endtask
+
+    task automatic scenario_cal_no_divider();
+        model_params values = scenario_params();
+        power_up(values);
+        plant.divider.running = 0;
+        expect_cal_fail(LOCK_LIMIT_US);
+    endtask
+
+    task automatic scenario_cal_int_word();
+        power_up(scenario_params());
+        write_register(2'd0, 16'd30);
+        expect_cal_fail(10.0);
+    endtask
+
+    task automatic run_scenario(string name);
+        scenario_name = name;
+        scenario_errors = 0;
+        case (name)
+            "cold_start":         scenario_cold_start();
+            "band_override":      scenario_band_override();
+            "conventional":       scenario_conventional();
+            "lanes":              scenario_lanes();
+            "reference_loss":     scenario_reference_loss();
+            "stopped_reference":  scenario_stopped_reference();
+            "register_write":     scenario_register_write();
+            "relock":             scenario_relock();
+            "near_integer":       scenario_near_integer();
+            "double_write":       scenario_double_write();
+            "cal_slow":           scenario_cal_slow();
+            "cal_fast":           scenario_cal_fast();
+            "cal_no_divider":     scenario_cal_no_divider();
+            "cal_int_word":       scenario_cal_int_word();
+            default: $fatal(1, "model: no scenario %s", name);
+        endcase
+        scenario_failures += scenario_errors != 0;
+        $display("%s scenario %s", scenario_errors == 0 ? "PASS" : "FAIL", name);
+    endtask
+
+    // Runs
+
+    string scenarios[$] = '{"cold_start", "band_override", "conventional", "lanes", "reference_loss",
+                             "stopped_reference", "register_write", "relock", "near_integer",
+                             "double_write", "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
+
+    task automatic run_all();
+        string only;
+        int runts;
+        if ($value$plusargs("scenario=%s", only))
+            run_scenario(only);
+        else
+            foreach (scenarios[i])
+                run_scenario(scenarios[i]);
+
+        runts = plant.gate.runts;
+        invariant_failures += runts;
+        $display("lock_time_us = %.3f", lock_time_us);
+        if (largest_lead > 0.0)
+            $display("ped_margin_ps = %.1f",
+                     (plant.pfd.t_ped - largest_lead - plant.pfd.t_d) * 1e12);
+        $display("largest_lead_ps = %.1f", largest_lead * 1e12);
+        $display("invariant_failures = %0d", invariant_failures);
+        $display("scenario_failures = %0d", scenario_failures);
+        $display("failures = %0d", invariant_failures + scenario_failures);
+    endtask
+
+    int record_fd;
+
+    task automatic open_record();
+        string path;
+        if (!$value$plusargs("out=%s", path))
+            $fatal(1, "model: +out=FILE is missing");
+        record_fd = $fopen(path, "w");
+        if (record_fd == 0)
+            $fatal(1, "model: cannot write %s", path);
+    endtask
+
+    task automatic lock_with_words(output int int_word, output int frac_word);
+        real taken_us;
+        int_word = 25;
+        frac_word = 39322;
+        void'($value$plusargs("int_word=%d", int_word));
+        void'($value$plusargs("frac_word=%d", frac_word));
+        power_up(scenario_params());
+        if (int_word != 25)
+            write_register(2'd0, 16'(int_word));
+        if (frac_word != 39322)
+            write_register(2'd1, 16'(frac_word));
+        wait_lock(LOCK_LIMIT_US, taken_us);
+        if (taken_us < 0.0)
+            $fatal(1, "model: no lock at N = %0d + %0d/65536", int_word, frac_word);
+    endtask
+
+    task automatic run_spur();
+        int int_word, frac_word, cycles = 65536;
+        real settle_us = 20.0, n_ratio, phase_start;
+        string mode = "pedestal";
+        scenario_name = "spur";
+        void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("settle_us=%f", settle_us));
+        void'($value$plusargs("mode=%s", mode));
+        if (mode != "pedestal" && mode != "conventional")
+            $fatal(1, "model: +mode=%s is neither pedestal nor conventional", mode);
+        open_record();
+        lock_with_words(int_word, frac_word);
+        if (mode == "conventional")
+            write_register(2'd3, 16'b10);
+        run_us(settle_us);
+        n_ratio = int_word + frac_word / 65536.0;
+
+        @(plant.ref_rose);
+        phase_start = plant.phase;
+        $fdisplay(record_fd, "# cycle phase_cycles lead_s vctrl_v  N = %.10f mode %s", n_ratio, mode);
+        for (int k = 0; k < cycles; k++) begin
+            if (k > 0)
+                @(plant.ref_rose);
+            if (!lock)
+                $fatal(1, "model: lock lost in the spur record at cycle %0d", k);
+            $fdisplay(record_fd, "%0d %.12e %.6e %.9f", k, plant.phase - phase_start - n_ratio * k,
+                      plant.last_lead, plant.vctrl());
+        end
+        $fclose(record_fd);
+        $display("spur_cycles = %0d", cycles);
+    endtask
+
+    task automatic run_step();
+        int int_word, frac_word, cycles = 1000, lead_in = 50;
+        real step_s, step_after_us = 20.0, n_ratio, phase_start, f_ref;
+        scenario_name = "step";
+        if (!$value$plusargs("step_s=%f", step_s))
+            $fatal(1, "model: +step_s=SECONDS is missing");
+        void'($value$plusargs("step_after_us=%f", step_after_us));
+        void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("before=%d", lead_in));
+        if (lead_in < 1)
+            $fatal(1, "model: +before must be at least 1");
+        open_record();
+        lock_with_words(int_word, frac_word);
+        run_us(step_after_us);
+        n_ratio = int_word + frac_word / 65536.0;
+        f_ref = plant.params.get("f_ref_hz");
+
+        @(plant.ref_rose);
+        phase_start = plant.phase;
+        $fdisplay(record_fd, "# cycle time_s vctrl_v lead_s phase_s  N = %.10f step %.6e s", n_ratio, step_s);
+        for (int k = -lead_in; k < cycles; k++) begin
+            if (k > -lead_in)
+                @(plant.ref_rose);
+            if (k == -1)
+                plant.shift_reference(step_s);
+            $fdisplay(record_fd, "%0d %.12e %.9f %.6e %.6e", k, plant.now, plant.vctrl(), plant.last_lead,
+                      (plant.phase - phase_start - n_ratio * (k + lead_in)) / (n_ratio * f_ref));
+        end
+        $fclose(record_fd);
+        $display("step_cycles = %0d", cycles + lead_in);
+    endtask
+
+    initial begin
+        string run;
+        if (!$value$plusargs("params=%s", params_file))
+            $fatal(1, "model: +params=FILE is missing");
+        base_params = new(params_file);
+        if (!$value$plusargs("run=%s", run))
+            $fatal(1, "model: +run=scenarios|spur|step is missing");
+        case (run)
+            "scenarios": run_all();
+            "spur":      run_spur();
+            "step":      run_step();
+            default:     $fatal(1, "model: +run=%s is not scenarios, spur or step", run);
+        endcase
+        $finish;
+    end
+
+endmodule

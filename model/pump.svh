@@ -1,0 +1,63 @@
+// Split pump: the four half currents against the output voltage, and the
+// measured net charge per cycle against phase error
+
+class pump_model;
+
+    pwl_table up1, up2, down1, down2;
+    pwl_table error_pedestal, error_conventional;
+    real vmid;
+
+    function new(model_params params, real t_d, real t_ped, real t_d_conv);
+        real volts[$], errors[$];
+        int points = params.get_count("pump_points", 2);
+        int error_points = params.get_count("pump_err_points", 2);
+
+        for (int m = 0; m < points; m++)
+            volts.push_back(params.get($sformatf("pump_v_p%0d", m)));
+        up1 = new(params, "pump", volts, "pump_up1_p", "");
+        up2 = new(params, "pump", volts, "pump_up2_p", "");
+        down1 = new(params, "pump", volts, "pump_dn1_p", "");
+        down2 = new(params, "pump", volts, "pump_dn2_p", "");
+
+        for (int e = 0; e < error_points; e++)
+            errors.push_back(params.get($sformatf("pump_err_t_p%0d", e)));
+        error_pedestal = new(params, "pump error", errors, "pump_err_q_p", "");
+        error_conventional = new(params, "pump error", errors, "pump_err_conv_q_p", "");
+        vmid = params.get("vmid_v");
+
+        // Keep only what the half currents do not explain
+        for (int e = 0; e < error_points; e++) begin
+            error_pedestal.y[e] -= ideal_charge(errors[e], vmid, t_d, t_ped, 1'b1);
+            error_conventional.y[e] -= ideal_charge(errors[e], vmid, t_d_conv, t_ped, 1'b0);
+        end
+    endfunction
+
+    // Net current into the filter for the switch states
+    function real current(real vout, bit up, bit up_ped, bit down, bit down_ped);
+        return (up ? up1.value_clamped(vout) : 0.0) + (up_ped ? up2.value_clamped(vout) : 0.0)
+             - (down ? down1.value_clamped(vout) : 0.0) - (down_ped ? down2.value_clamped(vout) : 0.0);
+    endfunction
+
+    // Charge of one cycle from the half currents, for an edge difference
+    // lead (divider edge less reference edge) with both pulses inside one cycle
+    function real ideal_charge(real lead, real vout, real t_d, real t_ped, bit pedestal);
+        real up_time = (lead > 0.0 ? lead : 0.0) + t_d;
+        real down_time = (lead < 0.0 ? -lead : 0.0) + t_d;
+        real up_ped_time, down_ped_time;
+        if (pedestal) begin
+            up_ped_time = up_time > t_ped - (lead < 0.0 ? -lead : 0.0) ? up_time : t_ped - (lead < 0.0 ? -lead : 0.0);
+            down_ped_time = down_time > t_ped - (lead > 0.0 ? lead : 0.0) ? down_time : t_ped - (lead > 0.0 ? lead : 0.0);
+        end else begin
+            up_ped_time = up_time;
+            down_ped_time = down_time;
+        end
+        return up1.value_clamped(vout) * up_time + up2.value_clamped(vout) * up_ped_time
+             - down1.value_clamped(vout) * down_time - down2.value_clamped(vout) * down_ped_time;
+    endfunction
+
+    // Measured charge less the half currents' own, held at the table ends
+    function real error_charge(real lead, bit pedestal);
+        return pedestal ? error_pedestal.value_clamped(lead) : error_conventional.value_clamped(lead);
+    endfunction
+
+endclass
