@@ -17,7 +17,7 @@
 
 * zero
 xr1 in mid vss sky130_fd_pr__res_high_po_1p41 l={r1len}
-xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side} m=16 mult=16
+xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side} m=16
 
 * ripple
 xc2 in vss sky130_fd_pr__cap_mim_m3_1 w={c2side} l={c2side}

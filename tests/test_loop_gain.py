@@ -69,3 +69,64 @@ def test_bad_inputs_fail():
     with pytest.raises(GainError):
         # gain far too small to cross unity in the sweep
         loop_figures(FREQS, z, 1e-15, 66e6, 25, 10e-9)
+
+
+# Load on vctrl from a charge step
+
+from loop_gain import low_frequency_capacitance, step_capacitance  # noqa: E402
+
+F_OSC = 2.5e9
+
+
+def charge_step_waveform(capacitance, dv, step_at, stop, ripple=50e-15, settling=0.0, tau=15e-9):
+    """Pin current for a ramp of dv over 0.5 ns, with a ripple charge at the oscillator frequency
+    and a start-up charge of settling coulombs that decays with tau."""
+    dt = 2e-12
+    times = [k * dt for k in range(int(stop / dt) + 1)]
+    current = []
+    for t in times:
+        ramp = capacitance * dv / 0.5e-9 if step_at <= t < step_at + 0.5e-9 else 0.0
+        wiggle = ripple * 2 * math.pi * F_OSC * math.cos(2 * math.pi * F_OSC * t)
+        current.append(ramp + wiggle + settling / tau * math.exp(-t / tau))
+    edges = [k / F_OSC + 0.1e-12 for k in range(1, int(stop * F_OSC))]
+    return times, current, edges
+
+
+def test_step_capacitance_recovers_the_load():
+    times, current, edges = charge_step_waveform(1.4e-12, 0.04, 40e-9, 80e-9)
+    value, moved = step_capacitance(times, current, edges, (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    assert value == pytest.approx(1.4e-12, rel=0.01)
+    assert moved < 0.01
+    smaller, _ = step_capacitance(*charge_step_waveform(0.7e-12, 0.04, 40e-9, 80e-9),
+                                  (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    assert smaller == pytest.approx(0.7e-12, rel=0.01)
+
+
+def test_step_capacitance_extrapolates_a_settling_pin():
+    # 100 fC still settling with 15 ns against a 56 fC step
+    times, current, edges = charge_step_waveform(1.4e-12, 0.04, 40e-9, 80e-9, settling=100e-15)
+    value, moved = step_capacitance(times, current, edges, (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    assert value == pytest.approx(1.4e-12, rel=0.02)
+    assert moved > 0.05
+
+
+def test_step_capacitance_rejects_bad_input():
+    times, current, edges = charge_step_waveform(1.4e-12, 0.04, 40e-9, 80e-9)
+    with pytest.raises(GainError):
+        # a step the wrong way round gives a negative capacitance
+        step_capacitance(times, [-i for i in current], edges, (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    with pytest.raises(GainError):
+        step_capacitance(times, current, edges[:3], (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    with pytest.raises(GainError):
+        step_capacitance(times, current[:-1], edges, (16e-9, 40e-9), (56e-9, 80e-9), 0.04)
+    with pytest.raises(GainError):
+        step_capacitance(times, current, edges, (16e-9, 40e-9), (56e-9, 80e-9), 0.0)
+
+
+def test_low_frequency_capacitance():
+    z = [complex(0, -1 / (2 * math.pi * f * 390e-12)) for f in FREQS]
+    assert low_frequency_capacitance(FREQS, z) == pytest.approx(390e-12, rel=1e-6)
+    with pytest.raises(GainError):
+        low_frequency_capacitance(FREQS, [complex(5e3, 0)] * len(FREQS))
+    with pytest.raises(GainError):
+        low_frequency_capacitance([], [])

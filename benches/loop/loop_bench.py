@@ -19,6 +19,9 @@ ROOT = Path.cwd()
 F_TARGET = ALPHA * F_REF
 VCTRL_POINTS = [0.45, 0.60, 0.75, 0.825, 0.90, 1.05, 1.20]
 VMID_NOMINAL = 0.825
+LOAD_STEP_V = 0.04
+LOAD_STEP_AT = 56e-9
+LOAD_STOP = 92e-9
 
 
 class BenchError(Exception):
@@ -64,13 +67,13 @@ def bits(value, width):
 
 # Oscillator with its real loads
 
-def oscillator_deck(title, band, vctrl_values, stop, save_divider=False):
+def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=()):
     band_bits = bits(band, 4)
     lines = [prelude(title),
              "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
              "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
              "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
-             "Vctl vctrl 0 %g" % vctrl_values[0]]
+             control_source or "Vctl vctrl 0 %g" % vctrl_values[0]]
     for k, bit in enumerate(band_bits):
         lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
     modulus_bits = bits(INT_WORD - 16, 4)
@@ -88,10 +91,14 @@ def oscillator_deck(title, band, vctrl_values, stop, save_divider=False):
     ]
     commands = []
     for k, value in enumerate(vctrl_values):
-        commands += ["alter Vctl dc=%g" % value,
-                     "tran 2p %g 0 7p" % stop,
-                     "wrdata osc%d.dat v(outp) v(outn) v(divclk) v(vmid)" % k]
+        if control_source is None:
+            commands.append("alter Vctl dc=%g" % value)
+        commands += ["tran 2p %g 0 7p" % stop,
+                     "wrdata osc%d.dat %s" % (k, " ".join(OSCILLATOR_VECTORS + list(vectors)))]
     return "\n".join(lines) + "\n" + control(commands)
+
+
+OSCILLATOR_VECTORS = ["v(outp)", "v(outn)", "v(divclk)", "v(vmid)"]
 
 
 def oscillator_frequency(columns, settle):
@@ -102,31 +109,30 @@ def oscillator_frequency(columns, settle):
     return (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
-def measure_band(band, vctrl_values, stop=14e-9, name=None):
+def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None, vectors=()):
     name = name or "osc_band%d" % band
-    log = spice_run.run(FOLDER, name, oscillator_deck(name, band, vctrl_values, stop), 900)
+    deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors)
+    spice_run.run(FOLDER, name, deck, 900)
     results = []
     for k in range(len(vctrl_values)):
         path = FOLDER / ("osc%d.dat" % k)
-        columns = spice_run.read_columns(path, ["v(outp)", "v(outn)", "v(divclk)", "v(vmid)"])
-        results.append(columns)
-        renamed = FOLDER / ("%s_%d.dat" % (name, k))
-        path.replace(renamed)
-    del log
+        results.append(spice_run.read_columns(path, OSCILLATOR_VECTORS + list(vectors)))
+        path.replace(FOLDER / ("%s_%d.dat" % (name, k)))
     return results
 
 
-def search_band(vmid):
+def search_band(vmid, measured):
     """Binary band search at vmid, as the sequencer does, then the nearer neighbour.
 
     A set band bit switches its capacitor out, so a higher code is a faster oscillator.
+    measured holds the bands already timed at vmid.
     """
     code = 0
-    measured = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        frequency, _ = oscillator_frequency(measure_band(trial, [vmid])[0], 6e-9)
-        measured[trial] = frequency
+        if trial not in measured:
+            measured[trial], _ = oscillator_frequency(measure_band(trial, [vmid])[0], 6e-9)
+        frequency = measured[trial]
         if frequency < F_TARGET:
             code = trial
     if code not in measured:
@@ -155,15 +161,28 @@ def divider_delay(columns, vco_edges):
     return sum(delays) / len(delays), counts
 
 
-def vctrl_load(band, vmid):
-    """Small-signal capacitance of the oscillator's vctrl pin at vmid, for the behavioural model."""
-    text = oscillator_deck("vctrl load", band, [vmid], 1e-9).split(".control")[0]
-    text = text.replace("Vctl vctrl 0 %g" % vmid, "Vctl vctrl 0 dc %g ac 1" % vmid)
-    commands = ["ac lin 1 1meg 1meg", "let cload = -imag(i(Vctl))/(2*pi*1e6)", "print cload"]
-    found = spice_run.figures(spice_run.run(FOLDER, "vctrl_load", text + control(commands), 600))
-    if "cload" not in found or not found["cload"] > 0:
-        raise BenchError("no positive vctrl load from the ac run")
-    return found["cload"]
+def divider_and_load(band, vmid):
+    """Divider delay and count at vmid, and the oscillator's load on vctrl, from one run.
+
+    vctrl steps by LOAD_STEP_V at LOAD_STEP_AT. The charge that the step sends into the pin,
+    with the ripple averaged out and the slow settling of the varactor gate bias extrapolated, is
+    the load that the loop sees. A transient is used because the ac operating point of the
+    symmetric oscillator with the whole divider does not converge at the fast corner.
+    """
+    low, high = vmid - LOAD_STEP_V / 2, vmid + LOAD_STEP_V / 2
+    source = "Vctl vctrl 0 pwl(0 %.5f %.4g %.5f %.4g %.5f)" % (
+        low, LOAD_STEP_AT, low, LOAD_STEP_AT + 0.5e-9, high)
+    columns = measure_band(band, [vmid], stop=LOAD_STOP, name="div_fit", control_source=source,
+                           vectors=["i(Vctl)"])[0]
+    frequency, vco_edges = oscillator_frequency(columns, 6e-9)
+    current = [-i for i in columns["i(Vctl)"]]
+    load, drift = loop_gain.step_capacitance(
+        columns["time"], current, vco_edges,
+        (LOAD_STEP_AT - 24e-9, LOAD_STEP_AT), (LOAD_STOP - 24e-9, LOAD_STOP), LOAD_STEP_V)
+    if drift > 0.2:
+        raise BenchError("vctrl charge far from settled around the step (%.0f%% of the step)" % (drift * 100))
+    delay, counts = divider_delay(columns, vco_edges)
+    return delay, counts, load, drift
 
 
 # Pump and filter
@@ -192,11 +211,13 @@ def pump_currents(vmid):
     return found["iup"], found["idn"]
 
 
-def filter_transimpedance():
+def filter_transimpedance(load):
+    """Filter cell from pump to vctrl, loaded by the oscillator's measured vctrl capacitance."""
     lines = [prelude("filter transimpedance"),
              "Iin 0 in dc 0 ac 1",
              "Rdc in 0 1e12",
-             "Xlf 0 in out filter"]
+             "Xlf 0 in out filter",
+             "Cvco out 0 %.4g" % load]
     commands = ["ac dec 200 1k 1g", "wrdata filter.dat real(v(out)) imag(v(out))"]
     spice_run.run(FOLDER, "filter", "\n".join(lines) + "\n" + control(commands), 600)
     columns = spice_run.read_columns(FOLDER / "filter.dat", ["real(v(out))", "imag(v(out))"])
@@ -204,19 +225,30 @@ def filter_transimpedance():
     return columns["time"], z
 
 
+def preset_voltage():
+    lines = [prelude("vmid at the corner"),
+             "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
+             "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+             "Xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5",
+             "Xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5",
+             "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5"]
+    found = spice_run.figures(spice_run.run(FOLDER, "vmid", "\n".join(lines) + "\n" + control(
+        ["op", "let vmid_op = v(vmid)", "print vmid_op"]), 600))
+    if "vmid_op" not in found:
+        raise BenchError("bias deck printed no vmid")
+    return found["vmid_op"]
+
+
 def main():
     started = time.time()
-    printed = {}
 
     def emit(name, value):
-        printed[name] = value
         print("%s = %.6g" % (name, value), flush=True)
 
     # bias and band preset
-    first = measure_band(8, [VMID_NOMINAL], name="osc_vmid")[0]
-    vmid = first["v(vmid)"][-1]
+    vmid = preset_voltage()
     emit("vmid_v", vmid)
-    band, searched = search_band(vmid)
+    band, _ = search_band(vmid, {})
     emit("preset_band", band)
 
     # oscillator fit in the preset band
@@ -233,27 +265,26 @@ def main():
     emit("kvco_mhz_v", kvco / 1e6)
     emit("f_vmid_ghz", [f for v, f in table if v == 0.825][0] / 1e9)
 
-    # divider delay and count at vmid
-    long_run = measure_band(band, [vmid], stop=60e-9, name="div_fit")[0]
-    _, vco_edges = oscillator_frequency(long_run, 6e-9)
-    delay, counts = divider_delay(long_run, vco_edges)
+    # divider delay and count, and the vctrl load, at vmid
+    delay, counts, cvctrl, drift = divider_and_load(band, vmid)
     if any(c != INT_WORD for c in counts):
         raise BenchError("divider counted %s at modulus %d" % (counts, INT_WORD))
     emit("divider_delay_ps", delay * 1e12)
+    emit("vctrl_load_ff", cvctrl * 1e15)
+    emit("vctrl_load_settling_pct", drift * 100)
 
-    # pump and filter, and the loop's gain and phase
+    # pump and loaded filter, and the loop's gain and phase
     i_up, i_down = pump_currents(vmid)
     icp = (i_up + i_down) / 2
     emit("icp_up_ua", i_up * 1e6)
     emit("icp_dn_ua", i_down * 1e6)
-    freqs, z21 = filter_transimpedance()
+    freqs, z21 = filter_transimpedance(cvctrl)
+    emit("filter_c_total_pf", loop_gain.low_frequency_capacitance(freqs, z21) * 1e12)
     gain = loop_gain.loop_figures(freqs, z21, icp, kvco, ALPHA, T_REF)
     emit("ac_crossover_khz", gain["crossover_hz"] / 1e3)
     emit("ac_bandwidth_khz", gain["bandwidth_hz"] / 1e3)
     emit("ac_phase_margin_deg", gain["phase_margin_deg"])
 
-    cvctrl = vctrl_load(band, vmid)
-    emit("vctrl_load_ff", cvctrl * 1e15)
     result = loop_runs.run_loop(FOLDER, prelude, control, band, vmid, table, delay, emit, cvctrl)
     emit("locked", 1 if result else 0)
     emit("wall_s", time.time() - started)

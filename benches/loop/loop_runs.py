@@ -1,5 +1,7 @@
 """Settling run, transistor cycles and the whole transistor run of the loop bench."""
 
+import bisect
+import math
 import os
 from pathlib import Path
 
@@ -16,6 +18,13 @@ T_VCO = T_REF / ALPHA
 PHASE_ERROR = 200e-12
 STEP_ERROR = 100e-12
 SETTLE_TIME = 10e-6
+PHASE_STEP = 200e-12
+CHECK_EVERY = 0.5e-6
+FIRST_CHECK = 2e-6
+STEP_DRIFT = 3e-12
+ACQUIRE_LIMIT = 8e-6
+RESPONSE_SPAN = 3e-6
+RESPONSE_LIMIT = 5e-6
 TRANSISTOR_CYCLES = 10
 FULL_LIMIT_S = 20 * 60
 PROBE_STEPS = 2000
@@ -78,7 +87,8 @@ def enable(time_on):
 
 # Settling run: transistor loop core, behavioural oscillator and dividers
 
-def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enable_at, stop, extra=()):
+def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enable_at, stop, extra=(),
+                  interactive=False):
     cntl = " ".join("%.4f" % v for v, _ in table)
     freq = " ".join("%.6e" % f for _, f in table)
     lines = [prelude("loop settling run, behavioural oscillator and dividers")]
@@ -105,9 +115,14 @@ def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enab
         ".ic v(vctrl)=%.5g v(xcore.cp_out)=%.5g" % (vinit, vinit),
         ".save v(refclk) v(divclk) v(vctrl) v(xcore.cp_out) v(p0) v(p1) v(p2) v(p3)",
     ]
-    commands = ["tran 5p %.6g 0 50p" % stop,
-                "wrdata settle.dat v(refclk) v(divclk) v(vctrl) v(xcore.cp_out) v(p0) v(p1) v(p2) v(p3)"]
+    if interactive:
+        return "\n".join(lines + [".end", ""])
+    commands = [settling_tran(stop), "wrdata settle.dat " + " ".join(SETTLE_VECTORS)]
     return "\n".join(lines) + "\n" + control(commands)
+
+
+def settling_tran(stop):
+    return "tran 5p %.6g 0 50p" % stop
 
 
 # Whole transistor deck
@@ -156,12 +171,12 @@ def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, p
 # Measurements on a run's waveforms
 
 def value_at(times, values, when):
-    for i in range(1, len(times)):
-        if times[i] >= when:
-            t0, t1 = times[i - 1], times[i]
-            share = 0.0 if t1 == t0 else (when - t0) / (t1 - t0)
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise RunError("no sample at %.4g s" % when)
+    i = bisect.bisect_left(times, when, 1)
+    if i >= len(times):
+        raise RunError("no sample at %.4g s" % when)
+    t0, t1 = times[i - 1], times[i]
+    share = 0.0 if t1 == t0 else (when - t0) / (t1 - t0)
+    return values[i - 1] + share * (values[i] - values[i - 1])
 
 
 def p_codes(columns, div_edges, vdd):
@@ -305,25 +320,16 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
 
-    # settling run
-    text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, SETTLE_TIME)
-    spice_run.run(folder, "settle", text, 3 * 3600, allowed=SHIM_REVERSAL)
-    columns = spice_run.read_columns(folder / "settle.dat", SETTLE_VECTORS)
-    div_all = edges_of(columns, "v(divclk)", vdd)
-    frequency = [oscillator_at(table, value_at(columns["time"], columns["v(vctrl)"], t)) for t in div_all[1:]]
-    moduli = period_moduli(div_all, frequency)
-    latency, wrong = latency_of(moduli, p_codes(columns, div_all, vdd))
-    if wrong:
-        raise RunError("behavioural divider counted %d cycles against p wrongly" % wrong)
-    ref_edges = edges_of(columns, "v(refclk)", vdd, after=enable_at)
-    div_used = [t for t in div_all[1:] if t > enable_at + 1e-9]
-    moduli_used = moduli[len(moduli) - len(div_used):]
-    diffs = lock_measure.pair_edges(ref_edges, div_used, T_REF)
-    figures = lock_measure.lock_figures(diffs, moduli_used, ALPHA, T_VCO)
-    v_settled = columns["v(vctrl)"][-1]
-    emit("settle_latency_cycles", latency)
+    # settling run, stopped once the lock measure is decided
+    settled = settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd)
+    figures, diffs = settled["figures"], settled["diffs"]
+    emit("settle_latency_cycles", settled["latency"])
     emit("settle_mean_ps", figures["mean_s"] * 1e12)
     emit("settle_drift_ps", figures["drift_s"] * 1e12)
+    emit("settle_stop_us", settled["stop"] * 1e6)
+    if settled["step_at"] is not None:
+        emit("step_at_us", settled["step_at"] * 1e6)
+    v_settled = settled["vctrl"]
     emit("settle_vctrl_v", v_settled)
     raw_offset = sum(diffs[-32:]) / 32
 
@@ -347,6 +353,73 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
         raise RunError("transistor run gave %d reference cycles" % len(checks["diffs"]))
     transistor_ok = checks["count_errors"] == 0 and checks["sign_errors"] == 0 and checks["judged"] >= 3
     return lock_measure.is_locked(figures, transistor_ok)
+
+
+def settle_figures(columns, table, enable_at, vdd):
+    """Lock figures of a settling run so far, with the behavioural divider checked against p."""
+    div_all = edges_of(columns, "v(divclk)", vdd)
+    frequency = [oscillator_at(table, value_at(columns["time"], columns["v(vctrl)"], t)) for t in div_all[1:]]
+    moduli = period_moduli(div_all, frequency)
+    latency, wrong = latency_of(moduli, p_codes(columns, div_all, vdd))
+    if wrong:
+        raise RunError("behavioural divider counted %d cycles against p wrongly" % wrong)
+    ref_edges = edges_of(columns, "v(refclk)", vdd, after=enable_at)
+    div_used = [t for t in div_all[1:] if t > enable_at + 1e-9]
+    moduli_used = moduli[len(moduli) - len(div_used):]
+    diffs = lock_measure.pair_edges(ref_edges, div_used, T_REF)
+    figures = lock_measure.lock_figures(diffs, moduli_used, ALPHA, T_VCO)
+    return {"figures": figures, "diffs": diffs, "div_used": div_used, "latency": latency,
+            "vctrl": columns["v(vctrl)"][-1]}
+
+
+def plateau_after(when, ref_delay):
+    """First time after when at which the reference source sits in its low plateau."""
+    k = math.ceil((when - ref_delay - 0.75 * T_REF) / T_REF)
+    return ref_delay + k * T_REF + 0.75 * T_REF
+
+
+def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd):
+    """Settling run in pipe mode: acquire, phase step once locked, stop once locked again.
+
+    The run is looked at every CHECK_EVERY. Once the last 32 cycles meet the lock measure with a
+    drift under STEP_DRIFT, the reference is delayed by PHASE_STEP in its low plateau. Once the
+    response has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run
+    stops. A run that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the
+    step, stops there with its figures.
+    """
+    text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
+                         SETTLE_TIME, interactive=True)
+    session = spice_run.Session(folder, "settle", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    tran = settling_tran(ACQUIRE_LIMIT + RESPONSE_LIMIT + 1e-6)
+    step_at, result = None, None
+    try:
+        session.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        check = plateau_after(enable_at + FIRST_CHECK, ref_delay)
+        while True:
+            reached = session.run_to(check, tran)
+            session.command("wrdata settle.dat " + " ".join(SETTLE_VECTORS))
+            columns = spice_run.read_columns(Path(folder) / "settle.dat", SETTLE_VECTORS)
+            result = settle_figures(columns, table, enable_at, vdd)
+            figures = result["figures"]
+            locked = lock_measure.is_locked(figures, True)
+            if step_at is None:
+                if locked and figures["drift_s"] < STEP_DRIFT:
+                    pulse = [0, vdd, ref_delay + PHASE_STEP, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
+                    session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse))
+                    step_at = reached
+                    check = plateau_after(step_at + RESPONSE_SPAN, ref_delay)
+                    continue
+                if reached >= enable_at + ACQUIRE_LIMIT:
+                    break
+            else:
+                if locked or reached >= step_at + RESPONSE_LIMIT:
+                    break
+            check = plateau_after(reached + CHECK_EVERY, ref_delay)
+    finally:
+        session.close()
+    result["step_at"] = step_at
+    result["stop"] = reached
+    return result
 
 
 def full_run(folder, prelude, control, band, vmid, vdd, emit):

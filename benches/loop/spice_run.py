@@ -1,7 +1,9 @@
 """Writing and running the loop bench's own ngspice decks."""
 
 import re
+import select
 import subprocess
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -79,3 +81,82 @@ def read_columns(path, names):
     if len(columns["time"]) < 2:
         raise SpiceError("%s: fewer than two points" % path)
     return columns
+
+
+class Session:
+    """ngspice in pipe mode, for a transient that is stopped, looked at and resumed.
+
+    Every command is followed by an echo of a marker, and the output up to the marker is checked
+    for the same error lines as a batch run. Stops print 'interrupted', which is expected here.
+    """
+
+    def __init__(self, folder, name, text, timeout_s, allowed=()):
+        self.folder = Path(folder)
+        deck = self.folder / (name + ".spice")
+        deck.write_text(text)
+        self.log = (self.folder / (name + ".log")).open("w")
+        self.allowed = tuple(allowed)
+        self.deadline = time.time() + timeout_s
+        self.count = 0
+        self.started = False
+        self.name = name
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, *lines):
+        self.count += 1
+        marker = "end_of_command_%d" % self.count
+        for line in list(lines) + ["echo " + marker]:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            remaining = self.deadline - time.time()
+            if remaining <= 0:
+                self.close()
+                raise SpiceError("%s: ngspice ran past its time limit" % self.name)
+            ready, _, _ = select.select([self.process.stdout], [], [], min(remaining, 60))
+            if not ready:
+                continue
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SpiceError("%s: ngspice ended during '%s'" % (self.name, lines[0] if lines else ""))
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        for line in output:
+            lowered = line.strip().lower()
+            if "->" in lowered:
+                # the prompt echoes the command itself
+                continue
+            if any(pattern in lowered for pattern in self.allowed):
+                continue
+            if any(lowered.startswith(bad) or (" " + bad) in lowered for bad in BAD_LINES):
+                self.close()
+                raise SpiceError("%s: %s (see %s.log)" % (self.name, line.strip(), self.name))
+        return "".join(output)
+
+    def run_to(self, stop_time, tran):
+        """Run the transient given by tran until just past stop_time, and return the time reached."""
+        self.command("delete all", "stop when time > %.6e" % stop_time)
+        self.command("resume" if self.started else tran)
+        self.started = True
+        found = figures(self.command("let time_reached = time[length(time)-1]", "print time_reached"))
+        if "time_reached" not in found:
+            raise SpiceError("%s: no time reached after the stop at %.4g s" % (self.name, stop_time))
+        return found["time_reached"]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
