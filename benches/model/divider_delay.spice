@@ -1,0 +1,71 @@
+divider_delay: divider chain delay at one modulus, driven by the oscillator
+
+.include header.spice
+.include cells.spice
+.include spice/divider.spice
+
+.param band=7
+.param vctrl=0.825
+.param tvco=390p
+.param tset=6n
+
+vsup vdd 0 {vdd}
+vosc vdd_osc 0 {vdd}
+
+* bias, other outputs loaded by their next stage's diode
+xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdlyload ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* oscillator at its lock point
+vctl vfilt 0 {vctrl}
+rfilt vfilt vctrl 22k
+vb0 d0 0 {vdd*(band-2*floor(band/2))}
+vb1 d1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 d2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 d3 0 {vdd*floor(band/8)}
+rb0 d0 b0 1k
+rb1 d1 b1 1k
+rb2 d2 b2 1k
+rb3 d3 b3 1k
+xvco vdd_osc 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco
+
+* modulus sequence 25, 23, 24, 26, 27, 28, 29, each held for 2.5 of its own output
+* periods, as p = modulus - 16 through the logic's output buffers
+vp0 s0 0 pwl(0 {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+245*tvco} 0 {tset+245*tvco+100p} {vdd} {tset+312.5*tvco} {vdd} {tset+312.5*tvco+100p} 0 {tset+382.5*tvco} 0 {tset+382.5*tvco+100p} {vdd})
+vp1 s1 0 pwl(0 0 {tset+62.5*tvco} 0 {tset+62.5*tvco+100p} {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+180*tvco} 0 {tset+180*tvco+100p} {vdd} {tset+312.5*tvco} {vdd} {tset+312.5*tvco+100p} 0)
+vp2 s2 0 pwl(0 0 {tset+62.5*tvco} 0 {tset+62.5*tvco+100p} {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+312.5*tvco} 0 {tset+312.5*tvco+100p} {vdd})
+vp3 s3 0 pwl(0 {vdd} {tset+62.5*tvco} {vdd} {tset+62.5*tvco+100p} 0 {tset+120*tvco} 0 {tset+120*tvco+100p} {vdd})
+xbp0 s0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
+xbp1 s1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
+xbp2 s2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
+xbp3 s3 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
+
+* divider into the PFD's divider pins
+xdiv vdd 0 ib_cml outp outn p0 p1 p2 p3 divclk divider
+xffu divclk vdd vdd 0 0 vdd vdd qu sky130_fd_sc_hd__dfrtp_1
+xffp divclk vdd vdd 0 0 vdd vdd qp sky130_fd_sc_hd__dfrtp_1
+cwdiv divclk 0 20f
+
+* quadrature divider on the same tank, its converters as wire and gate load
+xquad vdd 0 ib_cml outp outn ip in qp qn quad_div
+cwip ip 0 20f
+cwin in 0 20f
+cwqp qp 0 20f
+cwqn qn 0 20f
+
+.ic v(outp)=1.0 v(outn)=0.8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+* stop at tset + 455 tvco, filled in by the bench
+tran 7p 184n 0 7p
+let vd = v(outp) - v(outn)
+let vq1 = v(xdiv.q1p) - v(xdiv.q1n)
+wrdata divider_delay.dat vd v(divclk) v(xdiv.clk2) vq1 v(xdiv.sync)
+.endc
+
+.end

@@ -1,0 +1,73 @@
+pump_error: net charge of the PFD and split pump per cycle against phase error
+
+.include header.spice
+.include cells.spice
+
+* ped = 1 for pedestal mode, 0 for the conventional PFD
+.param ped=1
+.param vhold=0.825
+.param tref=2n
+
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges
+vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
+rref refs refpad 50
+cpad refpad 0 1p
+xrx vdd 0 refpad ref ref_rx
+
+* logic clock load on ref
+xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
+xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
+cwref ref 0 20f
+cwclk clklog 0 20f
+
+* Divider edges through 50 ohm into the divider's own output buffer. Two cycles in
+* step come first, then one cycle at each phase error in ps (divider edge later by
+* that much, so a positive error is a leading reference):
+* -1000 -600 -400 -200 -100 0 100 200 400 600 1000
+vdiv divs 0 pwl(0 0
++ {tref+0n} 0 {tref+0n+375p} {vdd} {tref+0n+5000p} {vdd} {tref+0n+5375p} 0
++ {tref+10n} 0 {tref+10n+375p} {vdd} {tref+10n+5000p} {vdd} {tref+10n+5375p} 0
++ {tref+20n+-1000p} 0 {tref+20n+-625p} {vdd} {tref+20n+4000p} {vdd} {tref+20n+4375p} 0
++ {tref+30n+-600p} 0 {tref+30n+-225p} {vdd} {tref+30n+4400p} {vdd} {tref+30n+4775p} 0
++ {tref+40n+-400p} 0 {tref+40n+-25p} {vdd} {tref+40n+4600p} {vdd} {tref+40n+4975p} 0
++ {tref+50n+-200p} 0 {tref+50n+175p} {vdd} {tref+50n+4800p} {vdd} {tref+50n+5175p} 0
++ {tref+60n+-100p} 0 {tref+60n+275p} {vdd} {tref+60n+4900p} {vdd} {tref+60n+5275p} 0
++ {tref+70n} 0 {tref+70n+375p} {vdd} {tref+70n+5000p} {vdd} {tref+70n+5375p} 0
++ {tref+80n+100p} 0 {tref+80n+475p} {vdd} {tref+80n+5100p} {vdd} {tref+80n+5475p} 0
++ {tref+90n+200p} 0 {tref+90n+575p} {vdd} {tref+90n+5200p} {vdd} {tref+90n+5575p} 0
++ {tref+100n+400p} 0 {tref+100n+775p} {vdd} {tref+100n+5400p} {vdd} {tref+100n+5775p} 0
++ {tref+110n+600p} 0 {tref+110n+975p} {vdd} {tref+110n+5600p} {vdd} {tref+110n+5975p} 0
++ {tref+120n+1000p} 0 {tref+120n+1375p} {vdd} {tref+120n+6000p} {vdd} {tref+120n+6375p} 0)
+rdiv divs divin 50
+xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+cwdiv div 0 10f
+
+* logic controls through their buffers
+ven ens 0 {vdd}
+vped peds 0 {ped*vdd}
+vpre pres 0 0
+xbufen ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufped peds 0 0 vdd vdd ped_en sky130_fd_sc_hd__buf_2
+xbufpre pres 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+
+* PFD and pump, output held at the lock point
+xpfd vdd 0 ib_dly ref div en ped_en up upb dn dnb upp uppb dnp dnpb win pfd
+xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
+vmeas pout hold 0
+vhold hold 0 {vhold}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+tran 2p 132n 0 2p
+wrdata pump_error.dat i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
+.endc
+
+.end
