@@ -49,8 +49,11 @@ module coil_logic (
     reset_sync div_reset (.clk(div_clk), .rst_n(rst_n), .clk_rst_n(div_rst_n));
 
     // Reference domain
+    // The registers take rst_n directly, so a write on the first edge after the release is kept.
+    // Without a write every register's next value is its reset value, so a release close to an
+    // edge cannot upset them.
     regs registers (
-        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+        .ref_clk(ref_clk), .ref_rst_n(rst_n),
         .reg_write(reg_write), .reg_addr(reg_addr), .reg_data(reg_data),
         .loop_open(preset),
         .div_clk(div_clk), .div_rst_n(div_rst_n),
