@@ -2,11 +2,11 @@
 
 .subckt coil a b ct vss
 
-* series branch, 1 nH and 1.6 ohm a half, Q 10 at 2.56 GHz
-La a na 1n
-Ra na ct 1.6
-Lb b nb 1n
-Rb nb ct 1.6
+* series branch, 2 nH and 3.22 ohm a half, Q 10 at 2.56 GHz
+La a na 2n
+Ra na ct 3.22
+Lb b nb 2n
+Rb nb ct 3.22
 
 * oxide to substrate at each end
 Coxa a sa 50f

@@ -5,39 +5,42 @@
 * tail mirror
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; 100 uA, gate near 0.82 V at every corner and temperature
 xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=2.32 ps=24.5 ; about 570 uA, long so that pbias moves little with the supply
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 ; one sixteenth of the tail width
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.35 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; sixteen times the diode and wide for a low Vdsat at slow and cold
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 ; a quarter of the tail, so the tail carries about 2.3 mA
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; wide for a low Vdsat at slow and cold
 xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, the tail drain couples the second harmonic into pbias
 
 * cross-coupled pairs
-xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.06 pd=1.74 ps=10.32 ; lvt and wide, common mode near 0.8 V leaves the tail its headroom
-xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.06 pd=1.74 ps=10.32 ; lvt and wide, common mode near 0.8 V leaves the tail its headroom
-xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38 ; small to limit the drift of its own capacitance
-xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38 ; small to limit the drift of its own capacitance
+xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
+xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
 
 * tank
 xcoil outp outn ct vss coil
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; sets the middle band near 2.56 GHz
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; sets the middle band near 2.56 GHz
 
 * varactor gate bias
 * vgate is the Vgs of xmgref scaled by 1.49 through xrgtop and xrgbot. xmgref runs
 * at about 4 uA/um, below the density of the ib diode, which gives vgate a tempco
 * near +0.2 mV/K against the varactor's own drift. The 100 uA feed recharges
 * the varactor gates quickly after a change of amplitude.
-xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=22 ad=31.9 as=33.35 pd=6.38 ps=26.1 ; about 100 uA, long so that it moves little with the supply
+xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=4.06 ps=15.26 ; about 100 uA, at the density of xmpd
 xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
 xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=84.5 ; 80 kohm
 xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
 
 * varactors
-xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
-xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, about four times the varactor
-xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=2 ; 2 kohm, settles the gate bias within a few ns at a small cost in Q
-xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=2 ; 2 kohm, settles the gate bias within a few ns at a small cost in Q
-xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
-xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=12.76 ps=26.1 ; sets Kvco near 120 MHz/V
-Cw_well vctrl vss 100f ; wire estimate, with the n-well junction that the pfet model lacks
+xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF, about four times the varactor
+xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF, about four times the varactor
+xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gate bias within a few ns at a small cost in Q
+xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gate bias within a few ns at a small cost in Q
+xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
+xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
+* The pfet model has no well junction, so the two varactor wells (about 170 um2 and
+* 57 um of edge each) take the kit's lightly doped junction to the substrate.
+xdwell vss vctrl sky130_fd_pr__model__parasitic__diode_ps2dn area=340 perim=115
+Cw_vctrl vctrl vss 20f ; wire estimate
 
 * A bank bit high switches its capacitor out, so a higher code runs faster. The
 * inner nodes go to vdd when off to reverse-bias the switch junctions.
@@ -45,36 +48,36 @@ Cw_well vctrl vss 100f ; wire estimate, with the n-well junction that the pfet m
 * bank, bit 0
 xinv0a b0 vss vss vdd vdd g0 sky130_fd_sc_hd__inv_1
 xinv0b g0 vss vss vdd vdd h0 sky130_fd_sc_hd__inv_1
-xc0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 ; 82 fF, one step of about 1%
-xc0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 ; 82 fF, one step of about 1%
-xms0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; on-resistance for a switched Q above 30
+xc0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 ; 41 fF, one step of about 1%
+xc0n outn s0n sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 ; 41 fF, one step of about 1%
+xms0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 ; on-resistance for a switched Q above 30
 xr0p s0p h0 vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, well above the off-state reactance
 xr0n s0n h0 vss sky130_fd_pr__res_high_po_0p35 l=20 ; 19 kohm, well above the off-state reactance
 
 * bank, bit 1
 xinv1a b1 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
 xinv1b g1 vss vss vdd vdd h1 sky130_fd_sc_hd__inv_1
-xc1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95 ; twice bit 0
-xc1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95 ; twice bit 0
-xms1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 ; twice bit 0
+xc1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33 ; twice bit 0
+xc1n outn s1n sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33 ; twice bit 0
+xms1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 ; twice bit 0
 xr1p s1p h1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 xr1n s1n h1 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 
 * bank, bit 2
 xinv2a b2 vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
 xinv2b g2 vss vss vdd vdd h2 sky130_fd_sc_hd__inv_1
-xc2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=12.53 l=12.53 ; four times bit 0
-xc2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=12.53 l=12.53 ; four times bit 0
-xms2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9 ; four times bit 0
+xc2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=8.86 l=8.86 ; four times bit 0
+xc2n outn s2n sky130_fd_pr__cap_mim_m3_1 w=8.86 l=8.86 ; four times bit 0
+xms2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 ; four times bit 0
 xr2p s2p h2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 xr2n s2n h2 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 
 * bank, bit 3
 xinv3a b3 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_2 ; drives the widest switch gate
 xinv3b g3 vss vss vdd vdd h3 sky130_fd_sc_hd__inv_1
-xc3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; eight times bit 0
-xc3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; eight times bit 0
-xms3 s3p g3 s3n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22 ; eight times bit 0
+xc3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=12.66 l=12.66 ; eight times bit 0
+xc3n outn s3n sky130_fd_pr__cap_mim_m3_1 w=12.66 l=12.66 ; eight times bit 0
+xms3 s3p g3 s3n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9 ; eight times bit 0
 xr3p s3p h3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 xr3n s3n h3 vss sky130_fd_pr__res_high_po_0p35 l=20 ; as bit 0
 
