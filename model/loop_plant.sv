@@ -22,6 +22,7 @@ module loop_plant
 
     localparam real NEVER = 1.0e30;
     localparam real LONGEST_STEP = 1e-6;
+    localparam real SETTLE_TIME = 1e-15;
 
     model_params params;
     vco_model vco;
@@ -33,8 +34,8 @@ module loop_plant
     bias_model bias;
 
     bit ready = 0;
-    event replan;
-    logic [8:0] outputs_seen;
+    int plan_changes = 0;
+    real planned_wake;
     logic lanes_open = 0;
 
     // Loop state, seconds and oscillator cycles
@@ -96,26 +97,39 @@ module loop_plant
         div_clk = 0;
         win = 0;
         ready = 1;
-        -> replan;
+        plan_changes++;
     endfunction
 
     // Reference control for the scenarios
     function automatic void stop_reference();
         ref_running = 0;
         ref_rise_at = NEVER;
-        -> replan;
+        plan_changes++;
     endfunction
 
+    // The first edge comes no sooner than the loop's next look
     function automatic void start_reference(real delay);
         ref_running = 1;
         ref_rise_at = $realtime * 1e-9 + delay;
-        -> replan;
+        if (ref_rise_at < planned_wake)
+            ref_rise_at = planned_wake;
     endfunction
 
     function automatic void shift_reference(real step);
+        if (step < 0.0)
+            $fatal(1, "model: the reference can only be delayed");
         if (ref_running)
             ref_rise_at += step;
-        -> replan;
+    endfunction
+
+    function automatic void set_vco_scale(real scale);
+        vco.scale = scale;
+        plan_changes++;
+    endfunction
+
+    function automatic void set_divider_running(bit running);
+        divider.running = running;
+        plan_changes++;
     endfunction
 
     function automatic real frequency();
@@ -207,7 +221,6 @@ module loop_plant
 
         current = pump.current(filter.pump_node(), pfd.up, pfd.up_ped, pfd.down, pfd.down_ped);
         lanes_open = gate.open();
-        outputs_seen = {band, preset, pfd_en, ped_en, gate_en, rst_n};
     endfunction
 
     function automatic real next_quarter();
@@ -215,21 +228,28 @@ module loop_plant
     endfunction
 
     // Event loop
+    // After each clock edge the loop looks again 1 fs later, when the logic
+    // has settled, and it applies the logic's outputs from then. Every other
+    // change of those outputs follows rst_n, which the loop sees at its next
+    // event, never more than half a reference period away.
     initial begin
         real t_next, target, dt, quarter_phase, lane_period;
-        bit timed_out, crossing;
+        int plan;
+        bit crossing, settle;
 
         wait (ready);
+        settle = 0;
         forever begin
             refresh();
 
             // Next scheduled event
-            t_next = now + LONGEST_STEP;
+            t_next = now + (settle ? SETTLE_TIME : LONGEST_STEP);
             if (ref_rise_at < t_next) t_next = ref_rise_at;
             if (ref_fall_at < t_next) t_next = ref_fall_at;
             if (pfd.next_event() < t_next) t_next = pfd.next_event();
             if (divider.next_event() < t_next) t_next = divider.next_event();
             if (clear_at < t_next) t_next = clear_at;
+            planned_wake = t_next;
 
             // Oscillator phase events before it
             target = divider.count_end_phase();
@@ -240,25 +260,19 @@ module loop_plant
             if (crossing)
                 t_next = now + dt;
 
-            // Wait for it, or for the logic
-            timed_out = 0;
-            fork
-                begin
-                    #((t_next - $realtime * 1e-9) > 0.0 ? (t_next - $realtime * 1e-9) * 1e9 : 0.0);
-                    timed_out = 1;
-                end
-                wait ({band, preset, pfd_en, ped_en, gate_en, rst_n} != outputs_seen);
-                @(replan);
-            join_any
-            disable fork;
+            plan = plan_changes;
+            #((t_next - $realtime * 1e-9) > 0.0 ? (t_next - $realtime * 1e-9) * 1e9 : 0.0);
 
-            if (!timed_out) begin
-                advance($realtime * 1e-9 > now ? $realtime * 1e-9 : now);
+            // A scenario changed the loop while it waited
+            if (plan != plan_changes) begin
+                settle = 0;
                 continue;
             end
+
             advance(t_next);
             if (crossing && phase < target)
                 phase = target;
+            settle = 0;
 
             // Reference
             if (ref_rise_at <= now) begin
@@ -268,11 +282,13 @@ module loop_plant
                 ref_rise_at = ref_running ? ref_rise_at + ref_period : NEVER;
                 ref_fall_at = now + 0.5 * ref_period;
                 ref_clk = 1;
+                settle = 1;
                 -> ref_rose;
             end
             if (ref_fall_at <= now) begin
                 ref_fall_at = NEVER;
                 ref_clk = 0;
+                settle = 1;
             end
 
             // Oscillator phase events
@@ -290,6 +306,7 @@ module loop_plant
                     div_clk = 1;
                 end else
                     div_clk = 0;
+                settle = 1;
             end
 
             // PFD resets, and the pump's error term at the end of each cycle

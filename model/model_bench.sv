@@ -130,6 +130,8 @@ module model_bench;
         #(REF_PERIOD_NS / 4);
         rst_n = 1;
         reset_release_ns = $realtime;
+        // The logic takes no write until its reset synchronisers let go
+        repeat (4) @(posedge ref_clk);
     endtask
 
     task automatic write_register(logic [1:0] address, logic [15:0] data);
@@ -168,13 +170,17 @@ module model_bench;
         return copy;
     endfunction
 
-    // Average oscillator frequency against N f_ref over a stretch
+    // Average oscillator frequency against N f_ref, between reference edges
     task automatic check_frequency(real n_expected, real microseconds);
-        real phase_start = plant.phase, time_start = $realtime, ratio;
+        real phase_start, time_start, ratio;
+        @(plant.ref_rose);
+        phase_start = plant.phase;
+        time_start = plant.now;
         run_us(microseconds);
-        ratio = (plant.phase - phase_start) / (($realtime - time_start) * 1e-9) / plant.params.get("f_ref_hz");
-        if (ratio - n_expected > 1e-4 * n_expected || n_expected - ratio > 1e-4 * n_expected)
-            scenario_fail($sformatf("oscillator at %.5f times f_ref, want %.5f", ratio, n_expected));
+        @(plant.ref_rose);
+        ratio = (plant.phase - phase_start) / (plant.now - time_start) / plant.params.get("f_ref_hz");
+        if (ratio - n_expected > 1e-5 * n_expected || n_expected - ratio > 1e-5 * n_expected)
+            scenario_fail($sformatf("oscillator at %.6f times f_ref, want %.6f", ratio, n_expected));
     endtask
 
     task automatic expect_locked_running();
@@ -275,17 +281,26 @@ module model_bench;
         check_frequency(25.6, 5.0);
     endtask
 
+    // The override is the searched band, so the loop can lock in it; the
+    // search would have tried band 8 first, and any other band fails
+    int override_band = -1;
+
+    always @(band)
+        if (override_band >= 0 && int'(band) != override_band)
+            scenario_fail($sformatf("band %0d with the override at %0d", band, override_band));
+
     task automatic scenario_band_override();
         real taken_us;
-        int chosen = locked_band >= 0 ? locked_band : 8;
+        int chosen = locked_band >= 0 ? locked_band : 6;
         power_up(scenario_params());
         write_register(2'd2, 16'h10 | 16'(chosen));
+        @(negedge preset);
+        override_band = chosen;
         lock_or_fail("with the band override", taken_us);
         run_us(5.0);
         expect_locked_running();
-        if (int'(band) != chosen)
-            scenario_fail($sformatf("band %0d, override %0d", band, chosen));
         check_frequency(25.6, 5.0);
+        override_band = -1;
     endtask
 
     task automatic scenario_conventional();
@@ -387,21 +402,21 @@ module model_bench;
     task automatic scenario_cal_slow();
         model_params values = scenario_params();
         power_up(values);
-        plant.vco.scale = 0.9;
+        plant.set_vco_scale(0.9);
         expect_cal_fail(LOCK_LIMIT_US + 30.0);
     endtask
 
     task automatic scenario_cal_fast();
         model_params values = scenario_params();
         power_up(values);
-        plant.vco.scale = 1.1;
+        plant.set_vco_scale(1.1);
         expect_cal_fail(LOCK_LIMIT_US + 30.0);
     endtask
 
     task automatic scenario_cal_no_divider();
         model_params values = scenario_params();
         power_up(values);
-        plant.divider.running = 0;
+        plant.set_divider_running(0);
         expect_cal_fail(LOCK_LIMIT_US);
     endtask
 
@@ -412,8 +427,10 @@ module model_bench;
     endtask
 
     task automatic run_scenario(string name);
+        real largest_before = largest_lead;
         scenario_name = name;
         scenario_errors = 0;
+        largest_lead = 0.0;
         case (name)
             "cold_start":         scenario_cold_start();
             "band_override":      scenario_band_override();
@@ -432,7 +449,10 @@ module model_bench;
             default: $fatal(1, "model: no scenario %s", name);
         endcase
         scenario_failures += scenario_errors != 0;
-        $display("%s scenario %s", scenario_errors == 0 ? "PASS" : "FAIL", name);
+        $display("%s scenario %s (largest locked lead %.1f ps)", scenario_errors == 0 ? "PASS" : "FAIL",
+                 name, largest_lead * 1e12);
+        if (largest_before > largest_lead)
+            largest_lead = largest_before;
     endtask
 
     // Runs
@@ -459,7 +479,6 @@ module model_bench;
         $display("largest_lead_ps = %.1f", largest_lead * 1e12);
         $display("invariant_failures = %0d", invariant_failures);
         $display("scenario_failures = %0d", scenario_failures);
-        $display("failures = %0d", invariant_failures + scenario_failures);
     endtask
 
     int record_fd;
