@@ -51,14 +51,14 @@ xdivload1 divout vdd vdd 0 0 vdd vdd qd1 sky130_fd_sc_hd__dfrtp_1
 xdivload2 divout vdd vdd 0 0 vdd vdd qd2 sky130_fd_sc_hd__dfrtp_1
 cwdiv divout 0 20f
 
-* Converter behind the first divider cell, self-biased, into the second cell's clock
+* Converter behind the CML cells, self-biased, into the first CMOS cell's clock
 vcm cmlp 0 1.4
 vcmn cmln 0 dc 1.4 ac 0
 rcmp cmlp convp 1k
 rcmn cmln convn 1k
-xconv vdd 0 ib_cml convp convn clk2 cml2cmos
-xsecond vdd 0 clk2 0 0 s2out s2mod div23_cmos
-cwclk2 clk2 0 6f
+xconv vdd 0 ib_cml convp convn clk3 cml2cmos
+xthird vdd 0 clk3 0 0 s3out s3mod div23_cmos
+cwclk3 clk3 0 6f
 
 * Filter with its input left to the pump, which is high impedance between pulses
 rfin fin fhold 1t
@@ -82,7 +82,7 @@ alter vdivs dc = $div_th
 
 * receiver output edge, for its slope at the crossing
 tran 5p 3n 0 5p
-wrdata ref_edge.dat v(refout)
+wrdata ref_edge.dat v(refout) v(refpad)
 
 * spectra in the loop's band
 noise v(pump_sense) vac dec 10 10k 50meg
@@ -100,7 +100,7 @@ wrdata ref_rx_noise.dat onoise_spectrum inoise_spectrum
 noise v(divout) vdivs dec 10 10k 20g
 setplot previous
 wrdata div_buffer_noise.dat onoise_spectrum inoise_spectrum
-noise v(clk2) vcmn dec 10 10k 20g
+noise v(clk3) vcmn dec 10 10k 20g
 setplot previous
 wrdata converter_noise.dat onoise_spectrum inoise_spectrum
 

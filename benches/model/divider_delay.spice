@@ -64,8 +64,8 @@ option method=trap
 * stop at tset + 455 tvco, filled in by the bench
 tran 7p 184n 0 7p
 let vd = v(outp) - v(outn)
-let vq1 = v(xdiv.q1p) - v(xdiv.q1n)
-wrdata divider_delay.dat vd v(divclk) v(xdiv.clk2) vq1 v(xdiv.sync)
+let vq2 = v(xdiv.q2p) - v(xdiv.q2n)
+wrdata divider_delay.dat vd v(divclk) v(xdiv.clk3) vq2 v(xdiv.sync)
 .endc
 
 .end

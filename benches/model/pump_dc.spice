@@ -29,6 +29,9 @@ vhold hold 0 0.825
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let vmid_v = v(vmid)
+print vmid_v
 alterparam s1 = 1
 reset
 dc vhold 0.45 1.2 0.125

@@ -15,9 +15,10 @@ xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
 xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdlyload ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* control voltage through the filter's output resistor
+* Control voltage through 1 kohm, as in the oscillator bench: the filter's own 22 kohm
+* with the varactor load would take about 35 ns to settle.
 vctl vfilt 0 {vctrl}
-rfilt vfilt vctrl 22k
+rfilt vfilt vctrl 1k
 
 * band code through 1 kohm drivers
 vb0 d0 0 {vdd*(band-2*floor(band/2))}
@@ -46,25 +47,19 @@ cwqn qn 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=trap
 
-* The varactor bias and the amplitude settle within 10 ns to 0.02 %, so ten periods
-* are timed from there, by the zero crossings of the differential output as in the
-* oscillator bench.
+* Each point is written out for the settled-frequency measure shared with the
+* oscillator bench (benches/osc_measure.py).
 foreach point 0.45 0.6375 0.825 1.0125 1.2
   alterparam vctrl = $point
   reset
-  tran 7p 14.5n 0 7p
+  tran 8p 24n 10n 8p
   let vd = v(outp) - v(outn)
-  let per = 0
-  meas tran per trig vd val=0 td=10n rise=1 targ vd val=0 td=10n rise=11
-  if per <= 0
-    echo "vco_sweep: no oscillation at vctrl $point"
-    quit 1
-  end
-  let f_hz = 10/per
-  echo "vctrl = $point"
-  print f_hz
+  wrdata vco_sweep_{$point}.dat vd
+  destroy $curplot
 end
 .endc
 

@@ -1,0 +1,487 @@
+#!/usr/bin/python3
+"""Model bench: block runs at the corner, the model's parameter file, the model's runs and the jitter budget."""
+
+import cmath
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent / "loop"))
+import block_fits  # noqa: E402
+import jitter_budget  # noqa: E402
+import loop_fit  # noqa: E402
+import osc_measure  # noqa: E402
+import spice_run  # noqa: E402
+import spur_measure  # noqa: E402
+
+ROOT = Path.cwd()
+MODEL = ROOT / "build" / "model" / "loop_model"
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+BANDS = range(16)
+VCTRL_POINTS = [0.45, 0.6375, 0.825, 1.0125, 1.2]
+PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
+ERROR_POINTS_PS = [-1000, -600, -400, -200, -100, 0, 100, 200, 400, 600, 1000]
+ERROR_WARM_CYCLES = 2
+ERROR_FIRST_EDGE = 2e-9
+MODULI = [25, 23, 24, 26, 27, 28, 29]
+DIVIDER_SETTLE = 6e-9
+DIVIDER_HOLD_PERIODS = 2.5
+KICKS = 24
+KICK_SPACING = 7
+KICK_SETTLE = 8e-9
+KICK_CHARGE = 20e-15
+LOAD_CHARGE = 50e-15
+NOISE_POINTS = 8
+SWEEP_CYCLES = 8
+
+# Lock points: every band that reaches these frequencies inside the control window
+F_TARGETS = [2.5e9, 2.5625e9, 2.625e9]
+
+# Icp R1 Kvco / N at the typical corner, the mean over its bands and lock points
+# (model bench, tt, schematic)
+TYPICAL_LOOP_GAIN_HZ = None
+
+SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
+SPUR_CYCLES = 65536
+STEP_S = 100e-12
+STEP_CYCLES = 1500
+WORKERS = 3
+DECK_TIMEOUT_S = 900
+MODEL_TIMEOUT_S = 300
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError("%s is not set; the model bench runs under signoff" % name)
+    return value
+
+
+# Decks
+
+def fill(template, params, stop=None):
+    """A deck of benches/model with the run's includes and .param values filled in."""
+    text = (HERE / (template + ".spice")).read_text()
+    text = text.replace(".include header.spice", ".include %s" % env("SIGNOFF_HEADER"))
+    text = text.replace(".include cells.spice", ".include %s" % env("SIGNOFF_NETLIST"))
+    text = text.replace(".include spice/divider.spice", ".include %s" % (ROOT / "spice" / "divider.spice"))
+    for name, value in params.items():
+        pattern = re.compile(r"^\.param %s=\S+$" % re.escape(name), re.MULTILINE)
+        text, count = pattern.subn(".param %s=%s" % (name, value), text)
+        if count != 1:
+            raise BenchError("%s.spice has no single .param %s line" % (template, name))
+    if stop is not None:
+        text, count = re.subn(r"^tran (\S+) \S+ ", r"tran \g<1> %.4gn " % (stop * 1e9), text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("%s.spice has no single tran line" % template)
+    return text
+
+
+class Runner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.seconds = {}
+
+    def submit(self, name, template, params, stop=None):
+        text = fill(template, params, stop)
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+
+        def job():
+            started = time.time()
+            log = spice_run.run(folder, template, text, DECK_TIMEOUT_S)
+            self.seconds[name] = time.time() - started
+            return folder, log
+        return self.pool.submit(job)
+
+
+# Oscillator
+
+def band_frequencies(folder):
+    result = []
+    for point in VCTRL_POINTS:
+        columns = block_fits.read_table(folder / ("vco_sweep_%g.dat" % point))
+        try:
+            settled = osc_measure.settled(columns["_scale"], columns["vd"], SWEEP_CYCLES)
+        except osc_measure.OscMeasureError as problem:
+            raise BenchError("%s at vctrl %g V: %s" % (folder.name, point, problem))
+        result.append(settled["frequency"])
+    for low, high in zip(result, result[1:]):
+        if not high > low:
+            raise BenchError("%s: frequency does not rise with vctrl (%s)" % (folder.name, result))
+    return result
+
+
+# Loop at one lock point
+
+def open_loop_figures(loop):
+    freqs = jitter_budget.log_grid(10e3, 20e6, 1500)
+    gains = [jitter_budget.open_loop(f, loop) for f in freqs]
+    magnitude = [abs(g) for g in gains]
+    crossover = None
+    for k in range(1, len(freqs)):
+        if magnitude[k - 1] >= 1 > magnitude[k]:
+            crossover = k
+            break
+    if crossover is None:
+        raise BenchError("open loop never crosses unity between 10 kHz and 20 MHz")
+    margin = 180 + math.degrees(cmath.phase(gains[crossover]))
+    while margin > 180:
+        margin -= 360
+    closed = [abs(g / (1 + g)) for g in gains]
+    bandwidth = None
+    for k in range(1, len(freqs)):
+        if closed[k - 1] >= 1 / math.sqrt(2) > closed[k]:
+            bandwidth = freqs[k]
+            break
+    if bandwidth is None:
+        raise BenchError("closed loop never falls 3 dB below 20 MHz")
+    return {"crossover_hz": freqs[crossover], "phase_margin_deg": margin, "bandwidth_hz": bandwidth}
+
+
+def lock_points(table, pump):
+    points = []
+    for band, freqs in table.items():
+        for target in F_TARGETS:
+            if not freqs[0] <= target <= freqs[-1]:
+                continue
+            k = 0
+            while k < len(freqs) - 2 and target > freqs[k + 1]:
+                k += 1
+            kvco = (freqs[k + 1] - freqs[k]) / (VCTRL_POINTS[k + 1] - VCTRL_POINTS[k])
+            vctrl = VCTRL_POINTS[k] + (target - freqs[k]) / kvco
+            up = block_fits.interpolate(pump["v"], pump["up1"], vctrl) + block_fits.interpolate(pump["v"], pump["up2"], vctrl)
+            down = block_fits.interpolate(pump["v"], pump["dn1"], vctrl) + block_fits.interpolate(pump["v"], pump["dn2"], vctrl)
+            points.append({"band": band, "f_vco_hz": target, "vctrl_v": vctrl, "kvco_hz_v": kvco,
+                           "icp_a": (up + down) / 2})
+    if not points:
+        raise BenchError("no band reaches %s Hz inside the control window" % F_TARGETS)
+    return points
+
+
+# Model
+
+def run_model(arguments, name, folder):
+    command = [str(MODEL)] + arguments
+    log = folder / (name + ".log")
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, timeout=MODEL_TIMEOUT_S, text=True)
+    except subprocess.TimeoutExpired:
+        raise BenchError("model %s ran past %d s" % (name, MODEL_TIMEOUT_S))
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.strip().splitlines()[-5:])
+        raise BenchError("model %s exit %d, see %s:\n%s" % (name, result.returncode, log, tail))
+    return result.stdout
+
+
+def model_figures(text, names):
+    found = spice_run.figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("model printed no %s" % ", ".join(missing))
+    return found
+
+
+def main():
+    started = time.time()
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    env("SIGNOFF_HEADER")
+    env("SIGNOFF_NETLIST")
+    if not (MODEL.is_file() and os.access(MODEL, os.X_OK)):
+        raise BenchError("no model binary at %s; build it with make model first" % MODEL)
+
+    def emit(name, value, digits=6):
+        print("%s = %.*g" % (name, digits, value), flush=True)
+
+    # block runs, up to three at once
+    runner = Runner(folder)
+    band7 = runner.submit("vco_b07", "vco_sweep", {"band": 7})
+    error_ped = runner.submit("pump_error_ped", "pump_error", {"ped": 1})
+    error_conv = runner.submit("pump_error_conv", "pump_error", {"ped": 0})
+    band7_folder, _ = band7.result()
+    table = {7: band_frequencies(band7_folder)}
+    t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
+
+    divider_stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULI) * t_vco
+    divider = runner.submit("divider", "divider_delay", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
+                                                         "tset": "%gn" % (DIVIDER_SETTLE * 1e9)}, divider_stop)
+    kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
+    kicks = runner.submit("kicks", "vco_kicks", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
+                                                "tset": "%gn" % (KICK_SETTLE * 1e9),
+                                                "charge": "%gf" % (KICK_CHARGE * 1e15)}, kick_stop)
+    load = runner.submit("vctrl_load", "vctrl_load", {"band": 7, "vctrl": 0.825, "charge": "%gf" % (LOAD_CHARGE * 1e15)})
+    bands = {band: runner.submit("vco_b%02d" % band, "vco_sweep", {"band": band}) for band in BANDS if band != 7}
+    pump_dc = runner.submit("pump_dc", "pump_dc", {})
+    filter_ac = runner.submit("filter_ac", "filter_ac", {})
+    noise = runner.submit("block_noise", "block_noise", {})
+
+    # impulse sensitivity, then the oscillator's noise at points of its cycle
+    kicks_folder, _ = kicks.result()
+    columns = block_fits.read_table(kicks_folder / "vco_kicks.dat")
+    kick_at = block_fits.kick_times(KICK_SETTLE, t_vco, KICKS, KICK_SPACING)
+    isf = block_fits.impulse_sensitivity(columns["_scale"], columns["vd"], kick_at, KICK_CHARGE)
+    points = block_fits.cycle_points(columns["_scale"], columns["v(outp)"], columns["v(outn)"], columns["vd"],
+                                     NOISE_POINTS, KICK_SETTLE - 2 * t_vco)
+    vco_noise = [runner.submit("vco_noise_%d" % k, "vco_noise", {"band": 7, "vctrl": 0.825,
+                                                                 "vp": "%.5f" % vp, "vn": "%.5f" % vn})
+                 for k, (_, vp, vn) in enumerate(points)]
+
+    for band, job in bands.items():
+        band_folder, _ = job.result()
+        table[band] = band_frequencies(band_folder)
+
+    # pump
+    pump_folder, pump_log = pump_dc.result()
+    vmid = spice_run.figures(pump_log).get("vmid_v")
+    if vmid is None:
+        raise BenchError("pump_dc printed no vmid_v")
+    columns = block_fits.read_table(pump_folder / "pump_dc.dat")
+    pump = {"v": columns["_scale"], "up1": columns["up1"], "up2": columns["up2"],
+            "dn1": columns["dn1"], "dn2": columns["dn2"]}
+    if len(pump["v"]) != len(PUMP_POINTS):
+        raise BenchError("pump sweep gave %d points, expected %d" % (len(pump["v"]), len(PUMP_POINTS)))
+
+    errors = {}
+    widths = {}
+    for mode, job in (("ped", error_ped), ("conv", error_conv)):
+        error_folder, _ = job.result()
+        columns = block_fits.read_table(error_folder / "pump_error.dat")
+        times = columns["_scale"]
+        cycles = ERROR_WARM_CYCLES + len(ERROR_POINTS_PS)
+        charges = block_fits.cycle_charges(times, columns["i(vmeas)"], columns["v(ref)"], columns["v(div)"], vdd,
+                                           cycles, T_REF, ERROR_FIRST_EDGE)
+        errors[mode] = charges[ERROR_WARM_CYCLES:]
+        zero = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + ERROR_POINTS_PS.index(0)) * T_REF
+        window = (zero - 1e-9, zero + 1e-9)
+        t_up = block_fits.pulse_width(times, columns["v(up)"], vdd, *window)
+        t_down = block_fits.pulse_width(times, columns["v(dn)"], vdd, *window)
+        widths[mode] = {"t_d": min(t_up, t_down)}
+        if mode == "ped":
+            t_upp = block_fits.pulse_width(times, columns["v(upp)"], vdd, *window)
+            t_dnp = block_fits.pulse_width(times, columns["v(dnp)"], vdd, *window)
+            widths[mode]["t_ped"] = (t_upp + t_dnp) / 2
+    for mode in errors:
+        leads = [lead for lead, _ in errors[mode]]
+        for first, second in zip(leads, leads[1:]):
+            if not second > first:
+                raise BenchError("pump error leads do not rise in %s mode: %s" % (mode, leads))
+
+    # filter and its load
+    filter_folder, _ = filter_ac.result()
+    columns = block_fits.read_table(filter_folder / "filter_ac.dat")
+    y_in = [complex(a, b) for a, b in zip(columns["real(ya)"], columns["imag(ya)"])]
+    y_out = [complex(a, b) for a, b in zip(columns["real(yb)"], columns["imag(yb)"])]
+    lf = block_fits.filter_values(columns["_scale"], y_in, y_out)
+    _, load_log = load.result()
+    step = spice_run.figures(load_log).get("vctrl_step_v")
+    if step is None or not step > 0:
+        raise BenchError("vctrl load run printed no positive step")
+    vctrl_load = LOAD_CHARGE / step
+
+    # divider
+    divider_folder, _ = divider.result()
+    columns = block_fits.read_table(divider_folder / "divider_delay.dat")
+    delays, counts, _ = block_fits.divider_delays(columns["_scale"], columns["vd"], columns["v(divclk)"], vdd,
+                                                  MODULI, DIVIDER_SETTLE)
+
+    # parameter file
+    lines = ["# Model parameters measured by the model bench at corner %s (schematic)" % env("SIGNOFF_CORNER"),
+             "f_ref_hz %.10g" % F_REF, "vdd_v %.6g" % vdd, "vmid_v %.6g" % vmid, "",
+             "vco_points %d" % len(VCTRL_POINTS)]
+    lines += ["vco_v_p%d %.6g" % (k, v) for k, v in enumerate(VCTRL_POINTS)]
+    for band in BANDS:
+        lines += ["vco_f_b%02d_p%d %.10g" % (band, k, f) for k, f in enumerate(table[band])]
+    lines += ["", "pump_points %d" % len(pump["v"])]
+    for m, v in enumerate(pump["v"]):
+        lines += ["pump_v_p%d %.6g" % (m, v)]
+        lines += ["pump_%s_p%d %.6e" % (name, m, pump[name][m]) for name in ("up1", "up2", "dn1", "dn2")]
+    lines += ["", "pump_err_points %d" % len(ERROR_POINTS_PS)]
+    for e in range(len(ERROR_POINTS_PS)):
+        # the pedestal run's measured lead names the point; the conventional run's is within a picosecond
+        lines += ["pump_err_t_p%d %.6e" % (e, errors["ped"][e][0]),
+                  "pump_err_q_p%d %.6e" % (e, errors["ped"][e][1]),
+                  "pump_err_conv_q_p%d %.6e" % (e, errors["conv"][e][1])]
+    lines += ["", "pfd_t_d_s %.6e" % widths["ped"]["t_d"], "pfd_t_ped_s %.6e" % widths["ped"]["t_ped"],
+              "pfd_t_d_conv_s %.6e" % widths["conv"]["t_d"], "",
+              "filter_r1_ohm %.6g" % lf["r1"], "filter_c1_f %.6e" % lf["c1"], "filter_c2_f %.6e" % lf["c2"],
+              "filter_r3_ohm %.6g" % lf["r3"], "filter_c3_f %.6e" % lf["c3"], "vctrl_load_f %.6e" % vctrl_load, ""]
+    lines += ["div_delay_m%d_s %.6e" % (m, delays[m]) for m in sorted(delays)]
+    params_path = folder / "model.params"
+    params_path.write_text("\n".join(lines) + "\n")
+
+    # block figures
+    emit("vmid_v", vmid)
+    emit("icp_up_ua", (block_fits.interpolate(pump["v"], pump["up1"], vmid)
+                       + block_fits.interpolate(pump["v"], pump["up2"], vmid)) * 1e6)
+    emit("icp_dn_ua", (block_fits.interpolate(pump["v"], pump["dn1"], vmid)
+                       + block_fits.interpolate(pump["v"], pump["dn2"], vmid)) * 1e6)
+    emit("t_d_ps", widths["ped"]["t_d"] * 1e12)
+    emit("t_ped_ps", widths["ped"]["t_ped"] * 1e12)
+    emit("t_d_conv_ps", widths["conv"]["t_d"] * 1e12)
+    emit("filter_r1_kohm", lf["r1"] / 1e3)
+    emit("filter_c1_pf", lf["c1"] * 1e12)
+    emit("filter_c2_pf", lf["c2"] * 1e12)
+    emit("filter_r3_kohm", lf["r3"] / 1e3)
+    emit("filter_c3_ff", lf["c3"] * 1e15)
+    emit("vctrl_load_ff", vctrl_load * 1e15)
+    emit("div_delay_min_ps", min(delays.values()) * 1e12)
+    emit("div_delay_max_ps", max(delays.values()) * 1e12)
+    emit("f_b00_vmid_ghz", table[0][VCTRL_POINTS.index(0.825)] / 1e9)
+    emit("f_b15_vmid_ghz", table[15][VCTRL_POINTS.index(0.825)] / 1e9)
+
+    # loop at every band and lock point
+    locks = lock_points(table, pump)
+    base = {"f_ref_hz": F_REF, "r1_ohm": lf["r1"], "c1_f": lf["c1"], "c2_f": lf["c2"], "r3_ohm": lf["r3"],
+            "c3_f": lf["c3"] + vctrl_load}
+    gains, margins = [], []
+    for point in locks:
+        loop = dict(base, f_vco_hz=point["f_vco_hz"], kvco_hz_v=point["kvco_hz_v"], icp_a=point["icp_a"])
+        point["loop"] = loop
+        point["loop_gain_hz"] = point["icp_a"] * lf["r1"] * point["kvco_hz_v"] / (point["f_vco_hz"] / F_REF)
+        point["figures"] = open_loop_figures(loop)
+        gains.append(point["loop_gain_hz"])
+        margins.append(point["figures"]["phase_margin_deg"])
+    emit("lock_points", len(locks))
+    emit("kvco_min_mhz_v", min(p["kvco_hz_v"] for p in locks) / 1e6)
+    emit("kvco_max_mhz_v", max(p["kvco_hz_v"] for p in locks) / 1e6)
+    emit("loop_gain_mean_hz", sum(gains) / len(gains))
+    if TYPICAL_LOOP_GAIN_HZ is not None:
+        emit("loop_gain_ratio_max", max(gains) / TYPICAL_LOOP_GAIN_HZ)
+        emit("loop_gain_ratio_min", min(gains) / TYPICAL_LOOP_GAIN_HZ)
+    emit("phase_margin_min_deg", min(margins))
+    emit("ac_bandwidth_min_khz", min(p["figures"]["bandwidth_hz"] for p in locks) / 1e3)
+    emit("ac_bandwidth_max_khz", max(p["figures"]["bandwidth_hz"] for p in locks) / 1e3)
+
+    # noise sources
+    noise_folder, _ = noise.result()
+    pump_all = block_fits.spectrum(block_fits.read_table(noise_folder / "pump_noise_all.dat"), "onoise_spectrum")
+    pump_ped = block_fits.spectrum(block_fits.read_table(noise_folder / "pump_noise_ped.dat"), "onoise_spectrum")
+    t_d, t_ped = widths["ped"]["t_d"], widths["ped"]["t_ped"]
+    pump_density = [[f, (t_d * a + max(t_ped - t_d, 0.0) * b) / T_REF]
+                    for f, a, b in zip(pump_all["freqs"], pump_all["density"], pump_ped["density"])]
+    filter_density = block_fits.spectrum(block_fits.read_table(noise_folder / "filter_noise.dat"), "onoise_spectrum")
+
+    ref_columns = block_fits.read_table(noise_folder / "ref_rx_noise.dat")
+    edge = block_fits.read_table(noise_folder / "ref_edge.dat")
+    ref_slope_out = block_fits.slope_at(edge["_scale"], edge["v(refout)"], vdd / 2, after=0.5e-9)
+    ref_slope_in = block_fits.slope_at(edge["_scale"], edge["v(refpad)"], vdd / 2, after=0.5e-9)
+    ref_timing = block_fits.phase_stage_time(block_fits.spectrum(ref_columns, "onoise_spectrum"),
+                                             block_fits.spectrum(ref_columns, "inoise_spectrum"),
+                                             ref_slope_in, ref_slope_out, F_REF)
+    columns = block_fits.read_table(divider_folder / "divider_delay.dat")
+    late = DIVIDER_SETTLE
+    conv_in = block_fits.slope_at(columns["_scale"], columns["vq2"], 0.0, after=late) / 2
+    conv_out = block_fits.slope_at(columns["_scale"], columns["v(xdiv.clk3)"], vdd / 2, after=late)
+    buffer_in = block_fits.slope_at(columns["_scale"], columns["v(xdiv.sync)"], vdd / 2, after=late)
+    buffer_out = block_fits.slope_at(columns["_scale"], columns["v(divclk)"], vdd / 2, after=late)
+    conv_columns = block_fits.read_table(noise_folder / "converter_noise.dat")
+    buffer_columns = block_fits.read_table(noise_folder / "div_buffer_noise.dat")
+    conv_timing = block_fits.phase_stage_time(block_fits.spectrum(conv_columns, "onoise_spectrum"),
+                                              block_fits.spectrum(conv_columns, "inoise_spectrum"),
+                                              conv_in, conv_out, F_REF)
+    buffer_timing = block_fits.phase_stage_time(block_fits.spectrum(buffer_columns, "onoise_spectrum"),
+                                                block_fits.spectrum(buffer_columns, "inoise_spectrum"),
+                                                buffer_in, buffer_out, F_REF)
+    divider_timing = [[f, a + b] for (f, a), (_, b) in zip(conv_timing, buffer_timing)]
+
+    # oscillator phase noise from the impulse sensitivity and the noise at points of its cycle
+    gamma_dc = sum(g for _, g in isf) / len(isf)
+    gamma_rms = math.sqrt(sum(g * g for _, g in isf) / len(isf))
+    f_vco = 1 / t_vco
+    white, flicker = 0.0, None
+    for (phase, _, _), job in zip(points, vco_noise):
+        point_folder, _ = job.result()
+        high = block_fits.spectrum(block_fits.read_table(point_folder / "vco_noise_hf.dat"), "onoise_spectrum")
+        low = block_fits.spectrum(block_fits.read_table(point_folder / "vco_noise_lf.dat"), "onoise_spectrum")
+        gamma = block_fits.periodic_value(isf, phase)
+        white += gamma ** 2 * block_fits.interpolate(high["freqs"], high["density"], f_vco) / len(points)
+        floor = low["density"][-1]
+        excess = [max(d - floor, 0.0) / len(points) for d in low["density"]]
+        flicker = excess if flicker is None else [a + b for a, b in zip(flicker, excess)]
+    vco_phase = [[f, (white + gamma_dc ** 2 * x) / (2 * math.pi * f) ** 2] for f, x in zip(low["freqs"], flicker)]
+    emit("isf_rms_rad_per_fc", gamma_rms * 1e-15)
+    emit("isf_dc_rad_per_fc", gamma_dc * 1e-15)
+    emit("vco_phase_noise_1mhz_dbc_hz", 10 * math.log10(block_fits.interpolate(
+        [r[0] for r in vco_phase], [r[1] for r in vco_phase], 1e6) / 2))
+
+    # jitter at the lock point with the largest loop gain, which carries the most quantisation noise
+    sources = {"pump_current_a2_hz": pump_density,
+               "vco_phase_rad2_hz": vco_phase,
+               "ref_timing_s2_hz": ref_timing,
+               "filter_voltage_v2_hz": [[f, d] for f, d in zip(filter_density["freqs"], filter_density["density"])],
+               "divider_timing_s2_hz": divider_timing}
+    worst, worst_seconds = None, None
+    for point in locks:
+        seconds = jitter_budget.budget({"loop": point["loop"], "sources": sources})
+        if worst_seconds is None or seconds["rms"] > worst_seconds["rms"]:
+            worst, worst_seconds = point, seconds
+    (folder / "budget_inputs.json").write_text(json.dumps({"loop": worst["loop"], "sources": sources}))
+    emit("jitter_band", worst["band"])
+    jitter_budget.report(worst_seconds)
+    sys.stdout.flush()
+
+    # the model
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    text = run_model(["+params=%s" % params_path, "+run=scenarios"], "scenarios", model_folder)
+    found = model_figures(text, ["lock_time_us", "ped_margin_ps", "invariant_failures", "scenario_failures"])
+    for name in ("lock_time_us", "ped_margin_ps", "invariant_failures", "scenario_failures"):
+        emit(name, found[name])
+
+    largest = {}
+    for mode in ("pedestal", "conventional"):
+        for word in SPUR_WORDS:
+            record = model_folder / ("spur_%s_%d.txt" % (mode, word))
+            run_model(["+params=%s" % params_path, "+run=spur", "+out=%s" % record, "+frac_word=%d" % word,
+                       "+mode=%s" % mode, "+cycles=%d" % SPUR_CYCLES], "spur_%s_%d" % (mode, word), model_folder)
+            frequency, level = spur_measure.largest_tone(spur_measure.read_phase(record), F_REF)
+            print("# %s mode, word %d: largest tone %.4g dBc at %.4g Hz" % (mode, word, level, frequency))
+            largest[mode] = max(largest.get(mode, -400.0), level)
+    emit("frac_spur_dbc", largest["pedestal"], 4)
+    emit("frac_spur_conv_dbc", largest["conventional"], 4)
+    emit("pedestal_spur_gain_db", largest["conventional"] - largest["pedestal"], 4)
+
+    record = model_folder / "step.txt"
+    run_model(["+params=%s" % params_path, "+run=step", "+out=%s" % record, "+step_s=%g" % STEP_S,
+               "+cycles=%d" % STEP_CYCLES], "step", model_folder)
+    # The record holds the oscillator's phase at each reference edge, which jumps by the
+    # step at the first late edge and decays as the loop follows, so the loop's own
+    # response is the step less that.
+    cycles, _ = loop_fit.read_response(record, 0, 1)
+    times, phases = loop_fit.read_response(record, 1, 4)
+    starts = [t for t, k in zip(times, cycles) if k == 0]
+    if len(starts) != 1:
+        raise BenchError("step record has no single cycle 0")
+    response = [STEP_S - p if k >= 0 else p for k, p in zip(cycles, phases)]
+    fitted = loop_fit.fit(times, response, STEP_S, starts[0])
+    emit("bandwidth_khz", fitted["bandwidth_hz"] / 1e3)
+    emit("phase_margin_deg", fitted["phase_margin_deg"])
+    emit("model_bench_wall_s", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, block_fits.FitError, spice_run.SpiceError, osc_measure.OscMeasureError,
+            jitter_budget.BudgetError, spur_measure.SpurError, loop_fit.FitError, OSError) as problem:
+        print("model bench failed: %s" % problem, file=sys.stderr)
+        sys.exit(1)
