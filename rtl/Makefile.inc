@@ -8,14 +8,17 @@ IVERILOG_FLAGS ?= -g2012 -Wall
 COSIM_TIMEOUT ?= 900
 
 MASH_SOURCES := rtl/mash.sv
-LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
-LOGIC_TEST_HELPERS := tests/logic_plant_tb.sv
+RTL_LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
+RTL_TEST_HELPERS := tests/logic_plant_tb.sv
 RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping \
              test_watchdog test_counter test_lock_detect test_coil_logic
 RTL_COSIM := mash_cosim divider_behav
 COSIM_CASES := cosim_mash cosim_divider
 
-.PHONY: rtl test-rtl test-cosim lint-rtl
+YOSYS ?= yosys
+VERILATOR ?= verilator
+
+.PHONY: rtl test-rtl test-cosim lint-rtl synth-rtl
 
 rtl: $(RTL_COSIM:%=$(RTL_BUILD)/%.vvp) $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 
@@ -28,14 +31,14 @@ $(RTL_BUILD)/mash_cosim.vvp: $(MASH_SOURCES) model/mash_cosim.sv | $(RTL_BUILD)
 $(RTL_BUILD)/divider_behav.vvp: $(MASH_SOURCES) model/divider_behav.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s divider_behav -o $@ $^
 
-$(RTL_BUILD)/test_%.vvp: $(LOGIC_SOURCES) $(LOGIC_TEST_HELPERS) tests/test_%.sv | $(RTL_BUILD)
+$(RTL_BUILD)/test_%.vvp: $(RTL_LOGIC_SOURCES) $(RTL_TEST_HELPERS) tests/test_%.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s test_$* -o $@ $^
 
-$(RTL_BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tests/logic_reset_tb.sv | $(RTL_BUILD)
+$(RTL_BUILD)/logic_reset_tb.vvp: $(RTL_LOGIC_SOURCES) tests/logic_reset_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o $@ $^
 
 # Every test runs, and the target fails if any of them failed
-test-rtl: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
+test-rtl: lint-rtl synth-rtl $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 	@failed=0; \
 	for test in $(RTL_TESTS); do \
 	    $(VVP) -n $(RTL_BUILD)/$$test.vvp || failed=1; \
@@ -45,10 +48,14 @@ test-rtl: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 # Every module on its own, with no warning
 lint-rtl:
 	@failed=0; \
-	for module in $(basename $(notdir $(LOGIC_SOURCES))); do \
-	    verilator --lint-only -Wall $(LOGIC_SOURCES) --top-module $$module || failed=1; \
+	for module in $(basename $(notdir $(RTL_LOGIC_SOURCES))); do \
+	    $(VERILATOR) --lint-only -Wall $(RTL_LOGIC_SOURCES) --top-module $$module || failed=1; \
 	done; \
 	exit $$failed
+
+# Yosys must read and synthesise the top for the flow
+synth-rtl: | $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/yosys.log -p "read_slang $(RTL_LOGIC_SOURCES); hierarchy -top coil_logic; synth -top coil_logic"
 
 # The decks name build/rtl relative to the repository root, and ngspice can
 # hang when the .vvp is missing, so the decks run from here under a timeout.
