@@ -10,23 +10,23 @@ xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=232
 xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, the tail drain couples the second harmonic into pbias
 
 * cross-coupled pairs
-xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
-xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
-xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
-xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
+xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 ; narrow, so the common mode stays near 0.8 V for the dividers at a low current
+xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74 ; narrow, so the common mode stays near 0.8 V for the dividers at a low current
+xmp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 ; its capacitance drift with temperature offsets that of vgate
+xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 ; its capacitance drift with temperature offsets that of vgate
 
 * tank
 xcoil outp outn ct vss coil
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; sets the middle band near 2.56 GHz
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; sets the middle band near 2.58 GHz
 
 * varactor gate bias
-* vgate is the Vgs of xmgref scaled by 1.49 through xrgtop and xrgbot. xmgref runs
+* vgate is the Vgs of xmgref scaled by 1.61 through xrgtop and xrgbot. xmgref runs
 * at about 4 uA/um, below the density of the ib diode, which gives vgate a tempco
 * near +0.2 mV/K against the varactor's own drift. The 100 uA feed recharges
 * the varactor gates quickly after a change of amplitude.
 xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=4.06 ps=15.26 ; about 100 uA, at the density of xmpd
 xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
-xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=84.5 ; 80 kohm
+xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=105 ; 100 kohm
 xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
 
