@@ -11,7 +11,7 @@ MASH_SOURCES := rtl/mash.sv
 RTL_LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_TEST_HELPERS := tests/logic_plant_tb.sv
 RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping \
-             test_watchdog test_counter test_lock_detect test_coil_logic
+             test_regs test_watchdog test_counter test_lock_detect test_coil_logic
 RTL_COSIM := mash_cosim divider_behav
 COSIM_CASES := cosim_mash cosim_divider
 

@@ -6,7 +6,7 @@ module logic_reset_tb;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
-    logic        rst_n;
+    logic        rst_n = 1'b1;
     logic        reg_write = 1'b0;
     logic [1:0]  reg_addr = 2'd0;
     logic [15:0] reg_data = 16'd0;
@@ -55,7 +55,7 @@ module logic_reset_tb;
     endtask
 
     initial begin
-        // Reset with both clocks stopped
+        // Reset with both clocks stopped, from a power-up state that is unknown inside
         #1.0 rst_n = 1'b0;
         #20.0 sample("reset_no_clocks");
 
