@@ -15,16 +15,14 @@ import lock_measure  # noqa: E402
 import loop_runs  # noqa: E402
 import spice_run  # noqa: E402
 
-VCTRL_POINTS = [0.45, 0.60, 0.75, 0.825, 0.90, 1.05, 1.20]
-
 
 def tuning(folder, corner):
-    points = []
-    for k, vctrl in enumerate(VCTRL_POINTS):
-        columns = spice_run.read_columns(folder / ("osc_fit_%d.dat" % k), ["v(outp)", "v(outn)"])
-        diff = [a - b for a, b in zip(columns["v(outp)"], columns["v(outn)"])]
-        edges = [t for t in lock_measure.rising_crossings(columns["time"], diff, 0.0) if t > 6e-9]
-        points.append((vctrl, (len(edges) - 1) / (edges[-1] - edges[0])))
+    lines = (folder / "oscillator_fit.dat").read_text().split("\n")
+    if not lines[0].startswith("vctrl_v"):
+        raise SystemExit("%s/oscillator_fit.dat has no header line" % folder)
+    points = [tuple(float(x) for x in line.split()) for line in lines[1:] if line.strip()]
+    if len(points) < 5:
+        raise SystemExit("%s/oscillator_fit.dat holds %d points" % (folder, len(points)))
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], "o-")
     axes.axhline(loop_runs.ALPHA * 0.1, linestyle=":", color="grey")
@@ -34,6 +32,13 @@ def tuning(folder, corner):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / ("tuning_%s.png" % corner), dpi=100)
     return points
+
+
+def printed(folder, name):
+    for line in (folder / "command.log").read_text().splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    return None
 
 
 def lock_transient(folder, corner, table):
@@ -57,6 +62,10 @@ def lock_transient(folder, corner, table):
     top.set_title("Settling run, transistor core with fitted oscillator and divider, %s" % corner,
                   fontsize=9)
     bottom.plot([t * 1e6 for t in used], corrected, lw=0.8)
+    step_at = printed(folder, "step_at_us")
+    if step_at is not None:
+        for axes in (top, bottom):
+            axes.axvline(step_at, linestyle=":", color="grey")
     bottom.set_ylabel("edge difference\nless MASH term (ps)")
     bottom.set_xlabel("time (us)")
     figure.tight_layout()

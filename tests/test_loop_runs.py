@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -78,3 +79,30 @@ def test_pump_sign_follows_the_edge_difference():
     assert pump_signs(wrong, ref, late, 0.0)[1:] == (4, 4)
     # differences inside the threshold around the offset are not judged
     assert pump_signs(right, ref, late, 100e-12)[2] == 3
+
+
+# Settling run: stop times and the phase-step record
+
+from loop_runs import plateau_after, step_response  # noqa: E402
+
+
+def test_stops_fall_in_the_low_plateau():
+    delay = 3.2e-9
+    for when in (0.0, 1e-6, 1.00754e-6, 2.5e-6 + 7e-9):
+        stop = plateau_after(when, delay)
+        assert stop >= when
+        assert stop - when <= T_REF
+        assert ((stop - delay) % T_REF) == pytest.approx(0.75 * T_REF, abs=1e-15)
+
+
+def test_step_response_is_taken_from_its_baseline():
+    times = [k * T_REF for k in range(300)]
+    step_at = 200 * T_REF - 1e-9
+    errors = [40e-12 + (0 if t < step_at else -200e-12 * math.exp(-(t - step_at) / 1e-6)) for t in times]
+    rows = step_response(times, errors, step_at)
+    assert rows[0][0] == pytest.approx(1e-9)
+    assert rows[0][1] == pytest.approx(-200e-12 * math.exp(-1e-3), rel=1e-6)
+    assert rows[-1][1] < 0
+    with pytest.raises(RunError):
+        # too few cycles ahead of the step for a baseline
+        step_response(times, errors, 10 * T_REF)

@@ -7,7 +7,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lock_measure  # noqa: E402
+import osc_measure  # noqa: E402
 import loop_runs  # noqa: E402
 import loop_gain  # noqa: E402
 import spice_run  # noqa: E402
@@ -17,7 +19,9 @@ from loop_runs import ALPHA, F_REF, INT_WORD, T_REF  # noqa: E402
 
 ROOT = Path.cwd()
 F_TARGET = ALPHA * F_REF
-VCTRL_POINTS = [0.45, 0.60, 0.75, 0.825, 0.90, 1.05, 1.20]
+MEASURE_TRAN = "8p %g 0 8p"
+MEASURE_STOP = 36e-9
+MEASURE_FROM = 18e-9
 VMID_NOMINAL = 0.825
 LOAD_STEP_V = 0.04
 LOAD_STEP_AT = 56e-9
@@ -67,13 +71,15 @@ def bits(value, width):
 
 # Oscillator with its real loads
 
-def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=()):
+def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=(), tran="2p %g 0 7p"):
     band_bits = bits(band, 4)
     lines = [prelude(title),
              "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
              "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
              "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
-             control_source or "Vctl vctrl 0 %g" % vctrl_values[0]]
+             control_source or "Vctl vctl_src 0 %g" % vctrl_values[0],
+             # vctrl from a stiff source, as the oscillator bench drives it
+             "Rctl vctl_src vctrl 1k"]
     for k, bit in enumerate(band_bits):
         lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
     modulus_bits = bits(INT_WORD - 16, 4)
@@ -93,12 +99,12 @@ def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vector
     for k, value in enumerate(vctrl_values):
         if control_source is None:
             commands.append("alter Vctl dc=%g" % value)
-        commands += ["tran 2p %g 0 7p" % stop,
+        commands += [("tran " + tran) % stop,
                      "wrdata osc%d.dat %s" % (k, " ".join(OSCILLATOR_VECTORS + list(vectors)))]
     return "\n".join(lines) + "\n" + control(commands)
 
 
-OSCILLATOR_VECTORS = ["v(outp)", "v(outn)", "v(divclk)", "v(vmid)"]
+OSCILLATOR_VECTORS = ["v(outp)", "v(outn)", "v(divclk)", "v(vmid)", "v(vctrl)"]
 
 
 def oscillator_frequency(columns, settle):
@@ -109,9 +115,10 @@ def oscillator_frequency(columns, settle):
     return (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
-def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None, vectors=()):
+def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None, vectors=(),
+                 tran="2p %g 0 7p"):
     name = name or "osc_band%d" % band
-    deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors)
+    deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors, tran)
     spice_run.run(FOLDER, name, deck, 900)
     results = []
     for k in range(len(vctrl_values)):
@@ -119,6 +126,59 @@ def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None,
         results.append(spice_run.read_columns(path, OSCILLATOR_VECTORS + list(vectors)))
         path.replace(FOLDER / ("%s_%d.dat" % (name, k)))
     return results
+
+
+def settled_point(columns):
+    """Frequency and the mean vctrl over the timed cycles, by the oscillator bench's method."""
+    times = [t for t in columns["time"] if t >= MEASURE_FROM]
+    first = len(columns["time"]) - len(times)
+    diff = [p - n for p, n in zip(columns["v(outp)"][first:], columns["v(outn)"][first:])]
+    found = osc_measure.settled(times, diff)
+    inside = [v for t, v in zip(times, columns["v(vctrl)"][first:]) if found["start"] <= t <= found["stop"]]
+    if not inside:
+        raise BenchError("no vctrl samples in the timed cycles")
+    return sum(inside) / len(inside), found["frequency"]
+
+
+def fit_band(band, values):
+    """Oscillator frequency against the mean vctrl in one band, one run at each source value."""
+    runs = measure_band(band, values, stop=MEASURE_STOP, name="osc_fit", tran=MEASURE_TRAN)
+    return [settled_point(columns) for columns in runs]
+
+
+def vco_bench_deck(band, values):
+    """The oscillator bench's own fixture and loads at one band, one run at each vctrl value."""
+    lines = [prelude("oscillator gain in the oscillator bench's fixture"),
+             "Vosc vdd_osc 0 {vdd}",
+             "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
+             "Xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+             "Xdlyload ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+             "Vctl vfilt 0 %.5f" % values[0],
+             "Rfilt vfilt vctrl 1k"]
+    for k, bit in enumerate(bits(band, 4)):
+        lines += ["Vb%d d%d 0 %s" % (k, k, "{vdd}" if bit else "0"), "Rb%d d%d b%d 1k" % (k, k, k)]
+    lines += [
+        "Xdut vdd_osc 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco",
+        "Xdiv vdd 0 ib_cml outp outn 0 0 divp divn divmod div23_cml",
+        "Xquad vdd 0 ib_cml outp outn ip in qp qn quad_div",
+        "Cwdivp divp 0 10f", "Cwdivn divn 0 10f", "Cwdivmod divmod 0 5f",
+        "Cwip ip 0 20f", "Cwin in 0 20f", "Cwqp qp 0 20f", "Cwqn qn 0 20f",
+        ".ic v(outp)=1.0 v(outn)=0.8",
+    ]
+    commands = []
+    for k, value in enumerate(values):
+        commands += ["alter Vctl dc=%.5f" % value, ("tran " + MEASURE_TRAN) % MEASURE_STOP,
+                     "wrdata vco_gain%d.dat v(outp) v(outn) v(vctrl)" % k]
+    return "\n".join(lines) + "\n" + control(commands)
+
+
+def vco_bench_gain(band, values):
+    spice_run.run(FOLDER, "vco_gain", vco_bench_deck(band, values), 900)
+    points = []
+    for k in range(len(values)):
+        columns = spice_run.read_columns(FOLDER / ("vco_gain%d.dat" % k), ["v(outp)", "v(outn)", "v(vctrl)"])
+        points.append(settled_point(columns))
+    return osc_measure.gain(points[0][1], points[1][1], points[0][0], points[1][0])
 
 
 def search_band(vmid, measured):
@@ -170,7 +230,7 @@ def divider_and_load(band, vmid):
     symmetric oscillator with the whole divider does not converge at the fast corner.
     """
     low, high = vmid - LOAD_STEP_V / 2, vmid + LOAD_STEP_V / 2
-    source = "Vctl vctrl 0 pwl(0 %.5f %.4g %.5f %.4g %.5f)" % (
+    source = "Vctl vctl_src 0 pwl(0 %.5f %.4g %.5f %.4g %.5f)" % (
         low, LOAD_STEP_AT, low, LOAD_STEP_AT + 0.5e-9, high)
     columns = measure_band(band, [vmid], stop=LOAD_STOP, name="div_fit", control_source=source,
                            vectors=["i(Vctl)"])[0]
@@ -251,19 +311,20 @@ def main():
     band, _ = search_band(vmid, {})
     emit("preset_band", band)
 
-    # oscillator fit in the preset band
-    fits = measure_band(band, VCTRL_POINTS, stop=14e-9, name="osc_fit")
-    table = []
-    for value, columns in zip(VCTRL_POINTS, fits):
-        frequency, _ = oscillator_frequency(columns, 6e-9)
-        table.append((value, frequency))
-    low = [f for v, f in table if v == 0.75][0]
-    high = [f for v, f in table if v == 0.90][0]
-    kvco = (high - low) / 0.15
+    # oscillator fit in the preset band, and its gain by both benches' fixtures
+    gain_points = [VMID_NOMINAL - osc_measure.GAIN_STEP_V, VMID_NOMINAL + osc_measure.GAIN_STEP_V]
+    table = fit_band(band, [0.45, gain_points[0], vmid, gain_points[1], 1.20])
+    with open(FOLDER / "oscillator_fit.dat", "w") as handle:
+        handle.write("vctrl_v frequency_hz\n")
+        handle.writelines("%.5f %.6e\n" % pair for pair in table)
+    kvco = osc_measure.gain(table[1][1], table[3][1], table[1][0], table[3][0])
     if kvco <= 0:
         raise BenchError("oscillator gain is not positive at vmid: %g Hz/V" % kvco)
     emit("kvco_mhz_v", kvco / 1e6)
-    emit("f_vmid_ghz", [f for v, f in table if v == 0.825][0] / 1e9)
+    emit("f_vmid_ghz", loop_runs.oscillator_at(table, vmid) / 1e9)
+    kvco_vco_bench = vco_bench_gain(band, gain_points)
+    emit("kvco_vco_bench_mhz_v", kvco_vco_bench / 1e6)
+    emit("kvco_agree_pct", abs(kvco - kvco_vco_bench) / kvco_vco_bench * 100)
 
     # divider delay and count, and the vctrl load, at vmid
     delay, counts, cvctrl, drift = divider_and_load(band, vmid)
@@ -294,6 +355,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, spice_run.SpiceError, lock_measure.MeasureError, loop_gain.GainError,
-            loop_runs.RunError, ProbeError) as problem:
+            loop_runs.RunError, ProbeError, osc_measure.OscMeasureError) as problem:
         print("loop bench failed: %s" % problem, file=sys.stderr)
         sys.exit(1)

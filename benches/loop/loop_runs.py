@@ -419,7 +419,26 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
         session.close()
     result["step_at"] = step_at
     result["stop"] = reached
+    if step_at is not None:
+        write_step_response(Path(folder) / "step_response.dat", result, step_at)
     return result
+
+
+def step_response(div_used, corrected, step_at, before=1e-6):
+    """Edge error after the phase step, less its mean over the microsecond before it."""
+    baseline = [c for t, c in zip(div_used, corrected) if step_at - before <= t < step_at]
+    if len(baseline) < 16:
+        raise RunError("%d cycles before the phase step to take its baseline from" % len(baseline))
+    level = sum(baseline) / len(baseline)
+    return [(t - step_at, c - level) for t, c in zip(div_used, corrected) if t >= step_at]
+
+
+def write_step_response(path, result, step_at):
+    rows = step_response(result["div_used"], result["figures"]["corrected"], step_at)
+    with open(path, "w") as handle:
+        handle.write("time_after_step_s edge_error_s\n")
+        for t, e in rows:
+            handle.write("%.6e %.6e\n" % (t, e))
 
 
 def full_run(folder, prelude, control, band, vmid, vdd, emit):

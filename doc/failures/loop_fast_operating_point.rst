@@ -23,12 +23,16 @@ The loop bench's decks raise itl1 to 1000 and allow 100 gmin and 100 source step
 then found its operating point and ran to the end (tt and slow were unaffected). A raised
 rshunt or a smaller gmin alone did not help.
 
-Still open
-----------
+The vctrl load
+--------------
 
 With the stepping raised, the fast corner's oscillator fits and divider fit ran, but the next
-deck, an ac run that reads the small-signal load on vctrl at vmid, did not find its operating
-point within 600 s. The ac analysis takes no .ic, so the oscillator sits at its symmetric
-operating point with the whole divider behind it. The fix to try is to read the vctrl load from
-the oscillator and bias alone, which the vco bench solves at the same corner, since neither
-divider touches vctrl.
+deck, an ac run that read the small-signal load on vctrl at vmid, did not find its operating
+point within 600 s. The ac analysis takes no .ic, so the oscillator sat at its symmetric
+operating point with the whole divider behind it.
+
+We now take the load from the divider run, which is a transient and starts from the .ic kick.
+vctrl steps by 40 mV at 56 ns, and the charge that the step sends into the pin, averaged over
+whole oscillator cycles, gives the load. This is also the load that the running oscillator
+presents, which the symmetric operating point did not give. At the fast corner the same deck
+took 75 s in all (the first trial, with the step at 30 ns).
