@@ -11,7 +11,7 @@ MASH_SOURCES := rtl/mash.sv
 RTL_LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_TEST_HELPERS := tests/logic_plant_tb.sv
 RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping \
-             test_regs test_watchdog test_counter test_lock_detect test_coil_logic
+             test_regs test_watchdog test_counter test_lock_detect test_coil_logic test_coil_logic_gates
 RTL_COSIM := mash_cosim divider_behav
 COSIM_CASES := cosim_mash cosim_divider
 
@@ -33,6 +33,16 @@ $(RTL_BUILD)/divider_behav.vvp: $(MASH_SOURCES) model/divider_behav.sv | $(RTL_B
 
 $(RTL_BUILD)/test_%.vvp: $(RTL_LOGIC_SOURCES) $(RTL_TEST_HELPERS) tests/test_%.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s test_$* -o $@ $^
+
+# The netlist test compares a Yosys netlist of the top, renamed, with the RTL
+$(RTL_BUILD)/coil_logic_gates.v: $(RTL_LOGIC_SOURCES) | $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/coil_logic_gates.log -p "read_slang $(RTL_LOGIC_SOURCES); \
+	    hierarchy -top coil_logic; synth -flatten -top coil_logic; rename coil_logic coil_logic_gates; \
+	    write_verilog -noattr $@"
+
+$(RTL_BUILD)/test_coil_logic_gates.vvp: $(RTL_LOGIC_SOURCES) $(RTL_BUILD)/coil_logic_gates.v $(RTL_TEST_HELPERS) \
+        tests/test_coil_logic_gates.sv | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s test_coil_logic_gates -o $@ $(filter %.sv %.v,$^) $$($(YOSYS)-config --datdir)/simcells.v
 
 $(RTL_BUILD)/logic_reset_tb.vvp: $(RTL_LOGIC_SOURCES) tests/logic_reset_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o $@ $^
