@@ -89,19 +89,24 @@ let input_capacitance_ff = abs(imag(i(vclkp)/v(inp)))/(2*pi*2.625e9)*1e15
 echo "input_capacitance_ff = $&input_capacitance_ff"
 destroy all
 
-let fsweep = vector(2)
-let fsweep[0] = 2.625e9
-let fsweep[1] = 3.0e9
+* Every frequency the oscillator reaches at vmid in any band at any corner
+* lies between the first and the last input frequency, and the band search
+* counts through the divider at all of them.
+let nfreq = 3
+let fsweep = vector(3)
+let fsweep[0] = 2.2e9
+let fsweep[1] = 2.625e9
+let fsweep[2] = 2.95e9
 let nwords = 24
 let words = vector(24)
 compose words values 25 25 25 23 23 24 24 25 25 26 26 27 27 28 28 29 29 25 27 23 29 26 24 28
 let delays = vector(7)
-let errors = vector(2)
+let errors = vector(3)
 let pass = 0
 let valid = 1
 let supply_current_ma = 0
 
-while pass < 2
+while pass < nfreq
   let f = fsweep[pass]
   let tin = 1/f
   let tstep = tin/50
@@ -110,7 +115,8 @@ while pass < 2
   reset
   tran $&tstep $&tstop 0 $&tstep
   let vhalf = 0.5*v(vddd)[0]
-  let dq = v(xdiv.q1p) - v(xdiv.q1n)
+  let dq1 = v(xdiv.q1p) - v(xdiv.q1n)
+  let dq2 = v(xdiv.q2p) - v(xdiv.q2n)
   let din = v(inp) - v(inn)
 
   * count check
@@ -128,33 +134,37 @@ while pass < 2
     let expected = words[k-1]
     if ta < 0 or tb < 0 or abs(cycles - expected) > 0.25
       let nerr = nerr + 1
-      echo "miscount at edge $&k: $&cycles cycles for $&expected"
+      echo "miscount at $&f Hz, edge $&k: $&cycles cycles for $&expected"
     end
     let k = k + 1
   end
   let errors[pass] = nerr
 
   * delay per modulus
-  * Taken at the end of the second period of each constant modulus. Each step
-  * walks back to the edge that caused the last one (clk2 falling, the first
-  * cell's output falling, then the input rising), and each look-back window is
-  * longer than that stage's delay and shorter than its signal's period.
-  if pass = 0
+  * Taken at 2.625 GHz at the end of the second period of each constant
+  * modulus. Each step walks back to the edge that caused the last one (clk3
+  * falling, the second cell's output falling, the first cell's output rising,
+  * then the input rising), and each look-back window is longer than that
+  * stage's delay and shorter than its signal's period.
+  if pass = 1
     let m = 0
     while m < 7
       let edge = 6 + 2*m
       let tout = -1
       let tclk = -1
-      let tq = -1
+      let tq2 = -1
+      let tq1 = -1
       let tedge = -1
       meas tran tout when v(out)=$&vhalf rise=$&edge
       let tw = tout - 0.8e-9
-      meas tran tclk when v(xdiv.clk2)=$&vhalf fall=1 td=$&tw
-      let tw = tclk - 0.4e-9
-      meas tran tq when dq=0 fall=1 td=$&tw
-      let tw = tq - tin
+      meas tran tclk when v(xdiv.clk3)=$&vhalf fall=1 td=$&tw
+      let tw = tclk - 0.9e-9
+      meas tran tq2 when dq2=0 fall=1 td=$&tw
+      let tw = tq2 - 1.5*tin
+      meas tran tq1 when dq1=0 rise=1 td=$&tw
+      let tw = tq1 - tin
       meas tran tedge when din=0 rise=1 td=$&tw
-      if tout < 0 or tclk < 0 or tq < 0 or tedge < 0
+      if tout < 0 or tclk < 0 or tq2 < 0 or tq1 < 0 or tedge < 0
         let valid = 0
       end
       let delays[m] = (tout - tedge)*1e12
@@ -174,11 +184,10 @@ if valid = 0
   echo "divider bench: a timing measure failed, no figures printed"
   quit 1
 end
-let count_errors = errors[0]
-let fmax_ok = 0
-if errors[1] = 0
-  let fmax_ok = 1
-end
+let count_errors = errors[0] + errors[1] + errors[2]
+let count_errors_2200 = errors[0]
+let count_errors_2625 = errors[1]
+let count_errors_2950 = errors[2]
 let delay_23_ps = delays[0]
 let delay_24_ps = delays[1]
 let delay_25_ps = delays[2]
@@ -188,6 +197,9 @@ let delay_28_ps = delays[5]
 let delay_29_ps = delays[6]
 let delay_spread_ps = vecmax(delays) - vecmin(delays)
 echo "count_errors = $&count_errors"
+echo "count_errors_2200 = $&count_errors_2200"
+echo "count_errors_2625 = $&count_errors_2625"
+echo "count_errors_2950 = $&count_errors_2950"
 echo "delay_23_ps = $&delay_23_ps"
 echo "delay_24_ps = $&delay_24_ps"
 echo "delay_25_ps = $&delay_25_ps"
@@ -196,7 +208,6 @@ echo "delay_27_ps = $&delay_27_ps"
 echo "delay_28_ps = $&delay_28_ps"
 echo "delay_29_ps = $&delay_29_ps"
 echo "delay_spread_ps = $&delay_spread_ps"
-echo "fmax_ok = $&fmax_ok"
 echo "supply_current_ma = $&supply_current_ma"
 .endc
 
