@@ -102,7 +102,7 @@ module sequencer (
                 state    <= PRESET;
                 restart  <= 1'b1;
                 retried  <= 1'b0;
-                failing <= 1'b0;
+                failing  <= 1'b0;
             end else begin
                 case (state)
                     START: begin
@@ -120,7 +120,7 @@ module sequencer (
                         timer   <= SETTLE_LAST;
                         if (!word_valid) begin
                             state    <= FAILED;
-                            failing <= 1'b1;
+                            failing  <= 1'b1;
                         end else if (override_en) begin
                             state     <= SETTLE;
                             band      <= override_band;
@@ -142,7 +142,7 @@ module sequencer (
                         timer <= SETTLE_LAST;
                         if (count_timed_out) begin
                             state    <= FAILED;
-                            failing <= 1'b1;
+                            failing  <= 1'b1;
                         end else if (!verifying) begin
                             state     <= SETTLE;
                             band      <= band_decided;
@@ -151,7 +151,7 @@ module sequencer (
                         end else if (count > VERIFY_STEP && !stepped && !override_en) begin
                             if (band == 4'd0) begin
                                 state    <= FAILED;
-                                failing <= 1'b1;
+                                failing  <= 1'b1;
                             end else begin
                                 state   <= SETTLE;
                                 band    <= band - 4'd1;
@@ -159,7 +159,7 @@ module sequencer (
                             end
                         end else if (count >= VERIFY_HIGH || count <= VERIFY_LOW) begin
                             state    <= FAILED;
-                            failing <= 1'b1;
+                            failing  <= 1'b1;
                         end else begin
                             state <= CLOSE;
                         end
@@ -176,7 +176,7 @@ module sequencer (
                     end else if (timer == 12'd0) begin
                         if (retried) begin
                             state    <= FAILED;
-                            failing <= 1'b1;
+                            failing  <= 1'b1;
                         end else begin
                             state   <= PRESET;
                             restart <= 1'b1;
@@ -194,7 +194,7 @@ module sequencer (
                     end else if (timer == 12'd0) begin
                         if (retried) begin
                             state    <= FAILED;
-                            failing <= 1'b1;
+                            failing  <= 1'b1;
                         end else begin
                             state   <= PRESET;
                             restart <= 1'b1;
@@ -208,7 +208,7 @@ module sequencer (
                         state    <= PRESET;
                         restart  <= 1'b1;
                         retried  <= 1'b0;
-                        failing <= 1'b0;
+                        failing  <= 1'b0;
                     end
 
                     default: state <= START;
