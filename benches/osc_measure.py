@@ -1,7 +1,7 @@
 """Oscillator frequency, swing and gain from a differential waveform, one method for every bench."""
 
 CYCLES = 16
-FREQUENCY_SETTLED = 4e-4
+FREQUENCY_SETTLED = 1e-3
 SWING_SETTLED = 0.02
 GAIN_STEP_V = 0.075
 

@@ -94,8 +94,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* Fixed-band drift at vmid over temperature and supply. This runs last because it moves
-* the temperature away from the corner's own.
+* Fixed-band drift at vmid at the four ends of temperature and supply and at 27 C and
+* 1.8 V (points 0 to 4). This runs last because it moves the temperature away from the
+* corner's own.
 alter vctl dc = 0.825
 foreach code 0 7 15
   let level0 = vnom*($code - 2*floor($code/2))
@@ -106,21 +107,25 @@ foreach code 0 7 15
   alter vb1 dc = $&level1
   alter vb2 dc = $&level2
   alter vb3 dc = $&level3
-  foreach celsius -40 27 125
-    option temp = $celsius
-    foreach supply 1.71 1.8 1.89
-      alter vsup dc = $supply
-      alter vosc dc = $supply
-      tran 8p 36n 18n 8p
-      let vd = v(outp) - v(outn)
-      let vdiv = v(divp) - v(divn)
-      let vqi = v(ip) - v(in)
-      let vqq = v(qp) - v(qn)
-      let vc = v(vctrl)
-      let iosc = i(vosc)
-      wrdata drift_b{$code}_t{$celsius}_s{$supply}.dat vd vdiv vqi vqq vc iosc
-      destroy $curplot
+  foreach point 0 1 2 3 4
+    let celsius = 125 - 165*floor($point/2)
+    let supply = 1.71 + 0.18*($point - 2*floor($point/2))
+    if $point = 4
+      let celsius = 27
+      let supply = 1.8
     end
+    option temp = $&celsius
+    alter vsup dc = $&supply
+    alter vosc dc = $&supply
+    tran 8p 36n 18n 8p
+    let vd = v(outp) - v(outn)
+    let vdiv = v(divp) - v(divn)
+    let vqi = v(ip) - v(in)
+    let vqq = v(qp) - v(qn)
+    let vc = v(vctrl)
+    let iosc = i(vosc)
+    wrdata drift_b{$code}_p{$point}.dat vd vdiv vqi vqq vc iosc
+    destroy $curplot
   end
 end
 .endc

@@ -12,8 +12,7 @@ BANDS = range(16)
 CONTROLS = ["0.45", "0.75", "0.825", "0.90", "1.20"]
 VMID = "0.825"
 DRIFT_BANDS = [0, 7, 15]
-TEMPERATURES = ["-40", "27", "125"]
-SUPPLIES = ["1.71", "1.8", "1.89"]
+DRIFT_POINTS = range(5)
 BAND_ERROR_PCT = 0.7
 DIVIDED_RATIO_ERROR = 0.002
 DIVIDED_SWING_V = 0.2
@@ -89,10 +88,9 @@ def figures(folder):
             runs[band, control] = measure_run(folder / ("osc_b%d_v%s.dat" % (band, control)))
     drift_runs = {}
     for band in DRIFT_BANDS:
-        for celsius in TEMPERATURES:
-            for supply in SUPPLIES:
-                name = "drift_b%d_t%s_s%s.dat" % (band, celsius, supply)
-                drift_runs[band, celsius, supply] = measure_run(folder / name)
+        for point in DRIFT_POINTS:
+            name = "drift_b%d_p%d.dat" % (band, point)
+            drift_runs[band, point] = measure_run(folder / name)
 
     low = [runs[band, CONTROLS[0]]["frequency"] for band in BANDS]
     mid = [runs[band, VMID]["frequency"] for band in BANDS]

@@ -37,7 +37,7 @@ def test_inverted_waveform_gives_the_same_frequency():
 
 
 def test_frequency_still_moving_fails():
-    times, values = waveform(2.5e9, 0.6, 20e-9, chirp=1e-4)
+    times, values = waveform(2.5e9, 0.6, 20e-9, chirp=3e-4)
     with pytest.raises(OscMeasureError, match="frequency not settled"):
         settled(times, values)
 

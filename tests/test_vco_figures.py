@@ -38,12 +38,12 @@ def write_bench(folder, swing_of=None, divided_of=None, drift=0.004):
             control = float(text)
             write_run(folder / ("osc_b%d_v%s.dat" % (band, text)), band_frequency(band, control),
                       swing_of(band, control), control, divided_of(band, control))
+    # points 0 and 1 are at 125 C, 2 and 3 at -40 C, 4 at 27 C
     for band in vco_figures.DRIFT_BANDS:
-        for celsius in vco_figures.TEMPERATURES:
-            for supply in vco_figures.SUPPLIES:
-                scale = 1 + drift * (float(celsius) + 40) / 165
-                write_run(folder / ("drift_b%d_t%s_s%s.dat" % (band, celsius, supply)),
-                          band_frequency(band, 0.825) * scale, 1.0, 0.825)
+        for point, celsius in zip(vco_figures.DRIFT_POINTS, [125, 125, -40, -40, 27]):
+            scale = 1 + drift * (celsius + 40) / 165
+            write_run(folder / ("drift_b%d_p%d.dat" % (band, point)),
+                      band_frequency(band, 0.825) * scale, 1.0, 0.825)
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +85,7 @@ def test_a_band_that_follows_the_input_is_counted(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "drift_b7_t125_s1.89.dat").unlink()
+    (tmp_path / "drift_b7_p1.dat").unlink()
     with pytest.raises(FigureError, match="missing"):
         figures(tmp_path)
 
