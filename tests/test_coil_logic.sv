@@ -12,6 +12,13 @@ module test_coil_logic;
     logic [3:0]  p, band;
     logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
 
+    // Codes of the sequencer's and the counter's states
+    localparam int PRESET = 2;
+    localparam int SETTLE = 3;
+    localparam int COUNT = 4;
+    localparam int WINDOW_OPEN = 1;
+    localparam int WINDOW_WAIT = 2;
+
     int failures = 0;
     int counts_taken = 0;
     int count_mismatches = 0;
@@ -30,7 +37,7 @@ module test_coil_logic;
 
     // Every count the sequencer takes must match the oscillator it was taken on
     always @(posedge ref_clk) begin
-        if (dut.sequence_control.state == 4 && dut.count_done === 1'b1 && dut.count_timed_out === 1'b0) begin
+        if (dut.sequence_control.state == COUNT && dut.count_done === 1'b1 && dut.count_timed_out === 1'b0) begin
             real expected;
             expected = (dut.count_long ? 512.0 : 256.0) * (1.0 + plant.band_error());
             counts_taken++;
@@ -96,7 +103,7 @@ module test_coil_logic;
                 settle(60.0, elapsed);
                 while (gate_en !== 1'b1 && cal_fail !== 1'b1) begin
                     @(posedge ref_clk);
-                    if ((dut.sequence_control.state == 3 || dut.sequence_control.state == 4) && (preset !== 1'b1 || pfd_en !== 1'b0))
+                    if ((dut.sequence_control.state == SETTLE || dut.sequence_control.state == COUNT) && (preset !== 1'b1 || pfd_en !== 1'b0))
                         open_during_search = 1'b0;
                 end
             join
@@ -158,7 +165,7 @@ module test_coil_logic;
             settle(60.0, elapsed);
             while (gate_en !== 1'b1 && cal_fail !== 1'b1) begin
                 @(posedge ref_clk);
-                if (dut.sequence_control.state > 2 && band != 4'd10)
+                if (dut.sequence_control.state > PRESET && band != 4'd10)
                     band_moved = 1'b1;
             end
         join
@@ -333,7 +340,7 @@ module test_coil_logic;
         // Two writes inside the first decision's window, and two writes 3 us apart
         for (int spacing = 0; spacing < 2; spacing++) begin
             cold_start(0.0);
-            wait (dut.frequency_counter.state == 1);
+            wait (dut.frequency_counter.state == WINDOW_OPEN);
             repeat (50) @(posedge ref_clk);
             write_register(2'd0, 16'd25);
             if (spacing == 0)
@@ -350,7 +357,7 @@ module test_coil_logic;
         // A write at every phase of the count's return
         for (int delay = 0; delay < 10; delay++) begin
             cold_start(0.0);
-            wait (dut.frequency_counter.state == 2);
+            wait (dut.frequency_counter.state == WINDOW_WAIT);
             repeat (delay) @(posedge ref_clk);
             write_register(2'd1, 16'd39322);
             settle(60.0, elapsed);

@@ -17,6 +17,8 @@ module test_counter;
 
     real div_period = REF_PERIOD;
     bit  div_running = 1'b1;
+    localparam int WINDOW_WAIT = 2;
+
     int  failures = 0;
     int  done_pulses = 0;
 
@@ -128,7 +130,7 @@ module test_counter;
         for (int delay = 0; delay < 10; delay++) begin
             long_window = 1'b0;
             pulse_start();
-            wait (dut.state == 2);
+            wait (dut.state == WINDOW_WAIT);
             repeat (delay) @(posedge ref_clk);
             pulse_restart();
             // A count taken on the restart's own edge was complete before it
