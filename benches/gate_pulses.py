@@ -53,8 +53,13 @@ def pulse_widths(time, value, supply):
     """Widths of the complete high and low pulses, each as (start, width)."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if np.any(np.diff(time) <= 0):
-        raise PulseError('time does not increase')
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise PulseError('time runs backwards')
+
+    # wrdata's ten digits can print two close time points alike, so keep the later
+    keep = np.append(step > 0, True)
+    time, value = time[keep], value[keep]
     middle_times, middle_sense = crossings(time, value, 0.5 * supply)
     pulses = []
 

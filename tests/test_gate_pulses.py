@@ -89,6 +89,15 @@ def test_pulse_at_twelve_percent_is_counted():
     assert [(sign, width) for _, width, sign in pulses] == [(1, 0.0)]
 
 
+def test_repeated_time_point_is_read_and_backward_time_fails():
+    time = np.arange(0, 10e-9, STEP)
+    wave = clock(time, 10)
+    pulses = gate_pulses.pulse_widths(np.insert(time, 500, time[500]), np.insert(wave, 500, wave[500]), SUPPLY)
+    assert min(width for _, width, _ in pulses) / PERIOD == pytest.approx(0.5, rel=0.02)
+    with pytest.raises(gate_pulses.PulseError):
+        gate_pulses.pulse_widths(time[::-1], wave, SUPPLY)
+
+
 def test_pulse_at_eight_percent_is_not_a_pulse():
     time = np.arange(0, 10e-9, STEP)
     wave = trapezoid(time, 2e-9, 0.5 * PERIOD, top=0.08 * SUPPLY)
