@@ -1,9 +1,13 @@
 * Divider chain, moduli 16 to 31 (modulus = 16 + p)
 
-* Safe window for p: from the rising edge of out until 20 input cycles, less the
-* divider delay, after it. The two CML cells close the first cell's modulus loop
-* without leaving CML, and the converter sits in the second cell's loop, which
-* has twice the time.
+* Safe window for p: from the rising edge of out until 12 input cycles after it.
+* Every cell has taken its bit of the word about one input cycle before out
+* rises, and the last cell starts to take p3 for the next word about 10 input
+* cycles before the following rising edge (slow corner, 2.95 GHz), which at
+* modulus 23 leaves 12 input cycles. A word that settles inside the window sets
+* the next output cycle, the one that starts at the following rising edge of out.
+* The two CML cells close the first cell's modulus loop without leaving CML,
+* and the converter sits in the second cell's loop, which has twice the time.
 
 .subckt divider vdd vss ib inp inn p0 p1 p2 p3 out
 
