@@ -1,10 +1,9 @@
 * filter: third-order passive loop filter
 
-* Values are for Kvco = 157 MHz/V at vmid and Icp = 100 uA, for about 750 kHz and 61 degrees.
-* The oscillator's varactor wells put about 1.4 pF on vctrl, so that load is most of C3 and
-* the MIM here only tops it up.
-* Every device below takes its size from these parameters.
-.subckt filter vss in out r1=4.84k c1=375p c2=14.6p r3=22k c3=0.1p
+* Set for 800 kHz closed-loop bandwidth and about 64 degrees at tt, from the loop bench's own
+* figures there: Kvco 143 MHz/V, Icp 102 uA and 0.69 pF of oscillator load on vctrl.
+* C3 with that load stays under C2/10. Every device below takes its size from these parameters.
+.subckt filter vss in out r1=6.0k c1=320p c2=12p r3=12k c3=0.1p
 
 * MIM at 2 fF/um^2 with 0.15 um edge growth, C1 as 16 squares
 .param c1side={sqrt(c1/16/2e-15)-0.15}

@@ -53,8 +53,9 @@ def prelude(title):
         ".include %s" % (ROOT / "spice" / "divider.spice"),
         ".include %s" % (ROOT / "spice" / "pll.spice"),
         # The divider's latches keep the default operating-point search from converging at the
-        # fast corner; longer gmin and source stepping find it.
-        ".options method=trap itl1=1000 gminsteps=100 srcsteps=100",
+        # fast corner; longer gmin and source stepping find it. KLU runs the settling run about
+        # a fifth faster than the default solver, with the same edges to the femtosecond.
+        ".options klu method=trap itl1=1000 gminsteps=100 srcsteps=100",
         "Vdd vdd 0 {vdd}",
         "",
     ])
@@ -71,15 +72,17 @@ def bits(value, width):
 
 # Oscillator with its real loads
 
-def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=(), tran="2p %g 0 7p"):
+STIFF_FEED = ["Rctl vctl_src vctrl 1k"]
+
+
+def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=(), tran="2p %g 0 7p",
+                    feed=STIFF_FEED):
     band_bits = bits(band, 4)
     lines = [prelude(title),
              "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
              "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
              "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
-             control_source or "Vctl vctl_src 0 %g" % vctrl_values[0],
-             # vctrl from a stiff source, as the oscillator bench drives it
-             "Rctl vctl_src vctrl 1k"]
+             control_source or "Vctl vctl_src 0 %g" % vctrl_values[0]] + list(feed)
     for k, bit in enumerate(band_bits):
         lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
     modulus_bits = bits(INT_WORD - 16, 4)
@@ -116,9 +119,9 @@ def oscillator_frequency(columns, settle):
 
 
 def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None, vectors=(),
-                 tran="2p %g 0 7p"):
+                 tran="2p %g 0 7p", feed=STIFF_FEED):
     name = name or "osc_band%d" % band
-    deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors, tran)
+    deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors, tran, feed)
     spice_run.run(FOLDER, name, deck, 900)
     results = []
     for k in range(len(vctrl_values)):
@@ -224,10 +227,15 @@ def divider_delay(columns, vco_edges):
 def divider_and_load(band, vmid):
     """Divider delay and count at vmid, and the oscillator's load on vctrl, from one run.
 
-    vctrl steps by LOAD_STEP_V at LOAD_STEP_AT. The charge that the step sends into the pin,
-    with the ripple averaged out and the slow settling of the varactor gate bias extrapolated, is
-    the load that the loop sees. A transient is used because the ac operating point of the
+    The 1 kohm feed steps by LOAD_STEP_V at LOAD_STEP_AT. The charge that the step sends into the
+    pin, with the ripple averaged out and the slow settling of the varactor gate bias
+    extrapolated, gives the load. A transient is used because the ac operating point of the
     symmetric oscillator with the whole divider does not converge at the fast corner.
+
+    The feed matters, because the second harmonic on vctrl changes the load. Through 1 kohm
+    vctrl carries about 85 mV of ripple at tt, close to the 70 mV it carries behind the filter's
+    R3 and C3, and the pin takes about half the charge it takes from an ideal source. Behind the
+    filter itself vctrl settles too slowly after start-up for a short run.
     """
     low, high = vmid - LOAD_STEP_V / 2, vmid + LOAD_STEP_V / 2
     source = "Vctl vctl_src 0 pwl(0 %.5f %.4g %.5f %.4g %.5f)" % (
