@@ -1,4 +1,4 @@
-divider_delay: divider chain delay at one modulus, driven by the oscillator
+divider_delay: divider chain delay for each modulus, driven by the oscillator
 
 .include header.spice
 .include cells.spice
@@ -6,6 +6,10 @@ divider_delay: divider chain delay at one modulus, driven by the oscillator
 
 .param band=7
 .param vctrl=0.825
+.param m1=25
+.param m2=23
+.param m3=24
+.param m4=26
 .param tvco=390p
 .param tset=6n
 
@@ -30,12 +34,24 @@ rb2 d2 b2 1k
 rb3 d3 b3 1k
 xvco vdd_osc 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco
 
-* modulus sequence 25, 23, 24, 26, 27, 28, 29, each held for 2.5 of its own output
-* periods, as p = modulus - 16 through the logic's output buffers
-vp0 s0 0 pwl(0 {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+245*tvco} 0 {tset+245*tvco+100p} {vdd} {tset+312.5*tvco} {vdd} {tset+312.5*tvco+100p} 0 {tset+382.5*tvco} 0 {tset+382.5*tvco+100p} {vdd})
-vp1 s1 0 pwl(0 0 {tset+62.5*tvco} 0 {tset+62.5*tvco+100p} {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+180*tvco} 0 {tset+180*tvco+100p} {vdd} {tset+312.5*tvco} {vdd} {tset+312.5*tvco+100p} 0)
-vp2 s2 0 pwl(0 0 {tset+62.5*tvco} 0 {tset+62.5*tvco+100p} {vdd} {tset+120*tvco} {vdd} {tset+120*tvco+100p} 0 {tset+312.5*tvco} 0 {tset+312.5*tvco+100p} {vdd})
-vp3 s3 0 pwl(0 {vdd} {tset+62.5*tvco} {vdd} {tset+62.5*tvco+100p} 0 {tset+120*tvco} 0 {tset+120*tvco+100p} {vdd})
+* Four moduli in turn, each held for 2.5 of its own output periods, as p = modulus - 16
+* through the logic's output buffers
+vp0 s0 0 pwl(0 {vdd*(floor((m1-16)/1)-2*floor((m1-16)/2))}
++ {tset+2.5*m1*tvco} {vdd*(floor((m1-16)/1)-2*floor((m1-16)/2))} {tset+2.5*m1*tvco+100p} {vdd*(floor((m2-16)/1)-2*floor((m2-16)/2))}
++ {tset+2.5*(m1+m2)*tvco} {vdd*(floor((m2-16)/1)-2*floor((m2-16)/2))} {tset+2.5*(m1+m2)*tvco+100p} {vdd*(floor((m3-16)/1)-2*floor((m3-16)/2))}
++ {tset+2.5*(m1+m2+m3)*tvco} {vdd*(floor((m3-16)/1)-2*floor((m3-16)/2))} {tset+2.5*(m1+m2+m3)*tvco+100p} {vdd*(floor((m4-16)/1)-2*floor((m4-16)/2))})
+vp1 s1 0 pwl(0 {vdd*(floor((m1-16)/2)-2*floor((m1-16)/4))}
++ {tset+2.5*m1*tvco} {vdd*(floor((m1-16)/2)-2*floor((m1-16)/4))} {tset+2.5*m1*tvco+100p} {vdd*(floor((m2-16)/2)-2*floor((m2-16)/4))}
++ {tset+2.5*(m1+m2)*tvco} {vdd*(floor((m2-16)/2)-2*floor((m2-16)/4))} {tset+2.5*(m1+m2)*tvco+100p} {vdd*(floor((m3-16)/2)-2*floor((m3-16)/4))}
++ {tset+2.5*(m1+m2+m3)*tvco} {vdd*(floor((m3-16)/2)-2*floor((m3-16)/4))} {tset+2.5*(m1+m2+m3)*tvco+100p} {vdd*(floor((m4-16)/2)-2*floor((m4-16)/4))})
+vp2 s2 0 pwl(0 {vdd*(floor((m1-16)/4)-2*floor((m1-16)/8))}
++ {tset+2.5*m1*tvco} {vdd*(floor((m1-16)/4)-2*floor((m1-16)/8))} {tset+2.5*m1*tvco+100p} {vdd*(floor((m2-16)/4)-2*floor((m2-16)/8))}
++ {tset+2.5*(m1+m2)*tvco} {vdd*(floor((m2-16)/4)-2*floor((m2-16)/8))} {tset+2.5*(m1+m2)*tvco+100p} {vdd*(floor((m3-16)/4)-2*floor((m3-16)/8))}
++ {tset+2.5*(m1+m2+m3)*tvco} {vdd*(floor((m3-16)/4)-2*floor((m3-16)/8))} {tset+2.5*(m1+m2+m3)*tvco+100p} {vdd*(floor((m4-16)/4)-2*floor((m4-16)/8))})
+vp3 s3 0 pwl(0 {vdd*(floor((m1-16)/8)-2*floor((m1-16)/16))}
++ {tset+2.5*m1*tvco} {vdd*(floor((m1-16)/8)-2*floor((m1-16)/16))} {tset+2.5*m1*tvco+100p} {vdd*(floor((m2-16)/8)-2*floor((m2-16)/16))}
++ {tset+2.5*(m1+m2)*tvco} {vdd*(floor((m2-16)/8)-2*floor((m2-16)/16))} {tset+2.5*(m1+m2)*tvco+100p} {vdd*(floor((m3-16)/8)-2*floor((m3-16)/16))}
++ {tset+2.5*(m1+m2+m3)*tvco} {vdd*(floor((m3-16)/8)-2*floor((m3-16)/16))} {tset+2.5*(m1+m2+m3)*tvco+100p} {vdd*(floor((m4-16)/8)-2*floor((m4-16)/16))})
 xbp0 s0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
 xbp1 s1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
 xbp2 s2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
@@ -61,8 +77,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* stop at tset + 455 tvco, filled in by the bench
-tran 7p 184n 0 7p
+* stop at tset + 2.5 (m1 + m2 + m3 + m4) tvco, filled in by the bench
+tran 7p 101n 0 7p
 let vd = v(outp) - v(outn)
 let vq2 = v(xdiv.q2p) - v(xdiv.q2n)
 wrdata divider_delay.dat vd v(divclk) v(xdiv.clk3) vq2 v(xdiv.sync)

@@ -34,7 +34,8 @@ PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
 ERROR_POINTS_PS = [-1000, -600, -400, -200, -100, 0, 100, 200, 400, 600, 1000]
 ERROR_WARM_CYCLES = 2
 ERROR_FIRST_EDGE = 2e-9
-MODULI = [25, 23, 24, 26, 27, 28, 29]
+# two sequences in two decks, each starting from 25, so the two can be lined up
+MODULUS_GROUPS = [(25, 23, 24, 26), (25, 27, 28, 29)]
 DIVIDER_SETTLE = 6e-9
 DIVIDER_HOLD_PERIODS = 2.5
 KICKS = 24
@@ -97,6 +98,7 @@ class Runner:
         self.folder = folder
         self.pool = ThreadPoolExecutor(max_workers=WORKERS)
         self.seconds = {}
+        self.failed = None
 
     def submit(self, name, template, params, stop=None):
         text = fill(template, params, stop)
@@ -104,11 +106,22 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
 
         def job():
+            # after a failure the queued decks are dropped, so the bench stops soon
+            if self.failed:
+                raise spice_run.SpiceError("%s skipped after %s failed" % (name, self.failed))
             started = time.time()
-            log = spice_run.run(folder, template, text, DECK_TIMEOUT_S)
+            try:
+                log = spice_run.run(folder, template, text, DECK_TIMEOUT_S)
+            except Exception:
+                self.failed = name
+                raise
             self.seconds[name] = time.time() - started
             return folder, log
         return self.pool.submit(job)
+
+    def report(self):
+        for name in sorted(self.seconds, key=self.seconds.get, reverse=True)[:6]:
+            print("# deck %s took %.0f s" % (name, self.seconds[name]))
 
 
 # Oscillator
@@ -221,9 +234,12 @@ def main():
     table = {7: band_frequencies(band7_folder)}
     t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
 
-    divider_stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULI) * t_vco
-    divider = runner.submit("divider", "divider_delay", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
-                                                         "tset": "%gn" % (DIVIDER_SETTLE * 1e9)}, divider_stop)
+    dividers = []
+    for number, group in enumerate(MODULUS_GROUPS):
+        settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9)}
+        settings.update({"m%d" % (k + 1): m for k, m in enumerate(group)})
+        stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(group) * t_vco
+        dividers.append(runner.submit("divider_%d" % number, "divider_delay", settings, stop))
     kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
     kicks = runner.submit("kicks", "vco_kicks", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
                                                 "tset": "%gn" % (KICK_SETTLE * 1e9),
@@ -298,10 +314,18 @@ def main():
     vctrl_load = LOAD_CHARGE / step
 
     # divider
-    divider_folder, _ = divider.result()
-    columns = block_fits.read_table(divider_folder / "divider_delay.dat")
-    delays, counts, _ = block_fits.divider_delays(columns["_scale"], columns["vd"], columns["v(divclk)"], vdd,
-                                                  MODULI, DIVIDER_SETTLE)
+    delays = {}
+    for job, group in zip(dividers, MODULUS_GROUPS):
+        divider_folder, _ = job.result()
+        columns = block_fits.read_table(divider_folder / "divider_delay.dat")
+        found, _, period = block_fits.divider_delays(columns["_scale"], columns["vd"], columns["v(divclk)"], vdd,
+                                                     list(group), DIVIDER_SETTLE)
+        if delays:
+            shift = round((delays[group[0]] - found[group[0]]) / period) * period
+            emit("div_delay_repeat_ps", abs(found[group[0]] + shift - delays[group[0]]) * 1e12)
+            found = {m: value + shift for m, value in found.items() if m != group[0]}
+        delays.update(found)
+    divider_folder = dividers[0].result()[0]
 
     # parameter file
     lines = ["# Model parameters measured by the model bench at corner %s (schematic)" % env("SIGNOFF_CORNER"),
@@ -475,6 +499,7 @@ def main():
     fitted = loop_fit.fit(times, response, STEP_S, starts[0])
     emit("bandwidth_khz", fitted["bandwidth_hz"] / 1e3)
     emit("phase_margin_deg", fitted["phase_margin_deg"])
+    runner.report()
     emit("model_bench_wall_s", time.time() - started)
 
 

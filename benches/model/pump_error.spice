@@ -1,4 +1,4 @@
-pump_error: net charge of the PFD and split pump per cycle against phase error
+pump_error: net charge of the PFD and split pump per cycle against the edge lead
 
 .include header.spice
 .include cells.spice
@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 2p 132n 0 2p
+tran 2p 132n 0 20p
 wrdata pump_error.dat i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
 .endc
 
