@@ -21,7 +21,8 @@ $(MODEL_BUILD)/loop_model: $(LOGIC_SOURCES) $(MODEL_SOURCES) $(MODEL_HEADERS)
 	@mkdir -p $(MODEL_BUILD)
 	$(VERILATOR) $(MODEL_FLAGS) $(LOGIC_SOURCES) $(MODEL_SOURCES) > $(MODEL_BUILD)/build.log 2>&1 \
 	    || { tail -40 $(MODEL_BUILD)/build.log; exit 1; }
-	cp $(MODEL_BUILD)/obj/loop_model $@
+	cp $(MODEL_BUILD)/obj/loop_model $@.new
+	mv -f $@.new $@
 
 # Every scenario at typical parameters, through the logic bench
 test-model: $(MODEL_BUILD)/loop_model

@@ -104,7 +104,6 @@ module loop_plant
     function automatic void stop_reference();
         ref_running = 0;
         ref_rise_at = NEVER;
-        plan_changes++;
     endfunction
 
     // The first edge comes no sooner than the loop's next look
@@ -233,7 +232,7 @@ module loop_plant
     // change of those outputs follows rst_n, which the loop sees at its next
     // event, never more than half a reference period away.
     initial begin
-        real t_next, target, dt, quarter_phase, lane_period;
+        real t_next, target, dt, quarter_phase, lane_period, wait_time;
         int plan;
         bit crossing, settle;
 
@@ -260,8 +259,13 @@ module loop_plant
             if (crossing)
                 t_next = now + dt;
 
+            // A settle waits a real 1 fs even when the loop runs behind, so the
+            // logic's flip-flops have taken their new values
             plan = plan_changes;
-            #((t_next - $realtime * 1e-9) > 0.0 ? (t_next - $realtime * 1e-9) * 1e9 : 0.0);
+            wait_time = t_next - $realtime * 1e-9;
+            if (settle && wait_time < SETTLE_TIME)
+                wait_time = SETTLE_TIME;
+            #(wait_time > 0.0 ? wait_time * 1e9 : 0.0);
 
             // A scenario changed the loop while it waited
             if (plan != plan_changes) begin

@@ -370,6 +370,18 @@ module model_bench;
         check_frequency(25.6, 2.0);
     endtask
 
+    // The oscillator drifts 3 % slow, three band steps, so only a new search
+    // finds the loop again
+    task automatic scenario_drift();
+        start_locked(scenario_params());
+        margin_open = 0;
+        plant.set_vco_scale(0.97);
+        relock_or_fail("a 3 % oscillator drift");
+        run_us(5.0);
+        expect_locked_running();
+        check_frequency(25.6, 2.0);
+    endtask
+
     task automatic scenario_near_integer();
         real taken_us;
         power_up(scenario_params());
@@ -440,6 +452,7 @@ module model_bench;
             "stopped_reference":  scenario_stopped_reference();
             "register_write":     scenario_register_write();
             "relock":             scenario_relock();
+            "drift":              scenario_drift();
             "near_integer":       scenario_near_integer();
             "double_write":       scenario_double_write();
             "cal_slow":           scenario_cal_slow();
@@ -458,7 +471,7 @@ module model_bench;
     // Runs
 
     string scenarios[$] = '{"cold_start", "band_override", "conventional", "lanes", "reference_loss",
-                             "stopped_reference", "register_write", "relock", "near_integer",
+                             "stopped_reference", "register_write", "relock", "drift", "near_integer",
                              "double_write", "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
 
     task automatic run_all();
@@ -510,7 +523,7 @@ module model_bench;
 
     task automatic run_spur();
         int int_word, frac_word, cycles = 65536;
-        real settle_us = 20.0, n_ratio, phase_start;
+        real settle_us = 20.0, n_ratio, phase_start, largest;
         string mode = "pedestal";
         scenario_name = "spur";
         void'($value$plusargs("cycles=%d", cycles));
@@ -527,17 +540,23 @@ module model_bench;
 
         @(plant.ref_rose);
         phase_start = plant.phase;
+        largest = 0.0;
         $fdisplay(record_fd, "# cycle phase_cycles lead_s vctrl_v  N = %.10f mode %s", n_ratio, mode);
         for (int k = 0; k < cycles; k++) begin
             if (k > 0)
                 @(plant.ref_rose);
             if (!lock)
                 $fatal(1, "model: lock lost in the spur record at cycle %0d", k);
+            if (plant.last_lead > largest)
+                largest = plant.last_lead;
+            if (-plant.last_lead > largest)
+                largest = -plant.last_lead;
             $fdisplay(record_fd, "%0d %.12e %.6e %.9f", k, plant.phase - phase_start - n_ratio * k,
                       plant.last_lead, plant.vctrl());
         end
         $fclose(record_fd);
         $display("spur_cycles = %0d", cycles);
+        $display("largest_lead_ps = %.3f", largest * 1e12);
     endtask
 
     task automatic run_step();

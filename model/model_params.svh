@@ -133,4 +133,10 @@ class pwl_table;
         return value(at);
     endfunction
 
+    function real slope_clamped(real at);
+        if (at <= x[0] || at >= x[x.size() - 1])
+            return 0.0;
+        return slope(at);
+    endfunction
+
 endclass

@@ -1,4 +1,5 @@
-// Oscillator: f = f_band(vctrl), linear between the measured points
+// Oscillator: f = f_band(vctrl), linear between the measured points. Outside
+// them it holds the end value, so the model never tunes past what was measured.
 
 class vco_model;
 
@@ -19,11 +20,11 @@ class vco_model;
     endfunction
 
     function real frequency(int band, real vctrl);
-        return scale * tables[band].value(vctrl);
+        return scale * tables[band].value_clamped(vctrl);
     endfunction
 
     function real gain(int band, real vctrl);
-        return scale * tables[band].slope(vctrl);
+        return scale * tables[band].slope_clamped(vctrl);
     endfunction
 
     // Phase in cycles over dt, with the gain of the segment at the start
