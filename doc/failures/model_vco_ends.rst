@@ -1,0 +1,26 @@
+Loop model: oscillator tuned past its measured window
+=====================================================
+
+What failed
+-----------
+
+A logic slip that never restarts the sequencer from its hold state (tried by
+hand on a scratch copy of the logic, not in the product) still passed the
+drift scenario, in which the oscillator runs 3 % slow while locked, three band
+steps. Lock came back without a new band search.
+
+Cause
+-----
+
+The oscillator model extended its end segments outside the measured control
+voltages, 0.45 to 1.20 V. The loop drove vctrl to about 1.55 V and found
+2.56 GHz in the old band on that extension, which the oscillator cannot do
+because the varactor flattens out there.
+
+Fix
+---
+
+The oscillator model now holds the frequency of the first and last measured
+points outside the window, with zero gain there. The drift scenario then needs
+the restart from hold and a new search (band 6 to band 9 at typical
+parameters), and the slip is caught.
