@@ -106,3 +106,33 @@ def test_step_response_is_taken_from_its_baseline():
     with pytest.raises(RunError):
         # too few cycles ahead of the step for a baseline
         step_response(times, errors, 10 * T_REF)
+
+
+# Oscillator frequency by the oscillator bench's method
+
+from loop_runs import settled_point  # noqa: E402
+
+
+def oscillator_columns(frequency, vctrl, stop=36e-9, growing=False):
+    dt = 4e-12
+    times = [k * dt for k in range(int(stop / dt))]
+    swing = [0.4 * (0.2 + t / stop if growing else 1.0) for t in times]
+    return {"time": times,
+            "v(outp)": [0.9 + a * math.sin(2 * math.pi * frequency * t) for a, t in zip(swing, times)],
+            "v(outn)": [0.9 - a * math.sin(2 * math.pi * frequency * t) for a, t in zip(swing, times)],
+            "v(vctrl)": [vctrl + (0.1 if t < 18e-9 else 0.0) for t in times]}
+
+
+def test_settled_point_reads_frequency_and_vctrl():
+    vctrl, frequency = settled_point(oscillator_columns(2.56e9, 0.825), 18e-9)
+    assert frequency == pytest.approx(2.56e9, rel=1e-4)
+    # only the timed cycles count, not the start
+    assert vctrl == pytest.approx(0.825, abs=1e-6)
+    _, lower = settled_point(oscillator_columns(1.28e9, 0.825, stop=60e-9), 18e-9)
+    assert lower == pytest.approx(1.28e9, rel=1e-4)
+
+
+def test_settled_point_fails_while_the_swing_grows():
+    import osc_measure
+    with pytest.raises(osc_measure.OscMeasureError):
+        settled_point(oscillator_columns(2.56e9, 0.825, growing=True), 18e-9)

@@ -131,22 +131,10 @@ def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None,
     return results
 
 
-def settled_point(columns):
-    """Frequency and the mean vctrl over the timed cycles, by the oscillator bench's method."""
-    times = [t for t in columns["time"] if t >= MEASURE_FROM]
-    first = len(columns["time"]) - len(times)
-    diff = [p - n for p, n in zip(columns["v(outp)"][first:], columns["v(outn)"][first:])]
-    found = osc_measure.settled(times, diff)
-    inside = [v for t, v in zip(times, columns["v(vctrl)"][first:]) if found["start"] <= t <= found["stop"]]
-    if not inside:
-        raise BenchError("no vctrl samples in the timed cycles")
-    return sum(inside) / len(inside), found["frequency"]
-
-
 def fit_band(band, values):
     """Oscillator frequency against the mean vctrl in one band, one run at each source value."""
     runs = measure_band(band, values, stop=MEASURE_STOP, name="osc_fit", tran=MEASURE_TRAN)
-    return [settled_point(columns) for columns in runs]
+    return [loop_runs.settled_point(columns, MEASURE_FROM) for columns in runs]
 
 
 def vco_bench_deck(band, values):
@@ -180,7 +168,7 @@ def vco_bench_gain(band, values):
     points = []
     for k in range(len(values)):
         columns = spice_run.read_columns(FOLDER / ("vco_gain%d.dat" % k), ["v(outp)", "v(outn)", "v(vctrl)"])
-        points.append(settled_point(columns))
+        points.append(loop_runs.settled_point(columns, MEASURE_FROM))
     return osc_measure.gain(points[0][1], points[1][1], points[0][0], points[1][0])
 
 

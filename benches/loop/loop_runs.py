@@ -3,9 +3,13 @@
 import bisect
 import math
 import os
+import sys
 from pathlib import Path
 
 import lock_measure
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import osc_measure  # noqa: E402
 import spice_run
 from probe import choose_form, control_lines, projected_seconds
 
@@ -459,6 +463,18 @@ def full_run(folder, prelude, control, band, vmid, vdd, emit):
     emit("transistor_latency_cycles", checks["latency"])
     emit("transistor_count_errors", checks["count_errors"])
     return lock_measure.is_locked(figures, checks["count_errors"] == 0)
+
+
+def settled_point(columns, measure_from):
+    """Frequency and the mean vctrl over the timed cycles, by the oscillator bench's method."""
+    times = [t for t in columns["time"] if t >= measure_from]
+    first = len(columns["time"]) - len(times)
+    diff = [p - n for p, n in zip(columns["v(outp)"][first:], columns["v(outn)"][first:])]
+    found = osc_measure.settled(times, diff)
+    inside = [v for t, v in zip(times, columns["v(vctrl)"][first:]) if found["start"] <= t <= found["stop"]]
+    if not inside:
+        raise RunError("no vctrl samples in the timed cycles")
+    return sum(inside) / len(inside), found["frequency"]
 
 
 def oscillator_at(table, vctrl):
