@@ -4,9 +4,9 @@
 
 * tail mirror
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; 100 uA, gate near 0.82 V at every corner and temperature
-xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=2.32 ps=24.5 ; about 570 uA, long so that pbias moves little with the supply
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 ; a quarter of the tail, so the tail carries about 2.3 mA
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; wide for a low Vdsat at slow and cold
+xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=2.32 ps=24.5 ; about 600 uA, long so that pbias moves little with the supply
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 ; a quarter of the tail, so the tail carries about 2.2 mA
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; wide for a low Vdsat at slow and cold, and L=0.5 to limit the loss of current to DIBL there
 xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, the tail drain couples the second harmonic into pbias
 
 * cross-coupled pairs
@@ -20,13 +20,13 @@ xcoil outp outn ct vss coil
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; sets the middle band near 2.58 GHz
 
 * varactor gate bias
-* vgate is the Vgs of xmgref scaled by 1.61 through xrgtop and xrgbot. xmgref runs
-* at about 4 uA/um, below the density of the ib diode, which gives vgate a tempco
-* near +0.2 mV/K against the varactor's own drift. The 100 uA feed recharges
-* the varactor gates quickly after a change of amplitude.
+* vgate is the Vgs of xmgref scaled by 1.47 through xrgtop and xrgbot, about 1.08 V at
+* tt. It falls by about 0.4 mV/K, which moves the varactors up in frequency when hot and
+* offsets the pairs' capacitance, which grows with temperature. The feed recharges the
+* varactor gates quickly after a change of swing.
 xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=4.06 ps=15.26 ; about 100 uA, at the density of xmpd
 xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
-xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=105 ; 100 kohm
+xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=81.3 ; 77 kohm
 xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
 
@@ -37,8 +37,9 @@ xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gat
 xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gate bias within a few ns at a small cost in Q
 xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
 xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
-* The pfet model has no well junction, so the two varactor wells (about 170 um2 and
-* 57 um of edge each) take the kit's lightly doped junction to the substrate.
+* The pfet model has no well junction. The kit has no n-well to substrate diode either,
+* so the two varactor wells (about 170 um2 and 57 um of edge each) take its substrate to
+* deep n-well junction, the nearest lightly doped one.
 xdwell vss vctrl sky130_fd_pr__model__parasitic__diode_ps2dn area=340 perim=115
 Cw_vctrl vctrl vss 20f ; wire estimate
 

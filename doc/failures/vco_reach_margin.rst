@@ -36,3 +36,22 @@ and the drift is largest because the tail, which is in triode, moves the
 current most there. The next step is a tail that
 runs out of triode, which needs a lower stack voltage at the pair current, and
 then a vgate that rises a little more at slow so that the window is centred.
+
+Fourth cut
+----------
+
+The fourth cut (4 nH tank, see the slow-cold note) put the tail out of triode at tt and at
+slow, and the drift then came from temperature. The tank capacitance is halved while the
+pairs' own capacitance is not, so the pairs weigh twice as much in the drift. At the slow
+process, band 7 and vmid, from -40 C to 125 C at 1.71 V, the frequency moved by -3.2% with a
+pfet pair of W=160u, -0.92% with W=100u and +1.04% with W=60u. vgate falls by about 0.4 mV/K,
+which raises the frequency when hot, and the pfet pair's capacitance grows with temperature,
+so the two offset each other near W=80u. With W=80u the same band moved by 0.41% over both
+ends of temperature and supply and 27 C at 1.8 V.
+
+The window also sat high on the varactor curve at slow, as before. Raising the vgate ratio from
+1.49 to 1.61 (xrgtop 80 to 100 kohm) moved vgate from 1.07 to 1.15 V at slow and 125 C, and the
+reach of band 7 from 1.28% up and 2.16% down to 1.63% up and 2.06% down.
+
+These were standalone transients of one band with the bias cell, div23_cml and quad_div
+attached, vctrl through 1 kohm, timed after 36 ns.

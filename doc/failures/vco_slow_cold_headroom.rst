@@ -23,3 +23,27 @@ This is still not fixed. The tail node sits close to vdd because the stacked
 Vgs of the nfet pair and Vsg of the pfet pair at the pair current take most of
 1.71 V, and more at slow and cold. A lower stack voltage (wider pairs at the
 cost of drift, or a smaller current with a higher-Q bank) is the way out.
+
+Fourth cut: more tank resistance per milliampere
+------------------------------------------------
+
+The stack cannot be made much lower. A DC run of one nfet_01v8_lvt and one pfet_01v8_lvt
+in series (the pair sizes of the third cut) needs 1.69 V at 1 mA each at ss and -40 C, and
+1.55 V even at 0.5 mA. The fourth cut raises the tank resistance instead. The coil is 4 nH
+differential at Q 10 (2 nH and 3.22 ohm a half), so the tank resistance doubles, and every
+capacitor of the tank, the bank switches and the varactor are halved to keep the tuning range.
+The tail is now a current source of about 2.2 mA at tt (a quarter of xmtail in xmpd) instead
+of a switch into whatever the stack allows.
+
+Three misses came on the way, each found in standalone transients of one band with the bias
+cell, div23_cml and quad_div attached, at ss, -40 C and 1.71 V:
+
+* With the third cut's pairs (nfet W=24u), the tank common mode fell to 0.66 V at the lower
+  current, and div23_cml stopped dividing in band 0 at vctrl 0.45 V (its output followed the
+  input at 17 mV). The nfet pair is now W=12u, which puts the common mode at 0.77 to 0.82 V.
+* The feed of vgate (xmgfeed, L=1) lost most of its current when xmpd was made four times
+  wider, and vgate fell to 0.83 V. xmgfeed now runs at the density and length of xmpd.
+* With L=0.35 the tail gave 1.0 mA where its mirror asked for 1.84 mA, because DIBL at
+  0.2 V across it lowers its current. At L=0.5 it gives 1.3 mA.
+
+The pfet pair was then sized for drift (see the reach margin note): W=80u.
