@@ -1,54 +1,58 @@
-gate bench, lane pulses through power-up, reset, enable and disable
+gate bench, lane pulses from the quadrature divider through power-up, reset, enable, disable and loss of reference
 
 .options method=trap
-.param freq=1.3125g
+.param fosc=2.625g
+.param period={2/fosc}
+.param step={4*period + period/16}
+.param ton=130n
+.param trst={ton + 16*step + 3*period}
 
 * supply ramp
 Vdd vdd 0 pwl(0 0 10n {vdd})
 
-* bias fixture in place of the bias cell
-Ibias vdd ib 50u
-XMbias ib ib 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias cell, with the other clients' inputs as estimates
+Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+XMcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMdly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cwcml ib_cml 0 100f  $ wire estimate to the CML cells
+Cwvm  vmid 0 50f  $ wire estimate to the pump
 
-* quadrature divider outputs, 490 ohm each like its loads
-Vip sip 0 sin(1.45 0.25 {freq} 0 0 0)
-Vin sin 0 sin(1.45 0.25 {freq} 0 0 180)
-Vqp sqp 0 sin(1.45 0.25 {freq} 0 0 -90)
-Vqn sqn 0 sin(1.45 0.25 {freq} 0 0 90)
-Rip sip ip 490
-Rin sin in 490
-Rqp sqp qp 490
-Rqn sqn qn 490
+* oscillator, 1.2 V differential around vdd/2
+* Trapezoids with 35% edges stand in for the tank's near-sinusoidal swing. Each side
+* comes through 160 ohm, half the tank's parallel resistance at Q 10.
+Vop sop 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
+Von son 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
+Rop sop clkp 160
+Ron son clkn 160
+
+Xquad vdd 0 ib_cml clkp clkn ip in qp qn quad_div
 
 * converters
-Xc0   vdd 0 ib ip in c0   cml2cmos
-Xc90  vdd 0 ib qp qn c90  cml2cmos
-Xc180 vdd 0 ib in ip c180 cml2cmos
-Xc270 vdd 0 ib qn qp c270 cml2cmos
+Xc0   vdd 0 ib_cml ip in c0   cml2cmos
+Xc90  vdd 0 ib_cml qp qn c90  cml2cmos
+Xc180 vdd 0 ib_cml in ip c180 cml2cmos
+Xc270 vdd 0 ib_cml qn qp c270 cml2cmos
 
 * reset and enable from the logic through 50 ohm
-* en steps T/32 further into the period at each edge, so the sixteen rising
-* and sixteen falling edges cover the whole period. The reset at 137 ns drops
-* en and rst_n together, as the logic does.
-Vrst srst 0 pwl(0 0 20n 0 20.1n {vdd} 137n {vdd} 137.1n 0 150n 0 150.1n {vdd})
+* rst_n rises once the bias and the clocks run. en then toggles sixteen times, each edge T/16
+* further into the lane period than the last, so rising and falling edges fall
+* across the whole period; its last fall stands for a loss of reference, which
+* drops gate_en at once. The reset then drops en and rst_n together, as the
+* logic does, and the gate must open again cleanly after it.
+Vrst srst 0 pwl(0 0 {ton-10n} 0 {ton-10n+100p} {vdd}
++ {trst+5*period} {vdd} {trst+5*period+100p} 0 {trst+5*period+15n} 0 {trst+5*period+15n+100p} {vdd})
 Rrst srst rst_n 50
-Ven sen 0 pwl(
-+ 0.0000n 0 30.0000n 0 30.1000n {vdd} 33.0714n {vdd}
-+ 33.1714n 0 36.1429n 0 36.2429n {vdd} 39.2143n {vdd} 39.3143n 0
-+ 42.2857n 0 42.3857n {vdd} 45.3571n {vdd} 45.4571n 0 48.4286n 0
-+ 48.5286n {vdd} 51.5000n {vdd} 51.6000n 0 54.5714n 0 54.6714n {vdd}
-+ 57.6429n {vdd} 57.7429n 0 60.7143n 0 60.8143n {vdd} 63.7857n {vdd}
-+ 63.8857n 0 66.8571n 0 66.9571n {vdd} 69.9286n {vdd} 70.0286n 0
-+ 73.0000n 0 73.1000n {vdd} 76.0714n {vdd} 76.1714n 0 79.1429n 0
-+ 79.2429n {vdd} 82.2143n {vdd} 82.3143n 0 85.2857n 0 85.3857n {vdd}
-+ 88.3571n {vdd} 88.4571n 0 91.4286n 0 91.5286n {vdd} 94.5000n {vdd}
-+ 94.6000n 0 97.5714n 0 97.6714n {vdd} 100.6429n {vdd} 100.7429n 0
-+ 103.7143n 0 103.8143n {vdd} 106.7857n {vdd} 106.8857n 0
-+ 109.8571n 0 109.9571n {vdd} 112.9286n {vdd} 113.0286n 0
-+ 116.0000n 0 116.1000n {vdd} 119.0714n {vdd} 119.1714n 0
-+ 122.1429n 0 122.2429n {vdd} 125.2143n {vdd} 125.3143n 0
-+ 131.0000n 0 131.1000n {vdd} 137.0000n {vdd} 137.1000n 0
-+ 160.0000n 0 160.1000n {vdd})
+Ven sen 0 pwl(0 0 {ton} 0 {ton+100p} {vdd}
++ {ton+1*step} {vdd} {ton+1*step+100p} 0 {ton+2*step} 0 {ton+2*step+100p} {vdd}
++ {ton+3*step} {vdd} {ton+3*step+100p} 0 {ton+4*step} 0 {ton+4*step+100p} {vdd}
++ {ton+5*step} {vdd} {ton+5*step+100p} 0 {ton+6*step} 0 {ton+6*step+100p} {vdd}
++ {ton+7*step} {vdd} {ton+7*step+100p} 0 {ton+8*step} 0 {ton+8*step+100p} {vdd}
++ {ton+9*step} {vdd} {ton+9*step+100p} 0 {ton+10*step} 0 {ton+10*step+100p} {vdd}
++ {ton+11*step} {vdd} {ton+11*step+100p} 0 {ton+12*step} 0 {ton+12*step+100p} {vdd}
++ {ton+13*step} {vdd} {ton+13*step+100p} 0 {ton+14*step} 0 {ton+14*step+100p} {vdd}
++ {ton+15*step} {vdd} {ton+15*step+100p} 0 {trst} 0 {trst+100p} {vdd}
++ {trst+5*period} {vdd} {trst+5*period+100p} 0 {trst+5*period+35n} 0 {trst+5*period+35n+100p} {vdd})
 Ren sen en 50
 
 Xgate vdd 0 en rst_n c0 c90 c180 c270 g0 g90 g180 g270 gate
@@ -93,48 +97,24 @@ Cl270_3 l270_3 0 150f
 
 .control
 set num_threads=1
-tran 15p 168n 0 15p
+set wr_singlescale
+set wr_vecnames
 
-* narrowest pulse at one lane load per phase
-* The four loads of a buffer are identical, so one of them stands for all.
-let nv = length(time)
-let th = v(vdd)[nv-1]/2
-let period = 1/1.3125e9
-let wmin = 1
-let cmin = 1e9
-foreach lane l0_0 l90_0 l180_0 l270_0
-  let y = v($lane)
-  let k = 1
-  let tprev = -1
-  let ncross = 0
-  while k lt nv
-    let a = y[k-1] - th
-    let b = y[k] - th
-    if a*b lt 0
-      let tc = time[k-1] + (time[k] - time[k-1])*a/(a - b)
-      if tprev gt 0
-        let w = tc - tprev
-        if w lt wmin
-          let wmin = w
-        end
-      end
-      let tprev = tc
-      let ncross = ncross + 1
-    end
-    let k = k + 1
-  end
-  if ncross lt cmin
-    let cmin = ncross
-  end
-end
+* one run at each end of the oscillator range
+* The four loads of a buffer are identical, so one of them stands for all, and
+* benches/gate_pulses.py reads the two files and prints min_pulse_ratio.
+alterparam fosc=2.625g
+reset
+tran 5p 230n 0 5p
+let lane_period = 0*time + 2/2.625e9
+wrdata gate_lanes_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
+destroy all
 
-* Every lane must have run through most of its enable windows.
-if cmin gt 100
-  let min_pulse_ratio = wmin/period
-  print min_pulse_ratio
-else
-  echo gate bench: a lane did not run
-end
+alterparam fosc=2.5g
+reset
+tran 5p 230n 0 5p
+let lane_period = 0*time + 2/2.5e9
+wrdata gate_lanes_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
 .endc
 
 .end
