@@ -27,7 +27,10 @@ xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 cwdiv div 0 10f
 
 * logic controls through their buffers
-ven ens 0 {vdd}
+* en rises just before the first edge, as when the sequencer closes the loop, so every
+* flip-flop starts reset and the pump starts tri-stated. With en high at the operating
+* point a flip-flop can settle set, and the dump node then takes some 40 ns to come back.
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
 vped peds 0 {vdd}
 vpre pres 0 pwl(0 {pre*vdd} 1.5n {pre*vdd} 1.6n 0)
 xbufen ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2

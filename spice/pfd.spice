@@ -19,28 +19,42 @@ xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1
 xffup ref vdd pedrstb vss vss vdd vdd uped sky130_fd_sc_hd__dfrtp_1
 xffdp div vdd pedrstb vss vss vdd vdd dped sky130_fd_sc_hd__dfrtp_1
 
-* bias termination
-* ib_dly is only terminated here. The pedestal delay is an RC, so it does not move
-* with the bias current.
+* bias termination and comparator tail
 xmbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps ib_dly below 1.2 V
+xmtail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times xmbd, 200 uA for a fast decision
 
 * pedestal ramp
-* The ramp charges from vdd through a poly resistor, so T_ped follows R C and not the
-* bias current. The capacitor is an lvt nfet held in inversion by vdd, because its gate
-* oxide moves by a few percent over the corners where a MIM moves by 14 %.
+* The ramp charges from vdd through a poly resistor and is read against a fixed
+* fraction of vdd, so T_ped is R C ln 2 and moves with neither the supply nor a gate
+* threshold. The capacitor is an lvt nfet with its gate on vdd, inverted over the whole
+* ramp, because its oxide moves by a few percent over the corners where a MIM moves 14 %.
 xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
 xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
-xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=10.4 $ about 11 kohm, centres T_ped between the fast and slow corners
+xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.8 $ sets T_ped
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
-xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, inverted down to 0.85 V of gate drive
+xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, at least 0.9 V of gate drive up to the threshold
+
+* threshold at half of vdd
+xrtop vdd vhalf vss sky130_fd_pr__res_high_po_0p35 l=47 $ 50 kohm pair, 18 uA
+xrbot vhalf vss vss sky130_fd_pr__res_high_po_0p35 l=47
+xcht vdd vhalf sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ equal caps to both rails keep the ratio through supply steps
+xchb vhalf vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* ramp comparator
+* cmpo falls when the ramp passes vhalf. lvt inputs leave the tail about 0.35 V at
+* 1.71 V and slow cold.
+xmc1 cmpo ramp ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc2 cmpd vhalf ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlo cmpo cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmld cmpd cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmep expired cmpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pfet, so expired rises early on the falling cmpo
+xmen expired cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pedestal reset
-* The ramp drives its own transistors in the reset gate, so only this gate and the
-* flip-flops' reset path follow the RC. The gate is pedrstb = !(ramp idle + u d pedoff
-* + enb). Its ramp nfets are wide against a weak pfet stack, so it switches low on the
-* ramp, where the slope is steep and a slow process adds little delay.
+* pedrstb = !(expired idle + u d pedoff + enb) drives the pedestal flip-flops' reset
+* directly, so that only this gate and the flip-flops follow the comparator.
 xidle u d vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
-xmnr pedrstb ramp nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold on the ramp
+xmnr pedrstb expired nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmni nr1 idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnu pedrstb u nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the U and D reset with ped_en low
 xmnd nu1 d nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,16 +64,14 @@ xmpe pe1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmpu pe2 u pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd pe2 d pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpo pe2 pedoff pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpr pedrstb ramp pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr pedrstb expired pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpi pedrstb idle pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lock window
-* win is decided at the rising edge of late, T_ped after the earlier of the ref and div
-* edges, and holds until that point of the next cycle. At lock it changes about 1.2 ns
-* after the reference edge, so it is valid at every reference rising edge.
-xrampinv ramp vss vss vdd vdd rampb sky130_fd_sc_hd__inv_1
-xlate rampb vss vss vdd vdd late sky130_fd_sc_hd__inv_1
-xwin late idle en vss vss vdd vdd win sky130_fd_sc_hd__dfrtp_1
+* win is decided when expired rises, T_ped after the earlier of the ref and div edges,
+* and holds until that point of the next cycle. At lock it changes about 1.3 ns after
+* the reference edge, so it is valid at every reference rising edge.
+xwin expired idle en vss vss vdd vdd win sky130_fd_sc_hd__dfrtp_1
 
 * switch drivers
 * The complement passes a transmission gate in place of a second inverter, so that true
@@ -95,5 +107,6 @@ xdnpc dped2 vss vss vdd vdd dnpb sky130_fd_sc_hd__inv_2
 cwu u vss 2f
 cwd d vss 2f
 cwramp ramp vss 1f
+cwcmp cmpo vss 1f
 cwpedrst pedrstb vss 2f
 .ends pfd
