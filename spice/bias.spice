@@ -57,10 +57,10 @@ XMs6  pbg  kbg  vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.
 
 * vmid buffer, unity gain
 XMat  atail pgate vdd  vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 200 uA covers the 145 uA that R1 draws from an empty C1
-XMa1  ad    vref  atail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ lvt pair keeps the tail saturated at a 0.825 V input, 80 um2 for offset
-XMa2  vmid  vmid  atail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ same as XMa1
-XMa3  ad    ad    vss  vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ mirror load, 40 um2 for offset
-XMa4  vmid  ad    vss  vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32  $ same as XMa3
+XMa1  ad    vref  atail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ lvt pair keeps the tail saturated at a 0.825 V input, 80 um2 for offset
+XMa2  vmid  vmid  atail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ same as XMa1
+XMa3  ad    ad    vss  vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ mirror load, 40 um2 for offset
+XMa4  vmid  ad    vss  vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ same as XMa3
 XCo   vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF keeps the follower stable with the preset switch open
 
 Cwpg  pgate vss 20f  $ wire estimate
