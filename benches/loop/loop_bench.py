@@ -53,9 +53,8 @@ def prelude(title):
         ".include %s" % (ROOT / "spice" / "divider.spice"),
         ".include %s" % (ROOT / "spice" / "pll.spice"),
         # The divider's latches keep the default operating-point search from converging at the
-        # fast corner; longer gmin and source stepping find it. KLU runs the settling run about
-        # a fifth faster than the default solver, with the same edges to the femtosecond.
-        ".options klu method=trap itl1=1000 gminsteps=100 srcsteps=100",
+        # fast corner; longer gmin and source stepping find it.
+        ".options method=trap itl1=1000 gminsteps=100 srcsteps=100",
         "Vdd vdd 0 {vdd}",
         "",
     ])

@@ -96,6 +96,10 @@ def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enab
     cntl = " ".join("%.4f" % v for v, _ in table)
     freq = " ".join("%.6e" % f for _, f in table)
     lines = [prelude("loop settling run, behavioural oscillator and dividers")]
+    # KLU runs this deck about a fifth faster, with the same edges to the femtosecond. The decks
+    # with the transistor divider keep the default solver, whose stepping finds their operating
+    # point at the fast corner where KLU's does not.
+    lines += [".options klu"]
     lines += reference(ref_delay) + enable(enable_at)
     lines += [
         "Xcore vdd 0 ref_in refclk divclk pfd_en ped_en preset vctrl win ib_vco ib_cml pll_core",
