@@ -5,8 +5,8 @@
 * tail mirror
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 ; 100 uA, gate near 0.82 V at every corner and temperature
 xmsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=2.32 ps=24.5 ; about 600 uA, long so that pbias moves little with the supply
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 ; a quarter of the tail, so the tail carries about 2.2 mA
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=232 as=234.9 pd=46.4 ps=67 ; wide for a low Vdsat at slow and cold, and L=0.5 to limit the loss of current to DIBL there
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=80 ad=116 as=118.9 pd=23.2 ps=43.78 ; a quarter of the tail, so the tail carries about 2.2 mA
+xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3200 l=1 nf=320 ad=464 as=466.9 pd=92.8 ps=113.38 ; wide for a low Vdsat at slow and cold, and long so that its current moves little with the supply and with DIBL
 xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, the tail drain couples the second harmonic into pbias
 
 * cross-coupled pairs
@@ -24,7 +24,7 @@ xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; sets the middle band near
 * tt. It falls by about 0.4 mV/K, which moves the varactors up in frequency when hot and
 * offsets the pairs' capacitance, which grows with temperature. The feed recharges the
 * varactor gates quickly after a change of swing.
-xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=4.06 ps=15.26 ; about 100 uA, at the density of xmpd
+xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7 ; about 100 uA, at the density of xmpd
 xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
 xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=81.3 ; 77 kohm
 xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
