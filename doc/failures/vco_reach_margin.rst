@@ -51,7 +51,33 @@ ends of temperature and supply and 27 C at 1.8 V.
 
 The window also sat high on the varactor curve at slow, as before. Raising the vgate ratio from
 1.49 to 1.61 (xrgtop 80 to 100 kohm) moved vgate from 1.07 to 1.15 V at slow and 125 C, and the
-reach of band 7 from 1.28% up and 2.16% down to 1.63% up and 2.06% down.
+reach of band 7 from 1.28% up and 2.16% down to 1.63% up and 2.06% down. The first bands of
+a vco bench run at each corner (stopped after band 3) then showed the other side at fast,
+where vgate is highest because it is cold: band 0 reached 2.01% up but only 1.02% down, and
+at tt 2.15% up and 1.47% down.
+
+To see where vgate should sit, we replaced its source with a fixed voltage in a test copy of
+the cell and ran band 7 at the three corners:
+
+=========  ==========================  ==========================  ==========================
+vgate      tt (up / down)              slow (up / down)            fast (up / down)
+=========  ==========================  ==========================  ==========================
+1.10 V     2.14% / 1.95%               1.58% / 2.49%               2.18% / 1.60%
+1.20 V     2.31% / 1.56%               2.07% / 2.19%               2.20% / 1.20%
+1.30 V     2.33% / 1.13%               2.44% / 1.73%               2.11% / 0.82%
+=========  ==========================  ==========================  ==========================
+
+Each corner wants a different vgate (about 1.05 V at fast, 1.12 V at tt and 1.22 V at slow),
+so vgate would need to rise by about 1 mV/K, and the pairs' drift would then have nothing to
+offset it. A vgate near 1.10 V at every corner gives at least 1.58% either way, which is
+enough when the drift stays under about 0.8%. The ratio went back to 1.47 (xrgtop 77 kohm),
+which gives vgate 1.11, 1.09 and 1.06 V at fast, tt and slow.
+
+At fast the drift was then 0.88% in band 7, from the supply as much as from temperature: the
+tail current rose by 13% from 1.71 to 1.89 V at -40 C, because the tail at L=0.5 has a low
+output resistance with 0.3 V across it. The tail, its mirror diode and the vgate feed are now
+at L=1 with twice the width, which brought the drift of band 7 to 0.53% at fast and 0.40% at
+slow, and raised the current at slow and -40 C.
 
 These were standalone transients of one band with the bias cell, div23_cml and quad_div
-attached, vctrl through 1 kohm, timed after 36 ns.
+attached, vctrl through 1 kohm, timed after 36 ns, except the partial vco bench runs named.

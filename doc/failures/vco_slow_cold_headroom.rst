@@ -47,3 +47,7 @@ cell, div23_cml and quad_div attached, at ss, -40 C and 1.71 V:
   0.2 V across it lowers its current. At L=0.5 it gives 1.3 mA.
 
 The pfet pair was then sized for drift (see the reach margin note): W=80u.
+
+The tail then went to L=1 at twice the width, with xmpd and the vgate feed to match, for the
+supply drift at fast (see the reach margin note). At the slow process, -40 C and 1.71 V this
+also raised the current, and band 0 at vmid swung 0.80 V where the L=0.5 tail gave 0.61 V.
