@@ -392,20 +392,27 @@ module model_bench;
         check_frequency(25.0 + 1.0 / 64.0, 10.0);
     endtask
 
+    // Two writes inside decision 1's window, then a restart timed into the
+    // handshake that returns a count: the first restart shows how long the
+    // search takes from a write to its first band change, and the next write
+    // lands three reference cycles before that change
     task automatic scenario_double_write();
-        real taken_us;
+        real taken_us, write_end, to_decision;
         power_up(scenario_params());
-        // After the bias wait and preset, decision 1 counts from about 2.9 us;
-        // two writes land inside that window
         run_us(2.0);
         write_register(2'd1, 16'd39000);
         run_us(1.0);
         write_register(2'd1, 16'd39322);
-        // A third write near the end of the restarted search's first window,
-        // where its count is on the way back
-        run_us(0.16 + 2.72);
+        write_end = $realtime;
+        @(band);
+        to_decision = $realtime - write_end;
+
         write_register(2'd1, 16'd39322);
-        lock_or_fail("after three writes", taken_us);
+        write_end = $realtime;
+        #(to_decision - 4.5 * REF_PERIOD_NS);
+        write_register(2'd1, 16'd39322);
+
+        lock_or_fail("after a restart in the count handshake", taken_us);
         run_us(5.0);
         expect_locked_running();
         check_frequency(25.6, 5.0);

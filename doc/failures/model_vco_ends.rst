@@ -21,6 +21,6 @@ Fix
 ---
 
 The oscillator model now holds the frequency of the first and last measured
-points outside the window, with zero gain there. The drift scenario then needs
-the restart from hold and a new search (band 6 to band 9 at typical
-parameters), and the slip is caught.
+points outside the window, with zero gain there. At typical parameters the
+drift scenario then loses lock at 27.4 us, waits out the hold, searches again
+and locks at 55.9 us, so it needs the restart that the slip removes.
