@@ -5,8 +5,30 @@
 * supply and bias
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
-* estimate of the oscillator's reference diode on ib_vco
-xmvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* oscillator for its gain, band 7, with the first divider cell and the quadrature
+* divider as load
+* Its supply is up only in the two gain runs, so the other runs carry it idle.
+.param osc=0 vkv=0.75
+vosc vdd_osc 0 {osc*vdd}
+vkv kvs 0 {vkv}
+rkv kvs vctrl_osc 1k
+vband bandhi 0 {osc*vdd}
+rb0 bandhi b0 1k
+rb1 bandhi b1 1k
+rb2 bandhi b2 1k
+rb3 0 b3 1k
+xosc vdd_osc 0 vctrl_osc b0 b1 b2 b3 ib_vco outp outn vco
+xkdiv vdd_osc 0 ib_cml outp outn 0 0 kdivp kdivn kdivmod div23_cml
+xkquad vdd_osc 0 ib_cml outp outn kip kin kqp kqn quad_div
+cwkdivp kdivp 0 10f
+cwkdivn kdivn 0 10f
+cwkdivmod kdivmod 0 5f
+cwkip kip 0 20f
+cwkin kin 0 20f
+cwkqp kqp 0 20f
+cwkqn kqn 0 20f
+ikick 0 outp pulse(0 {osc*100u} 0.2n 50p 50p 0.3n 1)
 
 * reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
@@ -177,6 +199,50 @@ foreach v 0.45 0.825 1.2
   end
 end
 
+* oscillator gain at band 7 from two settled points around vmid
+* The method follows the vco bench: 1 kohm to vctrl, 18 ns to settle, then 16 cycles timed
+* against the mean of the measured vctrl, and the 16 cycles before must agree within 1e-3.
+alterparam rhold = 1m
+alterparam pre = 0
+alterparam osc = 1
+set fkv = 0
+set vkvm = 0
+foreach vk 0.75 0.90
+  alterparam vkv = $vk
+  reset
+  tran 8p 36n 0 8p
+  let vd = v(outp) - v(outn)
+  let per_a = 1e30
+  let per_b = 1e30
+  let t_a = 1e30
+  let t_b = 1e30
+  meas tran per_a trig vd val=0 td=19n rise=1 targ vd val=0 td=19n rise=17
+  meas tran t_b when vd=0 td=19n rise=17
+  meas tran per_b trig vd val=0 td=t_b rise=1 targ vd val=0 td=t_b rise=17
+  let vkm = 0
+  let t_c = t_b + per_b
+  meas tran vkm avg v(vctrl_osc) from=t_b to=t_c
+  if max(per_a, per_b) > 1e29
+    set bad = 1
+  end
+  if abs(per_a/per_b - 1) > 1e-3
+    echo "oscillator not settled at $vk V"
+    set bad = 1
+  end
+  let fk = 16/per_b
+  echo "oscillator at $&vkm V: $&fk Hz"
+  let fkv = fk - $fkv
+  let vkvm = vkm - $vkvm
+  set fkv = "$&fkv"
+  set vkvm = "$&vkvm"
+end
+let kvco = $fkv/$vkvm
+if kvco le 0
+  set bad = 1
+end
+set kvco = "$&kvco"
+alterparam osc = 0
+
 * locked ripple on the filter, preset to vmid, at the zero-charge skew
 alterparam rhold = 1g
 alterparam pre = 1
@@ -203,9 +269,10 @@ if $bad = 0
   let icp_up_ua = $icp_up_ua
   let icp_dn_ua = $icp_dn_ua
   let half_mismatch_pct = $half_mismatch_pct
-  * oscillator gain of 120 MHz/V, as measured on the first-pass oscillator
-  let ref_spur_dbc = 20*log10(120e6*a1/2e8)
-  print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps icp_up_ua icp_dn_ua half_mismatch_pct ref_spur_dbc
+  * narrowband FM, sideband over carrier is Kvco A1 / (2 f_ref)
+  let kvco_mhz_v = $kvco/1e6
+  let ref_spur_dbc = 20*log10($kvco*a1/2e8)
+  print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps icp_up_ua icp_dn_ua half_mismatch_pct kvco_mhz_v ref_spur_dbc
 else
   echo "pfd_cp: a measurement failed, no figures printed"
 end

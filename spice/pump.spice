@@ -20,7 +20,7 @@ xmp0 pr1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 * steering node never changes voltage and shares no charge with out at an edge.
 
 * Ip1, steered by U
-xmsp1 cp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=29.0 as=29.0 pd=202.9 ps=202.9 $ 2.5 times xmp0, long for matching
+xmsp1 cp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=29.0 as=29.0 pd=202.9 ps=202.9 $ 2.5 times xmp0, 50 uA from the 20 uA ib, long for matching
 xmkp1 dp1 cp cp1 vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ 2.5 times xmcp0
 xmop1 out upb dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small drop at out of 1.2 V
 xmdp1 dump up dp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,7 +32,7 @@ xmop2 out uppb dp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xmdp2 dump upp dp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * In1, steered by D
-xmsn1 cn1 nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 2.5 times xmn0
+xmsn1 cn1 nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 2.5 times xmn0, 50 uA
 xmkn1 dn1 ib cn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32 $ 2.5 times xmcn0
 xmon1 out dn dn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet, equal drive
 xmdn1 dump dnb dn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
