@@ -52,17 +52,19 @@ def prelude(title):
         ".include %s" % NETLIST,
         ".include %s" % (ROOT / "spice" / "divider.spice"),
         ".include %s" % (ROOT / "spice" / "pll.spice"),
-        # The divider's latches keep the default operating-point search from converging at the
-        # fast corner; longer gmin and source stepping find it.
-        ".options method=trap itl1=1000 gminsteps=100 srcsteps=100",
+        ".options method=trap itl1=1000",
         "Vdd vdd 0 {vdd}",
         "",
     ])
 
 
 def control(lines):
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-                     + lines + [".endc", ".end", ""])
+    # The divider's latches make the operating point hard to find at the fast corner. Dynamic
+    # gmin stepping finds it there, and the transient operating point, ngspice's last resort, is
+    # cut to 5 ns so that a deck fails instead of running on for ever; the fit's settling check
+    # rejects an oscillator started from such a point.
+    return "\n".join([".control", "set num_threads=1", "optran 1 1 1 10p 5n 0", "set wr_singlescale",
+                       "set wr_vecnames"] + lines + [".endc", ".end", ""])
 
 
 def bits(value, width):
