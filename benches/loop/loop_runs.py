@@ -24,10 +24,9 @@ STEP_ERROR = 100e-12
 SETTLE_TIME = 10e-6
 PHASE_STEP = 200e-12
 CHECK_EVERY = 0.5e-6
-FIRST_CHECK = 2e-6
-STEP_DRIFT = 5e-12
+FIRST_CHECK = 1.5e-6
 ACQUIRE_LIMIT = 8e-6
-RESPONSE_SPAN = 2e-6
+RESPONSE_SPAN = 1.5e-6
 RESPONSE_LIMIT = 4e-6
 TRANSISTOR_CYCLES = 10
 FULL_LIMIT_S = 20 * 60
@@ -389,11 +388,12 @@ def plateau_after(when, ref_delay):
 def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd):
     """Settling run in pipe mode: acquire, phase step once locked, stop once locked again.
 
-    The run is looked at every CHECK_EVERY. Once the last 32 cycles meet the lock measure with a
-    drift under STEP_DRIFT, the reference is delayed by PHASE_STEP in its low plateau. Once the
-    response has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run
-    stops. A run that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the
-    step, stops there with its figures.
+    The run is looked at every CHECK_EVERY from FIRST_CHECK. Once the last 32 cycles meet the
+    lock measure, the reference is delayed by PHASE_STEP in its low plateau. Once the response
+    has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run stops. A run
+    that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the step, stops
+    there with its figures. Each look costs a few seconds, against minutes for each
+    microsecond of the run.
     """
     text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
                          SETTLE_TIME, interactive=True)
@@ -411,7 +411,7 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
             figures = result["figures"]
             locked = lock_measure.is_locked(figures, True)
             if step_at is None:
-                if locked and figures["drift_s"] < STEP_DRIFT:
+                if locked:
                     pulse = [0, vdd, ref_delay + PHASE_STEP, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
                     session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse))
                     step_at = reached
