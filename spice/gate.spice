@@ -30,7 +30,7 @@ Cwg g vss 3f  $ wire estimate
 * clear delay
 * rst_n is slowed by about 10 ns, so a running gate has closed through the
 * synchroniser before the latches and flip-flops are cleared asynchronously.
-XRc  clr  rc   vss sky130_fd_pr__res_high_po_0p35 l=31  $ 100 kohm
+XRc  clr  rc   vss sky130_fd_pr__res_high_po_0p35 l=99.5  $ 100 kohm at 325 ohm per square
 XCc  rc   vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1  $ 100 fF, 10 ns with XRc
 XMr1 rcb  rc   vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ minimum
 XMr2 rcb  rc   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ twice n
