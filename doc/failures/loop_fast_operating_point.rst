@@ -19,9 +19,19 @@ default stepping limits run out before Newton settles them.
 Fix
 ---
 
-The loop bench's decks raise itl1 to 1000 and allow 100 gmin and 100 source steps. The same deck
-then found its operating point and ran to the end (tt and slow were unaffected). A raised
+The loop bench's decks raised itl1 to 1000 and allowed 100 gmin and 100 source steps. The same
+deck then found its operating point and ran to the end (tt and slow were unaffected). A raised
 rshunt or a smaller gmin alone did not help.
+
+That fix did not hold. In a later fast run the band search's deck for band 6 failed the 100
+gmin steps and the source stepping in turn, and ngspice fell back to its transient operating
+point, which by default runs 10 us of the whole oscillator and never ends in practice. Bands 4
+and 8 converged in the same run. The same band 6 deck converged at once with dynamic gmin
+stepping, and so did bands 4 and 8. The decks now use dynamic gmin stepping and source stepping
+(``optran 1 1 1 10p 5n 0``), and cut the transient operating point to 5 ns, so that a deck that
+finds no operating point fails within a minute instead of hanging. An oscillator started from
+such a point is not settled. The fit's settling check rejects it, but the band search, which
+times 6 to 14 ns, would not notice, so a band choice at fast should be read with that in mind.
 
 The vctrl load
 --------------
