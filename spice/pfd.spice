@@ -32,23 +32,22 @@ xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
 xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
 xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.8 $ sets T_ped
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
-xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, at least 0.9 V of gate drive up to the threshold
+xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, still inverted with vdd/2 across it at the threshold
 
 * threshold at half of vdd
 xrtop vdd vhalf vss sky130_fd_pr__res_high_po_0p35 l=47 $ 50 kohm pair, 18 uA
-xrbot vhalf vss vss sky130_fd_pr__res_high_po_0p35 l=47
+xrbot vhalf vss vss sky130_fd_pr__res_high_po_0p35 l=47 $ same as xrtop
 xcht vdd vhalf sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ equal caps to both rails keep the ratio through supply steps
-xchb vhalf vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xchb vhalf vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF each, holds vhalf against the pair's kickback
 
 * ramp comparator
-* cmpo falls when the ramp passes vhalf. lvt inputs leave the tail about 0.35 V at
-* 1.71 V and slow cold.
-xmc1 cmpo ramp ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmc2 cmpd vhalf ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmlo cmpo cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmld cmpd cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cmpo falls when the ramp passes vhalf.
+xmc1 cmpo ramp ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, the most gm for the output's capacitance
+xmc2 cmpd vhalf ctail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmc1
+xmlo cmpo cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, short to keep cmpo light
+xmld cmpd cmpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmlo
 xmep expired cmpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pfet, so expired rises early on the falling cmpo
-xmen expired cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmen expired cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only the idle fall uses it
 
 * pedestal reset
 * pedrstb = !(expired idle + u d pedoff + enb) drives the pedestal flip-flops' reset
