@@ -10,6 +10,11 @@
 //       locks, settles, then writes one line per reference cycle:
 //       cycle, oscillator phase less N times the reference (cycles), divider
 //       edge less reference edge (s), vctrl (V)
+//   loop_model +params=FILE +run=gate_check
+//       the gate model alone on a 1.25 GHz clock: opens, runs, closes on
+//       whole pulses, opens again, then a clear 100 ps into a phase 0 pulse
+//       and 300 ps into a phase 270 pulse; prints gate_runts and
+//       gate_narrowest (pulse over period)
 //   loop_model +params=FILE +run=step +out=FILE +step_s=STEP [+step_after_us=20]
 //              [+int_word=25] [+frac_word=N] [+cycles=1000] [+before=50]
 //       locks, then delays the reference by STEP and writes from before
@@ -382,6 +387,25 @@ module model_bench;
         check_frequency(25.6, 2.0);
     endtask
 
+    // Reset with the lanes running: gate_en falls with rst_n and the gate
+    // closes on whole pulses before its clear, 10 ns later, cuts anything
+    task automatic scenario_reset_locked();
+        real taken_us;
+        start_locked(scenario_params());
+        margin_open = 0;
+        @(posedge ref_clk);
+        #3.3;
+        rst_n = 0;
+        #(10 * REF_PERIOD_NS);
+        if (plant.lanes_open) invariant_fail("lanes running in reset");
+        @(posedge ref_clk);
+        #2.5;
+        rst_n = 1;
+        lock_or_fail("after a reset", taken_us);
+        run_us(5.0);
+        expect_locked_running();
+    endtask
+
     task automatic scenario_near_integer();
         real taken_us;
         power_up(scenario_params());
@@ -460,6 +484,7 @@ module model_bench;
             "register_write":     scenario_register_write();
             "relock":             scenario_relock();
             "drift":              scenario_drift();
+            "reset_locked":       scenario_reset_locked();
             "near_integer":       scenario_near_integer();
             "double_write":       scenario_double_write();
             "cal_slow":           scenario_cal_slow();
@@ -478,7 +503,7 @@ module model_bench;
     // Runs
 
     string scenarios[$] = '{"cold_start", "band_override", "conventional", "lanes", "reference_loss",
-                             "stopped_reference", "register_write", "relock", "drift", "near_integer",
+                             "stopped_reference", "register_write", "relock", "drift", "reset_locked", "near_integer",
                              "double_write", "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
 
     task automatic run_all();
@@ -598,6 +623,27 @@ module model_bench;
         $display("step_cycles = %0d", cycles + lead_in);
     endtask
 
+    task automatic run_gate_check();
+        gate_model gate = new();
+        real quarter = 200e-12, period = 800e-12;
+        int k = 0;
+        scenario_name = "gate_check";
+        gate.enable = 1;
+        for (; k < 24; k++)
+            gate.quarter(k % 4, k * quarter, period);
+        gate.enable = 0;
+        for (; k < 48; k++)
+            gate.quarter(k % 4, k * quarter, period);
+        if (gate.open())
+            $fatal(1, "model: gate still open after six periods with en low");
+        gate.enable = 1;
+        for (; k < 69; k++)
+            gate.quarter(k % 4, k * quarter, period);
+        gate.clear((k - 1) * quarter + 100e-12, period);
+        $display("gate_runts = %0d", gate.runts);
+        $display("gate_narrowest = %.6f", gate.narrowest);
+    endtask
+
     initial begin
         string run;
         if (!$value$plusargs("params=%s", params_file))
@@ -609,6 +655,7 @@ module model_bench;
             "scenarios": run_all();
             "spur":      run_spur();
             "step":      run_step();
+            "gate_check": run_gate_check();
             default:     $fatal(1, "model: +run=%s is not scenarios, spur or step", run);
         endcase
         $finish;

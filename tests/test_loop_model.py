@@ -73,7 +73,7 @@ def test_scenarios_pass_at_typical(model):
     found = figures(result.stdout)
     assert found["invariant_failures"] == 0
     assert found["scenario_failures"] == 0
-    assert len(re.findall(r"^PASS scenario ", result.stdout, re.M)) == 15
+    assert len(re.findall(r"^PASS scenario ", result.stdout, re.M)) == 16
     # Bias wait, four decisions, verify and the lock count alone take 18.7 us
     assert 18.7 < found["lock_time_us"] < 40
     assert 0 < found["ped_margin_ps"] < 1000
@@ -85,6 +85,18 @@ def test_margin_is_t_ped_less_lead_less_t_d(model, tmp_path, t_ped, t_d):
     found = figures(run(model, "+params=%s" % params, "+run=scenarios", "+scenario=cold_start").stdout)
     assert 100 < found["largest_lead_ps"] < 1000
     assert found["ped_margin_ps"] == pytest.approx((t_ped - t_d) * 1e12 - found["largest_lead_ps"], abs=0.2)
+
+
+def test_gate_counts_only_the_cut_pulse(model):
+    # The clear at 13.7 ns cuts phase 0 (up since 13.6 ns) and phase 270 (up
+    # since 13.4 ns) to 0.125 and 0.375 of the 800 ps period; every earlier
+    # pulse was whole
+    result = run(model, "+params=%s" % PARAMS, "+run=gate_check")
+    found = figures(result.stdout)
+    assert found["gate_runts"] == 2
+    assert found["gate_narrowest"] == pytest.approx(0.125, abs=1e-6)
+    assert "lane 3 pulse 300.0 ps, 0.375" in result.stdout
+    assert "lane 0 pulse 100.0 ps, 0.125" in result.stdout
 
 
 def test_spur_record_locks_at_the_word(model, tmp_path):
@@ -144,7 +156,7 @@ def test_logic_bench_counts_missing_and_failed_scenarios(tmp_path):
     result = fake_model_bench(tmp_path, "echo 'PASS scenario cold_start (x)'\necho 'FAIL scenario lanes (x)'\n"
                                         "echo 'invariant_failures = 2'\necho 'scenario_failures = 1'\n")
     assert result.returncode == 0
-    assert "failures = 16" in result.stdout.splitlines()
+    assert "failures = 17" in result.stdout.splitlines()
     assert "FAIL scenario relock: no result" in result.stdout
 
 
