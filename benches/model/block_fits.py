@@ -209,29 +209,25 @@ def kick_times(tset, tvco, kicks, spacing):
     return [tset + k * (spacing + 1.0 / kicks) * tvco for k in range(kicks)]
 
 
-def impulse_sensitivity(times, diff, kick_at, charge, kick_width=20e-12, edges_each_side=3):
-    """Phase step per unit charge (rad/C) against the phase of each kick in the cycle.
+def kick_steps(times, diff, kick_at, kick_width=20e-12, edges_each_side=3, skip=2):
+    """Time step of the zero crossings across each kick, and the kick's phase in the cycle.
 
-    Around each kick, edges_each_side rising edges before it and as many from the second
-    edge after it (the amplitude has recovered by then) are fitted with one period and a
-    step; the step in time, less for a late edge, is the phase gained. The phase of the
-    kick is its centre after the last rising zero crossing, over the period.
+    Around each kick, edges_each_side rising edges before it and as many from the
+    (skip + 1)th edge after it are fitted with one period and a step. The phase of the kick
+    is its centre after the last rising zero crossing, over the period.
     """
     edges = crossings(times, diff, 0.0)
     results = []
     for at in kick_at:
         centre = at + kick_width / 2
         before = [t for t in edges if t < at][-edges_each_side:]
-        after_all = [t for t in edges if t > at + kick_width]
-        after = after_all[1:1 + edges_each_side]
+        after = [t for t in edges if t > at + kick_width][skip:skip + edges_each_side]
         if len(before) < edges_each_side or len(after) < edges_each_side:
             raise FitError("kick at %.4g s has too few edges around it" % at)
         period_guess = (before[-1] - before[0]) / (len(before) - 1)
-        index0 = [0.0 + k for k in range(len(before))]
         gap = round((after[0] - before[-1]) / period_guess)
-        index1 = [index0[-1] + gap + k for k in range(len(after))]
-        # least squares t = a + n T + step * [after]
-        rows = [(1.0, n, 0.0, t) for n, t in zip(index0, before)] + [(1.0, n, 1.0, t) for n, t in zip(index1, after)]
+        rows = [(1.0, float(n), 0.0, t) for n, t in enumerate(before)]
+        rows += [(1.0, float(len(before) - 1 + gap + n), 1.0, t) for n, t in enumerate(after)]
         normal = [[0.0] * 3 for _ in range(3)]
         right = [0.0] * 3
         for a, b, c, t in rows:
@@ -240,11 +236,25 @@ def impulse_sensitivity(times, diff, kick_at, charge, kick_width=20e-12, edges_e
                 right[i] += vector[i] * t
                 for j in range(3):
                     normal[i][j] += vector[i] * vector[j]
-        offset, period, step = solve3(normal, right)
-        phase = ((centre - before[-1]) / period) % 1.0
-        results.append((2 * math.pi * phase, -2 * math.pi * step / period / charge))
-    results.sort()
+        _, period, step = solve3(normal, right)
+        results.append({"phase": 2 * math.pi * (((centre - before[-1]) / period) % 1.0),
+                        "step": step, "period": period})
     return results
+
+
+def impulse_sensitivity(kicked, reference, charge):
+    """Phase gained per unit charge (rad/C) against the phase of each kick.
+
+    The same fit on a run without kicks is taken off each step, because the oscillator is
+    still drifting slowly in frequency and that bends every fit the same way.
+    """
+    if len(kicked) != len(reference) or not kicked:
+        raise FitError("kicked and reference runs give %d and %d kicks" % (len(kicked), len(reference)))
+    if not charge > 0:
+        raise FitError("kick charge must be positive")
+    result = [(k["phase"], -2 * math.pi * (k["step"] - r["step"]) / k["period"] / charge)
+              for k, r in zip(kicked, reference)]
+    return sorted(result)
 
 
 def solve3(matrix, right):

@@ -85,10 +85,10 @@ tran 5p 3n 0 5p
 wrdata ref_edge.dat v(refout) v(refpad)
 
 * spectra in the loop's band
-noise v(pump_sense) vac dec 10 10k 50meg
+noise v(pump_sense) vac dec 10 10k 100meg
 setplot previous
 wrdata pump_noise_all.dat onoise_spectrum
-noise v(fout) vac dec 10 10k 50meg
+noise v(fout) vac dec 10 10k 100meg
 setplot previous
 wrdata filter_noise.dat onoise_spectrum
 
@@ -110,7 +110,7 @@ alterparam s3 = 0
 reset
 alter vrefs dc = $ref_th
 alter vdivs dc = $div_th
-noise v(pump_sense) vac dec 10 10k 50meg
+noise v(pump_sense) vac dec 10 10k 100meg
 setplot previous
 wrdata pump_noise_ped.dat onoise_spectrum
 .endc

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -50,8 +51,8 @@ SWEEP_CYCLES = 8
 F_TARGETS = [2.5e9, 2.5625e9, 2.625e9]
 
 # Icp R1 Kvco / N at the typical corner, the mean over its bands and lock points
-# (model bench, tt, schematic)
-TYPICAL_LOOP_GAIN_HZ = None
+# (model bench at tt on the schematic, 12 lock points, 20 December run)
+TYPICAL_LOOP_GAIN_HZ = 3.206e6
 
 SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
 SPUR_CYCLES = 65536
@@ -244,6 +245,10 @@ def main():
     kicks = runner.submit("kicks", "vco_kicks", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
                                                 "tset": "%gn" % (KICK_SETTLE * 1e9),
                                                 "charge": "%gf" % (KICK_CHARGE * 1e15)}, kick_stop)
+    kicks_reference = runner.submit("kicks_ref", "vco_kicks", {"band": 7, "vctrl": 0.825,
+                                                              "tvco": "%.5gp" % (t_vco * 1e12),
+                                                              "tset": "%gn" % (KICK_SETTLE * 1e9), "charge": "0f"},
+                                    kick_stop)
     load = runner.submit("vctrl_load", "vctrl_load", {"band": 7, "vctrl": 0.825, "charge": "%gf" % (LOAD_CHARGE * 1e15)})
     bands = {band: runner.submit("vco_b%02d" % band, "vco_sweep", {"band": band}) for band in BANDS if band != 7}
     pump_dc = runner.submit("pump_dc", "pump_dc", {})
@@ -251,10 +256,14 @@ def main():
     noise = runner.submit("block_noise", "block_noise", {})
 
     # impulse sensitivity, then the oscillator's noise at points of its cycle
+    kick_at = block_fits.kick_times(KICK_SETTLE, t_vco, KICKS, KICK_SPACING)
+    reference_folder, _ = kicks_reference.result()
+    columns = block_fits.read_table(reference_folder / "vco_kicks.dat")
+    unkicked = block_fits.kick_steps(columns["_scale"], columns["vd"], kick_at)
     kicks_folder, _ = kicks.result()
     columns = block_fits.read_table(kicks_folder / "vco_kicks.dat")
-    kick_at = block_fits.kick_times(KICK_SETTLE, t_vco, KICKS, KICK_SPACING)
-    isf = block_fits.impulse_sensitivity(columns["_scale"], columns["vd"], kick_at, KICK_CHARGE)
+    kicked = block_fits.kick_steps(columns["_scale"], columns["vd"], kick_at)
+    isf = block_fits.impulse_sensitivity(kicked, unkicked, KICK_CHARGE)
     points = block_fits.cycle_points(columns["_scale"], columns["v(outp)"], columns["v(outn)"], columns["vd"],
                                      NOISE_POINTS, KICK_SETTLE - 2 * t_vco)
     vco_noise = [runner.submit("vco_noise_%d" % k, "vco_noise", {"band": 7, "vctrl": 0.825,
@@ -431,7 +440,10 @@ def main():
     gamma_dc = sum(g for _, g in isf) / len(isf)
     gamma_rms = math.sqrt(sum(g * g for _, g in isf) / len(isf))
     f_vco = 1 / t_vco
-    white, flicker = 0.0, None
+    # White noise is taken at the carrier, weighted by the squared sensitivity at each point.
+    # The slow excess over the floor (flicker) moves with the cycle, so it is weighted by the
+    # cycle's mean of sensitivity times its amplitude, which the DC part of the ISF carries.
+    white, coherent = 0.0, None
     for (phase, _, _), job in zip(points, vco_noise):
         point_folder, _ = job.result()
         high = block_fits.spectrum(block_fits.read_table(point_folder / "vco_noise_hf.dat"), "onoise_spectrum")
@@ -439,9 +451,9 @@ def main():
         gamma = block_fits.periodic_value(isf, phase)
         white += gamma ** 2 * block_fits.interpolate(high["freqs"], high["density"], f_vco) / len(points)
         floor = low["density"][-1]
-        excess = [max(d - floor, 0.0) / len(points) for d in low["density"]]
-        flicker = excess if flicker is None else [a + b for a, b in zip(flicker, excess)]
-    vco_phase = [[f, (white + gamma_dc ** 2 * x) / (2 * math.pi * f) ** 2] for f, x in zip(low["freqs"], flicker)]
+        share = [gamma * math.sqrt(max(d - floor, 0.0)) / len(points) for d in low["density"]]
+        coherent = share if coherent is None else [a + b for a, b in zip(coherent, share)]
+    vco_phase = [[f, (white + x * x) / (2 * math.pi * f) ** 2] for f, x in zip(low["freqs"], coherent)]
     emit("isf_rms_rad_per_fc", gamma_rms * 1e-15)
     emit("isf_dc_rad_per_fc", gamma_dc * 1e-15)
     emit("vco_phase_noise_1mhz_dbc_hz", 10 * math.log10(block_fits.interpolate(
@@ -500,6 +512,8 @@ def main():
     emit("bandwidth_khz", fitted["bandwidth_hz"] / 1e3)
     emit("phase_margin_deg", fitted["phase_margin_deg"])
     runner.report()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("model_bench_cpu_s", children.ru_utime + children.ru_stime)
     emit("model_bench_wall_s", time.time() - started)
 
 

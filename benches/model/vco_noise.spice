@@ -47,7 +47,7 @@ hsense sense sensep vholdn -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(sense) vctl dec 10 10k 50meg
+noise v(sense) vctl dec 10 10k 100meg
 setplot previous
 wrdata vco_noise_lf.dat onoise_spectrum
 * white noise round the carrier

@@ -56,7 +56,7 @@ option method=trap
 foreach point 0.45 0.6375 0.825 1.0125 1.2
   alterparam vctrl = $point
   reset
-  tran 8p 24n 10n 8p
+  tran 8p 17n 8n 8p
   let vd = v(outp) - v(outn)
   wrdata vco_sweep_{$point}.dat vd
   destroy $curplot
