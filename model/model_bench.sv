@@ -3,13 +3,14 @@
 // Model bench: the logic closed around the block models.
 //
 //   loop_model +params=FILE +run=scenarios [+scenario=NAME]
-//       every scenario (or one), then lock_time_us, ped_margin_ps,
-//       invariant_failures, scenario_failures and a PASS or FAIL line each
+//       every scenario (or one), a PASS or FAIL line each, then
+//       lock_time_us, ped_margin_ps, largest_lead_ps, invariant_failures and
+//       scenario_failures
 //   loop_model +params=FILE +run=spur +out=FILE [+int_word=25] [+frac_word=N]
 //              [+mode=pedestal|conventional] [+cycles=65536] [+settle_us=20]
 //       locks, settles, then writes one line per reference cycle:
 //       cycle, oscillator phase less N times the reference (cycles), divider
-//       edge less reference edge (s), vctrl (V)
+//       edge less reference edge (s), vctrl (V); prints largest_lead_ps
 //   loop_model +params=FILE +run=gate_check
 //       the gate model alone on a 1.25 GHz clock: opens, runs, closes on
 //       whole pulses, opens again, then a clear 100 ps into a phase 0 pulse
@@ -18,9 +19,9 @@
 //   loop_model +params=FILE +run=step +out=FILE +step_s=STEP [+step_after_us=20]
 //              [+int_word=25] [+frac_word=N] [+cycles=1000] [+before=50]
 //       locks, then delays the reference by STEP and writes from before
-//       cycles ahead of the step: cycle (0 at the step), time (s), vctrl (V),
-//       divider edge less reference edge (s), oscillator phase less N times the
-//       reference (s of oscillator time)
+//       cycles ahead of the step: cycle (0 at the first late reference edge),
+//       time (s), vctrl (V), divider edge less reference edge (s), oscillator
+//       phase less N times the reference (s of oscillator time)
 //
 // A fatal error (parameter file, lost lock during a record, build) exits
 // non-zero.

@@ -39,17 +39,22 @@ class pump_model;
     endfunction
 
     // Charge of one cycle from the half currents, for an edge difference
-    // lead (divider edge less reference edge) with both pulses inside one cycle
+    // lead (divider edge less reference edge) with both pulses inside one cycle.
+    // U and D last their own lead plus the reset delay; in pedestal mode
+    // U_ped and D_ped run from their own edge to T_ped after the earlier one,
+    // or to the reset if that is later.
     function real ideal_charge(real lead, real vout, real t_d, real t_ped, bit pedestal);
-        real up_time = (lead > 0.0 ? lead : 0.0) + t_d;
-        real down_time = (lead < 0.0 ? -lead : 0.0) + t_d;
-        real up_ped_time, down_ped_time;
+        real ref_late = lead < 0.0 ? -lead : 0.0;
+        real div_late = lead > 0.0 ? lead : 0.0;
+        real up_time = div_late + t_d;
+        real down_time = ref_late + t_d;
+        real up_ped_time = up_time;
+        real down_ped_time = down_time;
         if (pedestal) begin
-            up_ped_time = up_time > t_ped - (lead < 0.0 ? -lead : 0.0) ? up_time : t_ped - (lead < 0.0 ? -lead : 0.0);
-            down_ped_time = down_time > t_ped - (lead > 0.0 ? lead : 0.0) ? down_time : t_ped - (lead > 0.0 ? lead : 0.0);
-        end else begin
-            up_ped_time = up_time;
-            down_ped_time = down_time;
+            if (t_ped - ref_late > up_ped_time)
+                up_ped_time = t_ped - ref_late;
+            if (t_ped - div_late > down_ped_time)
+                down_ped_time = t_ped - div_late;
         end
         return up1.value_clamped(vout) * up_time + up2.value_clamped(vout) * up_ped_time
              - down1.value_clamped(vout) * down_time - down2.value_clamped(vout) * down_ped_time;
