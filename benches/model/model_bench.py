@@ -32,7 +32,7 @@ T_REF = 1 / F_REF
 BANDS = range(16)
 VCTRL_POINTS = [0.45, 0.6375, 0.825, 1.0125, 1.2]
 PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
-ERROR_POINTS_PS = [-1000, -600, -400, -200, -100, 0, 100, 200, 400, 600, 1000]
+ERROR_POINTS_PS = [-1000, -600, -400, -300, -200, -150, -100, -60, -30, 0, 30, 60, 100, 150, 200, 300, 400, 600, 1000]
 ERROR_WARM_CYCLES = 2
 ERROR_FIRST_EDGE = 2e-9
 # two sequences in two decks, each starting from 25, so the two can be lined up

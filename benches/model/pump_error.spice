@@ -28,21 +28,29 @@ cwclk clklog 0 20f
 * Divider edges through 50 ohm into the divider's own output buffer. Two cycles in
 * step come first, then one cycle at each phase error in ps (divider edge later by
 * that much, so a positive error is a leading reference):
-* -1000 -600 -400 -200 -100 0 100 200 400 600 1000
+* -1000 -600 -400 -300 -200 -150 -100 -60 -30 0 30 60 100 150 200 300 400 600 1000
 vdiv divs 0 pwl(0 0
 + {tref+0n} 0 {tref+0n+375p} {vdd} {tref+0n+5000p} {vdd} {tref+0n+5375p} 0
 + {tref+10n} 0 {tref+10n+375p} {vdd} {tref+10n+5000p} {vdd} {tref+10n+5375p} 0
 + {tref+20n+-1000p} 0 {tref+20n+-625p} {vdd} {tref+20n+4000p} {vdd} {tref+20n+4375p} 0
 + {tref+30n+-600p} 0 {tref+30n+-225p} {vdd} {tref+30n+4400p} {vdd} {tref+30n+4775p} 0
 + {tref+40n+-400p} 0 {tref+40n+-25p} {vdd} {tref+40n+4600p} {vdd} {tref+40n+4975p} 0
-+ {tref+50n+-200p} 0 {tref+50n+175p} {vdd} {tref+50n+4800p} {vdd} {tref+50n+5175p} 0
-+ {tref+60n+-100p} 0 {tref+60n+275p} {vdd} {tref+60n+4900p} {vdd} {tref+60n+5275p} 0
-+ {tref+70n} 0 {tref+70n+375p} {vdd} {tref+70n+5000p} {vdd} {tref+70n+5375p} 0
-+ {tref+80n+100p} 0 {tref+80n+475p} {vdd} {tref+80n+5100p} {vdd} {tref+80n+5475p} 0
-+ {tref+90n+200p} 0 {tref+90n+575p} {vdd} {tref+90n+5200p} {vdd} {tref+90n+5575p} 0
-+ {tref+100n+400p} 0 {tref+100n+775p} {vdd} {tref+100n+5400p} {vdd} {tref+100n+5775p} 0
-+ {tref+110n+600p} 0 {tref+110n+975p} {vdd} {tref+110n+5600p} {vdd} {tref+110n+5975p} 0
-+ {tref+120n+1000p} 0 {tref+120n+1375p} {vdd} {tref+120n+6000p} {vdd} {tref+120n+6375p} 0)
++ {tref+50n+-300p} 0 {tref+50n+75p} {vdd} {tref+50n+4700p} {vdd} {tref+50n+5075p} 0
++ {tref+60n+-200p} 0 {tref+60n+175p} {vdd} {tref+60n+4800p} {vdd} {tref+60n+5175p} 0
++ {tref+70n+-150p} 0 {tref+70n+225p} {vdd} {tref+70n+4850p} {vdd} {tref+70n+5225p} 0
++ {tref+80n+-100p} 0 {tref+80n+275p} {vdd} {tref+80n+4900p} {vdd} {tref+80n+5275p} 0
++ {tref+90n+-60p} 0 {tref+90n+315p} {vdd} {tref+90n+4940p} {vdd} {tref+90n+5315p} 0
++ {tref+100n+-30p} 0 {tref+100n+345p} {vdd} {tref+100n+4970p} {vdd} {tref+100n+5345p} 0
++ {tref+110n} 0 {tref+110n+375p} {vdd} {tref+110n+5000p} {vdd} {tref+110n+5375p} 0
++ {tref+120n+30p} 0 {tref+120n+405p} {vdd} {tref+120n+5030p} {vdd} {tref+120n+5405p} 0
++ {tref+130n+60p} 0 {tref+130n+435p} {vdd} {tref+130n+5060p} {vdd} {tref+130n+5435p} 0
++ {tref+140n+100p} 0 {tref+140n+475p} {vdd} {tref+140n+5100p} {vdd} {tref+140n+5475p} 0
++ {tref+150n+150p} 0 {tref+150n+525p} {vdd} {tref+150n+5150p} {vdd} {tref+150n+5525p} 0
++ {tref+160n+200p} 0 {tref+160n+575p} {vdd} {tref+160n+5200p} {vdd} {tref+160n+5575p} 0
++ {tref+170n+300p} 0 {tref+170n+675p} {vdd} {tref+170n+5300p} {vdd} {tref+170n+5675p} 0
++ {tref+180n+400p} 0 {tref+180n+775p} {vdd} {tref+180n+5400p} {vdd} {tref+180n+5775p} 0
++ {tref+190n+600p} 0 {tref+190n+975p} {vdd} {tref+190n+5600p} {vdd} {tref+190n+5975p} 0
++ {tref+200n+1000p} 0 {tref+200n+1375p} {vdd} {tref+200n+6000p} {vdd} {tref+200n+6375p} 0)
 rdiv divs divin 50
 xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 cwdiv div 0 10f
@@ -66,7 +74,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 2p 132n 0 20p
+tran 2p 212n 0 20p
 wrdata pump_error.dat i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
 .endc
 
