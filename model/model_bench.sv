@@ -16,6 +16,11 @@
 //       whole pulses, opens again, then a clear 100 ps into a phase 0 pulse
 //       and 300 ps into a phase 270 pulse; prints gate_runts and
 //       gate_narrowest (pulse over period)
+//   loop_model +params=FILE +run=filter_check
+//       the filter alone: 100 uA for 1 us from 0 V, then 1 ms at rest; prints
+//       the stored charge, the final voltage and the pump node's first jump
+//       against their closed forms, and vctrl's integral over 2 us at -50 uA
+//       against a sum of 2000 steps
 //   loop_model +params=FILE +run=step +out=FILE +step_s=STEP [+step_after_us=20]
 //              [+int_word=25] [+frac_word=N] [+cycles=1000] [+before=50]
 //       locks, then delays the reference by STEP and writes from before
@@ -645,6 +650,31 @@ module model_bench;
         $display("gate_narrowest = %.6f", gate.narrowest);
     endtask
 
+    task automatic run_filter_check();
+        filter_model filter = new(base_params);
+        real c_total = filter.c1 + filter.c2 + filter.c3;
+        real charge, integral, sum = 0.0, first;
+        scenario_name = "filter_check";
+
+        filter.hold(0.0);
+        first = filter.vctrl_after(0.0, 100e-6);
+        filter.advance(1e-12, 100e-6);
+        $display("filter_first_step_v = %.9e", filter.pump_node());
+        filter.advance(1e-6 - 1e-12, 100e-6);
+        charge = filter.c1 * filter.state[0] + filter.c2 * filter.state[1] + filter.c3 * filter.state[2];
+        $display("filter_charge_c = %.9e", charge);
+
+        integral = filter.vctrl_integral(2e-6, -50e-6);
+        for (int k = 0; k < 2000; k++)
+            sum += 0.5 * (filter.vctrl_after(k * 1e-9, -50e-6) + filter.vctrl_after((k + 1) * 1e-9, -50e-6)) * 1e-9;
+        $display("filter_integral_vs = %.9e", integral);
+        $display("filter_integral_sum_vs = %.9e", sum);
+
+        filter.advance(1e-3, 0.0);
+        $display("filter_final_v = %.9e", filter.vctrl());
+        $display("filter_expected_v = %.9e", 1e-10 / c_total);
+    endtask
+
     initial begin
         string run;
         if (!$value$plusargs("params=%s", params_file))
@@ -657,6 +687,7 @@ module model_bench;
             "spur":      run_spur();
             "step":      run_step();
             "gate_check": run_gate_check();
+            "filter_check": run_filter_check();
             default:     $fatal(1, "model: +run=%s is not scenarios, spur or step", run);
         endcase
         $finish;

@@ -99,6 +99,20 @@ def test_gate_counts_only_the_cut_pulse(model):
     assert "lane 0 pulse 100.0 ps, 0.125" in result.stdout
 
 
+def test_filter_keeps_charge_and_settles(model):
+    # 100 uA for 1 us is 100 pC; C1 + C2 + C3 + load is 391.1 pF
+    found = figures(run(model, "+params=%s" % PARAMS, "+run=filter_check").stdout)
+    assert found["filter_charge_c"] == pytest.approx(1e-10, rel=1e-9)
+    assert found["filter_final_v"] == pytest.approx(1e-10 / 391.1e-12, rel=1e-9)
+    assert found["filter_expected_v"] == pytest.approx(1e-10 / 391.1e-12, rel=1e-9)
+    # The first picosecond charges C2 alone
+    assert found["filter_first_step_v"] == pytest.approx(100e-6 * 1e-12 / 14.6e-12, rel=1e-3)
+    assert found["filter_integral_vs"] == pytest.approx(found["filter_integral_sum_vs"], rel=1e-6)
+    # -50 uA over 2 us takes vctrl from +0.26 V to about -0.26 V, so a lost
+    # current term would leave the integral near +5.6e-7
+    assert abs(found["filter_integral_vs"]) > 1e-8
+
+
 def test_spur_record_locks_at_the_word(model, tmp_path):
     record = tmp_path / "spur.txt"
     result = run(model, "+params=%s" % PARAMS, "+run=spur", "+out=%s" % record, "+frac_word=16384", "+cycles=4096")
