@@ -110,7 +110,7 @@ def test_filter_keeps_charge_and_settles(model):
     assert found["filter_integral_vs"] == pytest.approx(found["filter_integral_sum_vs"], rel=1e-6)
     # -50 uA over 2 us takes vctrl from +0.26 V to about -0.26 V, so a lost
     # current term would leave the integral near +5.6e-7
-    assert abs(found["filter_integral_vs"]) > 1e-8
+    assert found["filter_integral_vs"] < -5e-8
 
 
 def test_spur_record_locks_at_the_word(model, tmp_path):
