@@ -76,3 +76,24 @@ def test_session_fails_on_an_error(tmp_path):
             session.run_to(10e-9, "tran 10p 20n")
     finally:
         session.close()
+
+
+def test_a_transient_operating_point_fails(tmp_path):
+    deck = tmp_path / "x.spice"
+    deck.write_text("* x\n.end\n")
+    import spice_run
+    original = spice_run.subprocess.run
+
+    class Done:
+        returncode = 0
+
+    def fake_run(arguments, cwd, **_):
+        (tmp_path / "x.log").write_text("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
+        return Done()
+
+    spice_run.subprocess.run = fake_run
+    try:
+        with pytest.raises(SpiceError):
+            spice_run.run(tmp_path, "x", "* x\n.end\n", 10)
+    finally:
+        spice_run.subprocess.run = original

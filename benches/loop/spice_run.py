@@ -1,5 +1,6 @@
 """Writing and running the loop bench's own ngspice decks."""
 
+import os
 import re
 import select
 import subprocess
@@ -13,8 +14,10 @@ class SpiceError(Exception):
     pass
 
 
+# An operating point from the transient fallback leaves the bias and oscillator unsettled, so a
+# deck that needed it fails.
 BAD_LINES = ("error", "fatal", "timestep too small", "no such vector", "could not find",
-             "singular matrix", "unknown subckt", "measure failed")
+             "singular matrix", "unknown subckt", "measure failed", "transient op started")
 
 
 def run(folder, name, text, timeout_s, stop_allowed=False, allowed=()):
@@ -100,9 +103,10 @@ class Session:
         self.count = 0
         self.started = False
         self.name = name
+        self.pending = ""
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stderr=subprocess.STDOUT, text=True)
 
     def command(self, *lines):
         self.count += 1
@@ -112,17 +116,7 @@ class Session:
         self.process.stdin.flush()
         output = []
         while True:
-            remaining = self.deadline - time.time()
-            if remaining <= 0:
-                self.close()
-                raise SpiceError("%s: ngspice ran past its time limit" % self.name)
-            ready, _, _ = select.select([self.process.stdout], [], [], min(remaining, 60))
-            if not ready:
-                continue
-            line = self.process.stdout.readline()
-            if not line:
-                self.close()
-                raise SpiceError("%s: ngspice ended during '%s'" % (self.name, lines[0] if lines else ""))
+            line = self._line()
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -139,6 +133,25 @@ class Session:
                 self.close()
                 raise SpiceError("%s: %s (see %s.log)" % (self.name, line.strip(), self.name))
         return "".join(output)
+
+    def _line(self):
+        """Next whole line of output. The pipe is read raw, because select cannot see what a
+        buffered reader has already taken from it."""
+        while "\n" not in self.pending:
+            remaining = self.deadline - time.time()
+            if remaining <= 0:
+                self.close()
+                raise SpiceError("%s: ngspice ran past its time limit" % self.name)
+            ready, _, _ = select.select([self.process.stdout], [], [], min(remaining, 60))
+            if not ready:
+                continue
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.close()
+                raise SpiceError("%s: ngspice ended unexpectedly" % self.name)
+            self.pending += chunk.decode(errors="replace")
+        line, self.pending = self.pending.split("\n", 1)
+        return line + "\n"
 
     def run_to(self, stop_time, tran):
         """Run the transient given by tran until just past stop_time, and return the time reached."""

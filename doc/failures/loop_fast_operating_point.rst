@@ -30,8 +30,7 @@ and 8 converged in the same run. The same band 6 deck converged at once with dyn
 stepping, and so did bands 4 and 8. The decks now use dynamic gmin stepping and source stepping
 (``optran 1 1 1 10p 5n 0``), and cut the transient operating point to 5 ns, so that a deck that
 finds no operating point fails within a minute instead of hanging. An oscillator started from
-such a point is not settled. The fit's settling check rejects it, but the band search, which
-times 6 to 14 ns, would not notice, so a band choice at fast should be read with that in mind.
+such a point is not settled, so every loop bench deck that needed the fallback fails.
 
 The vctrl load
 --------------
