@@ -4,11 +4,9 @@
 class bias_model;
 
     real vmid;
-    real vdd;
 
     function new(model_params params);
         vmid = params.get("vmid_v");
-        vdd = params.get("vdd_v");
     endfunction
 
     function void preset(filter_model filter);

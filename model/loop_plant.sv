@@ -49,8 +49,6 @@ module loop_plant
     real ref_period;
     bit ref_running;
     real ref_rise_at, ref_fall_at;
-    real ref_last_rise;
-    longint ref_edges;
 
     // Gate clear
     real clear_at;
@@ -58,9 +56,6 @@ module loop_plant
 
     // Cycle records for the bench
     real last_lead;
-    longint pfd_cycles;
-    longint div_edges;
-    real pump_charge_total;
     event cycle_done;
     event ref_rose;
 
@@ -85,14 +80,9 @@ module loop_plant
         ref_running = 1;
         ref_rise_at = now + first_edge;
         ref_fall_at = NEVER;
-        ref_last_rise = NEVER;
-        ref_edges = 0;
         clear_at = NEVER;
         clear_active = !rst_n;
         last_lead = 0.0;
-        pfd_cycles = 0;
-        div_edges = 0;
-        pump_charge_total = 0.0;
         ref_clk = 0;
         div_clk = 0;
         win = 0;
@@ -129,10 +119,6 @@ module loop_plant
     function automatic void set_divider_running(bit running);
         divider.running = running;
         plan_changes++;
-    endfunction
-
-    function automatic real frequency();
-        return vco.frequency(band_now, filter.vctrl());
     endfunction
 
     function automatic real vctrl();
@@ -191,10 +177,8 @@ module loop_plant
         phase += phase_over(dt);
         if (preset_now)
             bias.preset(filter);
-        else begin
+        else
             filter.advance(dt, current);
-            pump_charge_total += current * dt;
-        end
         now = t;
     endfunction
 
@@ -281,8 +265,6 @@ module loop_plant
             // Reference
             if (ref_rise_at <= now) begin
                 pfd.ref_edge(now);
-                ref_last_rise = now;
-                ref_edges++;
                 ref_rise_at = ref_running ? ref_rise_at + ref_period : NEVER;
                 ref_fall_at = now + 0.5 * ref_period;
                 ref_clk = 1;
@@ -306,7 +288,6 @@ module loop_plant
             if (divider.next_event() <= now) begin
                 if (divider.process(now)) begin
                     pfd.div_edge(now);
-                    div_edges++;
                     div_clk = 1;
                 end else
                     div_clk = 0;
@@ -319,7 +300,6 @@ module loop_plant
                 if (pfd.cycle_done) begin
                     pfd.cycle_done = 0;
                     last_lead = pfd.cycle_lead;
-                    pfd_cycles++;
                     if (!preset_now)
                         filter.inject(pump.error_charge(last_lead, pfd.pedestal));
                     -> cycle_done;
