@@ -177,3 +177,9 @@ def test_logic_bench_counts_missing_and_failed_scenarios(tmp_path):
 def test_logic_bench_fails_on_garbled_or_crashed_model(tmp_path):
     assert fake_model_bench(tmp_path, "echo 'invariant_failures = none'\n").returncode != 0
     assert fake_model_bench(tmp_path, "echo 'invariant_failures = 0'\necho 'scenario_failures = 0'\nexit 3\n").returncode != 0
+
+
+def test_typed_parameters_match_their_generator(tmp_path):
+    written = tmp_path / "model_tt.params"
+    subprocess.run(["/usr/bin/python3", str(ROOT / "tests" / "cases" / "model_tt_params.py"), str(written)], check=True)
+    assert written.read_text() == PARAMS.read_text()
