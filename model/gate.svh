@@ -51,11 +51,11 @@ class gate_model;
             sync1 = enable;
         end
         phase_level[rising] = 1;
-        transparent(now, period);
+        transparent();
         update_lane(rising, now, period);
     endfunction
 
-    function void transparent(real now, real period);
+    function void transparent();
         if (!phase_level[0]) latch[0] = sync2;
         if (!phase_level[1]) latch[1] = sync2;
         if (!phase_level[2]) latch[2] = latch[0];

@@ -653,11 +653,10 @@ module model_bench;
     task automatic run_filter_check();
         filter_model filter = new(base_params);
         real c_total = filter.c1 + filter.c2 + filter.c3;
-        real charge, integral, sum = 0.0, first;
+        real charge, integral, sum = 0.0;
         scenario_name = "filter_check";
 
         filter.hold(0.0);
-        first = filter.vctrl_after(0.0, 100e-6);
         filter.advance(1e-12, 100e-6);
         $display("filter_first_step_v = %.9e", filter.pump_node());
         filter.advance(1e-6 - 1e-12, 100e-6);

@@ -8,7 +8,7 @@ class model_params;
     function new(string file_name);
         int fd;
         int line_number;
-        string line, name, number;
+        string line, name;
         string words[$];
         real value;
 
