@@ -1,0 +1,132 @@
+Loop model
+==========
+
+The loop model closes the unchanged logic (``rtl/coil_logic.sv``) around real-number models of the
+analog blocks, written in SystemVerilog and built by Verilator into ``build/model/loop_model``
+(``make model``). It runs the cold start with the band search, the long spur records and the
+phase-step runs that would take hours on transistors. Every block model takes its values from a
+parameter file, which the model bench measures at each corner. ``tests/cases/model_tt.params``
+holds typed typical values for the tests and the logic bench.
+
+Block models
+------------
+
+Each block is one file in ``model/``, collected by ``model/loop_model_pkg.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Model
+     - What it does
+   * - vco
+     - Frequency against vctrl for each of the 16 bands, linear between the measured points and
+       held at the end values outside them. Within an interval the gain of the segment at its
+       start applies, so the phase is the frequency times the time plus the gain times the
+       integral of the change in vctrl, which the filter gives in closed form.
+   * - pfd
+     - U and D set on the reference and divider edges and reset T_D after both are high. U_ped and
+       D_ped set on the same edges and end when the ramp has run T_ped and U and D are both low.
+       win is "U and D both low" sampled when the ramp reaches T_ped, as in the drawn PFD. pfd_en
+       low holds every output low.
+   * - pump
+     - The four half currents against the pump's output voltage. The measured net charge against
+       lead, less the charge that the half currents give at vmid, is added once at the end of
+       each PFD cycle, so at vmid a cycle carries exactly the measured charge.
+   * - filter
+     - R1, C1, C2, R3 and C3 plus the oscillator's load on vctrl. The state advances exactly for a
+       constant pump current through its three modes (one at zero, because charge is kept).
+   * - divider
+     - A count ends when the oscillator has run 16 + p cycles since the last one, and the output
+       rises the measured delay for that modulus later. p is read from the logic at the end of
+       the previous count.
+   * - gate
+     - Two flip-flops on phase 0 and four latches, each transparent while its phase is low, as in
+       the drawn gate. clr (rst_n after 10 ns) cuts everything at once. Every lane pulse is timed
+       while the gate is changing.
+   * - bias
+     - While preset is high the whole filter is held at vmid.
+
+The model wakes only for reference and divider edges, PFD resets, the end of a count (found by
+Newton's method on the closed-form phase), lane-gate quarters while the gate is changing, and
+1 fs after every clock edge it hands to the logic, when it applies the logic's new outputs. All
+scenarios run in about one second and a spur record of 65,536 reference cycles in under two,
+on one core.
+
+Runs
+----
+
+The command lines are in the head of ``model/model_bench.sv``. For example, a spur record in
+conventional mode at a word 1/64 from an integer is::
+
+    build/model/loop_model +params=tests/cases/model_tt.params +run=spur \
+        +frac_word=1024 +mode=conventional +out=spur.txt
+
+A missing or garbled parameter, a missing option or a lost lock during a record stops the run
+with a non-zero exit.
+
+Scenarios and assertions
+------------------------
+
+Each scenario starts from power-up, and most go on from lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Scenario
+     - Case
+   * - cold_start
+     - Reset to lock with the band search at the reset words (N = 25.6); gives lock_time_us.
+   * - band_override
+     - The searched band as an override. Any other band after the write fails.
+   * - conventional
+     - ped_en low while locked, then back. The drawn PFD's win can only fall with ped_en low, so
+       the conventional PFD is entered from lock.
+   * - lanes
+     - lane_en off and on while locked. Lock must stay.
+   * - reference_loss
+     - The reference stops just after an edge, stays off 5 us and returns. The loop must lock again.
+   * - stopped_reference
+     - The reference stops a quarter period after an edge and stays off.
+   * - register_write
+     - A new fractional word while locked (N = 25.8).
+   * - relock
+     - A 5 ns reference step while locked.
+   * - drift
+     - The oscillator runs 3 % slow while locked, so only the restart from hold finds a band again.
+   * - reset_locked
+     - rst_n pulled with the lanes running.
+   * - near_integer
+     - N = 25 + 1/64, where the divider and reference edges stay close for many cycles.
+   * - double_write
+     - Two writes 1 us apart inside the first count window, then a restart timed three cycles
+       before a band decision, while the count is on its way back.
+   * - cal_slow, cal_fast, cal_no_divider, cal_int_word
+     - The oscillator 10 % slow or fast, no divider output, an integer word of 30. cal_fail must
+       rise.
+
+These assertions count into invariant_failures over all scenarios:
+
+* no lane pulse narrower than 0.45 of its period;
+* gate_en and the gate's latches never open without lock, and the lanes stop within 4 ns of lock
+  falling;
+* 16 divider edges after the last reference edge, ref_lost is high, the pump is off, lock and
+  gate_en are low, and the band code then stays put until the reference returns;
+* ref_lost never rises while the reference runs;
+* lock returns within 60 us of every restart (a register write, the reference returning, a
+  lost lock), without a power cycle;
+* in the calibration-fail cases cal_fail rises and stays, the pump is off and the lanes are gated.
+
+ped_margin_ps is T_ped less the largest lead and T_D, taken over every PFD cycle with lock high
+in pedestal mode, except from a planted disturbance to the next rise of lock. The settling tail
+after the lock flag is included, so the figure is the conservative one.
+
+Logic bench
+-----------
+
+``benches/logic/logic_bench.sh`` builds the model when the sources have changed, runs every
+scenario at ``tests/cases/model_tt.params`` and prints ``failures``, the sum of scenario failures,
+assertion failures and scenarios that printed no result. It exits non-zero when the model fails to
+build, crashes or prints no counts. At the typed typical values it gives 0 failures, a lock time of
+22.1 us and a pedestal margin of 362 ps (model, typed test input, not a measurement).
