@@ -25,6 +25,6 @@ delay, and after every clock edge it hands to the logic it looks again 1 fs
 later, when the logic's flip-flops have settled, and applies their outputs
 from then. A scenario that changes the loop's own state (a new parameter set,
 an oscillator scale, a stopped divider) bumps a plan counter, and the loop
-plans again instead of acting on a stale crossing. All scenarios now take
-about 0.5 s and a 65,536-cycle spur run about 1.2 s (``build/model/loop_model``
+plans again instead of acting on a stale crossing. All sixteen scenarios now take
+about 1 s and a 65,536-cycle spur run 1.2 to 1.9 s (``build/model/loop_model``
 on ``tests/cases/model_tt.params``, model).
