@@ -10,7 +10,7 @@ COSIM_TIMEOUT ?= 900
 MASH_SOURCES := rtl/mash.sv
 RTL_LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_TEST_HELPERS := tests/logic_plant_tb.sv
-RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping \
+RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping test_mash_word_change \
              test_regs test_watchdog test_counter test_lock_detect test_coil_logic test_coil_logic_gates
 RTL_COSIM := mash_cosim divider_behav
 COSIM_CASES := cosim_mash cosim_divider

@@ -24,6 +24,7 @@ module mash #(
     logic        negate;
     logic [16:0] residue1, residue2;
     logic        carry2_last;
+    logic [15:0] frac_last;
 
     logic        dither;
     logic [17:0] input1, sum1, sum2;
@@ -55,13 +56,24 @@ module mash #(
             residue1    <= '0;
             residue2    <= '0;
             carry2_last <= 1'b0;
+            frac_last   <= '0;
             p           <= P_RESET;
         end else begin
             lfsr        <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
             negate      <= ~negate;
-            residue1    <= sum1[16:0];
-            residue2    <= sum2[16:0];
-            carry2_last <= sum2[17];
+            frac_last   <= frac_word;
+
+            // Restart the accumulators on a new word. A residue left from the old word keeps
+            // the second stage overflowing, which is a tone when the new word is zero.
+            if (frac_word != frac_last) begin
+                residue1    <= '0;
+                residue2    <= '0;
+                carry2_last <= 1'b0;
+            end else begin
+                residue1    <= sum1[16:0];
+                residue2    <= sum2[16:0];
+                carry2_last <= sum2[17];
+            end
 
             // Saturate for words outside 24 to 27, which the sequencer rejects
             if (p_next < 0)
