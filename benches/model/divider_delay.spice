@@ -74,6 +74,9 @@ cwqn qn 0 20f
 
 .control
 set num_threads=1
+* The divider's latches can leave the fast corner without an operating point, so
+* dynamic gmin and source stepping are allowed and the transient fallback is cut to 5 ns.
+optran 1 1 1 10p 5n 0
 set wr_singlescale
 set wr_vecnames
 option method=trap
