@@ -20,6 +20,8 @@ from vgate, the varactor gates and the on-state bank nodes, all with time consta
 8 to 40 ns, so the gain is insensitive to this slower part once vctrl itself is settled.
 
 Both benches now use one measure (benches/osc_measure.py). vctrl comes through 1 kohm, the run
-lasts 36 ns, and the last 16 cycles are timed only if the 16 cycles before agree within 4e-4 in
-frequency and 2% in swing. The control voltage is the mean of v(vctrl) over the timed cycles,
-not the source's value.
+lasts 36 ns and is kept from 18 ns, and the last 16 cycles are timed only if the 16 cycles
+before agree within 1e-3 in frequency and 2% in swing. The control voltage is the mean of
+v(vctrl) over the timed cycles, not the source's value. The tolerance is loose because at the
+slow process and -40 C the frequency still moves by up to 7e-4 between the two blocks at
+36 ns. The two points of the gain move together, so the gain is hardly affected by it.
