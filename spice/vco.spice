@@ -17,7 +17,7 @@ xmp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as
 
 * tank
 xcoil outp outn ct vss coil
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; sets the middle band near 2.58 GHz
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; sets the middle of the bank near 2.56 GHz at tt
 
 * varactor gate bias
 * vgate is the Vgs of xmgref scaled by 1.47 through xrgtop and xrgbot, about 1.08 V at
