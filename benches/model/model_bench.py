@@ -254,6 +254,7 @@ def main():
     pump_dc = runner.submit("pump_dc", "pump_dc", {})
     filter_ac = runner.submit("filter_ac", "filter_ac", {})
     noise = runner.submit("block_noise", "block_noise", {})
+    edge_noise = runner.submit("edge_noise", "edge_noise", {})
 
     # impulse sensitivity, then the oscillator's noise at points of its cycle
     kick_at = block_fits.kick_times(KICK_SETTLE, t_vco, KICKS, KICK_SPACING)
@@ -296,7 +297,7 @@ def main():
                                            cycles, T_REF, ERROR_FIRST_EDGE)
         errors[mode] = charges[ERROR_WARM_CYCLES:]
         zero = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + ERROR_POINTS_PS.index(0)) * T_REF
-        window = (zero - 1e-9, zero + 1e-9)
+        window = (zero - 0.5e-9, zero + 2.5e-9)
         t_up = block_fits.pulse_width(times, columns["v(up)"], vdd, *window)
         t_down = block_fits.pulse_width(times, columns["v(dn)"], vdd, *window)
         widths[mode] = {"t_d": min(t_up, t_down)}
@@ -413,8 +414,9 @@ def main():
                     for f, a, b in zip(pump_all["freqs"], pump_all["density"], pump_ped["density"])]
     filter_density = block_fits.spectrum(block_fits.read_table(noise_folder / "filter_noise.dat"), "onoise_spectrum")
 
-    ref_columns = block_fits.read_table(noise_folder / "ref_rx_noise.dat")
-    edge = block_fits.read_table(noise_folder / "ref_edge.dat")
+    edge_folder, _ = edge_noise.result()
+    ref_columns = block_fits.read_table(edge_folder / "ref_rx_noise.dat")
+    edge = block_fits.read_table(edge_folder / "ref_edge.dat")
     ref_slope_out = block_fits.slope_at(edge["_scale"], edge["v(refout)"], vdd / 2, after=0.5e-9)
     ref_slope_in = block_fits.slope_at(edge["_scale"], edge["v(refpad)"], vdd / 2, after=0.5e-9)
     ref_timing = block_fits.phase_stage_time(block_fits.spectrum(ref_columns, "onoise_spectrum"),
@@ -426,8 +428,8 @@ def main():
     conv_out = block_fits.slope_at(columns["_scale"], columns["v(xdiv.clk3)"], vdd / 2, after=late)
     buffer_in = block_fits.slope_at(columns["_scale"], columns["v(xdiv.sync)"], vdd / 2, after=late)
     buffer_out = block_fits.slope_at(columns["_scale"], columns["v(divclk)"], vdd / 2, after=late)
-    conv_columns = block_fits.read_table(noise_folder / "converter_noise.dat")
-    buffer_columns = block_fits.read_table(noise_folder / "div_buffer_noise.dat")
+    conv_columns = block_fits.read_table(edge_folder / "converter_noise.dat")
+    buffer_columns = block_fits.read_table(edge_folder / "div_buffer_noise.dat")
     conv_timing = block_fits.phase_stage_time(block_fits.spectrum(conv_columns, "onoise_spectrum"),
                                               block_fits.spectrum(conv_columns, "inoise_spectrum"),
                                               conv_in, conv_out, F_REF)
