@@ -35,3 +35,11 @@ Neither fixed the slow corner, so the divider keeps the shared cml2cmos, which c
 and fast. The divider_counts row and the loop at the slow corner stay in signoff/pending. The fix
 still open is a converter with fewer stages in the modulus loop, or taking the second cell's
 modulus feedback from a point ahead of the converter.
+
+Resolution
+----------
+
+The waveforms showed that the coupling was not the cause. The first cell lost its swallow
+because its modulus loop ran through the converter and a CMOS cell, and because its tails sat in
+triode at the slow corner. The second cell is now CML and the converter sits behind it
+(divider_modulus_loop_slow.rst).

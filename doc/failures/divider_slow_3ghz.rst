@@ -17,3 +17,8 @@ The fix is still open. The candidates are a faster L3 in the second cell (a
 wider stack for the modin path) and a faster falling edge in the converter.
 Until then the margin at the slow corner is below 3.0 GHz, while the operating
 range up to 2.625 GHz counts right.
+
+The waveforms later confirmed the modin loop as the cause and showed a second one, the first
+cell's tails in triode at the tank's common mode. Both are fixed as described in
+divider_modulus_loop_slow.rst, and the divider bench now counts every period right at 2.95 GHz
+at the slow corner.
