@@ -26,11 +26,11 @@ def test_filter_values_reject_a_short_sweep():
         block_fits.filter_values([1e3, 1e4], [1 + 0j, 1 + 0j], [1 + 0j, 1 + 0j])
 
 
-def square(times, edges, width, high=1.8):
-    values = []
-    for t in times:
-        values.append(high if any(e <= t < e + width for e in edges) else 0.0)
-    return values
+def square(times, edges, width, high=1.8, rise=50e-12):
+    # pulses with linear edges that cross half of high exactly at each edge time
+    def ramp(x):
+        return min(max(x / rise + 0.5, 0.0), 1.0)
+    return [high * max([ramp(t - e) - ramp(t - e - width) for e in edges] + [0.0]) for t in times]
 
 
 def test_divider_delays_known_counts_and_delay():
