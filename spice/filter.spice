@@ -1,9 +1,9 @@
 * filter: third-order passive loop filter
 
-* Set for 800 kHz closed-loop bandwidth and about 64 degrees at tt, from the loop bench's own
-* figures there: Kvco 143 MHz/V, Icp 102 uA and 0.69 pF of oscillator load on vctrl.
-* C3 with that load stays under C2/10. Every device below takes its size from these parameters.
-.subckt filter vss in out r1=6.0k c1=320p c2=12p r3=12k c3=0.1p
+* Set for 800 kHz closed-loop bandwidth and 65 degrees at tt, from the loop bench's own figures
+* there: Kvco 154.5 MHz/V, Icp 100.2 uA and 0.69 pF of oscillator load on vctrl. C3 with that
+* load stays under C2/10. Every device below takes its size from these parameters.
+.subckt filter vss in out r1=5.67k c1=320p c2=12p r3=12k c3=0.1p
 
 * MIM at 2 fF/um^2 with 0.15 um edge growth, C1 as 16 squares
 .param c1side={sqrt(c1/16/2e-15)-0.15}
