@@ -44,6 +44,16 @@ COSIM = ROOT / "build" / "rtl"
 # allows this message checks its divider periods against whole oscillator cycles instead.
 SHIM_REVERSAL = ("in icarus shim vpi",)
 
+# At the fast corner no stepping finds the operating point of the whole transistor deck, with
+# every latch of the divider, PFD and gate in it, and ngspice falls back to 5 ns of transient.
+# The transistor decks accept that and print that they did; the PFD is enabled only after
+# 30 ns, which the bias and oscillator spend settling from it.
+TRANSISTOR_ALLOWED = SHIM_REVERSAL + ("transient op started",)
+
+
+def used_fallback(log_text):
+    return any("transient op started" in line.lower() for line in log_text.splitlines())
+
 
 class RunError(Exception):
     pass
@@ -312,7 +322,7 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     # probe of the whole transistor deck
     probe_text = transistor_deck(prelude, control, band, vmid, 0.0, SETTLE_TIME, SETTLE_TIME,
                                  probe_steps=PROBE_STEPS)
-    probe_log = spice_run.run(folder, "probe", probe_text, 3600, stop_allowed=True, allowed=SHIM_REVERSAL)
+    probe_log = spice_run.run(folder, "probe", probe_text, 3600, stop_allowed=True, allowed=TRANSISTOR_ALLOWED)
     projected = projected_seconds(probe_log, SETTLE_TIME, PROBE_STEPS)
     form = choose_form(projected, FULL_LIMIT_S)
     emit("projected_full_min", projected / 60)
@@ -342,13 +352,14 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
 
     # ten reference cycles on transistors, started in lock with a phase step
     placing = transistor_deck(prelude, control, band, v_settled, 0.0, 1.0, PLACING_STOP)
-    spice_run.run(folder, "cycles_place", placing, 3600, allowed=SHIM_REVERSAL)
+    place_log = spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
     ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, raw_offset + STEP_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
     stop = t_ref_first + (TRANSISTOR_CYCLES + 0.6) * T_REF
     text = transistor_deck(prelude, control, band, v_settled, ref_delay, enable_at, stop)
-    spice_run.run(folder, "cycles", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    cycles_log = spice_run.run(folder, "cycles", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
+    emit("transistor_op_fallback", 1 if used_fallback(place_log) or used_fallback(cycles_log) else 0)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     checks = transistor_checks(columns, vdd, enable_at, raw_offset)
     emit("transistor_cycles", len(checks["diffs"]))
@@ -451,12 +462,12 @@ def write_step_response(path, result, step_at):
 
 def full_run(folder, prelude, control, band, vmid, vdd, emit):
     placing = transistor_deck(prelude, control, band, vmid, 0.0, 1.0, PLACING_STOP)
-    spice_run.run(folder, "cycles_place", placing, 3600, allowed=SHIM_REVERSAL)
+    spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
     ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
     text = transistor_deck(prelude, control, band, vmid, ref_delay, enable_at, SETTLE_TIME)
-    spice_run.run(folder, "full", text, 3 * 3600, allowed=SHIM_REVERSAL)
+    spice_run.run(folder, "full", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     checks = transistor_checks(columns, vdd, enable_at, 0.0)
     moduli_used = checks["moduli"][len(checks["moduli"]) - len(checks["used"]):]
