@@ -30,7 +30,16 @@ and 8 converged in the same run. The same band 6 deck converged at once with dyn
 stepping, and so did bands 4 and 8. The decks now use dynamic gmin stepping and source stepping
 (``optran 1 1 1 10p 5n 0``), and cut the transient operating point to 5 ns, so that a deck that
 finds no operating point fails within a minute instead of hanging. An oscillator started from
-such a point is not settled, so every loop bench deck that needed the fallback fails.
+such a point is not settled, so the oscillator and divider decks fail when they needed the
+fallback.
+
+The whole transistor deck (probe, placing run and transistor cycles) is different. At the fast
+corner dynamic gmin, true gmin and source stepping all fail on it, with every latch of the
+divider, the PFD and the gate in one matrix, and only the transient fallback gives a start. Those
+decks accept it and print transistor_op_fallback. They enable the PFD only after 30 ns, which
+the bias and oscillator spend settling from that start, and the transistor cycles are judged on
+count and pump sign, which do not hang on a few percent of bias current. A settled start for
+this deck, from nodesets of the latches, is still to be found.
 
 The vctrl load
 --------------
