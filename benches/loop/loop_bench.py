@@ -2,6 +2,7 @@
 """Closed-loop bench: block fits, run-time probe, settling run and transistor cycles at one corner."""
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -345,6 +346,10 @@ def main():
 
     result = loop_runs.run_loop(FOLDER, prelude, control, band, vmid, table, delay, emit, cvctrl)
     emit("locked", 1 if result else 0)
+
+    # CPU time of the simulators, which a loaded machine does not stretch as it does wall time
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", children.ru_utime + children.ru_stime)
     emit("wall_s", time.time() - started)
 
 
