@@ -41,5 +41,5 @@ corner. The retiming flip-flop moved to the third cell's modout on the falling e
 The failing run was ``signoff sim signoff/coil_pedestal.toml divider --corner slow``.
 
 With the fix, the divider bench, swept to 2.2, 2.625 and 2.95 GHz, counted every period right
-at tt, slow and fast and at the slow, -40 C crossing (schematic), and the delay from the input
+at tt, slow and fast and at both crossings (ss at -40 C, ff at 125 C, 1.71 V, schematic), and the delay from the input
 edge to out stayed within 10 ps over moduli 23 to 29 at each of them.
