@@ -1,0 +1,163 @@
+#!/usr/bin/python3
+"""Runs one deck bench at one corner crossing outside CI, and gathers the runs into one summary."""
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/coil_pedestal.toml"
+OUT = Path("build/crossings")
+
+# The passive crossings need their own corners, because signoff takes res and cap
+# only from a corner: --at res=low becomes a deck parameter, which no deck uses.
+PASSIVES = OUT / "passives.toml"
+PASSIVE_CORNERS = """include = "signoff/coil_pedestal.toml"
+
+[[corner]]
+name = "slow_low_rc"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fast_high_rc"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "high"
+cap = "high"
+"""
+
+CROSSINGS = {
+    "slow_cold": (CONFIG, ["--corner", "slow", "--at", "temp=-40", "--at", "vdd=1.71"]),
+    "fast_hot_low": (CONFIG, ["--corner", "fast", "--at", "temp=125", "--at", "vdd=1.71"]),
+    "slow_low_rc": (str(PASSIVES), ["--corner", "slow_low_rc"]),
+    "fast_high_rc": (str(PASSIVES), ["--corner", "fast_high_rc"]),
+}
+
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+def parse(bench, text, returncode):
+    """Reads what signoff sim printed for one run; any doubt makes the run a crash."""
+    figures, rows, problems = {}, [], []
+    where = None
+    for line in text.splitlines():
+        if line.startswith("row "):
+            match = ROW.match(line)
+            if not match:
+                problems.append("unparsed row line: " + line)
+                continue
+            name, status, rest = match.groups()
+            rows.append({"row": name, "status": status, "detail": rest.lstrip(" :")})
+        elif line.startswith(bench + " ") and ": " in line:
+            head, body = line.split(": ", 1)
+            where = head[len(bench) + 1:]
+            for item in body.split(", "):
+                match = FIGURE.match(item.strip())
+                if not match:
+                    problems.append("no figures: " + body[:300])
+                    break
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    problems.append("figure not a number: " + item)
+                    break
+
+    if not figures and not problems:
+        problems.append("no figure line for bench " + bench)
+    if any(row["status"] == "not measured" for row in rows):
+        problems.append("a row was not measured")
+    missed = [row for row in rows if row["status"] == "missed"]
+    if returncode not in (0, 1):
+        problems.append("signoff exit %d" % returncode)
+    elif returncode == 1 and not missed and not problems:
+        problems.append("signoff exit 1 without a missed row")
+    elif returncode == 0 and missed:
+        problems.append("signoff exit 0 with a missed row")
+
+    return {
+        "bench": bench,
+        "where": where,
+        "figures": figures,
+        "rows": rows,
+        "crashed": bool(problems),
+        "problems": problems,
+    }
+
+
+def summary_line(record):
+    met = [row["row"] for row in record["rows"] if row["status"] == "met"]
+    missed = [row["row"] for row in record["rows"] if row["status"] == "missed"]
+    parts = [record["bench"], record["crossing"]]
+    if record["crashed"]:
+        parts.append("CRASHED: " + "; ".join(record["problems"]))
+    parts.append("met: " + (" ".join(met) or "-"))
+    parts.append("missed: " + (" ".join(missed) or "-"))
+    figures = ", ".join("%s=%g" % item for item in record["figures"].items())
+    parts.append("figures: " + (figures or "-"))
+    return " | ".join(parts)
+
+
+def run(bench, crossing):
+    if crossing not in CROSSINGS:
+        sys.exit("unknown crossing " + crossing)
+    OUT.mkdir(parents=True, exist_ok=True)
+    if crossing in ("slow_low_rc", "fast_high_rc"):
+        PASSIVES.write_text(PASSIVE_CORNERS)
+    config, options = CROSSINGS[crossing]
+    folder = OUT / ("%s_%s" % (bench, crossing))
+    record_path = OUT / ("%s_%s.json" % (bench, crossing))
+    record_path.unlink(missing_ok=True)
+    command = ["signoff", "sim", config, bench, *options,
+               "--samples", "0", "-j", "1", "--out", str(folder)]
+
+    result = subprocess.run(command, capture_output=True, text=True)
+    log = OUT / ("%s_%s.log" % (bench, crossing))
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr
+                   + "exit %d\n" % result.returncode)
+
+    record = parse(bench, result.stdout + result.stderr, result.returncode)
+    record["crossing"] = crossing
+    record["command"] = " ".join(command)
+    record_path.write_text(json.dumps(record, indent=1))
+    print(summary_line(record))
+    return 1 if record["crashed"] else 0
+
+
+def summary(names):
+    commit = subprocess.run(["git", "log", "-1", "--format=%h %s"],
+                            capture_output=True, text=True).stdout.strip()
+    lines = ["commit " + (commit or "unknown")]
+    failures = 0
+    for name in names:
+        path = OUT / (name + ".json")
+        if not path.exists():
+            lines.append(name + " | NOT RUN: no record " + str(path))
+            failures += 1
+            continue
+        record = json.loads(path.read_text())
+        lines.append(summary_line(record))
+        failures += record["crashed"]
+    (OUT / "summary.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if failures:
+        print("%d of %d crossing runs crashed or are missing" % (failures, len(names)))
+    return 1 if failures else 0
+
+
+def main(argv):
+    if len(argv) == 3 and argv[0] == "run":
+        return run(argv[1], argv[2])
+    if len(argv) >= 2 and argv[0] == "summary":
+        return summary(argv[1:])
+    sys.exit("usage: crossings.py run BENCH CROSSING | summary BENCH_CROSSING ...")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

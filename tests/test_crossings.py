@@ -1,0 +1,92 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+RUNNER = Path(__file__).resolve().parents[1] / "benches" / "crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", RUNNER)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+FIGURES = "divider slow temp=-40.0 vdd=1.71: count_errors=3, f_in_ghz=2.625, delay_ps=412.5"
+MET = "row divider_counts, met on the schematic: 0 cycles (at most 0) at slow temp=-40.0 vdd=1.71"
+MISSED = "row divider_counts, missed on the schematic: 3 cycles (at most 0) at slow temp=-40.0 vdd=1.71"
+CRASH = ("divider slow temp=-40.0 vdd=1.71: ngspice: Error: unknown parameter (w), "
+         "Simulation interrupted due to error! and 1 more; see run.log")
+NOT_MEASURED = "row divider_counts, not measured: 1 of 1 runs gave no value: at slow temp=-40.0 vdd=1.71"
+TAIL = "Not a sign-off. Schematic of divider; runs in build/crossings/divider_slow_cold/spec"
+
+
+def text(*lines):
+    return "\n".join(lines) + "\n"
+
+
+# runs that finished
+
+def test_met_run_keeps_figures_and_rows():
+    record = crossings.parse("divider", text(FIGURES, MET, TAIL), 0)
+    assert not record["crashed"]
+    assert record["where"] == "slow temp=-40.0 vdd=1.71"
+    assert record["figures"] == {"count_errors": 3.0, "f_in_ghz": 2.625, "delay_ps": 412.5}
+    assert [(row["row"], row["status"]) for row in record["rows"]] == [("divider_counts", "met")]
+
+
+def test_missed_row_is_recorded_not_a_crash():
+    record = crossings.parse("divider", text(FIGURES, MISSED, TAIL), 1)
+    assert not record["crashed"]
+    assert record["rows"][0]["status"] == "missed"
+    assert record["rows"][0]["detail"] == "on the schematic: 3 cycles (at most 0) at slow temp=-40.0 vdd=1.71"
+
+
+def test_bench_without_rows():
+    record = crossings.parse("divider", text(FIGURES, TAIL), 0)
+    assert not record["crashed"]
+    assert record["rows"] == []
+
+
+def test_summary_line_puts_rows_in_their_own_fields():
+    rows = text(FIGURES, MET, MISSED.replace("divider_counts", "divider_delay"), TAIL)
+    record = crossings.parse("divider", rows, 1)
+    record["crossing"] = "slow_cold"
+    line = crossings.summary_line(record)
+    assert line.startswith("divider | slow_cold | met: divider_counts | missed: divider_delay | ")
+    assert "count_errors=3" in line
+    assert "CRASHED" not in line
+
+
+# runs that must count as crashes
+
+@pytest.mark.parametrize("output, returncode", [
+    (text(CRASH, NOT_MEASURED, TAIL), 1),
+    (text(FIGURES, NOT_MEASURED, TAIL), 1),
+    ("", 0),
+    ("", 1),
+    (text("SIGNOFF ERROR: the deck of bench divider never uses {vdd}"), 2),
+    (text("divider slow temp=-40.0 vdd=1.71: count_errors=3, f_in_ghz=", MET), 0),
+    (text("divider slow temp=-40.0 vdd=1.71: count_errors=three", MET), 0),
+    (text(FIGURES, "row divider_counts, waived: 3 cycles"), 0),
+    (text(FIGURES, MISSED), 0),
+    (text(FIGURES, MET), 1),
+    (text(FIGURES, MET), 2),
+    (text(FIGURES.replace("divider", "quad", 1), MET), 0),
+])
+def test_doubtful_runs_are_crashes(output, returncode):
+    record = crossings.parse("divider", output, returncode)
+    assert record["crashed"]
+    assert record["problems"]
+
+
+def test_summary_fails_on_a_missing_or_crashed_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    good = crossings.parse("divider", text(FIGURES, MET), 0)
+    bad = crossings.parse("divider", text(CRASH, NOT_MEASURED), 1)
+    for name, record in (("divider_slow_cold", good), ("divider_fast_hot_low", bad)):
+        record["crossing"] = name.split("_", 1)[1]
+        (tmp_path / (name + ".json")).write_text(json.dumps(record))
+
+    assert crossings.summary(["divider_slow_cold"]) == 0
+    assert crossings.summary(["divider_slow_cold", "divider_fast_hot_low"]) == 1
+    assert crossings.summary(["divider_slow_cold", "vco_slow_cold"]) == 1
+    lines = (tmp_path / "summary.txt").read_text().splitlines()
+    assert lines[-1].startswith("vco_slow_cold | NOT RUN")
