@@ -1,6 +1,5 @@
 """Reading the model bench's block runs: waveforms and tables in, block parameters out."""
 
-import cmath
 import math
 from pathlib import Path
 
