@@ -81,3 +81,11 @@ slow, and raised the current at slow and -40 C.
 
 These were standalone transients of one band with the bias cell, div23_cml and quad_div
 attached, vctrl through 1 kohm, timed after 36 ns, except the partial vco bench runs named.
+
+The vco bench with this cut (runs j_tt and j_slow, schematic) gives a reach margin of +0.23%
+at tt and -0.29% at slow. At slow the smaller reach is 1.25% up in band 0, and the drift is
+largest in band 15, 0.84% (0.50% in band 0 and 0.39% in band 7). Band 15 has every bank
+capacitor switched out, so the pairs' capacitance is the largest part of its tank and its
+temperature term is not offset by vgate there: it runs 2.709 GHz at -40 C and 1.71 V and
+2.687 GHz at 125 C and 1.89 V. The next step is a vgate tempco that follows the bank code, or
+a pfet pair smaller still with the swing at slow and cold kept by the tank resistance.
