@@ -51,3 +51,8 @@ The pfet pair was then sized for drift (see the reach margin note): W=80u.
 The tail then went to L=1 at twice the width, with xmpd and the vgate feed to match, for the
 supply drift at fast (see the reach margin note). At the slow process, -40 C and 1.71 V this
 also raised the current, and band 0 at vmid swung 0.80 V where the L=0.5 tail gave 0.61 V.
+
+With this cut the vco bench at the slow process, -40 C and 1.71 V (run j_sc, schematic) gives
+a smallest swing of 0.746 V over every band and control point (band 0), 0.94 V at band 7 and
+vmid, and div23_cml and quad_div divide by two in all 16 bands. div23_cml needs 0.20 V of
+differential peak swing there, which is the limit of the rows that now judge this crossing.
