@@ -54,7 +54,21 @@ Band reach after calibration (vco, band_reach row, at least 0)
        1.71 V, so the current and the drift follow the supply (vco_supply_drift.rst,
        vco_slow_cold_headroom.rst).
 
-Best figure: -0.61% at slow (attempt 3).
+   * - 4
+     - Coil 4 nH, tank capacitors halved, tail as a current source, lvt pairs (nfet 12 um,
+       pfet 80 um), vgate ratio 1.61.
+     - Fast band 0 reaches 2.01% up and 1.02% down, under zero at fast. Bands 0 to 3 only.
+   * - 5
+     - Attempt 4 with a vgate ratio of 1.47.
+     - Fast band 0 1.39% down, fast band 7 drift 0.88%, about -0.2% at fast.
+   * - 6
+     - Attempt 5 with the tail, its diode and the vgate feed at L = 1 um and twice the width.
+     - +0.23 / -0.29 / +0.07 at tt / slow / fast. At slow the reach up is 1.25% (band 0) and
+       the drift 0.84% (band 15, where every bank capacitor is out and the pairs' capacitance
+       sets the drift). Each corner wants its own vgate, about 1.05 V at fast and 1.22 V at slow
+       (vco_reach_margin.rst).
+
+Best figure: -0.29% at slow (attempt 6).
 
 Pedestal width (pfd_cp, 1.0 to 1.6 ns at every corner)
 --------------------------------------------------------
