@@ -32,10 +32,10 @@ XR1  vctrl r1c 0 sky130_fd_pr__res_high_po w=1 l=17
 XC1  r1c 0 sky130_fd_pr__cap_mim_m3_1 w=400 l=400
 Cwvm vmid 0 50f  $ wire estimate to the pump
 
-* loop filter R1 alone (res_high_po 1.41 um wide, 6.0 kohm), read with 0.5 V across it
-* Its length and the 0.6 V design value below must follow R1 in the filter cell.
+* loop filter R1 alone (res_high_po 1.41 um wide, 5.67 kohm), read with 0.5 V across it
+* Its length and the 0.567 V design value below must follow R1 in the filter cell.
 vr1 r1top 0 0.5
-XR1ref r1top 0 0 sky130_fd_pr__res_high_po_1p41 l=24.81
+XR1ref r1top 0 0 sky130_fd_pr__res_high_po_1p41 l=23.38
 
 .control
 set num_threads=1
@@ -62,11 +62,11 @@ meas tran tvctrl when v(vctrl)=near_vmid rise=1
 
 let ib_cp_ua  = icp * 1e6
 
-* Icp R1 against its design value of 100 uA times 6.0 kohm
+* Icp R1 against its design value of 100 uA times 5.67 kohm
 * The pump's halves are each 2.5 times its reference, so Icp is five times ib_cp.
 let r1_kohm = 0.5 / abs(ir1) / 1000
 let icp_r1_v = 5 * icp * r1_kohm * 1000
-let icp_r1_error_pct = 100 * abs(icp_r1_v / 0.6 - 1)
+let icp_r1_error_pct = 100 * abs(icp_r1_v / 0.567 - 1)
 let ib_vco_ua = ivco * 1e6
 let ib_dly_ua = idly * 1e6
 let cml_tail_ua = abs(itail) * 1e6
