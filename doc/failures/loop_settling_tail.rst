@@ -22,3 +22,14 @@ Fix
 The settling run lasts 10 us, the budget for acquisition from 0.7% off in the lock-time estimate, so the
 last 32 cycles are judged well after the tail. The bench picks the preset band nearest the target
 at vmid, as the sequencer's search does, so no corner starts more than half a band step off.
+
+Later change
+------------
+
+The fixed 10 us run cost more than half of the bench's time, and most of it was spent after the
+loop had locked. The settling run now runs in ngspice's pipe mode and is looked at every 0.5 us.
+It stops once the last 32 cycles meet the lock measure again after the 100 ps phase step that
+follows the first lock. With the 4 nH oscillator the preset band sits 0.5% from the target at
+tt and slow, the edge difference peaks at 1.3 ns and the loop first locks at 5.6 us (tt) and
+6.6 us (slow), so those runs stopped at 7.1 and 8.1 us (loop bench, schematic, runs final_tt
+and final_slow with R1 = 6.0 kohm).
