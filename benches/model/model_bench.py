@@ -51,8 +51,8 @@ SWEEP_CYCLES = 8
 F_TARGETS = [2.5e9, 2.5625e9, 2.625e9]
 
 # Icp R1 Kvco / N at the typical corner, the mean over its bands and lock points
-# (model bench at tt on the schematic, 12 lock points, 20 December run)
-TYPICAL_LOOP_GAIN_HZ = 3.206e6
+# (model bench at tt on the schematic with the 5.66 kohm R1, 13 lock points)
+TYPICAL_LOOP_GAIN_HZ = 3.025e6
 
 SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
 SPUR_CYCLES = 65536
