@@ -45,9 +45,9 @@ the parts of T_ped were:
      - 244 ps
      - 1.62 to 1.63 ns
 
-The ramp alone spreads 1.41, the resistor's corner and temperature with the delay of the
-charger's start. The flip-flop's reset to Q still spreads 1.9, and is what leaves about 30 ps
-at each end once the resistor is set. With the ramp resistor cut from 10.4 um to 9.8 um the
+The ramp, which includes the start of its charger, spreads 1.41 from fast to slow. The
+flip-flop's reset to Q spreads 1.9, and it is what leaves only about 30 ps at each end once
+the resistor is set. With the ramp resistor cut from 10.4 um to 9.8 um the
 same copy gave 1.04 to 1.06 ns at fast, 1.56 to 1.57 ns at slow, 1.42 to 1.47 ns at slow
 process, -40 C and 1.71 V, and 1.15 to 1.18 ns at fast process, 125 C and 1.71 V.
 
