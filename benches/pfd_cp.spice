@@ -200,7 +200,7 @@ foreach v 0.45 0.825 1.2
 end
 
 * oscillator gain at band 7 from two settled points around vmid
-* The method follows the vco bench: 1 kohm to vctrl, 18 ns to settle, then 16 cycles timed
+* The method follows the vco bench: 1 kohm to vctrl, 19 ns to settle, then 16 cycles timed
 * against the mean of the measured vctrl, and the 16 cycles before must agree within 1e-3.
 alterparam rhold = 1m
 alterparam pre = 0
@@ -214,7 +214,6 @@ foreach vk 0.75 0.90
   let vd = v(outp) - v(outn)
   let per_a = 1e30
   let per_b = 1e30
-  let t_a = 1e30
   let t_b = 1e30
   meas tran per_a trig vd val=0 td=19n rise=1 targ vd val=0 td=19n rise=17
   meas tran t_b when vd=0 td=19n rise=17
