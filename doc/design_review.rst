@@ -126,3 +126,139 @@ shortest simulation that shows it, or is listed where its part is not built yet.
      - The PFD and split pump are to be drawn in Magic with a configuration of kind analog, and the
        model and loop benches are to take the extracted netlist and fail without it.
      - Not built yet: pending as layout_pfd_pump, with the fractional_spur row.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was reviewed by reading every block netlist, the benches, the loop
+bench's code, its settling waveform and the pending list, and by running the whole CI once on a
+clean clone. The plan went to revision 3 with these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The static phase error spread 26 to 187 ps over the 10 mismatch samples at tt, against 28 to
+       40 ps without mismatch, and the worst sample's half mismatch was only 1.05%.
+     - high
+     - Found on the worst sample's waveforms: no PFD race. With the PFD enabled from time zero one
+       flip-flop settled set, the pump's dump node started near the supply and was still 0.4 to
+       0.6 V high in the measured cycles, so the steering nodes shared charge. The bench now
+       raises en after the start, as the sequencer closes the loop.
+     - static_phase_error at tt with 10 samples (pfd_cp bench).
+   * - L2
+     - At ss, 125 C and 1.71 V the divider lost the first cell's swallow in 11 of 22 cycles at
+       2.625 GHz: the modulus loop through the converter and a CMOS second cell took 1.79 of the
+       1.85 input cycles it has.
+     - high
+     - The second 2/3 cell is CML too (div23_cml_second) with the converter after it, and the
+       first cell's clock is AC coupled to lvt pairs.
+     - divider_counts at every corner, swept to 2.95 GHz, and the crossing runs (doc/crossings.rst).
+   * - L3
+     - At ss, -40 C and 1.71 V the worst band swung 0.43 V and div23_cml did not divide in every
+       band.
+     - high
+     - 4 nH coil at Q 10 with the tank capacitors halved, the tail as a real current source.
+     - vco_cold_swing and vco_cold_toggle (slow at -40 C and 1.71 V), vco_toggle at every corner.
+   * - L4
+     - The loop gain spread 1.46 from tt to slow, mostly from a pump current that followed the
+       beta multiplier while R1 followed the resistor corner.
+     - high
+     - ib_cp is the bandgap voltage over a res_high_po resistor, so Icp R1 holds; the filter is
+       set for 800 kHz at tt from the measured Kvco and load.
+     - icp_r1_spread (bias bench), the model's loop-gain ratio figures, bandwidth and
+       phase_margin.
+   * - L5
+     - At the fast corner the loop bench's .ac run for the vctrl load found no operating point in
+       600 s, so lock_corners had no figure there.
+     - high
+     - The load comes from a transient charge step into vctrl.
+     - lock_corners at fast.
+   * - L6
+     - The gate bench timed pulses at half supply and drove the gate from sinusoids, so a runt
+       below half supply was never counted.
+     - high
+     - The bench drives the gate from quad_div and the converters on the bias cell and counts
+       every excursion above 10% of the supply.
+     - gating, gating_sweep, the gate_latch_level fault and tests/test_gate_pulses.py.
+   * - L7
+     - The reference spur used a typed 120 MHz/V.
+     - medium
+     - The pfd_cp bench measures the oscillator's gain at its corner.
+     - reference_spur (stretch).
+   * - L8
+     - T_ped spread 1.64 from fast to slow, wider than the 1.0 to 1.6 ns window.
+     - medium
+     - The ramp is read by a comparator against half its own supply, so only R C spreads.
+     - pedestal_width_min and pedestal_width_max at every corner, and the crossing runs.
+   * - L9
+     - vmid spread 0.808 to 0.879 V over the bias's 10 samples.
+     - medium
+     - A contribution run named the bandgap's mirror and amplifier devices; larger matched
+       devices, a Vbe ratio of 24 and a 2 pF compensation.
+     - vmid_mismatch (10 samples at tt).
+   * - L10
+     - The loop bench read 144 MHz/V where the vco bench read 157 MHz/V at the same band.
+     - medium
+     - One settled-frequency measure (benches/osc_measure.py) through a 1 kohm feed for both.
+     - The loop bench's kvco_agree_pct and tests/test_osc_measure.py.
+   * - L11
+     - CI took 40 to 79 minutes before the model existed.
+     - high
+     - The settling run stops once the lock measure is decided, and the loop bench measures only
+       what its own runs need.
+     - The CI log (wall time and longest checks).
+   * - L12
+     - The loop's .ac figures left out the oscillator's 1.4 pF on vctrl.
+     - high
+     - The .ac run and the model carry the measured load.
+     - bandwidth, phase_margin and the agreement rows.
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At N = 25 + 1/64 the divider edge alternates sides of the reference edge for ten cycles, so
+       a reference-rate toggle sampled by the divider clock never changes and ref_lost rises with
+       the reference present.
+     - high
+     - The watchdog synchronises the reference divided by four.
+     - tests/test_watchdog.sv (61 edge offsets) and the model's near_integer scenario.
+   * - V2
+     - With the reference stopped, lock and gate_en stayed high, because their domain had no clock.
+     - medium
+     - ref_lost clears lock and gate_en asynchronously, with a synchronised release.
+     - tests/test_lock_detect.sv, test_coil_logic.sv, the model's stopped_reference scenario and
+       the logic_lock_clear_sync fault.
+   * - V3
+     - The loop bench alone would take 32 to 44 minutes a corner.
+     - medium
+     - It measures only what its runs and the comparison need.
+     - The CI log.
+   * - V4
+     - Two writes 3 us apart paired a stale window's stop with a new start, so the verify read
+       about 20 of 512 and cal_fail rose.
+     - medium
+     - Numbered windows and a synchronised clear of the divider side on restart.
+     - tests/test_counter.sv (restart at 10 handshake phases), test_coil_logic.sv and the
+       model's double_write scenario.
+   * - V5
+     - The pump row said 100 uA halves.
+     - medium
+     - 50 uA halves, Icp 100 uA each way.
+     - The pump's half currents in the model bench's parameter file.
