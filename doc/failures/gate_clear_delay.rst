@@ -15,6 +15,7 @@ The RC delay was meant to be about 10 ns with 100 kohm and 100 fF, but the
 resistor was sized as if res_high_po were 1 kohm per square. At its real
 325 ohm per square, l=31 gives 31.8 kohm (27.3 kohm at the fast corner and
 -40 C), so the delay was about 2 ns. The resistor is now l=99.5 (100 kohm at
-tt, 86 kohm at the fast corner and -40 C), which leaves the clear at least
-5 ns behind rst_n, more than the three lane periods the synchronous close
-takes.
+tt, 86 kohm at the fast corner and -40 C). By the RC estimate the clear then
+comes about 6 ns behind rst_n at the fast corner, well after the three lane
+periods the synchronous close takes, and the same testbench at the fast corner
+gives 0.493.
