@@ -51,4 +51,8 @@ the resistor is set. With the ramp resistor cut from 10.4 um to 9.8 um the
 same copy gave 1.04 to 1.06 ns at fast, 1.56 to 1.57 ns at slow, 1.42 to 1.47 ns at slow
 process, -40 C and 1.71 V, and 1.15 to 1.18 ns at fast process, 125 C and 1.71 V.
 
+In the ``pfd_cp`` bench itself, without mismatch, T_ped is 1.26 to 1.27 ns at tt, 1.55 to
+1.57 ns at slow and 1.03 to 1.06 ns at fast, and 1.23 to 1.31 ns over the 10 mismatch
+samples at tt. T_D + T_ped is at most 1.93 ns (slow).
+
 The comparator draws 200 uA and the divider 18 uA all the time, about 0.4 mW.
