@@ -41,12 +41,12 @@ CROSSINGS = {
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+MORE = re.compile(r" and (\d+) more$")
 
 
 def parse(bench, text, returncode):
     """Reads what signoff sim printed for one run; any doubt makes the run a crash."""
-    figures, rows, problems = {}, [], []
-    where = None
+    runs, rows, problems = [], [], []
     for line in text.splitlines():
         if line.startswith("row "):
             match = ROW.match(line)
@@ -57,7 +57,12 @@ def parse(bench, text, returncode):
             rows.append({"row": name, "status": status, "detail": rest.lstrip(" :")})
         elif line.startswith(bench + " ") and ": " in line:
             head, body = line.split(": ", 1)
-            where = head[len(bench) + 1:]
+            figures, hidden = {}, 0
+            # signoff shortens a long line to its first figures and "and N more"
+            more = MORE.search(body)
+            if more:
+                hidden = int(more.group(1))
+                body = body[:more.start()]
             for item in body.split(", "):
                 match = FIGURE.match(item.strip())
                 if not match:
@@ -68,8 +73,9 @@ def parse(bench, text, returncode):
                 except ValueError:
                     problems.append("figure not a number: " + item)
                     break
+            runs.append({"where": head[len(bench) + 1:], "figures": figures, "not_printed": hidden})
 
-    if not figures and not problems:
+    if not runs and not problems:
         problems.append("no figure line for bench " + bench)
     if any(row["status"] == "not measured" for row in rows):
         problems.append("a row was not measured")
@@ -83,8 +89,7 @@ def parse(bench, text, returncode):
 
     return {
         "bench": bench,
-        "where": where,
-        "figures": figures,
+        "runs": runs,
         "rows": rows,
         "crashed": bool(problems),
         "problems": problems,
@@ -99,8 +104,13 @@ def summary_line(record):
         parts.append("CRASHED: " + "; ".join(record["problems"]))
     parts.append("met: " + (" ".join(met) or "-"))
     parts.append("missed: " + (" ".join(missed) or "-"))
-    figures = ", ".join("%s=%g" % item for item in record["figures"].items())
-    parts.append("figures: " + (figures or "-"))
+    for run in record["runs"]:
+        figures = ", ".join("%s=%g" % item for item in run["figures"].items())
+        if run["not_printed"]:
+            figures += " (%d more not printed)" % run["not_printed"]
+        parts.append("figures at %s: %s" % (run["where"], figures or "-"))
+    if not record["runs"]:
+        parts.append("figures: -")
     return " | ".join(parts)
 
 

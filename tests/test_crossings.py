@@ -27,8 +27,8 @@ def text(*lines):
 def test_met_run_keeps_figures_and_rows():
     record = crossings.parse("divider", text(FIGURES, MET, TAIL), 0)
     assert not record["crashed"]
-    assert record["where"] == "slow temp=-40.0 vdd=1.71"
-    assert record["figures"] == {"count_errors": 3.0, "f_in_ghz": 2.625, "delay_ps": 412.5}
+    assert record["runs"] == [{"where": "slow temp=-40.0 vdd=1.71", "not_printed": 0,
+                               "figures": {"count_errors": 3.0, "f_in_ghz": 2.625, "delay_ps": 412.5}}]
     assert [(row["row"], row["status"]) for row in record["rows"]] == [("divider_counts", "met")]
 
 
@@ -37,6 +37,17 @@ def test_missed_row_is_recorded_not_a_crash():
     assert not record["crashed"]
     assert record["rows"][0]["status"] == "missed"
     assert record["rows"][0]["detail"] == "on the schematic: 3 cycles (at most 0) at slow temp=-40.0 vdd=1.71"
+
+
+def test_shortened_lines_of_two_runs():
+    output = text("divider slow_low_rc: count_errors=3, delay_ps=412.5 and 2 more",
+                  "divider slow_low_rc temp=-40 vdd=1.71: count_errors=0 and 1 more", MET, TAIL)
+    record = crossings.parse("divider", output, 0)
+    assert not record["crashed"]
+    assert [(run["where"], run["figures"]["count_errors"], run["not_printed"]) for run in record["runs"]] == [
+        ("slow_low_rc", 3.0, 2), ("slow_low_rc temp=-40 vdd=1.71", 0.0, 1)]
+    record["crossing"] = "slow_low_rc"
+    assert "delay_ps=412.5 (2 more not printed)" in crossings.summary_line(record)
 
 
 def test_bench_without_rows():
@@ -70,6 +81,7 @@ def test_summary_line_puts_rows_in_their_own_fields():
     (text(FIGURES, MET), 1),
     (text(FIGURES, MET), 2),
     (text(FIGURES.replace("divider", "quad", 1), MET), 0),
+    (text("divider slow: count_errors=3 and more", MET), 0),
 ])
 def test_doubtful_runs_are_crashes(output, returncode):
     record = crossings.parse("divider", output, returncode)
