@@ -1,5 +1,5 @@
-Loop bench: wrong pump signs in the transistor cycles at slow
-=============================================================
+Loop bench: wrong pump signs in the transistor cycles
+=====================================================
 
 What failed
 -----------
@@ -8,7 +8,9 @@ At the slow corner the settling run met the lock measure (mean -20.1 ps, drift 1
 last 32 cycles, stopped at 8.1 us), and the ten transistor cycles counted right (0 wrong counts
 in 11 cycles), but 3 of the 9 cycles judged showed a pump correction of the wrong sign, so
 locked was 0 (loop bench, slow, schematic, run final_slow with R1 = 6.0 kohm, 4 nH oscillator,
-bias with the bandgap pump reference, ratiometric pedestal PFD).
+bias with the bandgap pump reference, ratiometric pedestal PFD). The tt run on the same blocks
+(final_tt) gave 2 wrong signs of 9 judged after a settling run with a mean of 56.6 ps and a
+drift of 5.2 ps. The first loop, on the earlier PFD, pump, filter and oscillator, had none.
 
 What is known
 -------------
