@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "loop"))
-from loop_runs import (RunError, latency_of, oscillator_at, period_moduli, place_reference,  # noqa: E402
+from loop_runs import (RunError, latency_of, oscillator_at, period_moduli, place_reference, value_at,  # noqa: E402
                        pump_signs, T_REF)
 
 CODES = [9, 10, 8, 11, 9, 7, 12, 10, 9, 8, 11, 10]
@@ -136,3 +136,17 @@ def test_settled_point_fails_while_the_swing_grows():
     import osc_measure
     with pytest.raises(osc_measure.OscMeasureError):
         settled_point(oscillator_columns(2.56e9, 0.825, growing=True), 18e-9)
+
+
+def test_pump_sign_is_read_past_the_filter_drift():
+    ref = [(k + 1) * T_REF for k in range(4)]
+    late = [t + d for t, d in zip(ref, (150e-12, -120e-12, 90e-12, -200e-12))]
+    right = pump_waveform([1e-3, -1e-3, 1e-3, -1e-3])
+    # a falling drift of 0.5 mV/ns would make every raw step over 5 ns negative
+    right["v(xpll.xcore.cp_out)"] = [v - 0.5e6 * t for v, t in zip(right["v(xpll.xcore.cp_out)"], right["time"])]
+    dense = {"time": [], "v(xpll.xcore.cp_out)": []}
+    for k in range(600):
+        t = k * 0.1e-9
+        dense["time"].append(t)
+        dense["v(xpll.xcore.cp_out)"].append(value_at(right["time"], right["v(xpll.xcore.cp_out)"], t))
+    assert pump_signs(dense, ref, late, 0.0)[1:] == (0, 4)

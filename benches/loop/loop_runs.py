@@ -268,7 +268,8 @@ def period_moduli(div_edges, frequency):
 
 
 def pump_signs(columns, ref_edges, div_edges, offset):
-    """Sign of each pump correction, from the filter input's step across the PFD pulses."""
+    """Sign of each pump correction, from the filter input's step across the PFD pulses,
+    less the filter input's own drift before them."""
     times = columns["time"]
     cp = columns["v(xpll.xcore.cp_out)"]
     diffs = lock_measure.pair_edges(ref_edges, div_edges, T_REF)
@@ -277,7 +278,12 @@ def pump_signs(columns, ref_edges, div_edges, offset):
         t_ref = t_div - d
         if t_ref + 4.5e-9 > times[-1]:
             break
-        step = value_at(times, cp, t_ref + 4.5e-9) - value_at(times, cp, t_ref - 0.5e-9)
+        # cp_out also relaxes into C1 through R1 between the pulses, and after the start
+        # from .ic that drift is larger than a small correction, so the drift over the
+        # 2.5 ns before the pulses is taken off the step.
+        before = value_at(times, cp, t_ref - 0.5e-9)
+        drift = (before - value_at(times, cp, t_ref - 3e-9)) / 2.5e-9
+        step = value_at(times, cp, t_ref + 4.5e-9) - before - drift * 5e-9
         error = d - offset
         if abs(error) > SIGN_THRESHOLD:
             judged += 1
