@@ -12,15 +12,22 @@ bias with the bandgap pump reference, ratiometric pedestal PFD). The tt run on t
 (final_tt) gave 2 wrong signs of 9 judged after a settling run with a mean of 56.6 ps and a
 drift of 5.2 ps. The first loop, on the earlier PFD, pump, filter and oscillator, had none.
 
-What is known
--------------
+Cause
+-----
 
-The judged step is the change of the filter input (cp_out) from 0.5 ns before to 4.5 ns after
-each reference edge, against the edge difference less the settling run's offset. Across the
-cycles the steps line up with the edge difference at about 6.7 uV/ps, but they cross zero near
-+120 ps instead of the settling run's offset, and most of them are negative (-0.1 to -2.2 mV).
-Three cycles with edge differences of +40 to +105 ps gave small negative steps. The cause is
-not found yet. Two candidates are a drift of cp_out into C1 through R1 within the 5 ns window,
-which a smaller C2 makes larger, and a zero-charge point of the transistor loop that differs
-from the settling run's. A run that reads the pump's charge per cycle directly, instead of
-cp_out's step, would tell them apart.
+The measure, not the pump. The judged step is the change of the filter input (cp_out) from
+0.5 ns before to 4.5 ns after each reference edge. The transistor cycles start from .ic on
+vctrl and cp_out, and cp_out then relaxes into C1 through R1 for tens of cycles, by up to a few
+tenths of a millivolt per nanosecond. Over the 5 ns window that drift was larger than the
+correction of a cycle whose edge difference was within about 100 ps of the lock point, and it
+flipped the sign of such cycles. With the drift over the 2.5 ns before the pulses taken off,
+the steps follow the edge difference through zero at the settling run's offset.
+
+Fix
+---
+
+pump_signs takes off cp_out's drift before the pulses, extrapolated over the window. The same
+saved waveforms of final_tt and final_slow, read again with the corrected measure (offset from
+each settling run, enable time from each transistor deck), give 0 wrong signs of 9 judged at both
+corners, with 0 wrong counts. That is a second reading of those runs, not a new run; the
+runs themselves printed locked = 0.
