@@ -4,8 +4,9 @@
 
 Vdd vdd 0 {vdd}
 
-* The divider's latches need longer operating-point stepping at the fast corner
-.options itl1=1000 gminsteps=100 srcsteps=100
+* The divider's latches make the operating point hard to find. Dynamic gmin stepping finds it,
+* and the transient operating point is cut to 5 ns so that a deck fails instead of running on.
+.options itl1=1000
 
 * reference: 1.8 V square, 300 ps 10-90% edges, 50 ohm into 1 pF of pad
 Vrefsrc refsrc 0 pulse(0 {vdd} 1n 375p 375p 4.625n 10n)
@@ -68,6 +69,7 @@ C3d l3d 0 150f
 
 .control
 set num_threads=1
+optran 1 1 1 10p 5n 0
 option method=trap
 tran 2p 50n 0 7p
 
