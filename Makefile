@@ -5,7 +5,7 @@ CONFIG := signoff/coil_pedestal.toml
 BENCH ?= vco
 CORNER ?= tt
 
-.PHONY: all build test test-python signoff bench loop clean
+.PHONY: all build test test-python signoff bench loop plots clean
 
 all: build
 
@@ -25,6 +25,12 @@ bench: build
 
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
+
+# plots from a loop bench run folder (by default the last sign-off run's tt loop)
+LOOP_RUN ?= build/signoff/coil_pedestal/spec/loop/tt
+plots:
+	apt-get install -y -qq python3-matplotlib >/dev/null
+	$(PYTHON) doc/plots.py $(LOOP_RUN) tt
 
 signoff: build
 	signoff run $(CONFIG)
