@@ -448,17 +448,25 @@ module model_bench;
         check_frequency(25.6, 5.0);
     endtask
 
+    // Scale that puts one end of the bank, at vmid, 10 % beyond the target. A flat 10 %
+    // is not enough at every corner: the measured bank spares more than that on one side.
+    function automatic real bank_end_scale(model_params values, int band, real offset);
+        vco_model bank = new(values);
+        real target = 25.6 * values.get("f_ref_hz");
+        return offset * target / bank.frequency(band, values.get("vmid_v"));
+    endfunction
+
     task automatic scenario_cal_slow();
         model_params values = scenario_params();
         power_up(values);
-        plant.set_vco_scale(0.9);
+        plant.set_vco_scale(bank_end_scale(values, 15, 0.9));
         expect_cal_fail(LOCK_LIMIT_US + 30.0);
     endtask
 
     task automatic scenario_cal_fast();
         model_params values = scenario_params();
         power_up(values);
-        plant.set_vco_scale(1.1);
+        plant.set_vco_scale(bank_end_scale(values, 0, 1.1));
         expect_cal_fail(LOCK_LIMIT_US + 30.0);
     endtask
 
