@@ -1,9 +1,9 @@
 Rows still missed after three attempts
 ======================================
 
-Three rows were worked on three times each and still miss. They stay in signoff/pending with the
-best figure below until the whole specification is built, and each attempt's detail is in the
-failure notes named beside it. Every figure is from the schematic, in ``signoff sim`` runs of the
+Each row below was worked on three times or more. Those that still miss stay in signoff/pending
+with the best figure below until the whole specification is built, and each attempt's detail is in
+the failure notes named beside it. Every figure is from the schematic, in ``signoff sim`` runs of the
 row's bench.
 
 Static phase error (pfd_cp, 10 mismatch samples at tt, at most 100 ps)
@@ -30,7 +30,16 @@ Static phase error (pfd_cp, 10 mismatch samples at tt, at most 100 ps)
        worst samples also showed a mis-paired pulse width in the bench, which is not explained yet
        (pfd_pedestal_delay.rst, pump_steering_crossing.rst).
 
-Best figure: 122.9 ps worst sample (attempt 2).
+   * - 4
+     - The bench raises en after the start, as the sequencer does when it closes the loop
+       (pump_dump_start.rst), and the pedestal ramp is read by a ratiometric comparator. The pump
+       is unchanged.
+     - 40.7 / 32.5 / 46.1 ps at tt / slow / fast; 28.8 to 59.2 ps in nine of the 10 samples and
+       120.5 ps in sample 9, at 0.45 V. That sample's charge slope reads 2.8 fC per 50 ps where
+       the halves give 5 fC, and another integral of the same waveforms gives 5.5 fC
+       (pfd_cp_low_end.rst).
+
+Best figure: 120.5 ps worst sample (attempt 4).
 
 Band reach after calibration (vco, band_reach row, at least 0)
 ----------------------------------------------------------------
@@ -91,5 +100,11 @@ Pedestal width (pfd_cp, 1.0 to 1.6 ns at every corner)
      - Ramp detector drives the pedestal reset directly.
      - 1.23 / 1.57 / 0.956 ns; fast under the limit. The spread of slow over fast is 1.64, more
        than the window's 1.6, so no resistor fits both ends until the gate delay spread shrinks.
+   * - 4
+     - The ramp is read against half its own supply by an lvt comparator, so only R C spreads.
+     - 1.26 to 1.27 / 1.55 to 1.57 / 1.03 to 1.06 ns at tt / slow / fast, and 1.42 to 1.47 ns
+       (slow, -40 C, 1.71 V) and 1.15 to 1.18 ns (fast, 125 C, 1.71 V) at the crossings. Met.
+
+Met at attempt 4 (pfd_cp bench, every corner).
 
 Best figure: 0.956 ns at fast (attempt 3).
