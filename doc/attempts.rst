@@ -1,5 +1,5 @@
-Rows still missed after three attempts
-======================================
+Rows worked on three times or more
+==================================
 
 Each row below was worked on three times or more. Those that still miss stay in signoff/pending
 with the best figure below until the whole specification is built, and each attempt's detail is in
