@@ -13,9 +13,9 @@ ports and the registers.
  ref_in --[ref_rx]--+--> PFD (U, D, U_ped, D_ped, win) --> split pump --> filter --> vctrl
                     |        ^ div                                              |
                     |        |                                                  v
-                    |   divider: div23_cml -> cml2cmos -> 3 x div23_cmos    LC VCO <-- band[3:0]
+                    |   divider: 2 x div23_cml -> cml2cmos -> 2 x div23_cmos  LC VCO <-- band[3:0]
                     |        ^ p[3:0] (modulus - 16)                           |
- rst_n, regs ---> logic: MASH 1-1 + dither (sequencer, lock, watchdog)        +--> quad_div (CML /2)
+ rst_n, regs ---> logic: MASH 1-1 + dither, sequencer, lock, watchdog         +--> quad_div (CML /2)
                     |                                                               |
                     +--> lane_en ------------------------------> 4 x cml2cmos -> gate -> 4 x buffer -> 16 lanes
  bias (beta multiplier, vmid reference) feeds pump, VCO tail, CML tails and PFD
@@ -23,53 +23,74 @@ ports and the registers.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in a `signoff sim` run of the
-named bench at the named corner on the committed netlists; "tt, slow, fast" means one run at
-each. The model rows wait for the model, and every row that is not met stands in signoff/pending
-with its reason.
+Every transistor figure below is from the schematic (no block is drawn yet), in a `signoff sim`
+run of the named bench on the committed netlists; "tt / slow / fast" means one run at each corner.
+Model figures come from the model bench, which measures the blocks on transistors at the same
+corner and in the same run, then runs the Verilator model with those parameters. The jitter is an
+estimate from .noise and impulse-sensitivity runs, never a measured random jitter. Every row that
+is not met stands in signoff/pending with its reason, and the closing CI run's own figures are in
+build/signoff/coil_pedestal/report.json after `make signoff`.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| Closed loop locks, typical (lock_tt) | locked = 1 | locked = 1: mean 18.9 ps, drift 0.06 ps over the last 32 cycles; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 10 judged | loop bench, tt, two-run form | met |
-| Closed loop locks, every corner (lock_corners) | locked = 1 | slow: locked = 1 (mean 62.0 ps, drift 1.8 ps, 0 wrong counts and signs); fast: no figure, the bench stops in its vctrl load run (see signoff/pending) | loop bench, slow and fast | pending |
-| Band coverage, low (band_low) | at most 2.5 GHz | 2.354 / 2.243 / 2.459 GHz | vco bench, tt, slow, fast | met |
-| Band coverage, high (band_high) | at least 2.625 GHz | 2.850 / 2.746 / 2.950 GHz | vco bench, tt, slow, fast | met |
-| Band overlap (band_overlap) | at least 0.25 step | 2.30 / 2.20 / 2.35 steps | vco bench, tt, slow, fast | met |
-| Static phase error (static_phase_error) | at most 100 ps, 10 samples | 28 / 36 / 40 ps without mismatch; worst sample 187 ps | pfd_cp bench, tt, slow, fast; tt with 10 samples | pending |
-| Quadrature spacing (quadrature_spacing) | at most 6 ps, 10 samples | 4.63 ps worst sample | quad bench, tt with 10 samples | met |
-| Gating (gating) | at least 0.45 of period | 0.495 / 0.488 / 0.492 | gate bench, tt, slow, fast | met |
-| Power (power) | at most 90 mW | 35.9 mW, logic not included | power bench, tt | met |
-| Reference spur (stretch) | at most -45 dBc | -117 / -119 / -112 dBc with Kvco 120 MHz/V | pfd_cp bench, tt, slow, fast | met |
-| Lock time, jitter, fractional spur, pedestal margin, invariants, bandwidth, phase margin, agreement | | not built | model | pending |
-| Logic bench, reset test, flow | | the MASH alone has its tests | | pending |
+| band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.446 GHz; 2.835 / 2.737 / 2.924 GHz | schematic, vco bench, tt / slow / fast | met |
+| band_overlap | at least 0.25 step | 2.66 / 2.14 / 2.73 steps | schematic, vco bench, tt / slow / fast | met |
+| static_phase_error | at most 100 ps, 10 samples | 40.7 / 32.5 / 46.1 ps without mismatch; 28.8 to 59.2 ps in nine samples, 120.5 ps in sample 9 | schematic, pfd_cp bench, tt / slow / fast, and tt with 10 samples | pending |
+| quadrature_spacing | at most 6 ps, 10 samples | 4.63 ps worst sample, before the bias cell's change; not rerun since | schematic, quad bench, tt with 10 samples | met at its last run |
+| gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast | met |
+| power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench, tt | met |
+| lock_time | at most 40 us | 19.9 / 21.4 / 21.2 us | model, model bench, tt / slow / fast | met |
+| jitter | at most 1.5 ps | 1.27 / 1.39 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast | met |
+| fractional_spur | at most -42 dBc | -35.9 / -34.9 / -37.8 dBc, schematic pump's error term | model, model bench, tt / slow / fast | pending |
+| pedestal_margin | at least 0 ps | 311 / 344 / 336 ps | model, model bench, tt / slow / fast | met |
+| invariants | 0 failures | 0 / 0 / 0 | model, on the parameter files of the model bench's tt, slow and fast runs | met |
+| bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
+| phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
+| lock_tt, lock_corners | locked = 1 | see the closing CI run; the loop bench's runs on this design are listed in signoff/pending | schematic, loop bench, two-run form | pending |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | not printed yet | loop bench | pending |
+| logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
+| logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
+| reference_spur (stretch) | at most -45 dBc | -108.1 / -112.7 / -101.7 dBc with this corner's measured Kvco | schematic, pfd_cp bench, tt / slow / fast | met |
+| pedestal_spur_gain (stretch) | at least 6 dB | 1.45 / 0.49 / -0.15 dB | model, model bench, tt / slow / fast | unmet |
 
 Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| gating_sweep | at least 0.45 | 0.475 worst (-40 C, 1.71 V) | gate bench, tt, -40 to 125 C, 1.71 to 1.89 V | met |
-| band_reach | at least 0 % | +0.14 / -0.61 / +0.08 % | vco bench, tt, slow, fast | pending |
-| vmid | at most 30 mV | 3.2 / 4.3 / 2.7 mV | bias bench, tt, slow, fast | met |
-| pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 1 uV | pfd_en bench, tt, slow, fast | met |
-| divider_counts | 0 wrong | 0 / 11 / 0 | divider bench, tt, slow, fast | pending |
-| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.22 to 1.23 / 1.55 to 1.57 / 0.956 to 0.984 ns | pfd_cp bench, tt, slow, fast | pending (min) |
+| gating_sweep | at least 0.45 | see the closing CI run | schematic, gate bench, tt at -40 to 125 C and 1.71 to 1.89 V | |
+| band_reach | at least 0% | +0.23 / -0.29 / +0.07% | schematic, vco bench, tt / slow / fast | pending |
+| vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast | met |
+| vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.746 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
+| kvco_agreement | at most 5% | 0.08 / 0.80 / 0.08% | schematic, loop bench, tt / slow / fast | met |
+| vmid | at most 30 mV | 0.37 / 6.80 / 0.65 mV | schematic, bias bench, tt / slow / fast | met |
+| vmid_mismatch | at most 30 mV, 10 samples | 18.3 mV worst sample | schematic, bias bench, tt with 10 samples | met |
+| icp_r1_spread | at most 2.5% | 0.31 / 0.28 / 1.27% | schematic, bias bench, tt / slow / fast | met |
+| pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 0.5 uV | schematic, pfd_en bench, tt / slow / fast | met |
+| divider_counts | 0 wrong | 0 / 0 / 0 at each of 2.2, 2.625 and 2.95 GHz | schematic, divider bench, tt / slow / fast | met |
+| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.261 to 1.275 / 1.554 to 1.574 / 1.034 to 1.062 ns | schematic, pfd_cp bench, tt / slow / fast | met |
+| loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.79 to 1.15 / 0.90 to 1.28 / 0.62 to 1.05 | model bench, tt / slow / fast | pending (min at fast) |
+| phase_margin_lock_points | at least 50 degrees | 65.5 / 61.2 / 62.1 degrees | model, model bench, tt / slow / fast | met |
 
-The loop bench at tt also prints the loop's own gain and phase from an .ac run of the filter cell
-with the oscillator gain and pump current measured in the same run: crossover 426 kHz, closed-loop bandwidth 621 kHz and phase margin 66.8 degrees at Kvco 144 MHz/V and Icp 102 uA (tt), and 909 kHz and 63.6 degrees at slow, where Kvco is 167 MHz/V. The filter was sized for 157 MHz/V, the vco bench's figure, and the difference between the two gain figures stands in signoff/pending.
+The loop's filter is set for 800 kHz at tt from the measured Kvco of 154.5 MHz/V, Icp 100 uA and
+the oscillator's 0.69 pF on vctrl: R1 5.67 kohm, C1 320 pF, C2 12 pF, R3 12 kohm, C3 0.1 pF. The
+jitter budget at tt reads 1.00 ps from the MASH, 0.66 ps from the PFD and pump, 0.31 ps from the
+filter resistors, 0.21 ps from the dividers, 0.17 ps from the oscillator and 0.02 ps from the
+reference receiver (estimates, model bench at tt).
 
 ![Preset band](doc/tuning_tt.png) ![Settling run](doc/lock_transient_tt.png)
 
-The two plots come from `python3 doc/plots.py RUN_FOLDER tt` on the loop bench's run folder.
-
+The two plots come from `make plots` on a loop bench run folder (by default the last sign-off
+run's tt loop); the committed ones are from a loop bench run at tt with R1 at 6.0 kohm.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit per block, and pll.spice (top level) and divider.spice (divider chain), which the decks include |
-| rtl/ | Synthesisable SystemVerilog (the MASH modulator) |
-| model/ | Co-simulation wrappers and the behavioural divider for the loop's settling run |
-| benches/ | ngspice decks for each block, and the loop bench (benches/loop/) |
+| rtl/ | Synthesisable SystemVerilog: the coil_logic top, registers, sequencer, counter, lock detector, watchdog and MASH modulator |
+| model/ | The real-number loop model around the logic (Verilator), co-simulation wrappers and the behavioural divider for the loop's settling run |
+| benches/ | ngspice decks for each block, the loop bench (benches/loop/), the model bench and its decks (benches/model/), and the logic benches (benches/logic/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements and the logic; tests/cases/ holds the project's own test inputs |
 | doc/ | Datasheet, design review, and a note for each design failure met (doc/failures/) |
@@ -77,14 +98,14 @@ The two plots come from `python3 doc/plots.py RUN_FOLDER tt` on the loop bench's
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command (see `signoff help`), with ngspice,
-Icarus Verilog and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/coil_pedestal.toml`
+Icarus Verilog, Verilator, Yosys and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/coil_pedestal.toml`
 judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 On a fresh machine of this kind, set up and run the main job (the closed loop at the typical
 corner):
 
-    apt-get update && apt-get install -y make rsync python3-pytest && make build
+    apt-get update && apt-get install -y make rsync python3-pytest python3-numpy && make build
     make loop
 
 The tests (unit tests of the measurements, the logic's tests) run with:
@@ -92,6 +113,7 @@ The tests (unit tests of the measurements, the logic's tests) run with:
     make test
 
 CI (`.ci/run`) installs the same packages, runs `make test`, then `signoff run` on every
-configuration in signoff/, and prints signoff/pending and its wall time.
+configuration in signoff/, and prints its longest checks, signoff/pending and its wall time.
+`make plots` remakes the committed plots from a loop bench run folder.
 
 One bench at one corner while designing: `make bench BENCH=vco CORNER=slow`.
