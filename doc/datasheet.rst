@@ -68,37 +68,113 @@ Ports
 Registers
 ---------
 
+The register block has a write port synchronous to the reference (reg_write, reg_addr[1:0],
+reg_data[15:0]). A write to address 0, 1 or 2 restarts the sequencer from preset with cal_fail
+cleared; a write to address 3 does not. The modulator takes its words through a held copy that
+follows the registers only while the loop is open, then two flip-flops into the divider domain.
+
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 70
+   :widths: 10 20 20 12 38
 
-   * - Field
+   * - Address
+     - Field
      - Bits
+     - Reset
      - Use
-   * - int_word
-     - 5
+   * - 0
+     - int_word
+     - reg_data[4:0]
+     - 25
      - Integer part of N. 24 to 27 are valid; others raise cal_fail and leave the loop open.
-   * - frac_word
-     - 16
-     - Fractional part of N in units of 2^-16 (a 1.526 kHz step at the oscillator)
-   * - band_override
-     - 1 + 4
-     - Enable and band code. The search is skipped but the verify count still runs.
-   * - ped_en
-     - 1
-     - Pedestal mode. Low gives the conventional PFD for measurement.
-   * - lane_en
-     - 1
-     - Lane clocks run when lane_en is set, the loop is locked and the reference is present.
+   * - 1
+     - frac_word
+     - reg_data[15:0]
+     - 39322
+     - Fractional part of N in units of 2^-16 (a 1.526 kHz step at the oscillator). The reset
+       values give N = 25.6, 2.56 GHz.
+   * - 2
+     - band_override
+     - reg_data[4] enable, reg_data[3:0] band
+     - 0, 0
+     - The search is skipped but the verify count still runs. With the override the verify
+       does not step a band; more than 4 counts off raises cal_fail.
+   * - 3
+     - ped_en, lane_en
+     - reg_data[0], reg_data[1]
+     - 1, 1
+     - Pedestal mode (low gives the conventional PFD for measurement); lane clocks run when
+       lane_en is set, the loop is locked and the reference is present.
+
+Flags
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Flag
+     - Meaning
+   * - lock
+     - Set after 128 consecutive reference cycles with both PFD pulses ended within T_ped, cleared
+       after 4 cycles without. It clears on every restart, and at once on ref_lost without a
+       reference edge.
+   * - ref_lost
+     - Set when the reference divided by four, seen in the divider domain, has not changed for 8
+       divider cycles (9 to 11 divider edges after the last reference edge, against 16 allowed).
+       The pump is tri-stated and the band code frozen with it. It clears after 16 reference
+       edges, and the sequencer then restarts from preset.
+   * - cal_fail
+     - Set when the band search cannot place the oscillator: the verified band is more than 4
+       counts of 512 off, the step would leave the bank, a count never returns (1024 cycles),
+       int_word is outside 24 to 27, or lock fails after one restart. The pump stays tri-stated
+       and the lanes gated until a register write, a reset or the return of the reference.
+
+Start-up sequence
+-----------------
+
+The bias and the oscillator run whenever the supply is up; reset never stops them. After the
+release of rst_n the sequencer waits 128 reference cycles for the bias, then holds vctrl at vmid
+(preset high, PFD disabled) and searches the 16 bands with the modulator running, so every count
+is taken against the programmed N. Each of four binary decisions waits 16 cycles and counts
+divider edges over 256 reference cycles against 256; a count over 257 clears the trial bit, so a
+higher code (a faster band) is kept only while it stays within about half a band step of the
+target. A verify count over 512 cycles then measures the chosen band. More than 3 counts fast
+steps one band down and verifies again, once. The loop then closes, and the lanes open when lock
+is declared. A loss of lock closes the gate at once; if lock does not return within 256 cycles
+the sequencer restarts from preset, and after one failed restart it raises cal_fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Reference cycles
+     - Time
+   * - Bias wait
+     - 128
+     - 1.3 us
+   * - Four decisions
+     - 4 x (16 + 256 + about 6)
+     - 11.1 us
+   * - Verify
+     - 16 + 512 + about 6
+     - 5.3 us
+   * - Acquisition and lock count
+     - 
+     - 2 to 3.5 us in the model
+   * - Lock from reset (model bench)
+     - 
+     - 19.9 / 21.4 / 21.2 us at tt / slow / fast, against 40 us
 
 Loop parameters
 ---------------
 
-The oscillator's gain came out near 157 MHz/V at vmid in the schematic (vco bench, tt, band 7),
-against a first cut of 66 MHz/V, because each band must reach a band error plus the oscillator's
-fixed-band drift both ways from vmid. The pump was halved to keep the product of gain and pump
-current near that of the first cut, and the filter was recomputed from the measured gain and the varactor
-load on vctrl.
+The oscillator has a 4 nH coil at Q 10, so its swing holds at the slow process at -40 C and
+1.71 V, and its gain is about 155 MHz/V at vmid (vco bench, tt, band 7; 127 to 180 MHz/V over
+bands and corners, rising about 1.5% a band). The pump reference is the bandgap voltage over a
+res_high_po resistor of R1's kind, so Icp R1 holds within 1.3% over the corners, and the filter is
+set for 800 kHz at tt from the measured gain and the oscillator's load on vctrl.
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +185,20 @@ load on vctrl.
    * - Reference
      - 100 MHz
    * - Oscillator
-     - 2.5 to 2.625 GHz in 16 bands about 1.3% apart; a set band bit switches its capacitor out,
+     - 2.5 to 2.625 GHz in 16 bands about 1.0% apart; a set band bit switches its capacitor out,
        so a higher code runs faster
    * - Kvco at vmid
-     - about 157 MHz/V at tt (136 to 191 MHz/V over bands at tt, slow and fast)
+     - 154.7 MHz/V at tt in band 7 (127 to 180 MHz/V over bands at tt, slow and fast)
    * - Pump
      - Icp = 100 uA each way, four cascoded halves of 50 uA
+   * - PFD
+     - T_D about 240 ps at tt (181 to 360 ps over the corners); T_ped = R C ln 2 of a ramp read
+       against half the supply by a comparator, 1.03 to 1.57 ns over the corners
    * - Filter
-     - C1 375 pF, R1 4.84 kohm, C2 14.6 pF, R3 22 kohm, C3 0.1 pF plus about 1.4 pF of varactor
+     - C1 320 pF, R1 5.67 kohm, C2 12 pF, R3 12 kohm, C3 0.1 pF plus about 0.7 pF of varactor
        load
    * - Divider
-     - Moduli 16 to 31 (16 + p), 23 to 29 used; p takes effect two output cycles after it changes
+     - Two CML 2/3 cells, a converter and two CMOS cells, moduli 16 to 31 (16 + p), 23 to 29
+       used; delay 740 ps at tt, within 2.6 ps over the moduli
    * - vmid
-     - 0.825 V from a bandgap-style reference in the bias
+     - 0.825 V from a bandgap-style reference in the bias, within 19 mV over the mismatch run
