@@ -162,7 +162,7 @@ the sequencer restarts from preset, and after one failed restart it raises cal_f
      - 5.3 us
    * - Acquisition and lock count
      - 
-     - 2 to 3.5 us in the model
+     - 2.2 to 3.7 us (lock time less the steps above)
    * - Lock from reset (model bench)
      - 
      - 19.9 / 21.4 / 21.2 us at tt / slow / fast, against 40 us
