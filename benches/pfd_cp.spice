@@ -153,20 +153,29 @@ foreach v 0.45 0.825 1.2
   alterparam skew = 0
   reset
   tran 2p 42n 0 20p
-  let q0 = 1e30
+
+  * charge of the cycle from 31 to 41 ns, by the trapezoid rule on the simulator's own steps
+  * meas integ turns to Simpson's rules wherever two or three steps are equal, and across
+  * the pump's steep edges that misplaces up to 1 fC. The window's ends are quiet.
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let q0 = mean(seg)*length(seg)
+
   let pin0 = 1e30
   let tu = 1e30
   let tdn = 1e30
   let tup = 1e30
   let tdp = 1e30
   let vhalf = v(vdd)[0]/2
-  meas tran q0 integ i(vmeas) from=31n to=41n
   meas tran pin0 trig v(ref) val=vhalf rise=4 targ v(div) val=vhalf rise=4
   meas tran tu trig v(up) val=vhalf rise=3 targ v(up) val=vhalf fall=3
   meas tran tdn trig v(dn) val=vhalf rise=3 targ v(dn) val=vhalf fall=3
   meas tran tup trig v(upp) val=vhalf rise=3 targ v(upp) val=vhalf fall=3
   meas tran tdp trig v(dnp) val=vhalf rise=3 targ v(dnp) val=vhalf fall=3
-  let worst = max(max(max(abs(q0), abs(pin0)), tu), max(max(tdn, tup), tdp))
+  let worst = max(max(abs(pin0), tu), max(max(tdn, tup), tdp))
   if worst > 1e29
     set bad = 1
   end
@@ -182,12 +191,61 @@ foreach v 0.45 0.825 1.2
   alterparam skew = 50p
   reset
   tran 2p 42n 0 20p
-  let q1 = 1e30
-  meas tran q1 integ i(vmeas) from=31n to=41n
-  if abs(q1) > 1e29
-    set bad = 1
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let q1 = mean(seg)*length(seg)
+  let tline = -5e-11*$q0/(q1-$q0) + $pin0
+  echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
+
+  * zero of the charge, one more secant step
+  * The charge is not a straight line in the skew near its zero, so the line through 0 and
+  * 50 ps alone can miss the zero by tens of picoseconds. The step keeps a pair of opposite
+  * sign once there is one, otherwise the point nearer the zero. The search was checked on
+  * ideal currents with a known zero (tests/cases/pfd_cp_zero_search.spice).
+  set sa = 0
+  set qa = $q0
+  set sb = 5e-11
+  set qb = "$&q1"
+  let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+  set sn = "$&sn"
+  alterparam skew = $sn
+  reset
+  tran 2p 42n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let qn = mean(seg)*length(seg)
+  set qn = "$&qn"
+  let across = ($qa)*($qb) lt 0
+  let newside = ($qn)*($qa) lt 0
+  let fara = abs($qa) gt abs($qb)
+  if across
+    if newside
+      set sb = $sn
+      set qb = $qn
+    else
+      set sa = $sn
+      set qa = $qn
+    end
+  else
+    if fara
+      set sa = $sn
+      set qa = $qn
+    else
+      set sb = $sn
+      set qb = $qn
+    end
   end
-  let tzero = -5e-11*$q0/(q1-$q0)
+  let across = ($qa)*($qb) lt 0
+  if across = 0
+    echo "held $v V: zero charge not bracketed, read from the two nearest skews"
+  end
+  let tzero = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
   let tpin = tzero + $pin0
   set tzero = "$&tzero"
   set tpin = "$&tpin"

@@ -1,0 +1,99 @@
+* pfd_cp zero search on currents with a known zero
+* Ideal current pulses into a held node stand in for the pump, so the charge of a cycle is
+* known in closed form. Case 1 bends at a skew of 20 ps and has its zero at 88 ps, where the
+* line through 0 and 50 ps gives 73.75 ps and one secant step 88 ps. Case 2 bends at -20 ps and has its zero at
+* -28.71 ps, where the line gives -32.2 ps. The search below is a copy of the one in
+* benches/pfd_cp.spice, with the same trapezoid sum for the charge, and its "held" lines print the case (1 or 0) in place of a voltage.
+* Charge of pulse(0 I td 10p 10p pw) is I (pw + 10 ps).
+* case 1: 100 uA (1 ns + skew) - 100 uA 1.04 ns - 60 uA max(2 ps, skew - 18 ps)
+* case 2: 100 uA (1 ns + skew) - 100 uA 0.963 ns - 40 uA max(2 ps, -skew - 18 ps)
+
+.param skew=0 cs=1 wd={cs*1.04n + (1-cs)*0.963n} ik={cs*60u + (1-cs)*40u}
+.param wk={max(2p, cs*(skew-18p) + (1-cs)*(-skew-18p))}
+iu 0 a pulse(0 100u 32n 10p 10p {1n+skew} 10n)
+id a 0 pulse(0 100u 32n 10p 10p {wd} 10n)
+ik a 0 pulse(0 {ik} 33.5n 10p 10p {wk} 10n)
+vmeas a hold 0
+vhold hold 0 0.45
+
+.control
+set num_threads=1
+option method=trap
+foreach v 1 0
+  alterparam cs = $v
+  alterparam skew = 0
+  reset
+  tran 2p 42n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let q0 = mean(seg)*length(seg)
+  set q0 = "$&q0"
+
+  alterparam skew = 50p
+  reset
+  tran 2p 42n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let q1 = mean(seg)*length(seg)
+  let tline = -5e-11*$q0/(q1-$q0) + 0
+  echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
+
+  * zero of the charge, one more secant step
+  * The charge is not a straight line in the skew near its zero, so the line through 0 and
+  * 50 ps alone can miss the zero by tens of picoseconds. The step keeps a pair of opposite
+  * sign once there is one, otherwise the point nearer the zero. The search was checked on
+  * ideal currents with a known zero (tests/cases/pfd_cp_zero_search.spice).
+  set sa = 0
+  set qa = $q0
+  set sb = 5e-11
+  set qb = "$&q1"
+  let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+  set sn = "$&sn"
+  alterparam skew = $sn
+  reset
+  tran 2p 42n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let qn = mean(seg)*length(seg)
+  set qn = "$&qn"
+  let across = ($qa)*($qb) lt 0
+  let newside = ($qn)*($qa) lt 0
+  let fara = abs($qa) gt abs($qb)
+  if across
+    if newside
+      set sb = $sn
+      set qb = $qn
+    else
+      set sa = $sn
+      set qa = $qn
+    end
+  else
+    if fara
+      set sa = $sn
+      set qa = $qn
+    else
+      set sb = $sn
+      set qb = $qn
+    end
+  end
+  let across = ($qa)*($qb) lt 0
+  if across = 0
+    echo "held $v V: zero charge not bracketed, read from the two nearest skews"
+  end
+  let tzero = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+  let tpin = tzero + 0
+  set tzero = "$&tzero"
+  set tpin = "$&tpin"
+  echo "held $v V: zero-charge skew $tpin s at the pins"
+end
+.endc
+.end
