@@ -108,8 +108,9 @@ shortest simulation that shows it, or is listed where its part is not built yet.
        phase 0 is low, so no hand-off depends on the flip-flop delay. Clocking the second
        synchroniser flip-flop on the falling edge of phase 0 was rejected, because its delay and the
        latch's (about 600 ps at the slow corner) would land on the next rising edge of phase 0.
-     - Gate bench with 32 enable edges stepped T/32 apart, at every corner, and the project row
-       gating_sweep over -40, 27, 85 and 125 C and 1.71, 1.8 and 1.89 V at typical process.
+     - Gate bench (driven from quad_div and the converters) with 16 enable edges stepped T/16
+       apart, at every corner, and the project row gating_sweep over -40, 27, 85 and 125 C and
+       1.71, 1.8 and 1.89 V at typical process.
    * - S2
      - The loop calibrates at 125 C and keeps a band up to 0.8% off, then the chip cools to -40 C
        while locked, and the oscillator's fixed-band drift takes vctrl out of its window.
