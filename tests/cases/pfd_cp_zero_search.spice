@@ -1,9 +1,11 @@
 * pfd_cp zero search on currents with a known zero
 * Ideal current pulses into a held node stand in for the pump, so the charge of a cycle is
 * known in closed form. Case 1 bends at a skew of 20 ps and has its zero at 88 ps, where the
-* line through 0 and 50 ps gives 73.75 ps and one secant step 88 ps. Case 2 bends at -20 ps and has its zero at
-* -28.71 ps, where the line gives -32.2 ps. The search below is a copy of the one in
-* benches/pfd_cp.spice, with the same trapezoid sum for the charge, and its "held" lines print the case (1 or 0) in place of a voltage.
+* line through 0 and 50 ps gives 73.75 ps and the search 88.0 ps. Case 2 bends at -20 ps and
+* has its zero at -28.71 ps, where the line gives -32.2 ps and the search -27.96 ps, because
+* the bend lies between its last two points. The search is a copy of the one in
+* benches/pfd_cp.spice, with the same trapezoid sum for the charge. Its "held" lines print
+* the case (1 or 0) in place of a voltage.
 * Charge of pulse(0 I td 10p 10p pw) is I (pw + 10 ps).
 * case 1: 100 uA (1 ns + skew) - 100 uA 1.04 ns - 60 uA max(2 ps, skew - 18 ps)
 * case 2: 100 uA (1 ns + skew) - 100 uA 0.963 ns - 40 uA max(2 ps, -skew - 18 ps)

@@ -1,0 +1,46 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "pfd_cp_zero_search.spice"
+BENCH = ROOT / "benches" / "pfd_cp.spice"
+ZERO = re.compile(r"held (\S+) V: zero-charge skew (\S+) s at the pins")
+
+
+def search_block(text):
+    start = text.index("  alterparam skew = 50p\n")
+    end = text.index("s at the pins\"\n", text.index("zero-charge skew", start)) + len("s at the pins\"\n")
+    return text[start:end]
+
+
+def run_deck(deck, folder):
+    path = folder / "deck.spice"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+def zeros(log):
+    return {case: float(value) for case, value in ZERO.findall(log)}
+
+
+def test_case_deck_carries_the_bench_search():
+    bench = search_block(BENCH.read_text()).replace("$pin0", "0")
+    assert search_block(CASE.read_text()) == bench
+
+
+def test_known_zeros_on_both_sides(tmp_path):
+    found = zeros(run_deck(CASE.read_text(), tmp_path))
+    # case 1 is straight near its zero, case 2 bends between the last two points
+    assert found["1"] == pytest.approx(88.0e-12, abs=0.1e-12)
+    assert found["0"] == pytest.approx(-28.71e-12, abs=1.0e-12)
+
+
+def test_missing_current_gives_no_zero(tmp_path):
+    garbled = CASE.read_text().replace("vmeas a hold 0", "rmeas a hold 1")
+    log = run_deck(garbled, tmp_path)
+    assert not zeros(log)
+    assert re.search(r"(?im)^error", log)
