@@ -1,7 +1,6 @@
 #!/usr/bin/python3
 """Runs one deck bench at one corner crossing outside CI, and gathers the runs into one summary."""
 
-import json
 import re
 import subprocess
 import sys
@@ -68,11 +67,16 @@ def parse(bench, text, returncode):
                 if not match:
                     problems.append("no figures: " + body[:300])
                     break
+                # a vector is printed as its least and greatest value
                 try:
-                    figures[match.group(1)] = float(match.group(2))
+                    values = [float(value) for value in match.group(2).split("..")]
                 except ValueError:
                     problems.append("figure not a number: " + item)
                     break
+                if len(values) > 2:
+                    problems.append("figure not a number: " + item)
+                    break
+                figures[match.group(1)] = values[0] if len(values) == 1 else values
             runs.append({"where": head[len(bench) + 1:], "figures": figures, "not_printed": hidden})
 
     if not runs and not problems:
@@ -96,6 +100,12 @@ def parse(bench, text, returncode):
     }
 
 
+def show(value):
+    if isinstance(value, list):
+        return "%g..%g" % tuple(value)
+    return "%g" % value
+
+
 def summary_line(record):
     met = [row["row"] for row in record["rows"] if row["status"] == "met"]
     missed = [row["row"] for row in record["rows"] if row["status"] == "missed"]
@@ -105,13 +115,34 @@ def summary_line(record):
     parts.append("met: " + (" ".join(met) or "-"))
     parts.append("missed: " + (" ".join(missed) or "-"))
     for run in record["runs"]:
-        figures = ", ".join("%s=%g" % item for item in run["figures"].items())
+        figures = ", ".join("%s=%s" % (name, show(value)) for name, value in run["figures"].items())
         if run["not_printed"]:
             figures += " (%d more not printed)" % run["not_printed"]
         parts.append("figures at %s: %s" % (run["where"], figures or "-"))
     if not record["runs"]:
         parts.append("figures: -")
     return " | ".join(parts)
+
+
+def read_log(path, bench, crossing):
+    """Reads a run's log: the command, what signoff printed, and its exit line."""
+    lines = path.read_text().splitlines()
+    match = re.match(r"^exit (-?\d+)$", lines[-1]) if len(lines) >= 2 else None
+    if not match:
+        record = parse(bench, "", 0)
+        record["problems"] = ["log without its exit line: " + str(path)]
+        record["crashed"] = True
+    else:
+        record = parse(bench, "\n".join(lines[1:-1]), int(match.group(1)))
+    record["crossing"] = crossing
+    return record
+
+
+def split_name(name):
+    for crossing in CROSSINGS:
+        if name.endswith("_" + crossing):
+            return name[:-len(crossing) - 1], crossing
+    sys.exit("no crossing in run name " + name)
 
 
 def run(bench, crossing):
@@ -122,20 +153,16 @@ def run(bench, crossing):
         PASSIVES.write_text(PASSIVE_CORNERS)
     config, options = CROSSINGS[crossing]
     folder = OUT / ("%s_%s" % (bench, crossing))
-    record_path = OUT / ("%s_%s.json" % (bench, crossing))
-    record_path.unlink(missing_ok=True)
+    log = OUT / ("%s_%s.log" % (bench, crossing))
+    log.unlink(missing_ok=True)
     command = ["signoff", "sim", config, bench, *options,
                "--samples", "0", "-j", "1", "--out", str(folder)]
 
     result = subprocess.run(command, capture_output=True, text=True)
-    log = OUT / ("%s_%s.log" % (bench, crossing))
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr
                    + "exit %d\n" % result.returncode)
 
-    record = parse(bench, result.stdout + result.stderr, result.returncode)
-    record["crossing"] = crossing
-    record["command"] = " ".join(command)
-    record_path.write_text(json.dumps(record, indent=1))
+    record = read_log(log, bench, crossing)
     print(summary_line(record))
     return 1 if record["crashed"] else 0
 
@@ -146,12 +173,13 @@ def summary(names):
     lines = ["commit " + (commit or "unknown")]
     failures = 0
     for name in names:
-        path = OUT / (name + ".json")
-        if not path.exists():
-            lines.append(name + " | NOT RUN: no record " + str(path))
+        bench, crossing = split_name(name)
+        log = OUT / (name + ".log")
+        if not log.exists():
+            lines.append("%s | %s | NOT RUN: no log %s" % (bench, crossing, log))
             failures += 1
             continue
-        record = json.loads(path.read_text())
+        record = read_log(log, bench, crossing)
         lines.append(summary_line(record))
         failures += record["crashed"]
     (OUT / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -1,5 +1,4 @@
 import importlib.util
-import json
 from pathlib import Path
 
 import pytest
@@ -89,16 +88,36 @@ def test_doubtful_runs_are_crashes(output, returncode):
     assert record["problems"]
 
 
-def test_summary_fails_on_a_missing_or_crashed_record(tmp_path, monkeypatch):
+def test_vector_figures_keep_both_ends():
+    output = text("divider slow: count_errors=0, ta=2.4244e-08..2.789e-07", MET)
+    record = crossings.parse("divider", output, 0)
+    assert not record["crashed"]
+    assert record["runs"][0]["figures"]["ta"] == [2.4244e-08, 2.789e-07]
+    record["crossing"] = "slow_cold"
+    assert "ta=2.4244e-08..2.789e-07" in crossings.summary_line(record)
+
+
+def write_log(folder, name, output, returncode):
+    (folder / (name + ".log")).write_text("signoff sim ...\n" + output + "exit %d\n" % returncode)
+
+
+def test_summary_fails_on_a_missing_or_crashed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "OUT", tmp_path)
-    good = crossings.parse("divider", text(FIGURES, MET), 0)
-    bad = crossings.parse("divider", text(CRASH, NOT_MEASURED), 1)
-    for name, record in (("divider_slow_cold", good), ("divider_fast_hot_low", bad)):
-        record["crossing"] = name.split("_", 1)[1]
-        (tmp_path / (name + ".json")).write_text(json.dumps(record))
+    write_log(tmp_path, "divider_slow_cold", text(FIGURES, MET), 0)
+    write_log(tmp_path, "divider_fast_hot_low", text(CRASH, NOT_MEASURED), 1)
+    (tmp_path / "pfd_cp_slow_cold.log").write_text("signoff sim ...\n" + text(FIGURES, MET))
 
     assert crossings.summary(["divider_slow_cold"]) == 0
     assert crossings.summary(["divider_slow_cold", "divider_fast_hot_low"]) == 1
-    assert crossings.summary(["divider_slow_cold", "vco_slow_cold"]) == 1
+    assert crossings.summary(["divider_slow_cold", "pfd_cp_slow_cold"]) == 1
+    assert crossings.summary(["divider_slow_cold", "vco_slow_low_rc"]) == 1
     lines = (tmp_path / "summary.txt").read_text().splitlines()
-    assert lines[-1].startswith("vco_slow_cold | NOT RUN")
+    assert lines[1].startswith("divider | slow_cold | met: divider_counts")
+    assert lines[-1].startswith("vco | slow_low_rc | NOT RUN")
+
+
+def test_run_names_split_at_the_crossing():
+    assert crossings.split_name("pfd_cp_fast_hot_low") == ("pfd_cp", "fast_hot_low")
+    assert crossings.split_name("ref_rx_slow_low_rc") == ("ref_rx", "slow_low_rc")
+    with pytest.raises(SystemExit):
+        crossings.split_name("pfd_cp_warm")
