@@ -3,12 +3,14 @@
 PYTHON ?= /usr/bin/python3
 
 CROSSING_BENCHES := vco divider pfd_cp quad gate pfd_en ref_rx bias power
+CROSSING_SHORT_FIRST := bias ref_rx pfd_en power quad gate pfd_cp divider vco
 CROSSING_SUPPLY := slow_cold fast_hot_low
 CROSSING_PASSIVES := slow_low_rc fast_high_rc
 
-# supply and temperature crossings first, longest benches first, so that -j keeps its slots full
+# Supply and temperature crossings go first, longest bench first so that -j keeps its slots full.
+# The passive crossings follow shortest first, so that most blocks are covered if a run is cut short.
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSING_SUPPLY),$(bench)_$(crossing))) \
-                 $(foreach crossing,$(CROSSING_PASSIVES),$(foreach bench,$(CROSSING_BENCHES),$(bench)_$(crossing)))
+                 $(foreach bench,$(CROSSING_SHORT_FIRST),$(foreach crossing,$(CROSSING_PASSIVES),$(bench)_$(crossing)))
 
 .PHONY: crossings
 
