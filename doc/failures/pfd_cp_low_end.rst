@@ -16,8 +16,8 @@ The pump was right and the charge was wrong. The bench took each cycle's charge 
 wherever three or two consecutive time steps are equal, keeping the trapezoid rule only
 where they differ. Away from the breakpoints the simulator runs at its 20 ps maximum step,
 so long runs of equal steps cross the pump's edges, which are far steeper than one step.
-Simpson's weights then count a sample on an edge up to 4/3 of its share, and about 1 fC
-of the cycle's charge is misplaced. How much depends on where the steps fall against the
+Simpson's weights then count a sample on an edge at anywhere from 2/3 to 4/3 of its
+trapezoid share, and about 1 fC of the cycle's charge is misplaced. How much depends on where the steps fall against the
 edges, so it changes from one skew to the next, and a line through two such charges can
 point anywhere.
 
@@ -45,8 +45,9 @@ Skew at the pins (ps)     Charge, draw of the          Charge, draw of the
 21.0 / 29.2               10.27                       8.90
 ========================  ==========================  ==========================
 
-The first figure of each skew pair belongs to the first column. The slope is now 101 to
-125 uA everywhere, as the 50 uA halves predict. The zero lies between two measured
+The first figure of each skew pair belongs to the first column. The slope is now 92 to
+125 uA everywhere, close to the 100 uA that two 50 uA halves give, where the Simpson
+charges had given 56 to 139 uA. The zero lies between two measured
 points, at -71 ps for the draw of the 120.5 ps run and at -44.5 ps for the present bench's
 draw. The bench's mismatch draws moved when the oscillator and its dividers were added to
 the deck, so sample 9 of the present bench is another circuit than sample 9 of that run.
@@ -62,5 +63,13 @@ the zero when all three share a sign. The search was checked on ideal currents w
 bent charge curve and a known zero (``tests/cases/pfd_cp_zero_search.spice``): 88.0 ps
 against 88 ps, and -27.96 ps against -28.71 ps where the bend lies between the points.
 
-Every sample is still worst at 0.45 V, and so are the corners without mismatch, which is
-the pfet steering loss described in ``pump_steering_crossing.rst``.
+With the mended bench the 10 samples at tt gave 27.3 to 65.1 ps (worst sample 2, at
+0.45 V), and the corners without mismatch 42.0 ps at tt, 36.1 ps at slow and 39.0 ps at
+fast. Nine samples and all three corners are still worst at 0.45 V, which is the pfet
+steering loss described in ``pump_steering_crossing.rst``, now well inside the limit.
+
+The charge comparisons ran on sample 9's own deck, written by ``signoff sim`` and rerun
+with signoff's start-up file. The 10 samples ran on a copy of ``pfd_cp`` with the same
+circuit and the same search, cut to the static phase error, at tt, and the corners on the
+same copy without mismatch, except tt, which ran on the whole bench. All figures are from
+the schematic.
