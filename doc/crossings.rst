@@ -52,3 +52,115 @@ with their limits, at this one crossing, including rows that the specification s
 corner only (power and gating_sweep). A run that printed no figures, whose figures do not parse, or
 that has a row signoff could not measure counts as crashed, and the target then exits non-zero. A
 missed row is recorded and is not a crash.
+
+Results
+-------
+
+Every figure below is from the schematic (no block is drawn yet), one ``signoff sim`` run a bench
+with no mismatch samples. The supply and temperature crossings were run with ``make -j 3
+crossings`` in a clean checkout of commit 865e3fa, started at 15:55 UTC. The pfd_cp bench changed
+after that commit (charge integral and zero search), and the power runs were cut short, so both
+were run again from commit b03b281, as were the passive crossings. The run folders are
+build/crossings/BENCH_CROSSING of each checkout. "Not judged" means that no row of the
+configuration reads the bench at this point (the quadrature row holds mismatch samples only, and
+ref_rx has no row).
+
+Slow and cold (ss, 1.71 V, -40 C, high passives)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 25 15
+
+   * - Bench
+     - Figures
+     - Rows
+     - Commit
+   * - bias
+     - vmid error 1.22 mV, Icp R1 spread 0.65 %, ib_cp 18.4 uA, CML tail 684 uA
+     - vmid, icp_r1_spread met
+     - 865e3fa
+   * - ref_rx
+     - delay 148.9 ps, duty 0.505, edge 46.5 ps
+     - not judged
+     - 865e3fa
+   * - pfd_cp
+     - PFD_CP_SLOW_COLD
+     - PFD_CP_SLOW_COLD_ROWS
+     - b03b281
+   * - pfd_en
+     - win 35 nV, switches 0.33 uV, pump leakage 0.22 nA
+     - pfd_disabled_win, pfd_disabled_switches met
+     - 865e3fa
+   * - divider
+     - 0 wrong counts, delay spread 9.63 ps
+     - divider_counts met
+     - 865e3fa
+   * - quad
+     - spacing error 0.25 ps, duty error 2.90 %
+     - not judged
+     - 865e3fa
+   * - gate
+     - narrowest lane pulse 0.463 of period
+     - gating, gating_sweep met
+     - 865e3fa
+   * - vco
+     - bands 2.265 to 2.782 GHz, overlap 2.24 steps, reach margin -0.50 %, least swing 0.746 V,
+       16 bands divide, supply 2.07 mA
+     - band_reach **missed**; band_low, band_high, band_overlap, vco_cold_swing, vco_cold_toggle,
+       vco_toggle met
+     - 865e3fa
+   * - power
+     - POWER_SLOW_COLD
+     - POWER_SLOW_COLD_ROWS
+     - b03b281
+
+Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 25 15
+
+   * - Bench
+     - Figures
+     - Rows
+     - Commit
+   * - bias
+     - vmid error 0.98 mV, Icp R1 spread 1.56 %, ib_cp 21.7 uA, CML tail 1465 uA
+     - vmid, icp_r1_spread met
+     - 865e3fa
+   * - ref_rx
+     - delay 118.9 ps, duty 0.500, edge 50.7 ps
+     - not judged
+     - 865e3fa
+   * - pfd_cp
+     - PFD_CP_FAST_HOT
+     - PFD_CP_FAST_HOT_ROWS
+     - b03b281
+   * - pfd_en
+     - win 1.2 uV, switches 1.4 uV, pump leakage 0.25 nA
+     - pfd_disabled_win, pfd_disabled_switches met
+     - 865e3fa
+   * - divider
+     - 0 wrong counts, delay spread 2.40 ps
+     - divider_counts met
+     - 865e3fa
+   * - quad
+     - spacing error 0.22 ps, duty error 1.07 %
+     - not judged
+     - 865e3fa
+   * - gate
+     - narrowest lane pulse 0.487 of period
+     - gating, gating_sweep met
+     - 865e3fa
+   * - vco
+     - bands 2.431 to 2.891 GHz, overlap 2.29 steps, reach margin -0.37 %, least swing 1.055 V,
+       16 bands divide, supply 3.46 mA
+     - band_reach **missed**; band_low, band_high, band_overlap, vco_cold_swing, vco_cold_toggle,
+       vco_toggle met
+     - 865e3fa
+   * - power
+     - POWER_FAST_HOT
+     - POWER_FAST_HOT_ROWS
+     - b03b281
