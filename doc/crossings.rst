@@ -164,3 +164,28 @@ Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
      - POWER_FAST_HOT
      - POWER_FAST_HOT_ROWS
      - b03b281
+
+Passive crossings
+~~~~~~~~~~~~~~~~~
+
+PASSIVES_TABLE
+
+What was seen
+-------------
+
+The band_reach row misses at both supply and temperature crossings, and by a little at ss with low
+passives. Its margin is the smaller of the upward and downward reach from vmid, less the 0.7 % band
+error and the fixed-band drift over temperature and supply. At ss and -40 C the downward reach is
+the short one (1.04 % against 2.65 % up, drift 0.84 %, margin -0.50 %). At ff, 125 C and 1.71 V it is
+the upward reach (0.98 % against 2.09 % down, drift 0.65 %, margin -0.37 %). So vmid moves along the
+varactor's curve with process and temperature, away from the middle of the window in opposite
+directions, and the slow and fast corners alone do not show the worst of it. The fast corner meets
+the row (+0.07 %), and the slow corner misses it (-0.29 %, already on the pending list). At ss, 125 C
+and 1.71 V with low passives the margin is -0.02 % (upward reach 1.54 %, drift 0.86 %), from a single
+vco run at commit 258fa74. No circuit was changed for this record.
+
+At commit 865e3fa the pfd_cp bench printed no figures at slow and cold. Its oscillator-gain runs
+found the oscillator "not settled at 0.90 V" because two 16-cycle periods differed by 1.05e-3
+against an allowed 1e-3 (6.4503 and 6.4570 ns). The PFD and pump figures of the same run were
+in range (T_D 324 to 329 ps, T_ped 1.42 to 1.47 ns, zero-charge skew at most 31 ps).
+PFD_CP_RERUN
