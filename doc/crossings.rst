@@ -85,8 +85,9 @@ Slow and cold (ss, 1.71 V, -40 C, high passives)
      - not judged
      - 865e3fa
    * - pfd_cp
-     - PFD_CP_SLOW_COLD
-     - PFD_CP_SLOW_COLD_ROWS
+     - no figures: the bench stops in its oscillator-gain runs (see below); in the log, T_D 324 to
+       329 ps, T_ped 1.42 to 1.47 ns
+     - pedestal_width_min, pedestal_width_max, reference_spur **not measured**
      - b03b281
    * - pfd_en
      - win 35 nV, switches 0.33 uV, pump leakage 0.22 nA
@@ -111,8 +112,8 @@ Slow and cold (ss, 1.71 V, -40 C, high passives)
        vco_toggle met
      - 865e3fa
    * - power
-     - POWER_SLOW_COLD
-     - POWER_SLOW_COLD_ROWS
+     - 24.3 mW in total at 1.71 V
+     - power met (set at tt only)
      - b03b281
 
 Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
@@ -161,8 +162,8 @@ Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
        vco_toggle met
      - 865e3fa
    * - power
-     - POWER_FAST_HOT
-     - POWER_FAST_HOT_ROWS
+     - 36.0 mW in total at 1.71 V
+     - power met (set at tt only)
      - b03b281
 
 Passive crossings
@@ -188,4 +189,13 @@ At commit 865e3fa the pfd_cp bench printed no figures at slow and cold. Its osci
 found the oscillator "not settled at 0.90 V" because two 16-cycle periods differed by 1.05e-3
 against an allowed 1e-3 (6.4503 and 6.4570 ns). The PFD and pump figures of the same run were
 in range (T_D 324 to 329 ps, T_ped 1.42 to 1.47 ns, zero-charge skew at most 31 ps).
-PFD_CP_RERUN
+The bench run again from commit b03b281, with its new charge integral and zero search, stops at the
+same check with the same periods (6.4503 and 6.4571 ns), so the pedestal width and reference spur
+rows are not measured at slow and cold. The oscillator there settles more slowly than the bench's
+window allows, and the bench, not the PFD or the pump, is what stops. Its zero-charge skews in that
+run are -33.8, -3.5 and +17.1 ps at 0.45, 0.825 and 1.2 V.
+
+The bias cell's outputs follow the resistor corner. The CML tail current is 684 uA at slow and cold
+(high resistors), 1465 uA at fast, hot and low supply and 1548 uA at ss with low resistors. No row
+judges it, and the divider, quad and gate benches met their rows at both supply crossings with
+these currents.
