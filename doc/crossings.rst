@@ -136,8 +136,9 @@ Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
      - not judged
      - 865e3fa
    * - pfd_cp
-     - PFD_CP_FAST_HOT
-     - PFD_CP_FAST_HOT_ROWS
+     - T_ped 1142 to 1179 ps, T_D 243 ps, static phase error 22.4 ps, reference spur -130.6 dBc,
+       Icp 109 uA, Kvco 137 MHz/V
+     - pedestal_width_min, pedestal_width_max, reference_spur met
      - b03b281
    * - pfd_en
      - win 1.2 uV, switches 1.4 uV, pump leakage 0.25 nA
@@ -197,5 +198,5 @@ run are -33.8, -3.5 and +17.1 ps at 0.45, 0.825 and 1.2 V.
 
 The bias cell's outputs follow the resistor corner. The CML tail current is 684 uA at slow and cold
 (high resistors), 1465 uA at fast, hot and low supply and 1548 uA at ss with low resistors. No row
-judges it, and the divider, quad and gate benches met their rows at both supply crossings with
-these currents.
+judges it. With these currents the divider and gate benches met their rows at both supply
+crossings, and the quad bench's spacing error stayed below 0.3 ps.
