@@ -170,7 +170,61 @@ Fast and hot at low supply (ff, 1.71 V, 125 C, low passives)
 Passive crossings
 ~~~~~~~~~~~~~~~~~
 
-PASSIVES_TABLE
+Only the shorter benches were run at these two crossings before the record was closed, from commit
+b03b281, plus the single vco run named below. The runs not made are listed at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 35 35
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Rows
+   * - bias
+     - slow_low_rc
+     - vmid error 3.45 mV, Icp R1 spread 0.70 %, ib_cp 22.5 uA, CML tail 1548 uA
+     - vmid, icp_r1_spread met
+   * - bias
+     - fast_high_rc
+     - vmid error 2.86 mV, Icp R1 spread 1.57 %, ib_cp 17.7 uA, CML tail 722 uA
+     - vmid, icp_r1_spread met
+   * - ref_rx
+     - slow_low_rc
+     - delay 149.5 ps, duty 0.501, edge 55.4 ps
+     - not judged
+   * - ref_rx
+     - fast_high_rc
+     - delay 114.8 ps, duty 0.499, edge 41.3 ps
+     - not judged
+   * - pfd_en
+     - slow_low_rc
+     - win 0.10 uV, switches 0.29 uV, pump leakage 0.25 nA
+     - pfd_disabled_win, pfd_disabled_switches met
+   * - pfd_en
+     - fast_high_rc
+     - win 0.17 uV, switches 0.47 uV, pump leakage 0.24 nA
+     - pfd_disabled_win, pfd_disabled_switches met
+   * - power
+     - slow_low_rc
+     - 34.2 mW in total at 1.71 V
+     - power met (set at tt only)
+   * - power
+     - fast_high_rc
+     - 31.4 mW in total at 1.89 V
+     - power met (set at tt only)
+   * - quad
+     - slow_low_rc
+     - spacing error 0.27 ps, duty error 0.28 %
+     - not judged
+   * - quad
+     - fast_high_rc
+     - spacing error 0.20 ps, duty error 0.47 %
+     - not judged
+
+The gate bench at both passive crossings was stopped unfinished when the record was closed, and
+pfd_cp, divider and vco were not started at them. vco was run once at ss with low passives from
+commit 258fa74 (see below).
 
 What was seen
 -------------
