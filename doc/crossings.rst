@@ -60,8 +60,9 @@ Every figure below is from the schematic (no block is drawn yet), one ``signoff 
 with no mismatch samples. The supply and temperature crossings were run with ``make -j 3
 crossings`` in a clean checkout of commit 865e3fa, started at 15:55 UTC. The pfd_cp bench changed
 after that commit (charge integral and zero search), and the power runs were cut short, so both
-were run again from commit b03b281, as were the passive crossings. The run folders are
-build/crossings/BENCH_CROSSING of each checkout. "Not judged" means that no row of the
+were run again from commit b03b281, as were the passive crossings. The run folders were
+build/crossings/BENCH_CROSSING of each checkout and were removed with the checkouts, so the figures
+here are the copy that remains. "Not judged" means that no row of the
 configuration reads the bench at this point (the quadrature row holds mismatch samples only, and
 ref_rx has no row).
 
