@@ -11,6 +11,7 @@ all: build
 
 -include rtl/Makefile.inc
 -include model/Makefile.inc
+include benches/crossings.mk
 
 build: rtl model
 
