@@ -69,7 +69,7 @@ fast. Nine samples and all three corners are still worst at 0.45 V, which is the
 steering loss described in ``pump_steering_crossing.rst``, now well inside the limit.
 
 The charge comparisons ran on sample 9's own deck, written by ``signoff sim`` and rerun
-with signoff's start-up file. The 10 samples ran on a copy of ``pfd_cp`` with the same
-circuit and the same search, cut to the static phase error, at tt, and the corners on the
-same copy without mismatch, except tt, which ran on the whole bench. All figures are from
+with signoff's start-up file. The 10 samples at tt and the tt corner ran on the whole
+``pfd_cp`` bench. The slow and fast corners ran without mismatch on a copy of the bench cut
+to the static phase error, with the same circuit and the same search. All figures are from
 the schematic.
