@@ -39,7 +39,18 @@ Static phase error (pfd_cp, 10 mismatch samples at tt, at most 100 ps)
        the halves give 5 fC, and another integral of the same waveforms gives 5.5 fC
        (pfd_cp_low_end.rst).
 
-Best figure: 120.5 ps worst sample (attempt 4).
+   * - 5
+     - Design unchanged. The bench's charge is now a trapezoid sum over the quiet part of the
+       cycle, with one more run at the estimated zero so that the zero is bracketed. ngspice's
+       ``meas integ`` used Simpson's rules over runs of equal steps that crossed the pump's
+       current edges and misplaced about 1 fC a cycle, which judged attempts 1 to 4
+       (pfd_cp_low_end.rst).
+     - 42.0 / 36.1 / 39.0 ps at tt / slow / fast without mismatch; 27.3 to 65.1 ps over the 10
+       samples at tt. Met.
+
+Met at attempt 5 (pfd_cp bench, tt with 10 samples). The zero skews quoted in
+pump_steering_crossing.rst and pump_dump_start.rst were taken with the Simpson integral and may
+be off by about 10 ps each; they were not rerun.
 
 Band reach after calibration (vco, band_reach row, at least 0)
 ----------------------------------------------------------------

@@ -151,7 +151,9 @@ clean clone. The plan went to revision 3 with these rows.
      - Found on the worst sample's waveforms: no PFD race. With the PFD enabled from time zero one
        flip-flop settled set, the pump's dump node started near the supply and was still 0.4 to
        0.6 V high in the measured cycles, so the steering nodes shared charge. The bench now
-       raises en after the start, as the sequencer closes the loop.
+       raises en after the start, as the sequencer closes the loop. The last outlier was the
+       measure itself: ngspice's meas integ misplaced about 1 fC a cycle, and the charge is now a
+       trapezoid sum checked against a capacitor's voltage step.
      - static_phase_error at tt with 10 samples (pfd_cp bench).
    * - L2
      - At ss, 125 C and 1.71 V the divider lost the first cell's swallow in 11 of 22 cycles at

@@ -35,7 +35,7 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 |---|---|---|---|---|
 | band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.446 GHz; 2.835 / 2.737 / 2.924 GHz | schematic, vco bench, tt / slow / fast | met |
 | band_overlap | at least 0.25 step | 2.66 / 2.14 / 2.73 steps | schematic, vco bench, tt / slow / fast | met |
-| static_phase_error | at most 100 ps, 10 samples | 40.7 / 32.5 / 46.1 ps without mismatch; 28.8 to 59.2 ps in nine samples, 120.5 ps in sample 9 | schematic, pfd_cp bench, tt / slow / fast, and tt with 10 samples | pending |
+| static_phase_error | at most 100 ps, 10 samples | 42.0 / 36.1 / 39.0 ps without mismatch; 27.3 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt with 10 samples and without; slow and fast in a copy of the bench reduced to this measure | met |
 | quadrature_spacing | at most 6 ps, 10 samples | 4.63 ps worst sample, before the bias cell's change; not rerun since | schematic, quad bench, tt with 10 samples | met at its last run |
 | gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast | met |
 | power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench, tt | met |
@@ -51,7 +51,7 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -108.1 / -112.7 / -101.7 dBc with this corner's measured Kvco | schematic, pfd_cp bench, tt / slow / fast | met |
+| reference_spur (stretch) | at most -45 dBc | -114.7 dBc at tt (after the charge measure's fix); -112.7 / -101.7 dBc at slow / fast before it, with each corner's measured Kvco | schematic, pfd_cp bench, tt / slow / fast | met |
 | pedestal_spur_gain (stretch) | at least 6 dB | 1.45 / 0.49 / -0.15 dB | model, model bench, tt / slow / fast | unmet |
 
 Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
