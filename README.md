@@ -46,7 +46,8 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 | invariants | 0 failures | 0 / 0 / 0 | model, on the parameter files of the model bench's tt, slow and fast runs | met |
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
 | phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
-| lock_tt, lock_corners | locked = 1 | see the closing CI run; the loop bench's runs on this design are listed in signoff/pending | schematic, loop bench, two-run form | pending |
+| lock_tt | locked = 1 | locked = 1: mean 57.6 ps and drift 3.0 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form (40 CPU-minutes) | met |
+| lock_corners | locked = 1 | tt as above; slow and fast not yet run in full on this design | schematic, loop bench | pending |
 | agree_step, agree_bandwidth, agree_phase_margin | at most 20% | not printed yet | loop bench | pending |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
