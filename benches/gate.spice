@@ -20,7 +20,7 @@ Cwvm  vmid 0 50f  $ wire estimate to the pump
 
 * oscillator, 1.2 V differential around vdd/2
 * Trapezoids with 35% edges stand in for the tank's near-sinusoidal swing. Each side
-* comes through 160 ohm, half the tank's parallel resistance at Q 10.
+* comes through 160 ohm, half the 4 nH tank's parallel resistance per side at Q 10.
 Vop sop 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
 Von son 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
 Rop sop clkp 160

@@ -9,8 +9,8 @@ xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
 xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdlyload ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Control voltage through 1 kohm. The filter's 22 kohm output resistor and the varactor
-* load settle in about 35 ns, a pole of the loop that leaves the static curve alone, so
+* Control voltage through 1 kohm. The filter's 12 kohm output resistor and the varactor
+* load settle in about 10 ns, a pole of the loop that leaves the static curve alone, so
 * the static points are taken with a stiffer source and timed against the measured vctrl.
 vctl vfilt 0 dc 0.825 ac 0
 rfilt vfilt vctrl 1k

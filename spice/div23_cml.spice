@@ -12,9 +12,9 @@
 * their current.
 XCp   inp gp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mf=1  $ 160 fF, five times the clock gates
 XCn   inn gn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mf=1  $ matches XCp
-XRbt  vdd vbg vss sky130_fd_pr__res_high_po_0p35 l=32  $ 36 kohm, with XRbb sets 0.64 vdd
-XRbb  vbg vss vss sky130_fd_pr__res_high_po_0p35 l=57  $ 64 kohm
-XRgp  vbg gp  vss sky130_fd_pr__res_high_po_0p35 l=40  $ 45 kohm, 9 ns with the coupling cap
+XRbt  vdd vbg vss sky130_fd_pr__res_high_po_0p35 l=32  $ about 33 kohm, with XRbb sets 0.64 vdd
+XRbb  vbg vss vss sky130_fd_pr__res_high_po_0p35 l=57  $ about 58 kohm
+XRgp  vbg gp  vss sky130_fd_pr__res_high_po_0p35 l=40  $ about 41 kohm, 9 ns with the coupling cap
 XRgn  vbg gn  vss sky130_fd_pr__res_high_po_0p35 l=40  $ same as XRgp
 
 * modin to a CML pair
@@ -28,7 +28,7 @@ XMm2  modinc vrefm  tailm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as
 XRm1  modinb vdd vss sky130_fd_pr__res_high_po_0p35 l=2.5  $ 3.34 kohm, 0.42 V swing at 125 uA like the latches
 XRm2  modinc vdd vss sky130_fd_pr__res_high_po_0p35 l=2.5  $ same as XRm1
 XMrt  vrefm  ib     vss   vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 25 uA
-XRrf  vrefm  vdd vss sky130_fd_pr__res_high_po_0p35 l=7.1  $ 8.47 kohm, vdd less half a swing, tracks the loads
+XRrf  vrefm  vdd vss sky130_fd_pr__res_high_po_0p35 l=7.1  $ about 8.0 kohm, vdd less half a swing, tracks the loads
 
 * p to full-swing pairs
 XMpi1 pb p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ p is static for most of a cycle
@@ -48,7 +48,7 @@ XMd1c q1n    outn mid1   vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=
 XMd1d mid1   q4n  track1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ same as XMd1c
 XMh1a q1p    q1n  hold1  vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ loop gain near 1.5, light load
 XMh1b q1n    q1p  hold1  vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ same as XMh1a
-XR1p  q1p vdd vss sky130_fd_pr__res_high_po_0p35 l=1  $ 1.7 kohm, 0.43 V swing at 250 uA
+XR1p  q1p vdd vss sky130_fd_pr__res_high_po_0p35 l=1  $ about 2.0 kohm, 0.49 V swing at 250 uA
 XR1n  q1n vdd vss sky130_fd_pr__res_high_po_0p35 l=1  $ same as XR1p
 
 * L2, outp = q1

@@ -13,9 +13,9 @@
 * clock coupling and gate bias
 XCp   inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1  $ 128 fF, four times the clock gates
 XCn   inn gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1  $ matches XCp
-XRbt  vdd vbg vss sky130_fd_pr__res_high_po_0p35 l=32  $ 36 kohm, with XRbb sets 0.64 vdd
-XRbb  vbg vss vss sky130_fd_pr__res_high_po_0p35 l=57  $ 64 kohm
-XRgp  vbg gp  vss sky130_fd_pr__res_high_po_0p35 l=40  $ 45 kohm, 7 ns with the coupling cap
+XRbt  vdd vbg vss sky130_fd_pr__res_high_po_0p35 l=32  $ about 33 kohm, with XRbb sets 0.64 vdd
+XRbb  vbg vss vss sky130_fd_pr__res_high_po_0p35 l=57  $ about 58 kohm
+XRgp  vbg gp  vss sky130_fd_pr__res_high_po_0p35 l=40  $ about 41 kohm, 7 ns with the coupling cap
 XRgn  vbg gn  vss sky130_fd_pr__res_high_po_0p35 l=40  $ same as XRgp
 
 * modin and p to full-swing pairs
@@ -38,7 +38,7 @@ XMd1c q1n    ln mid1   vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.
 XMd1d mid1   q4n  track1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ same as XMd1c
 XMh1a q1p    q1n  hold1  vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ loop gain near 1.7
 XMh1b q1n    q1p  hold1  vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMh1a
-XR1p  q1p vdd vss sky130_fd_pr__res_high_po_0p35 l=7.1  $ 8.47 kohm, 0.42 V swing at 50 uA
+XR1p  q1p vdd vss sky130_fd_pr__res_high_po_0p35 l=7.1  $ about 8.0 kohm, 0.40 V swing at 50 uA
 XR1n  q1n vdd vss sky130_fd_pr__res_high_po_0p35 l=7.1  $ same as XR1p
 
 * L2, lp = q1

@@ -53,18 +53,18 @@ xmen expired cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * pedrstb = !(expired idle + u d pedoff + enb) drives the pedestal flip-flops' reset
 * directly, so that only this gate and the flip-flops follow the comparator.
 xidle u d vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
-xmnr pedrstb expired nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmni nr1 idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnr pedrstb expired nr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the three-device path, because the pedestal end takes this path
+xmni nr1 idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmnr, in series with it
 xmnu pedrstb u nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the U and D reset with ped_en low
-xmnd nu1 d nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmno nu2 pedoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmne pedrstb enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmnd nu1 d nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmnu
+xmno nu2 pedoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmnu
+xmne pedrstb enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ small, the disable is static
 xmpe pe1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, it only has to release the reset before the next edge
-xmpu pe2 u pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd pe2 d pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpo pe2 pedoff pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpr pedrstb expired pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpi pedrstb idle pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpu pe2 u pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpe
+xmpd pe2 d pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpe
+xmpo pe2 pedoff pe1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpe
+xmpr pedrstb expired pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpe
+xmpi pedrstb idle pe2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpe
 
 * lock window
 * win is decided when expired rises, T_ped after the earlier of the ref and div edges,
@@ -80,26 +80,26 @@ xwin expired idle en vss vss vdd vdd win sky130_fd_sc_hd__dfrtp_1
 xbufu u vss vss vdd vdd ubuf sky130_fd_sc_hd__buf_1
 xupa ubuf vss vss vdd vdd u1 sky130_fd_sc_hd__inv_1
 xupt u1 vss vss vdd vdd up sky130_fd_sc_hd__inv_2
-xmupn ubuf vdd u2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xmupp ubuf vss u2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmupn ubuf vdd u2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
+xmupp ubuf vss u2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xupc u2 vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
 xbufd d vss vss vdd vdd dbuf sky130_fd_sc_hd__buf_1
 xdna dbuf vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
 xdnt d1 vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
-xmdnn dbuf vdd d2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xmdnp dbuf vss d2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnn dbuf vdd d2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
+xmdnp dbuf vss d2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xdnc d2 vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 xbufuped uped vss vss vdd vdd upedbuf sky130_fd_sc_hd__buf_1
 xuppa upedbuf vss vss vdd vdd uped1 sky130_fd_sc_hd__inv_1
 xuppt uped1 vss vss vdd vdd upp sky130_fd_sc_hd__inv_2
-xmuppn upedbuf vdd uped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xmuppp upedbuf vss uped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuppn upedbuf vdd uped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
+xmuppp upedbuf vss uped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xuppc uped2 vss vss vdd vdd uppb sky130_fd_sc_hd__inv_2
 xbufdped dped vss vss vdd vdd dpedbuf sky130_fd_sc_hd__buf_1
 xdnpa dpedbuf vss vss vdd vdd dped1 sky130_fd_sc_hd__inv_1
 xdnpt dped1 vss vss vdd vdd dnp sky130_fd_sc_hd__inv_2
-xmdnpn dpedbuf vdd dped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xmdnpp dpedbuf vss dped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnpn dpedbuf vdd dped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
+xmdnpp dpedbuf vss dped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xdnpc dped2 vss vss vdd vdd dnpb sky130_fd_sc_hd__inv_2
 
 * wire estimates

@@ -26,15 +26,15 @@ xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; sets the middle of the ba
 * varactor gates quickly after a change of swing.
 xmgfeed vgate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7 ; about 100 uA, at the density of xmpd
 xmgref vgate gtap vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=6 ad=3.915 as=4.35 pd=1.74 ps=10.9 ; sets the tempco of vgate
-xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=81.3 ; 77 kohm
-xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; 164 kohm, 4.5 uA
+xrgtop vgate gtap vss sky130_fd_pr__res_high_po_0p35 l=81.3 ; about 82 kohm
+xrgbot gtap vss vss sky130_fd_pr__res_high_po_0p35 l=172 ; about 172 kohm, 4.5 uA
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF holds vgate against the second harmonic
 
 * varactors
 xccp outp gp sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF, about four times the varactor
 xccn outn gn sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF, about four times the varactor
-xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gate bias within a few ns at a small cost in Q
-xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 4 kohm, settles the gate bias within a few ns at a small cost in Q
+xrgp vgate gp vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; about 5 kohm, settles the gate bias within a few ns at a small cost in Q
+xrgn vgate gn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; about 5 kohm, settles the gate bias within a few ns at a small cost in Q
 xvarp vctrl gp vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
 xvarn vctrl gn vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=6.38 ps=16.96 ; sets Kvco near 150 MHz/V
 * The pfet model has no well junction. The kit has no n-well to substrate diode either,
