@@ -3,7 +3,7 @@
 .subckt div23_cml_second vdd vss ib inp inn modin p outp outn modout
 
 * Same latches as div23_cml at a fifth of the current and five times the
-* load, so the swing matches while the cell runs at half rate. At 125 uA the
+* load, so the swing is close (0.40 V against 0.49 V) while the cell runs at half rate. At 125 uA the
 * coupled clock of about 0.3 V differential did not steer the tails fully and
 * the cell stopped dividing. A buffer drives the converter. The
 * clock comes from the first cell's CML outputs, which sit at the level of
