@@ -47,7 +47,7 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
 | phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
 | lock_tt | locked = 1 | locked = 1: mean 57.6 ps and drift 3.0 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form (40 CPU-minutes) | met |
-| lock_corners | locked = 1 | tt as above; slow and fast not yet run in full on this design | schematic, loop bench | pending |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 57.6 / -23.5 / 34.0 ps, drift 3.0 / 4.7 / 2.7 ps; 0 wrong counts and 0 wrong signs of 9 at each | schematic, loop bench, tt / slow / fast, two-run form, in the CI run on a clean clone | met |
 | agree_step, agree_bandwidth, agree_phase_margin | at most 20% | not printed yet | loop bench | pending |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
@@ -63,7 +63,7 @@ Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedesta
 | band_reach | at least 0% | +0.23 / -0.29 / +0.07% | schematic, vco bench, tt / slow / fast | pending |
 | vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast | met |
 | vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.746 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
-| kvco_agreement | at most 5% | 0.08 / 0.80 / 0.08% | schematic, loop bench, tt / slow / fast | met |
+| kvco_agreement | at most 5% | 0.08 / 0.80 / 0.08% | schematic, loop bench, tt / slow / fast, in the CI run | met |
 | vmid | at most 30 mV | 0.37 / 6.80 / 0.65 mV | schematic, bias bench, tt / slow / fast | met |
 | vmid_mismatch | at most 30 mV, 10 samples | 18.3 mV worst sample | schematic, bias bench, tt with 10 samples | met |
 | icp_r1_spread | at most 2.5% | 0.31 / 0.28 / 1.27% | schematic, bias bench, tt / slow / fast | met |
