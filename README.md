@@ -35,15 +35,15 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 |---|---|---|---|---|
 | band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.446 GHz; 2.835 / 2.737 / 2.924 GHz | schematic, vco bench, tt / slow / fast | met |
 | band_overlap | at least 0.25 step | 2.66 / 2.14 / 2.73 steps | schematic, vco bench, tt / slow / fast | met |
-| static_phase_error | at most 100 ps, 10 samples | 42.0 / 36.1 / 39.0 ps without mismatch; 27.3 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt with 10 samples and without; slow and fast in a copy of the bench reduced to this measure | met |
-| quadrature_spacing | at most 6 ps, 10 samples | 4.63 ps worst sample, before the bias cell's change; not rerun since | schematic, quad bench, tt with 10 samples | met at its last run |
-| gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast | met |
+| static_phase_error | at most 100 ps, 10 samples | 42.0 / 36.1 / 39.0 ps without mismatch; 27.3 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt / slow / fast and tt with 10 samples, in the CI run | met |
+| quadrature_spacing | at most 6 ps, 10 samples | 3.68 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
+| gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
 | power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench, tt | met |
 | lock_time | at most 40 us | 19.9 / 21.4 / 21.2 us | model, model bench, tt / slow / fast | met |
 | jitter | at most 1.5 ps | 1.27 / 1.39 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast | met |
 | fractional_spur | at most -42 dBc | -35.9 / -34.9 / -37.8 dBc, schematic pump's error term | model, model bench, tt / slow / fast | pending |
 | pedestal_margin | at least 0 ps | 311 / 344 / 336 ps | model, model bench, tt / slow / fast | met |
-| invariants | 0 failures | 0 / 0 / 0 | model, on the parameter files of the model bench's tt, slow and fast runs | met |
+| invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
 | phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
 | lock_tt | locked = 1 | locked = 1: mean 57.6 ps and drift 3.0 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form (40 CPU-minutes) | met |
@@ -59,7 +59,7 @@ Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedesta
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| gating_sweep | at least 0.45 | see the closing CI run | schematic, gate bench, tt at -40 to 125 C and 1.71 to 1.89 V | |
+| gating_sweep | at least 0.45 | 0.479 worst (-40 C, 1.71 V) | schematic, gate bench, tt at -40, 27, 85 and 125 C and 1.71, 1.8 and 1.89 V, in the CI run | met |
 | band_reach | at least 0% | +0.23 / -0.29 / +0.07% | schematic, vco bench, tt / slow / fast | pending |
 | vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast | met |
 | vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.746 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
