@@ -206,6 +206,17 @@ def run_model(arguments, name, folder):
     return result.stdout
 
 
+def run_model_locking(arguments, name, folder):
+    """A model run that needs lock; None when the loop does not lock or loses lock, which is a result."""
+    try:
+        return run_model(arguments, name, folder)
+    except BenchError as problem:
+        if "no lock at N" in str(problem) or "lock lost in the" in str(problem):
+            print("# %s: the model did not lock, so this run gives no figure" % name)
+            return None
+        raise
+
+
 def model_figures(text, names):
     found = spice_run.figures(text)
     missing = [name for name in names if name not in found]
@@ -485,22 +496,31 @@ def main():
     for name in ("lock_time_us", "ped_margin_ps", "invariant_failures", "scenario_failures"):
         emit(name, found[name])
 
+    # A word at which the loop does not lock has no spur figure, so the row reads no value
     largest = {}
+    unlocked = 0
     for mode in ("pedestal", "conventional"):
         for word in SPUR_WORDS:
             record = model_folder / ("spur_%s_%d.txt" % (mode, word))
-            run_model(["+params=%s" % params_path, "+run=spur", "+out=%s" % record, "+frac_word=%d" % word,
-                       "+mode=%s" % mode, "+cycles=%d" % SPUR_CYCLES], "spur_%s_%d" % (mode, word), model_folder)
+            if run_model_locking(["+params=%s" % params_path, "+run=spur", "+out=%s" % record,
+                                  "+frac_word=%d" % word, "+mode=%s" % mode, "+cycles=%d" % SPUR_CYCLES],
+                                 "spur_%s_%d" % (mode, word), model_folder) is None:
+                unlocked += 1
+                continue
             frequency, level = spur_measure.largest_tone(spur_measure.read_phase(record), F_REF)
             print("# %s mode, word %d: largest tone %.4g dBc at %.4g Hz" % (mode, word, level, frequency))
             largest[mode] = max(largest.get(mode, -400.0), level)
-    emit("frac_spur_dbc", largest["pedestal"], 4)
-    emit("frac_spur_conv_dbc", largest["conventional"], 4)
-    emit("pedestal_spur_gain_db", largest["conventional"] - largest["pedestal"], 4)
+    emit("spur_unlocked_runs", unlocked)
+    if unlocked == 0:
+        emit("frac_spur_dbc", largest["pedestal"], 4)
+        emit("frac_spur_conv_dbc", largest["conventional"], 4)
+        emit("pedestal_spur_gain_db", largest["conventional"] - largest["pedestal"], 4)
 
     record = model_folder / "step.txt"
-    run_model(["+params=%s" % params_path, "+run=step", "+out=%s" % record, "+step_s=%g" % STEP_S,
-               "+cycles=%d" % STEP_CYCLES], "step", model_folder)
+    if run_model_locking(["+params=%s" % params_path, "+run=step", "+out=%s" % record, "+step_s=%g" % STEP_S,
+                          "+cycles=%d" % STEP_CYCLES], "step", model_folder) is None:
+        emit("model_bench_wall_s", time.time() - started)
+        return
     # The record holds the oscillator's phase at each reference edge, which jumps by the
     # step at the first late edge and decays as the loop follows, so the loop's own
     # response is the step less that.
