@@ -134,30 +134,50 @@ def check_inputs(inputs):
     return loop, result
 
 
-def budget(inputs):
-    """Jitter of each source and their root sum of squares, in seconds rms at the oscillator."""
-    loop, tables = check_inputs(inputs)
+def output_densities(loop, tables, freqs):
+    """One-sided output phase density of each source, rad^2/Hz of oscillator phase, at freqs."""
     f_vco = loop["f_vco_hz"]
     modulus = f_vco / loop["f_ref_hz"]
-    freqs = log_grid()
     closed = [closed_loop(f, loop) for f in freqs]
     passed = [abs(h) ** 2 for h in closed]
     rejected = [abs(1 - h) ** 2 for h in closed]
-
-    # every variance in rad^2 of oscillator phase
-    variance = {"mash": mash_variance(loop["f_ref_hz"], lambda f: closed_loop(f, loop))}
     pump_scale = (2 * math.pi * modulus / loop["icp_a"]) ** 2
-    variance["pump"] = integrate(freqs, [tables["pump"](f) * pump_scale * p for f, p in zip(freqs, passed)])
-    variance["vco"] = integrate(freqs, [tables["vco"](f) * r for f, r in zip(freqs, rejected)])
     time_scale = (2 * math.pi * f_vco) ** 2
-    variance["ref_rx"] = integrate(freqs, [tables["ref_rx"](f) * time_scale * p for f, p in zip(freqs, passed)])
-    variance["divider"] = integrate(freqs, [tables["divider"](f) * time_scale * p for f, p in zip(freqs, passed)])
-    variance["filter"] = integrate(freqs, [tables["filter"](f) * (loop["kvco_hz_v"] / f) ** 2 * r
-                                           for f, r in zip(freqs, rejected)])
+    return {
+        "mash": [2 * mash_density(f, loop["f_ref_hz"]) * p for f, p in zip(freqs, passed)],
+        "pump": [tables["pump"](f) * pump_scale * p for f, p in zip(freqs, passed)],
+        "vco": [tables["vco"](f) * r for f, r in zip(freqs, rejected)],
+        "ref_rx": [tables["ref_rx"](f) * time_scale * p for f, p in zip(freqs, passed)],
+        "filter": [tables["filter"](f) * (loop["kvco_hz_v"] / f) ** 2 * r for f, r in zip(freqs, rejected)],
+        "divider": [tables["divider"](f) * time_scale * p for f, p in zip(freqs, passed)],
+    }
 
-    seconds = {name: math.sqrt(value) / (2 * math.pi * f_vco) for name, value in variance.items()}
+
+def budget(inputs):
+    """Jitter of each source and their root sum of squares, in seconds rms at the oscillator."""
+    loop, tables = check_inputs(inputs)
+    freqs = log_grid()
+    variance = {name: integrate(freqs, values) for name, values in output_densities(loop, tables, freqs).items()}
+    seconds = {name: math.sqrt(value) / (2 * math.pi * loop["f_vco_hz"]) for name, value in variance.items()}
     seconds["rms"] = math.sqrt(sum(value ** 2 for value in seconds.values()))
     return seconds
+
+
+def write_sources(path, inputs, points=161):
+    """Single-sideband phase noise of each source and their sum, dBc/Hz at the oscillator."""
+    loop, tables = check_inputs(inputs)
+    freqs = log_grid(points=points)
+    densities = output_densities(loop, tables, freqs)
+    names = [name for name, _ in SOURCES]
+    lines = ["# phase noise estimate at the oscillator, dBc/Hz, from .noise and impulse-sensitivity runs; "
+             "f_vco %.6g Hz, Kvco %.6g Hz/V, Icp %.6g A" % (loop["f_vco_hz"], loop["kvco_hz_v"], loop["icp_a"]),
+             "offset_hz " + " ".join(names) + " total"]
+    for k, f in enumerate(freqs):
+        values = [densities[name][k] for name in names]
+        values.append(sum(values))
+        lines.append("%.6e " % f + " ".join("%.3f" % (10 * math.log10(max(v, 1e-300) / 2)) for v in values))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def report(seconds, out=None):

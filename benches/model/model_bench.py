@@ -484,6 +484,7 @@ def main():
         if worst_seconds is None or seconds["rms"] > worst_seconds["rms"]:
             worst, worst_seconds = point, seconds
     (folder / "budget_inputs.json").write_text(json.dumps({"loop": worst["loop"], "sources": sources}))
+    jitter_budget.write_sources(folder / "jitter_sources.dat", {"loop": worst["loop"], "sources": sources})
     emit("jitter_band", worst["band"])
     jitter_budget.report(worst_seconds)
     sys.stdout.flush()
