@@ -27,11 +27,15 @@ bench: build
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
 
-# plots from a loop bench run folder (by default the last sign-off run's tt loop)
-LOOP_RUN ?= build/signoff/coil_pedestal/spec/loop/tt
-plots:
-	apt-get install -y -qq python3-matplotlib >/dev/null
-	$(PYTHON) doc/plots.py $(LOOP_RUN) tt
+# datasheet plots from the last sign-off run's model and loop bench folders, or others:
+# make plots MODEL_RUN=build/work/model/tt LOOP_RUN=build/work/loop/tt
+PLOT_CORNER ?= tt
+MODEL_RUN ?= build/signoff/coil_pedestal/spec/model/$(PLOT_CORNER)
+LOOP_RUN ?= build/signoff/coil_pedestal/spec/loop/$(PLOT_CORNER)
+plots: model
+	apt-get install -y -qq python3-matplotlib >/dev/null 2>&1 \
+	    || { apt-get update -qq && apt-get install -y -qq python3-matplotlib >/dev/null; }
+	$(PYTHON) doc/plots.py --corner $(PLOT_CORNER) --model $(MODEL_RUN) --loop $(LOOP_RUN)
 
 signoff: build
 	signoff run $(CONFIG)

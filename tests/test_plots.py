@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -73,3 +75,180 @@ def test_sources_table_needs_every_input(tmp_path):
     inputs["sources"]["vco_phase_rad2_hz"] = [[1e5, 1e-14], [1e7, 1e-14]]
     with pytest.raises(jitter_budget.BudgetError):
         jitter_budget.write_sources(tmp_path / "jitter_sources.dat", inputs)
+
+
+# Plot readers
+
+sys.path.insert(0, str(ROOT / "doc"))
+import plots  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "loop_model"
+PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
+TRACE_HEADER = "# time_s vctrl_v band lock preset frequency_hz"
+
+
+def test_readers_leave_matplotlib_out():
+    assert "matplotlib" not in sys.modules
+
+
+def test_sources_read_back(tmp_path):
+    path = tmp_path / "jitter_sources.dat"
+    jitter_budget.write_sources(path, inputs_with(vco=1e-14, pump=1e-22))
+    columns = plots.read_sources(path)
+    written = written_table(tmp_path, inputs_with(vco=1e-14, pump=1e-22))
+    assert columns == written
+
+
+@pytest.mark.parametrize("change", ["drop_column", "text", "short_row", "falling", "few_rows"])
+def test_garbled_sources_fail(tmp_path, change):
+    path = tmp_path / "jitter_sources.dat"
+    jitter_budget.write_sources(path, inputs_with(vco=1e-14))
+    lines = path.read_text().splitlines()
+    if change == "drop_column":
+        lines[1] = lines[1].replace(" divider", "")
+    elif change == "text":
+        lines[5] = lines[5].replace("-", "x", 1)
+    elif change == "short_row":
+        lines[5] = " ".join(lines[5].split()[:-1])
+    elif change == "falling":
+        lines[5], lines[6] = lines[6], lines[5]
+    else:
+        lines = lines[:8]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_sources(path)
+
+
+def test_missing_sources_fail(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_sources(tmp_path / "jitter_sources.dat")
+
+
+def test_band_table_known_values():
+    points, bands = plots.read_band_table(PARAMS)
+    assert points == [0.45, 0.6, 0.75, 0.9, 1.05, 1.2]
+    assert sorted(bands) == list(range(16))
+    assert bands[0][0] == 2.357880e9
+    assert bands[15][5] == 2.849157e9
+
+
+@pytest.mark.parametrize("change", ["drop_band", "garble", "points"])
+def test_garbled_band_table_fails(tmp_path, change):
+    text = PARAMS.read_text()
+    if change == "drop_band":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("vco_f_b09_p3 "))
+    elif change == "garble":
+        text = text.replace("vco_f_b09_p3 ", "vco_f_b09_p3 2.6G ")
+    else:
+        text = text.replace("vco_v_p4 1.05", "vco_v_p4 0.5")
+    path = tmp_path / "model.params"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_band_table(path)
+
+
+def write_trace(tmp_path, rows, header=TRACE_HEADER):
+    path = tmp_path / "cold.trace"
+    lines = [header] + ["%.9e 0.8 %d %d %d 2.56e9" % row for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trace_rows(lock, preset, bands=None):
+    bands = bands or [8] * len(lock)
+    return [((k + 1) * 1e-8, band, held, pre) for k, (band, held, pre) in enumerate(zip(bands, lock, preset))]
+
+
+def test_lock_rise_takes_the_last_rise(tmp_path):
+    lock = [0, 0, 1, 1, 0, 0, 0, 1, 1, 1, 1, 1]
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows(lock, [0] * 12)))
+    assert plots.lock_rise(trace) == pytest.approx(8e-8)
+    lock = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 1]
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows(lock, [0] * 12)))
+    assert plots.lock_rise(trace) == pytest.approx(12e-8)
+
+
+def test_lock_rise_needs_lock_at_the_end(tmp_path):
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows([0, 0, 1, 1, 1, 1, 1, 1, 1, 0], [0] * 10)))
+    with pytest.raises(plots.PlotError):
+        plots.lock_rise(trace)
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows([1] * 10, [0] * 10)))
+    with pytest.raises(plots.PlotError):
+        plots.lock_rise(trace)
+
+
+def test_loop_close_and_band_steps(tmp_path):
+    preset = [1, 1, 1, 1, 0, 1, 1, 0, 0, 0]
+    bands = [8, 8, 12, 12, 12, 10, 9, 9, 9, 9]
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows([0] * 10, preset, bands)))
+    assert plots.loop_close(trace) == pytest.approx(8e-8)
+    assert plots.band_steps(trace) == [(1e-8, 8), (3e-8, 12), (6e-8, 10), (7e-8, 9)]
+    trace = plots.read_trace(write_trace(tmp_path, trace_rows([0] * 10, [0, 0, 0, 0, 0, 0, 0, 0, 1, 1], bands)))
+    with pytest.raises(plots.PlotError):
+        plots.loop_close(trace)
+
+
+@pytest.mark.parametrize("change", ["header", "band", "lock", "time", "text"])
+def test_garbled_trace_fails(tmp_path, change):
+    rows = trace_rows([0] * 12, [0] * 12)
+    header = TRACE_HEADER
+    if change == "header":
+        header = header.replace(" lock preset", " preset lock")
+    elif change == "band":
+        rows[4] = (rows[4][0], 16, 0, 0)
+    elif change == "lock":
+        rows[4] = (rows[4][0], 8, 2, 0)
+    elif change == "time":
+        rows[4], rows[5] = rows[5], rows[4]
+    path = write_trace(tmp_path, rows, header)
+    if change == "text":
+        path.write_text(path.read_text().replace("2.56e9", "fast", 1))
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(path)
+
+
+def test_printed_figure(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("jitter_band = 6\njitter_rms_ps = 1.273\nlocked = one\n")
+    assert plots.printed(log, "jitter_rms_ps") == 1.273
+    assert plots.printed(log, "jitter_band") == 6
+    with pytest.raises(plots.PlotError):
+        plots.printed(log, "jitter_mash_ps")
+    with pytest.raises(plots.PlotError):
+        plots.printed(log, "locked")
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert plots.main(["--model", str(tmp_path / "absent"), "--loop", str(tmp_path)]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+# Model trace
+
+@pytest.fixture(scope="module")
+def model():
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
+    assert MODEL.exists()
+    return MODEL
+
+
+def test_cold_start_trace(model, tmp_path):
+    path = tmp_path / "cold.trace"
+    result = subprocess.run([str(model), "+params=%s" % PARAMS, "+run=scenarios", "+scenario=cold_start",
+                             "+trace=%s" % path], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0
+    lock_time_us = float(re.search(r"^lock_time_us = (\S+)$", result.stdout, re.M).group(1))
+    trace = plots.read_trace(path)
+    # reset lets go 2.5 ns after the reference edge at 203 ns; the trace sees lock at an edge
+    assert plots.lock_rise(trace) - 205.5e-9 == pytest.approx(lock_time_us * 1e-6, abs=10.5e-9)
+    assert trace["preset"][0] == 1
+    assert trace["frequency_hz"][-1] == pytest.approx(25.6 * 100e6, rel=1e-5)
+    assert plots.band_steps(trace)[0][1] == 8
+    assert len(plots.band_steps(trace)) >= 3
+
+
+def test_unwritable_trace_fails(model, tmp_path):
+    result = subprocess.run([str(model), "+params=%s" % PARAMS, "+run=scenarios", "+scenario=cold_start",
+                             "+trace=%s" % (tmp_path / "absent" / "cold.trace")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
