@@ -36,9 +36,34 @@ class model_params;
 
     // A missing name is fatal, never a default
     function real get(string name);
+        string measured = one_band_name(name);
+        if (!values.exists(name) && measured != "" && values.exists(measured))
+            return values[measured];
         if (!values.exists(name))
             $fatal(1, "model: parameter %s is missing from %s", name, path);
         return values[name];
+    endfunction
+
+    // One-band file, for the step run: vco_band names the one measured band,
+    // whose table stands in for every band, and div_delay_s stands in for
+    // every modulus. The step run holds the band with the override, so no
+    // other band is used once the loop runs.
+    function bit one_band();
+        return values.exists("vco_band");
+    endfunction
+
+    function string one_band_name(string name);
+        if (!one_band())
+            return "";
+        if (name.len() > 10 && name.substr(0, 6) == "vco_f_b" && name.substr(9, 10) == "_p") begin
+            int band = get_count("vco_band", 0);
+            if (band > 15)
+                $fatal(1, "model: vco_band = %0d in %s is not a band", band, path);
+            return $sformatf("vco_f_b%02d%s", band, name.substr(9, name.len() - 1));
+        end
+        if (name.len() > 13 && name.substr(0, 10) == "div_delay_m" && name.substr(name.len() - 2, name.len() - 1) == "_s")
+            return "div_delay_s";
+        return "";
     endfunction
 
     function int get_count(string name, int least);
