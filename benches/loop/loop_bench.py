@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import agreement  # noqa: E402
 import lock_measure  # noqa: E402
 import osc_measure  # noqa: E402
 import loop_runs  # noqa: E402
@@ -346,6 +347,8 @@ def main():
 
     result = loop_runs.run_loop(FOLDER, prelude, control, band, vmid, table, delay, emit, cvctrl)
     emit("locked", 1 if result else 0)
+    if result:
+        agreement.run(FOLDER, emit)
 
     # CPU time of the simulators, which a loaded machine does not stretch as it does wall time
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -357,6 +360,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, spice_run.SpiceError, lock_measure.MeasureError, loop_gain.GainError,
-            loop_runs.RunError, ProbeError, osc_measure.OscMeasureError) as problem:
+            loop_runs.RunError, ProbeError, osc_measure.OscMeasureError, agreement.AgreementError) as problem:
         print("loop bench failed: %s" % problem, file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,8 @@
 import cmath
 import math
 
+import numpy
+
 
 class FitError(Exception):
     pass
@@ -115,3 +117,135 @@ def fit(times, phases, step, step_time, low_hz=10e3, high_hz=20e6, points=300):
     peaking = 20 * math.log10(max(magnitude))
     return {"bandwidth_hz": bandwidth, "crossover_hz": crossover, "phase_margin_deg": margin,
             "peaking_db": peaking}
+
+
+# Parametric fit of a short response
+
+def filter_transimpedance(values, freq):
+    """Pump current to vctrl of the third-order filter: R1 into C1 and C2 at the pump node, R3 into C3.
+
+    values holds r1, c1, c2, r3 and c3, where c3 carries the oscillator's load.
+    """
+    s = 2j * math.pi * freq
+    admittance = (s * values["c2"] + 1 / (values["r1"] + 1 / (s * values["c1"]))
+                  + 1 / (values["r3"] + 1 / (s * values["c3"])))
+    return 1 / admittance / (1 + s * values["r3"] * values["c3"])
+
+
+def sampled_loop(loop, gain=1.0, zero_scale=1.0):
+    """One reference period of the sampled charge-pump loop, as x' = M x + v u.
+
+    loop holds icp_a, kvco_hz_v, modulus, f_ref_hz and the filter values (r1, c1, c2, r3, c3 with
+    the oscillator's load). The state x is the C1, pump node and vctrl voltages and the advance
+    of the divider edges in seconds. Each reference edge sees the edge error e = u - advance,
+    where u is the reference's own delay, and puts the charge gain * icp * e on the pump node at
+    once; the filter and the oscillator then run one period in closed form. gain scales the
+    pump current and zero_scale R1.
+    """
+    r1 = loop["r1"] * zero_scale
+    c1, c2, r3, c3 = loop["c1"], loop["c2"], loop["r3"], loop["c3"]
+    if not all(x > 0 for x in (r1, c1, c2, r3, c3, loop["icp_a"], loop["kvco_hz_v"], loop["modulus"],
+                               loop["f_ref_hz"], gain)):
+        raise FitError("loop values and gain must be positive")
+    t_ref = 1 / loop["f_ref_hz"]
+    rates = numpy.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0],
+                         [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2), 0.0],
+                         [0.0, 1 / (r3 * c3), -1 / (r3 * c3), 0.0],
+                         [0.0, 0.0, loop["kvco_hz_v"] / (loop["modulus"] * loop["f_ref_hz"]), 0.0]])
+    period = _exponential(rates * t_ref)
+    kick = numpy.array([0.0, gain * loop["icp_a"] / c2, 0.0, 0.0])
+    closed = period @ (numpy.eye(4) - numpy.outer(kick, [0.0, 0.0, 0.0, 1.0]))
+    return closed, period @ kick
+
+
+def _exponential(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = numpy.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = numpy.eye(len(matrix))
+    term = numpy.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def loop_record(loop, cycles, step_index, gain=1.0, zero_scale=1.0):
+    """Edge errors of the sampled loop, one a cycle: the free response from each unit state and
+    the response to a unit reference delay from cycle step_index, from rest.
+
+    Returns (free, step): free is a cycles x 4 array, step a list.
+    """
+    closed, drive = sampled_loop(loop, gain, zero_scale)
+    free = numpy.zeros((cycles, 4))
+    states = numpy.eye(4)
+    for k in range(cycles):
+        free[k] = -states[3]
+        states = closed @ states
+    step, state = [], numpy.zeros(4)
+    for k in range(cycles):
+        delay = 1.0 if k >= step_index else 0.0
+        step.append(delay - state[3])
+        state = closed @ state + drive * delay
+    return free, step
+
+
+def sampled_step(loop, cycles, gain=1.0, zero_scale=1.0):
+    """Edge error after a unit reference delay from rest, first value at the first late edge.
+
+    The sign is that of the settling run's edge error (divider edge less reference edge), so
+    the first value is -1 and a loop that follows the step brings it back to 0.
+    """
+    _, step = loop_record(loop, cycles, 0, gain, zero_scale)
+    return [-e for e in step]
+
+
+def fit_record(errors, step_index, loop, gains=(0.25, 4.0), zero_scales=(0.4, 2.5), rounds=6):
+    """Pump gain and R1 scale of the sampled loop that best explains an edge error record.
+
+    errors is the edge error over the step size, one value a reference cycle, with the
+    reference delayed by the step from cycle step_index on. Whatever state the loop is in at
+    the record's start (a lock still settling) is fitted as a free response, with a constant
+    for the static offset, by least squares at each trial gain and R1 scale; those two are
+    searched on a log grid narrowed round the best point. Returns gain, zero_scale, the RMS
+    misfit, and response: the record from step_index on less the fitted free response and
+    offset, with the sign of sampled_step.
+    """
+    if not 20 <= step_index <= len(errors) - 20:
+        raise FitError("need 20 cycles before and after the step, have %d and %d"
+                       % (step_index, len(errors) - step_index))
+    for value in errors:
+        if not math.isfinite(value):
+            raise FitError("edge error holds a value that is not finite")
+    measured = numpy.array(errors)
+
+    def trial(g, z):
+        free, step = loop_record(loop, len(errors), step_index, g, z)
+        basis = numpy.column_stack([numpy.ones(len(errors)), free])
+        # the record's delay is a late reference, which the edge error sees as negative
+        target = measured + numpy.array(step)
+        amounts = numpy.linalg.lstsq(basis, target, rcond=1e-10)[0]
+        residual = target - basis @ amounts
+        return math.sqrt(float(residual @ residual) / len(errors)), basis @ amounts
+
+    low_g, high_g = (math.log(x) for x in gains)
+    low_z, high_z = (math.log(x) for x in zero_scales)
+    best = None
+    for _ in range(rounds):
+        for i in range(9):
+            for j in range(9):
+                g = math.exp(low_g + (high_g - low_g) * i / 8)
+                z = math.exp(low_z + (high_z - low_z) * j / 8)
+                misfit, _ = trial(g, z)
+                if best is None or misfit < best[2]:
+                    best = (g, z, misfit)
+        step_g, step_z = (high_g - low_g) / 8, (high_z - low_z) / 8
+        low_g, high_g = math.log(best[0]) - 1.5 * step_g, math.log(best[0]) + 1.5 * step_g
+        low_z, high_z = math.log(best[1]) - 1.5 * step_z, math.log(best[1]) + 1.5 * step_z
+    _, drift = trial(best[0], best[1])
+    response = list(measured[step_index:] - drift[step_index:])
+    return {"gain": best[0], "zero_scale": best[1], "misfit": best[2], "response": response,
+            "drift_at_step": float(drift[step_index] - drift[-1])}
