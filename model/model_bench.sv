@@ -23,10 +23,16 @@
 //       against a sum of 2000 steps
 //   loop_model +params=FILE +run=step +out=FILE +step_s=STEP [+step_after_us=20]
 //              [+int_word=25] [+frac_word=N] [+cycles=1000] [+before=50]
+//              [+edges=FILE]
 //       locks, then delays the reference by STEP and writes from before
 //       cycles ahead of the step: cycle (0 at the first late reference edge),
 //       time (s), vctrl (V), divider edge less reference edge (s), oscillator
-//       phase less N times the reference (s of oscillator time)
+//       phase less N times the reference (s of oscillator time). The edges
+//       file holds every edge of the same span: "ref TIME", "div TIME COUNT"
+//       (oscillator cycles counted when the divider count ended) and "step
+//       TIME" (the reference edge after which the reference was delayed).
+//       With a one-band parameter file (vco_band, see model_params.svh) the
+//       band is held at vco_band by the override register.
 //   any run above with +trace=FILE
 //       also writes one line per reference edge: time (s), vctrl (V), band,
 //       lock, preset, oscillator frequency over the cycle just ended (Hz)
@@ -561,6 +567,8 @@ module model_bench;
         void'($value$plusargs("int_word=%d", int_word));
         void'($value$plusargs("frac_word=%d", frac_word));
         power_up(scenario_params());
+        if (base_params.one_band())
+            write_register(2'd2, 16'h10 | 16'(base_params.get_count("vco_band", 0)));
         if (int_word != 25)
             write_register(2'd0, 16'(int_word));
         if (frac_word != 39322)
@@ -608,9 +616,26 @@ module model_bench;
         $display("largest_lead_ps = %.3f", largest * 1e12);
     endtask
 
+    // Edge record of the step run
+    int edges_fd = 0;
+
+    always @(plant.ref_rose)
+        if (edges_fd != 0)
+            $fdisplay(edges_fd, "ref %.12e", plant.now);
+
+    always @(posedge div_clk)
+        if (edges_fd != 0)
+            $fdisplay(edges_fd, "div %.12e %.1f", plant.now, plant.divider.count_start);
+
+    always @(band)
+        if (edges_fd != 0 && base_params.one_band() && int'(band) != base_params.get_count("vco_band", 0))
+            $fatal(1, "model: band %0d in the step record, the one-band file holds band %0d", band,
+                   base_params.get_count("vco_band", 0));
+
     task automatic run_step();
         int int_word, frac_word, cycles = 1000, lead_in = 50;
         real step_s, step_after_us = 20.0, n_ratio, phase_start, f_ref;
+        string edges_path = "";
         scenario_name = "step";
         if (!$value$plusargs("step_s=%f", step_s))
             $fatal(1, "model: +step_s=SECONDS is missing");
@@ -625,18 +650,35 @@ module model_bench;
         n_ratio = int_word + frac_word / 65536.0;
         f_ref = plant.params.get("f_ref_hz");
 
+        if ($value$plusargs("edges=%s", edges_path)) begin
+            edges_fd = $fopen(edges_path, "w");
+            if (edges_fd == 0)
+                $fatal(1, "model: cannot write %s", edges_path);
+            $fdisplay(edges_fd, "# ref time_s | div time_s count_cycles | step time_s  N = %.10f step %.6e s",
+                      n_ratio, step_s);
+            if (base_params.one_band() && int'(band) != base_params.get_count("vco_band", 0))
+                $fatal(1, "model: the step record starts in band %0d", band);
+        end
+
         @(plant.ref_rose);
         phase_start = plant.phase;
         $fdisplay(record_fd, "# cycle time_s vctrl_v lead_s phase_s  N = %.10f step %.6e s", n_ratio, step_s);
         for (int k = -lead_in; k < cycles; k++) begin
             if (k > -lead_in)
                 @(plant.ref_rose);
-            if (k == -1)
+            if (k == -1) begin
                 plant.shift_reference(step_s);
+                if (edges_fd != 0)
+                    $fdisplay(edges_fd, "step %.12e", plant.now);
+            end
             $fdisplay(record_fd, "%0d %.12e %.9f %.6e %.6e", k, plant.now, plant.vctrl(), plant.last_lead,
                       (plant.phase - phase_start - n_ratio * (k + lead_in)) / (n_ratio * f_ref));
         end
         $fclose(record_fd);
+        if (edges_fd != 0) begin
+            $fclose(edges_fd);
+            edges_fd = 0;
+        end
         $display("step_cycles = %0d", cycles + lead_in);
     endtask
 
@@ -723,6 +765,8 @@ module model_bench;
         base_params = new(params_file);
         if (!$value$plusargs("run=%s", run))
             $fatal(1, "model: +run=scenarios|spur|step is missing");
+        if (base_params.one_band() && run != "step")
+            $fatal(1, "model: the one-band file %s serves the step run only", params_file);
         case (run)
             "scenarios": run_all();
             "spur":      run_spur();
