@@ -203,14 +203,14 @@ def sampled_step(loop, cycles, gain=1.0, zero_scale=1.0):
     return [-e for e in step]
 
 
-def fit_record(errors, step_index, loop, gains=(0.25, 4.0), zero_scales=(0.4, 2.5), rounds=6):
+def fit_record(errors, step_index, loop, gains=(0.25, 4.0), zero_scales=(0.4, 2.5), iterations=300):
     """Pump gain and R1 scale of the sampled loop that best explains an edge error record.
 
     errors is the edge error over the step size, one value a reference cycle, with the
     reference delayed by the step from cycle step_index on. Whatever state the loop is in at
     the record's start (a lock still settling) is fitted as a free response, with a constant
     for the static offset, by least squares at each trial gain and R1 scale; those two are
-    searched on a log grid narrowed round the best point. Returns gain, zero_scale, the RMS
+    searched on a coarse log grid and then by Nelder-Mead. Returns gain, zero_scale, the RMS
     misfit, and response: the record from step_index on less the fitted free response and
     offset, with the sign of sampled_step.
     """
@@ -231,20 +231,41 @@ def fit_record(errors, step_index, loop, gains=(0.25, 4.0), zero_scales=(0.4, 2.
         residual = target - basis @ amounts
         return math.sqrt(float(residual @ residual) / len(errors)), basis @ amounts
 
+    # coarse grid, then Nelder-Mead in the logarithms, since gain and R1 trade along a valley
     low_g, high_g = (math.log(x) for x in gains)
     low_z, high_z = (math.log(x) for x in zero_scales)
-    best = None
-    for _ in range(rounds):
-        for i in range(9):
-            for j in range(9):
-                g = math.exp(low_g + (high_g - low_g) * i / 8)
-                z = math.exp(low_z + (high_z - low_z) * j / 8)
-                misfit, _ = trial(g, z)
-                if best is None or misfit < best[2]:
-                    best = (g, z, misfit)
-        step_g, step_z = (high_g - low_g) / 8, (high_z - low_z) / 8
-        low_g, high_g = math.log(best[0]) - 1.5 * step_g, math.log(best[0]) + 1.5 * step_g
-        low_z, high_z = math.log(best[1]) - 1.5 * step_z, math.log(best[1]) + 1.5 * step_z
+    grid = [(low_g + (high_g - low_g) * i / 8, low_z + (high_z - low_z) * j / 8) for i in range(9) for j in range(9)]
+    start = min(grid, key=lambda point: trial(math.exp(point[0]), math.exp(point[1]))[0])
+    step_g, step_z = (high_g - low_g) / 8, (high_z - low_z) / 8
+    simplex = [start, (start[0] + step_g, start[1]), (start[0], start[1] + step_z)]
+    scores = [trial(math.exp(a), math.exp(b))[0] for a, b in simplex]
+    for _ in range(iterations):
+        order = sorted(range(3), key=lambda k: scores[k])
+        simplex, scores = [simplex[k] for k in order], [scores[k] for k in order]
+        if max(abs(simplex[k][m] - simplex[0][m]) for k in (1, 2) for m in (0, 1)) < 1e-7:
+            break
+        centre = [(simplex[0][m] + simplex[1][m]) / 2 for m in (0, 1)]
+
+        def toward(share):
+            point = tuple(centre[m] + share * (simplex[2][m] - centre[m]) for m in (0, 1))
+            return point, trial(math.exp(point[0]), math.exp(point[1]))[0]
+
+        reflected, score = toward(-1.0)
+        if score < scores[0]:
+            expanded, expanded_score = toward(-2.0)
+            simplex[2], scores[2] = (expanded, expanded_score) if expanded_score < score else (reflected, score)
+        elif score < scores[1]:
+            simplex[2], scores[2] = reflected, score
+        else:
+            contracted, contracted_score = toward(0.5)
+            if contracted_score < scores[2]:
+                simplex[2], scores[2] = contracted, contracted_score
+            else:
+                for k in (1, 2):
+                    simplex[k] = tuple((simplex[0][m] + simplex[k][m]) / 2 for m in (0, 1))
+                    scores[k] = trial(math.exp(simplex[k][0]), math.exp(simplex[k][1]))[0]
+    k = min(range(3), key=lambda k: scores[k])
+    best = (math.exp(simplex[k][0]), math.exp(simplex[k][1]), scores[k])
     _, drift = trial(best[0], best[1])
     response = list(measured[step_index:] - drift[step_index:])
     return {"gain": best[0], "zero_scale": best[1], "misfit": best[2], "response": response,
