@@ -14,7 +14,6 @@ import spice_run  # noqa: E402
 RUNS = ROOT / "build" / "signoff" / "coil_pedestal" / "spec"
 MODEL = ROOT / "build" / "model" / "loop_model"
 TRACES = ROOT / "build" / "plots"
-F_REF = 100e6
 BANDS = 16
 TARGET_LOW_HZ = 2.5e9
 TARGET_HIGH_HZ = 2.625e9
@@ -25,11 +24,13 @@ SOURCES = [
     ("mash", "MASH quantisation"),
     ("pump", "PFD and pump"),
     ("vco", "oscillator"),
-    ("ref_rx", "reference receiver"),
+    ("ref_rx", "reference 50 ohm and receiver"),
     ("filter", "filter resistors"),
     ("divider", "divider and converters"),
     ("total", "sum"),
 ]
+MODEL_FILES = ["model.params", "jitter_sources.dat", "command.log"]
+LOOP_FILES = ["oscillator_fit.dat", "settle.dat", "command.log"]
 TRACE_COLUMNS = ["time_s", "vctrl_v", "band", "lock", "preset", "frequency_hz"]
 
 
@@ -244,7 +245,7 @@ def plot_phase_noise(plt, model_folder, corner):
     axes.set_xlim(columns["offset_hz"][0], columns["offset_hz"][-1])
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the oscillator (dBc/Hz)")
-    axes.legend(fontsize=6, loc="lower left", ncol=2)
+    axes.legend(fontsize=6, loc="lower left", ncol=2, title="estimate by source", title_fontsize=6)
     axes.grid(True, which="major", lw=0.3)
     axes.set_title("Phase noise estimate, band %d, %.2f ps rms\nmodel bench at %s, schematic .noise and ISF"
                    % (band, rms, corner), fontsize=9)
@@ -296,6 +297,13 @@ def main(argv):
         if not folder.is_dir():
             print("plots: no run folder %s" % folder, file=sys.stderr)
             return 1
+
+    # every input before the first plot, so a short folder leaves the old plots in place
+    missing = [str(path) for path in [model_folder / name for name in MODEL_FILES]
+               + [loop_folder / name for name in LOOP_FILES] if not path.is_file()]
+    if missing:
+        print("plots: missing %s" % ", ".join(missing), file=sys.stderr)
+        return 1
 
     # matplotlib only here, so the tests can import the readers without it
     try:

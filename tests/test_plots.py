@@ -252,3 +252,14 @@ def test_unwritable_trace_fails(model, tmp_path):
                              "+trace=%s" % (tmp_path / "absent" / "cold.trace")], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
+
+
+def test_short_run_folder_fails_before_plotting(tmp_path, capsys):
+    model_folder, loop_folder = tmp_path / "model", tmp_path / "loop"
+    model_folder.mkdir()
+    loop_folder.mkdir()
+    (model_folder / "model.params").write_text(PARAMS.read_text())
+    assert plots.main(["--model", str(model_folder), "--loop", str(loop_folder)]) == 1
+    error = capsys.readouterr().err
+    assert "jitter_sources.dat" in error and "settle.dat" in error and "model.params" not in error
+    assert "matplotlib" not in sys.modules
