@@ -190,6 +190,10 @@ def test_enable_time_from_the_deck(tmp_path):
     deck = tmp_path / "settle.spice"
     deck.write_text("* deck\nVpfd pfd_en 0 pwl(0 0 2.80846e-08 0 2.81846e-08 {vdd})\n")
     assert agreement.enable_time(tmp_path) == pytest.approx(2.80846e-08)
+    deck.write_text("* deck\nVpfd pfd_en 0 pulse(0 {vdd} 3.1e-08 100p 100p 1 2)\n")
+    assert agreement.enable_time(tmp_path) == pytest.approx(3.1e-08)
+    (tmp_path / "settle.log").write_text("ngspice 9 -> alter @Vpfd[pulse] = [ 0 1.8000 4.2e-08 1e-10 1e-10 1 2 ]\n")
+    assert agreement.enable_time(tmp_path) == pytest.approx(4.2e-08)
     deck.write_text("* deck\nVpfd pfd_en 0 {vdd}\n")
     with pytest.raises(agreement.AgreementError):
         agreement.enable_time(tmp_path)

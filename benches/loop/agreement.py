@@ -300,16 +300,22 @@ def reference_step_time(ref_edges):
 
 
 def enable_time(folder):
-    """Time at which the settling deck enables the PFD, from its pfd_en source."""
+    """Time at which the settling run enables the PFD: the deck's pfd_en source, or the last
+    alter of it in the run's log."""
     path = Path(folder) / "settle.spice"
     try:
         text = path.read_text()
     except OSError as problem:
         raise AgreementError("cannot read %s: %s" % (path, problem))
-    match = re.search(r"^Vpfd pfd_en 0 pwl\(0 0 ([0-9.eE+-]+) 0 ", text, re.MULTILINE)
+    match = (re.search(r"^Vpfd pfd_en 0 pwl\(0 0 ([0-9.eE+-]+) 0 ", text, re.MULTILINE)
+             or re.search(r"^Vpfd pfd_en 0 pulse\(0 \S+ ([0-9.eE+-]+) ", text, re.MULTILINE))
     if not match:
-        raise AgreementError("%s has no Vpfd pwl line" % path)
-    return float(match.group(1))
+        raise AgreementError("%s has no pfd_en source of pwl or pulse form" % path)
+    enable_at = float(match.group(1))
+    log = Path(folder) / "settle.log"
+    moved = re.findall(r"alter @Vpfd\[pulse\] = \[ \S+ \S+ ([0-9.eE+-]+) ", log.read_text(errors="replace")
+                       if log.exists() else "")
+    return float(moved[-1]) if moved else enable_at
 
 
 def transistor_edge_errors(folder, table, vdd):
