@@ -14,19 +14,40 @@ Rref refsrc ref_in 50
 Cpad ref_in 0 1p
 
 * band 8, modulus 25, pump held in preset; lanes enabled out of reset
-Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})
-Vpfd pfd_en 0 0
-Vped ped_en 0 {vdd}
-Vpre preset 0 {vdd}
-Vlane lane_en 0 {vdd}
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 {vdd}
-Vp0 p0 0 {vdd}
-Vp1 p1 0 0
-Vp2 p2 0 0
-Vp3 p3 0 {vdd}
+* The logic's register outputs are kit buffers on their own supply, so that total_mw stays
+* the synthesiser's and the pins see a real driver and edge.
+Vlogic vdd_logic 0 {vdd}
+Vrst rst_s 0 pwl(0 0 1n 0 1.1n {vdd})
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Xdrv_rst rst_s 0 0 vdd_logic vdd_logic rst sky130_fd_sc_hd__buf_1
+Xdrv_pfd low 0 0 vdd_logic vdd_logic pfd_en sky130_fd_sc_hd__buf_1
+Xdrv_ped high 0 0 vdd_logic vdd_logic ped_en sky130_fd_sc_hd__buf_1
+Xdrv_pre high 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__buf_1
+Xdrv_lane high 0 0 vdd_logic vdd_logic lane_en sky130_fd_sc_hd__buf_1
+Xdrv_b0 low 0 0 vdd_logic vdd_logic b0 sky130_fd_sc_hd__buf_1
+Xdrv_b1 low 0 0 vdd_logic vdd_logic b1 sky130_fd_sc_hd__buf_1
+Xdrv_b2 low 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__buf_1
+Xdrv_b3 high 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__buf_1
+Xdrv_p0 high 0 0 vdd_logic vdd_logic p0 sky130_fd_sc_hd__buf_1
+Xdrv_p1 low 0 0 vdd_logic vdd_logic p1 sky130_fd_sc_hd__buf_1
+Xdrv_p2 low 0 0 vdd_logic vdd_logic p2 sky130_fd_sc_hd__buf_1
+Xdrv_p3 high 0 0 vdd_logic vdd_logic p3 sky130_fd_sc_hd__buf_1
+
+* wire estimates, logic to the synthesiser
+Cwrst rst 0 20f
+Cwpfd pfd_en 0 10f
+Cwped ped_en 0 10f
+Cwpre preset 0 10f
+Cwlane lane_en 0 10f
+Cwb0 b0 0 10f
+Cwb1 b1 0 10f
+Cwb2 b2 0 10f
+Cwb3 b3 0 10f
+Cwp0 p0 0 10f
+Cwp1 p1 0 10f
+Cwp2 p2 0 10f
+Cwp3 p3 0 10f
 
 Xpll vdd 0 ref_in rst pfd_en ped_en preset lane_en b0 b1 b2 b3 p0 p1 p2 p3
 + refclk divclk win ph0 ph90 ph180 ph270 pll
