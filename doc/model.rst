@@ -130,3 +130,89 @@ scenario at ``tests/cases/model_tt.params`` and prints ``failures``, the sum of 
 assertion failures and scenarios that printed no result. It exits non-zero when the model fails to
 build, crashes or prints no counts. At the typed typical values it gives 0 failures, a lock time of
 22.1 us and a pedestal margin of 362 ps (model, typed test input, not a measurement).
+
+Agreement with the transistor loop
+----------------------------------
+
+The loop bench checks the model against the transistor loop on one phase step at each corner.
+Its settling run (``settle.spice``) closes the transistor PFD, pump, bias and filter around the
+behavioural oscillator fitted in the preset band and the behavioural divider with the RTL
+modulator. Once the lock measure is met, the reference is delayed by 100 ps in its low plateau,
+and ``step_response.dat`` holds the edge error that follows. We then run the model's step run on
+the same word (25 + 39322/65536) and the same 100 ps step, with a parameter file that holds only
+what the loop bench measured at that corner, and compare the two responses. The loop bench prints
+which run each side came from (``agreement:`` on its error output), and
+``benches/loop/agreement.py FOLDER`` repeats the comparison by hand on a loop run folder.
+
+The model's parameter reader takes a one-band file for this run. Its ``vco_band`` names the preset
+band, whose table stands in for every band, and ``div_delay_s`` stands in for every modulus. The
+step run then holds the band with the override register, and a band change during the record, or
+a one-band file given to any other run, stops the model. The file is written to
+``agree/loop_agree.params`` in the run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - vco band table
+     - ``oscillator_fit.dat``, the five points that the settling run's oscillator also uses
+   * - pump half currents
+     - Half of the up and down currents at vmid (``icp_up_ua``, ``icp_dn_ua``), held over the
+       whole output range
+   * - pump error term
+     - Zero at every lead. The loop bench does not measure it, so the error table is written as
+       the half currents' own charge at the breaks of that charge.
+   * - T_D, T_ped
+     - 300 ps and 1.3 ns, the typed values of ``tests/cases/model_tt.params``, because the loop
+       bench does not time the PFD. In the pump's linear range (leads within T_ped less T_D) the
+       charge of a cycle does not depend on either.
+   * - filter
+     - The values of ``spice/filter.spice`` with one scale on both resistors and one on the three
+       capacitors, fitted to the loaded filter's ac run (``filter.dat``), so the corner's
+       res_high_po and MIM values are taken up
+   * - vctrl load, divider delay
+     - ``vctrl_load_ff`` and ``divider_delay_ps`` of the loop bench, the same values that the
+       settling run uses
+
+Both sides take the edge error by the settling run's own measure. Each divider edge is paired
+with its reference edge, and the modulator's running phase term is taken off (``lock_measure``).
+The model writes its edges with ``+edges=FILE``, and the loop bench reads the transistor's from
+``settle.dat`` and checks them against ``step_response.dat``.
+
+The settling run steps as soon as the lock measure is met, while the slowest mode of the
+acquisition (about 1 to 2 us at the filter's zero) is still dying away, and over the 1.5 us that
+the response runs that drift is as large as a third of the step. We therefore fit each record,
+from 2 us before the step (no sooner than 0.5 us after the PFD is enabled) to its end, with a
+sampled charge-pump loop. At each reference edge the loop puts gain times Icp times the edge error
+on the pump node, and the filter and the oscillator's phase then run one period in closed form.
+The filter takes the fitted values, Icp is the mean of the measured up and down currents, and
+Kvco is the slope of the table's segment at the settled vctrl. Two things are fitted, the pump
+gain and a scale on R1. Whatever state the loop is in at the record's start is fitted as its free
+response, with a constant for the static offset, by least squares. A coarse grid and then
+Nelder-Mead find the gain and scale. The step response of a side is its record after the step
+less the fitted free response and offset, divided by the step. The same code, on the same cycles
+about the step, serves both sides.
+
+The three figures are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - step_error_pct
+     - RMS over the transistor's response cycles of the difference of the two step responses,
+       cycle by cycle from the first late reference edge, in percent of the step
+   * - bandwidth_error_pct
+     - Closed-loop -3 dB frequency of the loop fitted to the transistor side against that of the
+       loop fitted to the model side, in percent of the latter
+   * - phase_margin_error_pct
+     - Phase margin of the two fitted loops, in the same way
+
+The bandwidth and margin come from the fitted loop's open-loop gain (Icp times the fitted gain,
+the filter with the fitted R1, Kvco over N, and half a reference period of delay), computed as
+the loop bench's ac figures are. They are the figures of the loop at the settled vctrl, so they
+differ from the model bench's, which takes Kvco over every band and lock point.
