@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import lock_measure  # noqa: E402
 import spice_run  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "coil_pedestal" / "spec"
@@ -183,6 +184,48 @@ def band_steps(trace):
     return steps
 
 
+def vctrl_of_frequency(points, freqs, frequency):
+    """vctrl at which a band's table (linear between points, held at the ends) gives frequency."""
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise PlotError("band frequencies must rise with vctrl")
+    if frequency <= freqs[0]:
+        return points[0]
+    for k in range(len(points) - 1):
+        if frequency <= freqs[k + 1]:
+            share = (frequency - freqs[k]) / (freqs[k + 1] - freqs[k])
+            return points[k] + share * (points[k + 1] - points[k])
+    return points[-1]
+
+
+def cycle_means(times, values, edges):
+    """(end, mean of values) over each span between consecutive edges, trapezoidal, interpolated at the edges."""
+    if len(times) != len(values) or len(times) < 2 or any(b < a for a, b in zip(times, times[1:])):
+        raise PlotError("waveform too short, ragged or not in time order")
+
+    def value_at(k, when):
+        # k: first sample at or after when
+        if k == 0 or times[k] == when:
+            return values[k]
+        share = (when - times[k - 1]) / (times[k] - times[k - 1])
+        return values[k - 1] + share * (values[k] - values[k - 1])
+
+    means = []
+    k = 0
+    for start, end in zip(edges, edges[1:]):
+        if start < times[0] or end > times[-1] or end <= start:
+            raise PlotError("edge span %.6g to %.6g s is outside the waveform or empty" % (start, end))
+        while times[k] < start:
+            k += 1
+        area, last_time, last_value = 0.0, start, value_at(k, start)
+        while times[k] < end:
+            area += 0.5 * (last_value + values[k]) * (times[k] - last_time)
+            last_time, last_value = times[k], values[k]
+            k += 1
+        area += 0.5 * (last_value + value_at(k, end)) * (end - last_time)
+        means.append((end, area / (end - start)))
+    return means
+
+
 def run_cold_start(params, trace_path):
     """The model's cold_start scenario at the run's parameters, writing its reference-edge trace."""
     if not MODEL.is_file():
@@ -254,30 +297,36 @@ def plot_phase_noise(plt, model_folder, corner):
 
 
 def plot_lock_transient(plt, model_folder, loop_folder, corner):
+    points, bands = read_band_table(model_folder / "model.params")
     trace_path = TRACES / ("cold_start_%s.trace" % corner)
     lock_time_us = run_cold_start(model_folder / "model.params", trace_path)
     trace = read_trace(trace_path)
     locked_at = lock_rise(trace)
     closed_at = loop_close(trace)
-    settle = spice_run.read_columns(loop_folder / "settle.dat", ["v(vctrl)"])
+    settle = spice_run.read_columns(loop_folder / "settle.dat", ["v(refclk)", "v(vctrl)"])
     step_at = printed(loop_folder / "command.log", "step_at_us")
 
+    # The trace samples vctrl at reference edges, often inside a pump pulse and its drop across R1,
+    # so the model side is the cycle's mean frequency taken back through its band's table.
+    model_vctrl = [vctrl_of_frequency(points, bands[int(band)], frequency)
+                   for band, frequency in zip(trace["band"], trace["frequency_hz"])]
+    clock = settle["v(refclk)"]
+    edges = lock_measure.rising_crossings(settle["time"], clock, (min(clock) + max(clock)) / 2)
+    loop_means = cycle_means(settle["time"], settle["v(vctrl)"], edges)
+
     figure, (model_axes, loop_axes) = new_figure(plt, 2)
-    times = [t * 1e6 for t in trace["time_s"]]
-    model_axes.plot(times, trace["vctrl_v"], lw=0.9)
+    model_axes.plot([t * 1e6 for t in trace["time_s"]], model_vctrl, lw=0.9)
     model_axes.axvline(closed_at * 1e6, linestyle="--", color="grey", lw=0.7)
     model_axes.axvline(locked_at * 1e6, linestyle=":", color="grey", lw=0.9)
-    for time, band in band_steps(trace):
-        if time < closed_at:
-            model_axes.annotate(str(band), (time * 1e6, trace["vctrl_v"][0]), xytext=(1, 3),
-                                textcoords="offset points", fontsize=6)
+    searched = [str(band) for time, band in band_steps(trace) if time < closed_at]
+    model_axes.text(0.04, 0.96, "bands %s,\nthen the loop closes" % ", ".join(searched),
+                    transform=model_axes.transAxes, fontsize=6, va="top")
     model_axes.set_xlabel("time from power-up (us)")
-    model_axes.set_ylabel("vctrl (V)")
+    model_axes.set_ylabel("vctrl, mean over each\nreference cycle (V)")
     model_axes.set_title("Cold start, model bench's model at %s\n(schematic), lock %.1f us from reset"
                          % (corner, lock_time_us), fontsize=8)
 
-    step = max(1, len(settle["time"]) // 4000)
-    loop_axes.plot([t * 1e6 for t in settle["time"][::step]], settle["v(vctrl)"][::step], lw=0.8, color="C1")
+    loop_axes.plot([t * 1e6 for t, _ in loop_means], [v for _, v in loop_means], lw=0.9, color="C1")
     loop_axes.axvline(step_at, linestyle=":", color="grey", lw=0.9)
     loop_axes.set_xlabel("time (us)")
     loop_axes.set_title("Settling run, loop bench at %s\nschematic core, fitted oscillator" % corner, fontsize=8)

@@ -263,3 +263,47 @@ def test_short_run_folder_fails_before_plotting(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "jitter_sources.dat" in error and "settle.dat" in error and "model.params" not in error
     assert "matplotlib" not in sys.modules
+
+
+# Lock transient measures
+
+def test_vctrl_of_frequency_inverts_each_segment():
+    points, freqs = [0.4, 0.6, 0.8], [2.4e9, 2.5e9, 2.7e9]
+    assert plots.vctrl_of_frequency(points, freqs, 2.45e9) == pytest.approx(0.5)
+    assert plots.vctrl_of_frequency(points, freqs, 2.6e9) == pytest.approx(0.7)
+    assert plots.vctrl_of_frequency(points, freqs, 2.3e9) == 0.4
+    assert plots.vctrl_of_frequency(points, freqs, 2.8e9) == 0.8
+    with pytest.raises(plots.PlotError):
+        plots.vctrl_of_frequency(points, [2.4e9, 2.7e9, 2.5e9], 2.6e9)
+
+
+def test_cycle_means_of_a_ramp_and_a_pulse():
+    times = [k * 1e-10 for k in range(1001)]
+    means = plots.cycle_means(times, times, [0.05e-9, 10.05e-9, 30.05e-9])
+    assert [end for end, _ in means] == [10.05e-9, 30.05e-9]
+    assert means[0][1] == pytest.approx(5.05e-9, rel=1e-9)
+    assert means[1][1] == pytest.approx(20.05e-9, rel=1e-9)
+    # 1 V for the first 3 ns of every 10 ns, with 1 ps edges
+    times, values = [], []
+    for period in range(10):
+        start = period * 10e-9
+        times += [start, start + 3e-9, start + 3.001e-9, start + 10e-9 - 0.001e-9]
+        values += [1.0, 1.0, 0.0, 0.0]
+    means = plots.cycle_means(times, values, [k * 10e-9 for k in range(9)])
+    assert len(means) == 8
+    for _, mean in means:
+        assert mean == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("edges", [[2e-9, 1e-9], [-1e-9, 5e-9], [1e-9, 11e-9]])
+def test_cycle_means_reject_bad_spans(edges):
+    times = [k * 1e-9 for k in range(11)]
+    with pytest.raises(plots.PlotError):
+        plots.cycle_means(times, times, edges)
+
+
+def test_cycle_means_reject_ragged_waveform():
+    with pytest.raises(plots.PlotError):
+        plots.cycle_means([0.0, 1e-9, 2e-9], [0.0, 1.0], [0.0, 1e-9])
+    with pytest.raises(plots.PlotError):
+        plots.cycle_means([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], [0.0, 1e-9])
