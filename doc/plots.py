@@ -306,8 +306,8 @@ def plot_lock_transient(plt, model_folder, loop_folder, corner):
     settle = spice_run.read_columns(loop_folder / "settle.dat", ["v(refclk)", "v(vctrl)"])
     step_at = printed(loop_folder / "command.log", "step_at_us")
 
-    # The trace samples vctrl at reference edges, often inside a pump pulse and its drop across R1,
-    # so the model side is the cycle's mean frequency taken back through its band's table.
+    # Both sides are means over each reference cycle, so the pump pulses' ripple drops out alike.
+    # The model's mean comes from the cycle's mean frequency through its band's table.
     model_vctrl = [vctrl_of_frequency(points, bands[int(band)], frequency)
                    for band, frequency in zip(trace["band"], trace["frequency_hz"])]
     clock = settle["v(refclk)"]
