@@ -174,6 +174,12 @@ def test_run_figures_need_every_parameter(tmp_path):
                                                     if item[0] != "icp_dn_ua") + "\n")
     with pytest.raises(agreement.AgreementError, match="icp_dn_ua"):
         agreement.run_figures(tmp_path)
+    (tmp_path / "command.log").write_text("\n".join("%s = %g" % item for item in dict(FIGURES, preset_band=16).items()))
+    with pytest.raises(agreement.AgreementError, match="band"):
+        agreement.run_figures(tmp_path)
+    (tmp_path / "command.log").write_text("\n".join("%s = %g" % item for item in dict(FIGURES, icp_up_ua=-1).items()))
+    with pytest.raises(agreement.AgreementError, match="icp_up_ua"):
+        agreement.run_figures(tmp_path)
 
 
 def test_oscillator_table_must_rise(tmp_path):

@@ -69,6 +69,11 @@ def run_figures(folder):
     missing = [name for name in NEEDED if name not in found]
     if missing:
         raise AgreementError("%s holds no %s" % (path, ", ".join(missing)))
+    for name in ("vmid_v", "vctrl_load_ff", "icp_up_ua", "icp_dn_ua", "settle_vctrl_v", "divider_delay_ps"):
+        if not found[name] > 0:
+            raise AgreementError("%s: %s = %g is not positive" % (path, name, found[name]))
+    if found["preset_band"] not in range(16):
+        raise AgreementError("%s: preset_band = %g is not a band" % (path, found["preset_band"]))
     return found
 
 
