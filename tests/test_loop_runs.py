@@ -150,3 +150,37 @@ def test_pump_sign_is_read_past_the_filter_drift():
         dense["time"].append(t)
         dense["v(xpll.xcore.cp_out)"].append(value_at(right["time"], right["v(xpll.xcore.cp_out)"], t))
     assert pump_signs(dense, ref, late, 0.0)[1:] == (0, 4)
+
+
+# Starting vctrl from the fitted table
+
+from loop_runs import lock_vctrl  # noqa: E402
+
+
+def test_lock_vctrl_inverts_the_table():
+    table = [(0.45, 2.50e9), (0.75, 2.53e9), (0.825, 2.545e9), (0.90, 2.56e9), (1.2, 2.60e9)]
+    assert lock_vctrl(table, 2.5525e9) == pytest.approx(0.8625)
+    assert lock_vctrl(table, 2.58e9) == pytest.approx(1.05)
+    for v in (0.5, 0.8, 1.1):
+        assert lock_vctrl(table, oscillator_at(table, v)) == pytest.approx(v)
+
+
+def test_lock_vctrl_fails_outside_or_on_a_falling_table():
+    table = [(0.45, 2.50e9), (0.825, 2.545e9), (1.2, 2.60e9)]
+    with pytest.raises(RunError):
+        lock_vctrl(table, 2.61e9)
+    with pytest.raises(RunError):
+        lock_vctrl(table, 2.49e9)
+    with pytest.raises(RunError):
+        lock_vctrl([(0.45, 2.55e9), (0.825, 2.545e9), (1.2, 2.60e9)], 2.58e9)
+
+
+def test_step_baseline_is_the_lock_window():
+    # a tail still falling 200 ps before the lock window must not enter the baseline
+    times = [k * T_REF for k in range(300)]
+    step_at = 200 * T_REF - 1e-9
+    errors = [40e-12 + (200e-12 if t < step_at - 40 * T_REF else 0.0) for t in times]
+    rows = step_response(times, errors, step_at)
+    assert rows[0][1] == pytest.approx(0.0, abs=1e-18)
+    older = step_response(times, errors, step_at, before=1e-6)
+    assert older[0][1] < -100e-12

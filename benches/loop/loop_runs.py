@@ -23,17 +23,20 @@ PHASE_ERROR = 200e-12
 STEP_ERROR = 100e-12
 SETTLE_TIME = 10e-6
 PHASE_STEP = 100e-12
-CHECK_EVERY = 0.5e-6
-FIRST_CHECK = 1.5e-6
+CHECK_EVERY = 0.25e-6
+FIRST_CHECK = 1.0e-6
 ACQUIRE_LIMIT = 8e-6
 RESPONSE_SPAN = 1.5e-6
 RESPONSE_LIMIT = 4e-6
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 6
 FULL_LIMIT_S = 20 * 60
-PROBE_STEPS = 2000
+COUNT_FROM = 5e-9
 PRESET_RELEASE = 20e-9
 FIRST_EDGE_AFTER = 30e-9
 PLACING_STOP = 45e-9
+TRANSISTOR_LIMIT = 1e-6
+P_SETTLED = 2e-9
+DIVIDER_LATENCY = 2
 REF_EDGE = 375e-12
 SIGN_THRESHOLD = 30e-12
 ROOT = Path.cwd()
@@ -91,8 +94,13 @@ def reference(delay):
             "Cpad ref_in 0 1p"]
 
 
-def enable(time_on):
-    return ["Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12),
+def enable(time_on, movable=False):
+    # A pulse source can be moved by alter in a stopped run, where a pwl cannot.
+    if movable:
+        pfd = "Vpfd pfd_en 0 pulse(0 {vdd} %.6g 100p 100p 1 2)" % time_on
+    else:
+        pfd = "Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12)
+    return [pfd,
             "Vped ped_en 0 {vdd}",
             "Vpre preset 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (PRESET_RELEASE, PRESET_RELEASE + 100e-12),
             "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})"]
@@ -147,9 +155,9 @@ def settling_tran(stop):
 LANES = ["ph0", "ph90", "ph180", "ph270"]
 
 
-def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe_steps=None):
+def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe=False, interactive=False):
     lines = [prelude("loop on transistors")]
-    lines += reference(ref_delay) + enable(enable_at)
+    lines += reference(ref_delay) + enable(enable_at, movable=interactive)
     for k, bit in enumerate(bits(band, 4)):
         lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
     lines += ["Vlane lane_en 0 {vdd}",
@@ -174,15 +182,17 @@ def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, p
         ".save v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out) v(xpll.outp) v(xpll.outn)"
         " v(p0) v(p1) v(p2) v(p3) v(ph0) v(ph90)",
     ]
-    commands = []
-    before, after = control_lines(probe_steps) if probe_steps else ([], [])
-    commands += before
-    commands += ["tran 2p %.6g 0 7p" % stop]
-    commands += after
-    if not probe_steps:
-        commands += ["wrdata cycles.dat v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out)"
-                     " v(xpll.outp) v(xpll.outn) v(p0) v(p1) v(p2) v(p3)"]
+    if interactive:
+        return "\n".join(lines + [".end", ""])
+    commands = [transistor_tran(stop)]
+    if probe:
+        commands += control_lines()
+    commands += ["wrdata cycles.dat " + " ".join(TRANSISTOR_VECTORS)]
     return "\n".join(lines) + "\n" + control(commands)
+
+
+def transistor_tran(stop):
+    return "tran 2p %.6g 0 7p" % stop
 
 
 # Measurements on a run's waveforms
@@ -308,7 +318,7 @@ SETTLE_VECTORS = ["v(refclk)", "v(divclk)", "v(vctrl)", "v(xcore.cp_out)", "v(p0
 
 def transistor_checks(columns, vdd, enable_at, offset):
     """Right count and right sign on a transistor run."""
-    div_edges = edges_of(columns, "v(divclk)", vdd, after=15e-9)
+    div_edges = edges_of(columns, "v(divclk)", vdd, after=COUNT_FROM)
     moduli = counted_moduli(columns, div_edges)
     codes = p_codes(columns, div_edges, vdd)
     latency, count_errors = latency_of(moduli, codes)
@@ -325,48 +335,51 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     vdd = float(os.environ["SIGNOFF_VDD"])
     link_logic(folder)
 
-    # probe of the whole transistor deck
-    probe_text = transistor_deck(prelude, control, band, vmid, 0.0, SETTLE_TIME, SETTLE_TIME,
-                                 probe_steps=PROBE_STEPS)
-    probe_log = spice_run.run(folder, "probe", probe_text, 3600, stop_allowed=True, allowed=TRANSISTOR_ALLOWED)
-    projected = projected_seconds(probe_log, SETTLE_TIME, PROBE_STEPS)
-    form = choose_form(projected, FULL_LIMIT_S)
-    emit("projected_full_min", projected / 60)
-    emit("two_run_form", 1 if form == "two_run" else 0)
-    if form == "full":
-        return full_run(folder, prelude, control, band, vmid, vdd, emit)
+    # Every run starts at the vctrl where the fit puts the oscillator on frequency, so the
+    # settling run acquires phase only and skips the slow frequency pull-in from vmid.
+    v_start = lock_vctrl(table, ALPHA * F_REF)
+    emit("start_vctrl_v", v_start)
 
-    # place the first reference edge from a short run of the settling deck
-    place = settling_deck(prelude, control, table, cvctrl, delay, vmid, 0.0, 1.0, 60e-9)
-    spice_run.run(folder, "settle_place", place, 1800, allowed=SHIM_REVERSAL)
-    ref_edges, div_edges = first_edges(folder, "settle.dat", vdd)
-    ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
-    enable_at = t_ref_first - 3e-9
+    # Whole transistor deck in pipe mode, run with the PFD off up to FIRST_EDGE_AFTER. Its rate
+    # there projects the full run. It waits, stopped, through the settling run, then gets its
+    # reference edge and PFD enable from the settled offset.
+    session, reached, probe_text = start_transistors(folder, prelude, control, band, v_start)
+    try:
+        projected = projected_seconds(probe_text, SETTLE_TIME, FIRST_EDGE_AFTER)
+        form = choose_form(projected, FULL_LIMIT_S)
+        emit("projected_full_min", projected / 60)
+        emit("two_run_form", 1 if form == "two_run" else 0)
+        if form == "full":
+            session.close()
+            return full_run(folder, prelude, control, band, v_start, vdd, emit)
 
-    # settling run, stopped once the lock measure is decided
-    settled = settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd)
-    figures, diffs = settled["figures"], settled["diffs"]
-    emit("settle_latency_cycles", settled["latency"])
-    emit("settle_mean_ps", figures["mean_s"] * 1e12)
-    emit("settle_drift_ps", figures["drift_s"] * 1e12)
-    emit("settle_stop_us", settled["stop"] * 1e6)
-    if settled["step_at"] is not None:
-        emit("step_at_us", settled["step_at"] * 1e6)
-    v_settled = settled["vctrl"]
-    emit("settle_vctrl_v", v_settled)
-    raw_offset = sum(diffs[-32:]) / 32
+        # place the first reference edge from a short run of the settling deck
+        place = settling_deck(prelude, control, table, cvctrl, delay, v_start, 0.0, 1.0, 60e-9)
+        spice_run.run(folder, "settle_place", place, 1800, allowed=SHIM_REVERSAL)
+        settle_ref, settle_div = first_edges(folder, "settle.dat", vdd)
+        ref_delay, t_ref_first, _ = place_reference(settle_ref, settle_div, PHASE_ERROR, 0.0)
+        enable_at = t_ref_first - 3e-9
 
-    # ten reference cycles on transistors, started in lock with a phase step
-    placing = transistor_deck(prelude, control, band, v_settled, 0.0, 1.0, PLACING_STOP)
-    place_log = spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
-    ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
-    ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, raw_offset + STEP_ERROR, 0.0)
-    enable_at = t_ref_first - 3e-9
-    stop = t_ref_first + (TRANSISTOR_CYCLES + 0.6) * T_REF
-    text = transistor_deck(prelude, control, band, v_settled, ref_delay, enable_at, stop)
-    cycles_log = spice_run.run(folder, "cycles", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
-    emit("transistor_op_fallback", 1 if used_fallback(place_log) or used_fallback(cycles_log) else 0)
+        # settling run, stopped once the lock measure is decided
+        settled = settling_run(folder, prelude, control, table, cvctrl, delay, v_start, ref_delay, enable_at, vdd)
+        figures, diffs = settled["figures"], settled["diffs"]
+        emit("settle_latency_cycles", settled["latency"])
+        emit("settle_mean_ps", figures["mean_s"] * 1e12)
+        emit("settle_drift_ps", figures["drift_s"] * 1e12)
+        emit("settle_stop_us", settled["stop"] * 1e6)
+        if settled["step_at"] is not None:
+            emit("step_at_us", settled["step_at"] * 1e6)
+        emit("settle_vctrl_v", settled["vctrl"])
+        raw_offset = sum(diffs[-32:]) / 32
+
+        # a few reference cycles on transistors, started in lock with a phase step
+        lead = raw_offset + STEP_ERROR
+        enable_at, target = finish_transistors(session, folder, lead, vdd, reached)
+    finally:
+        session.close()
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
+    cycles_log = (folder / "cycles.log").read_text(errors="replace")
+    emit("transistor_op_fallback", 1 if used_fallback(cycles_log) else 0)
     checks = transistor_checks(columns, vdd, enable_at, raw_offset)
     emit("transistor_cycles", len(checks["diffs"]))
     emit("transistor_latency_cycles", checks["latency"])
@@ -375,8 +388,102 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     emit("transistor_sign_judged", checks["judged"])
     if len(checks["diffs"]) < TRANSISTOR_CYCLES:
         raise RunError("transistor run gave %d reference cycles" % len(checks["diffs"]))
+    emit("transistor_first_lead_ps", checks["diffs"][0] * 1e12)
+    if abs(checks["diffs"][0] - lead) > T_VCO / 4:
+        raise RunError("first transistor edge difference %.0f ps, placed for %.0f ps"
+                       % (checks["diffs"][0] * 1e12, lead * 1e12))
     transistor_ok = checks["count_errors"] == 0 and checks["sign_errors"] == 0 and checks["judged"] >= 3
     return lock_measure.is_locked(figures, transistor_ok)
+
+
+def session_setup(control):
+    """The batch decks' control lines that apply to a session (thread count, transient op, wrdata)."""
+    return [line for line in control([]).splitlines() if line and not line.startswith(".")]
+
+
+def start_transistors(folder, prelude, control, band, vinit):
+    text = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, TRANSISTOR_LIMIT, interactive=True)
+    session = spice_run.Session(folder, "cycles", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
+    try:
+        session.command(*session_setup(control))
+        reached = session.run_to(FIRST_EDGE_AFTER, transistor_tran(TRANSISTOR_LIMIT))
+        probe_text = session.command(*control_lines())
+    except BaseException:
+        session.close()
+        raise
+    return session, reached, probe_text
+
+
+def next_divider_edge(columns, vdd, reached, t_vco_cycles=16):
+    """Last divider edge whose p has been read, and the time of the edge after it.
+
+    The divider takes p DIVIDER_LATENCY edges later, so the cycle after the last edge counts
+    16 plus the code read after the edge before it. The oscillator period comes from its last
+    t_vco_cycles cycles. Returns None while fewer than two edges have their p read.
+    """
+    div_edges = [t for t in edges_of(columns, "v(divclk)", vdd, after=COUNT_FROM) if t + P_SETTLED < reached]
+    if len(div_edges) < DIVIDER_LATENCY:
+        return None
+    codes = p_codes(columns, div_edges, vdd)
+    diff = [a - b for a, b in zip(columns["v(xpll.outp)"], columns["v(xpll.outn)"])]
+    vco_edges = lock_measure.rising_crossings(columns["time"], diff, 0.0)
+    if len(vco_edges) < t_vco_cycles + 1:
+        raise RunError("%d oscillator edges before the reference is placed" % len(vco_edges))
+    period = (vco_edges[-1] - vco_edges[-1 - t_vco_cycles]) / t_vco_cycles
+    modulus = 16 + codes[-DIVIDER_LATENCY]
+    return div_edges[-1], div_edges[-1] + modulus * period
+
+
+def source_delay(ref_edges, target):
+    """Delay of the reference source that puts a receiver output edge at target.
+
+    ref_edges come from the source with no delay, so each lies its receiver delay after a
+    whole reference period.
+    """
+    if not ref_edges:
+        raise RunError("no reference edge before the reference is placed")
+    return target - ref_edges[-1] % T_REF
+
+
+def finish_transistors(session, folder, lead, vdd, reached):
+    """Place the reference edge lead ahead of the next divider edge, enable the PFD 3 ns before
+    it, and run TRANSISTOR_CYCLES reference cycles."""
+    tran = transistor_tran(TRANSISTOR_LIMIT)
+    vectors = "wrdata cycles.dat " + " ".join(TRANSISTOR_VECTORS)
+    for _ in range(4):
+        session.command(vectors)
+        columns = spice_run.read_columns(Path(folder) / "cycles.dat", TRANSISTOR_VECTORS)
+        found = next_divider_edge(columns, vdd, reached)
+        if found is not None:
+            target = found[1] - lead
+            # the sources are moved while the run stands still, so the enable must lie ahead
+            if target - 3e-9 > reached + 0.5e-9:
+                break
+            wait = found[1] + P_SETTLED + 0.2e-9
+        else:
+            wait = reached + T_REF
+        reached = session.run_to(wait, tran)
+    else:
+        raise RunError("no divider edge to place the reference at by %.4g s" % reached)
+    enable_at = target - 3e-9
+    ref_edges = edges_of(columns, "v(refclk)", vdd)
+    pulse = [0, vdd, source_delay(ref_edges, target), REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
+    session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse),
+                    "alter @Vpfd[pulse] = [ 0 %.4f %.6e 1e-10 1e-10 1 2 ]" % (vdd, enable_at))
+    session.run_to(target + (TRANSISTOR_CYCLES + 0.6) * T_REF, tran)
+    session.command(vectors)
+    return enable_at, target
+
+
+def lock_vctrl(table, frequency):
+    """vctrl at which the fitted table, read as oscillator_at reads it, gives frequency."""
+    for (v0, f0), (v1, f1) in zip(table, table[1:]):
+        if not (v1 > v0 and f1 > f0):
+            raise RunError("oscillator table does not rise between %.4f and %.4f V" % (v0, v1))
+    for (v0, f0), (v1, f1) in zip(table, table[1:]):
+        if f0 <= frequency <= f1:
+            return v0 + (frequency - f0) * (v1 - v0) / (f1 - f0)
+    raise RunError("%.6g Hz lies outside the fitted table (%.6g to %.6g Hz)" % (frequency, table[0][1], table[-1][1]))
 
 
 def settle_figures(columns, table, enable_at, vdd):
@@ -449,8 +556,8 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
     return result
 
 
-def step_response(div_used, corrected, step_at, before=1e-6):
-    """Edge error after the phase step, less its mean over the microsecond before it."""
+def step_response(div_used, corrected, step_at, before=lock_measure.WINDOW * T_REF):
+    """Edge error after the phase step, less its mean over the lock window before it."""
     baseline = [c for t, c in zip(div_used, corrected) if step_at - before <= t < step_at]
     if len(baseline) < 16:
         raise RunError("%d cycles before the phase step to take its baseline from" % len(baseline))
@@ -466,13 +573,13 @@ def write_step_response(path, result, step_at):
             handle.write("%.6e %.6e\n" % (t, e))
 
 
-def full_run(folder, prelude, control, band, vmid, vdd, emit):
-    placing = transistor_deck(prelude, control, band, vmid, 0.0, 1.0, PLACING_STOP)
+def full_run(folder, prelude, control, band, vinit, vdd, emit):
+    placing = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, PLACING_STOP)
     spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
     ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
-    text = transistor_deck(prelude, control, band, vmid, ref_delay, enable_at, SETTLE_TIME)
+    text = transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, SETTLE_TIME)
     spice_run.run(folder, "full", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     checks = transistor_checks(columns, vdd, enable_at, 0.0)

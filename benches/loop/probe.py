@@ -1,35 +1,31 @@
-"""Run-time probe: a fixed count of time steps of the whole transistor deck projects the full run."""
+"""Run-time probe: the analysis time of a short run of the whole transistor deck projects the full run."""
 
 import re
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 REACHED = re.compile(r"^\s*probe_reached\s*=\s*([0-9.eE+-]+)\s*$", re.M)
-POINTS = re.compile(r"^\s*probe_points\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 
 
 class ProbeError(Exception):
     pass
 
 
-def control_lines(steps):
-    """Lines for the probe deck's .control section, before and after its tran."""
-    return (["stop after %d" % steps],
-            ["let probe_points = length(time)", "print probe_points",
-             "let probe_reached = time[length(time)-1]", "print probe_reached", "rusage time"])
+def control_lines():
+    """Lines for the probe deck's .control section, after its tran."""
+    return ["let probe_reached = time[length(time)-1]", "print probe_reached", "rusage time"]
 
 
-def projected_seconds(log_text, span, steps):
-    """Analysis seconds the whole span would take at the probe's rate of simulated time."""
+def projected_seconds(log_text, span, stop):
+    """Analysis seconds the whole span would take at the rate of a run that went to stop."""
     analysis = ANALYSIS.findall(log_text)
     reached = REACHED.findall(log_text)
-    points = POINTS.findall(log_text)
-    if not analysis or not reached or not points:
-        raise ProbeError("probe log lacks its analysis time, reached time or point count")
-    seconds, end, count = float(analysis[-1]), float(reached[-1]), float(points[-1])
-    if count < 0.9 * steps:
-        raise ProbeError("probe stopped after %d of %d steps" % (count, steps))
-    if not (end > 0 and seconds > 0):
-        raise ProbeError("probe reached %g s of simulated time in %g s" % (end, seconds))
+    if not analysis or not reached:
+        raise ProbeError("probe log lacks its analysis time or reached time")
+    seconds, end = float(analysis[-1]), float(reached[-1])
+    if not (stop > 0 and end >= stop * (1 - 1e-6)):
+        raise ProbeError("probe reached %g s of its %g s" % (end, stop))
+    if not seconds > 0:
+        raise ProbeError("probe took %g s" % seconds)
     return seconds * span / end
 
 
