@@ -184,3 +184,59 @@ def test_step_baseline_is_the_lock_window():
     assert rows[0][1] == pytest.approx(0.0, abs=1e-18)
     older = step_response(times, errors, step_at, before=1e-6)
     assert older[0][1] < -100e-12
+
+
+# Reference placed in a running transistor session
+
+from loop_runs import next_divider_edge, source_delay  # noqa: E402
+
+
+def divider_columns(moduli, codes, frequency=2.56e9, vdd=1.8, stop=None):
+    """Oscillator at frequency, divider edges after the given counts, p set 1 ns after each edge."""
+    edges = [6e-9]
+    for n in moduli:
+        edges.append(edges[-1] + n / frequency)
+    stop = stop or edges[-1] + 3e-9
+    dt = 10e-12
+    columns = {name: [] for name in ("time", "v(xpll.outp)", "v(xpll.outn)", "v(divclk)",
+                                     "v(p0)", "v(p1)", "v(p2)", "v(p3)")}
+    for k in range(int(stop / dt)):
+        t = k * dt
+        phase = math.sin(2 * math.pi * frequency * t)
+        columns["time"].append(t)
+        columns["v(xpll.outp)"].append(0.9 + 0.4 * phase)
+        columns["v(xpll.outn)"].append(0.9 - 0.4 * phase)
+        high = any(e <= t < e + 2e-9 for e in edges)
+        columns["v(divclk)"].append(vdd if high else 0.0)
+        passed = [i for i, e in enumerate(edges) if e + 1e-9 <= t]
+        code = codes[passed[-1]] if passed else 0
+        for bit in range(4):
+            columns["v(p%d)" % bit].append(vdd if (code >> bit) & 1 else 0.0)
+    return columns, edges
+
+
+def test_next_edge_counts_the_code_two_edges_back():
+    # the cycle after edge k counts 16 plus the code read after edge k - 1, so the last two
+    # codes are unequal in both orders here
+    for codes, expected in (([10, 9, 10, 9, 11, 8], 27), ([10, 9, 10, 11, 8, 11], 24)):
+        columns, edges = divider_columns([25, 26, 25, 26, 25], codes)
+        last, predicted = next_divider_edge(columns, 1.8, columns["time"][-1])
+        assert last == pytest.approx(edges[-1], abs=10e-12)
+        assert predicted - last == pytest.approx(expected / 2.56e9, rel=1e-6)
+
+
+def test_next_edge_waits_for_the_code_to_settle():
+    columns, edges = divider_columns([25, 26, 25], [9, 10, 9, 10])
+    # the last edge's p is not read yet 1 ns after it, so the edge before is the last one
+    last, _ = next_divider_edge(columns, 1.8, edges[-1] + 1e-9)
+    assert last == pytest.approx(edges[-2], abs=10e-12)
+    assert next_divider_edge(columns, 1.8, edges[1] + 1e-9) is None
+
+
+def test_source_delay_lands_the_edge_on_its_target():
+    receiver = 0.45e-9
+    ref = [receiver + k * T_REF for k in range(4)]
+    delay = source_delay(ref, 38.5e-9)
+    assert delay + receiver == pytest.approx(38.5e-9)
+    with pytest.raises(RunError):
+        source_delay([], 38.5e-9)
