@@ -79,10 +79,17 @@ jitter budget at tt reads 1.00 ps from the MASH, 0.66 ps from the PFD and pump, 
 filter resistors, 0.21 ps from the dividers, 0.17 ps from the oscillator and 0.02 ps from the
 reference receiver (estimates, model bench at tt).
 
-![Preset band](doc/tuning_tt.png) ![Settling run](doc/lock_transient_tt.png)
+![Oscillator bands](doc/tuning_tt.png) ![Phase noise by source](doc/phase_noise_tt.png)
+![Lock transient](doc/lock_transient_tt.png)
 
-The two plots come from `make plots` on a loop bench run folder (by default the last sign-off
-run's tt loop); the committed ones are from a loop bench run at tt with R1 at 6.0 kohm.
+The plots come from `make plots` on the last sign-off run's model and loop bench folders at tt
+(MODEL_RUN and LOOP_RUN name others). The tuning plot shows the 16 bands that the model bench
+measures and the loop bench's fit of its preset band. The phase noise plot is the jitter budget's
+estimate by source at the lock point with the largest jitter (band 6 at tt), at the oscillator
+(the lane clocks are 6 dB lower). The lock plot runs the model's cold_start scenario with that
+run's parameters beside the transistor settling run's vctrl, both as means over each reference
+cycle. The model closes the loop with whatever phase error the search leaves, so its vctrl first
+falls to about 0.46 V, while the settling run starts with a placed phase error and swings less.
 
 ## Layout of the repository
 
@@ -115,6 +122,6 @@ The tests (unit tests of the measurements, the logic's tests) run with:
 
 CI (`.ci/run`) installs the same packages, runs `make test`, then `signoff run` on every
 configuration in signoff/, and prints its longest checks, signoff/pending and its wall time.
-`make plots` remakes the committed plots from a loop bench run folder.
+`make plots` remakes the committed plots from the model and loop bench run folders.
 
 One bench at one corner while designing: `make bench BENCH=vco CORNER=slow`.
