@@ -77,6 +77,11 @@ Cl270_3 l270_3 0 150f
 
 .control
 set num_threads=1
+
+* Save only what the edge pass reads. With every node saved, the run took
+* nearly three times the CPU for the same figures.
+save v(vquad) v(vconv) v(vgate) v(vbuf) i(vquad) i(vconv) i(vgate) i(vbuf)
+save v(l0_0) v(l90_0) v(l180_0) v(l270_0)
 tran 1.9p 32n 0 1.9p
 
 * one pass over the settled stretch from 20 ns
