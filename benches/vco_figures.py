@@ -17,6 +17,9 @@ BAND_ERROR_PCT = 0.7
 DIVIDED_RATIO_ERROR = 0.002
 DIVIDED_SWING_V = 0.2
 COLUMNS = ["vd", "vdiv", "vqi", "vqq", "vc", "iosc"]
+# Blocks of 8 cycles let the runs stop at 13 ns. Against 16-cycle blocks on the same 20 ns
+# runs every figure moved by less than the two block lengths differ from each other.
+CYCLES = 8
 
 
 class FigureError(Exception):
@@ -56,7 +59,7 @@ def measure_run(path):
     columns = read_run(path)
     times = columns["time"]
     try:
-        found = osc_measure.settled(times, columns["vd"])
+        found = osc_measure.settled(times, columns["vd"], CYCLES)
     except osc_measure.OscMeasureError as error:
         raise FigureError("%s: %s" % (path.name, error))
     start, stop = found["start"], found["stop"]

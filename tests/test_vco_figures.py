@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import vco_figures  # noqa: E402
 from vco_figures import FigureError, figures  # noqa: E402
 
-STEP = 16e-12
+STEP = 8e-12
 START, STOP = 18e-9, 36e-9
 GAIN = 150e6
 
@@ -103,3 +103,35 @@ def test_bands_out_of_order_fail(tmp_path):
     write_run(tmp_path / "osc_b9_v0.825.dat", band_frequency(7, 0.825), 1.0, 0.825)
     with pytest.raises(FigureError):
         figures(tmp_path)
+
+
+def write_short_run(path, first, second, cycles):
+    """cycles at first, then cycles at second, with one edge to spare."""
+    lines = ["time vd vdiv vqi vqq vc iosc"]
+    t, phase, k = 0.0, 0.0, 0
+    span = (cycles + 1) / first + cycles / second + 0.1 / second
+    while t <= span:
+        frequency = first if t < (cycles + 1) / first else second
+        vd = math.sin(phase)
+        half = math.sin(phase / 2)
+        lines.append("%.6e %.6e %.6e %.6e %.6e 0.825 -2.8e-3" % (t, vd, half, half, math.cos(phase / 2)))
+        phase += 2 * math.pi * frequency * STEP
+        k += 1
+        t = k * STEP
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_eight_cycle_blocks_are_enough(tmp_path):
+    path = tmp_path / "run.dat"
+    write_short_run(path, 2.5e9, 2.5e9, vco_figures.CYCLES)
+    found = vco_figures.measure_run(path)
+    assert vco_figures.CYCLES == 8
+    assert found["frequency"] == pytest.approx(2.5e9, rel=1e-4)
+    assert found["stop"] - found["start"] == pytest.approx(8 / 2.5e9, rel=1e-3)
+
+
+def test_block_that_moved_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    write_short_run(path, 2.5e9, 2.5e9 * 1.002, vco_figures.CYCLES)
+    with pytest.raises(FigureError, match="not settled"):
+        vco_figures.measure_run(path)
