@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
 
-* oscillator for its gain, band 7, with the first divider cell and the quadrature
+* oscillator for its gain, band 7, with the first two divider cells and the quadrature
 * divider as load
 * Its supply is up only in the two gain runs, so the other runs carry it idle.
 .param osc=0 vkv=0.75
@@ -19,16 +19,20 @@ rb1 bandhi b1 1k
 rb2 bandhi b2 1k
 rb3 0 b3 1k
 xosc vdd_osc 0 vctrl_osc b0 b1 b2 b3 ib_vco outp outn vco
-xkdiv vdd_osc 0 ib_cml outp outn 0 0 kdivp kdivn kdivmod div23_cml
+xkdiv vdd_osc 0 ib_cml outp outn kdivmod2 0 kdivp kdivn kdivmod div23_cml
+xkdiv2 vdd_osc 0 ib_cml kdivp kdivn 0 0 kdiv2p kdiv2n kdivmod2 div23_cml_second
 xkquad vdd_osc 0 ib_cml outp outn kip kin kqp kqn quad_div
-cwkdivp kdivp 0 10f
-cwkdivn kdivn 0 10f
-cwkdivmod kdivmod 0 5f
+cwkdivmod kdivmod 0 2f
+cwkdiv2p kdiv2p 0 10f
+cwkdiv2n kdiv2n 0 10f
 cwkip kip 0 20f
 cwkin kin 0 20f
 cwkqp kqp 0 20f
 cwkqn kqn 0 20f
 ikick 0 outp pulse(0 {osc*100u} 0.2n 50p 50p 0.3n 1)
+* start state of the gain runs from a settling run, zero while the oscillator is idle
+.param cmic=0 kick=0 vgic=0 gpic=0 gnic=0
+.ic v(outp)={cmic+kick} v(outn)={cmic-kick} v(xosc.vgate)={vgic} v(xosc.gp)={gpic} v(xosc.gn)={gnic}
 
 * reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
@@ -66,8 +70,11 @@ vmeas pout vpump 0
 rhold vpump hold {rhold}
 vhold hold 0 {vhold}
 xfilt 0 vpump vctrl filter
-* estimate of the oscillator's varactor and wiring load on vctrl
-cvco vctrl 0 0.8p
+* The oscillator's load on vctrl as the loop bench measures it at tt with the oscillator
+* running (692 fF, and 643 and 791 fF at slow and fast). The filter is set for this value.
+* The oscillator here is a separate one, idle while the pump runs, because its second
+* harmonic on vctrl would swamp the microvolt ripple that the spur is read from.
+cvco vctrl 0 0.69p
 
 * static halves, one pump on its own bias cell
 * The four halves share one ib_cp, as in the loop, so half_mismatch_pct is the
@@ -95,22 +102,22 @@ option method=trap
 * static half currents over the control window
 alterparam s1 = 1
 reset
-dc vdc 0.45 1.2 0.015
+dc vdc 0.45 1.2 0.075
 let ip1 = i(vhs)
 alterparam s1 = 0
 alterparam s2 = 1
 reset
-dc vdc 0.45 1.2 0.015
+dc vdc 0.45 1.2 0.075
 let ip2 = i(vhs)
 alterparam s2 = 0
 alterparam s3 = 1
 reset
-dc vdc 0.45 1.2 0.015
+dc vdc 0.45 1.2 0.075
 let in1 = -i(vhs)
 alterparam s3 = 0
 alterparam s4 = 1
 reset
-dc vdc 0.45 1.2 0.015
+dc vdc 0.45 1.2 0.075
 let in2 = -i(vhs)
 let ip1 = dc1.ip1
 let ip2 = dc2.ip2
@@ -152,16 +159,18 @@ foreach v 0.45 0.825 1.2
   alterparam vhold = $v
   alterparam skew = 0
   reset
-  tran 2p 42n 0 20p
+  tran 2p 32n 0 20p
 
-  * charge of the cycle from 31 to 41 ns, by the trapezoid rule on the simulator's own steps
+  * charge of the cycle from 21 to 31 ns, by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules wherever two or three steps are equal, and across
-  * the pump's steep edges that misplaces up to 1 fC. The window's ends are quiet.
+  * the pump's steep edges that misplaces up to 1 fC. The window's ends are quiet. At tt the
+  * third cycle's charge is within 0.005 fC of the fourth's (under 0.1 ps of skew), so the
+  * runs stop after the third.
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
   let q0 = mean(seg)*length(seg)
 
   let pin0 = 1e30
@@ -170,7 +179,7 @@ foreach v 0.45 0.825 1.2
   let tup = 1e30
   let tdp = 1e30
   let vhalf = v(vdd)[0]/2
-  meas tran pin0 trig v(ref) val=vhalf rise=4 targ v(div) val=vhalf rise=4
+  meas tran pin0 trig v(ref) val=vhalf rise=3 targ v(div) val=vhalf rise=3
   meas tran tu trig v(up) val=vhalf rise=3 targ v(up) val=vhalf fall=3
   meas tran tdn trig v(dn) val=vhalf rise=3 targ v(dn) val=vhalf fall=3
   meas tran tup trig v(upp) val=vhalf rise=3 targ v(upp) val=vhalf fall=3
@@ -190,12 +199,12 @@ foreach v 0.45 0.825 1.2
 
   alterparam skew = 50p
   reset
-  tran 2p 42n 0 20p
+  tran 2p 32n 0 20p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
   let q1 = mean(seg)*length(seg)
   let tline = -5e-11*$q0/(q1-$q0) + $pin0
   echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
@@ -213,12 +222,12 @@ foreach v 0.45 0.825 1.2
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 42n 0 20p
+  tran 2p 32n 0 20p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 31n)*(tr le 41n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
   let qn = mean(seg)*length(seg)
   set qn = "$&qn"
   let across = ($qa)*($qb) lt 0
@@ -258,23 +267,58 @@ foreach v 0.45 0.825 1.2
 end
 
 * oscillator gain at band 7 from two settled points around vmid
-* The method follows the vco bench: 1 kohm to vctrl, 19 ns to settle, then 16 cycles timed
-* against the mean of the measured vctrl, and the 16 cycles before must agree within 1e-3.
+* The method follows the vco bench: 1 kohm to vctrl, and 16 cycles timed against the mean
+* of the measured vctrl after the 16 cycles before have agreed within 1e-3. Both points
+* start from the tank and gate bias state that a 40 ns run at vmid ends with, because from
+* the operating point the varactor gate bias takes over 30 ns to settle at ss and -40 C.
+* Blocks of 8 cycles, as in the vco bench, read Kvco 2% higher at ss and -40 C, where the
+* gate bias is still moving 4 ns after the start.
 alterparam rhold = 1m
 alterparam pre = 0
 alterparam osc = 1
+alterparam vkv = 0.825
+reset
+op
+let cms = (v(outp) + v(outn))/2
+let vgs = v(xosc.vgate)
+let gps = v(xosc.gp)
+let gns = v(xosc.gn)
+alterparam cmic = $&cms
+alterparam kick = 0.1
+alterparam vgic = $&vgs
+alterparam gpic = $&gps
+alterparam gnic = $&gns
+reset
+tran 8p 40n 26n 8p
+let cm = (v(outp) + v(outn))/2
+let vd = v(outp) - v(outn)
+let cms = 1e30
+let vgs = 1e30
+let gps = 1e30
+let gns = 1e30
+meas tran cms avg cm from=28n to=40n
+meas tran vgs avg v(xosc.vgate) from=28n to=40n
+meas tran gps avg v(xosc.gp) from=28n to=40n
+meas tran gns avg v(xosc.gn) from=28n to=40n
+if cms > 1e29
+  set bad = 1
+end
+alterparam cmic = $&cms
+alterparam vgic = $&vgs
+alterparam gpic = $&gps
+alterparam gnic = $&gns
 set fkv = 0
 set vkvm = 0
 foreach vk 0.75 0.90
   alterparam vkv = $vk
   reset
-  tran 8p 36n 0 8p
+  tran 8p 20n 0 8p
   let vd = v(outp) - v(outn)
   let per_a = 1e30
   let per_b = 1e30
   let t_b = 1e30
-  meas tran per_a trig vd val=0 td=19n rise=1 targ vd val=0 td=19n rise=17
-  meas tran t_b when vd=0 td=19n rise=17
+  meas tran per_a trig vd val=0 td=4n rise=1 targ vd val=0 td=4n rise=17
+  meas tran t_b when vd=0 td=4n rise=17
   meas tran per_b trig vd val=0 td=t_b rise=1 targ vd val=0 td=t_b rise=17
   let vkm = 0
   let t_c = t_b + per_b
@@ -299,16 +343,22 @@ if kvco le 0
 end
 set kvco = "$&kvco"
 alterparam osc = 0
+alterparam cmic = 0
+alterparam kick = 0
+alterparam vgic = 0
+alterparam gpic = 0
+alterparam gnic = 0
 
 * locked ripple on the filter, preset to vmid, at the zero-charge skew
+* The first harmonic read over 30 to 70 ns is within 4% (0.3 dB) of the one over 40 to 100 ns.
 alterparam rhold = 1g
 alterparam pre = 1
 alterparam skew = $tzero_mid
 reset
-tran 5p 100n 0 20p
+tran 5p 70n 0 20p
 linearize v(vctrl)
-let tw = time[8000,19999]
-let yw = v(vctrl)[8000,19999]
+let tw = time[6000,13999]
+let yw = v(vctrl)[6000,13999]
 let tm = mean(tw)
 let ym = mean(yw)
 let slope = mean((tw-tm)*(yw-ym))/mean((tw-tm)*(tw-tm))
