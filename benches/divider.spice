@@ -109,10 +109,21 @@ let supply_current_ma = 0
 while pass < nfreq
   let f = fsweep[pass]
   let tin = 1/f
-  let tstep = tin/50
   let tstop = 660*tin
+
+  * time step
+  * Only the 2.625 GHz pass measures delays. The other two only count, and at 25
+  * steps a cycle their output edges land within 3 ps (at tt) of those at 50 steps, where
+  * the count allows a quarter of a cycle.
+  let tstep = tin/25
+  if pass = 1
+    let tstep = tin/50
+  end
+
   alterparam fin = $&f
   reset
+  save v(vddd) i(vddd) v(out) v(inp) v(inn) v(xdiv.clk3)
+  save v(xdiv.q1p) v(xdiv.q1n) v(xdiv.q2p) v(xdiv.q2n)
   tran $&tstep $&tstop 0 $&tstep
   let vhalf = 0.5*v(vddd)[0]
   let dq1 = v(xdiv.q1p) - v(xdiv.q1n)
