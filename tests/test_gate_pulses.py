@@ -166,3 +166,19 @@ def test_missing_lane_column_fails(tmp_path, capsys):
     code, out = run(tmp_path, capsys)
     assert code != 0
     assert 'min_pulse_ratio' not in out.out
+
+
+def smooth_pulse(time, start, width, edge=40e-12):
+    """A pulse with raised-cosine edges, closer to a lane edge than a straight ramp."""
+    def ease(x):
+        return 0.5 - 0.5 * np.cos(np.pi * np.clip(x, 0, 1))
+    return SUPPLY * np.minimum(ease((time - start + edge / 2) / edge), ease((start + width + edge / 2 - time) / edge))
+
+
+@pytest.mark.parametrize('offset', np.linspace(0, 8e-12, 9))
+def test_width_holds_at_the_bench_time_step(offset):
+    # the gate bench steps at 8 ps at most, from any phase of the edge
+    time = np.arange(0, 5e-9, 8e-12) + offset
+    pulses = gate_pulses.pulse_widths(time, smooth_pulse(time, 1e-9, 0.49 * PERIOD), SUPPLY)
+    assert [sign for _, _, sign in pulses] == [1]
+    assert pulses[0][1] / PERIOD == pytest.approx(0.49, abs=2e-4)
