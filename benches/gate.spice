@@ -103,14 +103,12 @@ set wr_vecnames
 * one run at each end of the oscillator range
 * The four loads of a buffer are identical, so one of them stands for all, and
 * benches/gate_pulses.py reads the two files and prints min_pulse_ratio.
-* Each run steps at most a fiftieth of the oscillator period. Against 5 ps steps
-* this moved the pulse widths at tt by under 0.0002 of the lane period, and an
-* enable edge that lands on the latch's sampling instant can then pass one whole
-* pulse more or less.
+* Keep 5 ps steps. At a fiftieth of the oscillator period the 2.5 GHz run
+* stopped at -40 C and 1.8 V with a time step too small in the bias cell's pnp.
 alterparam fosc=2.625g
 reset
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
-tran 7.6p 230n 0 7.6p
+tran 5p 230n 0 5p
 let lane_period = 0*time + 2/2.625e9
 wrdata gate_lanes_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
 destroy all
@@ -118,7 +116,7 @@ destroy all
 alterparam fosc=2.5g
 reset
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
-tran 8p 230n 0 8p
+tran 5p 230n 0 5p
 let lane_period = 0*time + 2/2.5e9
 wrdata gate_lanes_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
 .endc
