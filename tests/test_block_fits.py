@@ -47,8 +47,43 @@ def test_divider_delays_known_counts_and_delay():
     div = square(times, edges, 2e-9)
     delays, found, _ = block_fits.divider_delays(times, vco, div, 1.8, [25, 23, 24, 26], 0.0)
     assert found == counts[1:]
-    for m in (23, 24, 25, 26):
-        assert delays[m] == pytest.approx(30e-12, abs=2e-12)
+    assert len(delays) == 4
+    for delay in delays:
+        assert delay == pytest.approx(30e-12, abs=2e-12)
+
+
+def divider_run(counts, delays, period=400e-12):
+    times = [k * 5e-12 for k in range(int((sum(counts) + 4) * period / 5e-12))]
+    vco = [math.sin(2 * math.pi * t / period) for t in times]
+    edges, cycle = [], 2
+    for m, delay in zip(counts, delays):
+        cycle += m
+        edges.append(cycle * period + delay)
+    return times, vco, square(times, edges, 2e-9)
+
+
+def test_divider_delays_follow_the_sequence_with_a_repeat():
+    # 25 opens and closes the sequence with different delays, and each run's last period counts
+    counts = [25, 25, 23, 23, 24, 24, 25, 25]
+    times, vco, div = divider_run(counts, [30e-12, 31e-12, 20e-12, 22e-12, 40e-12, 44e-12, 60e-12, 50e-12])
+    delays, _, _ = block_fits.divider_delays(times, vco, div, 1.8, [25, 23, 24, 25], 0.0)
+    assert [d * 1e12 for d in delays] == pytest.approx([31, 22, 44, 50], abs=1.5)
+
+
+def test_divider_delays_pass_over_a_straddling_period():
+    # a period that counts 31 between the runs of 25 and 23 is not part of the sequence
+    counts = [25, 25, 31, 23, 23, 24, 24]
+    times, vco, div = divider_run(counts, [30e-12, 30e-12, 90e-12, 25e-12, 26e-12, 35e-12, 36e-12])
+    delays, found, _ = block_fits.divider_delays(times, vco, div, 1.8, [25, 23, 24], 0.0)
+    assert 31 in found
+    assert [d * 1e12 for d in delays] == pytest.approx([30, 26, 36], abs=1.5)
+
+
+def test_divider_delays_out_of_order_fails():
+    counts = [25, 25, 23, 23, 24, 24]
+    times, vco, div = divider_run(counts, [30e-12] * 6)
+    with pytest.raises(block_fits.FitError):
+        block_fits.divider_delays(times, vco, div, 1.8, [25, 24, 23], 0.0)
 
 
 def test_divider_delays_missing_modulus_fails():

@@ -70,40 +70,48 @@ def interpolate(xs, ys, x):
 
 # Divider
 
-def divider_delays(times, vco_diff, div_out, vdd, moduli, settle):
-    """Delay of the divider output edge after the last oscillator rising edge, per modulus.
+def divider_delays(times, vco_diff, div_out, vdd, sequence, settle):
+    """Delay of the divider output edge after the last oscillator rising edge, for each modulus
+    of the sequence in turn.
 
-    Each output period is named by its count of oscillator edges; the last period of each
-    count in the run gives that modulus's delay. The delays are brought within half an
-    oscillator period of the first modulus's, so that whole cycles inside the chain stay in
-    the count and the delays do not jump across an oscillator edge.
+    Each output period is named by its count of oscillator edges, and each run of equal counts
+    gives the delay of its last period. Runs are matched to the sequence in order, and a run
+    that does not count the next modulus (a period that straddles a change) is passed over. The
+    delays are brought within half an oscillator period of the first one, so that whole cycles
+    inside the chain stay in the count and the delays do not jump across an oscillator edge.
     """
     vco_edges = crossings(times, vco_diff, 0.0)
     div_edges = [t for t in crossings(times, div_out, vdd / 2) if t > settle]
     if len(vco_edges) < 100 or len(div_edges) < 3:
         raise FitError("divider run gave %d oscillator and %d divider edges" % (len(vco_edges), len(div_edges)))
     period = (vco_edges[-1] - vco_edges[0]) / (len(vco_edges) - 1)
-    found = {}
     counts = []
+    runs = []
     j = 0
     for first, second in zip(div_edges, div_edges[1:]):
         count = sum(1 for t in vco_edges if first < t <= second)
         counts.append(count)
         while j + 1 < len(vco_edges) and vco_edges[j + 1] < second:
             j += 1
-        found[count] = second - vco_edges[j]
-    missing = [m for m in moduli if m not in found]
-    if missing:
-        raise FitError("no divider period counted %s; counts were %s" % (missing, counts))
-    anchor = found[moduli[0]]
-    delays = {}
-    for m in moduli:
-        value = found[m]
-        while value - anchor > period / 2:
+        if runs and runs[-1][0] == count:
+            runs[-1] = (count, second - vco_edges[j])
+        else:
+            runs.append((count, second - vco_edges[j]))
+
+    found = []
+    for count, delay in runs:
+        if len(found) < len(sequence) and count == sequence[len(found)]:
+            found.append(delay)
+    if len(found) < len(sequence):
+        raise FitError("no divider period counted %s in turn; counts were %s" % (list(sequence[len(found):]), counts))
+
+    delays = []
+    for value in found:
+        while value - found[0] > period / 2:
             value -= period
-        while anchor - value > period / 2:
+        while found[0] - value > period / 2:
             value += period
-        delays[m] = value
+        delays.append(value)
     return delays, counts, period
 
 

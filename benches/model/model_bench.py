@@ -10,7 +10,7 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -35,8 +35,8 @@ PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
 ERROR_POINTS_PS = [-1000, -600, -400, -300, -200, -150, -100, -60, -30, 0, 30, 60, 100, 150, 200, 300, 400, 600, 1000]
 ERROR_WARM_CYCLES = 2
 ERROR_FIRST_EDGE = 2e-9
-# two sequences in two decks, each starting from 25, so the two can be lined up
-MODULUS_GROUPS = [(25, 23, 24, 26), (25, 27, 28, 29)]
+# every modulus in one run
+MODULUS_SEQUENCE = (25, 23, 24, 26, 27, 28, 29)
 DIVIDER_SETTLE = 6e-9
 DIVIDER_HOLD_PERIODS = 2.5
 KICKS = 24
@@ -94,35 +94,58 @@ def fill(template, params, stop=None):
     return text
 
 
+def run_deck(folder, template, text):
+    """One deck in a worker process, so the worker's child time is this deck's alone."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    log = spice_run.run(folder, template, text, DECK_TIMEOUT_S)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return log, cpu, time.time() - started
+
+
+class Deck:
+    def __init__(self, runner, name, folder, future):
+        self.runner = runner
+        self.name = name
+        self.folder = folder
+        self.future = future
+
+    def result(self):
+        try:
+            log, cpu, wall = self.future.result()
+        except Exception:
+            # the queued decks are dropped, so the bench stops soon
+            self.runner.stop()
+            raise
+        self.runner.cpu[self.name] = cpu
+        self.runner.wall[self.name] = wall
+        return self.folder, log
+
+
 class Runner:
     def __init__(self, folder):
         self.folder = folder
-        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
-        self.seconds = {}
-        self.failed = None
+        self.pool = ProcessPoolExecutor(max_workers=WORKERS)
+        self.cpu = {}
+        self.wall = {}
 
     def submit(self, name, template, params, stop=None):
         text = fill(template, params, stop)
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        return Deck(self, name, folder, self.pool.submit(run_deck, folder, template, text))
 
-        def job():
-            # after a failure the queued decks are dropped, so the bench stops soon
-            if self.failed:
-                raise spice_run.SpiceError("%s skipped after %s failed" % (name, self.failed))
-            started = time.time()
-            try:
-                log = spice_run.run(folder, template, text, DECK_TIMEOUT_S)
-            except Exception:
-                self.failed = name
-                raise
-            self.seconds[name] = time.time() - started
-            return folder, log
-        return self.pool.submit(job)
+    def stop(self):
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
+    def close(self):
+        self.pool.shutdown(wait=True)
 
     def report(self):
-        for name in sorted(self.seconds, key=self.seconds.get, reverse=True)[:6]:
-            print("# deck %s took %.0f s" % (name, self.seconds[name]))
+        for name in sorted(self.cpu, key=self.cpu.get, reverse=True):
+            print("# deck %s: %.1f s of CPU, %.0f s wall" % (name, self.cpu[name], self.wall[name]))
+        print("# decks: %.1f s of CPU in all" % sum(self.cpu.values()))
 
 
 # Oscillator
@@ -246,12 +269,11 @@ def main():
     table = {7: band_frequencies(band7_folder)}
     t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
 
-    dividers = []
-    for number, group in enumerate(MODULUS_GROUPS):
-        settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9)}
-        settings.update({"m%d" % (k + 1): m for k, m in enumerate(group)})
-        stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(group) * t_vco
-        dividers.append(runner.submit("divider_%d" % number, "divider_delay", settings, stop))
+    settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9),
+                "hold": DIVIDER_HOLD_PERIODS}
+    settings.update({"m%d" % (k + 1): m for k, m in enumerate(MODULUS_SEQUENCE)})
+    stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE) * t_vco
+    divider = runner.submit("divider", "divider_delay", settings, stop)
     kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
     kicks = runner.submit("kicks", "vco_kicks", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
                                                 "tset": "%gn" % (KICK_SETTLE * 1e9),
@@ -335,18 +357,11 @@ def main():
     vctrl_load = LOAD_CHARGE / step
 
     # divider
-    delays = {}
-    for job, group in zip(dividers, MODULUS_GROUPS):
-        divider_folder, _ = job.result()
-        columns = block_fits.read_table(divider_folder / "divider_delay.dat")
-        found, _, period = block_fits.divider_delays(columns["_scale"], columns["vd"], columns["v(divclk)"], vdd,
-                                                     list(group), DIVIDER_SETTLE)
-        if delays:
-            shift = round((delays[group[0]] - found[group[0]]) / period) * period
-            emit("div_delay_repeat_ps", abs(found[group[0]] + shift - delays[group[0]]) * 1e12)
-            found = {m: value + shift for m, value in found.items() if m != group[0]}
-        delays.update(found)
-    divider_folder = dividers[0].result()[0]
+    divider_folder, _ = divider.result()
+    divider_columns = block_fits.read_table(divider_folder / "divider_delay.dat")
+    found, _, _ = block_fits.divider_delays(divider_columns["_scale"], divider_columns["vd"],
+                                            divider_columns["v(divclk)"], vdd, MODULUS_SEQUENCE, DIVIDER_SETTLE)
+    delays = dict(zip(MODULUS_SEQUENCE, found))
 
     # parameter file
     lines = ["# Model parameters measured by the model bench at corner %s (schematic)" % env("SIGNOFF_CORNER"),
@@ -433,7 +448,7 @@ def main():
     ref_timing = block_fits.phase_stage_time(block_fits.spectrum(ref_columns, "onoise_spectrum"),
                                              block_fits.spectrum(ref_columns, "inoise_spectrum"),
                                              ref_slope_in, ref_slope_out, F_REF)
-    columns = block_fits.read_table(divider_folder / "divider_delay.dat")
+    columns = divider_columns
     late = DIVIDER_SETTLE
     conv_in = block_fits.slope_at(columns["_scale"], columns["vq2"], 0.0, after=late) / 2
     conv_out = block_fits.slope_at(columns["_scale"], columns["v(xdiv.clk3)"], vdd / 2, after=late)
@@ -489,6 +504,9 @@ def main():
     jitter_budget.report(worst_seconds)
     sys.stdout.flush()
 
+    runner.close()
+    runner.report()
+
     # the model
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
@@ -520,7 +538,7 @@ def main():
     record = model_folder / "step.txt"
     if run_model_locking(["+params=%s" % params_path, "+run=step", "+out=%s" % record, "+step_s=%g" % STEP_S,
                           "+cycles=%d" % STEP_CYCLES], "step", model_folder) is None:
-        emit("model_bench_wall_s", time.time() - started)
+        emit_time(started)
         return
     # The record holds the oscillator's phase at each reference edge, which jumps by the
     # step at the first late edge and decays as the loop follows, so the loop's own
@@ -534,10 +552,17 @@ def main():
     fitted = loop_fit.fit(times, response, STEP_S, starts[0])
     emit("bandwidth_khz", fitted["bandwidth_hz"] / 1e3)
     emit("phase_margin_deg", fitted["phase_margin_deg"])
-    runner.report()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    emit("model_bench_cpu_s", children.ru_utime + children.ru_stime)
-    emit("model_bench_wall_s", time.time() - started)
+    emit_time(started)
+
+
+def emit_time(started):
+    """CPU of the bench itself and of every deck and model run, which all have ended by now."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    print("model_bench_cpu_s = %.1f" % used)
+    print("model_bench_wall_s = %.1f" % (time.time() - started), flush=True)
 
 
 if __name__ == "__main__":

@@ -69,6 +69,10 @@ xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
 vmeas pout hold 0
 vhold hold 0 {vhold}
 
+* KLU runs the model bench's transients 2 to 24% faster than the default solver, and their
+* figures agree within 2e-4. The .noise decks keep the default solver, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

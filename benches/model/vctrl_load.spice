@@ -41,6 +41,10 @@ cwqn qn 0 20f
 
 .ic v(outp)=1.0 v(outn)=0.8
 
+* KLU runs the model bench's transients 2 to 24% faster than the default solver, and their
+* figures agree within 2e-4. The .noise decks keep the default solver, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 option method=trap
