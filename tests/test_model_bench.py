@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "model" / "model_bench.py"
 
 
@@ -43,3 +45,49 @@ def test_fails_when_the_header_is_missing(tmp_path):
     assert result.returncode != 0
     assert "model bench failed" in result.stderr
     assert not any(line.startswith("model_bench_wall_s") for line in result.stdout.splitlines())
+
+
+FAKE_NGSPICE = """#!/usr/bin/python3
+import os, sys, time
+name = os.path.basename(os.getcwd())
+if name.startswith("fail"):
+    sys.exit(1)
+seconds = float(name.split("_")[1])
+start = time.process_time()
+while time.process_time() - start < seconds:
+    pass
+open(sys.argv[4], "w").write("done\\n")
+"""
+
+
+def fake_runner(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", "%s%s%s" % (tools, os.pathsep, os.environ["PATH"]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    sys.path.insert(0, str(BENCH.parent))
+    sys.path.insert(0, str(BENCH.parents[1]))
+    sys.path.insert(0, str(BENCH.parents[1] / "loop"))
+    import model_bench
+    return model_bench, model_bench.Runner(tmp_path)
+
+
+def test_runner_reports_each_decks_own_cpu(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    long = runner.submit("burn_0.8", "filter_ac", {})
+    short = runner.submit("burn_0.2", "filter_ac", {})
+    long.result()
+    short.result()
+    runner.close()
+    assert runner.cpu["burn_0.8"] == pytest.approx(0.8, abs=0.15)
+    assert runner.cpu["burn_0.2"] == pytest.approx(0.2, abs=0.15)
+
+
+def test_runner_raises_for_a_failed_deck(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    failed = runner.submit("fail_0", "filter_ac", {})
+    with pytest.raises(model_bench.spice_run.SpiceError):
+        failed.result()
