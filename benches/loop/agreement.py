@@ -43,7 +43,8 @@ AFTER_CYCLES = 600
 MODEL_TIMEOUT_S = 300
 
 # The fit takes the record from WINDOW before the step, but from no sooner than SETTLED_AFTER
-# past the PFD's enable, where the acquisition may still run beyond the pump's linear range.
+# past the PFD's enable, where the acquisition may still run beyond the pump's linear range. A
+# step sooner than twice that after the enable leaves the later half of the time between them.
 WINDOW = 2e-6
 SETTLED_AFTER = 0.5e-6
 FILTER_FIT_LIMIT = 0.05
@@ -425,7 +426,7 @@ def compare(folder, emit, corner=None):
     # transistor side, from WINDOW before the step but no sooner than SETTLED_AFTER past the enable
     used, corrected, step_at, enable_at = transistor_edge_errors(folder, table, vdd)
     check_step_file(folder, used, corrected, step_at)
-    start = max(enable_at + SETTLED_AFTER, step_at - WINDOW)
+    start = max(enable_at + min(SETTLED_AFTER, (step_at - enable_at) / 2), step_at - WINDOW)
     before = sum(1 for t in used if start <= t < step_at)
     after = sum(1 for t in used if t >= step_at)
     transistor = record(used, corrected, step_at, before, after)
