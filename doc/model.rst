@@ -216,3 +216,42 @@ The bandwidth and margin come from the fitted loop's open-loop gain (Icp times t
 the filter with the fitted R1, Kvco over N, and half a reference period of delay), computed as
 the loop bench's ac figures are. They are the figures of the loop at the settled vctrl, so they
 differ from the model bench's, which takes Kvco over every band and lock point.
+
+The loop bench runs at the three corners, on the schematic, gave these figures (each a
+settling run against the model's step run with that corner's one-band file).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 18 20 20
+
+   * - Corner
+     - step_error_pct
+     - bandwidth_error_pct
+     - phase_margin_error_pct
+     - Bandwidth, transistor / model
+     - Margin, transistor / model
+   * - tt
+     - 2.48
+     - 4.19
+     - 0.41
+     - 689 / 661 kHz
+     - 65.4 / 65.1 deg
+   * - slow
+     - 3.51
+     - 1.95
+     - 0.27
+     - 899 / 917 kHz
+     - 62.5 / 62.6 deg
+   * - fast
+     - 2.36
+     - 4.35
+     - 2.41
+     - 720 / 690 kHz
+     - 64.8 / 63.3 deg
+
+Over a response of 1.5 us the fitted gain and R1 scale trade along a valley, while the bandwidth
+and margin that they give move much less. For example, the model's side at tt fits to a gain of
+1.19 and an R1 scale of 0.83 from the 76 cycles before the step that the settling run left, and
+to 1.06 and 0.95 from 200 cycles before a step taken later in the acquisition, while its
+bandwidth moves from 672 to 661 kHz and its margin from 65.5 to 65.1 degrees. The figures above
+therefore compare bandwidth and margin, not the fitted values.
