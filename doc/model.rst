@@ -182,8 +182,8 @@ The model writes its edges with ``+edges=FILE``, and the loop bench reads the tr
 ``settle.dat`` and checks them against ``step_response.dat``.
 
 The settling run steps as soon as the lock measure is met, while the slowest mode of the
-acquisition (about 1 to 2 us at the filter's zero) is still dying away, and over the 1.5 us that
-the response runs that drift is as large as a third of the step. We therefore fit each record,
+acquisition (about 1 to 2 us at the filter's zero) is still dying away. In the runs below the
+fitted drift at the step is 25 to 42 ps, a quarter to two fifths of the step. We therefore fit each record,
 from 2 us before the step (no sooner than 0.5 us after the PFD is enabled) to its end, with a
 sampled charge-pump loop. At each reference edge the loop puts gain times Icp times the edge error
 on the pump node, and the filter and the oscillator's phase then run one period in closed form.
@@ -251,7 +251,8 @@ settling run against the model's step run with that corner's one-band file).
 
 Over a response of 1.5 us the fitted gain and R1 scale trade along a valley, while the bandwidth
 and margin that they give move much less. For example, the model's side at tt fits to a gain of
-1.19 and an R1 scale of 0.83 from the 76 cycles before the step that the settling run left, and
-to 1.06 and 0.95 from 200 cycles before a step taken later in the acquisition, while its
-bandwidth moves from 672 to 661 kHz and its margin from 65.5 to 65.1 degrees. The figures above
-therefore compare bandwidth and margin, not the fitted values.
+1.19 and an R1 scale of 0.83 from the 76 cycles before the step in the run above. On an earlier
+tt run, whose settling run started from vmid and stepped after 5 us, it fits to 1.06 and 0.95
+from 200 cycles before the step, while its bandwidth is 672 against 661 kHz and its margin 65.5
+against 65.1 degrees. The figures above therefore compare bandwidth and margin, not the fitted
+values.
