@@ -32,7 +32,8 @@
 //       (oscillator cycles counted when the divider count ended) and "step
 //       TIME" (the reference edge after which the reference was delayed).
 //       With a one-band parameter file (vco_band, see model_params.svh) the
-//       band is held at vco_band by the override register.
+//       band is held at vco_band by the override register, and any other band
+//       after lock stops the run.
 //   any run above with +trace=FILE
 //       also writes one line per reference edge: time (s), vctrl (V), band,
 //       lock, preset, oscillator frequency over the cycle just ended (Hz)
@@ -627,9 +628,12 @@ module model_bench;
         if (edges_fd != 0)
             $fdisplay(edges_fd, "div %.12e %.1f", plant.now, plant.divider.count_start);
 
+    // With a one-band file the band is held from lock to the end of the run
+    bit band_held = 0;
+
     always @(band)
-        if (edges_fd != 0 && base_params.one_band() && int'(band) != base_params.get_count("vco_band", 0))
-            $fatal(1, "model: band %0d in the step record, the one-band file holds band %0d", band,
+        if (band_held && int'(band) != base_params.get_count("vco_band", 0))
+            $fatal(1, "model: band %0d after lock, the one-band file holds band %0d", band,
                    base_params.get_count("vco_band", 0));
 
     task automatic run_step();
@@ -646,6 +650,12 @@ module model_bench;
             $fatal(1, "model: +before must be at least 1");
         open_record();
         lock_with_words(int_word, frac_word);
+        if (base_params.one_band()) begin
+            if (int'(band) != base_params.get_count("vco_band", 0))
+                $fatal(1, "model: locked in band %0d, the one-band file holds band %0d", band,
+                       base_params.get_count("vco_band", 0));
+            band_held = 1;
+        end
         run_us(step_after_us);
         n_ratio = int_word + frac_word / 65536.0;
         f_ref = plant.params.get("f_ref_hz");
@@ -656,8 +666,6 @@ module model_bench;
                 $fatal(1, "model: cannot write %s", edges_path);
             $fdisplay(edges_fd, "# ref time_s | div time_s count_cycles | step time_s  N = %.10f step %.6e s",
                       n_ratio, step_s);
-            if (base_params.one_band() && int'(band) != base_params.get_count("vco_band", 0))
-                $fatal(1, "model: the step record starts in band %0d", band);
         end
 
         @(plant.ref_rose);
