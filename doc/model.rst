@@ -146,7 +146,7 @@ which run each side came from (``agreement:`` on its error output), and
 
 The model's parameter reader takes a one-band file for this run. Its ``vco_band`` names the preset
 band, whose table stands in for every band, and ``div_delay_s`` stands in for every modulus. The
-step run then holds the band with the override register, and a band change during the record, or
+step run then holds the band with the override register, and any other band after lock, or
 a one-band file given to any other run, stops the model. The file is written to
 ``agree/loop_agree.params`` in the run folder.
 
