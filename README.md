@@ -48,7 +48,7 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 | phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
 | lock_tt | locked = 1 | locked = 1: mean 57.6 ps and drift 3.0 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form (40 CPU-minutes) | met |
 | lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 57.6 / -23.5 / 34.0 ps, drift 3.0 / 4.7 / 2.7 ps; 0 wrong counts and 0 wrong signs of 9 at each | schematic, loop bench, tt / slow / fast, two-run form, in the CI run on a clean clone | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | not printed yet | loop bench | pending |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.48 / 3.51 / 2.36 %; bandwidth 4.19 / 1.95 / 4.35 %; phase margin 0.41 / 0.27 / 2.41 % | schematic settling run against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
