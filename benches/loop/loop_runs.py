@@ -31,7 +31,6 @@ RESPONSE_LIMIT = 4e-6
 TRANSISTOR_CYCLES = 6
 FULL_LIMIT_S = 20 * 60
 COUNT_FROM = 5e-9
-PRESET_RELEASE = 20e-9
 FIRST_EDGE_AFTER = 30e-9
 PLACING_STOP = 45e-9
 TRANSISTOR_LIMIT = 1e-6
@@ -100,9 +99,11 @@ def enable(time_on, movable=False):
         pfd = "Vpfd pfd_en 0 pulse(0 {vdd} %.6g 100p 100p 1 2)" % time_on
     else:
         pfd = "Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12)
+    # The runs start from .ic at the fitted lock vctrl, so the preset switch stays open. Closed
+    # for the first 20 ns it pulled cp_out 32 mV toward vmid before the PFD was enabled.
     return [pfd,
             "Vped ped_en 0 {vdd}",
-            "Vpre preset 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (PRESET_RELEASE, PRESET_RELEASE + 100e-12),
+            "Vpre preset 0 0",
             "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})"]
 
 
