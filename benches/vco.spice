@@ -80,8 +80,9 @@ destroy $curplot
 alter vctl ac = 0
 
 * Every group of runs opens with a 44 ns run, whose last 12 ns give the starting state of
-* the others. Those run for 13 ns and keep the last 11 ns. vco_figures.py times the last 8
-* cycles and checks swing and frequency against the 8 before.
+* the others. Those run for 16 ns and keep the last 14 ns. vco_figures.py times the last 8
+* cycles and checks swing and frequency against the 8 before. At ss and 125 C the smallest
+* swings (band 0 and 1 at 0.45 V) still fall by 3% between the two blocks of a 13 ns run.
 
 * every band at five control points
 alterparam code = 7
@@ -117,7 +118,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $again = 0
       alterparam control = $control
       reset
-      tran 8p 13n 2n 8p
+      tran 8p 16n 2n 8p
       let vd = v(outp) - v(outn)
       let vdiv = v(divp) - v(divn)
       let vqi = v(ip) - v(in)
@@ -178,7 +179,7 @@ foreach point 0 1 2 3 4
       alterparam gpic = $&gps
       alterparam gnic = $&gns
     else
-      tran 8p 13n 2n 8p
+      tran 8p 16n 2n 8p
     end
     let vd = v(outp) - v(outn)
     let vdiv = v(divp) - v(divn)

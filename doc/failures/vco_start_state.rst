@@ -29,7 +29,8 @@ differential voltage would drive a DC current through the coil at the operating 
 that start at the cold crossing, band 15 at 1.2 V is within 1e-3 of its 30 ns frequency after
 3 ns and within 4e-4 after 15 ns, and bands 0 and 15 at the other ends of vctrl are within
 2e-4 after 4 ns.
-The vco bench's runs last 13 ns and are timed in blocks of 8 cycles. pfd_cp keeps blocks of
+The vco bench's runs last 16 ns and are timed in blocks of 8 cycles (13 ns left the smallest
+swings at ss and 125 C still falling by 3% between the two blocks). pfd_cp keeps blocks of
 16 cycles in 20 ns runs, because with blocks of 8 its gain read 2% higher at the cold
 crossing, where the gate bias still moves 4 ns after the start.
 In the vco bench the drift runs take their start from a long run at their own temperature and
