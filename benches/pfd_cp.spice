@@ -20,11 +20,8 @@ rb2 bandhi b2 1k
 rb3 0 b3 1k
 xosc vdd_osc 0 vctrl_osc b0 b1 b2 b3 ib_vco outp outn vco
 xkdiv vdd_osc 0 ib_cml outp outn kdivmod2 0 kdivp kdivn kdivmod div23_cml
-xkdiv2 vdd_osc 0 ib_cml kdivp kdivn 0 0 kdiv2p kdiv2n kdivmod2 div23_cml_second
 xkquad vdd_osc 0 ib_cml outp outn kip kin kqp kqn quad_div
 cwkdivmod kdivmod 0 2f
-cwkdiv2p kdiv2p 0 10f
-cwkdiv2n kdiv2n 0 10f
 cwkip kip 0 20f
 cwkin kin 0 20f
 cwkqp kqp 0 20f
@@ -94,6 +91,13 @@ xbs vdd 0 ibs ibvs ibcs ibds vms bias
 xhs vdd 0 su sub sd sdb sp spb sdp sdpb ibs off vms hs pump
 vhs hs dc 0
 vdc dc 0 0.825
+
+* second divider cell on the gain oscillator's first cell
+* It is placed last, so that every other device draws the same mismatch in each sample as
+* before the cell was added.
+xkdiv2 vdd_osc 0 ib_cml kdivp kdivn 0 0 kdiv2p kdiv2n kdivmod2 div23_cml_second
+cwkdiv2p kdiv2p 0 10f
+cwkdiv2n kdiv2n 0 10f
 
 .control
 set num_threads=1
