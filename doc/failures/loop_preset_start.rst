@@ -1,0 +1,34 @@
+Loop bench: preset switch pulled the settling run off its starting vctrl
+=========================================================================
+
+What failed
+-----------
+
+The settling run now starts from .ic at the vctrl where the oscillator fit gives 25.6 f_ref, so
+that it only has to acquire phase. In the first run of that form at tt (loop bench, schematic,
+run tt1) vctrl stood at 0.880 V when the PFD was enabled at 28 ns, 27 mV below the 0.907 V it
+started from. That is about 3.5 MHz of frequency error at the fitted gain, and vctrl then rose
+to 0.926 V and fell back over the first microsecond. The run locked at 1.29 us of run time and
+passed, but the acquisition was a frequency pull-in rather than the phase
+acquisition that the new start was meant to give.
+
+Cause
+-----
+
+The decks still held the pump's preset switch closed for the first 20 ns, as they did when the
+runs started at vmid. With .ic at the lock vctrl the switch no longer holds a node at its own
+value. On the waveforms it pulled cp_out from 0.907 V to 0.875 V in those 20 ns, and C2 then
+shared that charge with vctrl through R3 once the switch opened.
+
+Fix
+---
+
+The settling and transistor decks keep the preset switch open (preset held at 0 V), because
+both start from .ic at the fitted lock vctrl. In the rerun at tt (run tt2) vctrl and cp_out sit
+at 0.9071 V from the start to the PFD enable.
+
+The corrected edge difference still moves by about 450 ps during acquisition, against the 200 ps
+lead at which the first reference edge is placed. The placement sets the raw difference of the
+first edge only. In run tt2 the modulator's term at that edge lay about 230 ps below its mean
+over the record, and the loop had to move its mean phase by both. With the preset open the loop
+at tt is again locked at the second look, at 1.29 us of run time.
