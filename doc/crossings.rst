@@ -86,10 +86,10 @@ Slow and cold (ss, 1.71 V, -40 C, high passives)
      - not judged
      - 865e3fa
    * - pfd_cp
-     - no figures: the bench stops in its oscillator-gain runs (see below); in the log, T_D 324 to
-       329 ps, T_ped 1.42 to 1.47 ns
-     - pedestal_width_min, pedestal_width_max, reference_spur **not measured**
-     - b03b281
+     - T_ped 1422 to 1467 ps, T_D 329 ps, static phase error 33.8 ps, reference spur -106.5 dBc,
+       Icp 91 uA, Kvco 163 MHz/V (before the gain runs' fix, no figures: see below)
+     - pedestal_width_min, pedestal_width_max, reference_spur met
+     - 3892116
    * - pfd_en
      - win 35 nV, switches 0.33 uV, pump leakage 0.22 nA
      - pfd_disabled_win, pfd_disabled_switches met
@@ -250,6 +250,15 @@ same check with the same periods (6.4503 and 6.4571 ns), so the pedestal width a
 rows are not measured at slow and cold. The oscillator there settles more slowly than the bench's
 window allows, and the bench, not the PFD or the pump, is what stops. Its zero-charge skews in that
 run are -33.8, -3.5 and +17.1 ps at 0.45, 0.825 and 1.2 V.
+
+The gain runs started from the operating point, where the varactor gate bias sits 35 mV below its
+running value at this crossing and then settles with a time constant of 10 to 15 ns
+(failure note "Oscillator runs timed before the varactor gate bias had settled"). From commit 3892116 both gain points start from the tank and
+gate bias state at the end of a 40 ns run at vmid, and their two 16-cycle blocks agree within
+2.9e-4 and 4.0e-4. The bench then prints every figure at slow and cold: T_ped 1421.6 to
+1466.6 ps, T_D 328.5 ps, static phase error 33.8 ps (zero-charge skews -33.8, -3.5 and +17.1 ps,
+as before), Kvco 163.0 MHz/V and reference spur -106.5 dBc. This run was made with
+``signoff sim signoff/coil_pedestal.toml pfd_cp --corner slow --at temp=-40 --at vdd=1.71``.
 
 The bias cell's outputs follow the resistor corner. The CML tail current is 684 uA at slow and cold
 (high resistors), 1465 uA at fast, hot and low supply and 1548 uA at ss with low resistors. No row
