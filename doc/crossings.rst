@@ -252,10 +252,10 @@ window allows, and the bench, not the PFD or the pump, is what stops. Its zero-c
 run are -33.8, -3.5 and +17.1 ps at 0.45, 0.825 and 1.2 V.
 
 The gain runs started from the operating point, where the varactor gate bias sits 35 mV below its
-running value at this crossing and then settles with a time constant of 10 to 15 ns
-(failure note "Oscillator runs timed before the varactor gate bias had settled"). From commit 3892116 both gain points start from the tank and
-gate bias state at the end of a 40 ns run at vmid, and their two 16-cycle blocks agree within
-2.9e-4 and 4.0e-4. The bench then prints every figure at slow and cold: T_ped 1421.6 to
+running value at this crossing and then settles with a time constant of 10 to 15 ns (failure note
+"Oscillator runs timed before the varactor gate bias had settled"). From commit 3892116 both gain
+points start from the tank and gate bias state at the end of a 40 ns run at vmid, and their two
+16-cycle blocks agree within 2.9e-4 and 4.0e-4. The bench then prints every figure at slow and cold: T_ped 1421.6 to
 1466.6 ps, T_D 328.5 ps, static phase error 33.8 ps (zero-charge skews -33.8, -3.5 and +17.1 ps,
 as before), Kvco 163.0 MHz/V and reference spur -106.5 dBc. This run was made with
 ``signoff sim signoff/coil_pedestal.toml pfd_cp --corner slow --at temp=-40 --at vdd=1.71``.
