@@ -33,3 +33,8 @@ follows the first lock. With the 4 nH oscillator the preset band sits 0.5% from 
 tt and slow, the edge difference peaks at 1.3 ns and the loop first locks at 5.6 us (tt) and
 6.6 us (slow), so those runs stopped at 7.1 and 8.1 us (loop bench, schematic, runs final_tt
 and final_slow with R1 = 6.0 kohm).
+
+The run now also starts at the vctrl where the fitted oscillator gives 25.6 f_ref, so only the
+phase has to be acquired. It is looked at from 1.0 us after the PFD is enabled and every 0.25 us
+after that, and it locks at 1.0 to 1.3 us and stops at 2.5 to 2.8 us at tt, slow and fast (loop
+bench, schematic, runs tt2, slow2 and fast2 on the commit that opened the preset switch).
