@@ -7,7 +7,9 @@ What failed
 At the slow corner the reference_loss, relock and drift scenarios failed their frequency check.
 The check runs 5 us after lock returns and averages the oscillator over 2 us, and it read
 25.600319 to 25.600356 times f_ref against 25.6 within 10 ppm, so 12 to 14 ppm fast. No
-invariant failed, and tt and fast passed.
+invariant failed, and tt and fast passed. After the divider delays of 26 to 29 moved by a
+fraction of a picosecond, reference_loss read 25.599648, 14 ppm slow, because the tail can
+start on either side.
 
 Cause
 -----
