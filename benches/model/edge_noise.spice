@@ -44,8 +44,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Switching points, first in 50 mV steps and then in 10 mV steps from one coarse step below
-* the crossing, so the fine sweep still comes up from below it. At the fast corner every point
-* of this deck needs gmin stepping, and one fine sweep over the whole range took 50 s there.
+* the crossing. At the fast corner every point of this deck needs gmin stepping, and one fine
+* sweep over the whole range took 50 s there. The fine sweep starts a step early because meas
+* misreads a crossing in a sweep's first interval (0.8716 for 0.9001 V at fast).
 dc vrefs 0.5 1.3 0.05
 meas dc vref_coarse when v(refout)=0.9 rise=1
 let ref_from = 0.45 + 0.05*floor((vref_coarse - 0.5)/0.05)
