@@ -44,13 +44,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Switching points, first in 50 mV steps and then in 10 mV steps from one coarse step below
-* the crossing. At the fast corner every point of this deck needs gmin stepping, and one fine
-* sweep over the whole range took 50 s there. The fine sweep starts a step early because meas
-* misreads a crossing in a sweep's first interval (0.8716 for 0.9001 V at fast).
+* the crossing to one above it. At the fast corner every point of this deck needs gmin
+* stepping, and one fine sweep over the whole range took 50 s there. The fine sweep starts a
+* step early because meas misreads a crossing in a sweep's first interval (0.8716 for 0.9001 V
+* at fast).
 dc vrefs 0.5 1.3 0.05
 meas dc vref_coarse when v(refout)=0.9 rise=1
 let ref_from = 0.45 + 0.05*floor((vref_coarse - 0.5)/0.05)
-let ref_to = ref_from + 0.1
+let ref_to = ref_from + 0.15
 set ref_range = "$&ref_from $&ref_to"
 dc vrefs $ref_range 0.01
 meas dc vref_th when v(refout)=0.9 rise=1
@@ -58,7 +59,7 @@ set ref_th = "$&vref_th"
 dc vdivs 0.5 1.3 0.05
 meas dc vdiv_coarse when v(divout)=0.9 rise=1
 let div_from = 0.45 + 0.05*floor((vdiv_coarse - 0.5)/0.05)
-let div_to = div_from + 0.1
+let div_to = div_from + 0.15
 set div_range = "$&div_from $&div_to"
 dc vdivs $div_range 0.01
 meas dc vdiv_th when v(divout)=0.9 rise=1
