@@ -36,4 +36,7 @@ crossing, where the gate bias still moves 4 ns after the start.
 In the vco bench the drift runs take their start from a long run at their own temperature and
 supply, because vgate moves by about 0.4 mV/K.
 
-In the cold run of pfd_cp the two 8-cycle blocks now agree within 4e-4.
+In the pfd_cp run at ss, -40 C and 1.71 V the two 16-cycle blocks now agree within 2.9e-4
+and 4.0e-4, and the bench prints all its figures there (Kvco 163.0 MHz/V, T_ped 1421.6 to
+1466.6 ps, schematic). At tt, slow and fast the gain blocks agree within 2.7e-4, 1.5e-4 and
+3.0e-4, against 5.5e-4 before, and Kvco reads 0.4%, 2.0% and 0.5% higher than it did.
