@@ -39,4 +39,4 @@ supply, because vgate moves by about 0.4 mV/K.
 In the pfd_cp run at ss, -40 C and 1.71 V the two 16-cycle blocks now agree within 2.9e-4
 and 4.0e-4, and the bench prints all its figures there (Kvco 163.0 MHz/V, T_ped 1421.6 to
 1466.6 ps, schematic). At tt, slow and fast the gain blocks agree within 2.7e-4, 1.5e-4 and
-3.0e-4, against 5.5e-4 before, and Kvco reads 0.4%, 2.0% and 0.5% higher than it did.
+3.0e-4, against up to 5.5e-4 before, and Kvco reads 0.4%, 2.0% and 0.5% higher than it did.
