@@ -176,8 +176,8 @@ def smooth_pulse(time, start, width, edge=40e-12):
 
 
 @pytest.mark.parametrize('offset', np.linspace(0, 8e-12, 9))
-def test_width_holds_at_the_bench_time_step(offset):
-    # the gate bench steps at 8 ps at most, from any phase of the edge
+def test_width_holds_at_an_8_ps_step(offset):
+    # samples 8 ps apart, from any phase of the edge
     time = np.arange(0, 5e-9, 8e-12) + offset
     pulses = gate_pulses.pulse_widths(time, smooth_pulse(time, 1e-9, 0.49 * PERIOD), SUPPLY)
     assert [sign for _, _, sign in pulses] == [1]
