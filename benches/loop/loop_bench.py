@@ -153,9 +153,10 @@ def vco_bench_deck(band, values):
         lines += ["Vb%d d%d 0 %s" % (k, k, "{vdd}" if bit else "0"), "Rb%d d%d b%d 1k" % (k, k, k)]
     lines += [
         "Xdut vdd_osc 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco",
-        "Xdiv vdd 0 ib_cml outp outn 0 0 divp divn divmod div23_cml",
+        "Xdiv vdd 0 ib_cml outp outn divmod2 0 divp divn divmod div23_cml",
+        "Xdiv2 vdd 0 ib_cml divp divn 0 0 div2p div2n divmod2 div23_cml_second",
         "Xquad vdd 0 ib_cml outp outn ip in qp qn quad_div",
-        "Cwdivp divp 0 10f", "Cwdivn divn 0 10f", "Cwdivmod divmod 0 5f",
+        "Cwdivmod divmod 0 2f", "Cwdiv2p div2p 0 10f", "Cwdiv2n div2n 0 10f",
         "Cwip ip 0 20f", "Cwin in 0 20f", "Cwqp qp 0 20f", "Cwqn qn 0 20f",
         ".ic v(outp)=1.0 v(outn)=0.8",
     ]
