@@ -39,7 +39,12 @@ trace added to a private copy of the bench (model, not transistors).
 Fix
 ---
 
-Not applied yet, because it is a change to the logic. A lock count of 512 cycles instead of 128
+Not applied. A lock count of 512 cycles instead of 128
 lets the tail decay before lock is declared, so the lanes also open on a settled clock. In the
 model with that count every scenario passes at tt, slow and fast, the error at lock is about 30
 ppm at slow, and lock from reset grows by 3.84 us. The check stays at 10 ppm, 5 us after lock.
+
+The lock detector's count of 128 cycles is part of the specified sequencer, so the longer count
+is not taken, and the miss stays on the pending list as model_relock_settling. What is left is
+the tail itself: a band search that leaves vmid closer to the target, or a loop whose zero
+sits higher at slow, shortens it.
