@@ -214,14 +214,18 @@ clean clone. The plan went to revision 3 with these rows.
    * - L11
      - CI took 40 to 79 minutes before the model existed.
      - high
-     - The settling run stops once the lock measure is decided, and the loop bench measures only
-       what its own runs need.
-     - The CI log (wall time and longest checks).
+     - The settling run starts at the vctrl where the fitted oscillator gives the target, stops
+       once the lock measure is decided after the phase step, and the ten transistor cycles run
+       in one ngspice session that also gives the run-time projection. The deck benches keep only
+       the vectors that their measures read, the model bench's transient decks use KLU, and the
+       vco and pfd_cp benches start their oscillator runs from the settled varactor bias.
+     - The CI log (wall time, longest checks) and the cpu_s figures of the loop and model benches.
    * - L12
      - The loop's .ac figures left out the oscillator's 1.4 pF on vctrl.
      - high
-     - The .ac run and the model carry the measured load.
-     - bandwidth, phase_margin and the agreement rows.
+     - The .ac run and the model carry the measured load. The two benches measure it in
+       different fixtures and still read up to 30% apart (pending row vctrl_load_agreement).
+     - bandwidth, phase_margin and the agreement rows (loop bench, tt, slow and fast).
 
 Review of revision 3
 --------------------
