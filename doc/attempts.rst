@@ -88,7 +88,12 @@ Band reach after calibration (vco, band_reach row, at least 0)
        sets the drift). Each corner wants its own vgate, about 1.05 V at fast and 1.22 V at slow
        (vco_reach_margin.rst).
 
-Best figure: -0.29% at slow (attempt 6).
+Best figure: -0.23% at slow, the design of attempt 6 in the vco bench that starts its runs from
+the settled varactor bias and loads the first divider cell with the second (+0.29 / -0.23 /
++0.12% at tt / slow / fast, vco bench, schematic). The earlier bench read -0.29% at slow for the
+same design, because its runs began before the varactor gate bias had settled
+(vco_start_state.rst). The analysis of attempt 6 stands: one vgate for every corner leaves the
+slow corner short by a quarter of a percent, so a corner-following gate bias is the next design.
 
 Pedestal width (pfd_cp, 1.0 to 1.6 ns at every corner)
 --------------------------------------------------------
