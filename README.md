@@ -33,26 +33,26 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.446 GHz; 2.835 / 2.737 / 2.924 GHz | schematic, vco bench, tt / slow / fast | met |
-| band_overlap | at least 0.25 step | 2.66 / 2.14 / 2.73 steps | schematic, vco bench, tt / slow / fast | met |
-| static_phase_error | at most 100 ps, 10 samples | 42.0 / 36.1 / 39.0 ps without mismatch; 27.3 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt / slow / fast and tt with 10 samples, in the CI run | met |
+| band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.243 / 2.446 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (runs from the settled varactor bias, second divider cell on the first), tt / slow / fast | met |
+| band_overlap | at least 0.25 step | 2.66 / 2.12 / 2.72 steps | schematic, vco bench, tt / slow / fast | met |
+| static_phase_error | at most 100 ps, 10 samples | 42.1 / 36.1 / 39.0 ps without mismatch; 27.0 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt / slow / fast and tt with 10 samples, in the CI run | met |
 | quadrature_spacing | at most 6 ps, 10 samples | 3.68 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
 | gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
-| power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench, tt | met |
+| power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench with the control pins driven by kit buffers on their own supply, tt | met |
 | lock_time | at most 40 us | 19.9 / 21.4 / 21.2 us | model, model bench, tt / slow / fast | met |
 | jitter | at most 1.5 ps | 1.27 / 1.39 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast | met |
 | fractional_spur | at most -42 dBc | -35.9 / -34.9 / -37.8 dBc, schematic pump's error term | model, model bench, tt / slow / fast | pending |
-| pedestal_margin | at least 0 ps | 311 / 344 / 336 ps | model, model bench, tt / slow / fast | met |
+| pedestal_margin | at least 0 ps | 311 / 344 / 258 ps | model, model bench, tt / slow / fast | met |
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
 | phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
-| lock_tt | locked = 1 | locked = 1: mean 57.6 ps and drift 3.0 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form (40 CPU-minutes) | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 57.6 / -23.5 / 34.0 ps, drift 3.0 / 4.7 / 2.7 ps; 0 wrong counts and 0 wrong signs of 9 at each | schematic, loop bench, tt / slow / fast, two-run form, in the CI run on a clean clone | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.48 / 3.51 / 2.36 %; bandwidth 4.19 / 1.95 / 4.35 %; phase margin 0.41 / 0.27 / 2.41 % | schematic settling run against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast | met |
+| lock_tt | locked = 1 | locked = 1: mean 9.6 ps and drift 1.6 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form: settling run from the fitted lock vctrl, then ten reference cycles on transistors in one session (21.6 CPU-minutes) | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 9.6 / 12.6 / 8.2 ps, drift 1.6 / 0.7 / 1.8 ps; 0 wrong counts and 0 wrong signs of 9 at tt and slow | schematic, loop bench, tt / slow / fast, two-run form | met |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.68 / 3.50 / 3.03 %; bandwidth 4.76 / 3.54 / 3.75 %; phase margin 0.22 / 0.58 / 3.91 % | schematic settling run against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -114.7 dBc at tt (after the charge measure's fix); -112.7 / -101.7 dBc at slow / fast before it, with each corner's measured Kvco | schematic, pfd_cp bench, tt / slow / fast | met |
+| reference_spur (stretch) | at most -45 dBc | -113.7 / -113.3 / -114.6 dBc, with each corner's measured Kvco; -106.5 dBc at ss, -40 C, 1.71 V | schematic, pfd_cp bench, tt / slow / fast | met |
 | pedestal_spur_gain (stretch) | at least 6 dB | 1.45 / 0.49 / -0.15 dB | model, model bench, tt / slow / fast | unmet |
 
 Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
@@ -60,10 +60,10 @@ Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedesta
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | gating_sweep | at least 0.45 | 0.479 worst (-40 C, 1.71 V) | schematic, gate bench, tt at -40, 27, 85 and 125 C and 1.71, 1.8 and 1.89 V, in the CI run | met |
-| band_reach | at least 0% | +0.23 / -0.29 / +0.07% | schematic, vco bench, tt / slow / fast | pending |
+| band_reach | at least 0% | +0.29 / -0.23 / +0.12% | schematic, vco bench, tt / slow / fast | pending |
 | vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast | met |
-| vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.746 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
-| kvco_agreement | at most 5% | 0.08 / 0.80 / 0.08% | schematic, loop bench, tt / slow / fast, in the CI run | met |
+| vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.741 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
+| kvco_agreement | at most 5% | 0.06 / 0.82 / 0.07% | schematic, loop bench, tt / slow / fast | met |
 | vmid | at most 30 mV | 0.37 / 6.80 / 0.65 mV | schematic, bias bench, tt / slow / fast | met |
 | vmid_mismatch | at most 30 mV, 10 samples | 18.3 mV worst sample | schematic, bias bench, tt with 10 samples | met |
 | icp_r1_spread | at most 2.5% | 0.31 / 0.28 / 1.27% | schematic, bias bench, tt / slow / fast | met |
