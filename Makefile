@@ -15,7 +15,9 @@ include benches/crossings.mk
 
 build: rtl model
 
-test: build test-python test-rtl test-cosim test-model
+# the four test groups share no output, so they run side by side once the build is done
+test: build
+	$(MAKE) --no-print-directory -j 4 -O test-python test-rtl test-cosim test-model
 
 test-python:
 	$(PYTHON) -m pytest -q tests

@@ -72,9 +72,13 @@ synth-rtl: | $(RTL_BUILD)
 test-cosim: $(RTL_COSIM:%=$(RTL_BUILD)/%.vvp)
 	@test "$(RTL_BUILD)" = build/rtl || { echo "FAIL test-cosim: the decks expect RTL_BUILD = build/rtl"; exit 1; }
 	@test -n "$$PDK_ROOT" || { echo "FAIL test-cosim: PDK_ROOT is not set"; exit 1; }
-	@failed=0; \
+	@failed=0; pids=; \
 	for case in $(COSIM_CASES); do \
-	    timeout $(COSIM_TIMEOUT) $(NGSPICE) -b tests/cases/$$case.spice > $(RTL_BUILD)/$$case.log 2>&1 || failed=1; \
+	    timeout $(COSIM_TIMEOUT) $(NGSPICE) -b tests/cases/$$case.spice > $(RTL_BUILD)/$$case.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for case in $(COSIM_CASES); do \
 	    grep -E '^(PASS|FAIL|FATAL)|^[a-z_]+ = ' $(RTL_BUILD)/$$case.log; \
 	done; \
 	exit $$failed
