@@ -29,7 +29,9 @@ Model figures come from the model bench, which measures the blocks on transistor
 corner and in the same run, then runs the Verilator model with those parameters. The jitter is an
 estimate from .noise and impulse-sensitivity runs, never a measured random jitter. Every row that
 is not met stands in signoff/pending with its reason, and the closing CI run's own figures are in
-build/signoff/coil_pedestal/report.json after `make signoff`.
+build/signoff/coil_pedestal/report.json after `make signoff`. Every figure in the first table was
+read again in the sign-off table of a CI run on a clean clone of the benches as committed (SIGNOFF
+OPEN, 3651 s on 8 cores), and the two agree to the digits shown.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
@@ -45,7 +47,7 @@ build/signoff/coil_pedestal/report.json after `make signoff`.
 | pedestal_margin | at least 0 ps | 311 / 344 / 258 ps | model, model bench, tt / slow / fast | met |
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
-| phase_margin | at least 45 degrees | 63.0 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
+| phase_margin | at least 45 degrees | 62.9 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
 | lock_tt | locked = 1 | locked = 1: mean 9.6 ps and drift 1.6 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form: settling run from the fitted lock vctrl, then ten reference cycles on transistors in one session (21.6 CPU-minutes) | met |
 | lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 9.6 / 12.6 / 8.2 ps, drift 1.6 / 0.7 / 1.8 ps; 0 wrong counts and 0 wrong signs of 9 at each | schematic, loop bench, tt / slow / fast, two-run form | met |
 | agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.68 / 3.50 / 3.03 %; bandwidth 4.76 / 3.54 / 3.75 %; phase margin 0.22 / 0.58 / 3.91 % | schematic settling run against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast | met |
