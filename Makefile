@@ -5,7 +5,7 @@ CONFIG := signoff/coil_pedestal.toml
 BENCH ?= vco
 CORNER ?= tt
 
-.PHONY: all build test test-python signoff bench loop plots clean
+.PHONY: all build layout test test-python signoff bench loop plots clean
 
 all: build
 
@@ -14,6 +14,18 @@ all: build
 include benches/crossings.mk
 
 build: rtl model
+
+# drawn cells, built from their Magic scripts; the .mag and GDS are never committed
+PDK_ROOT ?= /opt/pdk
+LAYOUT_CELLS := pfd pump
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # the four test groups share no output, so they run side by side once the build is done
 test: build
