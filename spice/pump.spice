@@ -75,9 +75,4 @@ xmpip presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmtn out preset vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtp out presetb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire estimates
-cwout out vss 20f
-cwdump dump vss 10f
-cwnb nb vss 5f
-cwpb pb vss 5f
 .ends pump
