@@ -1,0 +1,160 @@
+* pfd_pump: PFD and split pump alone, static phase error over the control window
+
+.param vhold=0.825 skew=0 tref=2n
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* reference through 50 ohm into a kit buffer, 300 ps 10-90% edges
+vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
+rref refs refin 50
+cwrefin refin 0 10f
+xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+
+* logic clock load on ref
+xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
+xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
+cwref ref 0 20f
+cwclk clklog 0 20f
+
+* divider output through 50 ohm into the divider's own output buffer
+vdiv divs 0 pulse(0 {vdd} {tref+skew} 375p 375p 4.625n 10n)
+rdiv divs divin 50
+xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+cwdiv div 0 10f
+
+* logic controls through their buffers
+* en rises just before the first edge, so every flip-flop starts reset and the pump
+* starts tri-stated, as when the sequencer closes the loop.
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
+vped peds 0 {vdd}
+vpre pres 0 0
+xbufen ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufped peds 0 0 vdd vdd ped_en sky130_fd_sc_hd__buf_2
+xbufpre pres 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+
+* PFD and pump, output held by the bench
+xpfd vdd 0 ib_dly ref div en ped_en up upb dn dnb upp uppb dnp dnpb win pfd
+xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
+vmeas pout hold 0
+vhold hold 0 {vhold}
+
+* lock detector's window flip-flop on win
+xwinff win ref vdd 0 0 vdd vdd winq sky130_fd_sc_hd__dfrtp_1
+cwwin win 0 10f
+
+.control
+set num_threads=1
+option method=trap
+save i(vmeas) v(ref) v(div)
+
+* Every tran makes a new plot, so results are carried in variables.
+set bad = 0
+set spe = 0
+
+* zero of the net charge per cycle, at each held voltage
+* Three runs a point, as in the pfd_cp bench: skews of 0 and 50 ps give a line, and one
+* secant step from the pair refines it. The skew that gives zero charge is then taken back
+* to the PFD pins, where the ref and div paths differ by their buffers. The charge is read
+* over the second cycle (11 to 21 ns), which at tt is within 0.07 ps of skew of the third
+* and fourth.
+foreach v 0.45 0.825 1.2
+  alterparam vhold = $v
+  alterparam skew = 0
+  reset
+  tran 2p 22n 0 20p
+
+  * charge by the trapezoid rule on the simulator's own steps
+  * meas integ turns to Simpson's rules where two or three steps are equal, which
+  * misplaces up to 1 fC across the pump's steep edges.
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+  let q0 = mean(seg)*length(seg)
+
+  let pin0 = 1e30
+  let vhalf = v(vdd)[0]/2
+  meas tran pin0 trig v(ref) val=vhalf rise=2 targ v(div) val=vhalf rise=2
+  if abs(pin0) > 1e29
+    set bad = 1
+  end
+  set q0 = "$&q0"
+  set pin0 = "$&pin0"
+
+  alterparam skew = 50p
+  reset
+  tran 2p 22n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+  let q1 = mean(seg)*length(seg)
+  set q1 = "$&q1"
+  let tline = -5e-11*($q0)/(($q1) - ($q0)) + $pin0
+  echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
+
+  * secant step
+  * The charge bends near its zero, so the step keeps a pair of opposite sign once there
+  * is one, otherwise the point nearer the zero.
+  set sa = 0
+  set qa = $q0
+  set sb = 5e-11
+  set qb = $q1
+  let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+  set sn = "$&sn"
+  alterparam skew = $sn
+  reset
+  tran 2p 22n 0 20p
+  let nt = length(time)
+  let tl = time[0,nt-2]
+  let tr = time[1,nt-1]
+  let iw = i(vmeas)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+  let qn = mean(seg)*length(seg)
+  set qn = "$&qn"
+  let across = ($qa)*($qb) lt 0
+  let newside = ($qn)*($qa) lt 0
+  let fara = abs($qa) gt abs($qb)
+  if across
+    if newside
+      set sb = $sn
+      set qb = $qn
+    else
+      set sa = $sn
+      set qa = $qn
+    end
+  else
+    if fara
+      set sa = $sn
+      set qa = $qn
+    else
+      set sb = $sn
+      set qb = $qn
+    end
+  end
+  let across = ($qa)*($qb) lt 0
+  if across = 0
+    echo "held $v V: zero charge not bracketed, read from the two nearest skews"
+  end
+  let tzero = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+  let tpin = tzero + $pin0
+  set tpin = "$&tpin"
+  echo "held $v V: zero-charge skew $tpin s at the pins"
+  let spe = max($spe, abs(tpin))
+  set spe = "$&spe"
+end
+
+if $bad = 0
+  let static_phase_error_ps = 1e12*$spe
+  print static_phase_error_ps
+else
+  echo "pfd_pump: a measurement failed, no figures printed"
+end
+.endc
+.end
