@@ -151,82 +151,105 @@ tracks mn 30.8 0.9 {vss cn1 nr1 cn2 dn1 dn2 nm1 nb cp pb tn ap an presetb vmid d
 tracks mp 46.4 0.9 {out dump vmid presetb an ap tp pb dp2 dp1 cp2 pr1 cp1 vdd}
 tracks t 103.0 0.9 {uppb upp upb up vss out preset presetb an dump vdd pb cp ib nb vsscap}
 
-# pfet mirror: Ip1 and Ip2 sources either side of their reference
-fet xmsp1 sky130_fd_pr__pfet_01v8 17 20 2 5 p vdd cp1 pb
-fet xmp0 sky130_fd_pr__pfet_01v8 27 40 2 1 p vdd pr1 pb
-fet xmsp2 sky130_fd_pr__pfet_01v8 37 20 2 5 p vdd cp2 pb
+# pfet mirror
+# Ip1 (a) and Ip2 (b) fingers in the order a b b a a, reference, b b a a b, between
+# dummies. Five fingers a side can't share one centroid, so the two sit 0.4 pitch apart,
+# either side of the reference.
+set x 12
+foreach {name a b g} {
+    xmdmp1 vdd vdd vdd
+    xmsp1a vdd cp1 pb  xmsp2a vdd cp2 pb  xmsp2b vdd cp2 pb  xmsp1b vdd cp1 pb  xmsp1c vdd cp1 pb
+    xmp0 vdd pr1 pb
+    xmsp2c vdd cp2 pb  xmsp2d vdd cp2 pb  xmsp1d vdd cp1 pb  xmsp1e vdd cp1 pb  xmsp2e vdd cp2 pb
+    xmdmp2 vdd vdd vdd
+} {
+    set w [expr {$name eq "xmp0" ? 40 : 20}]
+    fet $name sky130_fd_pr__pfet_01v8 $x $w 2 1 p $a $b $g
+    set x [expr {$x + 4}]
+}
 
 # pfet cascodes
-fet xmkp1 sky130_fd_pr__pfet_01v8 47 5 0.5 5 p cp1 dp1 cp
-fet xmcp0 sky130_fd_pr__pfet_01v8 53 10 0.5 1 p pr1 pb cp
-fet xmkp2 sky130_fd_pr__pfet_01v8 59 5 0.5 5 p cp2 dp2 cp
+fet xmkp1 sky130_fd_pr__pfet_01v8 66 5 0.5 5 p cp1 dp1 cp
+fet xmcp0 sky130_fd_pr__pfet_01v8 72 10 0.5 1 p pr1 pb cp
+fet xmkp2 sky130_fd_pr__pfet_01v8 78 5 0.5 5 p cp2 dp2 cp
 
-# pfet steering pairs, mirror images about x = 71
-fet xmdp1 sky130_fd_pr__pfet_01v8 66 8 0.15 1 p dump dp1 up
-fet xmop1 sky130_fd_pr__pfet_01v8 69 8 0.15 1 p dp1 out upb
-fet xmop2 sky130_fd_pr__pfet_01v8 73 8 0.15 1 p dp2 out uppb 1
-fet xmdp2 sky130_fd_pr__pfet_01v8 76 8 0.15 1 p dump dp2 upp 1
+# pfet steering pairs, mirror images about x = 90
+fet xmdp1 sky130_fd_pr__pfet_01v8 85 8 0.15 1 p dump dp1 up
+fet xmop1 sky130_fd_pr__pfet_01v8 88 8 0.15 1 p dp1 out upb
+fet xmop2 sky130_fd_pr__pfet_01v8 92 8 0.15 1 p dp2 out uppb 1
+fet xmdp2 sky130_fd_pr__pfet_01v8 95 8 0.15 1 p dump dp2 upp 1
 
 # follower, pfet pair and its loads
-fet xmtailp sky130_fd_pr__pfet_01v8 84 40 2 1 p vdd tp pb
-fet xmp1 sky130_fd_pr__pfet_01v8_lvt 90 16 0.5 1 p tp ap out
-fet xmp2 sky130_fd_pr__pfet_01v8_lvt 95 16 0.5 1 p tp dump dump
-fet xmln1 sky130_fd_pr__pfet_01v8_lvt 101 8 1 1 p vdd an an
-fet xmln2 sky130_fd_pr__pfet_01v8_lvt 106 8 1 1 p vdd dump an
+fet xmtailp sky130_fd_pr__pfet_01v8 103 40 2 1 p vdd tp pb
+fet xmp1 sky130_fd_pr__pfet_01v8_lvt 109 16 0.5 1 p tp ap out
+fet xmp2 sky130_fd_pr__pfet_01v8_lvt 114 16 0.5 1 p tp dump dump
+fet xmln1 sky130_fd_pr__pfet_01v8_lvt 120 8 1 1 p vdd an an
+fet xmln2 sky130_fd_pr__pfet_01v8_lvt 125 8 1 1 p vdd dump an
 
 # preset switch, pfet side
-fet xmpip sky130_fd_pr__pfet_01v8 112 2 0.15 1 p vdd presetb preset
-fet xmtp sky130_fd_pr__pfet_01v8 117 8 0.15 1 p vmid out presetb
+fet xmpip sky130_fd_pr__pfet_01v8 131 2 0.15 1 p vdd presetb preset
+fet xmtp sky130_fd_pr__pfet_01v8 136 8 0.15 1 p vmid out presetb
 
 # nfet mirror
-fet xmsn1 sky130_fd_pr__nfet_01v8 17 10 2 4 n vss cn1 nb
-fet xmn0 sky130_fd_pr__nfet_01v8 27 16 2 1 n vss nr1 nb
-fet xmsn2 sky130_fd_pr__nfet_01v8 37 10 2 4 n vss cn2 nb
+# In1 (a) and In2 (b) fingers in the order a b b a, reference, b a a b, between dummies,
+# so both halves share the reference's centroid.
+set x 16
+foreach {name a b g} {
+    xmdmn1 vss vss vss
+    xmsn1a vss cn1 nb  xmsn2a vss cn2 nb  xmsn2b vss cn2 nb  xmsn1b vss cn1 nb
+    xmn0 vss nr1 nb
+    xmsn2c vss cn2 nb  xmsn1c vss cn1 nb  xmsn1d vss cn1 nb  xmsn2d vss cn2 nb
+    xmdmn2 vss vss vss
+} {
+    set w [expr {$name eq "xmn0" ? 16 : 10}]
+    fet $name sky130_fd_pr__nfet_01v8 $x $w 2 1 n $a $b $g
+    set x [expr {$x + 4}]
+}
 
 # nfet cascodes
-fet xmkn1 sky130_fd_pr__nfet_01v8 47 5 0.5 4 n cn1 dn1 ib
-fet xmcn0 sky130_fd_pr__nfet_01v8 53 8 0.5 1 n nr1 nb ib
-fet xmkn2 sky130_fd_pr__nfet_01v8 59 5 0.5 4 n cn2 dn2 ib
+fet xmkn1 sky130_fd_pr__nfet_01v8 66 5 0.5 4 n cn1 dn1 ib
+fet xmcn0 sky130_fd_pr__nfet_01v8 72 8 0.5 1 n nr1 nb ib
+fet xmkn2 sky130_fd_pr__nfet_01v8 78 5 0.5 4 n cn2 dn2 ib
 
 # nfet steering pairs
-fet xmdn1 sky130_fd_pr__nfet_01v8 66 4 0.15 1 n dump dn1 dnb
-fet xmon1 sky130_fd_pr__nfet_01v8 69 4 0.15 1 n dn1 out dn
-fet xmon2 sky130_fd_pr__nfet_01v8 73 4 0.15 1 n dn2 out dnp 1
-fet xmdn2 sky130_fd_pr__nfet_01v8 76 4 0.15 1 n dump dn2 dnpb 1
+fet xmdn1 sky130_fd_pr__nfet_01v8 85 4 0.15 1 n dump dn1 dnb
+fet xmon1 sky130_fd_pr__nfet_01v8 88 4 0.15 1 n dn1 out dn
+fet xmon2 sky130_fd_pr__nfet_01v8 92 4 0.15 1 n dn2 out dnp 1
+fet xmdn2 sky130_fd_pr__nfet_01v8 95 4 0.15 1 n dump dn2 dnpb 1
 
 # follower, nfet pair and its loads
-fet xmtailn sky130_fd_pr__nfet_01v8 84 16 2 1 n vss tn nb
-fet xmn1 sky130_fd_pr__nfet_01v8_lvt 90 8 0.5 1 n tn an out
-fet xmn2 sky130_fd_pr__nfet_01v8_lvt 95 8 0.5 1 n tn dump dump
-fet xmlp1 sky130_fd_pr__nfet_01v8 101 4 1 1 n vss ap ap
-fet xmlp2 sky130_fd_pr__nfet_01v8 106 4 1 1 n vss dump ap
+fet xmtailn sky130_fd_pr__nfet_01v8 103 16 2 1 n vss tn nb
+fet xmn1 sky130_fd_pr__nfet_01v8_lvt 109 8 0.5 1 n tn an out
+fet xmn2 sky130_fd_pr__nfet_01v8_lvt 114 8 0.5 1 n tn dump dump
+fet xmlp1 sky130_fd_pr__nfet_01v8 120 4 1 1 n vss ap ap
+fet xmlp2 sky130_fd_pr__nfet_01v8 125 4 1 1 n vss dump ap
 
 # preset switch, nfet side
-fet xmpi sky130_fd_pr__nfet_01v8 112 1 0.15 1 n vss presetb preset
-fet xmtn sky130_fd_pr__nfet_01v8 117 4 0.15 1 n vmid out preset
+fet xmpi sky130_fd_pr__nfet_01v8 131 1 0.15 1 n vss presetb preset
+fet xmtn sky130_fd_pr__nfet_01v8 136 4 0.15 1 n vmid out preset
 
 # pfet reference fed by an nfet copy
-fet xmref1 sky130_fd_pr__nfet_01v8 124 16 2 1 n vss nm1 nb
-fet xmrefc1 sky130_fd_pr__nfet_01v8 129 8 0.5 1 n nm1 cp ib
+fet xmref1 sky130_fd_pr__nfet_01v8 143 16 2 1 n vss nm1 nb
+fet xmrefc1 sky130_fd_pr__nfet_01v8 148 8 0.5 1 n nm1 cp ib
 
 # cascode bias resistors, laid flat under the drain channel
 # The two are offset by 2.5 um so that the ib end of xrcn can drop past xrcp.
-place xrcn sky130_fd_pr__res_high_po_0p69 90 146 27.5 {l 25.4 guard 0}
-place xrcp sky130_fd_pr__res_high_po_0p69 90 148.5 25.0 {l 25.4 guard 0}
-drop b ib metal1 132.3 27.5
-drop mn nb metal1 159.7 27.5
-drop mn pb metal1 134.8 25.0
-drop mn cp metal1 162.2 25.0
+place xrcn sky130_fd_pr__res_high_po_0p69 90 168 27.5 {l 25.4 guard 0}
+place xrcp sky130_fd_pr__res_high_po_0p69 90 170.5 25.0 {l 25.4 guard 0}
+drop b ib metal1 154.3 27.5
+drop mn nb metal1 181.7 27.5
+drop mn pb metal1 156.8 25.0
+drop mn cp metal1 184.2 25.0
 
 # decoupling capacitors
 # Plates reach the gate channel through metal3 and metal4 tabs below each capacitor,
 # at x chosen clear of the gate stubs and tap risers.
 set capY 134.95
 foreach {name cx top bottom tabtop tabbottom} {
-    xcdump 27.5 dump vsscap 31.5 19.5
-    xdcnb 62.5 nb vsscap 64.5 56.5
-    xdcib 97.5 ib vsscap 98.5 92.5
-    xdcpb 132.5 vdd pb 136.5 124.5
+    xcdump 27.5 dump vsscap 30.0 22.0
+    xdcnb 62.5 nb vsscap 64.0 62.0
+    xdcib 97.5 ib vsscap 100.5 98.0
+    xdcpb 132.5 vdd pb 140.0 133.5
     xdccp 167.5 vdd cp 171.5 159.5
 } {
     place $name sky130_fd_pr__cap_mim_m3_1 0 $cx $capY {w 31.5 l 31.5 wmax 0 lmax 0}
@@ -276,32 +299,32 @@ set tapN $track(mn,vss)
 rect nwell 10.0 [expr {$tapP - 0.6}] 180.0 102.0
 tap n 10.5 101.0 179.5 101.6
 tap n 10.5 [expr {$tapP - 0.3}] 179.5 [expr {$tapP + 0.3}]
-foreach x {24.3 29.7 87.3} {
+foreach x {14 34 38 58 106.3} {
     tap n [expr {$x - 0.3}] $tapP [expr {$x + 0.3}] 101.3
 }
-foreach x {12 34 50 79 114.5 128 150} {
+foreach x {14 34 50 69 81.5 106 117 128 150 178} {
     tapstack t vdd $x 101.3
 }
-foreach x {24.3 29.7 50.5 63.0 79.5 87.3 98.0 109.0 121 150 175} {
+foreach x {18.14 26.14 42.14 58.14 62.2 68.5 80.5 98.5 116.5 128 145 160 175} {
     tapstack mp vdd $x $tapP
 }
 tap p 10.5 11.2 179.5 11.8
 tap p 10.5 [expr {$tapN - 0.3}] 179.5 [expr {$tapN + 0.3}]
-foreach x {12 34 50 79 114.5 121 140 165} {
+foreach x {14 34 58 69 81.5 99 117 128 139.5 151 165 175} {
     tapstack b vss $x 11.5
 }
-foreach x {20 40 50.5 63.0 79.5 87.3 98.0 109.0 120 140 150 170} {
+foreach x {14.14 30.14 46.14 54.14 60.4 68.5 81 98.5 116.5 128 139 151 165} {
     tapstack mn vss $x $tapN
 }
 
 # out between the steering pairs' two channels, on the axis of symmetry
 set outP $track(mp,out)
 set outN $track(mn,out)
-vline metal2 71 $outN $outP
-via2 71 $outN
-via2 71 $outP
-lappend pins(mp,out) 71
-lappend pins(mn,out) 71
+vline metal2 90 $outN $outP
+via2 90 $outN
+via2 90 $outP
+lappend pins(mp,out) 90
+lappend pins(mn,out) 90
 
 # switch-driver ports on the left edge, in the PFD's order
 # Each port enters on metal3 and turns to its gate channel on metal2 in its own column.
