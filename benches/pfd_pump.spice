@@ -9,10 +9,12 @@ xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * reference through 50 ohm into a kit buffer, 300 ps 10-90% edges
+* buf_16 gives ref the reference receiver's edge (31 against 32 ps, 20-80% at tt). The
+* figure at the pins moves with the ref edge: a buf_4 edge of 83 ps reads 20 ps later.
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
 rref refs refin 50
 cwrefin refin 0 10f
-xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_16
 
 * logic clock load on ref
 xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
