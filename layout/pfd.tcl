@@ -1,0 +1,584 @@
+# pfd: phase-frequency detector with pedestal pulses, one leaf cell
+
+drc off
+snap internal
+cellname create pfd
+load pfd
+
+# Drawing helpers, all in um
+proc b {x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+proc p {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
+proc hw {layer x1 x2 y {w 0.2}} { p $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.2}} { p $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+proc pad {layer x y w h} { p $layer [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}] }
+proc mc {x y} { pad viali $x $y 0.17 0.17; pad metal1 $x $y 0.26 0.34 }
+proc mch {x y} { pad viali $x $y 0.17 0.17; pad metal1 $x $y 0.34 0.26 }
+proc v1 {x y} { pad via1 $x $y 0.26 0.26; pad metal1 $x $y 0.26 0.34; pad metal2 $x $y 0.26 0.34 }
+proc v1h {x y} { pad via1 $x $y 0.26 0.26; pad metal1 $x $y 0.34 0.26; pad metal2 $x $y 0.34 0.26 }
+proc v2 {x y} { pad via2 $x $y 0.28 0.28; pad metal2 $x $y 0.28 0.38; pad metal3 $x $y 0.34 0.34 }
+proc v3 {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.32 0.40; pad metal4 $x $y 0.34 0.34 }
+
+# A kit pin on li: mcon and via1 stacked on the pin, then an m2 stub to a track
+proc pin {x y {ytrack ""} {flat 0}} {
+    if {$flat} {mch $x $y; v1h $x $y} else {mc $x $y; v1 $x $y}
+    if {$ytrack ne ""} {
+        vw metal2 $x $y $ytrack
+        v2 $x $ytrack
+    }
+}
+# An m1 terminal of a drawn device, taken to a track the same way
+proc term {x y {ytrack ""}} {
+    v1 $x $y
+    if {$ytrack ne ""} {
+        vw metal2 $x $y $ytrack
+        v2 $x $ytrack
+    }
+}
+
+# Devices from the kit's generators, placed by their origin
+set generated {}
+proc dev {inst model x y {rot 0} args} {
+    global generated
+    set def [magic::gencell_makecell sky130::$model {*}$args]
+    if {[lsearch $generated $def] < 0} {lappend generated $def}
+    load pfd
+    b $x $y $x $y
+    getcell $def child 0 0 $rot
+    identify $inst
+}
+proc fet {inst model w l x y args} {
+    dev $inst $model $x $y 0 w $w l $l nf 1 guard 0 {*}$args
+}
+
+# Kit cells, by site in a row
+set xd 30.0
+set site 0.46
+set row1 10.88
+set row2 26.52
+proc cell {inst type s y} {
+    global xd site
+    b [expr {$xd + $s * $site}] $y [expr {$xd + $s * $site}] $y
+    getcell sky130_fd_sc_hd__$type child 0 0
+    identify $inst
+    return [expr {$xd + $s * $site}]
+}
+
+# Tracks
+proc t1 {i} { return [expr {14.30 + 0.64 * $i}] }
+proc t2 {j} { return [expr {30.00 + 0.64 * $j}] }
+proc track {i x1 x2} { hw metal3 [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t1 $i] 0.34 }
+proc track2 {j x1 x2} { hw metal3 [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t2 $j] 0.34 }
+
+# ---------------------------------------------------------------
+# Row 1: enable inverters, idle gates, lock window flip-flop,
+# switch-driver front ends and the output inverter bank
+# ---------------------------------------------------------------
+
+set y $row1
+cell tap1a tapvpwrvgnd_1 0 $y
+set xeninv [cell xeninv inv_1 1 $y]
+set xpedinv [cell xpedinv inv_1 4 $y]
+set xidle [cell xidle nor2_1 7 $y]
+set xpedor [cell xpedor nor2_1 10 $y]
+cell tap1b tapvpwrvgnd_1 13 $y
+set xwin [cell xwin dfrtp_1 14 $y]
+cell tap1c tapvpwrvgnd_1 34 $y
+set front {}
+foreach chain {u d up dp} buf {xbufu xbufd xbufuped xbufdped} inv {xupa xdna xuppa xdnpa} s {35 48 62 75} {
+    lappend front [list [cell $buf buf_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
+}
+cell tap1d tapvpwrvgnd_1 61 $y
+cell tap1e tapvpwrvgnd_1 88 $y
+set bank {}
+foreach name {xupt xupc xdnt xdnc xuppt xuppc xdnpt xdnpc} k {0 1 2 3 4 5 6 7} {
+    lappend bank [cell $name inv_2 [expr {89 + 3 * $k}] $y]
+}
+cell tap1f tapvpwrvgnd_1 113 $y
+set e 82.8
+
+# transmission gates, seven sites each, in place of the complement's second inverter
+# The nfet gate is tied up on li and the pfet gate down on m1 at the left end, which
+# leaves the right end for the output loop.
+proc tgate {name x0} {
+    global row1
+    set y $row1
+    set xc [expr {$x0 + 1.61}]
+    dev ${name}n sky130_fd_pr__nfet_01v8 [expr {$xc - 0.155}] [expr {$y + 0.715}] 90 \
+        w 0.65 l 0.15 nf 1 guard 0 topc 0
+    dev ${name}p sky130_fd_pr__pfet_01v8 [expr {$xc - 0.18}] [expr {$y + 1.965}] 270 \
+        w 1 l 0.15 nf 1 guard 0 botc 0
+
+    # rails and well across the gap
+    p metal1 $x0 [expr {$y - 0.24}] [expr {$x0 + 3.22}] [expr {$y + 0.24}]
+    p metal1 $x0 [expr {$y + 2.48}] [expr {$x0 + 3.22}] [expr {$y + 2.96}]
+    p locali $x0 [expr {$y - 0.085}] [expr {$x0 + 3.22}] [expr {$y + 0.085}]
+    p locali $x0 [expr {$y + 2.635}] [expr {$x0 + 3.22}] [expr {$y + 2.805}]
+    p nwell [expr {$x0 - 0.19}] [expr {$y + 1.42}] [expr {$x0 + 3.41}] [expr {$y + 2.91}]
+
+    # nfet gate to vdd on li
+    p locali [expr {$xc - 1.5}] [expr {$y + 0.63}] [expr {$xc - 0.6}] [expr {$y + 0.8}]
+    p locali [expr {$xc - 1.5}] [expr {$y + 0.63}] [expr {$xc - 1.33}] [expr {$y + 2.805}]
+    pad viali [expr {$xc - 1.415}] [expr {$y + 2.72}] 0.17 0.17
+
+    # pfet gate to vss on m1
+    p metal1 [expr {$xc - 1.3}] [expr {$y + 1.82}] [expr {$xc - 0.705}] [expr {$y + 2.11}]
+    p metal1 [expr {$xc - 1.3}] [expr {$y + 0.1}] [expr {$xc - 1.07}] [expr {$y + 2.11}]
+
+    # input: inner strips
+    p metal1 [expr {$xc - 0.9}] [expr {$y + 0.57}] [expr {$xc - 0.485}] [expr {$y + 0.86}]
+
+    # input: inner strips
+    p metal1 [expr {$xc - 0.13}] [expr {$y + 0.95}] [expr {$xc + 0.13}] [expr {$y + 1.75}]
+    v1 $xc [expr {$y + 1.34}]
+
+    # output: outer strips joined round the right end
+    p metal1 $xc [expr {$y + 0.38}] [expr {$xc + 0.9}] [expr {$y + 0.61}]
+    p metal1 [expr {$xc + 0.67}] [expr {$y + 0.38}] [expr {$xc + 0.9}] [expr {$y + 2.30}]
+    p metal1 $xc [expr {$y + 2.07}] [expr {$xc + 0.9}] [expr {$y + 2.30}]
+    return $xc
+}
+
+# driver chains: buffer, inverter and gate, then the inverter pair in the bank
+# ubuf runs on m1 inside the row and steps onto m2 to cross the gate's pfet tie.
+set u1track {0 2 4 6}
+set u2track {1 3 5 7}
+set intrack {13 14 15 16}
+foreach f $front k {0 1 2 3} name {tgu tgd tgup tgdp} {
+    lassign $f xbuf xinv s
+    set x0 [expr {$xd + $s * $site}]
+    set xc [tgate $name $x0]
+    set y $row1
+    pin [expr {$xbuf + 0.23}] [expr {$y + 1.19}] [t1 [lindex $intrack $k]]
+    mc [expr {$xbuf + 1.14}] [expr {$y + 1.87}]
+    hw metal1 [expr {$xbuf + 1.14}] [expr {$x0 + 0.08}] [expr {$y + 1.75}] 0.23
+    mc [expr {$xinv + 0.445}] [expr {$y + 1.19}]
+    vw metal1 [expr {$xinv + 0.445}] [expr {$y + 1.19}] [expr {$y + 1.86}] 0.23
+    v1h [expr {$x0 - 0.05}] [expr {$y + 1.75}]
+    hw metal2 [expr {$x0 - 0.05}] $xc [expr {$y + 1.75}]
+    vw metal2 $xc [expr {$y + 1.34}] [expr {$y + 1.75}]
+    pin [expr {$xinv + 0.905}] [expr {$y + 1.19}] [t1 [lindex $u1track $k]]
+    term [expr {$xc + 0.785}] [expr {$y + 1.34}] [t1 [lindex $u2track $k]]
+}
+
+# output bank: inputs from the tracks above, outputs to the east edge below
+# Each output drops 1.38 um more than its western neighbour, the width of one
+# inverter, so all eight wires from driver to port are 12.9 um on m2 and m3.
+foreach x $bank k {0 1 2 3 4 5 6 7} {
+    set y $row1
+    pin [expr {$x + 0.23}] [expr {$y + 1.19}] [t1 $k]
+    set yout [expr {9.88 - 1.38 * $k}]
+    pin [expr {$x + 0.69}] [expr {$y + 0.85}] $yout
+    hw metal3 [expr {$x + 0.69}] $e $yout 0.3
+}
+
+# left of row 1
+set y $row1
+pin [expr {$xeninv + 0.445}] [expr {$y + 1.19}] [t1 3]
+pin [expr {$xeninv + 0.905}] [expr {$y + 1.19}] [t1 12]
+pin [expr {$xpedinv + 0.445}] [expr {$y + 1.19}] [t1 4]
+pin [expr {$xpedinv + 0.905}] [expr {$y + 1.19}] [t1 11]
+foreach x [list $xidle $xpedor] ta {13 15} tb {14 16} ty {10 9} {
+    pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 $ta]
+    mc [expr {$x + 0.23}] [expr {$y + 1.19}]
+    hw metal1 [expr {$x + 0.23}] [expr {$x + 0.69}] [expr {$y + 1.19}] 0.23
+    term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 $tb]
+    pin [expr {$x + 0.235}] [expr {$y + 2.21}] [t1 $ty] 1
+}
+
+# lock window flip-flop
+# RESET_B is reached on the cell's own m1, lengthened upwards for the via's overlap.
+proc resetb {x y} {
+    p metal1 [expr {$x + 7.045}] [expr {$y + 0.965}] [expr {$x + 7.335}] [expr {$y + 1.45}]
+    v1 [expr {$x + 7.19}] [expr {$y + 1.2}]
+    return [list [expr {$x + 7.19}] [expr {$y + 1.2}]]
+}
+pin [expr {$xwin + 0.235}] [expr {$y + 1.53}] [t1 8]
+pin [expr {$xwin + 1.61}] [expr {$y + 1.53}] [t1 10] 1
+lassign [resetb $xwin $y] rx ry
+vw metal2 $rx $ry [t1 3]
+v2 $rx [t1 3]
+pin [expr {$xwin + 8.965}] [expr {$y + 1.53}] [t1 5]
+
+# ---------------------------------------------------------------
+# Row 2: U and D flip-flops, reset gate, pedestal flip-flops
+# ---------------------------------------------------------------
+
+set y $row2
+cell tap2a tapvpwrvgnd_1 0 $y
+set xffu [cell xffu dfrtp_1 1 $y]
+cell tap2b tapvpwrvgnd_1 21 $y
+set xffd [cell xffd dfrtp_1 22 $y]
+cell tap2c tapvpwrvgnd_1 42 $y
+set xrst [cell xrst a21oi_1 43 $y]
+set xffup [cell xffup dfrtp_1 47 $y]
+cell tap2d tapvpwrvgnd_1 67 $y
+set xffdp [cell xffdp dfrtp_1 68 $y]
+cell tap2e tapvpwrvgnd_1 88 $y
+
+# clocks up to the second channel, D tied to the rail, Q down to the first
+foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} rst {up up down down} {
+    pin [expr {$x + 0.235}] [expr {$y + 1.53}] [t2 $clk]
+    mch [expr {$x + 1.61}] [expr {$y + 1.53}]
+    v1h [expr {$x + 1.61}] [expr {$y + 1.53}]
+    vw metal2 [expr {$x + 1.61}] [expr {$y + 1.53}] [expr {$y + 2.72}]
+    v1 [expr {$x + 1.61}] [expr {$y + 2.72}]
+    pin [expr {$x + 8.965}] [expr {$y + 1.53}] [t1 $q]
+    lassign [resetb $x $y] rx ry
+    if {$rst eq "up"} {set yt [t2 0]} else {set yt [t1 17]}
+    vw metal2 $rx $ry $yt
+    v2 $rx $yt
+}
+
+# reset gate
+pin [expr {$xrst + 1.15}] [expr {$y + 1.19}] [t1 13]
+pin [expr {$xrst + 1.61}] [expr {$y + 1.19}] [t1 14]
+pin [expr {$xrst + 0.23}] [expr {$y + 0.85}] [t1 12]
+pin [expr {$xrst + 0.23}] [expr {$y + 1.87}] [t2 0]
+
+# ---------------------------------------------------------------
+# Analog part: comparator, ramp and pedestal reset devices
+# ---------------------------------------------------------------
+
+set yn 6.0
+set yp 30.0
+
+# nfet gate pads sit w/2 + 0.275 from the centre, pfet ones w/2 + 0.32
+proc sx {x l} { return [expr {$x - $l / 2.0 - 0.145}] }
+proc dx {x l} { return [expr {$x + $l / 2.0 + 0.145}] }
+proc ng {y w s} { return [expr {$y + $s * ($w / 2.0 + 0.275)}] }
+proc pg {y w s} { return [expr {$y + $s * ($w / 2.0 + 0.32)}] }
+# an unused gate pad is widened to the minimum m1 area
+proc spare {x y} { p metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}] }
+
+# tail, on its side under the n row; its upper strip is ctail, the lower one vss
+dev xmtail sky130_fd_pr__nfet_01v8 11.875 1.4 90 w 20 l 1 nf 1 guard 0
+p metal1 0.1 0.3 2.3 0.75
+p metal1 21.5 0.3 27.1 0.75
+
+# bias termination
+fet xmbd sky130_fd_pr__nfet_01v8 2 1 1.6 $yn
+p metal1 0.1 6.35 1.07 6.65
+p metal1 1.9 4.61 2.36 5.1
+v1 1.6 [ng $yn 2 -1]
+vw metal2 1.6 1.4 [ng $yn 2 -1]
+v1 1.6 1.4
+v2 1.6 3.0
+hw metal3 0.0 1.6 3.0 0.3
+
+# comparator pair
+fet xmc1 sky130_fd_pr__nfet_01v8_lvt 6 0.15 4.0 $yn
+fet xmc2 sky130_fd_pr__nfet_01v8_lvt 6 0.15 6.0 $yn
+foreach x {3.78 6.22} {
+    v1 $x 3.17
+    vw metal2 $x 2.045 3.17
+    v1 $x 2.045
+}
+spare 4.0 [ng $yn 6 -1]
+spare 6.0 [ng $yn 6 -1]
+term 4.22 8.83 [t1 1]
+term 5.78 8.83 [t1 0]
+p metal1 3.0 9.16 4.145 9.39
+v1h 3.2 9.275
+v2 3.2 9.275
+p metal1 5.855 9.16 7.0 9.39
+v1h 6.8 9.275
+v2 6.8 9.275
+v3 6.8 9.275
+pad metal3 6.8 9.275 0.5 0.5
+
+# comparator output inverter, nfet
+fet xmen sky130_fd_pr__nfet_01v8 0.42 0.15 8.0 $yn
+spare 8.0 [ng $yn 0.42 -1]
+v1 7.78 6.0
+vw metal2 7.78 0.5 6.0
+v1 7.78 0.5
+term 8.22 6.0 [t1 8]
+p metal1 7.2 6.37 8.145 6.6
+v1h 7.35 6.485
+vw metal2 7.35 6.485 [t1 1]
+v2 7.35 [t1 1]
+
+# ramp discharge and ramp capacitor
+fet xmdis sky130_fd_pr__nfet_01v8 2 0.15 10.0 $yn
+fet xmcramp sky130_fd_pr__nfet_01v8_lvt 4 3 13.0 $yn
+spare 10.0 [ng $yn 2 -1]
+v1 9.78 5.17
+vw metal2 9.78 0.5 5.17
+v1 9.78 0.5
+p metal1 10.105 5.5 11.47 6.5
+v1h 10.0 [ng $yn 2 1]
+vw metal2 10.0 [ng $yn 2 1] [t1 9]
+v2 10.0 [t1 9]
+v1 11.355 4.3
+v1 14.645 4.3
+hw metal2 11.355 14.645 4.3
+v1h 13.0 [ng $yn 4 1]
+vw metal2 13.0 [ng $yn 4 1] 13.6
+v1 13.0 13.6
+
+# ramp node on m3, from the pair's gate over to the resistor
+v1 10.8 6.0
+v2 10.8 6.0
+vw metal3 3.2 9.275 10.0 0.3
+hw metal3 3.05 14.55 10.0 0.3
+vw metal3 10.8 6.0 10.0 0.3
+vw metal3 14.4 10.0 12.24 0.3
+
+# ramp resistor, between the supply buses
+dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.8 guard 0
+v1 14.4 12.24
+v2 14.4 12.24
+term 2.6 12.24 [t1 2]
+
+# pedestal reset pull-downs
+fet xmnr sky130_fd_pr__nfet_01v8 2 0.15 16.5 $yn
+fet xmni sky130_fd_pr__nfet_01v8 2 0.15 18.5 $yn
+fet xmnu sky130_fd_pr__nfet_01v8 1 0.15 20.5 $yn
+fet xmnd sky130_fd_pr__nfet_01v8 1 0.15 22.5 $yn
+fet xmno sky130_fd_pr__nfet_01v8 1 0.15 24.5 $yn
+fet xmne sky130_fd_pr__nfet_01v8 0.65 0.15 26.5 $yn
+foreach x {16.5 18.5} { spare $x [ng $yn 2 -1] }
+foreach x {20.5 22.5 24.5} { spare $x [ng $yn 1 -1] }
+p metal1 26.2 5.285 26.645 5.515
+
+# nr1, nu1 and nu2
+v1 16.28 5.75
+v1 18.72 5.75
+hw metal2 16.28 18.72 5.75
+v1 20.28 6.33
+v1 22.72 6.33
+hw metal2 20.28 22.72 6.33
+v1 22.28 5.67
+v1 24.28 5.67
+hw metal2 22.28 24.28 5.67
+
+# sources to vss
+v1 18.28 5.17
+vw metal2 18.28 0.5 5.17
+v1 18.28 0.5
+v1 24.72 5.67
+vw metal2 24.72 0.5 5.67
+v1 24.72 0.5
+p metal1 26.79 0.3 27.02 6.325
+
+# pedrstb drains gathered on m3 below the row
+foreach {x yv} {16.72 5.17 20.72 5.67 26.28 6.0} {
+    v1 $x $yv
+    vw metal2 $x 3.0 $yv
+    v2 $x 3.0
+}
+hw metal3 16.57 27.75 3.0 0.3
+v2 27.6 3.0
+vw metal2 27.6 3.0 [t1 17]
+v2 27.6 [t1 17]
+
+# gates up to the tracks
+foreach {x w i} {16.5 2 8 18.5 2 10 20.5 1 13 22.5 1 14 24.5 1 11 26.5 0.65 12} {
+    v1h $x [ng $yn $w 1]
+    vw metal2 $x [ng $yn $w 1] [t1 $i]
+    v2 $x [t1 $i]
+}
+
+# p row: mirror load, output inverter pfet, ramp switch, pedestal reset pull-ups
+fet xmld sky130_fd_pr__pfet_01v8 4 0.15 4.0 $yp
+fet xmlo sky130_fd_pr__pfet_01v8 4 0.15 6.0 $yp
+fet xmep sky130_fd_pr__pfet_01v8 2 0.15 8.0 $yp
+fet xmchg sky130_fd_pr__pfet_01v8 6 0.15 10.5 $yp
+fet xmpe sky130_fd_pr__pfet_01v8 1 0.15 12.5 $yp
+fet xmpu sky130_fd_pr__pfet_01v8 1 0.15 14.5 $yp
+fet xmpd sky130_fd_pr__pfet_01v8 1 0.15 16.5 $yp
+fet xmpo sky130_fd_pr__pfet_01v8 1 0.15 18.5 $yp
+fet xmpr sky130_fd_pr__pfet_01v8 1 0.15 20.5 $yp
+fet xmpi sky130_fd_pr__pfet_01v8 1 0.15 22.5 $yp
+p nwell 1.5 26.0 24.3 34.9
+foreach {x w} {4.0 4 6.0 4 8.0 2 10.5 6 12.5 1 14.5 1 16.5 1 18.5 1 20.5 1 22.5 1} {
+    spare $x [pg $yp $w 1]
+}
+
+# cmpd: diode and mirror gate
+p metal1 4.105 27.565 4.335 28.0
+p metal1 3.855 27.565 6.145 27.795
+v1h 5.0 27.68
+vw metal2 5.0 [t1 0] 27.68
+v2 5.0 [t1 0]
+
+# cmpo: load drain to the output pfet gate
+term 6.22 28.17 [t1 1]
+p metal1 7.1 28.565 8.145 28.795
+v1h 7.25 28.68
+hw metal2 6.22 7.25 28.17
+vw metal2 7.25 28.17 28.68
+term 7.78 29.17 [t1 8]
+
+# ramp switch gate and source
+p metal1 9.6 26.565 10.645 26.795
+v1h 9.75 26.68
+vw metal2 9.75 [t1 9] 26.68
+v2 9.75 [t1 9]
+term 10.72 27.17 [t1 2]
+
+# pull-up gates down to the tracks
+foreach {x i} {12.5 12 14.5 13 16.5 14 18.5 11 20.5 8 22.5 10} {
+    p metal1 [expr {$x - 0.9}] 29.065 [expr {$x + 0.145}] 29.295
+    v1h [expr {$x - 0.75}] 29.18
+    vw metal2 [expr {$x - 0.75}] [t1 $i] 29.18
+    v2 [expr {$x - 0.75}] [t1 $i]
+}
+
+# pe1, pe2 and pedrstb
+p metal1 12.605 30.27 14.395 30.5
+foreach x {14.28 16.28 18.28} { v1 $x 30.33 }
+hw metal2 14.28 18.28 30.33
+foreach x {14.72 16.72 18.72 20.28 22.28} { v1 $x 29.67 }
+hw metal2 14.72 22.28 29.67
+foreach x {20.72 22.72} { v1 $x 30.33 }
+hw metal2 20.72 23.6 30.33
+vw metal2 23.6 [t1 17] 30.33
+v2 23.6 [t1 17]
+
+# sources to the vdd bus
+foreach {x yv} {3.78 31.83 5.78 31.83 8.22 30.83 10.28 32.83 12.28 30.33} {
+    v1 $x $yv
+    vw metal2 $x $yv 34.25
+    v1 $x 34.25
+}
+
+# ---------------------------------------------------------------
+# Threshold divider and its capacitors
+# ---------------------------------------------------------------
+
+dev xrtop sky130_fd_pr__res_high_po_0p35 48.58 36.2 90 l 47 guard 0
+dev xrbot sky130_fd_pr__res_high_po_0p35 48.58 37.6 90 l 47 guard 0
+dev xchb sky130_fd_pr__cap_mim_m3_1 6.0 40.0 0 w 8 l 8
+dev xcht sky130_fd_pr__cap_mim_m3_1 17.0 40.0 0 w 8 l 8
+
+# vhalf: resistor ends, bottom plate of the upper cap, top plate of the lower one
+p metal1 23.1 36.075 23.4 37.725
+v1 23.25 36.9
+v2 23.25 36.9
+hw metal3 21.5 23.4 36.9 0.4
+vw metal4 6.8 9.275 38.0 0.3
+hw metal4 6.8 11.6 40.0 0.4
+v3 11.5 40.0
+hw metal3 11.5 12.3 40.0 0.4
+
+# upper cap to vdd, lower cap to vss
+vw metal4 16.0 34.25 37.0 0.4
+v3 16.0 34.25
+pad metal3 16.0 34.25 0.5 0.5
+v2 16.0 34.25
+v1 16.0 34.25
+hw metal3 0.1 1.5 40.0 0.4
+v2 0.35 40.0
+
+# divider ends to the row 2 rails
+v1 73.0 36.2
+vw metal2 73.0 29.24 36.2
+v1 73.0 29.24
+v1 73.6 37.6
+vw metal2 73.6 26.52 37.6
+v1 73.6 26.52
+
+# ---------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------
+
+# analog vss and vdd buses continue the row 1 rails to the west edge
+p metal1 0.1 10.64 30.0 11.12
+p metal1 0.1 13.36 30.0 13.84
+p metal1 28.5 26.28 30.0 26.76
+p metal1 28.5 29.0 30.0 29.48
+p metal1 70.94 26.28 74.0 26.76
+p metal1 70.94 29.0 74.0 29.48
+
+# substrate tap under the vss bus, well tap under the p row's vdd bus
+p psd 1.0 10.70 27.0 11.06
+p psc 1.12 10.795 26.88 10.965
+p locali 1.0 10.795 27.0 10.965
+p viali 1.12 10.795 26.88 10.965
+p metal1 0.1 34.0 24.0 34.5
+p nsd 2.0 34.08 23.8 34.42
+p nsc 2.12 34.165 23.68 34.335
+p locali 2.0 34.165 23.8 34.335
+p viali 2.12 34.165 23.68 34.335
+
+# straps
+vw metal2 0.35 0.5 40.0
+foreach yv {0.5 6.5 10.88} { v1 0.35 $yv }
+vw metal2 0.85 13.6 34.25
+v1 0.85 13.6
+v1 0.85 34.25
+vw metal2 29.4 10.88 26.52
+v1 29.4 10.88
+v1 29.4 26.52
+vw metal2 28.8 13.6 29.24
+v1 28.8 13.6
+v1 28.8 29.24
+
+# ---------------------------------------------------------------
+# Tracks
+# ---------------------------------------------------------------
+
+track 0 5.0 5.78
+track 0 [expr {$xd + 38 * $site + 0.905}] [expr {[lindex $bank 0] + 0.23}]
+track 1 4.22 7.35
+track 1 [expr {$xd + 41 * $site + 2.395}] [expr {[lindex $bank 1] + 0.23}]
+track 2 2.6 10.72
+track 2 [expr {$xd + 51 * $site + 0.905}] [expr {[lindex $bank 2] + 0.23}]
+track 3 0.0 [expr {$xwin + 7.19}]
+track 3 [expr {$xd + 54 * $site + 2.395}] [expr {[lindex $bank 3] + 0.23}]
+track 4 0.0 [expr {$xpedinv + 0.445}]
+track 4 [expr {$xd + 65 * $site + 0.905}] [expr {[lindex $bank 4] + 0.23}]
+track 5 0.0 [expr {$xwin + 8.965}]
+track 5 [expr {$xd + 68 * $site + 2.395}] [expr {[lindex $bank 5] + 0.23}]
+track 6 [expr {$xd + 78 * $site + 0.905}] [expr {[lindex $bank 6] + 0.23}]
+track 7 [expr {$xd + 81 * $site + 2.395}] [expr {[lindex $bank 7] + 0.23}]
+track 8 7.78 [expr {$xwin + 0.235}]
+track 9 9.75 [expr {$xpedor + 0.235}]
+track 10 18.5 [expr {$xwin + 1.61}]
+track 11 17.75 [expr {$xpedinv + 0.905}]
+track 12 11.75 [expr {$xrst + 0.23}]
+track 13 13.75 [expr {$xrst + 1.15}]
+track 14 15.75 [expr {[lindex $front 1 0] + 0.23}]
+track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 8.965}]
+track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.965}]
+track 17 23.6 [expr {$xffdp + 7.19}]
+track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
+track2 1 0.0 [expr {$xffup + 0.235}]
+track2 2 0.0 [expr {$xffdp + 0.235}]
+
+# ---------------------------------------------------------------
+# Ports, in the order of the schematic
+# ---------------------------------------------------------------
+
+proc port_label {name index layer x1 y1 x2 y2} {
+    b $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+port_label vdd 1 metal1 0.1 13.36 0.6 13.84
+port_label vss 2 metal1 0.1 10.64 0.6 11.12
+port_label ib 3 metal3 0.0 2.85 0.3 3.15
+port_label ref 4 metal3 0.0 [expr {[t2 1] - 0.15}] 0.3 [expr {[t2 1] + 0.15}]
+port_label div 5 metal3 0.0 [expr {[t2 2] - 0.15}] 0.3 [expr {[t2 2] + 0.15}]
+port_label en 6 metal3 0.0 [expr {[t1 3] - 0.15}] 0.3 [expr {[t1 3] + 0.15}]
+port_label ped_en 7 metal3 0.0 [expr {[t1 4] - 0.15}] 0.3 [expr {[t1 4] + 0.15}]
+foreach name {up upb dn dnb upp uppb dnp dnpb} k {0 1 2 3 4 5 6 7} {
+    set yout [expr {9.88 - 1.38 * $k}]
+    port_label $name [expr {8 + $k}] metal3 [expr {$e - 0.3}] [expr {$yout - 0.15}] $e [expr {$yout + 0.15}]
+}
+port_label win 16 metal3 0.0 [expr {[t1 5] - 0.15}] 0.3 [expr {[t1 5] + 0.15}]
+
+# Save the generated devices one by one: writeall would also rewrite the kit's cells.
+foreach def $generated {
+    load $def
+    save $def
+}
+load pfd
+save pfd
+gds write pfd.gds
+quit -noprompt
