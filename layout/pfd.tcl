@@ -462,9 +462,11 @@ v1 23.25 36.9
 v2 23.25 36.9
 hw metal3 21.5 23.4 36.9 0.4
 vw metal4 6.8 9.275 38.0 0.3
-hw metal4 6.8 11.6 40.0 0.4
-v3 11.5 40.0
-hw metal3 11.5 12.3 40.0 0.4
+# The lower cap's bottom plate has its own m4 strip at its east side, so the link to
+# the upper cap's bottom plate passes over both caps.
+vw metal4 8.0 43.0 45.0 0.4
+hw metal4 7.8 21.67 45.0 0.4
+vw metal4 21.67 43.5 45.2 0.4
 
 # upper cap to vdd, lower cap to vss
 vw metal4 16.0 34.25 37.0 0.4

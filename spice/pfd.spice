@@ -101,11 +101,4 @@ xdnpt dped1 vss vss vdd vdd dnp sky130_fd_sc_hd__inv_2
 xmdnpn dpedbuf vdd dped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
 xmdnpp dpedbuf vss dped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xdnpc dped2 vss vss vdd vdd dnpb sky130_fd_sc_hd__inv_2
-
-* wire estimates
-cwu u vss 2f
-cwd d vss 2f
-cwramp ramp vss 1f
-cwcmp cmpo vss 1f
-cwpedrst pedrstb vss 2f
 .ends pfd
