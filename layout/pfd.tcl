@@ -166,7 +166,7 @@ foreach f $front k {0 1 2 3} name {tgu tgd tgup tgdp} {
 
 # output bank: inputs from the tracks above, outputs to the east edge below
 # Each output drops 1.38 um more than its western neighbour, the width of one
-# inverter, so all eight wires from driver to port are 12.9 um on m2 and m3.
+# inverter, so all eight wires from driver to port are 13.0 um on m2 and m3.
 foreach x $bank k {0 1 2 3 4 5 6 7} {
     set y $row1
     pin [expr {$x + 0.23}] [expr {$y + 1.19}] [t1 $k]
