@@ -51,9 +51,10 @@ cwwin win 0 10f
 .control
 set num_threads=1
 option method=trap
-save i(vmeas) v(ref) v(div)
+save i(vmeas) v(ref) v(div) v(vdd)
 
-* Every tran makes a new plot, so results are carried in variables.
+* Every tran makes a new plot, so results are carried in variables. A failed let leaves a
+* variable from the run before, so each result starts at 1e30 in its own plot and is checked.
 set bad = 0
 set spe = 0
 
@@ -72,32 +73,37 @@ foreach v 0.45 0.825 1.2
   * charge by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules where two or three steps are equal, which
   * misplaces up to 1 fC across the pump's steep edges.
+  let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
   let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let q0 = mean(seg)*length(seg)
+  let q = mean(seg)*length(seg)
 
   let pin0 = 1e30
   let vhalf = v(vdd)[0]/2
   meas tran pin0 trig v(ref) val=vhalf rise=2 targ v(div) val=vhalf rise=2
-  if abs(pin0) > 1e29
+  if max(abs(pin0), abs(q)) > 1e29
     set bad = 1
   end
-  set q0 = "$&q0"
+  set q0 = "$&q"
   set pin0 = "$&pin0"
 
   alterparam skew = 50p
   reset
   tran 2p 22n 0 20p
+  let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
   let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let q1 = mean(seg)*length(seg)
-  set q1 = "$&q1"
+  let q = mean(seg)*length(seg)
+  if abs(q) > 1e29
+    set bad = 1
+  end
+  set q1 = "$&q"
   let tline = -5e-11*($q0)/(($q1) - ($q0)) + $pin0
   echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
 
@@ -113,13 +119,17 @@ foreach v 0.45 0.825 1.2
   alterparam skew = $sn
   reset
   tran 2p 22n 0 20p
+  let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
   let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let qn = mean(seg)*length(seg)
-  set qn = "$&qn"
+  let q = mean(seg)*length(seg)
+  if abs(q) > 1e29
+    set bad = 1
+  end
+  set qn = "$&q"
   let across = ($qa)*($qb) lt 0
   let newside = ($qn)*($qa) lt 0
   let fara = abs($qa) gt abs($qb)
@@ -144,8 +154,11 @@ foreach v 0.45 0.825 1.2
   if across = 0
     echo "held $v V: zero charge not bracketed, read from the two nearest skews"
   end
-  let tzero = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
-  let tpin = tzero + $pin0
+  let tpin = 1e30
+  let tpin = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa)) + $pin0
+  if abs(tpin) > 1e29
+    set bad = 1
+  end
   set tpin = "$&tpin"
   echo "held $v V: zero-charge skew $tpin s at the pins"
   let spe = max($spe, abs(tpin))
