@@ -47,4 +47,5 @@ keep the loop's own drivers' edges.
 
 All figures are from the schematic, one run per corner without mismatch, in
 ``signoff sim`` runs of the ``pfd_pump`` bench and of the copies described above. The
-comparison runs and the ``pfd_cp`` figures used the PFD schematic with its wire estimates.
+comparison runs used the PFD schematic with its wire estimates and the pump's without,
+and the ``pfd_cp`` figures both with theirs.
