@@ -19,7 +19,12 @@ proc mc {x y} { pad viali $x $y 0.17 0.17; pad metal1 $x $y 0.26 0.34 }
 proc mch {x y} { pad viali $x $y 0.17 0.17; pad metal1 $x $y 0.34 0.26 }
 proc v1 {x y} { pad via1 $x $y 0.26 0.26; pad metal1 $x $y 0.26 0.34; pad metal2 $x $y 0.26 0.34 }
 proc v1h {x y} { pad via1 $x $y 0.26 0.26; pad metal1 $x $y 0.34 0.26; pad metal2 $x $y 0.34 0.26 }
-proc v2 {x y} { pad via2 $x $y 0.28 0.28; pad metal2 $x $y 0.28 0.38; pad metal3 $x $y 0.34 0.34 }
+set via2s {}
+proc v2 {x y} {
+    global via2s
+    lappend via2s [list $x $y]
+    pad via2 $x $y 0.28 0.28; pad metal2 $x $y 0.28 0.38; pad metal3 $x $y 0.34 0.34
+}
 proc v3 {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.32 0.40; pad metal4 $x $y 0.34 0.34 }
 
 # A kit pin on li: mcon and via1 stacked on the pin, then an m2 stub to a track
@@ -70,7 +75,15 @@ proc cell {inst type s y} {
 # Tracks
 proc t1 {i} { return [expr {14.30 + 0.64 * $i}] }
 proc t2 {j} { return [expr {30.00 + 0.64 * $j}] }
-proc track {i x1 x2} { hw metal3 [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t1 $i] 0.34 }
+# Every other long track between the analog part and the rows is on m4, so that no two
+# of these nets run side by side on one layer (u and d had 6.2 fF between them on m3).
+set m4tracks {9 11 13 15 17}
+proc track {i x1 x2} {
+    global m4tracks
+    set layer [expr {[lsearch $m4tracks $i] < 0 ? "metal3" : "metal4"}]
+    hw $layer [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t1 $i] 0.34
+}
+proc v3h {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.72 0.34; pad metal4 $x $y 0.34 0.34 }
 proc track2 {j x1 x2} { hw metal3 [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t2 $j] 0.34 }
 
 # ---------------------------------------------------------------
@@ -552,6 +565,14 @@ track 17 23.6 [expr {$xffdp + 7.19}]
 track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
 track2 1 0.0 [expr {$xffup + 0.235}]
 track2 2 0.0 [expr {$xffdp + 0.235}]
+
+# stubs that land on an m4 track go on up through via3
+foreach at $via2s {
+    lassign $at x yv
+    foreach i $m4tracks {
+        if {abs($yv - [t1 $i]) < 0.001} { v3h $x $yv }
+    }
+}
 
 # ---------------------------------------------------------------
 # Ports, in the order of the schematic
