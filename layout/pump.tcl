@@ -90,9 +90,10 @@ proc drop {channel net layer x yfrom} {
 # contacts face away from it (side +1 for the pfet row, -1 for the nfet row).
 # Strips of pin a (even strips, counted from the a side) join under the device on
 # metal1 and leave beside it; strips of pin b join on metal2 inside it.
-proc fet {name gencell cx w l nf row a b g {flip 0}} {
+proc fet {name gencell cx w l nf row a b g {flip 0} {gates ""}} {
     global rows
     lassign $rows($row) side edge sdchannel gatechannel
+    if {$gates ne ""} { set gatechannel $gates }
     set pfet [string match *pfet* $gencell]
     set offset [expr {$pfet ? 0.18 : 0.155}]
     set local [expr {$w / 2.0 + $offset}]
@@ -139,23 +140,39 @@ proc fet {name gencell cx w l nf row a b g {flip 0}} {
 
 # floor plan (um)
 # From the bottom: nfet gate channel, nfet row, drain channel of the nfet row, drain
-# channel of the pfet row, pfet row, pfet gate channel, decoupling capacitors.
+# channel of the pfet row, pfet row, pfet gate channel, decoupling capacitors. The
+# steering pairs sit at the left end, next to the driver ports, and take their gates
+# from short driver tracks of their own (pd, nd) beside them rather than from the gate
+# channels, because the PFD's inv_2 outputs have only some 10 fF of switch gate to drive.
 
 set rowN 29.5
 set rowP 59.4
 set rows(n) [list -1 $rowN mn b]
 set rows(p) [list 1 $rowP mp t]
 
-tracks b 1.0 0.9 {preset ap dump out ib nb vss dnpb dnp dnb dn}
+tracks b 1.0 0.9 {preset ap dump out ib nb vss}
+tracks nd 21.3 0.9 {dnpb dnp dn dnb}
 tracks mn 30.8 0.9 {vss cn1 nr1 cn2 dn1 dn2 nm1 nb cp pb tn ap an presetb vmid dump out}
 tracks mp 46.4 0.9 {out dump vmid presetb an ap tp pb dp2 dp1 cp2 pr1 cp1 vdd}
-tracks t 103.0 0.9 {uppb upp upb up vss out preset presetb an dump vdd pb cp ib nb vsscap}
+tracks pd 69.9 0.9 {uppb upp upb up}
+tracks t 103.0 0.9 {vss out preset presetb an dump vdd pb cp ib nb vsscap}
+
+# pfet steering pairs, mirror images about x = 17.5
+fet xmdp1 sky130_fd_pr__pfet_01v8 12.5 8 0.15 1 p dump dp1 up 0 pd
+fet xmop1 sky130_fd_pr__pfet_01v8 15.5 8 0.15 1 p dp1 out upb 0 pd
+fet xmop2 sky130_fd_pr__pfet_01v8 19.5 8 0.15 1 p dp2 out uppb 1 pd
+fet xmdp2 sky130_fd_pr__pfet_01v8 22.5 8 0.15 1 p dump dp2 upp 1 pd
+
+# pfet cascodes
+fet xmkp1 sky130_fd_pr__pfet_01v8 29 5 0.5 5 p cp1 dp1 cp
+fet xmcp0 sky130_fd_pr__pfet_01v8 35 10 0.5 1 p pr1 pb cp
+fet xmkp2 sky130_fd_pr__pfet_01v8 41 5 0.5 5 p cp2 dp2 cp
 
 # pfet mirror
 # Ip1 (a) and Ip2 (b) fingers in the order a b b a a, reference, b b a a b, between
 # dummies. Five fingers a side can't share one centroid, so the two sit 0.4 pitch apart,
 # either side of the reference.
-set x 12
+set x 48
 foreach {name a b g} {
     xmdmp1 vdd vdd vdd
     xmsp1a vdd cp1 pb  xmsp2a vdd cp2 pb  xmsp2b vdd cp2 pb  xmsp1b vdd cp1 pb  xmsp1c vdd cp1 pb
@@ -168,17 +185,6 @@ foreach {name a b g} {
     set x [expr {$x + 4}]
 }
 
-# pfet cascodes
-fet xmkp1 sky130_fd_pr__pfet_01v8 66 5 0.5 5 p cp1 dp1 cp
-fet xmcp0 sky130_fd_pr__pfet_01v8 72 10 0.5 1 p pr1 pb cp
-fet xmkp2 sky130_fd_pr__pfet_01v8 78 5 0.5 5 p cp2 dp2 cp
-
-# pfet steering pairs, mirror images about x = 90
-fet xmdp1 sky130_fd_pr__pfet_01v8 85 8 0.15 1 p dump dp1 up
-fet xmop1 sky130_fd_pr__pfet_01v8 88 8 0.15 1 p dp1 out upb
-fet xmop2 sky130_fd_pr__pfet_01v8 92 8 0.15 1 p dp2 out uppb 1
-fet xmdp2 sky130_fd_pr__pfet_01v8 95 8 0.15 1 p dump dp2 upp 1
-
 # follower, pfet pair and its loads
 fet xmtailp sky130_fd_pr__pfet_01v8 103 40 2 1 p vdd tp pb
 fet xmp1 sky130_fd_pr__pfet_01v8_lvt 109 16 0.5 1 p tp ap out
@@ -190,10 +196,21 @@ fet xmln2 sky130_fd_pr__pfet_01v8_lvt 125 8 1 1 p vdd dump an
 fet xmpip sky130_fd_pr__pfet_01v8 131 2 0.15 1 p vdd presetb preset
 fet xmtp sky130_fd_pr__pfet_01v8 136 8 0.15 1 p vmid out presetb
 
+# nfet steering pairs
+fet xmdn1 sky130_fd_pr__nfet_01v8 12.5 4 0.15 1 n dump dn1 dnb 0 nd
+fet xmon1 sky130_fd_pr__nfet_01v8 15.5 4 0.15 1 n dn1 out dn 0 nd
+fet xmon2 sky130_fd_pr__nfet_01v8 19.5 4 0.15 1 n dn2 out dnp 1 nd
+fet xmdn2 sky130_fd_pr__nfet_01v8 22.5 4 0.15 1 n dump dn2 dnpb 1 nd
+
+# nfet cascodes
+fet xmkn1 sky130_fd_pr__nfet_01v8 29 5 0.5 4 n cn1 dn1 ib
+fet xmcn0 sky130_fd_pr__nfet_01v8 35 8 0.5 1 n nr1 nb ib
+fet xmkn2 sky130_fd_pr__nfet_01v8 41 5 0.5 4 n cn2 dn2 ib
+
 # nfet mirror
 # In1 (a) and In2 (b) fingers in the order a b b a, reference, b a a b, between dummies,
 # so both halves share the reference's centroid.
-set x 16
+set x 52
 foreach {name a b g} {
     xmdmn1 vss vss vss
     xmsn1a vss cn1 nb  xmsn2a vss cn2 nb  xmsn2b vss cn2 nb  xmsn1b vss cn1 nb
@@ -205,17 +222,6 @@ foreach {name a b g} {
     fet $name sky130_fd_pr__nfet_01v8 $x $w 2 1 n $a $b $g
     set x [expr {$x + 4}]
 }
-
-# nfet cascodes
-fet xmkn1 sky130_fd_pr__nfet_01v8 66 5 0.5 4 n cn1 dn1 ib
-fet xmcn0 sky130_fd_pr__nfet_01v8 72 8 0.5 1 n nr1 nb ib
-fet xmkn2 sky130_fd_pr__nfet_01v8 78 5 0.5 4 n cn2 dn2 ib
-
-# nfet steering pairs
-fet xmdn1 sky130_fd_pr__nfet_01v8 85 4 0.15 1 n dump dn1 dnb
-fet xmon1 sky130_fd_pr__nfet_01v8 88 4 0.15 1 n dn1 out dn
-fet xmon2 sky130_fd_pr__nfet_01v8 92 4 0.15 1 n dn2 out dnp 1
-fet xmdn2 sky130_fd_pr__nfet_01v8 95 4 0.15 1 n dump dn2 dnpb 1
 
 # follower, nfet pair and its loads
 fet xmtailn sky130_fd_pr__nfet_01v8 103 16 2 1 n vss tn nb
@@ -246,9 +252,9 @@ drop mn cp metal1 184.2 25.0
 # at x chosen clear of the gate stubs and tap risers.
 set capY 134.95
 foreach {name cx top bottom tabtop tabbottom} {
-    xcdump 27.5 dump vsscap 30.0 22.0
-    xdcnb 62.5 nb vsscap 64.0 62.0
-    xdcib 97.5 ib vsscap 100.5 98.0
+    xcdump 27.5 dump vsscap 38.0 32.0
+    xdcnb 62.5 nb vsscap 66.0 62.0
+    xdcib 97.5 ib vsscap 101.0 99.0
     xdcpb 132.5 vdd pb 140.0 133.5
     xdccp 167.5 vdd cp 171.5 159.5
 } {
@@ -299,38 +305,38 @@ set tapN $track(mn,vss)
 rect nwell 10.0 [expr {$tapP - 0.6}] 180.0 102.0
 tap n 10.5 101.0 179.5 101.6
 tap n 10.5 [expr {$tapP - 0.3}] 179.5 [expr {$tapP + 0.3}]
-foreach x {14 34 38 58 106.3} {
+foreach x {50 70 74 94 106.3} {
     tap n [expr {$x - 0.3}] $tapP [expr {$x + 0.3}] 101.3
 }
-foreach x {14 34 50 69 81.5 106 117 128 150 178} {
+foreach x {12 20 26 44.5 70 106 117 128 150 178} {
     tapstack t vdd $x 101.3
 }
-foreach x {18.14 26.14 42.14 58.14 62.2 68.5 80.5 98.5 116.5 128 145 160 175} {
+foreach x {13.64 25.0 31.0 37.0 43.5 50.14 66.14 82.14 94.14 98.5 116.5 128 145 160 175} {
     tapstack mp vdd $x $tapP
 }
 tap p 10.5 11.2 179.5 11.8
 tap p 10.5 [expr {$tapN - 0.3}] 179.5 [expr {$tapN + 0.3}]
-foreach x {14 34 58 69 81.5 99 117 128 139.5 151 165 175} {
+foreach x {12 20 32 38 45 50 70 98 117 128 139.5 151 165 175} {
     tapstack b vss $x 11.5
 }
-foreach x {14.14 30.14 46.14 54.14 60.4 68.5 81 98.5 116.5 128 139 151 165} {
+foreach x {13.64 25.0 31.5 37.0 44.0 50.14 66.14 82.14 90.14 98.5 116.5 128 139 151 165} {
     tapstack mn vss $x $tapN
 }
 
 # out between the steering pairs' two channels, on the axis of symmetry
 set outP $track(mp,out)
 set outN $track(mn,out)
-vline metal2 90 $outN $outP
-via2 90 $outN
-via2 90 $outP
-lappend pins(mp,out) 90
-lappend pins(mn,out) 90
+vline metal2 17.5 $outN $outP
+via2 17.5 $outN
+via2 17.5 $outP
+lappend pins(mp,out) 17.5
+lappend pins(mn,out) 17.5
 
 # switch-driver ports on the left edge, in the PFD's order
-# Each port enters on metal3 and turns to its gate channel on metal2 in its own column.
+# Each port enters on metal3 and turns to its driver track on metal2 in its own column.
 set portY 56.0
 set column 1.0
-foreach {net channel} {up t upb t dn b dnb b upp t uppb t dnp b dnpb b} {
+foreach {net channel} {up pd upb pd dn nd dnb nd upp pd uppb pd dnp nd dnpb nd} {
     hline metal3 $portY 0.0 $column 0.4
     via2 $column $portY
     vline metal2 $column $portY $track($channel,$net)
