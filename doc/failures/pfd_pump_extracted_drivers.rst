@@ -1,0 +1,60 @@
+Static phase error of the drawn PFD and pump
+============================================
+
+On the extracted netlists of the drawn PFD and pump, the ``pfd_pump`` bench reads
+118.6 ps at tt without mismatch, against 38.1 ps on the schematic, so the
+static_phase_error row of the drawn block is missed. The zero-charge skew moved later by
+about 100 ps at every held voltage (+79, +102 and +119 ps at 0.45, 0.825 and 1.2 V, against
+-38, -2 and +17 ps).
+
+Contribution runs
+-----------------
+
+Each run swaps one part of the extracted netlist back to the schematic (tt, no mismatch,
+whole bench):
+
+===========================================================  =========  =====================
+PFD / pump                                                   Figure     0.45 / 0.825 / 1.2 V
+===========================================================  =========  =====================
+schematic / schematic                                        38.1 ps    -38 / -2 / +17
+extracted / extracted                                        118.6 ps   +79 / +102 / +119
+extracted / schematic                                        95.2 ps    -84 / +61 / +95
+schematic / extracted                                        12.2 ps    +12 / +5 / +8
+extracted, wiring capacitance off the switch drivers only    80.2 ps    -80 / -6 / +19
+extracted, wiring capacitance on the switch drivers only     92.1 ps    -34 / +72 / +92
+===========================================================  =========  =====================
+
+The extracted pump alone does no harm, and the extracted PFD alone nearly fails. Both
+groups of the PFD's wiring capacitance move the figure, and the two cells together are
+worse than either.
+
+Cause
+-----
+
+The waveforms at 0.825 V and zero skew show it. The flip-flop output ``u`` rises 479 ps
+after ``ref`` in the extracted PFD against 234 ps on the schematic, and with the wiring
+capacitance removed from the extracted netlist it is back at 255 ps, so the devices match
+and the delay comes from the drawn wires. ``u`` carries 18.9 fF of wiring (6.2 fF of it to
+``d``) on a ``dfrtp_1`` output, where the schematic estimate was 2 fF. Every stage after it
+(``buf_1``, the inverters and the transmission gate) slows by two to three times.
+
+The reset pulse T_D is about 250 ps wide, and the slower driver chains no longer carry it
+whole. With both cells extracted, ``upb`` falls only to 0.73 V and ``dnb`` to 0.62 V during
+the pulse, while ``up`` and ``dn`` swing fully. The pfet half is switched to ``out`` by
+``upb`` and the nfet half by ``dn``, so the pfet half delivers much less charge than the
+nfet half. The cycle's charge at zero skew goes from +5.1 fC to -19.2 fC, which takes about
+100 ps of reference lead to cancel. With only the drivers' wiring capacitance in place,
+some runs' ``dn``, ``upb`` and ``dnb`` pulses never cross half the supply at all.
+
+Fix
+---
+
+Not yet made. The switch drivers must carry T_D to full swing under their drawn loads,
+which needs stronger drivers on ``u``, ``d`` and the four switch lines, or less wire on
+them, or a longer T_D within the 0.4 ns that the design review allows. The row stays
+pending until the PFD is changed and the bench passes on its extracted netlist.
+
+All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt on the layouts of
+commit 94dc499, extracted by signoff (capacitance only), and from copies of the bench that
+also record the PFD's inner nets. The layouts have changed since (shorter driver tracks in
+the pump, long PFD tracks moved to met4), and this note's figures are not yet rerun on them.
