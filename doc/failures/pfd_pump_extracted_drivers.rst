@@ -44,7 +44,8 @@ the pulse, while ``up`` and ``dn`` swing fully. The pfet half is switched to ``o
 ``upb`` and the nfet half by ``dn``, so the pfet half delivers much less charge than the
 nfet half. The cycle's charge at zero skew goes from +5.1 fC to -19.2 fC, which takes about
 100 ps of reference lead to cancel. With only the drivers' wiring capacitance in place,
-some runs' ``dn``, ``upb`` and ``dnb`` pulses never cross half the supply at all.
+the ``dn``, ``upb`` and ``dnb`` pulses at zero skew fail to cross half the supply at all
+three held voltages.
 
 Fix
 ---
