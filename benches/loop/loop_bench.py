@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import agreement  # noqa: E402
+import drawn_cells  # noqa: E402
 import lock_measure  # noqa: E402
 import osc_measure  # noqa: E402
 import loop_runs  # noqa: E402
@@ -305,6 +306,8 @@ def main():
     def emit(name, value):
         print("%s = %.6g" % (name, value), flush=True)
 
+    drawn_cells.require_extracted(NETLIST, drawn_cells.drawn_cells())
+
     # bias and band preset
     vmid = preset_voltage()
     emit("vmid_v", vmid)
@@ -361,6 +364,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, spice_run.SpiceError, lock_measure.MeasureError, loop_gain.GainError,
-            loop_runs.RunError, ProbeError, osc_measure.OscMeasureError, agreement.AgreementError) as problem:
+            loop_runs.RunError, ProbeError, osc_measure.OscMeasureError, agreement.AgreementError,
+            drawn_cells.DrawnError) as problem:
         print("loop bench failed: %s" % problem, file=sys.stderr)
         sys.exit(1)

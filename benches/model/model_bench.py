@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent / "loop"))
 import block_fits  # noqa: E402
+import drawn_cells  # noqa: E402
 import jitter_budget  # noqa: E402
 import loop_fit  # noqa: E402
 import osc_measure  # noqa: E402
@@ -253,7 +254,7 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     env("SIGNOFF_HEADER")
-    env("SIGNOFF_NETLIST")
+    drawn_cells.require_extracted(env("SIGNOFF_NETLIST"), drawn_cells.drawn_cells())
     if not (MODEL.is_file() and os.access(MODEL, os.X_OK)):
         raise BenchError("no model binary at %s; build it with make model first" % MODEL)
 
@@ -569,6 +570,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, block_fits.FitError, spice_run.SpiceError, osc_measure.OscMeasureError,
-            jitter_budget.BudgetError, spur_measure.SpurError, loop_fit.FitError, OSError) as problem:
+            jitter_budget.BudgetError, spur_measure.SpurError, loop_fit.FitError, drawn_cells.DrawnError,
+            OSError) as problem:
         print("model bench failed: %s" % problem, file=sys.stderr)
         sys.exit(1)
