@@ -143,7 +143,8 @@ proc fet {name gencell cx w l nf row a b g {flip 0} {gates ""}} {
 # channel of the pfet row, pfet row, pfet gate channel, decoupling capacitors. The
 # steering pairs sit at the left end, next to the driver ports, and take their gates
 # from short driver tracks of their own (pd, nd) beside them rather than from the gate
-# channels, because the PFD's inv_2 outputs have only some 10 fF of switch gate to drive.
+# channels. Each driver line is an inv_2 output of the PFD, and the longer lines of the
+# gate channels slowed its edges by more than 100 ps.
 
 set rowN 29.5
 set rowP 59.4
@@ -271,7 +272,8 @@ foreach {name cx top bottom tabtop tabbottom} {
 
 # well and substrate taps
 # Each row is tapped along both long sides, the drain side's strip lying under its
-# supply track, and the pfet row also has columns beside its 40 um devices so that
+# supply track, and the pfet row also has columns beside its 40 um fingers and at the
+# ends of its mirror array, so that
 # no diffusion is more than 15 um from a tap.
 proc tap {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
