@@ -272,9 +272,8 @@ foreach {name cx top bottom tabtop tabbottom} {
 
 # well and substrate taps
 # Each row is tapped along both long sides, the drain side's strip lying under its
-# supply track, and the pfet row also has columns beside its 40 um fingers and at the
-# ends of its mirror array, so that
-# no diffusion is more than 15 um from a tap.
+# supply track. The pfet row also has columns beside its 40 um fingers and at the ends
+# of its mirror array, so that no diffusion is more than 15 um from a tap.
 proc tap {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
