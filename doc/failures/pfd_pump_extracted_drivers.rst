@@ -55,7 +55,15 @@ which needs stronger drivers on ``u``, ``d`` and the four switch lines, or less 
 them, or a longer T_D within the 0.4 ns that the design review allows. The row stays
 pending until the PFD is changed and the bench passes on its extracted netlist.
 
-All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt on the layouts of
-commit 94dc499, extracted by signoff (capacitance only), and from copies of the bench that
-also record the PFD's inner nets. The layouts have changed since (shorter driver tracks in
-the pump, long PFD tracks moved to met4), and this note's figures are not yet rerun on them.
+Two runs bound the task. The layouts of commit 246242b, with shorter driver tracks in the
+pump and the PFD's long tracks on met4, read 112.3 ps (-46.8 / +61.4 / +112.3 ps). On that
+extracted PFD, doubling the width of every device that drives ``u``, ``d``, the driver
+buffers, the transmission gates and the switch lines, with the wiring capacitance kept,
+reads 92.3 ps (-92.3 / +17.4 / +78.5 ps). That passes by a few picoseconds without mismatch
+but spreads 171 ps over the control window, three times the schematic's spread, so wider
+drivers alone are not enough and the pulse width T_D has to be part of the fix.
+
+All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt, extracted by
+signoff (capacitance only), and from copies of the bench that also record the PFD's inner
+nets. The table and the waveforms are from the layouts of commit 94dc499, and the last two
+runs from those of 246242b.
