@@ -59,9 +59,10 @@ Two runs bound the task. The layouts of commit 246242b, with shorter driver trac
 pump and the PFD's long tracks on met4, read 112.3 ps (-46.8 / +61.4 / +112.3 ps). On that
 extracted PFD, doubling the width of every device that drives ``u``, ``d``, the driver
 buffers, the transmission gates and the switch lines, with the wiring capacitance kept,
-reads 92.3 ps (-92.3 / +17.4 / +78.5 ps). That passes by a few picoseconds without mismatch
-but spreads 171 ps over the control window, three times the schematic's spread, so wider
-drivers alone are not enough and the pulse width T_D has to be part of the fix.
+reads 92.3 ps (-92.3 / +17.4 / +78.5 ps). That is within the limit by 7.7 ps without
+mismatch, but it spreads 171 ps over the control window, three times the schematic's
+spread, so wider drivers alone leave no room for the mismatch samples. A longer T_D is the
+next thing to try, and was not run here.
 
 All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt, extracted by
 signoff (capacitance only), and from copies of the bench that also record the PFD's inner
