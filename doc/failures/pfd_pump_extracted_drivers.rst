@@ -47,24 +47,47 @@ nfet half. The cycle's charge at zero skew goes from +5.1 fC to -19.2 fC, which 
 the ``dn``, ``upb`` and ``dnb`` pulses at zero skew fail to cross half the supply at all
 three held voltages.
 
+The deeper cause shows once the pulses are made wide enough to swing fully. The pump
+switches its pfet half to ``out`` with the complement ``upb`` and its nfet half with the
+true ``dn``, so a complement pulse shorter than the true one starves the pfet half. Widths
+of the second cycle's pulses at 0.825 V and zero skew, at half the supply (ps):
+
+=========================================================  =====  =====  =====  =====
+Netlist                                                    up     upb    dn     dnb
+=========================================================  =====  =====  =====  =====
+schematic                                                  270    260    198    175
+extracted, layouts of 94dc499                              458    132    377    143
+extracted, layouts of 246242b                              525    351    422    288
+same, drivers twice as wide                                513    437    421    345
+same, 20 fF more on ``rstb`` (longer T_D)                  753    579    659    522
+=========================================================  =====  =====  =====  =====
+
+On the schematic the complement path (``buf_1``, transmission gate, ``inv_2``) tracks the
+true path (``buf_1``, ``inv_1``, ``inv_2``) within 25 ps. Under the drawn loads the
+complement pulse is 130 to 175 ps shorter, and a longer T_D does not close the gap: with
+20 fF on ``rstb`` the figure is still +65 ps at 0.825 V. The transmission gate, sized to
+match one inverter with the schematic's 2 fF loads, is the slow element once its output
+carries the wires.
+
 Fix
 ---
 
-Not yet made. The switch drivers must carry T_D to full swing under their drawn loads,
-which needs stronger drivers on ``u``, ``d`` and the four switch lines, or less wire on
-them, or a longer T_D within the 0.4 ns that the design review allows. The row stays
-pending until the PFD is changed and the bench passes on its extracted netlist.
+Not yet made. The complement path has to match the true path's delay at both edges under
+the drawn loads, for example a stronger transmission gate and less wire on its output, and
+the four switch lines need drivers that carry T_D to full swing. The row stays pending
+until the PFD is changed and the bench passes on its extracted netlist.
 
 Two runs bound the task. The layouts of commit 246242b, with shorter driver tracks in the
-pump and the PFD's long tracks on met4, read 112.3 ps (-46.8 / +61.4 / +112.3 ps). On that
-extracted PFD, doubling the width of every device that drives ``u``, ``d``, the driver
-buffers, the transmission gates and the switch lines, with the wiring capacitance kept,
-reads 92.3 ps (-92.3 / +17.4 / +78.5 ps). That is within the limit by 7.7 ps without
-mismatch, but it spreads 171 ps over the control window, three times the schematic's
-spread, so wider drivers alone leave no room for the mismatch samples. A longer T_D is the
-next thing to try, and was not run here.
+pump and the PFD's long tracks on met4, read 112.3 ps at tt (-46.8 / +61.4 / +112.3 ps),
+138.8 ps at slow and 97.4 ps at fast. On that extracted PFD, doubling the width of every
+device that drives ``u``, ``d``, the driver buffers, the transmission gates and the switch
+lines, with the wiring capacitance kept, reads 92.3 ps at tt (-92.3 / +17.4 / +78.5 ps).
+That is within the limit by 7.7 ps without mismatch, but it spreads 171 ps over the control
+window, three times the schematic's spread, and the complement pulses are still 76 ps
+short, so wider drivers alone leave no room for the mismatch samples.
 
 All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt, extracted by
 signoff (capacitance only), and from copies of the bench that also record the PFD's inner
-nets. The table and the waveforms are from the layouts of commit 94dc499, and the last two
-runs from those of 246242b.
+nets. The contribution table and the waveforms are from the layouts of commit 94dc499, the
+later runs from those of 246242b. The wider drivers and the 20 fF on ``rstb`` are trials
+on a copy of the extracted netlist, never a change to the design.
