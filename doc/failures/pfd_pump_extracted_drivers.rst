@@ -65,9 +65,10 @@ same, 20 fF more on ``rstb`` (longer T_D)                  753    579    659    
 On the schematic the complement path (``buf_1``, transmission gate, ``inv_2``) tracks the
 true path (``buf_1``, ``inv_1``, ``inv_2``) within 25 ps. Under the drawn loads the
 complement pulse is 130 to 175 ps shorter, and a longer T_D does not close the gap: with
-20 fF on ``rstb`` the figure is still +65 ps at 0.825 V. The transmission gate, sized to
-match one inverter with the schematic's 2 fF loads, is the slow element once its output
-carries the wires.
+20 fF on ``rstb`` the figure is still +65 ps at 0.825 V. The transmission gate is the
+slow element: with both cells extracted (94dc499), ``u2`` rises 195 ps after ``ubuf``
+through the gate, while ``u1`` falls 114 ps after it through ``inv_1``, against 42 and
+45 ps on the schematic.
 
 Fix
 ---
@@ -77,7 +78,7 @@ the drawn loads, for example a stronger transmission gate and less wire on its o
 the four switch lines need drivers that carry T_D to full swing. The row stays pending
 until the PFD is changed and the bench passes on its extracted netlist.
 
-Two runs bound the task. The layouts of commit 246242b, with shorter driver tracks in the
+Two further runs bound the task. The layouts of commit 246242b, with shorter driver tracks in the
 pump and the PFD's long tracks on met4, read 112.3 ps at tt (-46.8 / +61.4 / +112.3 ps),
 138.8 ps at slow and 97.4 ps at fast. On that extracted PFD, doubling the width of every
 device that drives ``u``, ``d``, the driver buffers, the transmission gates and the switch
@@ -86,8 +87,8 @@ That is within the limit by 7.7 ps without mismatch, but it spreads 171 ps over 
 window, three times the schematic's spread, and the complement pulses are still 76 ps
 short, so wider drivers alone leave no room for the mismatch samples.
 
-All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench at tt, extracted by
-signoff (capacitance only), and from copies of the bench that also record the PFD's inner
+All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench, at tt unless named,
+on netlists extracted by signoff (capacitance only), and from copies of the bench that also record the PFD's inner
 nets. The contribution table and the waveforms are from the layouts of commit 94dc499, the
 later runs from those of 246242b. The wider drivers and the 20 fF on ``rstb`` are trials
 on a copy of the extracted netlist, never a change to the design.
