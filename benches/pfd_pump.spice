@@ -18,8 +18,8 @@ rref refs refin 50
 cwrefin refin 0 10f
 xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_16
 
-* logic clock load on ref
-xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
+* logic clock load on ref, and the lock detector's flip-flop sampling win
+xfflog ref win vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
 xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
 cwref ref 0 20f
 cwclk clklog 0 20f
@@ -46,8 +46,6 @@ xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
 vmeas pout hold 0
 vhold hold 0 {vhold}
 
-* lock detector's window flip-flop on win
-xwinff win ref vdd 0 0 vdd vdd winq sky130_fd_sc_hd__dfrtp_1
 cwwin win 0 10f
 
 .control
