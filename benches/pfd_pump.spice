@@ -23,6 +23,7 @@ xfflog ref win vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
 xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
 cwref ref 0 20f
 cwclk clklog 0 20f
+cwwin win 0 10f
 
 * divider output through 50 ohm into the divider's own output buffer
 vdiv divs 0 pulse(0 {vdd} {tref+skew} 375p 375p 4.625n 10n)
@@ -45,8 +46,6 @@ xpfd vdd 0 ib_dly ref div en ped_en up upb dn dnb upp uppb dnp dnpb win pfd
 xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
 vmeas pout hold 0
 vhold hold 0 {vhold}
-
-cwwin win 0 10f
 
 .control
 set num_threads=1
