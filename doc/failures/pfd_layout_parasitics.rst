@@ -34,8 +34,9 @@ that was coupling between neighbouring m3 tracks (``u`` to ``d`` 6.2 fF), which 
 tracks halve. T_D follows ``u`` and ``d`` (18 fF each): leaving their capacitance out
 takes T_D from 457 to 323 ps.
 
-The layout alone can't bring the pulse back inside 1.6 ns at the slow corner, where the
-schematic already gave 1.57 ns. The pedestal timing has to be set again against the drawn
+At the slow corner the drawn block gives a pedestal of 2.09 to 2.13 ns (schematic 1.55 to
+1.57 ns), T_D 737 ps and a static phase error of 118 ps, so the layout alone can't bring
+the pulse back inside 1.6 ns there. The pedestal timing has to be set again against the drawn
 block's delays (the ramp resistor, and the drive of the comparator's output inverter and
 of the pedestal reset), and the analog part redrawn with each n device under its p partner
 next to the rows, so that the pedestal nets stay short. Both are open.
