@@ -13,7 +13,7 @@ all: build
 -include model/Makefile.inc
 include benches/crossings.mk
 
-build: rtl model
+build: rtl model layout
 
 # drawn cells, built from their Magic scripts; the .mag and GDS are never committed
 PDK_ROOT ?= /opt/pdk
