@@ -79,8 +79,8 @@ the four switch lines need drivers that carry T_D to full swing. The row stays p
 until the PFD is changed and the bench passes on its extracted netlist.
 
 Two further runs bound the task. The layouts of commit 246242b, with shorter driver tracks in the
-pump and the PFD's long tracks on met4, read 112.3 ps at tt (-46.8 / +61.4 / +112.3 ps),
-138.8 ps at slow and 97.4 ps at fast. On that extracted PFD, doubling the width of every
+pump and the PFD's long tracks on met4, read 111.7 ps at tt (-47.3 / +61.0 / +111.7 ps),
+138.4 ps at slow and 97.0 ps at fast. On that extracted PFD, doubling the width of every
 device that drives ``u``, ``d``, the driver buffers, the transmission gates and the switch
 lines, with the wiring capacitance kept, reads 92.3 ps at tt (-92.3 / +17.4 / +78.5 ps).
 That is within the limit by 7.7 ps without mismatch, but it spreads 171 ps over the control
@@ -90,5 +90,7 @@ short, so wider drivers alone leave no room for the mismatch samples.
 All figures are from ``signoff sim`` runs of the ``pfd_pump`` bench, at tt unless named,
 on netlists extracted by signoff (capacitance only), and from copies of the bench that also record the PFD's inner
 nets. The contribution table and the waveforms are from the layouts of commit 94dc499, the
-later runs from those of 246242b. The wider drivers and the 20 fF on ``rstb`` are trials
+later runs from those of 246242b. The bench's final form, with ``win`` on the logic
+flip-flop's data pin, moved the figures by under 2 ps; only the three corner figures of
+246242b were rerun with it. The wider drivers and the 20 fF on ``rstb`` are trials
 on a copy of the extracted netlist, never a change to the design.
