@@ -38,9 +38,9 @@ Fix
 
 The bench drives ``ref`` through ``buf_16``, whose edge matches the receiver's within 1 ps
 at tt. It then reads -38.5, -2.7 and +16.4 ps at tt, within 3.5 ps of ``pfd_cp`` at each
-point, and 38.5 / 35.7 / 38.5 ps at tt / slow / fast against 42.0 / 36.1 / 39.0 ps. Once
-the PFD's schematic lost its wire estimates for the drawn cell, the same bench read
-38.1 / 34.5 / 37.8 ps.
+point, and 38.5 / 35.7 / 38.5 ps at tt / slow / fast against 42.0 / 36.1 / 39.0 ps. On the
+schematics of the drawn cells, without their wire estimates, the bench in its final form
+reads 39.7 / 34.8 / 38.1 ps.
 Any change to the receiver's output stage or to the divider's output buffer moves the
 static phase error by up to about 20 ps through this effect alone, so both benches should
 keep the loop's own drivers' edges.
