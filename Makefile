@@ -5,7 +5,7 @@ CONFIG := signoff/coil_pedestal.toml
 BENCH ?= vco
 CORNER ?= tt
 
-.PHONY: all build layout test test-python signoff bench loop plots clean
+.PHONY: all build layout layout-png test test-python signoff bench loop plots clean
 
 all: build
 
@@ -26,6 +26,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 \
 	    || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# pictures of the drawn cells, from their GDS, for the datasheet
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+layout-png: layout $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $< $* $@
 
 # the four test groups share no output, so they run side by side once the build is done
 test: build
