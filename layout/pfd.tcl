@@ -141,7 +141,7 @@ proc tgate {name x0} {
     p metal1 [expr {$xc - 1.3}] [expr {$y + 1.82}] [expr {$xc - 0.705}] [expr {$y + 2.11}]
     p metal1 [expr {$xc - 1.3}] [expr {$y + 0.1}] [expr {$xc - 1.07}] [expr {$y + 2.11}]
 
-    # input: inner strips
+    # nfet gate pad, widened to the minimum m1 area
     p metal1 [expr {$xc - 0.9}] [expr {$y + 0.57}] [expr {$xc - 0.485}] [expr {$y + 0.86}]
 
     # input: inner strips
@@ -469,19 +469,19 @@ dev xrbot sky130_fd_pr__res_high_po_0p35 48.58 37.6 90 l 47 guard 0
 dev xchb sky130_fd_pr__cap_mim_m3_1 6.0 40.0 0 w 8 l 8
 dev xcht sky130_fd_pr__cap_mim_m3_1 17.0 40.0 0 w 8 l 8
 
-# vhalf: resistor ends, bottom plate of the upper cap, top plate of the lower one
+# vhalf: resistor ends, bottom plate of xcht, top plate of xchb
 p metal1 23.1 36.075 23.4 37.725
 v1 23.25 36.9
 v2 23.25 36.9
 hw metal3 21.5 23.4 36.9 0.4
 vw metal4 6.8 9.275 38.0 0.3
-# The lower cap's bottom plate has its own m4 strip at its east side, so the link to
-# the upper cap's bottom plate passes over both caps.
+# The generator brings each bottom plate up to an m4 strip at the cap's east side, so the
+# link from xchb's top plate to xcht's bottom plate passes over both caps.
 vw metal4 8.0 43.0 45.0 0.4
 hw metal4 7.8 21.67 45.0 0.4
 vw metal4 21.67 43.5 45.2 0.4
 
-# upper cap to vdd, lower cap to vss
+# xcht to vdd, xchb to vss
 vw metal4 16.0 34.25 37.0 0.4
 v3 16.0 34.25
 pad metal3 16.0 34.25 0.5 0.5
