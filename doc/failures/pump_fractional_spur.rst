@@ -23,10 +23,52 @@ replaced by the charge that the static half currents, T_D and T_ped give for eac
 largest tone then falls to -50.2 to -51.2 dBc for both words and both modes, so about 15 dB of
 the spur comes from the error term and not from the modulator.
 
+Where the step comes from
+-------------------------
+
+We swept the lead from -200 to +200 ps in 10 ps steps with a 0 V source in series with each of the
+eight steering switches (same fixture as the pump_error deck, tt, pedestal mode, schematic). The
+charge through each out-side switch follows the width of its driver pulse at 50 uA, and its
+residual from a straight line matches the residual of the driver widths. So the pump converts
+widths into charge linearly, and the step is in the timing of the pulses. Charge injection,
+clock feedthrough and the dump follower stay below 0.1 fC in every cycle.
+
+The timing already moves at the flip-flop outputs. With the reference first, the D flip-flop's
+clock-to-Q is 263.3 ps when D comes first, 267.4 ps when D comes 80 ps after the reference and
+259.0 ps at 200 ps, and D_ped moves from 216.2 to 219.4 to 210.8 ps in the same way. Q of each
+flip-flop drives the reset gate (a21oi), the idle gate (nor2) and the pedestal reset stack as
+well as the switch driver. Whether those gates switch while Q moves depends on which edge came
+last, and so does the charge their inputs take from Q. Fitting straight lines below -100 ps and
+above +100 ps, the two lines are 2.1 to 2.5 fC apart at zero lead, which is the step the model saw.
+
+We confirmed the cause with a contribution run that feeds every switch driver from Q_N of a
+``dfrbp_1`` and leaves Q on the logic alone. The driver rises then hold within 1.5 ps over the
+whole sweep and the step falls to 0.4 fC. What is left comes from the pulse ends. Q's loads
+still pull the reset-to-output time of the internal node by about 5 ps with the edge order, and
+a second contribution run that also buffers Q before the logic removed that as well (within
+0.2 ps), at the cost of 66 ps more reset delay.
+
+Note that the pump_error deck's 20 ps largest step leaves about 0.2 fC (rms) of numerical
+scatter in the charge of each cycle, alternating from cycle to cycle. A 5 ps largest step brings
+it to 0.05 fC.
+
 Fix
 ---
 
-None yet. The gain step sits where the U and D pulses (or U_ped and D_ped) overlap for less
-than their own edge times, so the place to look is the switch drivers and the steering pairs of
-the pump. The fractional_spur row stays pending with this figure, and it needs the extracted
-pump's error term in any case.
+The four flip-flops are now ``dfrbp_1``, and each switch driver starts from Q_N through an
+inverter. Q_N is lighter than the old Q, so the pulses start about 70 ps sooner than they did,
+and the pedestal paths start with an inverter whose pfet is narrowed to 0.6 um, which takes
+back most of the added T_ped (1267 ps at tt against 1249 ps before and 1292 ps with a plain
+inverter). T_D keeps the longer width, 279 ps at tt against 209 ps before, and 420 ps at the slow
+corner, which is 20 ps over the 400 ps that the architecture allows T_D. T_D + T_ped at slow is
+1993 ps against its 2.0 ns bound, and the pedestal widths stay inside 1.0 to 1.6 ns.
+
+Shortening the U and D pulses back to the old T_D gave away the gain. A narrow pfet in the first
+stage, a ``nor2_2`` with its inputs tied and a ``nor2_2`` of Q_N and Q_N two inverters later all
+came to 0.74 to 0.86 fC of step, and the narrow pfet version gave -40.4 dBc in the model bench.
+Stronger final drivers (``inv_4``) made it worse (1.1 to 1.4 fC). With pulses near 220 ps the
+end of the driver pulse moves with the pulse's own width, so the U and D pulses have to stay
+near 280 ps at tt.
+
+The model bench at tt (schematic) now reads -44.9 dBc in pedestal mode and -41.8 dBc in
+conventional mode, against -35.2 and -32.0 dBc before the change in the same tree.
