@@ -73,12 +73,37 @@ def pump_waveform(steps):
 def test_pump_sign_follows_the_edge_difference():
     ref = [(k + 1) * T_REF for k in range(4)]
     late = [t + d for t, d in zip(ref, (150e-12, -120e-12, 90e-12, -200e-12))]
-    right = pump_waveform([1e-3, -1e-3, 1e-3, -1e-3])
-    wrong = pump_waveform([-1e-3, 1e-3, -1e-3, 1e-3])
-    assert pump_signs(right, ref, late, 0.0)[1:] == (0, 4)
-    assert pump_signs(wrong, ref, late, 0.0)[1:] == (4, 4)
-    # differences inside the threshold around the offset are not judged
-    assert pump_signs(right, ref, late, 100e-12)[2] == 3
+    right = pump_waveform([1.5e-3, -1.2e-3, 0.9e-3, -2e-3])
+    wrong = pump_waveform([-1.5e-3, 1.2e-3, -0.9e-3, 2e-3])
+    assert pump_signs(right, ref, late)[1:3] == (0, 4)
+    assert pump_signs(right, ref, late)[3] == pytest.approx(0.0, abs=1e-15)
+    assert pump_signs(wrong, ref, late)[1:3] == (4, 4)
+
+
+def test_pump_sign_is_judged_from_the_cycles_own_zero():
+    # charge zero at a lead of 60 ps; 80 ps lies inside the threshold and is not judged
+    leads = (150e-12, 20e-12, 80e-12, -40e-12, 250e-12)
+    ref = [(k + 1) * T_REF for k in range(len(leads))]
+    late = [t + d for t, d in zip(ref, leads)]
+    steps = [10.0 * (d - 60e-12) * 1e9 * 1e-3 for d in leads]
+    diffs, errors, judged, zero = pump_signs(pump_waveform(steps), ref, late)
+    assert zero == pytest.approx(60e-12, abs=0.5e-12)
+    assert (errors, judged) == (0, 4)
+    # the same cycles in the other order
+    back = [(k + 1) * T_REF + d for k, d in enumerate(reversed(leads))]
+    assert pump_signs(pump_waveform(list(reversed(steps))), ref, back)[1:3] == (0, 4)
+    # a cycle that steps the wrong way is counted
+    steps[3] = -steps[3]
+    assert pump_signs(pump_waveform(steps), ref, late)[1] >= 1
+
+
+def test_pump_sign_needs_three_cycles_and_a_spread():
+    ref = [(k + 1) * T_REF for k in range(2)]
+    with pytest.raises(RunError):
+        pump_signs(pump_waveform([1e-3, -1e-3]), ref, [t + 100e-12 for t in ref])
+    ref = [(k + 1) * T_REF for k in range(4)]
+    with pytest.raises(RunError):
+        pump_signs(pump_waveform([1e-3] * 4), ref, [t + 100e-12 for t in ref])
 
 
 # Settling run: stop times and the phase-step record
@@ -141,7 +166,7 @@ def test_settled_point_fails_while_the_swing_grows():
 def test_pump_sign_is_read_past_the_filter_drift():
     ref = [(k + 1) * T_REF for k in range(4)]
     late = [t + d for t, d in zip(ref, (150e-12, -120e-12, 90e-12, -200e-12))]
-    right = pump_waveform([1e-3, -1e-3, 1e-3, -1e-3])
+    right = pump_waveform([1.5e-3, -1.2e-3, 0.9e-3, -2e-3])
     # a falling drift of 0.5 mV/ns would make every raw step over 5 ns negative
     right["v(xpll.xcore.cp_out)"] = [v - 0.5e6 * t for v, t in zip(right["v(xpll.xcore.cp_out)"], right["time"])]
     dense = {"time": [], "v(xpll.xcore.cp_out)": []}
@@ -149,7 +174,7 @@ def test_pump_sign_is_read_past_the_filter_drift():
         t = k * 0.1e-9
         dense["time"].append(t)
         dense["v(xpll.xcore.cp_out)"].append(value_at(right["time"], right["v(xpll.xcore.cp_out)"], t))
-    assert pump_signs(dense, ref, late, 0.0)[1:] == (0, 4)
+    assert pump_signs(dense, ref, late)[1:3] == (0, 4)
 
 
 # Starting vctrl from the fitted table

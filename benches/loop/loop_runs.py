@@ -4,6 +4,7 @@ import bisect
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import lock_measure
@@ -31,6 +32,7 @@ RESPONSE_LIMIT = 4e-6
 TRANSISTOR_CYCLES = 10
 FULL_LIMIT_S = 20 * 60
 COUNT_FROM = 5e-9
+PRESET_RELEASE = 20e-9
 FIRST_EDGE_AFTER = 30e-9
 PLACING_STOP = 45e-9
 TRANSISTOR_LIMIT = 1e-6
@@ -93,17 +95,21 @@ def reference(delay):
             "Cpad ref_in 0 1p"]
 
 
-def enable(time_on, movable=False):
+def enable(time_on, movable=False, preset_until=None):
     # A pulse source can be moved by alter in a stopped run, where a pwl cannot.
     if movable:
         pfd = "Vpfd pfd_en 0 pulse(0 {vdd} %.6g 100p 100p 1 2)" % time_on
     else:
         pfd = "Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12)
-    # The runs start from .ic at the fitted lock vctrl, so the preset switch stays open. Closed
-    # for the first 20 ns it pulled cp_out 32 mV toward vmid before the PFD was enabled.
+    # Runs from the preset hold vctrl at vmid until just before the PFD is enabled. The
+    # transistor cycles start in lock at the fitted lock vctrl, where the preset stays open.
+    if preset_until is None:
+        preset = "Vpre preset 0 0"
+    else:
+        preset = "Vpre preset 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (preset_until, preset_until + 100e-12)
     return [pfd,
             "Vped ped_en 0 {vdd}",
-            "Vpre preset 0 0",
+            preset,
             "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})"]
 
 
@@ -118,7 +124,7 @@ def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enab
     # with the transistor divider keep the default solver, whose stepping finds their operating
     # point at the fast corner where KLU's does not.
     lines += [".options klu"]
-    lines += reference(ref_delay) + enable(enable_at)
+    lines += reference(ref_delay) + enable(enable_at, preset_until=PRESET_RELEASE)
     lines += [
         "Xcore vdd 0 ref_in refclk divclk pfd_en ped_en preset vctrl win ib_vco ib_cml pll_core",
         "Xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5",
@@ -156,9 +162,10 @@ def settling_tran(stop):
 LANES = ["ph0", "ph90", "ph180", "ph270"]
 
 
-def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe=False, interactive=False):
+def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe=False, interactive=False,
+                    preset_until=None):
     lines = [prelude("loop on transistors")]
-    lines += reference(ref_delay) + enable(enable_at, movable=interactive)
+    lines += reference(ref_delay) + enable(enable_at, movable=interactive, preset_until=preset_until)
     for k, bit in enumerate(bits(band, 4)):
         lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
     lines += ["Vlane lane_en 0 {vdd}",
@@ -278,13 +285,19 @@ def period_moduli(div_edges, frequency):
     return moduli
 
 
-def pump_signs(columns, ref_edges, div_edges, offset):
+def pump_signs(columns, ref_edges, div_edges):
     """Sign of each pump correction, from the filter input's step across the PFD pulses,
-    less the filter input's own drift before them."""
+    less the filter input's own drift before them.
+
+    A correction is judged against the lead at which the cycles' own charge is zero, from a
+    straight line through step against edge difference. The settling run's offset does not carry
+    over to the transistor deck to within the threshold, and a pump of the wrong sign gives a
+    falling line, so every judged cycle of it counts as wrong.
+    """
     times = columns["time"]
     cp = columns["v(xpll.xcore.cp_out)"]
     diffs = lock_measure.pair_edges(ref_edges, div_edges, T_REF)
-    errors, judged = 0, 0
+    read = []
     for t_div, d in zip(div_edges, diffs):
         t_ref = t_div - d
         if t_ref + 4.5e-9 > times[-1]:
@@ -295,12 +308,31 @@ def pump_signs(columns, ref_edges, div_edges, offset):
         before = value_at(times, cp, t_ref - 0.5e-9)
         drift = (before - value_at(times, cp, t_ref - 3e-9)) / 2.5e-9
         step = value_at(times, cp, t_ref + 4.5e-9) - before - drift * 5e-9
-        error = d - offset
+        read.append((d, step))
+    zero = zero_charge_lead(read)
+    errors, judged = 0, 0
+    for d, step in read:
+        error = d - zero
         if abs(error) > SIGN_THRESHOLD:
             judged += 1
             if (step > 0) != (error > 0):
                 errors += 1
-    return diffs, errors, judged
+    return diffs, errors, judged, zero
+
+
+def zero_charge_lead(read):
+    """Edge difference at which a straight line through (difference, step) crosses zero."""
+    if len(read) < 3:
+        raise RunError("%d pump corrections read, at least 3 needed" % len(read))
+    mean_d = sum(d for d, _ in read) / len(read)
+    mean_s = sum(s for _, s in read) / len(read)
+    spread = sum((d - mean_d) ** 2 for d, _ in read)
+    if spread <= 0:
+        raise RunError("every pump correction came at the same edge difference")
+    slope = sum((d - mean_d) * (s - mean_s) for d, s in read) / spread
+    if slope == 0:
+        raise RunError("the pump's step does not change with the edge difference")
+    return mean_d - mean_s / slope
 
 
 def link_logic(folder):
@@ -317,7 +349,7 @@ TRANSISTOR_VECTORS = ["v(refclk)", "v(divclk)", "v(xpll.vctrl)", "v(xpll.xcore.c
 SETTLE_VECTORS = ["v(refclk)", "v(divclk)", "v(vctrl)", "v(xcore.cp_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
 
 
-def transistor_checks(columns, vdd, enable_at, offset):
+def transistor_checks(columns, vdd, enable_at):
     """Right count and right sign on a transistor run."""
     div_edges = edges_of(columns, "v(divclk)", vdd, after=COUNT_FROM)
     moduli = counted_moduli(columns, div_edges)
@@ -325,10 +357,10 @@ def transistor_checks(columns, vdd, enable_at, offset):
     latency, count_errors = latency_of(moduli, codes)
     ref_edges = edges_of(columns, "v(refclk)", vdd, after=enable_at)
     used = [t for t in div_edges if t > enable_at + 1e-9]
-    diffs, sign_errors, judged = pump_signs(columns, ref_edges, used, offset)
+    diffs, sign_errors, judged, zero = pump_signs(columns, ref_edges, used)
     return {"moduli": moduli, "div_edges": div_edges, "latency": latency, "count_errors": count_errors,
             "diffs": diffs,
-            "sign_errors": sign_errors, "judged": judged, "used": used}
+            "sign_errors": sign_errors, "judged": judged, "zero": zero, "used": used}
 
 
 def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
@@ -336,8 +368,9 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     vdd = float(os.environ["SIGNOFF_VDD"])
     link_logic(folder)
 
-    # Every run starts at the vctrl where the fit puts the oscillator on frequency, so the
-    # settling run acquires phase only and skips the slow frequency pull-in from vmid.
+    # The settling run starts from the preset, vctrl at vmid with a phase error, and settles
+    # from there. The transistor cycles start in lock, at the vctrl where the fit puts the
+    # oscillator on frequency.
     v_start = lock_vctrl(table, ALPHA * F_REF)
     emit("start_vctrl_v", v_start)
 
@@ -352,41 +385,62 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
         emit("two_run_form", 1 if form == "two_run" else 0)
         if form == "full":
             session.close()
-            return full_run(folder, prelude, control, band, v_start, vdd, emit)
+            return full_run(folder, prelude, control, band, vmid, vdd, emit)
 
         # place the first reference edge from a short run of the settling deck
-        place = settling_deck(prelude, control, table, cvctrl, delay, v_start, 0.0, 1.0, 60e-9)
+        place = settling_deck(prelude, control, table, cvctrl, delay, vmid, 0.0, 1.0, 60e-9)
         spice_run.run(folder, "settle_place", place, 1800, allowed=SHIM_REVERSAL)
         settle_ref, settle_div = first_edges(folder, "settle.dat", vdd)
         ref_delay, t_ref_first, _ = place_reference(settle_ref, settle_div, PHASE_ERROR, 0.0)
         enable_at = t_ref_first - 3e-9
 
-        # settling run, stopped once the lock measure is decided
-        settled = settling_run(folder, prelude, control, table, cvctrl, delay, v_start, ref_delay, enable_at, vdd)
-        figures, diffs = settled["figures"], settled["diffs"]
-        emit("settle_latency_cycles", settled["latency"])
-        emit("settle_mean_ps", figures["mean_s"] * 1e12)
-        emit("settle_drift_ps", figures["drift_s"] * 1e12)
-        emit("settle_stop_us", settled["stop"] * 1e6)
-        if settled["step_at"] is not None:
-            emit("step_at_us", settled["step_at"] * 1e6)
-        emit("settle_vctrl_v", settled["vctrl"])
-        raw_offset = sum(diffs[-32:]) / 32
+        # settling run, stopped once the lock measure is decided. The transistor cycles need only
+        # the settled offset, so they start at the first lock and run beside the step response.
+        cycles = ThreadPoolExecutor(max_workers=1)
+        started = {}
 
-        # a few reference cycles on transistors, started in lock with a phase step
-        lead = raw_offset + STEP_ERROR
-        enable_at, target = finish_transistors(session, folder, lead, vdd, reached)
+        def first_lock(diffs):
+            started["offset"] = sum(diffs[-32:]) / 32
+            started["job"] = cycles.submit(finish_transistors, session, folder,
+                                           started["offset"] + STEP_ERROR, vdd, reached)
+
+        try:
+            settled = settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
+                                   vdd, on_first_lock=first_lock)
+            figures, diffs = settled["figures"], settled["diffs"]
+            emit("settle_latency_cycles", settled["latency"])
+            emit("settle_mean_ps", figures["mean_s"] * 1e12)
+            emit("settle_drift_ps", figures["drift_s"] * 1e12)
+            emit("settle_stop_us", settled["stop"] * 1e6)
+            if settled["step_at"] is not None:
+                emit("step_at_us", settled["step_at"] * 1e6)
+            emit("settle_vctrl_v", settled["vctrl"])
+
+            # a run that never locked still gets its transistor cycles, from its last offset
+            if "job" not in started:
+                first_lock(diffs)
+            lead = started["offset"] + STEP_ERROR
+            enable_at, target = started["job"].result()
+        except BaseException:
+            # a failed settling run ends the transistor cycles too, through their session
+            session.close()
+            raise
+        finally:
+            cycles.shutdown(wait=True)
+        emit("transistor_placed_offset_ps", started["offset"] * 1e12)
+        emit("settled_offset_ps", sum(diffs[-32:]) / 32 * 1e12)
     finally:
         session.close()
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     cycles_log = (folder / "cycles.log").read_text(errors="replace")
     emit("transistor_op_fallback", 1 if used_fallback(cycles_log) else 0)
-    checks = transistor_checks(columns, vdd, enable_at, raw_offset)
+    checks = transistor_checks(columns, vdd, enable_at)
     emit("transistor_cycles", len(checks["diffs"]))
     emit("transistor_latency_cycles", checks["latency"])
     emit("transistor_count_errors", checks["count_errors"])
     emit("transistor_sign_errors", checks["sign_errors"])
     emit("transistor_sign_judged", checks["judged"])
+    emit("transistor_zero_lead_ps", checks["zero"] * 1e12)
     if len(checks["diffs"]) < TRANSISTOR_CYCLES:
         raise RunError("transistor run gave %d reference cycles" % len(checks["diffs"]))
     emit("transistor_first_lead_ps", checks["diffs"][0] * 1e12)
@@ -510,7 +564,8 @@ def plateau_after(when, ref_delay):
     return ref_delay + k * T_REF + 0.75 * T_REF
 
 
-def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd):
+def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd,
+                 on_first_lock=None):
     """Settling run in pipe mode: acquire, phase step once locked, stop once locked again.
 
     The run is looked at every CHECK_EVERY from FIRST_CHECK. Once the last 32 cycles meet the
@@ -518,7 +573,7 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
     has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run stops. A run
     that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the step, stops
     there with its figures. Each look costs a few seconds, against minutes for each
-    microsecond of the run.
+    microsecond of the run. on_first_lock, if given, gets the edge differences at the first lock.
     """
     text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
                          SETTLE_TIME, interactive=True)
@@ -537,6 +592,8 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
             locked = lock_measure.is_locked(figures, True)
             if step_at is None:
                 if locked:
+                    if on_first_lock is not None:
+                        on_first_lock(result["diffs"])
                     pulse = [0, vdd, ref_delay + PHASE_STEP, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
                     session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse))
                     step_at = reached
@@ -575,15 +632,16 @@ def write_step_response(path, result, step_at):
 
 
 def full_run(folder, prelude, control, band, vinit, vdd, emit):
-    placing = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, PLACING_STOP)
+    placing = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, PLACING_STOP, preset_until=PRESET_RELEASE)
     spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
     ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
-    text = transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, SETTLE_TIME)
+    text = transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, SETTLE_TIME,
+                           preset_until=PRESET_RELEASE)
     spice_run.run(folder, "full", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
-    checks = transistor_checks(columns, vdd, enable_at, 0.0)
+    checks = transistor_checks(columns, vdd, enable_at)
     moduli_used = checks["moduli"][len(checks["moduli"]) - len(checks["used"]):]
     figures = lock_measure.lock_figures(checks["diffs"], moduli_used[:len(checks["diffs"])], ALPHA, T_VCO)
     emit("settle_mean_ps", figures["mean_s"] * 1e12)

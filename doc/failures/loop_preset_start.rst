@@ -32,3 +32,16 @@ lead at which the first reference edge is placed. The placement sets the raw dif
 first edge only. In run tt2 the modulator's term at that edge lay about 230 ps below its mean
 over the record, and the loop had to move its mean phase by both. With the preset open the loop
 at tt is again locked at the second look, at 1.29 us of run time.
+
+Later change
+------------
+
+The specification asks for the closed loop to start from preset codes and voltages with a phase
+error, and the settling run from the fitted lock vctrl no longer did that. The settling run now
+starts from vmid again, with the preset switch closed for the first 20 ns, so the pull of the
+switch is wanted there. It locks first at 4.9, 6.0 and 4.1 us of run time at tt, slow and fast,
+and stops after the phase step at 6.4, 7.5 and 5.7 us (loop bench, schematic, runs review/loop_tt,
+loop_slow and loop_fast). The ten transistor cycles still start in lock at the fitted lock
+vctrl, with the preset switch open, and they now start at the settling run's first lock, from
+the offset it shows there, and run beside the step response, so the longer settling run adds
+about a quarter to the bench and not more.

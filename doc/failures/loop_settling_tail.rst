@@ -38,3 +38,7 @@ The run now also starts at the vctrl where the fitted oscillator gives 25.6 f_re
 phase has to be acquired. It is looked at from 1.0 us after the PFD is enabled and every 0.25 us
 after that, and it locks at 1.0 to 1.3 us and stops at 2.5 to 2.8 us at tt, slow and fast (loop
 bench, schematic, runs tt2, slow2 and fast2 on the commit that opened the preset switch).
+
+The start at the fitted lock vctrl was later dropped again, because the specification starts the
+loop from preset voltages. From vmid the run locks first at 4.1 to 6.0 us and stops at 5.7 to
+7.5 us over the corners (doc/failures/loop_preset_start.rst).
