@@ -45,3 +45,14 @@ loop_slow and loop_fast). The ten transistor cycles still start in lock at the f
 vctrl, with the preset switch open, and they now start at the settling run's first lock, from
 the offset it shows there, and run beside the step response, so the longer settling run adds
 about a quarter to the bench and not more.
+
+The first run of that form at tt (run review/loop_tt_par) read 2 wrong pump signs of 9. The
+cycles were placed 94 ps after the offset at the first lock, and their signs were judged
+against that offset, but the transistor deck's own charge is zero within 5 ps of zero lead at
+every corner (0.7, 4.7, -2.6 and 0.2 ps in runs review/loop_tt_par, loop_tt, loop_slow and
+loop_fast). Cycles that led by 12 and 25 ps stepped up, rightly, and were counted wrong. The
+settling run's offset holds the behavioural divider's fitted delay and the modulator's mean
+term, so it does not carry over to the transistor deck to within the 30 ps threshold. Each
+correction is now judged against the lead at which a straight line through the cycles' steps
+crosses zero, and a pump of the wrong sign gives a falling line, so all its judged cycles count
+as wrong. The four runs then read 0 wrong signs of 9 or 10.
