@@ -36,7 +36,9 @@ takes T_D from 457 to 323 ps.
 
 At the slow corner the drawn block gives a pedestal of 2.09 to 2.13 ns (schematic 1.55 to
 1.57 ns), T_D 737 ps and a static phase error of 118 ps, so the layout alone can't bring
-the pulse back inside 1.6 ns there. The pedestal timing has to be set again against the drawn
+the pulse back inside 1.6 ns there. Over 10 mismatch samples at tt (the same bench with
+``--samples 10``) the static phase error reaches 159.6 ps, against 65.1 ps from the
+schematic. The pedestal timing has to be set again against the drawn
 block's delays (the ramp resistor, and the drive of the comparator's output inverter and
 of the pedestal reset), and the analog part redrawn with each n device under its p partner
 next to the rows, so that the pedestal nets stay short. Both are open.
