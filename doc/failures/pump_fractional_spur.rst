@@ -71,4 +71,8 @@ end of the driver pulse moves with the pulse's own width, so the U and D pulses 
 near 280 ps at tt.
 
 The model bench at tt (schematic) now reads -44.9 dBc in pedestal mode and -41.8 dBc in
-conventional mode, against -35.2 and -32.0 dBc before the change in the same tree.
+conventional mode, against -35.2 and -32.0 dBc before the change in the same tree, and -46.3 dBc
+at the slow corner. The fast corner first read -38.4 dBc. Its charge table swung between 94 and
+143 fC/ns from one pair of leads to the next, while a sweep at a 5 ps largest step showed a step
+of only 0.65 fC at zero lead (124.8 fC/ns within 50 ps of zero against 118 fC/ns further out).
+The pump_error deck now takes a 5 ps largest step, and the fast corner then reads -46.2 dBc.
