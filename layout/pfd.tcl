@@ -102,7 +102,7 @@ set xwin [cell xwin dfrtp_1 14 $y]
 cell tap1c tapvpwrvgnd_1 34 $y
 set front {}
 foreach chain {u d up dp} buf {xbufu xbufd xbufuped xbufdped} inv {xupa xdna xuppa xdnpa} s {35 48 62 75} {
-    lappend front [list [cell $buf buf_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
+    lappend front [list [cell $buf inv_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
 }
 cell tap1d tapvpwrvgnd_1 61 $y
 cell tap1e tapvpwrvgnd_1 88 $y
@@ -155,19 +155,19 @@ proc tgate {name x0} {
     return $xc
 }
 
-# driver chains: buffer, inverter and gate, then the inverter pair in the bank
+# driver chains: first inverter from Q_N, inverter and gate, then the inverter pair in the bank
 # ubuf runs on m1 inside the row and steps onto m2 to cross the gate's pfet tie.
 set u1track {0 2 4 6}
 set u2track {1 3 5 7}
-set intrack {13 14 15 16}
+set intrack {0 2 10 9}
 foreach f $front k {0 1 2 3} name {tgu tgd tgup tgdp} {
     lassign $f xbuf xinv s
     set x0 [expr {$xd + $s * $site}]
     set xc [tgate $name $x0]
     set y $row1
-    pin [expr {$xbuf + 0.23}] [expr {$y + 1.19}] [t1 [lindex $intrack $k]]
-    mc [expr {$xbuf + 1.14}] [expr {$y + 1.87}]
-    hw metal1 [expr {$xbuf + 1.14}] [expr {$x0 + 0.08}] [expr {$y + 1.75}] 0.23
+    pin [expr {$xbuf + 0.445}] [expr {$y + 1.19}] [t1 [lindex $intrack $k]]
+    mc [expr {$xbuf + 0.885}] [expr {$y + 1.83}]
+    hw metal1 [expr {$xbuf + 0.885}] [expr {$x0 + 0.08}] [expr {$y + 1.75}] 0.23
     mc [expr {$xinv + 0.445}] [expr {$y + 1.19}]
     vw metal1 [expr {$xinv + 0.445}] [expr {$y + 1.19}] [expr {$y + 1.86}] 0.23
     v1h [expr {$x0 - 0.05}] [expr {$y + 1.75}]
@@ -222,24 +222,25 @@ pin [expr {$xwin + 8.965}] [expr {$y + 1.53}] [t1 5]
 
 set y $row2
 cell tap2a tapvpwrvgnd_1 0 $y
-set xffu [cell xffu dfrtp_1 1 $y]
-cell tap2b tapvpwrvgnd_1 21 $y
-set xffd [cell xffd dfrtp_1 22 $y]
-cell tap2c tapvpwrvgnd_1 42 $y
-set xrst [cell xrst a21oi_1 43 $y]
-set xffup [cell xffup dfrtp_1 47 $y]
-cell tap2d tapvpwrvgnd_1 67 $y
-set xffdp [cell xffdp dfrtp_1 68 $y]
-cell tap2e tapvpwrvgnd_1 88 $y
+set xffu [cell xffu dfrbp_1 1 $y]
+cell tap2b tapvpwrvgnd_1 24 $y
+set xffd [cell xffd dfrbp_1 25 $y]
+cell tap2c tapvpwrvgnd_1 48 $y
+set xrst [cell xrst a21oi_1 49 $y]
+set xffup [cell xffup dfrbp_1 53 $y]
+cell tap2d tapvpwrvgnd_1 76 $y
+set xffdp [cell xffdp dfrbp_1 77 $y]
+cell tap2e tapvpwrvgnd_1 100 $y
 
-# clocks up to the second channel, D tied to the rail, Q down to the first
-foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} rst {up up down down} {
+# clocks up to the second channel, D tied to the rail, Q and Q_N down to the first
+foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2 10 9} rst {up up down down} {
     pin [expr {$x + 0.235}] [expr {$y + 1.53}] [t2 $clk]
     mch [expr {$x + 1.61}] [expr {$y + 1.53}]
     v1h [expr {$x + 1.61}] [expr {$y + 1.53}]
     vw metal2 [expr {$x + 1.61}] [expr {$y + 1.53}] [expr {$y + 2.72}]
     v1 [expr {$x + 1.61}] [expr {$y + 2.72}]
-    pin [expr {$x + 8.965}] [expr {$y + 1.53}] [t1 $q]
+    pin [expr {$x + 8.84}] [expr {$y + 1.14}] [t1 $q]
+    pin [expr {$x + 10.33}] [expr {$y + 1.12}] [t1 $qn]
     lassign [resetb $x $y] rx ry
     if {$rst eq "up"} {set yt [t2 0]} else {set yt [t1 17]}
     vw metal2 $rx $ry $yt
@@ -558,10 +559,16 @@ track 10 18.5 [expr {$xwin + 1.61}]
 track 11 17.75 [expr {$xpedinv + 0.905}]
 track 12 11.75 [expr {$xrst + 0.23}]
 track 13 13.75 [expr {$xrst + 1.15}]
-track 14 15.75 [expr {[lindex $front 1 0] + 0.23}]
-track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 8.965}]
-track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.965}]
+track 14 15.75 [expr {$xrst + 1.61}]
+track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 8.84}]
+track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.84}]
 track 17 23.6 [expr {$xffdp + 7.19}]
+
+# Q_N to the first driver inverters, in the gaps that tracks 0, 2, 9 and 10 leave
+track 0 [expr {$xffu + 10.33}] [expr {[lindex $front 0 0] + 0.445}]
+track 2 [expr {$xffd + 10.33}] [expr {[lindex $front 1 0] + 0.445}]
+track 10 [expr {[lindex $front 2 0] + 0.445}] [expr {$xffup + 10.33}]
+track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.33}]
 track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
 track2 1 0.0 [expr {$xffup + 0.235}]
 track2 2 0.0 [expr {$xffdp + 0.235}]

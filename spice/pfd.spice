@@ -7,8 +7,8 @@ xeninv en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xpedinv ped_en vss vss vdd vdd pedoff sky130_fd_sc_hd__inv_1
 
 * U and D flip-flops
-xffu ref vdd rstb vss vss vdd vdd u sky130_fd_sc_hd__dfrtp_1
-xffd div vdd rstb vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
+xffu ref vdd rstb vss vss vdd vdd u u_n sky130_fd_sc_hd__dfrbp_1 $ Q_N feeds the switch driver alone
+xffd div vdd rstb vss vss vdd vdd d d_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
 
 * reset
 * The reset loop has no added delay. The gate and the flip-flop's own reset path already
@@ -16,8 +16,8 @@ xffd div vdd rstb vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
 xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1
 
 * pedestal flip-flops
-xffup ref vdd pedrstb vss vss vdd vdd uped sky130_fd_sc_hd__dfrtp_1
-xffdp div vdd pedrstb vss vss vdd vdd dped sky130_fd_sc_hd__dfrtp_1
+xffup ref vdd pedrstb vss vss vdd vdd uped uped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
+xffdp div vdd pedrstb vss vss vdd vdd dped dped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
 
 * bias termination and comparator tail
 xmbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps ib_dly below 1.2 V
@@ -74,28 +74,30 @@ xwin expired idle en vss vss vdd vdd win sky130_fd_sc_hd__dfrtp_1
 
 * switch drivers
 * The complement passes a transmission gate in place of a second inverter, so that true
-* and complement cross together and the pump's steering pairs never both open. A buffer
-* drives each pair of paths, so the gate's load stays off the flip-flop output and the
-* reset loop.
-xbufu u vss vss vdd vdd ubuf sky130_fd_sc_hd__buf_1
+* and complement cross together and the pump's steering pairs never both open. Each driver
+* starts from the flip-flop's Q_N through an inverter, because Q also drives the reset, idle
+* and pedestal reset logic, and whether those switch during a Q edge depends on which edge
+* came last. Driven from Q the edges moved by several ps with the edge order, which put a
+* step into the pump's charge at zero lead (the fractional spur).
+xbufu u_n vss vss vdd vdd ubuf sky130_fd_sc_hd__inv_1
 xupa ubuf vss vss vdd vdd u1 sky130_fd_sc_hd__inv_1
 xupt u1 vss vss vdd vdd up sky130_fd_sc_hd__inv_2
 xmupn ubuf vdd u2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
 xmupp ubuf vss u2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xupc u2 vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
-xbufd d vss vss vdd vdd dbuf sky130_fd_sc_hd__buf_1
+xbufd d_n vss vss vdd vdd dbuf sky130_fd_sc_hd__inv_1
 xdna dbuf vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
 xdnt d1 vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
 xmdnn dbuf vdd d2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
 xmdnp dbuf vss d2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xdnc d2 vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
-xbufuped uped vss vss vdd vdd upedbuf sky130_fd_sc_hd__buf_1
+xbufuped uped_n vss vss vdd vdd upedbuf sky130_fd_sc_hd__inv_1
 xuppa upedbuf vss vss vdd vdd uped1 sky130_fd_sc_hd__inv_1
 xuppt uped1 vss vss vdd vdd upp sky130_fd_sc_hd__inv_2
 xmuppn upedbuf vdd uped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
 xmuppp upedbuf vss uped2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than its nfet for the hole mobility
 xuppc uped2 vss vss vdd vdd uppb sky130_fd_sc_hd__inv_2
-xbufdped dped vss vss vdd vdd dpedbuf sky130_fd_sc_hd__buf_1
+xbufdped dped_n vss vss vdd vdd dpedbuf sky130_fd_sc_hd__inv_1
 xdnpa dpedbuf vss vss vdd vdd dped1 sky130_fd_sc_hd__inv_1
 xdnpt dped1 vss vss vdd vdd dnp sky130_fd_sc_hd__inv_2
 xmdnpn dpedbuf vdd dped2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ transmission gate standing for the second inverter of the true path
