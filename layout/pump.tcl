@@ -152,17 +152,19 @@ set rows(n) [list -1 $rowN mn b]
 set rows(p) [list 1 $rowP mp t]
 
 tracks b 1.0 0.9 {preset ap dump out ib nb vss}
-tracks nd 21.3 0.9 {dnpb dnp dn dnb}
+tracks nd 18.6 1.8 {dnpb dnp dn dnb}
 tracks mn 30.8 0.9 {vss cn1 nr1 cn2 dn1 dn2 nm1 nb cp pb tn ap an presetb vmid dump out}
 tracks mp 46.4 0.9 {out dump vmid presetb an ap tp pb dp2 dp1 cp2 pr1 cp1 vdd}
-tracks pd 69.9 0.9 {uppb upp upb up}
+tracks pd 69.9 1.8 {uppb upp upb up}
 tracks t 103.0 0.9 {vss out preset presetb an dump vdd pb cp ib nb vsscap}
 
 # pfet steering pairs, mirror images about x = 17.5
-fet xmdp1 sky130_fd_pr__pfet_01v8 12.5 8 0.15 1 p dump dp1 up 0 pd
-fet xmop1 sky130_fd_pr__pfet_01v8 15.5 8 0.15 1 p dp1 out upb 0 pd
-fet xmop2 sky130_fd_pr__pfet_01v8 19.5 8 0.15 1 p dp2 out uppb 1 pd
-fet xmdp2 sky130_fd_pr__pfet_01v8 22.5 8 0.15 1 p dump dp2 upp 1 pd
+# The pedestal pair is the one nearer the ports, because the pedestal width is read
+# at these pins and has the least margin.
+fet xmdp2 sky130_fd_pr__pfet_01v8 12.5 8 0.15 1 p dump dp2 upp 0 pd
+fet xmop2 sky130_fd_pr__pfet_01v8 15.5 8 0.15 1 p dp2 out uppb 0 pd
+fet xmop1 sky130_fd_pr__pfet_01v8 19.5 8 0.15 1 p dp1 out upb 1 pd
+fet xmdp1 sky130_fd_pr__pfet_01v8 22.5 8 0.15 1 p dump dp1 up 1 pd
 
 # pfet cascodes
 fet xmkp1 sky130_fd_pr__pfet_01v8 29 5 0.5 5 p cp1 dp1 cp
@@ -198,10 +200,10 @@ fet xmpip sky130_fd_pr__pfet_01v8 131 2 0.15 1 p vdd presetb preset
 fet xmtp sky130_fd_pr__pfet_01v8 136 8 0.15 1 p vmid out presetb
 
 # nfet steering pairs
-fet xmdn1 sky130_fd_pr__nfet_01v8 12.5 4 0.15 1 n dump dn1 dnb 0 nd
-fet xmon1 sky130_fd_pr__nfet_01v8 15.5 4 0.15 1 n dn1 out dn 0 nd
-fet xmon2 sky130_fd_pr__nfet_01v8 19.5 4 0.15 1 n dn2 out dnp 1 nd
-fet xmdn2 sky130_fd_pr__nfet_01v8 22.5 4 0.15 1 n dump dn2 dnpb 1 nd
+fet xmdn2 sky130_fd_pr__nfet_01v8 12.5 4 0.15 1 n dump dn2 dnpb 0 nd
+fet xmon2 sky130_fd_pr__nfet_01v8 15.5 4 0.15 1 n dn2 out dnp 0 nd
+fet xmon1 sky130_fd_pr__nfet_01v8 19.5 4 0.15 1 n dn1 out dn 1 nd
+fet xmdn1 sky130_fd_pr__nfet_01v8 22.5 4 0.15 1 n dump dn1 dnb 1 nd
 
 # nfet cascodes
 fet xmkn1 sky130_fd_pr__nfet_01v8 29 5 0.5 4 n cn1 dn1 ib
@@ -334,18 +336,26 @@ lappend pins(mp,out) 17.5
 lappend pins(mn,out) 17.5
 
 # switch-driver ports on the left edge, in the PFD's order
-# Each port enters on metal3 and turns to its driver track on metal2 in its own column.
-set portY 56.0
-set column 1.0
-foreach {net channel} {up pd upb pd dn nd dnb nd upp pd uppb pd dnp nd dnpb nd} {
-    hline metal3 $portY 0.0 $column 0.4
-    via2 $column $portY
-    vline metal2 $column $portY $track($channel,$net)
-    via2 $column $track($channel,$net)
-    lappend pins($channel,$net) $column
+# up, upb, dnp and dnpb are their own driver tracks run out to the edge. dn, dnb, upp
+# and uppb enter on metal3 and turn to their tracks on metal2, each in its own column,
+# placed so that the pedestal lines (upp, uppb) stay short and dn and dnb take the
+# long way down.
+foreach {net channel portY column} {
+    up pd 0 0  upb pd 0 0
+    dn nd 68.0 1.0  dnb nd 67.0 2.8  upp pd 66.0 1.9  uppb pd 65.0 3.7
+    dnp nd 0 0  dnpb nd 0 0
+} {
+    if {$column == 0} {
+        set portY $track($channel,$net)
+        lappend pins($channel,$net) 0.2
+    } else {
+        hline metal3 $portY 0.0 $column 0.4
+        via2 $column $portY
+        vline metal2 $column $portY $track($channel,$net)
+        via2 $column $track($channel,$net)
+        lappend pins($channel,$net) $column
+    }
     set portbox($net) [list 0.0 [expr {$portY - 0.15}] 0.3 [expr {$portY + 0.15}] metal3]
-    set portY [expr {$portY - 1.0}]
-    set column [expr {$column + 0.9}]
 }
 
 # grounded shield column between the driver ports and the drain channels
