@@ -70,9 +70,20 @@ Stronger final drivers (``inv_4``) made it worse (1.1 to 1.4 fC). With pulses ne
 end of the driver pulse moves with the pulse's own width, so the U and D pulses have to stay
 near 280 ps at tt.
 
-The model bench at tt (schematic) now reads -44.9 dBc in pedestal mode and -41.8 dBc in
-conventional mode, against -35.2 and -32.0 dBc before the change in the same tree, and -46.3 dBc
-at the slow corner. The fast corner first read -38.4 dBc. Its charge table swung between 94 and
-143 fC/ns from one pair of leads to the next, while a sweep at a 5 ps largest step showed a step
-of only 0.65 fC at zero lead (124.8 fC/ns within 50 ps of zero against 118 fC/ns further out).
-The pump_error deck now takes a 5 ps largest step, and the fast corner then reads -46.2 dBc.
+With the earlier 20 ps step in the pump_error deck, the model bench (schematic) read -44.9 dBc
+at tt and -46.3 dBc at slow in pedestal mode, against -35.2 dBc at tt before the change in the
+same tree. The fast corner read -38.4 dBc. Its charge table swung between 93 and 143 fC/ns from
+one pair of leads to the next, while a sweep at a 5 ps largest step showed a step of only 0.65 fC
+at zero lead (124.8 fC/ns within 50 ps of zero against 118 to 120 fC/ns further out). The
+pump_error deck now takes a 5 ps largest step, and the model bench reads:
+
+=========  ===============  ===================
+Corner     Pedestal mode    Conventional mode
+=========  ===============  ===================
+tt         -46.1 dBc        -44.8 dBc
+slow       -45.3 dBc        -45.0 dBc
+fast       -46.2 dBc        -44.8 dBc
+=========  ===============  ===================
+
+These are schematic figures. The row still needs the error term of the drawn PFD and pump, and
+T_D at the slow corner stays open against the architecture's 400 ps.
