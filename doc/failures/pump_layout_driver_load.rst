@@ -12,8 +12,18 @@ U pulse at the pump narrowed from 204 to 209 ps to 52 to 64 ps, a runt that neve
 1111 ps. The bench read a static phase error of 11.5 ps and a reference spur of
 -107.7 dBc, against 41.9 ps and -114.2 dBc for the schematic pump in the same tree.
 
-The steering pairs now sit at the left end of the rows, beside the driver ports, and
-take their gates from four short driver tracks of their own just beyond their gate
-contacts. Each driver line is now 4.6 to 7.5 fF of wire. The same bench then reads a U
-pulse of 188 to 195 ps, pedestal pulses of 1212 to 1232 ps, a static phase error of
-27.4 ps and a reference spur of -108.6 dBc (extracted pump, C only, tt).
+The steering pairs were then moved to the left end of the rows, beside the driver ports,
+with four short driver tracks of their own just beyond their gate contacts. Each driver
+line was then 4.6 to 7.5 fF of wire, and at tt the U pulse came back to 188 to 195 ps.
+At the fast corner, though, the shortest pedestal pulse read 987 ps, below the 1000 ps
+that the pedestal width row allows, against 1021 ps for the schematic pump. A run of the
+same deck with the wire capacitors of the eight driver lines taken out of the extracted
+pump gave 1021 ps again, so the whole loss came from those lines.
+
+The pedestal pair now sits nearer the ports than the U and D pair. up, upb, dnp and dnpb
+are their own driver tracks run straight out to the cell edge, and only dn, dnb, upp and
+uppb turn on short metal2 columns, placed so that upp and uppb stay short. The
+pedestal lines are now 2.4 to 3.2 fF, up and upb 3.1 to 3.4 fF, and dn and dnb 6.7 to
+7.0 fF. At the fast corner the shortest pedestal pulse reads 1019 ps against 1021 ps for
+the schematic pump, and at tt 1249 ps against 1240 ps (``pfd_cp`` bench, no mismatch,
+extracted pump with C only, other blocks from their schematics).
