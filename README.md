@@ -48,8 +48,8 @@ OPEN, 3651 s on 8 cores), and the two agree to the digits shown.
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
 | bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
 | phase_margin | at least 45 degrees | 62.9 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
-| lock_tt | locked = 1 | locked = 1: mean 59.5 ps and drift 2.4 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form: settling run from the preset at vmid (first lock 4.9 us, stop 6.4 us), ten reference cycles on transistors beside it from its first lock (run review/loop_tt_par3, 28.6 CPU-minutes, 27.0 minutes wall) | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 59.5 / -29.6 / 40.2 ps, drift 2.4 / 5.4 / 1.8 ps; 0 wrong counts and 0 wrong signs of 9 / 9 / 10 at each | schematic, loop bench, tt / slow / fast, two-run form from the preset (runs review/loop_tt_par3, loop_slow, loop_fast; the slow and fast runs ran the transistor cycles after the settling run, and their signs were judged again against the cycles' own zero by benches/loop/loop_runs.py on the same records) | met |
+| lock_tt | locked = 1 | locked = 1: mean 59.9 ps and drift 2.8 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form: settling run from the preset at vmid (first lock 4.9 us, stop 6.4 us), ten reference cycles on transistors beside it from its first lock (run review/loop_tt_par3, 28.6 CPU-minutes, 27.0 minutes wall) | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 59.9 / -29.6 / 40.2 ps, drift 2.8 / 5.4 / 1.8 ps; 0 wrong counts and 0 wrong signs of 9 / 9 / 10 at each | schematic, loop bench, tt / slow / fast, two-run form from the preset (runs review/loop_tt_par3, loop_slow, loop_fast; the slow and fast runs ran the transistor cycles after the settling run, and their signs were judged again against the cycles' own zero by benches/loop/loop_runs.py on the same records) | met |
 | agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.58 / 3.60 / 2.15 %; bandwidth 5.61 / 1.90 / 0.41 %; phase margin 0.13 / 0.29 / 0.32 % | schematic settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast (runs review/loop_tt_par3, loop_slow, loop_fast) | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
