@@ -100,18 +100,19 @@ set xpedor [cell xpedor nor2_1 10 $y]
 cell tap1b tapvpwrvgnd_1 13 $y
 set xwin [cell xwin dfrtp_1 14 $y]
 cell tap1c tapvpwrvgnd_1 34 $y
+# Each chain keeps its two output inverters beside its front end, so that the inner nets
+# (u1, u2 and their kin) stay a few um long. Their drawn wires to a shared bank had cost the
+# complement pulses most of their width, and the inv_2 outputs carry the long wires instead.
 set front {}
-foreach chain {u d up dp} buf {xbufu xbufd xbufuped xbufdped} inv {xupa xdna xuppa xdnpa} s {35 48 62 75} {
-    lappend front [list [cell $buf inv_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
-}
-cell tap1d tapvpwrvgnd_1 61 $y
-cell tap1e tapvpwrvgnd_1 88 $y
 set bank {}
-foreach name {xupt xupc xdnt xdnc xuppt xuppc xdnpt xdnpc} k {0 1 2 3 4 5 6 7} {
-    lappend bank [cell $name inv_2 [expr {89 + 3 * $k}] $y]
+foreach chain {u d up dp} buf {xbufu xbufd xbufuped xbufdped} inv {xupa xdna xuppa xdnpa} \
+        true {xupt xdnt xuppt xdnpt} comp {xupc xdnc xuppc xdnpc} s {35 55 75 95} {
+    lappend front [list [cell $buf inv_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
+    lappend bank [cell $true inv_2 [expr {$s + 13}] $y]
+    lappend bank [cell $comp inv_2 [expr {$s + 16}] $y]
+    cell tap1$chain tapvpwrvgnd_1 [expr {$s + 19}] $y
 }
-cell tap1f tapvpwrvgnd_1 113 $y
-set e 82.8
+set e 83.26
 
 # transmission gates, seven sites each, in place of the complement's second inverter
 # The nfet gate is tied up on li and the pfet gate down on m1 at the left end, which
@@ -177,9 +178,9 @@ foreach f $front k {0 1 2 3} name {tgu tgd tgup tgdp} {
     term [expr {$xc + 0.785}] [expr {$y + 1.34}] [t1 [lindex $u2track $k]]
 }
 
-# output bank: inputs from the tracks above, outputs to the east edge below
-# Each output drops 1.38 um more than its western neighbour, the width of one
-# inverter, so all eight wires from driver to port are 13.0 um on m2 and m3.
+# output inverters: inputs from the tracks above, outputs to the east edge below
+# Each output drops 1.38 um below its western neighbour, so the eight m3 lines run
+# side by side to the ports. A true line and its complement differ by 1.4 um.
 foreach x $bank k {0 1 2 3 4 5 6 7} {
     set y $row1
     pin [expr {$x + 0.23}] [expr {$y + 1.19}] [t1 $k]
@@ -540,19 +541,17 @@ v1 28.8 29.24
 # ---------------------------------------------------------------
 
 track 0 5.0 5.78
-track 0 [expr {$xd + 38 * $site + 0.905}] [expr {[lindex $bank 0] + 0.23}]
 track 1 4.22 7.35
-track 1 [expr {$xd + 41 * $site + 2.395}] [expr {[lindex $bank 1] + 0.23}]
 track 2 2.6 10.72
-track 2 [expr {$xd + 51 * $site + 0.905}] [expr {[lindex $bank 2] + 0.23}]
 track 3 0.0 [expr {$xwin + 7.19}]
-track 3 [expr {$xd + 54 * $site + 2.395}] [expr {[lindex $bank 3] + 0.23}]
 track 4 0.0 [expr {$xpedinv + 0.445}]
-track 4 [expr {$xd + 65 * $site + 0.905}] [expr {[lindex $bank 4] + 0.23}]
 track 5 0.0 [expr {$xwin + 8.965}]
-track 5 [expr {$xd + 68 * $site + 2.395}] [expr {[lindex $bank 5] + 0.23}]
-track 6 [expr {$xd + 78 * $site + 0.905}] [expr {[lindex $bank 6] + 0.23}]
-track 7 [expr {$xd + 81 * $site + 2.395}] [expr {[lindex $bank 7] + 0.23}]
+foreach f $front k {0 1 2 3} {
+    lassign $f xbuf xinv s
+    set xc [expr {$xd + $s * $site + 1.61}]
+    track [lindex $u1track $k] [expr {$xinv + 0.905}] [expr {[lindex $bank [expr {2 * $k}]] + 0.23}]
+    track [lindex $u2track $k] [expr {$xc + 0.785}] [expr {[lindex $bank [expr {2 * $k + 1}]] + 0.23}]
+}
 track 8 7.78 [expr {$xwin + 0.235}]
 track 9 9.75 [expr {$xpedor + 0.235}]
 track 10 18.5 [expr {$xwin + 1.61}]
@@ -565,9 +564,10 @@ track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.84}]
 track 17 23.6 [expr {$xffdp + 7.19}]
 
 # Q_N to the first driver inverters, in the gaps that tracks 0, 2, 9 and 10 leave
+# The uped_n piece is held 0.3 um long to the west, for the m3 minimum area.
 track 0 [expr {$xffu + 10.33}] [expr {[lindex $front 0 0] + 0.445}]
 track 2 [expr {$xffd + 10.33}] [expr {[lindex $front 1 0] + 0.445}]
-track 10 [expr {[lindex $front 2 0] + 0.445}] [expr {$xffup + 10.33}]
+track 10 [expr {$xffup + 10.03}] [expr {[lindex $front 2 0] + 0.445}]
 track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.33}]
 track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
 track2 1 0.0 [expr {$xffup + 0.235}]
