@@ -7,17 +7,17 @@ xeninv en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xpedinv ped_en vss vss vdd vdd pedoff sky130_fd_sc_hd__inv_1
 
 * U and D flip-flops
-xffu ref vdd rstb vss vss vdd vdd u u_n sky130_fd_sc_hd__dfrbp_1 $ Q_N feeds the switch driver alone
-xffd div vdd rstb vss vss vdd vdd d d_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
+xffu ref vdd rstb vss vss vdd vdd u u_n sky130_fd_sc_hd__dfrbp_2 $ Q_N feeds the switch driver alone, drive 2 for the drawn wires on Q and Q_N
+xffd div vdd rstb vss vss vdd vdd d d_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
 
 * reset
 * The reset loop has no added delay. The gate and the flip-flop's own reset path already
 * give T_D near 230 ps, and the slow corner would take any more towards 400 ps.
-xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1
+xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_2 $ drive 2 for the reset wire to both flip-flops
 
 * pedestal flip-flops
-xffup ref vdd pedrstb vss vss vdd vdd uped uped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
-xffdp div vdd pedrstb vss vss vdd vdd dped dped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
+xffup ref vdd pedrstb vss vss vdd vdd uped uped_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
+xffdp div vdd pedrstb vss vss vdd vdd dped dped_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
 
 * bias termination and comparator tail
 xmbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps ib_dly below 1.2 V
