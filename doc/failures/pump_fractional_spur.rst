@@ -58,9 +58,8 @@ Fix
 The four flip-flops are now ``dfrbp_1``, and each switch driver starts from Q_N through an
 inverter. Q_N is lighter than the old Q, so the pulses start about 70 ps sooner than they did,
 and the pedestal paths start with an inverter whose pfet is narrowed to 0.6 um, which takes
-back most of the added T_ped (1267 ps at tt against 1249 ps before and 1292 ps with a plain
-inverter). T_D keeps the longer width, 279 ps at tt against 209 ps before, and 420 ps at the slow
-corner, which is 20 ps over the 400 ps that the architecture allows T_D. T_D + T_ped at slow is
+T_ped back to its old width (1267 ps at tt against 1271 ps before, model bench at a 5 ps step). T_D keeps the longer width, 278 ps at tt against 250 ps before (model bench, 5 ps
+step), and 420 ps at the slow corner in the pfd_cp bench, which is 20 ps over the 400 ps that the architecture allows T_D. T_D + T_ped at slow is
 1993 ps against its 2.0 ns bound, and the pedestal widths stay inside 1.0 to 1.6 ns.
 
 Shortening the U and D pulses back to the old T_D gave away the gain. A narrow pfet in the first
@@ -74,8 +73,13 @@ With the earlier 20 ps step in the pump_error deck, the model bench (schematic) 
 at tt and -46.3 dBc at slow in pedestal mode, against -35.2 dBc at tt before the change in the
 same tree. The fast corner read -38.4 dBc. Its charge table swung between 93 and 143 fC/ns from
 one pair of leads to the next, while a sweep at a 5 ps largest step showed a step of only 0.65 fC
-at zero lead (124.8 fC/ns within 50 ps of zero against 118 to 120 fC/ns further out). The
-pump_error deck now takes a 5 ps largest step, and the model bench reads:
+at zero lead (124.8 fC/ns within 50 ps of zero against 118 to 120 fC/ns further out).
+
+The deck's step turned out to matter more than the circuit. With a 5 ps largest step and the
+flip-flops as they were, the model bench reads -44.2, -43.9 and -44.0 dBc at tt, slow and fast, and its T_D
+at tt reads 250 ps instead of 209 ps. So most of the -35.2 dBc came from the scatter of the 20 ps
+deck, and the step at zero lead described above is worth 1.3 to 2.2 dB. The pump_error deck now
+takes a 5 ps largest step, and with the Q_N drivers the model bench reads:
 
 =========  ===============  ===================
 Corner     Pedestal mode    Conventional mode
