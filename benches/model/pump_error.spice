@@ -78,7 +78,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 2p 212n 0 20p
+* A 20 ps largest step left about 0.2 fC of scatter in each cycle's charge, which the spur
+* records read as error term. 5 ps brings it to 0.05 fC.
+tran 2p 212n 0 5p
 wrdata pump_error.dat i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
 .endc
 
