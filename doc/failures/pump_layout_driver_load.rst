@@ -24,6 +24,7 @@ The pedestal pair now sits nearer the ports than the U and D pair. up, upb, dnp 
 are their own driver tracks run straight out to the cell edge, and only dn, dnb, upp and
 uppb turn on short metal2 columns, placed so that upp and uppb stay short. The
 pedestal lines are now 2.4 to 3.2 fF, up and upb 3.1 to 3.4 fF, and dn and dnb 6.7 to
-7.0 fF. At the fast corner the shortest pedestal pulse reads 1019 ps against 1021 ps for
-the schematic pump, and at tt 1249 ps against 1240 ps (``pfd_cp`` bench, no mismatch,
-extracted pump with C only, other blocks from their schematics).
+7.0 fF. The PFD schematic had changed by then, so the last pair of runs used it for both
+pumps: at the fast corner the shortest pedestal pulse reads 1033.6 ps on the extracted
+pump against 1046.6 ps on the schematic pump (``pfd_cp`` bench, no mismatch, extracted
+pump with C only, other blocks from their schematics).
