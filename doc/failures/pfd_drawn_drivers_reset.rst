@@ -1,0 +1,51 @@
+PFD layout: driver chains, reset loop and pedestal of the drawn block
+=====================================================================
+
+This note follows the extracted PFD after the fractional-spur change (flip-flops with Q_N,
+each switch driver started from Q_N). Every figure comes from the extracted netlist of the
+drawn block (capacitance only), either from ``signoff sim`` of a bench or from a reduced
+deck with the PFD, the pump schematic, the bias cell and the ``pfd_cp`` bench's reference
+and divider drivers, which measures the up pulse (T_D), the pedestal pulse (T_ped) and the
+time from ``idle`` rising to ``expired`` rising at zero skew (called the margin below).
+
+Complement pulses
+-----------------
+
+With the output inverters in one bank at the east end, the inner driver nets (``u1``,
+``u2`` and their kin) ran 20 to 35 um from each front end to the bank and carried 6 to 7 fF
+each. Dropping only their wiring capacitance from the extracted netlist took the
+``pfd_pump`` figure at tt from 107 ps to 51 ps, the same as dropping all of the block's
+wiring, while dropping the flip-flop outputs' wiring gained 3 ps and the output lines'
+wiring 3 ps. Larger transmission gates made it worse (107 to 128 ps), because the
+complement was late at the start of the pulse and early at its end.
+
+The two inv_2 of each chain now sit right after its transmission gate, so the inner nets
+are under 5 um long and the inv_2 outputs carry the long lines to the ports. The
+``pfd_pump`` figure went from 107.2 to 74.0 ps at tt (85.2 ps at slow, 69.2 ps at fast).
+
+Reset loop
+----------
+
+Q of each flip-flop drives 15 to 16 fF of drawn wire (the reset gate, the idle gate and
+the pedestal reset devices in the analog part). With dfrbp_1, T_D was 587 ps at tt and
+841 ps at slow, and the margin 368 ps at tt and 286 ps at slow, against 681 and 745 ps on
+the schematic. The flip-flops are now dfrbp_2 and the reset gate a21oi_2: T_D 438 / 660 /
+312 ps and the margin 496 / 465 / 466 ps at tt / slow / fast.
+
+Pedestal width
+--------------
+
+The ramp resistor can't take T_ped back to the schematic's value. T_ped ends only when both
+``expired`` and ``idle`` are high, and with a shorter resistor ``expired`` arrives before
+``idle``: at l = 6.0 um (dfrbp_1 netlist) the margin was 32 ps at tt and -74 ps at slow, and
+T_ped at slow stayed near 1.89 ns, so the pedestal then ends at the U and D reset and no
+longer a fixed time after the earlier edge. The resistor stays at 9.8 um.
+
+Dropping one group's wiring capacitance at a time (tt / slow, dfrbp_2 netlist, T_ped
+1714 / 2170 ps with all of it) shortens the pedestal by 106 / 122 ps (``expired``), 87 /
+122 ps (``pedrstb``), 73 / 94 ps (``cmpo``, ``cmpd``), 73 / 89 ps (``ramp``, ``nsrc``),
+70 / 97 ps (``uped``, ``dped`` and their complements) and 48 / 65 ps (``idle_ped``).
+Without any wiring capacitance T_ped is 1316 / 1652 ps with a margin of 691 / 754 ps. So
+the pedestal rows need the floor plan that puts the comparator, the ramp and the pedestal
+reset devices beside the pedestal flip-flops, and then a shorter ramp resistor for the slow
+corner. Until then pedestal_width_max is missed at tt and slow.
