@@ -49,3 +49,30 @@ Without any wiring capacitance T_ped is 1316 / 1652 ps with a margin of 691 / 75
 the pedestal rows need the floor plan that puts the comparator, the ramp and the pedestal
 reset devices beside the pedestal flip-flops, and then a shorter ramp resistor for the slow
 corner. Until then pedestal_width_max is missed at tt and slow.
+
+Figures of the committed block
+------------------------------
+
+``signoff sim`` on the drawn PFD (extracted, no mismatch, tt / slow / fast):
+
+==================================  =========================  ==========================
+Figure                              Before                     Now
+==================================  =========================  ==========================
+``pfd_pump`` static phase error     111.7 / 138.4 / 97.0 ps    68.9 / 77.0 / 65.8 ps
+``pfd_cp`` static phase error       100.2 / 118.1 / 91.7 ps    59.7 / 60.0 / 61.0 ps
+``pfd_cp`` T_D                      482 / 737 / 334 ps         438 / 668 / 307 ps
+``pfd_cp`` T_ped (widest)           1696 / 2128 / 1388 ps      1715 / 2177 / 1390 ps
+``pfd_cp`` reference spur           -97.6 / -96.8 / -98.0 dBc  -101.8 / -101.7 / -101.0 dBc
+==================================  =========================  ==========================
+
+Over 10 mismatch samples at tt, ``pfd_pump`` reads 50.5 to 93.1 ps (met) and ``pfd_cp``
+reads 55.9 to 123.0 ps, with sample 2 outside the 100 ps limit. In the two worst samples of
+``pfd_cp`` the two pedestal pulses differ by 72 and 78 ps (12 ps without mismatch), while
+the U and D pulses and the pump currents are no further apart than in samples that pass.
+The pedestal halves no longer cancel, so the pedestal chains' mismatch under the drawn
+loads is the next thing to look at, together with their wiring.
+
+On the schematic the pedestal is now 20 to 35 ps longer than before, because the pedestal
+first stages are inv_1 cells where the spur study used a narrow 0.6 um pfet to delay the
+pedestal start. ``pfd_cp`` on the schematic at slow reads T_ped 1596.6 to 1613.7 ps, just
+over the 1.6 ns bound (1574 ps before).
