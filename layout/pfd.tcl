@@ -345,7 +345,9 @@ vw metal3 10.8 6.0 10.0 0.3
 vw metal3 14.4 10.0 12.24 0.3
 
 # ramp resistor, between the supply buses
-dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.8 guard 0
+dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.45 guard 0
+hw metal1 2.6 2.775 12.24 0.3
+hw metal1 14.225 14.4 12.24 0.3
 v1 14.4 12.24
 v2 14.4 12.24
 term 2.6 12.24 [t1 2]

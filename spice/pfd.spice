@@ -30,7 +30,7 @@ xmtail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * ramp, because its oxide moves by a few percent over the corners where a MIM moves 14 %.
 xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
 xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
-xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.8 $ sets T_ped
+xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.45 $ sets T_ped, centred in the 1.0 to 1.6 ns window between fast and slow
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
 xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, still inverted with vdd/2 across it at the threshold
 
