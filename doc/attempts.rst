@@ -124,3 +124,72 @@ Pedestal width (pfd_cp, 1.0 to 1.6 ns at every corner)
 Met at attempt 4 (pfd_cp bench, every corner).
 
 Best figure: 0.956 ns at fast (attempt 3).
+
+Fractional spur (model bench, at most -42 dBc)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - Flip-flops with Q_N (dfrbp_1), every switch driver from Q_N through an inv_1, so Q drives
+       only the reset, idle and pedestal reset logic.
+     - -44.56 dBc at tt; at slow the widest pedestal 1607.7 ps (limit 1600) and T_D 419.8 ps.
+   * - 2
+     - Attempt 1 with a narrow hand-drawn first driver stage on every path.
+     - Widths met at slow, but the charge step at zero lead is back to 0.78 fC and the spur reads
+       -40.4 dBc at tt, because the pulse end then moves with the pulse's own width.
+   * - 3
+     - Attempt 1 with only the pedestal first stages narrowed (0.6 um pfet).
+     - -44.9 / -46.3 dBc at tt / slow; T_D 420 ps at slow.
+   * - 4
+     - nor2_2 first stages, tied or delayed, and larger drivers.
+     - Charge steps 0.74 to 1.41 fC at tt, all worse than attempt 1.
+   * - 5
+     - The pump error deck at a 5 ps largest step, on the design before attempt 1.
+     - -44.2 / -43.9 / -44.0 dBc at tt / slow / fast. About 0.2 fC of the charge scatter in each
+       cycle was the deck's 20 ps step, which the spur record read as error term.
+
+The design now carries attempt 1 with drive-2 flip-flops and reset gate, inv_1 first stages and the
+ramp resistor at 9.45 um, which holds the pedestal width inside its window at slow on the
+schematic, and the bench carries attempt 5. Runs of the model bench (schematic, folders spur/model_*
+of the design work) and the details are in doc/failures/pump_fractional_spur.rst.
+
+Pedestal width and reset delay of the drawn PFD (pfd_cp on the extracted PFD)
+--------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - First floor plan, every long track between the analog part and the rows on metal3, then
+       every other one on metal4.
+     - Widest pedestal 1696 / 2128 / 1388 ps and T_D 482 / 737 / 334 ps at tt / slow / fast,
+       against 1275 / 1574 / 1062 ps and 239 ps at tt from the schematic.
+   * - 2
+     - Ramp resistor shortened to 4.6 to 7.2 um on the extracted netlist.
+     - 1373 to 1514 ps at tt, but slow stays at 1855 to 1940 ps, and at 6.0 um the ramp expires
+       32 ps (tt) and -74 ps (slow) after the U and D reset, so the pedestal no longer ends a fixed
+       time after the earlier edge. Not taken.
+   * - 3
+     - Drivers from Q_N, each driver chain's output inverters beside its front end, drive-2
+       flip-flops and reset gate.
+     - 1715 / 2177 / 1390 ps, T_D 438 / 668 / 307 ps; static phase error met (59.7 / 60.0 /
+       61.0 ps without mismatch), one of 10 samples at 123 ps.
+
+Contribution runs on attempt 3 (one net group's wiring taken off at a time) name the pedestal
+reset nets: expired 106 ps, pedrstb 87 ps, the comparator outputs 73 ps, the ramp 73 ps and the
+pedestal flip-flop outputs 70 ps at tt. With no wiring at all the pedestal is 1316 to 1324 ps at tt
+and 1636 to 1652 ps at slow, with about 700 ps between the U and D reset and the ramp's end. The
+next design places the comparator, ramp and pedestal reset devices beside the pedestal flip-flops
+and then shortens the ramp resistor for the slow corner (doc/failures/pfd_drawn_drivers_reset.rst).
+Runs are the pfd_cp and pfd_pump benches on the extracted PFD, folders pfd2/cp_s4_* and pp_s4_*
+of the design work.
