@@ -223,16 +223,15 @@ pin [expr {$xwin + 8.965}] [expr {$y + 1.53}] [t1 5]
 
 set y $row2
 cell tap2a tapvpwrvgnd_1 0 $y
-set xffu [cell xffu dfrbp_2 1 $y]
-cell tap2b tapvpwrvgnd_1 25 $y
-set xffd [cell xffd dfrbp_2 26 $y]
-cell tap2c tapvpwrvgnd_1 50 $y
-set xrst [cell xrst a21oi_2 51 $y]
-cell tap2f tapvpwrvgnd_1 58 $y
-set xffup [cell xffup dfrbp_2 59 $y]
-cell tap2d tapvpwrvgnd_1 83 $y
-set xffdp [cell xffdp dfrbp_2 84 $y]
-cell tap2e tapvpwrvgnd_1 108 $y
+set xffu [cell xffu dfrbp_1 1 $y]
+cell tap2b tapvpwrvgnd_1 24 $y
+set xffd [cell xffd dfrbp_1 25 $y]
+cell tap2c tapvpwrvgnd_1 48 $y
+set xrst [cell xrst a21oi_1 49 $y]
+set xffup [cell xffup dfrbp_1 53 $y]
+cell tap2d tapvpwrvgnd_1 76 $y
+set xffdp [cell xffdp dfrbp_1 77 $y]
+cell tap2e tapvpwrvgnd_1 100 $y
 
 # clocks up to the second channel, D tied to the rail, Q and Q_N down to the first
 foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2 10 9} rst {up up down down} {
@@ -241,8 +240,8 @@ foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2
     v1h [expr {$x + 1.61}] [expr {$y + 1.53}]
     vw metal2 [expr {$x + 1.61}] [expr {$y + 1.53}] [expr {$y + 2.72}]
     v1 [expr {$x + 1.61}] [expr {$y + 2.72}]
-    pin [expr {$x + 9.33}] [expr {$y + 1.12}] [t1 $q]
-    pin [expr {$x + 10.335}] [expr {$y + 1.12}] [t1 $qn]
+    pin [expr {$x + 8.84}] [expr {$y + 1.14}] [t1 $q]
+    pin [expr {$x + 10.33}] [expr {$y + 1.12}] [t1 $qn]
     lassign [resetb $x $y] rx ry
     if {$rst eq "up"} {set yt [t2 0]} else {set yt [t1 17]}
     vw metal2 $rx $ry $yt
@@ -250,10 +249,10 @@ foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2
 }
 
 # reset gate
-pin [expr {$xrst + 1.12}] [expr {$y + 1.16}] [t1 13]
-pin [expr {$xrst + 0.395}] [expr {$y + 1.37}] [t1 14]
-pin [expr {$xrst + 2.94}] [expr {$y + 1.4}] [t1 12]
-pin [expr {$xrst + 2.465}] [expr {$y + 1.2}] [t2 0]
+pin [expr {$xrst + 1.15}] [expr {$y + 1.19}] [t1 13]
+pin [expr {$xrst + 1.61}] [expr {$y + 1.19}] [t1 14]
+pin [expr {$xrst + 0.23}] [expr {$y + 0.85}] [t1 12]
+pin [expr {$xrst + 0.23}] [expr {$y + 1.87}] [t2 0]
 
 # ---------------------------------------------------------------
 # Analog part: comparator, ramp and pedestal reset devices
@@ -345,9 +344,7 @@ vw metal3 10.8 6.0 10.0 0.3
 vw metal3 14.4 10.0 12.24 0.3
 
 # ramp resistor, between the supply buses
-dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.45 guard 0
-hw metal1 2.6 2.775 12.24 0.3
-hw metal1 14.225 14.4 12.24 0.3
+dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.8 guard 0
 v1 14.4 12.24
 v2 14.4 12.24
 term 2.6 12.24 [t1 2]
@@ -559,19 +556,20 @@ track 8 7.78 [expr {$xwin + 0.235}]
 track 9 9.75 [expr {$xpedor + 0.235}]
 track 10 18.5 [expr {$xwin + 1.61}]
 track 11 17.75 [expr {$xpedinv + 0.905}]
-track 12 11.75 [expr {$xrst + 2.94}]
-track 13 13.75 [expr {$xrst + 1.12}]
-track 14 15.75 [expr {$xrst + 0.395}]
-track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 9.33}]
-track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 9.33}]
+track 12 11.75 [expr {$xrst + 0.23}]
+track 13 13.75 [expr {$xrst + 1.15}]
+track 14 15.75 [expr {$xrst + 1.61}]
+track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 8.84}]
+track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.84}]
 track 17 23.6 [expr {$xffdp + 7.19}]
 
 # Q_N to the first driver inverters, in the gaps that tracks 0, 2, 9 and 10 leave
-track 0 [expr {$xffu + 10.335}] [expr {[lindex $front 0 0] + 0.445}]
-track 2 [expr {$xffd + 10.335}] [expr {[lindex $front 1 0] + 0.445}]
-track 10 [expr {[lindex $front 2 0] + 0.445}] [expr {$xffup + 10.335}]
-track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.335}]
-track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 2.465}]
+# The uped_n piece is held 0.3 um long to the west, for the m3 minimum area.
+track 0 [expr {$xffu + 10.33}] [expr {[lindex $front 0 0] + 0.445}]
+track 2 [expr {$xffd + 10.33}] [expr {[lindex $front 1 0] + 0.445}]
+track 10 [expr {$xffup + 10.03}] [expr {[lindex $front 2 0] + 0.445}]
+track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.33}]
+track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
 track2 1 0.0 [expr {$xffup + 0.235}]
 track2 2 0.0 [expr {$xffdp + 0.235}]
 

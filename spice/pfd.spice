@@ -7,17 +7,17 @@ xeninv en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xpedinv ped_en vss vss vdd vdd pedoff sky130_fd_sc_hd__inv_1
 
 * U and D flip-flops
-xffu ref vdd rstb vss vss vdd vdd u u_n sky130_fd_sc_hd__dfrbp_2 $ Q_N feeds the switch driver alone, drive 2 for the drawn wires on Q and Q_N
-xffd div vdd rstb vss vss vdd vdd d d_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
+xffu ref vdd rstb vss vss vdd vdd u u_n sky130_fd_sc_hd__dfrbp_1 $ Q_N feeds the switch driver alone
+xffd div vdd rstb vss vss vdd vdd d d_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
 
 * reset
 * The reset loop has no added delay. The gate and the flip-flop's own reset path already
 * give T_D near 230 ps, and the slow corner would take any more towards 400 ps.
-xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_2 $ drive 2 for the reset wire to both flip-flops
+xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1
 
 * pedestal flip-flops
-xffup ref vdd pedrstb vss vss vdd vdd uped uped_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
-xffdp div vdd pedrstb vss vss vdd vdd dped dped_n sky130_fd_sc_hd__dfrbp_2 $ same as xffu
+xffup ref vdd pedrstb vss vss vdd vdd uped uped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
+xffdp div vdd pedrstb vss vss vdd vdd dped dped_n sky130_fd_sc_hd__dfrbp_1 $ same as xffu
 
 * bias termination and comparator tail
 xmbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps ib_dly below 1.2 V
@@ -30,7 +30,7 @@ xmtail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * ramp, because its oxide moves by a few percent over the corners where a MIM moves 14 %.
 xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
 xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
-xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.45 $ sets T_ped, centred in the 1.0 to 1.6 ns window between fast and slow
+xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=9.8 $ sets T_ped
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
 xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, still inverted with vdd/2 across it at the threshold
 

@@ -76,3 +76,15 @@ On the schematic the pedestal is now 20 to 35 ps longer than before, because the
 first stages are inv_1 cells where the spur study used a narrow 0.6 um pfet to delay the
 pedestal start. ``pfd_cp`` on the schematic at slow reads T_ped 1596.6 to 1613.7 ps, just
 over the 1.6 ns bound (1574 ps before).
+
+Later change
+------------
+
+The drive-2 flip-flops and reset gate were taken back out. They shorten T_D on the schematic
+to 242 ps at tt and 139 ps at fast, and with U and D pulses that short the pulse end moves with
+the pulse's own width, which the model bench reads as a fractional spur of -34.4 / -34.6 /
+-34.6 dBc at tt / slow / fast (runs final/model_*, extracted pump). With the drive-1 flip-flops
+of the driver floor plan the spur is -42.0 / -42.3 / -41.8 dBc (runs final2/model_*), and the
+drawn block still meets its static phase error (52.7 to 91.6 ps over the 10 samples at tt, run
+final2/pfd_pump_run). The models configuration keeps the PFD's schematic until the pedestal
+reset is drawn compactly.

@@ -91,3 +91,12 @@ fast       -46.2 dBc        -44.8 dBc
 
 These are schematic figures. The row still needs the error term of the drawn PFD and pump, and
 T_D at the slow corner stays open against the architecture's 400 ps.
+
+State
+-----
+
+The design carries the Q_N drivers with dfrbp_1 flip-flops and inv_1 first stages on every path,
+not the narrow pfet of attempt 3, and the pump is simulated from its extracted layout. The model
+bench reads -42.0 / -42.3 / -41.8 dBc at tt / slow / fast (runs final2/model_*, with the ramp
+resistor at 9.45 um during those runs; the design keeps 9.8 um), so the fast corner still misses by
+0.2 dB.

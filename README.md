@@ -93,6 +93,38 @@ run's parameters beside the transistor settling run's vctrl, both as means over 
 cycle. The model closes the loop with whatever phase error the search leaves, so its vctrl first
 falls to about 0.46 V, while the settling run starts with a placed phase error and swings less.
 
+## Drawn blocks
+
+The PFD and the split pump are drawn in Magic from the kit's device generators and standard
+cells, each by a short script in layout/ that `make layout` runs (the .mag and GDS are built, never
+committed). signoff/pfd_pump.toml judges them on their own: DRC in the kit's KLayout deck and in
+Magic's full rules, LVS, extraction (capacitance only) and the static phase error of the two blocks
+alone in the pfd_pump bench, over 10 mismatch samples at tt. The pump is simulated from its
+extracted layout in every bench of signoff/coil_pedestal.toml. The PFD is not yet: its drawn
+pedestal reset nets carry 8 to 18 fF each against the 1 to 2 fF the schematic assumed, which
+stretches the pedestal past 1.6 ns at tt and slow, so the models configuration still simulates
+its schematic (pending row layout_pfd_pump, doc/attempts.rst).
+
+| Cell | Area | Size | Wiring | DRC, LVS |
+|---|---|---|---|---|
+| pfd | 3768.5 um2 | 83.43 x 45.17 um | 344.6 fF | clean |
+| pump | 29869.9 um2 | 199.0 x 150.1 um | 2196.7 fF | clean |
+
+The areas and wiring are the lvs and pex figures of `signoff run signoff/pfd_pump.toml --only
+drc,lvs,pex` on the layouts as committed (run final3/lvs). The pump's area is mostly its five 2 pF
+MIM capacitors.
+
+| Figure | Extracted | Schematic | Run |
+|---|---|---|---|
+| pfd_pump static phase error, 10 samples at tt | 52.7 to 91.6 ps | 29.6 to 70.9 ps | pfd_pump bench; extracted PFD and pump in run final2/pfd_pump_run (ramp at 9.45 um); the schematic figures are of the PFD before its Q_N drivers |
+| pfd_pump static phase error, tt / slow / fast | 74.0 / 85.2 / 69.2 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench, drawn PFD as committed with the extracted pump; schematic figures as above |
+| pfd_cp static phase error, tt | 27.3 ps (pump extracted) | 41.9 ps | pfd_cp bench, PFD schematic in both, but of two states of the PFD a few minutes apart during its driver work, so not a strict pair |
+
+![Drawn PFD](doc/layout_pfd.png) ![Drawn pump](doc/layout_pump.png)
+
+The pictures are rendered by `make layout-png` (doc/layout_png.py, KLayout) from the GDS that the
+layout scripts build.
+
 ## Layout of the repository
 
 | Folder | Contents |
