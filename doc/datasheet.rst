@@ -202,3 +202,44 @@ set for 800 kHz at tt from the measured gain and the oscillator's load on vctrl.
        used; delay 740 ps at tt, within 2.6 ps over the moduli
    * - vmid
      - 0.825 V from a bandgap-style reference in the bias, within 19 mV over the mismatch run
+
+Drawn blocks
+------------
+
+The PFD and the split pump are drawn in Magic by the scripts layout/pfd.tcl and layout/pump.tcl,
+which place the kit's device generators and standard cells by hand and draw every wire, and
+`make layout` builds their GDS. Both are clean in the kit's KLayout deck and in Magic's full rules
+and match their schematics (signoff/pfd_pump.toml, run final3/lvs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 25 35
+
+   * - Cell
+     - Area
+     - Size
+     - Floor plan
+   * - pfd
+     - 3768.5 um2
+     - 83.43 x 45.17 um
+     - Two rows of standard cells (flip-flops and reset gate, then the driver chains with each
+       chain's output inverters beside its front end), an 18-track channel between them, and the
+       ramp, threshold divider and comparator on their own supply buses at the west end. The
+       eight switch lines leave on the east edge in the pump's order.
+   * - pump
+     - 29869.9 um2
+     - 199.0 x 150.1 um
+     - Mirror fingers interdigitated around their reference devices with dummies at the array
+       ends, mirror-image steering pairs beside the driver ports on the west edge, a grounded
+       column between the driver tracks and the drain channels, and the five 2 pF MIM
+       capacitors in their own row.
+
+The pump runs from its extraction in every bench of the models configuration. The PFD's drawn
+pedestal reset nets carry 8 to 18 fF each, against the 1 to 2 fF that the schematic assumed, and
+stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit, so the models
+configuration still simulates the PFD's schematic. On its own, the drawn PFD with the drawn pump
+meets the static phase error limit, 52.7 to 91.6 ps over the 10 mismatch samples at tt (pfd_pump
+bench, run final2/pfd_pump_run).
+
+.. image:: layout_pfd.png
+.. image:: layout_pump.png
