@@ -22,6 +22,10 @@ def signoff_settings(folder, header):
 
 def test_fails_without_model_binary(tmp_path):
     (tmp_path / "run").mkdir()
+    # a configuration that draws no cell, so the bench goes on past its check of extractions
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "coil_pedestal.toml").write_text('[library]\ncells = ["bias"]\n')
+    (tmp_path / "run" / "cells.spice").write_text("* no cells\n")
     result = run(tmp_path, **signoff_settings(tmp_path / "run", tmp_path / "run" / "header.spice"))
     assert result.returncode != 0
     assert "no model binary" in result.stderr
