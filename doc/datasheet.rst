@@ -209,7 +209,7 @@ Drawn blocks
 The PFD and the split pump are drawn in Magic by the scripts layout/pfd.tcl and layout/pump.tcl,
 which place the kit's device generators and standard cells by hand and draw every wire, and
 `make layout` builds their GDS. Both are clean in the kit's KLayout deck and in Magic's full rules
-and match their schematics (signoff/pfd_pump.toml, run final3/lvs).
+and match their schematics (signoff/pfd_pump.toml, in the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +238,8 @@ The pump runs from its extraction in every bench of the models configuration. Th
 pedestal reset nets carry 8 to 18 fF each, against the 1 to 2 fF that the schematic assumed, and
 stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit, so the models
 configuration still simulates the PFD's schematic. On its own, the drawn PFD with the drawn pump
-meets the static phase error limit, 52.7 to 91.6 ps over the 10 mismatch samples at tt (pfd_pump
-bench, run final2/pfd_pump_run).
+meets the static phase error limit, 54.1 to 89.6 ps over the 10 mismatch samples at tt (pfd_pump
+bench, in the CI run of signoff/pfd_pump.toml, which ends SIGNOFF PASS).
 
 .. image:: layout_pfd.png
 .. image:: layout_pump.png

@@ -23,39 +23,40 @@ ports and the registers.
 
 ## Results
 
-Every transistor figure below is from the schematic (no block is drawn yet), in a `signoff sim`
-run of the named bench on the committed netlists; "tt / slow / fast" means one run at each corner.
-Model figures come from the model bench, which measures the blocks on transistors at the same
-corner and in the same run, then runs the Verilator model with those parameters. The jitter is an
-estimate from .noise and impulse-sensitivity runs, never a measured random jitter. Every row that
-is not met stands in signoff/pending with its reason, and the closing CI run's own figures are in
-build/signoff/coil_pedestal/report.json after `make signoff`. Every figure in the first table was
-read again in the sign-off table of a CI run on a clean clone of the benches as committed (SIGNOFF
-OPEN, 3651 s on 8 cores), and the two agree to the digits shown.
+Every transistor figure below comes from a `signoff sim` or sign-off run of the named bench on the
+committed netlists, with the pump simulated from its extracted layout wherever the bench holds it
+(pfd_cp, model, loop and power) and every other block, the PFD included, from its schematic; "tt /
+slow / fast" means one run at each corner. Model figures come from the model bench, which measures
+the blocks on transistors at the same corner and in the same run, then runs the Verilator model
+with those parameters. The jitter is an estimate from .noise and impulse-sensitivity runs, never a
+measured random jitter. Every row that is not met stands in signoff/pending with its reason. The
+figures marked "in the CI run" were read in the sign-off table of the CI run on a clean clone of
+commit 47027cf (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json after
+`make signoff`.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.243 / 2.446 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (runs from the settled varactor bias, second divider cell on the first), tt / slow / fast | met |
 | band_overlap | at least 0.25 step | 2.66 / 2.12 / 2.72 steps | schematic, vco bench, tt / slow / fast | met |
-| static_phase_error | at most 100 ps, 10 samples | 42.1 / 36.1 / 39.0 ps without mismatch; 27.0 to 65.1 ps over the 10 samples | schematic, pfd_cp bench, tt / slow / fast and tt with 10 samples, in the CI run | met |
+| static_phase_error | at most 100 ps, 10 samples | 27.3 / 32.8 / 24.8 ps without mismatch; 25.5 to 56.5 ps over the 10 samples | pfd_cp bench, extracted pump, tt / slow / fast and tt with 10 samples, in the CI run | met |
 | quadrature_spacing | at most 6 ps, 10 samples | 3.68 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
 | gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
-| power | at most 90 mW | 32.4 mW, logic not included | schematic, power bench with the control pins driven by kit buffers on their own supply, tt | met |
-| lock_time | at most 40 us | 19.9 / 21.4 / 21.2 us | model, model bench, tt / slow / fast | met |
-| jitter | at most 1.5 ps | 1.27 / 1.39 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast | met |
-| fractional_spur | at most -42 dBc | -35.9 / -34.9 / -37.8 dBc, schematic pump's error term | model, model bench, tt / slow / fast | pending |
-| pedestal_margin | at least 0 ps | 311 / 344 / 258 ps | model, model bench, tt / slow / fast | met |
+| power | at most 90 mW | 32.4 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run | met |
+| lock_time | at most 40 us | 19.99 / 21.40 / 21.24 us | model, model bench, tt / slow / fast, in the CI run | met |
+| jitter | at most 1.5 ps | 1.28 / 1.40 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, in the CI run | met |
+| fractional_spur | at most -42 dBc | -42.05 / -42.29 / -41.81 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
+| pedestal_margin | at least 0 ps | 267 / 349 / 308 ps | model, model bench, tt / slow / fast, in the CI run | met |
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
-| bandwidth | 640 to 960 kHz at tt | 819 kHz | model, model bench, tt | met |
-| phase_margin | at least 45 degrees | 62.9 / 63.5 / 66.3 degrees | model, model bench, tt / slow / fast | met |
-| lock_tt | locked = 1 | locked = 1: mean 59.9 ps and drift 2.8 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | schematic, loop bench, tt, two-run form: settling run from the preset at vmid (first lock 4.9 us, stop 6.4 us), ten reference cycles on transistors beside it from its first lock (run review/loop_tt_par3, 28.6 CPU-minutes, 27.0 minutes wall) | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 59.9 / -29.6 / 40.2 ps, drift 2.8 / 5.4 / 1.8 ps; 0 wrong counts and 0 wrong signs of 9 / 9 / 10 at each | schematic, loop bench, tt / slow / fast, two-run form from the preset (runs review/loop_tt_par3, loop_slow, loop_fast; the slow and fast runs ran the transistor cycles after the settling run, and their signs were judged again against the cycles' own zero by benches/loop/loop_runs.py on the same records) | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.58 / 3.60 / 2.15 %; bandwidth 5.61 / 1.90 / 0.41 %; phase margin 0.13 / 0.29 / 0.32 % | schematic settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, tt / slow / fast (runs review/loop_tt_par3, loop_slow, loop_fast) | met |
+| bandwidth | 640 to 960 kHz at tt | 797 kHz | model, model bench, tt, in the CI run | met |
+| phase_margin | at least 45 degrees | 64.4 / 64.1 / 66.4 degrees | model, model bench, tt / slow / fast, in the CI run | met |
+| lock_tt | locked = 1 | locked = 1: mean 62.4 ps and drift 1.4 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: settling run from the preset at vmid (first lock 5.2 us, stop 6.7 us), ten reference cycles on transistors beside it from its first lock (36.6 CPU-minutes, 35.1 minutes wall), in the CI run | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.4 / -17.9 / 50.8 ps, drift 1.4 / 3.6 / 2.2 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 10 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.62 / 4.28 / 1.97 %; bandwidth 1.42 / 5.77 / 1.25 %; phase margin 0.03 / 0.34 / 0.07 % | settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
 | logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -113.7 / -113.3 / -114.6 dBc, with each corner's measured Kvco; -106.5 dBc at ss, -40 C, 1.71 V | schematic, pfd_cp bench, tt / slow / fast | met |
-| pedestal_spur_gain (stretch) | at least 6 dB | 1.45 / 0.49 / -0.15 dB | model, model bench, tt / slow / fast | unmet |
+| reference_spur (stretch) | at most -45 dBc | -111.6 / -112.6 / -108.6 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
+| pedestal_spur_gain (stretch) | at least 6 dB | 1.62 / 1.35 / 1.77 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
 
 Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
 
@@ -71,7 +72,7 @@ Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedesta
 | icp_r1_spread | at most 2.5% | 0.31 / 0.28 / 1.27% | schematic, bias bench, tt / slow / fast | met |
 | pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 0.5 uV | schematic, pfd_en bench, tt / slow / fast | met |
 | divider_counts | 0 wrong | 0 / 0 / 0 at each of 2.2, 2.625 and 2.95 GHz | schematic, divider bench, tt / slow / fast | met |
-| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.261 to 1.275 / 1.554 to 1.574 / 1.034 to 1.062 ns | schematic, pfd_cp bench, tt / slow / fast | met |
+| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.249 to 1.274 / 1.559 to 1.570 / 1.019 to 1.052 ns | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
 | loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.79 to 1.15 / 0.90 to 1.28 / 0.62 to 1.05 | model bench, tt / slow / fast | pending (min at fast) |
 | phase_margin_lock_points | at least 50 degrees | 65.5 / 61.2 / 62.1 degrees | model, model bench, tt / slow / fast | met |
 
@@ -110,13 +111,13 @@ its schematic (pending row layout_pfd_pump, doc/attempts.rst).
 | pfd | 3768.5 um2 | 83.43 x 45.17 um | 344.6 fF | clean |
 | pump | 29869.9 um2 | 199.0 x 150.1 um | 2196.7 fF | clean |
 
-The areas and wiring are the lvs and pex figures of `signoff run signoff/pfd_pump.toml --only
-drc,lvs,pex` on the layouts as committed (run final3/lvs). The pump's area is mostly its five 2 pF
+The areas and wiring are the lvs and pex figures of the CI run of signoff/pfd_pump.toml on the
+layouts as committed. The pump's area is mostly its five 2 pF
 MIM capacitors.
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
-| pfd_pump static phase error, 10 samples at tt | 52.7 to 91.6 ps | 29.6 to 70.9 ps | pfd_pump bench; extracted PFD and pump in run final2/pfd_pump_run (ramp at 9.45 um); the schematic figures are of the PFD before its Q_N drivers |
+| pfd_pump static phase error, 10 samples at tt | 54.1 to 89.6 ps | 29.6 to 70.9 ps | pfd_pump bench; extracted PFD and pump in the CI run of signoff/pfd_pump.toml (SIGNOFF PASS, 6.6 minutes on three cores beside the main configuration); the schematic figures are of the PFD before its Q_N drivers |
 | pfd_pump static phase error, tt / slow / fast | 74.0 / 85.2 / 69.2 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench, drawn PFD as committed with the extracted pump; schematic figures as above |
 | pfd_cp static phase error, tt | 27.3 ps (pump extracted) | 41.9 ps | pfd_cp bench, PFD schematic in both, but of two states of the PFD a few minutes apart during its driver work, so not a strict pair |
 
