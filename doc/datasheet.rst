@@ -236,7 +236,8 @@ and match their schematics (signoff/pfd_pump.toml, in the CI run).
 
 The pump runs from its extraction in every bench of the models configuration. The PFD's drawn
 pedestal reset nets carry 8 to 18 fF each, against the 1 to 2 fF that the schematic assumed, and
-stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit, so the models
+stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit (pfd_cp on
+the extraction of its drive-2 variant and of the first floor plan, doc/attempts.rst), so the models
 configuration still simulates the PFD's schematic. On its own, the drawn PFD with the drawn pump
 meets the static phase error limit, 54.1 to 89.6 ps over the 10 mismatch samples at tt (pfd_pump
 bench, in the CI run of signoff/pfd_pump.toml, which ends SIGNOFF PASS).

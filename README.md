@@ -103,8 +103,8 @@ Magic's full rules, LVS, extraction (capacitance only) and the static phase erro
 alone in the pfd_pump bench, over 10 mismatch samples at tt. The pump is simulated from its
 extracted layout in every bench of signoff/coil_pedestal.toml. The PFD is not yet: its drawn
 pedestal reset nets carry 8 to 18 fF each against the 1 to 2 fF the schematic assumed, which
-stretches the pedestal past 1.6 ns at tt and slow, so the models configuration still simulates
-its schematic (pending row layout_pfd_pump, doc/attempts.rst).
+stretches the pedestal past 1.6 ns at tt and slow in the extractions measured (doc/attempts.rst),
+so the models configuration still simulates its schematic (pending row layout_pfd_pump, doc/attempts.rst).
 
 | Cell | Area | Size | Wiring | DRC, LVS |
 |---|---|---|---|---|
