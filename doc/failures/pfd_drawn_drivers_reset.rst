@@ -88,3 +88,9 @@ of the driver floor plan the spur is -42.0 / -42.3 / -41.8 dBc (runs final2/mode
 drawn block still meets its static phase error (52.7 to 91.6 ps over the 10 samples at tt, run
 final2/pfd_pump_run). The models configuration keeps the PFD's schematic until the pedestal
 reset is drawn compactly.
+
+A ramp resistor of 9.45 um was tried on the way, to centre the pedestal window for the drive-2
+reset on the schematic. With the drive-1 flip-flops it left the shortest pedestal at 991.7 ps at
+fast (pfd_cp, run final2/pfd_cp_fast), under the 1.0 ns limit, so the design keeps 9.8 um, which
+gives 1019.4 ps at fast and 1570.3 ps at slow (runs final3/pfd_cp_fast and final3/pfd_cp_slow,
+and the same figures in the clean-clone CI run).
