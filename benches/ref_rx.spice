@@ -47,5 +47,6 @@ let ref_edge_ps = (rise_ps gt fall_ps) * rise_ps + (rise_ps le fall_ps) * fall_p
 let ref_supply_ua = abs(irx) * 1e6
 
 print ref_delay_ps ref_duty ref_edge_ps rise_ps fall_ps ref_supply_ua
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end
