@@ -1,14 +1,16 @@
 gate bench, lane pulses from the quadrature divider through power-up, reset, enable, disable and loss of reference
 
-.options method=trap
+.options method=trap klu
 .param fosc=2.625g
 .param period={2/fosc}
-.param step={4*period + period/16}
-.param ton=130n
+.param step={3*period + period/16}
+.param powerup=0
+.param ton={12n + powerup*1u}
 .param trst={ton + 16*step + 3*period}
+.param tclr={trst + 5*period}
 
-* supply ramp
-Vdd vdd 0 pwl(0 0 10n {vdd})
+* supply, ramped only in the power-up runs
+Vdd vdd 0 pwl(0 {vdd*(1-powerup)} 10n {vdd})
 
 * bias cell, with the other clients' inputs as estimates
 Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
@@ -21,8 +23,10 @@ Cwvm  vmid 0 50f  $ wire estimate to the pump
 * oscillator, 1.2 V differential around vdd/2
 * Trapezoids with 35% edges stand in for the tank's near-sinusoidal swing. Each side
 * comes through 160 ohm, half the 4 nH tank's parallel resistance per side at Q 10.
-Vop sop 0 pulse({vdd/2-0.3} {vdd/2+0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
-Von son 0 pulse({vdd/2+0.3} {vdd/2-0.3} 0 {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
+* Both start halfway up an edge, at their mean, so that the operating point leaves
+* the divider's clock coupling capacitors charged as they are in steady state.
+Vop sop 0 pulse({vdd/2-0.3} {vdd/2+0.3} {-0.175/fosc} {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
+Von son 0 pulse({vdd/2+0.3} {vdd/2-0.3} {-0.175/fosc} {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
 Rop sop clkp 160
 Ron son clkn 160
 
@@ -35,13 +39,16 @@ Xc180 vdd 0 ib_cml in ip c180 cml2cmos
 Xc270 vdd 0 ib_cml qn qp c270 cml2cmos
 
 * reset and enable from the logic through 50 ohm
-* rst_n rises once the bias and the clocks run. en then toggles sixteen times, each edge T/16
-* further into the lane period than the last, so rising and falling edges fall
-* across the whole period; its last fall stands for a loss of reference, which
-* drops gate_en at once. The reset then drops en and rst_n together, as the
-* logic does, and the gate must open again cleanly after it.
-Vrst srst 0 pwl(0 0 {ton-10n} 0 {ton-10n+100p} {vdd}
-+ {trst+5*period} {vdd} {trst+5*period+100p} 0 {trst+5*period+15n} 0 {trst+5*period+15n+100p} {vdd})
+* The run starts cleared, as after a reset. rst_n rises 2 ns in, the delayed clear
+* follows about 8 ns later, and en rises once it has, so the gate must open cleanly
+* from the cleared state. en then toggles sixteen times, each edge T/16 further into
+* the lane period than the last, so rising and falling edges fall across the whole
+* period. Each state lasts three lane periods, since the synchroniser and all four
+* lanes have switched 2.9 periods after an en edge. The last fall stands for a loss
+* of reference, which drops gate_en at once. The reset then drops en and rst_n
+* together while the gate runs, as the logic does, and the clear must land after the
+* synchronous close. It leaves the gate in the state the run started from.
+Vrst srst 0 pwl(0 0 {ton-10n} 0 {ton-10n+100p} {vdd} {tclr} {vdd} {tclr+100p} 0)
 Rrst srst rst_n 50
 Ven sen 0 pwl(0 0 {ton} 0 {ton+100p} {vdd}
 + {ton+1*step} {vdd} {ton+1*step+100p} 0 {ton+2*step} 0 {ton+2*step+100p} {vdd}
@@ -52,7 +59,7 @@ Ven sen 0 pwl(0 0 {ton} 0 {ton+100p} {vdd}
 + {ton+11*step} {vdd} {ton+11*step+100p} 0 {ton+12*step} 0 {ton+12*step+100p} {vdd}
 + {ton+13*step} {vdd} {ton+13*step+100p} 0 {ton+14*step} 0 {ton+14*step+100p} {vdd}
 + {ton+15*step} {vdd} {ton+15*step+100p} 0 {trst} 0 {trst+100p} {vdd}
-+ {trst+5*period} {vdd} {trst+5*period+100p} 0 {trst+5*period+35n} 0 {trst+5*period+35n+100p} {vdd})
++ {tclr} {vdd} {tclr+100p} 0)
 Ren sen en 50
 
 Xgate vdd 0 en rst_n c0 c90 c180 c270 g0 g90 g180 g270 gate
@@ -100,25 +107,70 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one run at each end of the oscillator range
 * The four loads of a buffer are identical, so one of them stands for all, and
-* benches/gate_pulses.py reads the two files and prints min_pulse_ratio.
-* Keep 5 ps steps. At a fiftieth of the oscillator period the 2.5 GHz run
-* stopped at -40 C and 1.8 V with a time step too small in the bias cell's pnp.
+* benches/gate_pulses.py reads the files and prints min_pulse_ratio.
+
+* power-up at each end of the oscillator range
+* The supply ramps from zero with reset held, and the bias starts the divider 40 to
+* 90 ns in, latest at the slow corner. Each run stops ten lane periods after the
+* first full clock pulse (c0 above 1.2 V) reaches the gate. Nothing is timed here,
+* since a lane must stay below a tenth of the supply, so the error control sets the
+* step up to 20 ps.
+alterparam powerup=1
 alterparam fosc=2.625g
 reset
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
-tran 5p 230n 0 5p
+stop when v(c0) > 1.2
+tran 20p 300n 0 20p
+let tail = time[length(time)-1] + 20/2.625e9
+delete all
+stop when time > $&tail
+resume
+delete all
 let lane_period = 0*time + 2/2.625e9
-wrdata gate_lanes_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
+wrdata gate_powerup_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
 destroy all
 
 alterparam fosc=2.5g
 reset
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
-tran 5p 230n 0 5p
+stop when v(c0) > 1.2
+tran 20p 300n 0 20p
+let tail = time[length(time)-1] + 20/2.5e9
+delete all
+stop when time > $&tail
+resume
+delete all
 let lane_period = 0*time + 2/2.5e9
-wrdata gate_lanes_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
+wrdata gate_powerup_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0)
+destroy all
+
+* gating at each end of the oscillator range, from the operating point
+* The runs start at the operating point, where the bias is settled. After a supply
+* ramp its bandgap takes over 200 ns to settle and moves the CML tail current by a
+* few percent while it does. Each run stops 15 ns after the reset, past the clear.
+* Keep 5 ps steps, about 150 a lane period, since these runs time the pulses.
+alterparam powerup=0
+alterparam fosc=2.625g
+reset
+let period = 2/2.625e9
+let finish = 12e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
+tran 5p $&finish 0 5p
+let lane_period = 0*time + 2/2.625e9
+wrdata gate_lanes_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
+destroy all
+
+alterparam fosc=2.5g
+reset
+let period = 2/2.5e9
+let finish = 12e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
+tran 5p $&finish 0 5p
+let lane_period = 0*time + 2/2.5e9
+wrdata gate_lanes_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
+
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -28,13 +28,28 @@ def clock(time, cycles, first=2e-9, duty=0.5):
     return wave
 
 
-def write_case(path, lanes, time):
-    names = ['time', 'v(vdd)', 'lane_period'] + list(gate_pulses.LANES)
+def cleared_at_end(time):
+    """The gate's clear, released at the start and pulled low by the reset near the end."""
+    return SUPPLY * ((time > 0.05 * time[-1]) & (time < 0.95 * time[-1]))
+
+
+def write_case(path, lanes, time, extra=None):
+    if extra is None:
+        extra = {gate_pulses.CLEAR: cleared_at_end(time)}
+    names = ['time', 'v(vdd)', 'lane_period'] + list(gate_pulses.LANES) + list(extra)
     columns = [time, np.full_like(time, SUPPLY), np.full_like(time, PERIOD)]
-    columns += [lanes[name] for name in gate_pulses.LANES]
+    columns += [lanes[name] for name in gate_pulses.LANES] + list(extra.values())
     with open(path, 'w') as handle:
         handle.write(' '.join(names) + '\n')
         np.savetxt(handle, np.column_stack(columns), fmt='%.9e')
+
+
+def write_powerup(folder, lanes=None, cycles=30):
+    """A power-up file with the lanes held low and the clock running under them."""
+    time = np.arange(0, 40e-9, STEP)
+    if lanes is None:
+        lanes = four_lanes(np.full_like(time, 0.02 * SUPPLY))
+    write_case(folder / 'gate_powerup_test.txt', lanes, time, {gate_pulses.CLOCK: clock(time, cycles)})
 
 
 def four_lanes(wave):
@@ -74,6 +89,7 @@ def test_unequal_duty_is_read_as_high_and_low():
 
 
 def test_runt_below_half_supply_gives_zero(tmp_path, capsys):
+    write_powerup(tmp_path)
     time = np.arange(0, 40e-9, STEP)
     wave = clock(time, 30) + trapezoid(time, 30e-9, 0.5 * PERIOD, top=0.4 * SUPPLY)
     write_case(tmp_path / 'gate_lanes_runt.txt', four_lanes(wave), time)
@@ -114,6 +130,7 @@ def test_dip_inside_a_high_pulse_is_a_narrow_low_pulse():
 
 @pytest.mark.parametrize('order', [(0.2, 0.3), (0.3, 0.2)])
 def test_narrowest_of_two_runts_in_either_order(tmp_path, capsys, order):
+    write_powerup(tmp_path)
     time = np.arange(0, 40e-9, STEP)
     wave = clock(time, 30)
     wave += trapezoid(time, 30e-9, order[0] * PERIOD)
@@ -125,6 +142,7 @@ def test_narrowest_of_two_runts_in_either_order(tmp_path, capsys, order):
 
 
 def test_worst_lane_and_worst_file_decide(tmp_path, capsys):
+    write_powerup(tmp_path)
     time = np.arange(0, 30e-9, STEP)
     lanes = four_lanes(clock(time, 30))
     write_case(tmp_path / 'gate_lanes_a.txt', lanes, time)
@@ -137,6 +155,7 @@ def test_worst_lane_and_worst_file_decide(tmp_path, capsys):
 
 
 def test_idle_lane_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
     time = np.arange(0, 30e-9, STEP)
     lanes = four_lanes(clock(time, 30))
     lanes = dict(lanes)
@@ -154,6 +173,7 @@ def test_missing_files_fail(tmp_path, capsys):
 
 
 def test_garbled_file_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
     text = open(os.path.join(CASES, 'gate_lanes_garbled.txt')).read()
     (tmp_path / 'gate_lanes_garbled.txt').write_text(text)
     code, out = run(tmp_path, capsys)
@@ -162,6 +182,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 
 def test_missing_lane_column_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
     (tmp_path / 'gate_lanes_short.txt').write_text('time v(vdd) lane_period v(l0_0)\n0 1.8 8e-10 0\n1e-12 1.8 8e-10 0\n')
     code, out = run(tmp_path, capsys)
     assert code != 0
@@ -182,3 +203,103 @@ def test_width_holds_at_an_8_ps_step(offset):
     pulses = gate_pulses.pulse_widths(time, smooth_pulse(time, 1e-9, 0.49 * PERIOD), SUPPLY)
     assert [sign for _, _, sign in pulses] == [1]
     assert pulses[0][1] / PERIOD == pytest.approx(0.49, abs=2e-4)
+
+
+def test_quiet_power_up_leaves_the_figure_to_the_lanes(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30, duty=0.47)), time)
+    write_powerup(tmp_path)
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figure(out.out) == pytest.approx(0.47, rel=0.03)
+    assert 'peak 0.0200 of the supply' in out.out
+
+
+@pytest.mark.parametrize('lane', gate_pulses.LANES)
+def test_lane_rising_while_held_gives_zero(tmp_path, capsys, lane):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    held = np.arange(0, 40e-9, STEP)
+    lanes = four_lanes(np.zeros_like(held))
+    lanes[lane] = trapezoid(held, 20e-9, 0.05 * PERIOD, top=0.15 * SUPPLY)
+    write_powerup(tmp_path, lanes)
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figure(out.out) == 0.0
+
+
+def test_lane_just_under_a_tenth_while_held_passes(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    held = np.arange(0, 40e-9, STEP)
+    write_powerup(tmp_path, four_lanes(trapezoid(held, 20e-9, PERIOD, top=0.09 * SUPPLY)))
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figure(out.out) == pytest.approx(0.5, rel=0.03)
+
+
+def test_lane_stuck_high_while_held_gives_zero(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    held = np.arange(0, 40e-9, STEP)
+    lanes = four_lanes(np.zeros_like(held))
+    lanes['v(l0_0)'] = np.clip((held - 30e-9) / 1e-9, 0, 1) * SUPPLY
+    write_powerup(tmp_path, lanes)
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figure(out.out) == 0.0
+
+
+def test_power_up_with_eight_clock_pulses_passes(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    write_powerup(tmp_path, cycles=gate_pulses.HELD_CLOCK_PULSES)
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figure(out.out) == pytest.approx(0.5, rel=0.03)
+
+
+def test_power_up_without_clock_fails(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    write_powerup(tmp_path, cycles=gate_pulses.HELD_CLOCK_PULSES - 1)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert 'min_pulse_ratio' not in out.out
+
+
+def test_power_up_without_clock_column_fails(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    write_case(tmp_path / 'gate_powerup_a.txt', four_lanes(np.zeros_like(time)), time, {})
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert 'min_pulse_ratio' not in out.out
+
+
+def test_missing_power_up_file_fails(tmp_path, capsys):
+    time = np.arange(0, 30e-9, STEP)
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert 'min_pulse_ratio' not in out.out
+
+
+def test_power_up_alone_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert 'min_pulse_ratio' not in out.out
+
+
+@pytest.mark.parametrize('clear', ['never_falls', 'never_rises', 'missing'])
+def test_reset_that_never_reaches_the_clear_fails(tmp_path, capsys, clear):
+    time = np.arange(0, 30e-9, STEP)
+    extra = {'never_falls': {gate_pulses.CLEAR: np.full_like(time, SUPPLY)},
+             'never_rises': {gate_pulses.CLEAR: np.zeros_like(time)},
+             'missing': {}}[clear]
+    write_case(tmp_path / 'gate_lanes_a.txt', four_lanes(clock(time, 30)), time, extra)
+    write_powerup(tmp_path)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert 'min_pulse_ratio' not in out.out
