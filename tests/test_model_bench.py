@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -95,3 +96,39 @@ def test_runner_raises_for_a_failed_deck(tmp_path, monkeypatch):
     failed = runner.submit("fail_0", "filter_ac", {})
     with pytest.raises(model_bench.spice_run.SpiceError):
         failed.result()
+
+
+def spice_value(expression, values):
+    for name, value in values.items():
+        expression = expression.replace(name, repr(value))
+    expression = re.sub(r"(\d)p\b", r"\1e-12", expression)
+    expression = re.sub(r"(\d)n\b", r"\1e-9", expression)
+    return eval(expression)
+
+
+def test_pump_error_deck_puts_each_divider_edge_in_its_window(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    runner.close()
+    cycle, first, before = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE, model_bench.ERROR_BEFORE
+    cycles = model_bench.ERROR_WARM_CYCLES + len(model_bench.ERROR_POINTS_PS)
+    stop = first + cycles * cycle
+    text = model_bench.fill("pump_error", {"ped": 1, "tcycle": "%gn" % (cycle * 1e9)}, stop)
+    values = {"tcycle": cycle, "tref": first}
+    assert re.search(r"^vref .*pulse\(.* \{tcycle\}\)$", text, re.MULTILINE)
+    rises = [spice_value(line.split("}")[0].lstrip("+ {"), values)
+             for line in text.splitlines() if line.startswith("+ {tref")]
+    leads = [0.0] * model_bench.ERROR_WARM_CYCLES + [lead * 1e-12 for lead in model_bench.ERROR_POINTS_PS]
+    assert len(rises) == cycles
+    for k, (rise, lead) in enumerate(zip(rises, leads)):
+        assert rise == pytest.approx(first + k * cycle + lead, abs=1e-15)
+        start = first + k * cycle - before
+        # the buffered edge crosses half supply within a few hundred ps of the source's start
+        assert start < rise and rise + 1e-9 < start + cycle
+    assert re.search(r"^tran 2p %.4gn 0 5p$" % (stop * 1e9), text, re.MULTILINE)
+
+
+def test_pump_error_deck_keeps_its_5ps_step(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    runner.close()
+    text = model_bench.fill("pump_error", {"ped": 0}, 170e-9)
+    assert re.search(r"^tran \S+ \S+ 0 5p$", text, re.MULTILINE)

@@ -53,6 +53,7 @@ reset
 noise v(pump_sense) vac dec 10 10k 100meg
 setplot previous
 wrdata pump_noise_ped.dat onoise_spectrum
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -48,6 +48,7 @@ set wr_vecnames
 * stepping, and one fine sweep over the whole range took 50 s there. The fine sweep starts a
 * step early because meas misreads a crossing in a sweep's first interval (0.8716 for 0.9001 V
 * at fast).
+save v(refout) v(refpad) v(divout)
 dc vrefs 0.5 1.3 0.05
 meas dc vref_coarse when v(refout)=0.9 rise=1
 let ref_from = 0.45 + 0.05*floor((vref_coarse - 0.5)/0.05)
@@ -71,6 +72,9 @@ alter vdivs dc = $div_th
 tran 5p 3n 0 5p
 wrdata ref_edge.dat v(refout) v(refpad)
 
+* .noise writes nothing under a save list
+save all
+
 * Edge stages: output and input-referred spectra up to well past their bandwidth,
 * because the sampling at each edge folds their white noise into the loop's band.
 noise v(refout) vrefs dec 10 10k 20g
@@ -83,6 +87,7 @@ noise v(clk3) vcmn dec 10 10k 20g
 setplot previous
 wrdata converter_noise.dat onoise_spectrum inoise_spectrum
 
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

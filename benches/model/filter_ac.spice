@@ -23,10 +23,12 @@ xfb 0 inb outb filter
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ina) v(outb)
 ac dec 20 1k 100meg
 let ya = 1/v(ina)
 let yb = 1/v(outb)
 wrdata filter_ac.dat real(ya) imag(ya) real(yb) imag(yb)
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

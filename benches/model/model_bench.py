@@ -34,14 +34,17 @@ BANDS = range(16)
 VCTRL_POINTS = [0.45, 0.6375, 0.825, 1.0125, 1.2]
 PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
 ERROR_POINTS_PS = [-1000, -600, -400, -300, -200, -150, -100, -60, -30, 0, 30, 60, 100, 150, 200, 300, 400, 600, 1000]
-ERROR_WARM_CYCLES = 2
+ERROR_WARM_CYCLES = 1
 ERROR_FIRST_EDGE = 2e-9
+ERROR_CYCLE = 8e-9
+ERROR_BEFORE = 1.5e-9
 # every modulus in one run
 MODULUS_SEQUENCE = (25, 23, 24, 26, 27, 28, 29)
 DIVIDER_SETTLE = 6e-9
-DIVIDER_HOLD_PERIODS = 2.5
+DIVIDER_HOLD_PERIODS = 1.5
+DIVIDER_FIRST_HOLD_PERIODS = 2.5
 KICKS = 24
-KICK_SPACING = 7
+KICK_SPACING = 6
 KICK_SETTLE = 8e-9
 KICK_CHARGE = 20e-15
 LOAD_CHARGE = 50e-15
@@ -83,6 +86,7 @@ def fill(template, params, stop=None):
     text = text.replace(".include header.spice", ".include %s" % env("SIGNOFF_HEADER"))
     text = text.replace(".include cells.spice", ".include %s" % env("SIGNOFF_NETLIST"))
     text = text.replace(".include spice/divider.spice", ".include %s" % (ROOT / "spice" / "divider.spice"))
+    text = text.replace("$ROOT/", "%s/" % ROOT)
     for name, value in params.items():
         pattern = re.compile(r"^\.param %s=\S+$" % re.escape(name), re.MULTILINE)
         text, count = pattern.subn(".param %s=%s" % (name, value), text)
@@ -218,11 +222,15 @@ def lock_points(table, pump):
 def run_model(arguments, name, folder):
     command = [str(MODEL)] + arguments
     log = folder / (name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, timeout=MODEL_TIMEOUT_S, text=True)
     except subprocess.TimeoutExpired:
         raise BenchError("model %s ran past %d s" % (name, MODEL_TIMEOUT_S))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("# model %s: %.2f s of CPU" % (name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime),
+          flush=True)
     log.write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.strip().splitlines()[-5:])
@@ -264,25 +272,25 @@ def main():
     # block runs, up to three at once
     runner = Runner(folder)
     band7 = runner.submit("vco_b07", "vco_sweep", {"band": 7})
-    error_ped = runner.submit("pump_error_ped", "pump_error", {"ped": 1})
-    error_conv = runner.submit("pump_error_conv", "pump_error", {"ped": 0})
+    error_settings = {"tcycle": "%gn" % (ERROR_CYCLE * 1e9)}
+    error_stop = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + len(ERROR_POINTS_PS)) * ERROR_CYCLE
+    error_ped = runner.submit("pump_error_ped", "pump_error", dict(error_settings, ped=1), error_stop)
+    error_conv = runner.submit("pump_error_conv", "pump_error", dict(error_settings, ped=0), error_stop)
     band7_folder, _ = band7.result()
     table = {7: band_frequencies(band7_folder)}
     t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
 
     settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9),
-                "hold": DIVIDER_HOLD_PERIODS}
+                "hold": DIVIDER_HOLD_PERIODS, "hold_first": DIVIDER_FIRST_HOLD_PERIODS}
     settings.update({"m%d" % (k + 1): m for k, m in enumerate(MODULUS_SEQUENCE)})
-    stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE) * t_vco
+    stop = DIVIDER_SETTLE + (DIVIDER_FIRST_HOLD_PERIODS * MODULUS_SEQUENCE[0]
+                             + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE[1:])) * t_vco
     divider = runner.submit("divider", "divider_delay", settings, stop)
     kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
-    kicks = runner.submit("kicks", "vco_kicks", {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12),
-                                                "tset": "%gn" % (KICK_SETTLE * 1e9),
-                                                "charge": "%gf" % (KICK_CHARGE * 1e15)}, kick_stop)
-    kicks_reference = runner.submit("kicks_ref", "vco_kicks", {"band": 7, "vctrl": 0.825,
-                                                              "tvco": "%.5gp" % (t_vco * 1e12),
-                                                              "tset": "%gn" % (KICK_SETTLE * 1e9), "charge": "0f"},
-                                    kick_stop)
+    kick_settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (KICK_SETTLE * 1e9),
+                     "spacing": KICK_SPACING}
+    kicks = runner.submit("kicks", "vco_kicks", dict(kick_settings, charge="%gf" % (KICK_CHARGE * 1e15)), kick_stop)
+    kicks_reference = runner.submit("kicks_ref", "vco_kicks", dict(kick_settings, charge="0f"), kick_stop)
     load = runner.submit("vctrl_load", "vctrl_load", {"band": 7, "vctrl": 0.825, "charge": "%gf" % (LOAD_CHARGE * 1e15)})
     bands = {band: runner.submit("vco_b%02d" % band, "vco_sweep", {"band": band}) for band in BANDS if band != 7}
     pump_dc = runner.submit("pump_dc", "pump_dc", {})
@@ -328,9 +336,9 @@ def main():
         times = columns["_scale"]
         cycles = ERROR_WARM_CYCLES + len(ERROR_POINTS_PS)
         charges = block_fits.cycle_charges(times, columns["i(vmeas)"], columns["v(ref)"], columns["v(div)"], vdd,
-                                           cycles, T_REF, ERROR_FIRST_EDGE)
+                                           cycles, ERROR_CYCLE, ERROR_FIRST_EDGE, ERROR_BEFORE)
         errors[mode] = charges[ERROR_WARM_CYCLES:]
-        zero = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + ERROR_POINTS_PS.index(0)) * T_REF
+        zero = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + ERROR_POINTS_PS.index(0)) * ERROR_CYCLE
         window = (zero - 0.5e-9, zero + 2.5e-9)
         t_up = block_fits.pulse_width(times, columns["v(up)"], vdd, *window)
         t_down = block_fits.pulse_width(times, columns["v(dn)"], vdd, *window)

@@ -29,6 +29,7 @@ vhold hold 0 0.825
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(vmid) i(vmeas)
 op
 let vmid_v = v(vmid)
 print vmid_v
@@ -55,6 +56,7 @@ let up1 = dc1.up1
 let up2 = dc2.up2
 let dn1 = dc3.dn1
 wrdata pump_dc.dat up1 up2 dn1 dn2
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -39,33 +39,35 @@ cwqp qp 0 20f
 cwqn qn 0 20f
 
 
-* Kick k moves charge from outn to outp at tset + k (7 + 1/24) tvco, so the 24 kicks
+* Kick k moves charge from outn to outp at tset + k (spacing + 1/24) tvco, so the 24 kicks
 * step once round the cycle. Each is a 20 ps triangle, well under a period.
+.param spacing=6
+.param kstep={spacing+1/24}
 ikick outn outp pwl(0 0
-+ {tset+0*tvco} 0 {tset+0*tvco+10p} {charge/10p} {tset+0*tvco+20p} 0
-+ {tset+7.04167*tvco} 0 {tset+7.04167*tvco+10p} {charge/10p} {tset+7.04167*tvco+20p} 0
-+ {tset+14.0833*tvco} 0 {tset+14.0833*tvco+10p} {charge/10p} {tset+14.0833*tvco+20p} 0
-+ {tset+21.125*tvco} 0 {tset+21.125*tvco+10p} {charge/10p} {tset+21.125*tvco+20p} 0
-+ {tset+28.1667*tvco} 0 {tset+28.1667*tvco+10p} {charge/10p} {tset+28.1667*tvco+20p} 0
-+ {tset+35.2083*tvco} 0 {tset+35.2083*tvco+10p} {charge/10p} {tset+35.2083*tvco+20p} 0
-+ {tset+42.25*tvco} 0 {tset+42.25*tvco+10p} {charge/10p} {tset+42.25*tvco+20p} 0
-+ {tset+49.2917*tvco} 0 {tset+49.2917*tvco+10p} {charge/10p} {tset+49.2917*tvco+20p} 0
-+ {tset+56.3333*tvco} 0 {tset+56.3333*tvco+10p} {charge/10p} {tset+56.3333*tvco+20p} 0
-+ {tset+63.375*tvco} 0 {tset+63.375*tvco+10p} {charge/10p} {tset+63.375*tvco+20p} 0
-+ {tset+70.4167*tvco} 0 {tset+70.4167*tvco+10p} {charge/10p} {tset+70.4167*tvco+20p} 0
-+ {tset+77.4583*tvco} 0 {tset+77.4583*tvco+10p} {charge/10p} {tset+77.4583*tvco+20p} 0
-+ {tset+84.5*tvco} 0 {tset+84.5*tvco+10p} {charge/10p} {tset+84.5*tvco+20p} 0
-+ {tset+91.5417*tvco} 0 {tset+91.5417*tvco+10p} {charge/10p} {tset+91.5417*tvco+20p} 0
-+ {tset+98.5833*tvco} 0 {tset+98.5833*tvco+10p} {charge/10p} {tset+98.5833*tvco+20p} 0
-+ {tset+105.625*tvco} 0 {tset+105.625*tvco+10p} {charge/10p} {tset+105.625*tvco+20p} 0
-+ {tset+112.667*tvco} 0 {tset+112.667*tvco+10p} {charge/10p} {tset+112.667*tvco+20p} 0
-+ {tset+119.708*tvco} 0 {tset+119.708*tvco+10p} {charge/10p} {tset+119.708*tvco+20p} 0
-+ {tset+126.75*tvco} 0 {tset+126.75*tvco+10p} {charge/10p} {tset+126.75*tvco+20p} 0
-+ {tset+133.792*tvco} 0 {tset+133.792*tvco+10p} {charge/10p} {tset+133.792*tvco+20p} 0
-+ {tset+140.833*tvco} 0 {tset+140.833*tvco+10p} {charge/10p} {tset+140.833*tvco+20p} 0
-+ {tset+147.875*tvco} 0 {tset+147.875*tvco+10p} {charge/10p} {tset+147.875*tvco+20p} 0
-+ {tset+154.917*tvco} 0 {tset+154.917*tvco+10p} {charge/10p} {tset+154.917*tvco+20p} 0
-+ {tset+161.958*tvco} 0 {tset+161.958*tvco+10p} {charge/10p} {tset+161.958*tvco+20p} 0)
++ {tset+0*kstep*tvco} 0 {tset+0*kstep*tvco+10p} {charge/10p} {tset+0*kstep*tvco+20p} 0
++ {tset+1*kstep*tvco} 0 {tset+1*kstep*tvco+10p} {charge/10p} {tset+1*kstep*tvco+20p} 0
++ {tset+2*kstep*tvco} 0 {tset+2*kstep*tvco+10p} {charge/10p} {tset+2*kstep*tvco+20p} 0
++ {tset+3*kstep*tvco} 0 {tset+3*kstep*tvco+10p} {charge/10p} {tset+3*kstep*tvco+20p} 0
++ {tset+4*kstep*tvco} 0 {tset+4*kstep*tvco+10p} {charge/10p} {tset+4*kstep*tvco+20p} 0
++ {tset+5*kstep*tvco} 0 {tset+5*kstep*tvco+10p} {charge/10p} {tset+5*kstep*tvco+20p} 0
++ {tset+6*kstep*tvco} 0 {tset+6*kstep*tvco+10p} {charge/10p} {tset+6*kstep*tvco+20p} 0
++ {tset+7*kstep*tvco} 0 {tset+7*kstep*tvco+10p} {charge/10p} {tset+7*kstep*tvco+20p} 0
++ {tset+8*kstep*tvco} 0 {tset+8*kstep*tvco+10p} {charge/10p} {tset+8*kstep*tvco+20p} 0
++ {tset+9*kstep*tvco} 0 {tset+9*kstep*tvco+10p} {charge/10p} {tset+9*kstep*tvco+20p} 0
++ {tset+10*kstep*tvco} 0 {tset+10*kstep*tvco+10p} {charge/10p} {tset+10*kstep*tvco+20p} 0
++ {tset+11*kstep*tvco} 0 {tset+11*kstep*tvco+10p} {charge/10p} {tset+11*kstep*tvco+20p} 0
++ {tset+12*kstep*tvco} 0 {tset+12*kstep*tvco+10p} {charge/10p} {tset+12*kstep*tvco+20p} 0
++ {tset+13*kstep*tvco} 0 {tset+13*kstep*tvco+10p} {charge/10p} {tset+13*kstep*tvco+20p} 0
++ {tset+14*kstep*tvco} 0 {tset+14*kstep*tvco+10p} {charge/10p} {tset+14*kstep*tvco+20p} 0
++ {tset+15*kstep*tvco} 0 {tset+15*kstep*tvco+10p} {charge/10p} {tset+15*kstep*tvco+20p} 0
++ {tset+16*kstep*tvco} 0 {tset+16*kstep*tvco+10p} {charge/10p} {tset+16*kstep*tvco+20p} 0
++ {tset+17*kstep*tvco} 0 {tset+17*kstep*tvco+10p} {charge/10p} {tset+17*kstep*tvco+20p} 0
++ {tset+18*kstep*tvco} 0 {tset+18*kstep*tvco+10p} {charge/10p} {tset+18*kstep*tvco+20p} 0
++ {tset+19*kstep*tvco} 0 {tset+19*kstep*tvco+10p} {charge/10p} {tset+19*kstep*tvco+20p} 0
++ {tset+20*kstep*tvco} 0 {tset+20*kstep*tvco+10p} {charge/10p} {tset+20*kstep*tvco+20p} 0
++ {tset+21*kstep*tvco} 0 {tset+21*kstep*tvco+10p} {charge/10p} {tset+21*kstep*tvco+20p} 0
++ {tset+22*kstep*tvco} 0 {tset+22*kstep*tvco+10p} {charge/10p} {tset+22*kstep*tvco+20p} 0
++ {tset+23*kstep*tvco} 0 {tset+23*kstep*tvco+10p} {charge/10p} {tset+23*kstep*tvco+20p} 0)
 
 .ic v(outp)=1.0 v(outn)=0.8
 
@@ -78,10 +80,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* stop at tset + 172 tvco, filled in by the bench; 200 steps a cycle
-tran 2p 75n 0 2p
+* stop at tset + 148 tvco, filled in by the bench; 200 steps a cycle
+save v(outp) v(outn)
+tran 2p 66n 0 2p
 let vd = v(outp) - v(outn)
 wrdata vco_kicks.dat vd v(outp) v(outn)
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

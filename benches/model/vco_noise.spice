@@ -54,6 +54,7 @@ wrdata vco_noise_lf.dat onoise_spectrum
 noise v(sense) vctl lin 7 2.2g 3.1g
 setplot previous
 wrdata vco_noise_hf.dat onoise_spectrum
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

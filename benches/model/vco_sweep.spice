@@ -57,6 +57,7 @@ option method=trap
 
 * Each point is written out for the settled-frequency measure shared with the
 * oscillator bench (benches/osc_measure.py).
+save v(outp) v(outn)
 foreach point 0.45 0.6375 0.825 1.0125 1.2
   alterparam vctrl = $point
   reset
@@ -65,6 +66,7 @@ foreach point 0.45 0.6375 0.825 1.0125 1.2
   wrdata vco_sweep_{$point}.dat vd
   destroy $curplot
 end
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -48,6 +48,7 @@ cwqn qn 0 20f
 .control
 set num_threads=1
 option method=trap
+save v(vctrl)
 tran 7p 14n 0 7p
 let before = 0
 let after = 0
@@ -55,6 +56,7 @@ meas tran before avg v(vctrl) from=6n to=7.9n
 meas tran after avg v(vctrl) from=11n to=14n
 let vctrl_step_v = after - before
 print vctrl_step_v
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end
