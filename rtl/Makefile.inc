@@ -12,7 +12,7 @@ RTL_LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_TEST_HELPERS := tests/logic_plant_tb.sv
 RTL_TESTS := test_mash_mean test_mash_reset test_mash_shaping test_mash_word_change \
              test_regs test_watchdog test_counter test_lock_detect test_coil_logic test_coil_logic_gates
-RTL_COSIM := mash_cosim divider_behav
+RTL_COSIM := mash_cosim divider_behav divider_phase
 COSIM_CASES := cosim_mash cosim_divider
 
 YOSYS ?= yosys
@@ -30,6 +30,9 @@ $(RTL_BUILD)/mash_cosim.vvp: $(MASH_SOURCES) model/mash_cosim.sv | $(RTL_BUILD)
 
 $(RTL_BUILD)/divider_behav.vvp: $(MASH_SOURCES) model/divider_behav.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s divider_behav -o $@ $^
+
+$(RTL_BUILD)/divider_phase.vvp: $(MASH_SOURCES) model/divider_phase.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s divider_phase -o $@ $^
 
 $(RTL_BUILD)/test_%.vvp: $(RTL_LOGIC_SOURCES) $(RTL_TEST_HELPERS) tests/test_%.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s test_$* -o $@ $^

@@ -265,3 +265,155 @@ def test_source_delay_lands_the_edge_on_its_target():
     assert delay + receiver == pytest.approx(38.5e-9)
     with pytest.raises(RunError):
         source_delay([], 38.5e-9)
+
+
+# Decks of benches/loop, filled for the run
+
+import loop_runs  # noqa: E402
+from loop_runs import fill, first_cycle_phase, rate_moduli, settle_figures, tran_line  # noqa: E402
+
+TEMPLATE = """* test deck
+.include header.spice
+.include cells.spice
+.param alpha=1
+.param beta=2
+.model m d_cosim(sim_args=["rtl/x.vvp" "+delay_ps=100" "+edges=16"])
+.control
+tran 5p 60n 0 1n
+shell sh $ROOT/benches/run_time.sh
+.endc
+.end
+"""
+
+
+def template_folder(tmp_path, text=TEMPLATE):
+    (tmp_path / "t.spice").write_text(text)
+    return tmp_path
+
+
+def test_fill_sets_params_plusargs_includes_and_stop(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = fill("t", {"alpha": "0.5", "beta": "3e-9"}, stop=2e-6, plusargs={"delay_ps": "336.457"},
+                folder=template_folder(tmp_path))
+    lines = text.splitlines()
+    assert ".param alpha=0.5" in lines and ".param beta=3e-9" in lines
+    assert ".include /run/header.spice" in lines and ".include /run/cells.spice" in lines
+    assert '"+delay_ps=336.457" "+edges=16"' in text
+    assert "tran 5p 2e-06 0 1n" in lines
+    assert "$ROOT" not in text and str(loop_runs.ROOT) + "/benches/run_time.sh" in text
+
+
+def test_fill_for_a_session_leaves_out_the_control_section(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = fill("t", {}, interactive=True, folder=template_folder(tmp_path))
+    assert ".control" not in text and "tran" not in text and text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("params, plusargs", [({"gamma": "1"}, None), ({}, {"high_ps": "3125"})])
+def test_fill_fails_on_a_setting_the_deck_lacks(tmp_path, monkeypatch, params, plusargs):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(RunError):
+        fill("t", params, plusargs=plusargs, folder=template_folder(tmp_path))
+
+
+def test_fill_fails_without_the_run_includes_or_with_two_control_sections(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(RunError):
+        fill("t", {}, folder=template_folder(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    twice = TEMPLATE.replace(".end\n", ".control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(RunError):
+        fill("t", {}, interactive=True, folder=template_folder(tmp_path, twice))
+
+
+def test_the_loop_decks_fill(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    table = [(0.45, 2.497e9), (0.75, 2.536e9), (0.825, 2.5475e9), (0.9, 2.559e9), (1.2, 2.598e9)]
+    text = loop_runs.settling_deck(table, 692.4e-15, 336.457e-12, 0.825, 7.3e-10, 2.8e-8, 1e-6)
+    assert ".param f_p4=2.59800000e+09" in text and ".param enable_at=2.8e-08" in text
+    assert '"+delay_ps=336.457"' in text and "tran 5p 1e-06 0 1n" in text
+    text = loop_runs.transistor_deck(6, 0.9, 0.0, 1.0, 45e-9, preset_until=20e-9)
+    assert [".param band%d=%d" % (k, b) for k, b in enumerate((0, 1, 1, 0))] == \
+        [line for line in text.splitlines() if line.startswith(".param band")]
+    assert ".param preset_on=1" in text and "tran 2p 4.5e-08 0 7p" in text
+    with pytest.raises(RunError):
+        loop_runs.settling_deck(table[:4], 692.4e-15, 336.457e-12, 0.825, 0.0, 1.0, 60e-9)
+
+
+def test_session_tran_comes_from_the_deck():
+    assert tran_line("settle", 1.3e-5) == "tran 5p 1.3e-05 0 1n"
+    assert tran_line("cycles", 1e-6) == "tran 2p 1e-06 0 7p"
+    with pytest.raises(RunError):
+        tran_line("no_such_deck", 1e-6)
+
+
+def test_first_divider_edge_lands_where_divider_behav_put_it():
+    # 2.5 GHz: the first oscillator edge after 1.06 ns is the one at 3.5 cycles, 1.4 ns
+    assert first_cycle_phase(2.5e9, 1) == pytest.approx(360 * (0.5 - 1.4e-9 * 2.5e9 / 25))
+    assert first_cycle_phase(2.5e9, 16) == pytest.approx(360 * ((0.5 - 1.4e-9 * 2.5e9 * 16 / 25) % 1))
+    # 2.6 GHz puts that edge at 3.5 cycles too, but sooner
+    assert first_cycle_phase(2.6e9, 1) == pytest.approx(360 * (0.5 - 3.5 / 25))
+    with pytest.raises(RunError):
+        first_cycle_phase(0.0)
+
+
+def settle_columns(moduli, frequency=2.56e9, vdd=1.8, lead=50e-12, latency=2, modulus_shift=0, wrong_code=None):
+    """A settling run at a fixed frequency: divider edges after the given counts, p read 1 ns
+    after each edge, the rate's modulus switched 0.3 ns before each edge, references lead ahead."""
+    edges = [5e-9]
+    for n in moduli:
+        edges.append(edges[-1] + n / frequency)
+    codes = [n - 16 for n in moduli[latency - 1:]] + [9] * latency
+    if wrong_code is not None:
+        codes[wrong_code] += 1
+    dt = 50e-12
+    columns = {name: [] for name in ["time"] + loop_runs.SETTLE_VECTORS}
+    for k in range(int((edges[-1] + 3e-9) / dt)):
+        t = k * dt
+        passed = [i for i, e in enumerate(edges) if e + 1e-9 <= t]
+        code = codes[passed[-1]] if passed else 9
+        started = [i for i, e in enumerate(edges) if e - 0.3e-9 <= t]
+        rate = moduli[started[-1]] if started and started[-1] < len(moduli) else 25
+        columns["time"].append(t)
+        columns["v(divclk)"].append(vdd if any(e <= t < e + 2e-9 for e in edges) else 0.0)
+        columns["v(refclk)"].append(vdd if any(e - lead <= t < e - lead + 2e-9 for e in edges) else 0.0)
+        columns["v(vctrl)"].append(0.9)
+        columns["v(modulus)"].append(rate + modulus_shift)
+        for bit in range(4):
+            columns["v(p%d)" % bit].append(vdd if (code >> bit) & 1 else 0.0)
+    return columns, edges
+
+
+SETTLE_MODULI = [25, 26, 24, 27, 25, 26, 25, 24, 26, 25] * 4
+
+
+def test_settle_figures_read_the_divider_and_its_rate():
+    columns, edges = settle_columns(SETTLE_MODULI)
+    result = settle_figures(columns, [(0.45, 2.555e9), (0.9, 2.56e9), (1.2, 2.565e9)], 0.0, 1.8)
+    assert result["latency"] == 2
+    assert result["div_used"] == pytest.approx(edges[1:], abs=50e-12)
+    assert rate_moduli(columns, edges) == SETTLE_MODULI
+    columns, _ = settle_columns(SETTLE_MODULI, latency=1)
+    assert settle_figures(columns, [(0.45, 2.555e9), (1.2, 2.565e9)], 0.0, 1.8)["latency"] == 1
+
+
+def test_settle_figures_fail_when_the_rate_counts_another_modulus():
+    table = [(0.45, 2.555e9), (0.9, 2.56e9), (1.2, 2.565e9)]
+    columns, _ = settle_columns(SETTLE_MODULI, modulus_shift=1)
+    with pytest.raises(RunError, match="modulus of their rate"):
+        settle_figures(columns, table, 0.0, 1.8)
+    columns, _ = settle_columns(SETTLE_MODULI, wrong_code=12)
+    with pytest.raises(RunError, match="against p"):
+        settle_figures(columns, table, 0.0, 1.8)
+
+
+def test_rate_modulus_between_whole_values_fails():
+    columns, edges = settle_columns(SETTLE_MODULI[:12])
+    columns["v(modulus)"] = [v + 0.3 for v in columns["v(modulus)"]]
+    with pytest.raises(RunError, match="between whole values"):
+        rate_moduli(columns, edges)

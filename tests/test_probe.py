@@ -43,3 +43,10 @@ def test_missing_or_short_probe_fails():
         projected_seconds(LOG.replace("= 180", "= 0"), 10e-6, 45e-9)
     with pytest.raises(ProbeError):
         choose_form(float("nan"), 1200)
+
+
+def test_two_run_form_starts_over_thirty_minutes():
+    from loop_runs import FULL_LIMIT_S
+    assert FULL_LIMIT_S == 30 * 60
+    assert choose_form(25 * 60, FULL_LIMIT_S) == "full"
+    assert choose_form(31 * 60, FULL_LIMIT_S) == "two_run"

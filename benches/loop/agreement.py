@@ -306,17 +306,18 @@ def reference_step_time(ref_edges):
 
 
 def enable_time(folder):
-    """Time at which the settling run enables the PFD: the deck's pfd_en source, or the last
-    alter of it in the run's log."""
+    """Time at which the settling run enables the PFD: the deck's enable_at, or the last alter
+    of its pfd_en source in the run's log."""
     path = Path(folder) / "settle.spice"
     try:
         text = path.read_text()
     except OSError as problem:
         raise AgreementError("cannot read %s: %s" % (path, problem))
-    match = (re.search(r"^Vpfd pfd_en 0 pwl\(0 0 ([0-9.eE+-]+) 0 ", text, re.MULTILINE)
+    match = (re.search(r"^\.param enable_at=([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+             or re.search(r"^Vpfd pfd_en 0 pwl\(0 0 ([0-9.eE+-]+) 0 ", text, re.MULTILINE)
              or re.search(r"^Vpfd pfd_en 0 pulse\(0 \S+ ([0-9.eE+-]+) ", text, re.MULTILINE))
     if not match:
-        raise AgreementError("%s has no pfd_en source of pwl or pulse form" % path)
+        raise AgreementError("%s has no enable_at parameter and no pfd_en source of pwl or pulse form" % path)
     enable_at = float(match.group(1))
     log = Path(folder) / "settle.log"
     moved = re.findall(r"alter @Vpfd\[pulse\] = \[ \S+ \S+ ([0-9.eE+-]+) ", log.read_text(errors="replace")

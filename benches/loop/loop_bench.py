@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -29,6 +30,7 @@ VMID_NOMINAL = 0.825
 LOAD_STEP_V = 0.04
 LOAD_STEP_AT = 56e-9
 LOAD_STOP = 92e-9
+WORKERS = 3
 
 
 class BenchError(Exception):
@@ -67,7 +69,8 @@ def control(lines):
     # cut to 5 ns so that a deck fails instead of running on for ever; the fit's settling check
     # rejects an oscillator started from such a point.
     return "\n".join([".control", "set num_threads=1", "optran 1 1 1 10p 5n 0", "set wr_singlescale",
-                       "set wr_vecnames"] + lines + [".endc", ".end", ""])
+                       "set wr_vecnames"] + lines + ["shell sh %s" % (ROOT / "benches" / "run_time.sh"),
+                                                     ".endc", ".end", ""])
 
 
 def bits(value, width):
@@ -107,7 +110,7 @@ def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vector
         if control_source is None:
             commands.append("alter Vctl dc=%g" % value)
         commands += [("tran " + tran) % stop,
-                     "wrdata osc%d.dat %s" % (k, " ".join(OSCILLATOR_VECTORS + list(vectors)))]
+                     "wrdata %s_%d.dat %s" % (title, k, " ".join(OSCILLATOR_VECTORS + list(vectors)))]
     return "\n".join(lines) + "\n" + control(commands)
 
 
@@ -127,21 +130,17 @@ def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None,
     name = name or "osc_band%d" % band
     deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors, tran, feed)
     spice_run.run(FOLDER, name, deck, 900)
-    results = []
-    for k in range(len(vctrl_values)):
-        path = FOLDER / ("osc%d.dat" % k)
-        results.append(spice_run.read_columns(path, OSCILLATOR_VECTORS + list(vectors)))
-        path.replace(FOLDER / ("%s_%d.dat" % (name, k)))
-    return results
+    return [spice_run.read_columns(FOLDER / ("%s_%d.dat" % (name, k)), OSCILLATOR_VECTORS + list(vectors))
+            for k in range(len(vctrl_values))]
 
 
-def fit_band(band, values):
-    """Oscillator frequency against the mean vctrl in one band, one run at each source value."""
-    runs = measure_band(band, values, stop=MEASURE_STOP, name="osc_fit", tran=MEASURE_TRAN)
-    return [loop_runs.settled_point(columns, MEASURE_FROM) for columns in runs]
+def fit_point(band, value, index):
+    """Oscillator frequency against the mean vctrl in one band, at one source value."""
+    columns = measure_band(band, [value], stop=MEASURE_STOP, name="osc_fit%d" % index, tran=MEASURE_TRAN)[0]
+    return loop_runs.settled_point(columns, MEASURE_FROM)
 
 
-def vco_bench_deck(band, values):
+def vco_bench_deck(band, values, name="vco_gain"):
     """The oscillator bench's own fixture and loads at one band, one run at each vctrl value."""
     lines = [prelude("oscillator gain in the oscillator bench's fixture"),
              "Vosc vdd_osc 0 {vdd}",
@@ -164,17 +163,15 @@ def vco_bench_deck(band, values):
     commands = []
     for k, value in enumerate(values):
         commands += ["alter Vctl dc=%.5f" % value, ("tran " + MEASURE_TRAN) % MEASURE_STOP,
-                     "wrdata vco_gain%d.dat v(outp) v(outn) v(vctrl)" % k]
+                     "wrdata %s_%d.dat v(outp) v(outn) v(vctrl)" % (name, k)]
     return "\n".join(lines) + "\n" + control(commands)
 
 
-def vco_bench_gain(band, values):
-    spice_run.run(FOLDER, "vco_gain", vco_bench_deck(band, values), 900)
-    points = []
-    for k in range(len(values)):
-        columns = spice_run.read_columns(FOLDER / ("vco_gain%d.dat" % k), ["v(outp)", "v(outn)", "v(vctrl)"])
-        points.append(loop_runs.settled_point(columns, MEASURE_FROM))
-    return osc_measure.gain(points[0][1], points[1][1], points[0][0], points[1][0])
+def vco_bench_point(band, value, index):
+    name = "vco_gain%d" % index
+    spice_run.run(FOLDER, name, vco_bench_deck(band, [value], name), 900)
+    columns = spice_run.read_columns(FOLDER / ("%s_0.dat" % name), ["v(outp)", "v(outn)", "v(vctrl)"])
+    return loop_runs.settled_point(columns, MEASURE_FROM)
 
 
 def search_band(vmid, measured):
@@ -308,15 +305,26 @@ def main():
 
     drawn_cells.require_extracted(NETLIST, drawn_cells.drawn_cells())
 
-    # bias and band preset
+    # bias and band preset, with the pump beside the search
     vmid = preset_voltage()
     emit("vmid_v", vmid)
-    band, _ = search_band(vmid, {})
-    emit("preset_band", band)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pump = pool.submit(pump_currents, vmid)
+        band, _ = search_band(vmid, {})
+        emit("preset_band", band)
 
-    # oscillator fit in the preset band, and its gain by both benches' fixtures
-    gain_points = [VMID_NOMINAL - osc_measure.GAIN_STEP_V, VMID_NOMINAL + osc_measure.GAIN_STEP_V]
-    table = fit_band(band, [0.45, gain_points[0], vmid, gain_points[1], 1.20])
+        # Oscillator fit in the preset band, its gain by both benches' fixtures, the divider
+        # delay and count and the vctrl load, side by side. The longest run goes first.
+        gain_points = [VMID_NOMINAL - osc_measure.GAIN_STEP_V, VMID_NOMINAL + osc_measure.GAIN_STEP_V]
+        divider = pool.submit(divider_and_load, band, vmid)
+        fits = [pool.submit(fit_point, band, value, k)
+                for k, value in enumerate([0.45, gain_points[0], vmid, gain_points[1], 1.20])]
+        gains = [pool.submit(vco_bench_point, band, value, k) for k, value in enumerate(gain_points)]
+        table = [job.result() for job in fits]
+        bench_points = [job.result() for job in gains]
+        delay, counts, cvctrl, drift = divider.result()
+        i_up, i_down = pump.result()
+
     with open(FOLDER / "oscillator_fit.dat", "w") as handle:
         handle.write("vctrl_v frequency_hz\n")
         handle.writelines("%.5f %.6e\n" % pair for pair in table)
@@ -325,12 +333,10 @@ def main():
         raise BenchError("oscillator gain is not positive at vmid: %g Hz/V" % kvco)
     emit("kvco_mhz_v", kvco / 1e6)
     emit("f_vmid_ghz", loop_runs.oscillator_at(table, vmid) / 1e9)
-    kvco_vco_bench = vco_bench_gain(band, gain_points)
+    kvco_vco_bench = osc_measure.gain(bench_points[0][1], bench_points[1][1], bench_points[0][0], bench_points[1][0])
     emit("kvco_vco_bench_mhz_v", kvco_vco_bench / 1e6)
     emit("kvco_agree_pct", abs(kvco - kvco_vco_bench) / kvco_vco_bench * 100)
 
-    # divider delay and count, and the vctrl load, at vmid
-    delay, counts, cvctrl, drift = divider_and_load(band, vmid)
     if any(c != INT_WORD for c in counts):
         raise BenchError("divider counted %s at modulus %d" % (counts, INT_WORD))
     emit("divider_delay_ps", delay * 1e12)
@@ -338,7 +344,6 @@ def main():
     emit("vctrl_load_settling_pct", drift * 100)
 
     # pump and loaded filter, and the loop's gain and phase
-    i_up, i_down = pump_currents(vmid)
     icp = (i_up + i_down) / 2
     emit("icp_up_ua", i_up * 1e6)
     emit("icp_dn_ua", i_down * 1e6)
@@ -349,7 +354,7 @@ def main():
     emit("ac_bandwidth_khz", gain["bandwidth_hz"] / 1e3)
     emit("ac_phase_margin_deg", gain["phase_margin_deg"])
 
-    result = loop_runs.run_loop(FOLDER, prelude, control, band, vmid, table, delay, emit, cvctrl)
+    result = loop_runs.run_loop(FOLDER, band, vmid, table, delay, emit, cvctrl)
     emit("locked", 1 if result else 0)
     if result:
         agreement.run(FOLDER, emit)

@@ -3,6 +3,7 @@
 import bisect
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,18 +31,30 @@ ACQUIRE_LIMIT = 8e-6
 RESPONSE_SPAN = 1.5e-6
 RESPONSE_LIMIT = 4e-6
 TRANSISTOR_CYCLES = 10
-FULL_LIMIT_S = 20 * 60
+FULL_LIMIT_S = 30 * 60
 COUNT_FROM = 5e-9
 PRESET_RELEASE = 20e-9
 FIRST_EDGE_AFTER = 30e-9
 PLACING_STOP = 45e-9
+PLACING_SETTLE = 60e-9
 TRANSISTOR_LIMIT = 1e-6
 P_SETTLED = 2e-9
 DIVIDER_LATENCY = 2
 REF_EDGE = 375e-12
 SIGN_THRESHOLD = 30e-12
 ROOT = Path.cwd()
+HERE = Path(__file__).resolve().parent
 COSIM = ROOT / "build" / "rtl"
+
+# divider_behav's start: reset bridge switching at 1.06 ns, first cycle of 16 + 9, div high
+# for 8 oscillator cycles
+RESET_AT = 1.06e-9
+START_MODULUS = 25
+HIGH_CYCLES = 8
+
+# d_osc edges a divider cycle in the settling deck. The d_osc reads its rate once each half
+# period, so the edges sample the oscillator's frequency twice as often as this.
+PHASE_EDGES = 16
 
 
 # The Icarus shim cannot step back when ngspice rejects a time step, and says so. Every run that
@@ -67,140 +80,111 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def constant_words():
-    """Digital constants for the words, most significant bit first as d_cosim takes a vector."""
-    names, lines = [], []
-    for label, value, width in (("int", INT_WORD, 5), ("frac", FRAC_WORD, 16)):
-        for k, bit in reversed(list(enumerate(bits(value, width)))):
-            node = "%s%d_d" % (label, k)
-            names.append(node)
-            lines.append("A%s%d %s %s" % (label, k, node, "one" if bit else "zero"))
-    lines += [".model one d_pullup(load=0)", ".model zero d_pulldown(load=0)"]
-    return names, lines
+# Decks of benches/loop, filled for the run
+
+SESSION_SETUP = ["set num_threads=1", "optran 1 1 1 10p 5n 0", "set wr_singlescale", "set wr_vecnames"]
 
 
-def bridges():
-    return [
-        ".model to_digital adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1e-12 fall_delay=1e-12)",
-        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15"
-        " t_rise=100e-12 t_fall=100e-12)",
-    ]
+def fill(template, params, stop=None, plusargs=None, interactive=False, folder=HERE):
+    """A deck of benches/loop with the run's includes, .param values and stop time filled in.
 
-
-def reference(delay):
-    """100 MHz, 1.8 V square with 300 ps 10-90% edges from 50 ohm into 1 pF of pad and wiring."""
-    high = T_REF / 2 - REF_EDGE
-    return ["Vrefsrc refsrc 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (delay, REF_EDGE, REF_EDGE, high, T_REF),
-            "Rref refsrc ref_in 50",
-            "Cpad ref_in 0 1p"]
-
-
-def enable(time_on, movable=False, preset_until=None):
-    # A pulse source can be moved by alter in a stopped run, where a pwl cannot.
-    if movable:
-        pfd = "Vpfd pfd_en 0 pulse(0 {vdd} %.6g 100p 100p 1 2)" % time_on
-    else:
-        pfd = "Vpfd pfd_en 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (time_on, time_on + 100e-12)
-    # Runs from the preset hold vctrl at vmid until just before the PFD is enabled. The
-    # transistor cycles start in lock at the fitted lock vctrl, where the preset stays open.
-    if preset_until is None:
-        preset = "Vpre preset 0 0"
-    else:
-        preset = "Vpre preset 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (preset_until, preset_until + 100e-12)
-    return [pfd,
-            "Vped ped_en 0 {vdd}",
-            preset,
-            "Vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})"]
-
-
-# Settling run: transistor loop core, behavioural oscillator and dividers
-
-def settling_deck(prelude, control, table, cvctrl, delay, vinit, ref_delay, enable_at, stop, extra=(),
-                  interactive=False):
-    cntl = " ".join("%.4f" % v for v, _ in table)
-    freq = " ".join("%.6e" % f for _, f in table)
-    lines = [prelude("loop settling run, behavioural oscillator and dividers")]
-    # KLU runs this deck about a fifth faster, with the same edges to the femtosecond. The decks
-    # with the transistor divider keep the default solver, whose stepping finds their operating
-    # point at the fast corner where KLU's does not.
-    lines += [".options klu"]
-    lines += reference(ref_delay) + enable(enable_at, preset_until=PRESET_RELEASE)
-    lines += [
-        "Xcore vdd 0 ref_in refclk divclk pfd_en ped_en preset vctrl win ib_vco ib_cml pll_core",
-        "Xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5",
-        "Xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5",
-        "",
-        "* behavioural oscillator fitted at this corner, with its measured vctrl load",
-        "Cvco vctrl 0 %.4g" % cvctrl,
-        "Aosc vctrl vco_d oscillator",
-        ".model oscillator d_osc(cntl_array=[%s] freq_array=[%s] duty_cycle=0.5 init_phase=0"
-        " rise_delay=1e-12 fall_delay=1e-12)" % (cntl, freq),
-        "",
-        "* behavioural divider with the RTL modulator",
-        "Arst [rst] [rst_d] to_digital",
-        "Adiv [vco_d rst_d] [div_d pd3 pd2 pd1 pd0] divider_model",
-        ".model divider_model d_cosim(simulation=\"ivlng\" delay=1e-12 sim_args=[\"rtl/divider_behav.vvp\""
-        " \"+int_word=%d\" \"+frac_word=%d\" \"+delay_ps=%.3f\"])" % (INT_WORD, FRAC_WORD, delay * 1e12),
-        "Aout [div_d pd0 pd1 pd2 pd3] [div_a p0 p1 p2 p3] to_analog",
-        "Xdivbuf div_a 0 0 vdd vdd divclk sky130_fd_sc_hd__buf_2",
-    ] + bridges() + list(extra) + [
-        ".ic v(vctrl)=%.5g v(xcore.cp_out)=%.5g" % (vinit, vinit),
-        ".save v(refclk) v(divclk) v(vctrl) v(xcore.cp_out) v(p0) v(p1) v(p2) v(p3)",
-    ]
+    In a session the .control section is left out and its commands are sent over the pipe.
+    """
+    try:
+        text = (Path(folder) / (template + ".spice")).read_text()
+    except OSError as problem:
+        raise RunError("cannot read the %s deck: %s" % (template, problem))
+    for include, path in (("header.spice", os.environ.get("SIGNOFF_HEADER")),
+                          ("cells.spice", os.environ.get("SIGNOFF_NETLIST")),
+                          ("spice/divider.spice", ROOT / "spice" / "divider.spice"),
+                          ("spice/pll.spice", ROOT / "spice" / "pll.spice")):
+        line = ".include %s" % include
+        if line in text.splitlines():
+            if not path:
+                raise RunError("%s.spice includes %s, and the run sets no path for it" % (template, include))
+            text = text.replace(line, ".include %s" % path)
+    text = text.replace("$ROOT", str(ROOT))
+    for name, value in params.items():
+        pattern = re.compile(r"^\.param %s=\S+$" % re.escape(name), re.MULTILINE)
+        text, count = pattern.subn(".param %s=%s" % (name, value), text)
+        if count != 1:
+            raise RunError("%s.spice has no single .param %s line" % (template, name))
+    for name, value in (plusargs or {}).items():
+        text, count = re.subn(r'"\+%s=[^"]*"' % re.escape(name), '"+%s=%s"' % (name, value), text)
+        if count != 1:
+            raise RunError("%s.spice has no single +%s setting" % (template, name))
+    if stop is not None:
+        text, count = re.subn(r"^tran (\S+) \S+ ", r"tran \g<1> %.6g " % stop, text, flags=re.MULTILINE)
+        if count != 1:
+            raise RunError("%s.spice has no single tran line" % template)
     if interactive:
-        return "\n".join(lines + [".end", ""])
-    commands = [settling_tran(stop), "wrdata settle.dat " + " ".join(SETTLE_VECTORS)]
-    return "\n".join(lines) + "\n" + control(commands)
+        text, count = re.subn(r"^\.control$.*?^\.endc$\n", "", text, flags=re.MULTILINE | re.DOTALL)
+        if count != 1:
+            raise RunError("%s.spice has no single .control section" % template)
+    return text
+
+
+def tran_line(template, stop):
+    """The template's own tran line, run to stop, for a session."""
+    try:
+        text = (HERE / (template + ".spice")).read_text()
+    except OSError as problem:
+        raise RunError("cannot read the %s deck: %s" % (template, problem))
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "tran":
+            return " ".join([words[0], words[1], "%.6g" % stop] + words[3:])
+    raise RunError("%s.spice has no tran line" % template)
+
+
+def first_cycle_phase(f_start, edges=None):
+    """init_phase of the settling deck's d_osc, in degrees, that ends its first divider cycle on
+    the first oscillator edge after reset, where divider_behav.sv ended it.
+
+    divider_behav's oscillator rose at half cycles from time zero and its reset bridge switched
+    at RESET_AT. The d_osc rises when its phase reaches one half, and before the first cycle
+    ends it runs at edges / START_MODULUS of the oscillator's frequency.
+    """
+    if not f_start > 0:
+        raise RunError("oscillator frequency %r at the start is not positive" % f_start)
+    edges = PHASE_EDGES if edges is None else edges
+    first = (math.floor(f_start * RESET_AT - 0.5) + 1.5) / f_start
+    return 360 * ((0.5 - first * f_start * edges / START_MODULUS) % 1.0)
+
+
+# Settling run: transistor loop core, divider phase from the fitted oscillator
+
+def settling_deck(table, cvctrl, delay, vinit, ref_delay, enable_at, stop, interactive=False):
+    if len(table) != 5:
+        raise RunError("the settling deck takes a five-point oscillator table, not %d points" % len(table))
+    params = {"cvctrl": "%.6g" % cvctrl, "vinit": "%.6g" % vinit, "ref_delay": "%.9g" % ref_delay,
+              "enable_at": "%.9g" % enable_at, "edges": PHASE_EDGES,
+              "init_phase": "%.6f" % first_cycle_phase(oscillator_at(table, vinit))}
+    for k, (v, f) in enumerate(table):
+        params["v_p%d" % k] = "%.6g" % v
+        params["f_p%d" % k] = "%.8e" % f
+    return fill("settle", params, stop=stop, interactive=interactive,
+                plusargs={"delay_ps": "%.3f" % (delay * 1e12), "high_ps": "%.1f" % (HIGH_CYCLES * T_VCO * 1e12),
+                          "edges": PHASE_EDGES})
 
 
 def settling_tran(stop):
-    return "tran 5p %.6g 0 50p" % stop
+    return tran_line("settle", stop)
 
 
 # Whole transistor deck
 
-LANES = ["ph0", "ph90", "ph180", "ph270"]
-
-
-def transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, stop, probe=False, interactive=False,
-                    preset_until=None):
-    lines = [prelude("loop on transistors")]
-    lines += reference(ref_delay) + enable(enable_at, movable=interactive, preset_until=preset_until)
+def transistor_deck(band, vinit, ref_delay, enable_at, stop, interactive=False, preset_until=None):
+    params = {"vinit": "%.6g" % vinit, "ref_delay": "%.9g" % ref_delay, "enable_at": "%.9g" % enable_at,
+              "preset_on": "0" if preset_until is None else "1",
+              "preset_until": "%.6g" % (PRESET_RELEASE if preset_until is None else preset_until)}
     for k, bit in enumerate(bits(band, 4)):
-        lines.append("Vb%d b%d 0 %s" % (k, k, "{vdd}" if bit else "0"))
-    lines += ["Vlane lane_en 0 {vdd}",
-              "Xpll vdd 0 ref_in rst pfd_en ped_en preset lane_en b0 b1 b2 b3 p0 p1 p2 p3"
-              " refclk divclk win ph0 ph90 ph180 ph270 pll"]
-    for lane in LANES:
-        for k in range(4):
-            lines += ["Rl_%s_%d %s l_%s_%d 100" % (lane, k, lane, lane, k),
-                      "Cl_%s_%d l_%s_%d 0 150f" % (lane, k, lane, k)]
-    names, word_lines = constant_words()
-    lines += [
-        "",
-        "* RTL modulator, clocked by the transistor divider",
-        "Aclk [divclk rst] [divclk_d rst_d] to_digital",
-    ] + word_lines + [
-        "Amash [divclk_d rst_d %s] [pd3 pd2 pd1 pd0] mash_model" % " ".join(names),
-        ".model mash_model d_cosim(simulation=\"ivlng\" delay=1e-12 sim_args=[\"rtl/mash_cosim.vvp\"])",
-        "Aout [pd0 pd1 pd2 pd3] [p0 p1 p2 p3] to_analog",
-    ] + bridges() + [
-        ".ic v(xpll.vctrl)=%.5g v(xpll.xcore.cp_out)=%.5g v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}"
-        % (vinit, vinit),
-        ".save v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out) v(xpll.outp) v(xpll.outn)"
-        " v(p0) v(p1) v(p2) v(p3) v(ph0) v(ph90)",
-    ]
-    if interactive:
-        return "\n".join(lines + [".end", ""])
-    commands = [transistor_tran(stop)]
-    if probe:
-        commands += control_lines()
-    commands += ["wrdata cycles.dat " + " ".join(TRANSISTOR_VECTORS)]
-    return "\n".join(lines) + "\n" + control(commands)
+        params["band%d" % k] = str(bit)
+    return fill("cycles", params, stop=stop, interactive=interactive)
 
 
 def transistor_tran(stop):
-    return "tran 2p %.6g 0 7p" % stop
+    return tran_line("cycles", stop)
 
 
 # Measurements on a run's waveforms
@@ -339,14 +323,14 @@ def link_logic(folder):
     link = Path(folder) / "rtl"
     if not link.exists():
         link.symlink_to(COSIM)
-    for needed in ("mash_cosim.vvp", "divider_behav.vvp"):
+    for needed in ("mash_cosim.vvp", "divider_phase.vvp"):
         if not (link / needed).exists():
             raise RunError("missing %s; run make rtl first" % (COSIM / needed))
 
 
 TRANSISTOR_VECTORS = ["v(refclk)", "v(divclk)", "v(xpll.vctrl)", "v(xpll.xcore.cp_out)", "v(xpll.outp)",
                       "v(xpll.outn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
-SETTLE_VECTORS = ["v(refclk)", "v(divclk)", "v(vctrl)", "v(xcore.cp_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+SETTLE_VECTORS = ["v(refclk)", "v(divclk)", "v(vctrl)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(modulus)"]
 
 
 def transistor_checks(columns, vdd, enable_at):
@@ -363,7 +347,7 @@ def transistor_checks(columns, vdd, enable_at):
             "sign_errors": sign_errors, "judged": judged, "zero": zero, "used": used}
 
 
-def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
+def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     link_logic(folder)
@@ -375,62 +359,76 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     emit("start_vctrl_v", v_start)
 
     # Whole transistor deck in pipe mode, run with the PFD off up to FIRST_EDGE_AFTER. Its rate
-    # there projects the full run. It waits, stopped, through the settling run, then gets its
-    # reference edge and PFD enable from the settled offset.
-    session, reached, probe_text = start_transistors(folder, prelude, control, band, v_start)
-    try:
-        projected = projected_seconds(probe_text, SETTLE_TIME, FIRST_EDGE_AFTER)
-        form = choose_form(projected, FULL_LIMIT_S)
-        emit("projected_full_min", projected / 60)
-        emit("two_run_form", 1 if form == "two_run" else 0)
-        if form == "full":
-            session.close()
-            return full_run(folder, prelude, control, band, vmid, vdd, emit)
+    # there projects the full run. Beside it the settling deck places the reference and starts
+    # its run, which stops at its next look if the probe chooses the full run. The transistor
+    # session then waits, stopped, and gets its reference edge and PFD enable from the settled
+    # offset once the settling run first locks.
+    session = spice_run.Session(folder, "cycles", transistor_deck(band, v_start, 0.0, 1.0, TRANSISTOR_LIMIT,
+                                                                  interactive=True),
+                                3 * 3600, allowed=TRANSISTOR_ALLOWED)
+    workers = ThreadPoolExecutor(max_workers=2)
+    probe = workers.submit(probe_transistors, session)
+    decided = {}
 
-        # place the first reference edge from a short run of the settling deck
-        place = settling_deck(prelude, control, table, cvctrl, delay, vmid, 0.0, 1.0, 60e-9)
+    def decide():
+        if "form" not in decided:
+            reached, probe_text = probe.result()
+            projected = projected_seconds(probe_text, SETTLE_TIME, FIRST_EDGE_AFTER)
+            decided.update(form=choose_form(projected, FULL_LIMIT_S), reached=reached, projected=projected)
+        return decided
+
+    def two_run_form():
+        return decide()["form"] == "two_run"
+
+    def keep_settling():
+        return not probe.done() or two_run_form()
+
+    started = {}
+
+    def first_lock(diffs):
+        started["offset"] = sum(diffs[-32:]) / 32
+        started["job"] = workers.submit(place_transistors, session, folder, started["offset"] + STEP_ERROR, vdd,
+                                        decide)
+
+    try:
+        place = settling_deck(table, cvctrl, delay, vmid, 0.0, 1.0, PLACING_SETTLE)
         spice_run.run(folder, "settle_place", place, 1800, allowed=SHIM_REVERSAL)
         settle_ref, settle_div = first_edges(folder, "settle.dat", vdd)
         ref_delay, t_ref_first, _ = place_reference(settle_ref, settle_div, PHASE_ERROR, 0.0)
         enable_at = t_ref_first - 3e-9
 
-        # settling run, stopped once the lock measure is decided. The transistor cycles need only
-        # the settled offset, so they start at the first lock and run beside the step response.
-        cycles = ThreadPoolExecutor(max_workers=1)
-        started = {}
-
-        def first_lock(diffs):
-            started["offset"] = sum(diffs[-32:]) / 32
-            started["job"] = cycles.submit(finish_transistors, session, folder,
-                                           started["offset"] + STEP_ERROR, vdd, reached)
-
-        try:
-            settled = settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
-                                   vdd, on_first_lock=first_lock)
-            figures, diffs = settled["figures"], settled["diffs"]
-            emit("settle_latency_cycles", settled["latency"])
-            emit("settle_mean_ps", figures["mean_s"] * 1e12)
-            emit("settle_drift_ps", figures["drift_s"] * 1e12)
-            emit("settle_stop_us", settled["stop"] * 1e6)
-            if settled["step_at"] is not None:
-                emit("step_at_us", settled["step_at"] * 1e6)
-            emit("settle_vctrl_v", settled["vctrl"])
-
-            # a run that never locked still gets its transistor cycles, from its last offset
-            if "job" not in started:
-                first_lock(diffs)
-            lead = started["offset"] + STEP_ERROR
-            enable_at, target = started["job"].result()
-        except BaseException:
-            # a failed settling run ends the transistor cycles too, through their session
+        settled = settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd,
+                               on_first_lock=first_lock, keep_going=keep_settling)
+        two_run = two_run_form()
+        emit("projected_full_min", decided["projected"] / 60)
+        emit("two_run_form", 1 if two_run else 0)
+        if not two_run:
             session.close()
-            raise
-        finally:
-            cycles.shutdown(wait=True)
+            return full_run(folder, band, vmid, vdd, emit)
+
+        figures, diffs = settled["figures"], settled["diffs"]
+        emit("settle_latency_cycles", settled["latency"])
+        emit("settle_mean_ps", figures["mean_s"] * 1e12)
+        emit("settle_drift_ps", figures["drift_s"] * 1e12)
+        emit("settle_stop_us", settled["stop"] * 1e6)
+        if settled["step_at"] is not None:
+            emit("step_at_us", settled["step_at"] * 1e6)
+        emit("settle_vctrl_v", settled["vctrl"])
+
+        # a run that never locked still gets its transistor cycles, from its last offset
+        if "job" not in started:
+            first_lock(diffs)
+        lead = started["offset"] + STEP_ERROR
+        enable_at, target = started["job"].result()
         emit("transistor_placed_offset_ps", started["offset"] * 1e12)
         emit("settled_offset_ps", sum(diffs[-32:]) / 32 * 1e12)
+    except BaseException:
+        # the probe or the cycles may still be running, so the session is ended at once
+        session.kill()
+        raise
     finally:
         session.close()
+        workers.shutdown(wait=True)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     cycles_log = (folder / "cycles.log").read_text(errors="replace")
     emit("transistor_op_fallback", 1 if used_fallback(cycles_log) else 0)
@@ -451,22 +449,19 @@ def run_loop(folder, prelude, control, band, vmid, table, delay, emit, cvctrl):
     return lock_measure.is_locked(figures, transistor_ok)
 
 
-def session_setup(control):
-    """The batch decks' control lines that apply to a session (thread count, transient op, wrdata)."""
-    return [line for line in control([]).splitlines() if line and not line.startswith(".")]
+def probe_transistors(session):
+    """Run the transistor session to FIRST_EDGE_AFTER and return the time reached and the probe's output."""
+    session.command(*SESSION_SETUP)
+    reached = session.run_to(FIRST_EDGE_AFTER, transistor_tran(TRANSISTOR_LIMIT))
+    return reached, session.command(*control_lines())
 
 
-def start_transistors(folder, prelude, control, band, vinit):
-    text = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, TRANSISTOR_LIMIT, interactive=True)
-    session = spice_run.Session(folder, "cycles", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
-    try:
-        session.command(*session_setup(control))
-        reached = session.run_to(FIRST_EDGE_AFTER, transistor_tran(TRANSISTOR_LIMIT))
-        probe_text = session.command(*control_lines())
-    except BaseException:
-        session.close()
-        raise
-    return session, reached, probe_text
+def place_transistors(session, folder, lead, vdd, decide):
+    """The ten transistor cycles, once the probe has chosen the two-run form."""
+    decided = decide()
+    if decided["form"] != "two_run":
+        return None
+    return finish_transistors(session, folder, lead, vdd, decided["reached"])
 
 
 def next_divider_edge(columns, vdd, reached, t_vco_cycles=16):
@@ -541,11 +536,35 @@ def lock_vctrl(table, frequency):
     raise RunError("%.6g Hz lies outside the fitted table (%.6g to %.6g Hz)" % (frequency, table[0][1], table[-1][1]))
 
 
+def rate_moduli(columns, div_edges):
+    """Modulus that sets the divider phase's rate in the cycle after each divider edge but the last.
+
+    The d_osc edge that ends a cycle switches the rate's modulus, and the divider edge follows it
+    by the divider delay, so the modulus is read 2 ns after the divider edge.
+    """
+    moduli = []
+    for edge in div_edges[:-1]:
+        level = value_at(columns["time"], columns["v(modulus)"], edge + 2e-9)
+        modulus = round(level)
+        if abs(level - modulus) > 0.05:
+            raise RunError("divider rate's modulus %.3f between whole values at %.4g s" % (level, edge))
+        moduli.append(modulus)
+    return moduli
+
+
 def settle_figures(columns, table, enable_at, vdd):
-    """Lock figures of a settling run so far, with the behavioural divider checked against p."""
+    """Lock figures of a settling run so far, with the behavioural divider checked against p.
+
+    Each cycle's period at the fitted frequency must count the modulus that set its rate, and
+    that modulus must follow p by the divider's latency.
+    """
     div_all = edges_of(columns, "v(divclk)", vdd)
     frequency = [oscillator_at(table, value_at(columns["time"], columns["v(vctrl)"], t)) for t in div_all[1:]]
     moduli = period_moduli(div_all, frequency)
+    rates = rate_moduli(columns, div_all)
+    mismatched = sum(1 for counted, rate in zip(moduli, rates) if counted != rate)
+    if mismatched:
+        raise RunError("%d divider periods do not count the modulus of their rate" % mismatched)
     latency, wrong = latency_of(moduli, p_codes(columns, div_all, vdd))
     if wrong:
         raise RunError("behavioural divider counted %d cycles against p wrongly" % wrong)
@@ -564,24 +583,23 @@ def plateau_after(when, ref_delay):
     return ref_delay + k * T_REF + 0.75 * T_REF
 
 
-def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd,
-                 on_first_lock=None):
+def settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd, on_first_lock=None,
+                 keep_going=None):
     """Settling run in pipe mode: acquire, phase step once locked, stop once locked again.
 
     The run is looked at every CHECK_EVERY from FIRST_CHECK. Once the last 32 cycles meet the
     lock measure, the reference is delayed by PHASE_STEP in its low plateau. Once the response
     has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run stops. A run
     that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the step, stops
-    there with its figures. Each look costs a few seconds, against minutes for each
-    microsecond of the run. on_first_lock, if given, gets the edge differences at the first lock.
+    there with its figures. on_first_lock, if given, gets the edge differences at the first lock,
+    and keep_going, if given, stops the run at a look where it returns false.
     """
-    text = settling_deck(prelude, control, table, cvctrl, delay, vmid, ref_delay, enable_at,
-                         SETTLE_TIME, interactive=True)
+    text = settling_deck(table, cvctrl, delay, vmid, ref_delay, enable_at, SETTLE_TIME, interactive=True)
     session = spice_run.Session(folder, "settle", text, 3 * 3600, allowed=SHIM_REVERSAL)
     tran = settling_tran(ACQUIRE_LIMIT + RESPONSE_LIMIT + 1e-6)
     step_at, result = None, None
     try:
-        session.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        session.command(*SESSION_SETUP)
         check = plateau_after(enable_at + FIRST_CHECK, ref_delay)
         while True:
             reached = session.run_to(check, tran)
@@ -590,6 +608,8 @@ def settling_run(folder, prelude, control, table, cvctrl, delay, vmid, ref_delay
             result = settle_figures(columns, table, enable_at, vdd)
             figures = result["figures"]
             locked = lock_measure.is_locked(figures, True)
+            if keep_going is not None and not keep_going():
+                break
             if step_at is None:
                 if locked:
                     if on_first_lock is not None:
@@ -631,14 +651,13 @@ def write_step_response(path, result, step_at):
             handle.write("%.6e %.6e\n" % (t, e))
 
 
-def full_run(folder, prelude, control, band, vinit, vdd, emit):
-    placing = transistor_deck(prelude, control, band, vinit, 0.0, 1.0, PLACING_STOP, preset_until=PRESET_RELEASE)
+def full_run(folder, band, vinit, vdd, emit):
+    placing = transistor_deck(band, vinit, 0.0, 1.0, PLACING_STOP, preset_until=PRESET_RELEASE)
     spice_run.run(folder, "cycles_place", placing, 3600, allowed=TRANSISTOR_ALLOWED)
     ref_edges, div_edges = first_edges(folder, "cycles.dat", vdd)
     ref_delay, t_ref_first, _ = place_reference(ref_edges, div_edges, PHASE_ERROR, 0.0)
     enable_at = t_ref_first - 3e-9
-    text = transistor_deck(prelude, control, band, vinit, ref_delay, enable_at, SETTLE_TIME,
-                           preset_until=PRESET_RELEASE)
+    text = transistor_deck(band, vinit, ref_delay, enable_at, SETTLE_TIME, preset_until=PRESET_RELEASE)
     spice_run.run(folder, "full", text, 3 * 3600, allowed=TRANSISTOR_ALLOWED)
     columns = spice_run.read_columns(folder / "cycles.dat", TRANSISTOR_VECTORS)
     checks = transistor_checks(columns, vdd, enable_at)

@@ -7,6 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
+RUN_TIME = Path(__file__).resolve().parents[1] / "run_time.sh"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -103,6 +104,7 @@ class Session:
         self.count = 0
         self.started = False
         self.name = name
+        self.closing = False
         self.pending = ""
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -163,7 +165,20 @@ class Session:
             raise SpiceError("%s: no time reached after the stop at %.4g s" % (self.name, stop_time))
         return found["time_reached"]
 
+    def kill(self):
+        """End ngspice at once, for a run that is being given up while it may be busy."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
     def close(self):
+        if self.process.poll() is None and not self.closing:
+            # the session's CPU and wall time go into its log, as a batch deck prints them
+            self.closing = True
+            try:
+                self.command("shell sh %s" % RUN_TIME)
+            except (SpiceError, OSError, ValueError):
+                pass
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -172,4 +187,5 @@ class Session:
             except (OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
-        self.log.close()
+        if not self.log.closed:
+            self.log.close()
