@@ -89,5 +89,6 @@ print ib_cp_ua ib_vco_ua ib_dly_ua cml_tail_ua
 print r1_kohm icp_r1_v icp_r1_error_pct
 print startup_us bias_supply_ua
 print vmid_v vmid_low_supply_v vmid_high_supply_v vmid_error_mv filter_preset_error_mv filter_preset_us vctrl_preset_us
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end

@@ -220,6 +220,7 @@ echo "delay_28_ps = $&delay_28_ps"
 echo "delay_29_ps = $&delay_29_ps"
 echo "delay_spread_ps = $&delay_spread_ps"
 echo "supply_current_ma = $&supply_current_ma"
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

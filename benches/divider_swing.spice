@@ -109,5 +109,6 @@ echo "div_min_swing_2800 = $&div_min_swing_2800"
 echo "div_min_swing_2950 = $&div_min_swing_2950"
 echo "quad_min_swing_2800 = $&quad_min_swing_2800"
 echo "quad_min_swing_2950 = $&quad_min_swing_2950"
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end

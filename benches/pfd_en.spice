@@ -48,5 +48,6 @@ let win_max_v = $winmax
 let switch_max_v = $swmax
 let pump_leak_na = 1e9*$leak
 print win_max_v switch_max_v pump_leak_na
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end
