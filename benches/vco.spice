@@ -43,32 +43,30 @@ Cwqp qp 0 20f ; wire estimate, with two converter inputs
 Cwqn qn 0 20f ; wire estimate, with two converter inputs
 
 * start from the settled state
-* A start from the operating point leaves the varactor gate bias 20 mV (tt) to 35 mV
-* (ss, -40 C) below its running value, and vgate with the two coupling capacitors then
-* settles over 30 ns or more, moving the frequency by up to 5e-3. Each group of runs
-* therefore starts from the tank common mode and gate biases that a long run at band 7
-* and vmid ends with. The swing can't be preset that way, because a differential .ic
-* drives a DC current through the coil at the operating point, so the usual 0.2 V kick
-* starts each run.
-.param cmic=0.9 vgic=1.1 gpic=1.1 gnic=1.1
-.ic v(outp)={cmic+0.1} v(outn)={cmic-0.1} v(xdut.vgate)={vgic} v(xdut.gp)={gpic} v(xdut.gn)={gnic}
+* The slow state of a run is the charge on the varactor gates gp and gn, which settles
+* through 5 kohm and vgate with a time constant of about 15 ns. A start from averaged node
+* voltages with the 0.2 V kick leaves that charge several mV off, because the kick itself
+* moves the gates through the coupling capacitors and the growing swing pulls their mean
+* down on the nonlinear varactor. The frequency then creeps by 3e-4 to 5e-4 over the next
+* 40 ns. So every run starts from the state of the run before it: tank common mode and
+* vgate as it ended, a kick sized to give its swing at once, the gates moved with the kick
+* by their share of it (the ratio of gate to tank swing), and the gates lifted by rho, the
+* drop of their mean over the first cycles that the run before it measured.
+.param cmic=0.9 vgic=1.1 gic=1.1 kick=0.1 share=0.8
+.ic v(outp)={cmic+kick} v(outn)={cmic-kick} v(xdut.vgate)={vgic}
++ v(xdut.gp)={gic+share*kick} v(xdut.gn)={gic-share*kick}
+
+* KLU runs these transients 5 to 8% faster than the default solver, to within 1 mV
+.options klu
+
+.save v(outp) v(outn) v(divp) v(divn) v(ip) v(in) v(qp) v(qn) v(vctrl) i(vosc) i(vctl)
++ v(xdut.vgate) v(xdut.gp) v(xdut.gn)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-
-* starting values from the operating point
-op
-let cmic = (v(outp) + v(outn))/2
-let vgic = v(xdut.vgate)
-let gpic = v(xdut.gp)
-let gnic = v(xdut.gn)
-alterparam cmic = $&cmic
-alterparam vgic = $&vgic
-alterparam gpic = $&gpic
-alterparam gnic = $&gnic
 
 * vctrl capacitance at band 7 and vmid
 alter vctl ac = 1
@@ -79,118 +77,224 @@ print vctrl_cap_ff
 destroy $curplot
 alter vctl ac = 0
 
-* Every group of runs opens with a 44 ns run, whose last 12 ns give the starting state of
-* the others. Those run for 16 ns and keep the last 14 ns. vco_figures.py times the last 8
-* cycles and checks swing and frequency against the 8 before. At ss and 125 C the smallest
-* swings (band 0 and 1 at 0.45 V) still fall by 3% between the two blocks of a 13 ns run.
-
-* every band at five control points
-alterparam code = 7
-alterparam control = 0.825
-reset
-tran 8p 44n 26n 8p
-let cm = (v(outp) + v(outn))/2
-let vd = v(outp) - v(outn)
-meas tran cms avg cm from=32n to=44n
-meas tran vgs avg v(xdut.vgate) from=32n to=44n
-meas tran gps avg v(xdut.gp) from=32n to=44n
-meas tran gns avg v(xdut.gn) from=32n to=44n
-let vdiv = v(divp) - v(divn)
-let vqi = v(ip) - v(in)
-let vqq = v(qp) - v(qn)
-let vc = v(vctrl)
-let iosc = i(vosc)
-wrdata osc_b7_v0.825.dat vd vdiv vqi vqq vc iosc
-alterparam cmic = $&cms
-alterparam vgic = $&vgs
-alterparam gpic = $&gps
-alterparam gnic = $&gns
-destroy $curplot
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  foreach control 0.45 0.75 0.825 0.90 1.20
-    set again = 0
-    if $code = 7
-      if $control = 0.825
-        set again = 1
-      end
-    end
-    if $again = 0
-      alterparam control = $control
-      reset
-      tran 8p 16n 2n 8p
-      let vd = v(outp) - v(outn)
-      let vdiv = v(divp) - v(divn)
-      let vqi = v(ip) - v(in)
-      let vqq = v(qp) - v(qn)
-      let vc = v(vctrl)
-      let iosc = i(vosc)
-      wrdata osc_b{$code}_v{$control}.dat vd vdiv vqi vqq vc iosc
-      destroy $curplot
-    end
+* Runs and their order
+* Bands are swept up and down in turn at each control point, so that each run follows a
+* neighbour whose state differs little. A control point opens with two short runs that
+* are not kept, because vctrl moves rho and the common mode, and the first one from the
+* operating point lasts 30 periods. A kept run lasts 17.2 periods of the run before it
+* plus 0.4 ns, which gives vco_figures.py 8 cycles to time after 8 that it checks them
+* against. At each drift point (0 to 3 at the ends of temperature and supply, 4 at 27 C
+* and 1.8 V) band 0 opens with one short run from that point's own operating point, moved
+* by the offsets that band 0 had at vmid in the corner's sweep, and bands 7 and 15 follow
+* with the differences that the sweep found between those bands at vmid.
+set upward = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set downward = ( 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
+set sweep = 1
+foreach point 5 0 1 2 3 4
+  if $point = 5
+    set controls = ( 0.45 0.75 0.825 0.90 1.20 )
+    set first_opening = 2
+    set next_opening = 2
+  else
+    set controls = ( 0.825 )
+    set first_opening = 1
+    set next_opening = 1
   end
-end
-
-* Fixed-band drift at vmid at the four ends of temperature and supply and at 27 C and
-* 1.8 V (points 0 to 4). This runs last because it moves the temperature away from the
-* corner's own. Band 0 opens each point with the long run.
-alterparam control = 0.825
-foreach point 0 1 2 3 4
-  let celsius = 125 - 165*floor($point/2)
-  let supply = 1.71 + 0.18*($point - 2*floor($point/2))
+  let celsius = 125 - 165*floor(($point)/2)
+  let supply = 1.71 + 0.18*(($point) - 2*floor(($point)/2))
   if $point = 4
     let celsius = 27
     let supply = 1.8
   end
+  set celsius = $&celsius
+  set supply = $&supply
 
-  * starting values from this point's operating point
+  * starting state from this point's operating point
   alterparam code = 0
+  alterparam control = 0.825
   reset
-  option temp = $&celsius
-  alter vsup dc = $&supply
-  alter vosc dc = $&supply
+  if $point < 5
+    option temp = $celsius
+    alter vsup dc = $supply
+    alter vosc dc = $supply
+  end
   op
-  let cms = (v(outp) + v(outn))/2
-  let vgs = v(xdut.vgate)
-  let gps = v(xdut.gp)
-  let gns = v(xdut.gn)
-  alterparam cmic = $&cms
-  alterparam vgic = $&vgs
-  alterparam gpic = $&gps
-  alterparam gnic = $&gns
+  let cm_op = (v(outp) + v(outn))/2
+  let vg_op = v(xdut.vgate)
+  set cm_op = $&cm_op
+  set vg_op = $&vg_op
+  if $point = 5
+    set cmi = $cm_op
+    set vgi = $vg_op
+    set rho = 0
+    set kk = 0.1
+    set share = 0.8
+    set period = 400e-12
+    set learn = 30
+  else
+    let cmi = ($cm_op) + ($dcm0)
+    let vgi = ($vg_op) + ($dvg0)
+    set cmi = $&cmi
+    set vgi = $&vgi
+    set rho = $rho0
+    set kk = $kk0
+    set period = $per0
+    set learn = 11.4
+  end
   destroy $curplot
 
-  foreach code 0 7 15
-    alterparam code = $code
-    reset
-    option temp = $&celsius
-    alter vsup dc = $&supply
-    alter vosc dc = $&supply
-    if $code = 0
-      tran 8p 44n 26n 8p
-      let cm = (v(outp) + v(outn))/2
-      let vd = v(outp) - v(outn)
-      meas tran cms avg cm from=32n to=44n
-      meas tran vgs avg v(xdut.vgate) from=32n to=44n
-      meas tran gps avg v(xdut.gp) from=32n to=44n
-      meas tran gns avg v(xdut.gn) from=32n to=44n
-      alterparam cmic = $&cms
-      alterparam vgic = $&vgs
-      alterparam gpic = $&gps
-      alterparam gnic = $&gns
+  foreach control $controls
+    alterparam control = $control
+    set opening = $first_opening
+    set first_opening = $next_opening
+    if $point < 5
+      set bands = ( 0 7 15 )
     else
-      tran 8p 16n 2n 8p
+      if $sweep = 1
+        set bands = ( $upward )
+        set sweep = 0
+      else
+        set bands = ( $downward )
+        set sweep = 1
+      end
     end
-    let vd = v(outp) - v(outn)
-    let vdiv = v(divp) - v(divn)
-    let vqi = v(ip) - v(in)
-    let vqq = v(qp) - v(qn)
-    let vc = v(vctrl)
-    let iosc = i(vosc)
-    wrdata drift_b{$code}_p{$point}.dat vd vdiv vqi vqq vc iosc
-    destroy $curplot
+    set lastband = -1
+    foreach code $bands
+      alterparam code = $code
+
+      * drift points jump bands, so carry the sweep's differences between them
+      if $lastband >= 0
+        if $point < 5
+          if $code = 7
+            let cmi = ($cmi) + ($dcm7) - ($dcm0)
+            let vgi = ($vgi) + ($dvg7) - ($dvg0)
+            let rho = ($rho) + ($rho7) - ($rho0)
+            let kk = ($kk)*(($sw7)/($sw0))*(($per7)/($per0))
+            let period = ($period)*($per7)/($per0)
+          else
+            let cmi = ($cmi) + ($dcm15) - ($dcm7)
+            let vgi = ($vgi) + ($dvg15) - ($dvg7)
+            let rho = ($rho) + ($rho15) - ($rho7)
+            let kk = ($kk)*(($sw15)/($sw7))*(($per15)/($per7))
+            let period = ($period)*($per15)/($per7)
+          end
+          set cmi = $&cmi
+          set vgi = $&vgi
+          set rho = $&rho
+          set kk = $&kk
+          set period = $&period
+        end
+      end
+      set lastband = $code
+
+      * opening runs, then the kept one
+      let runs = ($opening) + 1
+      set runs = $&runs
+      set opening = 0
+      while $runs > 0
+        let runs = ($runs) - 1
+        set runs = $&runs
+        let gi = ($vgi) + ($rho)
+        set gi = $&gi
+        alterparam cmic = $cmi
+        alterparam vgic = $vgi
+        alterparam gic = $gi
+        alterparam kick = $kk
+        alterparam share = $share
+        reset
+        if $point < 5
+          option temp = $celsius
+          alter vsup dc = $supply
+          alter vosc dc = $supply
+        end
+        if $runs > 0
+          let tstop = 0.4n + ($learn)*($period)
+          set learn = 11.4
+        else
+          let tstop = 0.4n + 17.2*($period)
+        end
+        tran 8p $&tstop 0 8p
+
+        let vd = v(outp) - v(outn)
+        let cm = (v(outp) + v(outn))/2
+        let g = (v(xdut.gp) + v(xdut.gn))/2
+        meas tran rise1 when vd=0 rise=1
+        meas tran rise2 when vd=0 rise=2
+        meas tran rise4 when vd=0 rise=4
+        meas tran rise_last when vd=0 rise=last
+        meas tran first_max max vd from=0 to=rise2
+        meas tran first_min min vd from=0 to=rise2
+        meas tran g_early avg g from=rise1 to=rise4
+        let per = (rise4 - rise1)/3
+        let block = rise_last - 8*per
+        meas tran cm_end avg cm from=block to=rise_last
+        meas tran vg_end avg v(xdut.vgate) from=block to=rise_last
+        let tail = rise_last - 2*per
+        meas tran end_max max vd from=tail to=rise_last
+        meas tran end_min min vd from=tail to=rise_last
+        let gd = v(xdut.gp) - v(xdut.gn)
+        meas tran gd_max max gd from=tail to=rise_last
+        meas tran gd_min min gd from=tail to=rise_last
+        let swing = (end_max - end_min)/2
+        let ratio = ($kk)/((first_max - first_min)/2*per)
+        let rho = ($gi) - g_early - ($share)*(($cmi) - cm_end)
+        let kk = ratio*swing*per
+        let share = (gd_max - gd_min)/(end_max - end_min)
+        set cmi = $&cm_end
+        set vgi = $&vg_end
+        set rho = $&rho
+        set kk = $&kk
+        set share = $&share
+        set period = $&per
+
+        * offsets at vmid for the drift points
+        if $point = 5
+          if $control = 0.825
+            let dcm = cm_end - ($cm_op)
+            let dvg = vg_end - ($vg_op)
+            if $code = 0
+              set dcm0 = $&dcm
+              set dvg0 = $&dvg
+              set rho0 = $rho
+              set kk0 = $kk
+              set sw0 = $&swing
+              set per0 = $period
+            end
+            if $code = 7
+              set dcm7 = $&dcm
+              set dvg7 = $&dvg
+              set rho7 = $rho
+              set sw7 = $&swing
+              set per7 = $period
+            end
+            if $code = 15
+              set dcm15 = $&dcm
+              set dvg15 = $&dvg
+              set rho15 = $rho
+              set sw15 = $&swing
+              set per15 = $period
+            end
+          end
+        end
+
+        if $runs = 0
+          let vdiv = v(divp) - v(divn)
+          let vqi = v(ip) - v(in)
+          let vqq = v(qp) - v(qn)
+          let vc = v(vctrl)
+          let iosc = i(vosc)
+          if $point = 5
+            wrdata osc_b{$code}_v{$control}.dat vd vdiv vqi vqq vc iosc
+          else
+            wrdata drift_b{$code}_p{$point}.dat vd vdiv vqi vqq vc iosc
+          end
+        end
+        destroy $curplot
+      end
+    end
   end
 end
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import osc_measure  # noqa: E402
 
 BANDS = range(16)
-CONTROLS = ["0.45", "0.75", "0.825", "0.90", "1.20"]
+CONTROLS = ["0.45", "0.75", "0.825", "0.9", "1.2"]
 VMID = "0.825"
 DRIFT_BANDS = [0, 7, 15]
 DRIFT_POINTS = range(5)
@@ -17,7 +17,7 @@ BAND_ERROR_PCT = 0.7
 DIVIDED_RATIO_ERROR = 0.002
 DIVIDED_SWING_V = 0.2
 COLUMNS = ["vd", "vdiv", "vqi", "vqq", "vc", "iosc"]
-# Blocks of 8 cycles let the runs stop at 16 ns. On the same 20 ns runs at tt, blocks of 8
+# Blocks of 8 cycles keep a run near 7 ns (17 rising edges). On 20 ns runs at tt, blocks of 8
 # and of 16 cycles gave band edges within 1e-4, Kvco within 0.2% and reach and drift within
 # 0.004 percentage points of each other.
 CYCLES = 8
@@ -114,7 +114,7 @@ def figures(folder):
                              for band in BANDS[:-1])
 
     for band in BANDS:
-        below, above = runs[band, "0.75"], runs[band, "0.90"]
+        below, above = runs[band, "0.75"], runs[band, "0.9"]
         kvco = osc_measure.gain(below["frequency"], above["frequency"], below["vctrl"], above["vctrl"])
         out["kvco_b%02d_mhz_v" % band] = kvco / 1e6
     gains = [out["kvco_b%02d_mhz_v" % band] for band in BANDS]
