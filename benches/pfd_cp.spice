@@ -1,15 +1,49 @@
 * pfd_cp: PFD, split pump and loop filter
 
-.param vhold=0.825 skew=0 tref=2n rhold=1m pre=0
+.param vhold=0.825 skew=0 tref=2n rhold=1m pre=0 pace=1 stat=0
+
+* kit capacitor parameters
+* A .if in the deck makes ngspice keep every kit model, and the unused metal, li and RDL
+* capacitor models then read these parameters, which the kit defines nowhere. No device
+* here uses them.
+.param cl1d=0 cl1dsw=0 cl1f=0 cl1fsw=0 cl1p1=0 cl1p1sw=0 cp1f=0 cp1fsw=0 rcrdlcon=0 rrdl=0 tol_rdl=0
+.param cm1d=0 cm1dsw=0 cm1f=0 cm1fsw=0 cm1l1=0 cm1l1sw=0 cm1p1=0 cm1p1sw=0
+.param cm2d=0 cm2dsw=0 cm2f=0 cm2fsw=0 cm2l1=0 cm2l1sw=0 cm2m1=0 cm2m1sw=0 cm2p1=0 cm2p1sw=0
+.param cm3d=0 cm3dsw=0 cm3f=0 cm3fsw=0 cm3l1=0 cm3l1sw=0 cm3m1=0 cm3m1sw=0 cm3m2=0 cm3m2sw=0
++ cm3p1=0 cm3p1sw=0
+.param cm4d=0 cm4dsw=0 cm4f=0 cm4fsw=0 cm4l1=0 cm4l1sw=0 cm4m1=0 cm4m1sw=0 cm4m2=0 cm4m2sw=0
++ cm4m3=0 cm4m3sw=0 cm4p1=0 cm4p1sw=0
+.param cm5d=0 cm5dsw=0 cm5f=0 cm5fsw=0 cm5l1=0 cm5l1sw=0 cm5m1=0 cm5m1sw=0 cm5m2=0 cm5m2sw=0
++ cm5m3=0 cm5m3sw=0 cm5m4=0 cm5m4sw=0 cm5p1=0 cm5p1sw=0
+.param crdld=0 crdldsw=0 crdlf=0 crdlfsw=0 crdll1=0 crdll1sw=0 crdlm1=0 crdlm1sw=0 crdlm2=0
++ crdlm2sw=0 crdlm3=0 crdlm3sw=0 crdlm4=0 crdlm4sw=0 crdlm5=0 crdlm5sw=0 crdlp1=0 crdlp1sw=0
 
 * supply and bias
 vdd vdd 0 {vdd}
+* The dc sweeps hold the static pump alone, so each analysis solves only the blocks that
+* its figures read.
+.if (stat == 0)
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
+.endif
+vmm mmsw 0 {MC_MM_SWITCH}
+
+* time-step pacer, on its own node
+* The sine on the pacer's capacitor holds the step near 5 ps from just before each
+* reference edge until the pedestal has ended (about 15 ps in the first cycle, which only
+* settles the pump), and lets the quiet rest of each cycle take up to 200 ps. Breakpoints
+* can't do this cheaply, since ngspice cuts the step to a tenth after each one and
+* restarts with a backward Euler step.
+vpenv penv 0 pulse(0 {pace} {tref+min(skew,0)-0.1n} 0.1n 0.1n {3n+abs(skew)} 10n)
+bpace pace 0 v = v(penv)*sin(2*pi*(time < {tref+8n} ? 10G : 30G)*time)
+cpace pace 0 1p
 
 * oscillator for its gain, band 7, with the first two divider cells and the quadrature
 * divider as load
-* Its supply is up only in the two gain runs, so the other runs carry it idle.
-.param osc=0 vkv=0.75
+* It is in the circuit only for the gain runs, which leave out the PFD and pump (with
+* them in, Kvco read 0.08% lower at tt). Cells left out by a .if still draw their
+* mismatch, so every other device draws the same in each sample either way.
+.param osc=0 vkv=0.75 cmic=0 kick=0 vgic=0 gpic=0 gnic=0
+.if (osc == 1)
 vosc vdd_osc 0 {osc*vdd}
 vkv kvs 0 {vkv}
 rkv kvs vctrl_osc 1k
@@ -27,11 +61,12 @@ cwkin kin 0 20f
 cwkqp kqp 0 20f
 cwkqn kqn 0 20f
 ikick 0 outp pulse(0 {osc*100u} 0.2n 50p 50p 0.3n 1)
-* start state of the gain runs from a settling run, zero while the oscillator is idle
-.param cmic=0 kick=0 vgic=0 gpic=0 gnic=0
+* start state of the gain runs from a settling run
 .ic v(outp)={cmic+kick} v(outn)={cmic-kick} v(xosc.vgate)={vgic} v(xosc.gp)={gpic} v(xosc.gn)={gnic}
+.endif
 
 * reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges
+.if (stat == 0 && osc == 0)
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n 10n)
 rref refs refpad 50
 cpad refpad 0 1p
@@ -69,15 +104,17 @@ vhold hold 0 {vhold}
 xfilt 0 vpump vctrl filter
 * The oscillator's load on vctrl as the loop bench measures it at tt with the oscillator
 * running (692 fF, and 643 and 791 fF at slow and fast). The filter is set for this value.
-* The oscillator here is a separate one, idle while the pump runs, because its second
-* harmonic on vctrl would swamp the microvolt ripple that the spur is read from.
+* The oscillator here is a separate one, out of the circuit while the pump runs, because
+* its second harmonic on vctrl would swamp the microvolt ripple that the spur is read from.
 cvco vctrl 0 0.69p
+.endif
 
-* static halves, one pump on its own bias cell
+* static halves, one pump on its own bias cell, in the circuit only for the dc sweeps
 * The four halves share one ib_cp, as in the loop, so half_mismatch_pct is the
 * mismatch inside a pump and leaves out the spread of ib_cp from one bias cell to the
 * next, which moves up and down together.
 .param s1=0 s2=0 s3=0 s4=0
+.if (stat == 1)
 vsu su 0 {s1*vdd}
 vsub sub 0 {(1-s1)*vdd}
 vsp sp 0 {s2*vdd}
@@ -91,65 +128,26 @@ xbs vdd 0 ibs ibvs ibcs ibds vms bias
 xhs vdd 0 su sub sd sdb sp spb sdp sdpb ibs off vms hs pump
 vhs hs dc 0
 vdc dc 0 0.825
+.endif
 
 * second divider cell on the gain oscillator's first cell
 * It is placed last, so that every other device draws the same mismatch in each sample as
 * before the cell was added.
+.if (osc == 1)
 xkdiv2 vdd_osc 0 ib_cml kdivp kdivn 0 0 kdiv2p kdiv2n kdivmod2 div23_cml_second
 cwkdiv2p kdiv2p 0 10f
 cwkdiv2n kdiv2n 0 10f
+.endif
+
+.save i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp) v(vdd) v(mmsw) v(vctrl) i(vhs)
+.save v(outp) v(outn) v(vctrl_osc) v(xosc.vgate) v(xosc.gp) v(xosc.gn)
 
 .control
 set num_threads=1
 option method=trap
 
-* static half currents over the control window
-alterparam s1 = 1
-reset
-dc vdc 0.45 1.2 0.075
-let ip1 = i(vhs)
-alterparam s1 = 0
-alterparam s2 = 1
-reset
-dc vdc 0.45 1.2 0.075
-let ip2 = i(vhs)
-alterparam s2 = 0
-alterparam s3 = 1
-reset
-dc vdc 0.45 1.2 0.075
-let in1 = -i(vhs)
-alterparam s3 = 0
-alterparam s4 = 1
-reset
-dc vdc 0.45 1.2 0.075
-let in2 = -i(vhs)
-let ip1 = dc1.ip1
-let ip2 = dc2.ip2
-let in1 = dc3.in1
-let mis1 = 200*abs(ip1-in1)/(ip1+in1)
-let mis2 = 200*abs(ip2-in2)/(ip2+in2)
-let half_mismatch = max(vecmax(mis1), vecmax(mis2))
-let icp_up = 1e30
-let ip2_mid = 1e30
-let icp_dn = 1e30
-let in2_mid = 1e30
-meas dc icp_up find ip1 at=0.825
-meas dc ip2_mid find ip2 at=0.825
-meas dc icp_dn find in1 at=0.825
-meas dc in2_mid find in2 at=0.825
-set bad = 0
-let worst = max(max(icp_up, ip2_mid), max(icp_dn, in2_mid))
-if worst > 1e29
-  set bad = 1
-end
-let icp_up_ua = 1e6*(icp_up + ip2_mid)
-let icp_dn_ua = 1e6*(icp_dn + in2_mid)
-let half_mismatch_pct = half_mismatch
-set icp_up_ua = "$&icp_up_ua"
-set icp_dn_ua = "$&icp_dn_ua"
-set half_mismatch_pct = "$&half_mismatch_pct"
-
 * Every tran makes a new plot, so results are carried in variables.
+set bad = 0
 set spe = 0
 set tzero_mid = 0
 set td_max = 0
@@ -163,18 +161,22 @@ foreach v 0.45 0.825 1.2
   alterparam vhold = $v
   alterparam skew = 0
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
+  let sample = v(mmsw)[0]
+  set sample = "$&sample"
 
-  * charge of the cycle from 21 to 31 ns, by the trapezoid rule on the simulator's own steps
+  * charge of the cycle from 11 to 21 ns, by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules wherever two or three steps are equal, and across
-  * the pump's steep edges that misplaces up to 1 fC. The window's ends are quiet. At tt the
-  * third cycle's charge is within 0.005 fC of the fourth's (under 0.1 ps of skew), so the
-  * runs stop after the third.
+  * the pump's steep edges that misplaces up to 1 fC. The window's ends are quiet. At tt,
+  * in 1.9 ps steps, the second cycle's charge is within 0.002 fC of the third's (0.02 ps
+  * of skew), so the runs stop after the second. With the pacer the zero-charge skews at
+  * tt are within 0.04 ps of runs in 5 ps steps throughout, while 20 ps steps put them
+  * up to 2.3 ps off.
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let q0 = mean(seg)*length(seg)
 
   let pin0 = 1e30
@@ -183,11 +185,11 @@ foreach v 0.45 0.825 1.2
   let tup = 1e30
   let tdp = 1e30
   let vhalf = v(vdd)[0]/2
-  meas tran pin0 trig v(ref) val=vhalf rise=3 targ v(div) val=vhalf rise=3
-  meas tran tu trig v(up) val=vhalf rise=3 targ v(up) val=vhalf fall=3
-  meas tran tdn trig v(dn) val=vhalf rise=3 targ v(dn) val=vhalf fall=3
-  meas tran tup trig v(upp) val=vhalf rise=3 targ v(upp) val=vhalf fall=3
-  meas tran tdp trig v(dnp) val=vhalf rise=3 targ v(dnp) val=vhalf fall=3
+  meas tran pin0 trig v(ref) val=vhalf rise=2 targ v(div) val=vhalf rise=2
+  meas tran tu trig v(up) val=vhalf rise=2 targ v(up) val=vhalf fall=2
+  meas tran tdn trig v(dn) val=vhalf rise=2 targ v(dn) val=vhalf fall=2
+  meas tran tup trig v(upp) val=vhalf rise=2 targ v(upp) val=vhalf fall=2
+  meas tran tdp trig v(dnp) val=vhalf rise=2 targ v(dnp) val=vhalf fall=2
   let worst = max(max(abs(pin0), tu), max(max(tdn, tup), tdp))
   if worst > 1e29
     set bad = 1
@@ -203,12 +205,12 @@ foreach v 0.45 0.825 1.2
 
   alterparam skew = 50p
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let q1 = mean(seg)*length(seg)
   let tline = -5e-11*$q0/(q1-$q0) + $pin0
   echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
@@ -226,12 +228,12 @@ foreach v 0.45 0.825 1.2
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let qn = mean(seg)*length(seg)
   set qn = "$&qn"
   let across = ($qa)*($qb) lt 0
@@ -270,6 +272,60 @@ foreach v 0.45 0.825 1.2
   end
 end
 
+* A mismatch sample feeds only static_phase_error, so it stops here.
+if $sample = 0
+
+* static half currents over the control window
+alterparam stat = 1
+alterparam s1 = 1
+reset
+dc vdc 0.45 1.2 0.075
+let ip1 = i(vhs)
+set ip1_plot = "$curplot"
+alterparam s1 = 0
+alterparam s2 = 1
+reset
+dc vdc 0.45 1.2 0.075
+let ip2 = i(vhs)
+set ip2_plot = "$curplot"
+alterparam s2 = 0
+alterparam s3 = 1
+reset
+dc vdc 0.45 1.2 0.075
+let in1 = -i(vhs)
+set in1_plot = "$curplot"
+alterparam s3 = 0
+alterparam s4 = 1
+reset
+dc vdc 0.45 1.2 0.075
+let in2 = -i(vhs)
+alterparam s4 = 0
+alterparam stat = 0
+let ip1 = {$ip1_plot}.ip1
+let ip2 = {$ip2_plot}.ip2
+let in1 = {$in1_plot}.in1
+let mis1 = 200*abs(ip1-in1)/(ip1+in1)
+let mis2 = 200*abs(ip2-in2)/(ip2+in2)
+let half_mismatch = max(vecmax(mis1), vecmax(mis2))
+let icp_up = 1e30
+let ip2_mid = 1e30
+let icp_dn = 1e30
+let in2_mid = 1e30
+meas dc icp_up find ip1 at=0.825
+meas dc ip2_mid find ip2 at=0.825
+meas dc icp_dn find in1 at=0.825
+meas dc in2_mid find in2 at=0.825
+let worst = max(max(icp_up, ip2_mid), max(icp_dn, in2_mid))
+if worst > 1e29
+  set bad = 1
+end
+let icp_up_ua = 1e6*(icp_up + ip2_mid)
+let icp_dn_ua = 1e6*(icp_dn + in2_mid)
+let half_mismatch_pct = half_mismatch
+set icp_up_ua = "$&icp_up_ua"
+set icp_dn_ua = "$&icp_dn_ua"
+set half_mismatch_pct = "$&half_mismatch_pct"
+
 * oscillator gain at band 7 from two settled points around vmid
 * The method follows the vco bench: 1 kohm to vctrl, and 16 cycles timed against the mean
 * of the measured vctrl after the 16 cycles before have agreed within 1e-3. Both points
@@ -280,6 +336,7 @@ end
 alterparam rhold = 1m
 alterparam pre = 0
 alterparam osc = 1
+alterparam pace = 0
 alterparam vkv = 0.825
 reset
 op
@@ -371,21 +428,28 @@ let ca = 2*mean(yd*cos(2*pi*1e8*tw))
 let sa = 2*mean(yd*sin(2*pi*1e8*tw))
 let a1 = sqrt(ca*ca + sa*sa)
 
+end
+
 if $bad = 0
   let static_phase_error_ps = 1e12*$spe
   let t_d_ps = 1e12*$td_max
   let t_ped_min_ps = 1e12*$tped_min
   let t_ped_max_ps = 1e12*$tped_max
   let t_on_ps = t_d_ps + t_ped_max_ps
-  let icp_up_ua = $icp_up_ua
-  let icp_dn_ua = $icp_dn_ua
-  let half_mismatch_pct = $half_mismatch_pct
-  * narrowband FM, sideband over carrier is Kvco A1 / (2 f_ref)
-  let kvco_mhz_v = $kvco/1e6
-  let ref_spur_dbc = 20*log10($kvco*a1/2e8)
-  print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps icp_up_ua icp_dn_ua half_mismatch_pct kvco_mhz_v ref_spur_dbc
+  if $sample = 0
+    let icp_up_ua = $icp_up_ua
+    let icp_dn_ua = $icp_dn_ua
+    let half_mismatch_pct = $half_mismatch_pct
+    * narrowband FM, sideband over carrier is Kvco A1 / (2 f_ref)
+    let kvco_mhz_v = $kvco/1e6
+    let ref_spur_dbc = 20*log10($kvco*a1/2e8)
+    print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps icp_up_ua icp_dn_ua half_mismatch_pct kvco_mhz_v ref_spur_dbc
+  else
+    print static_phase_error_ps t_d_ps t_ped_min_ps t_ped_max_ps t_on_ps
+  end
 else
   echo "pfd_cp: a measurement failed, no figures printed"
 end
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end

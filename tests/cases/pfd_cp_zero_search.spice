@@ -12,9 +12,9 @@
 
 .param skew=0 cs=1 wd={cs*1.04n + (1-cs)*0.963n} ik={cs*60u + (1-cs)*40u}
 .param wk={max(2p, cs*(skew-18p) + (1-cs)*(-skew-18p))}
-iu 0 a pulse(0 100u 22n 10p 10p {1n+skew} 10n)
-id a 0 pulse(0 100u 22n 10p 10p {wd} 10n)
-ik a 0 pulse(0 {ik} 23.5n 10p 10p {wk} 10n)
+iu 0 a pulse(0 100u 12n 10p 10p {1n+skew} 10n)
+id a 0 pulse(0 100u 12n 10p 10p {wd} 10n)
+ik a 0 pulse(0 {ik} 13.5n 10p 10p {wk} 10n)
 vmeas a hold 0
 vhold hold 0 0.45
 
@@ -25,23 +25,23 @@ foreach v 1 0
   alterparam cs = $v
   alterparam skew = 0
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let q0 = mean(seg)*length(seg)
   set q0 = "$&q0"
 
   alterparam skew = 50p
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let q1 = mean(seg)*length(seg)
   let tline = -5e-11*$q0/(q1-$q0) + 0
   echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
@@ -59,12 +59,12 @@ foreach v 1 0
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 32n 0 20p
+  tran 2p 21n 0 200p
   let nt = length(time)
   let tl = time[0,nt-2]
   let tr = time[1,nt-1]
   let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 21n)*(tr le 31n)
+  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
   let qn = mean(seg)*length(seg)
   set qn = "$&qn"
   let across = ($qa)*($qb) lt 0
