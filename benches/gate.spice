@@ -5,7 +5,7 @@ gate bench, lane pulses from the quadrature divider through power-up, reset, ena
 .param period={2/fosc}
 .param step={3*period + period/16}
 .param powerup=0
-.param ton={12n + powerup*1u}
+.param ton={16n + powerup*1u}
 .param trst={ton + 16*step + 3*period}
 .param tclr={trst + 5*period}
 
@@ -39,16 +39,17 @@ Xc180 vdd 0 ib_cml in ip c180 cml2cmos
 Xc270 vdd 0 ib_cml qn qp c270 cml2cmos
 
 * reset and enable from the logic through 50 ohm
-* The run starts cleared, as after a reset. rst_n rises 2 ns in, the delayed clear
-* follows about 8 ns later, and en rises once it has, so the gate must open cleanly
-* from the cleared state. en then toggles sixteen times, each edge T/16 further into
-* the lane period than the last, so rising and falling edges fall across the whole
-* period. Each state lasts three lane periods, since the synchroniser and all four
-* lanes have switched 2.9 periods after an en edge. The last fall stands for a loss
-* of reference, which drops gate_en at once. The reset then drops en and rst_n
-* together while the gate runs, as the logic does, and the clear must land after the
-* synchronous close. It leaves the gate in the state the run started from.
-Vrst srst 0 pwl(0 0 {ton-10n} 0 {ton-10n+100p} {vdd} {tclr} {vdd} {tclr+100p} 0)
+* The run starts cleared, as after a reset. rst_n rises 1 ns in, the delayed clear
+* follows 5 to 11 ns later, and en rises 15 ns after rst_n, so the gate must open
+* cleanly from the cleared state. en then toggles sixteen times, each edge T/16
+* further into the lane period than the last, so rising and falling edges fall
+* across the whole period. The synchroniser and the last lane follow an en edge
+* about three lane periods later, so each state lasts just over three, and every
+* lane runs or rests three or four periods between changes. The last fall stands for
+* a loss of reference, which drops gate_en at once. The reset then drops en and
+* rst_n together while the gate runs, as the logic does, and the clear must land
+* after the synchronous close. It leaves the gate in the state the run started from.
+Vrst srst 0 pwl(0 0 {ton-15n} 0 {ton-15n+100p} {vdd} {tclr} {vdd} {tclr+100p} 0)
 Rrst srst rst_n 50
 Ven sen 0 pwl(0 0 {ton} 0 {ton+100p} {vdd}
 + {ton+1*step} {vdd} {ton+1*step+100p} 0 {ton+2*step} 0 {ton+2*step+100p} {vdd}
@@ -147,14 +148,14 @@ destroy all
 
 * gating at each end of the oscillator range, from the operating point
 * The runs start at the operating point, where the bias is settled. After a supply
-* ramp its bandgap takes over 200 ns to settle and moves the CML tail current by a
-* few percent while it does. Each run stops 15 ns after the reset, past the clear.
+* ramp its bandgap takes over 200 ns to settle, and the bias current swings by up to
+* 12% while it does. Each run stops 15 ns after the reset, past the clear.
 * Keep 5 ps steps, about 150 a lane period, since these runs time the pulses.
 alterparam powerup=0
 alterparam fosc=2.625g
 reset
 let period = 2/2.625e9
-let finish = 12e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+let finish = 16e-9 + 16*(3*period + period/16) + 8*period + 15e-9
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
 tran 5p $&finish 0 5p
 let lane_period = 0*time + 2/2.625e9
@@ -164,7 +165,7 @@ destroy all
 alterparam fosc=2.5g
 reset
 let period = 2/2.5e9
-let finish = 12e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+let finish = 16e-9 + 16*(3*period + period/16) + 8*period + 15e-9
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
 tran 5p $&finish 0 5p
 let lane_period = 0*time + 2/2.5e9
