@@ -79,26 +79,34 @@ alter vctl ac = 0
 
 * Runs and their order
 * Bands are swept up and down in turn at each control point, so that each run follows a
-* neighbour whose state differs little. A control point opens with two short runs that
-* are not kept, because vctrl moves rho and the common mode, and the first one from the
-* operating point lasts 30 periods. A kept run lasts 17.2 periods of the run before it
-* plus 0.4 ns, which gives vco_figures.py 8 cycles to time after 8 that it checks them
-* against. At each drift point (0 to 3 at the ends of temperature and supply, 4 at 27 C
-* and 1.8 V) band 0 opens with one short run from that point's own operating point, moved
-* by the offsets that band 0 had at vmid in the corner's sweep, and bands 7 and 15 follow
-* with the differences that the sweep found between those bands at vmid.
+* neighbour whose state differs little, and the kick follows the swing's trend from band
+* to band. A control point opens with two short runs that are not kept, because vctrl
+* moves rho, the swing and the common mode, and the sweep opens with three from the
+* operating point, the first 30 periods long. A kept run lasts 17.2 periods of the run
+* before it plus 0.4 ns, which gives vco_figures.py 8 cycles to time after 8 that it checks
+* them against. At each drift point (0 to 3 at the ends of temperature and supply, 4 at
+* 27 C and 1.8 V) every band opens with one short run, and the kept run waits 1.6 ns, since
+* the swing differs most from the corner's sweep there (ss, -40 C and 1.89 V). Band 0 starts from that point's own
+* operating point, moved by the offsets that band 0 had at vmid in the corner's sweep, and
+* bands 7 and 15 from the band before, moved by the differences that the sweep found
+* between those bands at vmid.
 set upward = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set downward = ( 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
 set sweep = 1
+set first_control = 1
+setplot new
+set store = $curplot
 foreach point 5 0 1 2 3 4
   if $point = 5
     set controls = ( 0.45 0.75 0.825 0.90 1.20 )
-    set first_opening = 2
+    set first_opening = 3
     set next_opening = 2
+    set settle = 0.4n
   else
     set controls = ( 0.825 )
     set first_opening = 1
     set next_opening = 1
+    set settle = 1.6n
   end
   let celsius = 125 - 165*floor(($point)/2)
   let supply = 1.71 + 0.18*(($point) - 2*floor(($point)/2))
@@ -147,6 +155,8 @@ foreach point 5 0 1 2 3 4
     alterparam control = $control
     set opening = $first_opening
     set first_opening = $next_opening
+    set trend = 1
+    set have_kept = 0
     if $point < 5
       set bands = ( 0 7 15 )
     else
@@ -186,6 +196,20 @@ foreach point 5 0 1 2 3 4
         end
       end
       set lastband = $code
+      if $point < 5
+        set opening = 1
+      end
+
+      * along the sweep the swing keeps its trend from band to band, or after the first
+      * control point, its ratio to the swing that the band had at the control point before
+      if $opening = 0
+        if $first_control = 1
+          let kk = ($kk)*($trend)
+        else
+          let kk = ($kk)*({$store}.swing_{$code})*($control_ratio)/($swing_kept)
+        end
+        set kk = $&kk
+      end
 
       * opening runs, then the kept one
       let runs = ($opening) + 1
@@ -211,7 +235,7 @@ foreach point 5 0 1 2 3 4
           let tstop = 0.4n + ($learn)*($period)
           set learn = 11.4
         else
-          let tstop = 0.4n + 17.2*($period)
+          let tstop = ($settle) + 17.2*($period)
         end
         tran 8p $&tstop 0 8p
 
@@ -278,6 +302,22 @@ foreach point 5 0 1 2 3 4
         end
 
         if $runs = 0
+          if $have_kept = 1
+            let trend = swing/($swing_kept)
+            set trend = $&trend
+          end
+          set swing_kept = $&swing
+          set have_kept = 1
+          if $point = 5
+            set tran_plot = $curplot
+            if $first_control = 0
+              let control_ratio = swing/{$store}.swing_{$code}
+              set control_ratio = $&control_ratio
+            end
+            setplot $store
+            let swing_{$code} = $swing_kept
+            setplot $tran_plot
+          end
           let vdiv = v(divp) - v(divn)
           let vqi = v(ip) - v(in)
           let vqq = v(qp) - v(qn)
@@ -291,6 +331,9 @@ foreach point 5 0 1 2 3 4
         end
         destroy $curplot
       end
+    end
+    if $point = 5
+      set first_control = 0
     end
   end
 end
