@@ -5,7 +5,8 @@
 * kit capacitor parameters
 * A .if in the deck makes ngspice keep every kit model, and the unused metal, li and RDL
 * capacitor models then read these parameters, which the kit defines nowhere. No device
-* here uses them.
+* here uses them. The kept models also draw mismatch before the cells do, so each sample
+* is another draw than the same seed gave the deck without a .if.
 .param cl1d=0 cl1dsw=0 cl1f=0 cl1fsw=0 cl1p1=0 cl1p1sw=0 cp1f=0 cp1fsw=0 rcrdlcon=0 rrdl=0 tol_rdl=0
 .param cm1d=0 cm1dsw=0 cm1f=0 cm1fsw=0 cm1l1=0 cm1l1sw=0 cm1p1=0 cm1p1sw=0
 .param cm2d=0 cm2dsw=0 cm2f=0 cm2fsw=0 cm2l1=0 cm2l1sw=0 cm2m1=0 cm2m1sw=0 cm2p1=0 cm2p1sw=0
