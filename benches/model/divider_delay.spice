@@ -37,14 +37,11 @@ rb2 d2 b2 1k
 rb3 d3 b3 1k
 xvco vdd_osc 0 vctrl b0 b1 b2 b3 ib_vco outp outn vco
 
-* Seven moduli in turn, as p = modulus - 16 through the logic's output buffers. Each is
-* held for 1.5 of its own output periods, which always takes in one whole period at that
-* modulus. The first is held for 2.5, because the chain's delay is still settling from
-* start-up in its first two periods (38 and 32 ps against 29 ps at tt).
-.param hold=1.5
-.param hold_first=2.5
+* Seven moduli in turn, each held for 2.5 of its own output periods, as p = modulus - 16
+* through the logic's output buffers
+.param hold=2.5
 .func bit(m, k) {floor((m-16)/2**k) - 2*floor((m-16)/2**(k+1))}
-.param t1={tset+hold_first*m1*tvco}
+.param t1={tset+hold*m1*tvco}
 .param t2={t1+hold*m2*tvco}
 .param t3={t2+hold*m3*tvco}
 .param t4={t3+hold*m4*tvco}
@@ -112,7 +109,7 @@ set wr_vecnames
 option method=trap
 * stop at t6 + hold m7 tvco, filled in by the bench
 save v(outp) v(outn) v(divclk) v(xdiv.clk3) v(xdiv.q2p) v(xdiv.q2n) v(xdiv.sync)
-tran 7p 123n 0 7p
+tran 7p 184n 0 7p
 let vd = v(outp) - v(outn)
 let vq2 = v(xdiv.q2p) - v(xdiv.q2n)
 wrdata divider_delay.dat vd v(divclk) v(xdiv.clk3) vq2 v(xdiv.sync)

@@ -41,8 +41,7 @@ ERROR_BEFORE = 1.5e-9
 # every modulus in one run
 MODULUS_SEQUENCE = (25, 23, 24, 26, 27, 28, 29)
 DIVIDER_SETTLE = 6e-9
-DIVIDER_HOLD_PERIODS = 1.5
-DIVIDER_FIRST_HOLD_PERIODS = 2.5
+DIVIDER_HOLD_PERIODS = 2.5
 KICKS = 24
 KICK_SPACING = 6
 KICK_SETTLE = 8e-9
@@ -281,10 +280,9 @@ def main():
     t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
 
     settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9),
-                "hold": DIVIDER_HOLD_PERIODS, "hold_first": DIVIDER_FIRST_HOLD_PERIODS}
+                "hold": DIVIDER_HOLD_PERIODS}
     settings.update({"m%d" % (k + 1): m for k, m in enumerate(MODULUS_SEQUENCE)})
-    stop = DIVIDER_SETTLE + (DIVIDER_FIRST_HOLD_PERIODS * MODULUS_SEQUENCE[0]
-                             + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE[1:])) * t_vco
+    stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE) * t_vco
     divider = runner.submit("divider", "divider_delay", settings, stop)
     kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
     kick_settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (KICK_SETTLE * 1e9),

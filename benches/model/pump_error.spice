@@ -17,8 +17,8 @@ xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=
 * Reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges. The cycles
 * come every 8 ns rather than every 10 ns to shorten the run, with both edges high for
 * 5 ns as before. A cycle's charge leaves a tail of about 2% that decays over about 10 ns
-* into the next cycles, so the shorter spacing moves the table by up to 0.25 fC at the
-* ends and by at most 0.05 fC within 100 ps of zero (tt, against the 10 ns spacing).
+* into the next cycles, so the shorter spacing moves the table by up to 0.25 fC over the
+* sweep and by at most 0.05 fC within 100 ps of zero (tt, against the 10 ns spacing).
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n {tcycle})
 rref refs refpad 50
 cpad refpad 0 1p
