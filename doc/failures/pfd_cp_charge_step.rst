@@ -41,10 +41,11 @@ after each one and restarts with a backward Euler step, which cost accuracy in a
 breakpoints every 20 ps (-2.6004 fC). The charge runs also stop after the second cycle, whose
 charge is within 0.002 fC of the third's in 1.9 ps steps at tt.
 
-With the pacer the bench reads -28.90, 3.65 and 26.22 ps at tt, -31.87 ps at slow and 0.45 V,
-and 26.88 ps at fast and 1.2 V, within 0.05 ps of the 5 ps runs. The static phase error
+With the pacer the bench reads -28.90, 3.65 and 26.22 ps at tt, -31.87 ps at slow and 0.45
+V, and 26.88 ps at fast and 1.2 V, within 0.05 ps of the 5 ps runs. The static phase error
 reads 28.9 / 31.9 / 26.9 ps at tt / slow / fast, where the 20 ps steps gave 27.3 / 32.8 /
-24.8 ps in the last CI run. The pedestal widths moved with the steps as well. At fast, 0.45 V
-and zero skew, the pedestal pulse on D reads 1052.1 ps wide in 20 ps steps and 1056.6 ps in
-5 ps steps and with the pacer, in the second cycle as in the third. All figures are from ``signoff sim`` decks of the bench at each
-corner, rerun in ngspice with signoff's start-up file.
+24.8 ps in the last CI run. The pedestal widths moved with the steps as well. At fast, 0.45
+V and zero skew, the pedestal pulse on D reads 1052.1 ps wide in 20 ps steps and 1056.6 ps
+in 5 ps steps and with the pacer, in the second cycle as in the third. All figures are from
+``signoff sim`` decks of the bench at each corner, rerun in ngspice with signoff's start-up
+file.
