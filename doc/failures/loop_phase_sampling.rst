@@ -23,6 +23,13 @@ there, so the rest is the transient's own noise. The extra edges cost no analog 
 because the d_osc drives only the co-simulation: 5960 points over 300 ns at 16 edges against 5952
 at one.
 
+Over the whole settling run at tt (670 divider edges, 6.7 us, from the same start with the
+reference placed 0.35 ps apart), the divider edges of the bench's phase-domain run differ from
+those of the 2.5 GHz run of commit 14e68f9 by at most 5.0 ps, and by -0.53 ps on average. The
+2.5 GHz deck run in one batch and the same deck stopped and resumed in the bench differ by up to
+4.1 ps over their first 1 us, so this is the transient's own spread. After the phase step the two
+step records differ by 0.91 ps RMS, with no trend over the 151 cycles.
+
 Two smaller faults were met on the way. The bridges put every co-simulation output at zero at the
 operating point, so a modulus sent as its own bits read 16 until the first event and moved the
 first edge. The module now sends the modulus less 25, in two's complement, which reads 25 at the
