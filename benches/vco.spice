@@ -79,17 +79,18 @@ alter vctl ac = 0
 
 * Runs and their order
 * Bands are swept up and down in turn at each control point, so that each run follows a
-* neighbour whose state differs little, and the kick follows the swing's trend from band
-* to band. A control point opens with two short runs that are not kept, because vctrl
-* moves rho, the swing and the common mode, and the sweep opens with three from the
-* operating point, the first 30 periods long. A kept run lasts 17.2 periods of the run
-* before it plus 0.4 ns, which gives vco_figures.py 8 cycles to time after 8 that it checks
-* them against. At each drift point (0 to 3 at the ends of temperature and supply, 4 at
-* 27 C and 1.8 V) every band opens with one short run, and the kept run waits 1.6 ns, since
-* the swing differs most from the corner's sweep there (ss, -40 C and 1.89 V). Band 0 starts from that point's own
-* operating point, moved by the offsets that band 0 had at vmid in the corner's sweep, and
-* bands 7 and 15 from the band before, moved by the differences that the sweep found
-* between those bands at vmid.
+* neighbour whose state differs little, and the kick follows the swing from band to band.
+* A control point opens with two short runs that are not kept, because vctrl moves rho,
+* the swing and the common mode, and the sweep opens with three from the operating point,
+* the first 30 periods long. A kept run lasts 17.2 periods of the run before it plus
+* 0.4 ns (1.2 ns at the first control point, where the swing of the next band is least
+* known), which gives vco_figures.py 8 cycles to time after 8 that it checks them against.
+* At each drift point (0 to 3 at the ends of temperature and supply, 4 at 27 C and 1.8 V)
+* every band opens with one short run, and the kept run waits 1.6 ns, since the swing
+* differs most from the corner's sweep there (ss, -40 C and 1.89 V). Band 0 starts from
+* that point's own operating point, moved by the offsets that band 0 had at vmid in the
+* corner's sweep, and bands 7 and 15 from the band before, moved by the differences that
+* the sweep found between those bands at vmid.
 set upward = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set downward = ( 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
 set sweep = 1
@@ -101,7 +102,7 @@ foreach point 5 0 1 2 3 4
     set controls = ( 0.45 0.75 0.825 0.90 1.20 )
     set first_opening = 3
     set next_opening = 2
-    set settle = 0.4n
+    set settle = 1.2n
   else
     set controls = ( 0.825 )
     set first_opening = 1
@@ -156,6 +157,7 @@ foreach point 5 0 1 2 3 4
     set opening = $first_opening
     set first_opening = $next_opening
     set trend = 1
+    set step_last = 0
     set have_kept = 0
     if $point < 5
       set bands = ( 0 7 15 )
@@ -200,8 +202,9 @@ foreach point 5 0 1 2 3 4
         set opening = 1
       end
 
-      * along the sweep the swing keeps its trend from band to band, or after the first
-      * control point, its ratio to the swing that the band had at the control point before
+      * Along the first control point the swing steps as it did two bands before (bit 0
+      * makes every other step smaller), and after it the swing keeps its ratio to the
+      * swing that the band had at the control point before.
       if $opening = 0
         if $first_control = 1
           let kk = ($kk)*($trend)
@@ -246,8 +249,9 @@ foreach point 5 0 1 2 3 4
         meas tran rise2 when vd=0 rise=2
         meas tran rise4 when vd=0 rise=4
         meas tran rise_last when vd=0 rise=last
-        meas tran first_max max vd from=0 to=rise2
-        meas tran first_min min vd from=0 to=rise2
+        meas tran rise3 when vd=0 rise=3
+        meas tran first_max max vd from=rise1 to=rise3
+        meas tran first_min min vd from=rise1 to=rise3
         meas tran g_early avg g from=rise1 to=rise4
         let per = (rise4 - rise1)/3
         let block = rise_last - 8*per
@@ -303,8 +307,13 @@ foreach point 5 0 1 2 3 4
 
         if $runs = 0
           if $have_kept = 1
-            let trend = swing/($swing_kept)
-            set trend = $&trend
+            let step = swing/($swing_kept)
+            if $step_last = 0
+              set trend = $&step
+            else
+              set trend = $step_last
+            end
+            set step_last = $&step
           end
           set swing_kept = $&swing
           set have_kept = 1
@@ -334,6 +343,7 @@ foreach point 5 0 1 2 3 4
     end
     if $point = 5
       set first_control = 0
+      set settle = 0.4n
     end
   end
 end
