@@ -1,10 +1,10 @@
 `timescale 1ps / 1fs
 
-// Divider of the phase-domain settling run, after a d_osc that runs at a set number of edges a
-// divider cycle. Every such group of edges ends a divider cycle. The edge latches the modulus of the
-// next cycle from p, which sets the oscillator's rate to f(vctrl) / (16 + p), and sends div out
-// after the measured delay. The MASH is clocked by div, so the modulus takes p with the same
-// latency as in divider_behav.sv, whose counter reloads from p on the edge that ends a cycle.
+// Divider of the phase-domain settling run. A d_osc makes a set number of edges each divider
+// cycle at f(vctrl) / (16 + m), and every group of that many edges ends a cycle: m takes the
+// next modulus from p and div rises after the measured delay. The MASH is clocked by div, so m
+// follows p with the latency of divider_behav.sv, whose counter reloads from p on the edge that
+// ends a cycle.
 
 module divider_phase (
     input  logic [1:0] inputs,
@@ -29,7 +29,7 @@ module divider_phase (
     assign rst_n = inputs[0];
     // The modulus goes out less 25, in two's complement, so that the bridges' all-zero state at
     // the operating point already reads the first cycle's 25.
-    assign offset = 5'(m) - 5'd9;
+    assign offset = 5'(m) - 5'(P_RESET);
     assign outputs = {div, p, offset};
 
     // Run settings

@@ -205,6 +205,16 @@ def test_enable_time_from_the_deck(tmp_path):
         agreement.enable_time(tmp_path)
 
 
+def test_enable_time_from_the_filled_deck_parameter(tmp_path):
+    deck = tmp_path / "settle.spice"
+    deck.write_text("* deck\n.param enable_at=2.80847451e-08\n"
+                    "Vpfd pfd_en 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})\n")
+    assert agreement.enable_time(tmp_path) == pytest.approx(2.80847451e-08)
+    deck.write_text("* deck\n.param enable_at=soon\nVpfd pfd_en 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.enable_time(tmp_path)
+
+
 def test_reference_step_is_found_once():
     edges = [k * T_REF + (PHASE_STEP if k >= 40 else 0.0) for k in range(80)]
     assert agreement.reference_step_time(edges) == pytest.approx(39 * T_REF + 0.75 * T_REF)
