@@ -67,11 +67,12 @@ foreach v 0.45 0.825 1.2
   alterparam vhold = $v
   alterparam skew = 0
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
 
   * charge by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules where two or three steps are equal, which
-  * misplaces up to 1 fC across the pump's steep edges.
+  * misplaces up to 1 fC across the pump's steep edges. Each run stops where the
+  * window ends, at 21 ns.
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -91,7 +92,7 @@ foreach v 0.45 0.825 1.2
 
   alterparam skew = 50p
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -117,7 +118,7 @@ foreach v 0.45 0.825 1.2
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -170,5 +171,6 @@ if $bad = 0
 else
   echo "pfd_pump: a measurement failed, no figures printed"
 end
+shell sh $ROOT/benches/run_time.sh
 .endc
 .end

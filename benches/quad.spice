@@ -82,14 +82,19 @@ set num_threads=1
 * nearly three times the CPU for the same figures.
 save v(vquad) v(vconv) v(vgate) v(vbuf) i(vquad) i(vconv) i(vgate) i(vbuf)
 save v(l0_0) v(l90_0) v(l180_0) v(l270_0)
-tran 1.9p 32n 0 1.9p
+
+* 200 steps a lane cycle over the whole run, as for jitter. Steps of 1.9 ps moved
+* the spacing by less than 0.02 ps and took 1.6 times the CPU.
+let lane_period = 2/2.625e9
+let tmax = lane_period/200
+tran $&tmax 32n 0 $&tmax
 
 * one pass over the settled stretch from 20 ns
 * Rising edges must arrive in the order 0, 90, 180, 270, and each gap is
 * held against a quarter of the lane period.
 let nv = length(time)
 let th = v(vquad)[nv-1]/2
-let period = 2/2.625e9
+let period = lane_period
 let quarter = period/4
 let tstart = 20e-9
 let spacing = 0
@@ -99,53 +104,63 @@ let order_ok = 1
 let last_phase = -1
 let last_rise = -1
 let rise = vector(4)*0 - 1
-let e_quad = 0
-let e_conv = 0
-let e_gate = 0
-let e_buf = 0
-let k = 1
+let settling = time le tstart
+let kfirst = mean(settling)*length(settling)
+
+* steps where some lane crosses, so the loop below skips the others
+let crossing = 0*time[kfirst,nv-1]
+foreach lane l0_0 l90_0 l180_0 l270_0
+  let crossing = crossing + ((v($lane)[kfirst-1,nv-2] - th)*(v($lane)[kfirst,nv-1] - th) lt 0)
+end
+
+let k = kfirst
 while k lt nv
-  if time[k] gt tstart
-    let dt = time[k] - time[k-1]
-    let e_quad = e_quad - i(vquad)[k]*dt
-    let e_conv = e_conv - i(vconv)[k]*dt
-    let e_gate = e_gate - i(vgate)[k]*dt
-    let e_buf = e_buf - i(vbuf)[k]*dt
-    let p = 0
-    foreach lane l0_0 l90_0 l180_0 l270_0
-      let a = v($lane)[k-1] - th
-      let b = v($lane)[k] - th
-      if a*b lt 0
-        let tc = time[k-1] + dt*a/(a - b)
-        if a lt 0
-          if last_phase ge 0
-            if p ne (last_phase + 1) % 4
-              let order_ok = 0
-            end
-            let err = abs(tc - last_rise - quarter)
-            if err gt spacing
-              let spacing = err
-            end
+  if crossing[k - kfirst] eq 0
+    let k = k + 1
+    continue
+  end
+  let dt = time[k] - time[k-1]
+  let p = 0
+  foreach lane l0_0 l90_0 l180_0 l270_0
+    let a = v($lane)[k-1] - th
+    let b = v($lane)[k] - th
+    if a*b lt 0
+      let tc = time[k-1] + dt*a/(a - b)
+      if a lt 0
+        if last_phase ge 0
+          if p ne (last_phase + 1) % 4
+            let order_ok = 0
           end
-          let last_phase = p
-          let last_rise = tc
-          let edges = edges + 1
-          let rise[p] = tc
-        else
-          let rp = rise[p]
-          if rp gt 0
-            let derr = abs((tc - rp)/period - 0.5)
-            if derr gt duty
-              let duty = derr
-            end
+          let err = abs(tc - last_rise - quarter)
+          if err gt spacing
+            let spacing = err
+          end
+        end
+        let last_phase = p
+        let last_rise = tc
+        let edges = edges + 1
+        let rise[p] = tc
+      else
+        let rp = rise[p]
+        if rp gt 0
+          let derr = abs((tc - rp)/period - 0.5)
+          if derr gt duty
+            let duty = derr
           end
         end
       end
-      let p = p + 1
     end
+    let p = p + 1
   end
   let k = k + 1
 end
+
+* supply energy over the same stretch, right-hand rectangles
+let steps = time[kfirst,nv-1] - time[kfirst-1,nv-2]
+let e_quad = -mean(i(vquad)[kfirst,nv-1]*steps)*length(steps)
+let e_conv = -mean(i(vconv)[kfirst,nv-1]*steps)*length(steps)
+let e_gate = -mean(i(vgate)[kfirst,nv-1]*steps)*length(steps)
+let e_buf = -mean(i(vbuf)[kfirst,nv-1]*steps)*length(steps)
 
 * Figures only from a run whose lanes all ran, in order.
 let span = time[nv-1] - tstart
@@ -160,6 +175,7 @@ if edges gt 40 and order_ok eq 1
 else
   echo quad bench: lanes missing or out of order
 end
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

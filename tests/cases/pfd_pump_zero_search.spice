@@ -39,11 +39,12 @@ foreach v 1 0
   alterparam cs = $v
   alterparam skew = 0
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
 
   * charge by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules where two or three steps are equal, which
-  * misplaces up to 1 fC across the pump's steep edges.
+  * misplaces up to 1 fC across the pump's steep edges. Each run stops where the
+  * window ends, at 21 ns.
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -63,7 +64,7 @@ foreach v 1 0
 
   alterparam skew = 50p
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -89,7 +90,7 @@ foreach v 1 0
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 22n 0 20p
+  tran 2p 21n 0 20p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
