@@ -54,6 +54,9 @@ its wall times are read from its run folder's file times, and its transistor ses
      - 3005
      - 2351
 
+At slow the phase-domain bench took 2511 s of CPU and 1903 s wall: 574 s in the block runs,
+1254 s in the settling run to 7.7 us and 673 s in the transistor session.
+
 The machine's load rose from about 4 to about 9 runnable processes between the two runs, and
 the CPU time of a run grows with it (the same 36 ns oscillator run took 43 s alone in the first
 run and 66 s beside two others in the second), so the two totals do not compare. A fair
