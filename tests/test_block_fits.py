@@ -156,3 +156,19 @@ def test_read_table_missing_and_garbled(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-9 one\n")
     with pytest.raises(block_fits.FitError):
         block_fits.read_table(path)
+
+
+def test_mean_period_of_the_edges_after_a_time():
+    period = 400e-12
+    times = [k * 5e-12 for k in range(4000)]
+    # a slower start that the measure must leave out
+    values = [math.sin(2 * math.pi * (t / period if t > 4e-9 else t / (1.2 * period))) for t in times]
+    found = block_fits.mean_period(times, values, 4.5e-9)
+    assert found == pytest.approx(period, rel=1e-4)
+
+
+def test_mean_period_fails_with_too_few_edges():
+    times = [k * 5e-12 for k in range(400)]
+    values = [math.sin(2 * math.pi * t / 400e-12) for t in times]
+    with pytest.raises(block_fits.FitError, match="rising edges"):
+        block_fits.mean_period(times, values, 1.5e-9)

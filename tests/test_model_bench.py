@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -106,29 +107,125 @@ def spice_value(expression, values):
     return eval(expression)
 
 
-def test_pump_error_deck_puts_each_divider_edge_in_its_window(tmp_path, monkeypatch):
-    model_bench, runner = fake_runner(tmp_path, monkeypatch)
-    runner.close()
-    cycle, first, before = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE, model_bench.ERROR_BEFORE
+def pwl_rows(text, source):
+    """The continuation rows of one source's PWL, each split into its time expressions."""
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(source + " "))
+    rows = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        rows.append(re.findall(r"\{([^}]*)\}", line))
+    return rows
+
+
+def error_deck(model_bench):
+    cycle, first = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE
     cycles = model_bench.ERROR_WARM_CYCLES + len(model_bench.ERROR_POINTS_PS)
     stop = first + cycles * cycle
     text = model_bench.fill("pump_error", {"ped": 1, "tcycle": "%gn" % (cycle * 1e9)}, stop)
-    values = {"tcycle": cycle, "tref": first}
-    assert re.search(r"^vref .*pulse\(.* \{tcycle\}\)$", text, re.MULTILINE)
-    rises = [spice_value(line.split("}")[0].lstrip("+ {"), values)
-             for line in text.splitlines() if line.startswith("+ {tref")]
     leads = [0.0] * model_bench.ERROR_WARM_CYCLES + [lead * 1e-12 for lead in model_bench.ERROR_POINTS_PS]
-    assert len(rises) == cycles
+    return text, {"tcycle": cycle, "tref": first}, leads, stop
+
+
+def test_pump_error_deck_puts_each_divider_edge_in_its_window(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    runner.close()
+    text, values, leads, stop = error_deck(model_bench)
+    cycle, first, before = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE, model_bench.ERROR_BEFORE
+    assert cycle == pytest.approx(1 / model_bench.F_REF)
+    assert re.search(r"^vref .*pulse\(.* \{tcycle\}\)$", text, re.MULTILINE)
+    rises = [spice_value(row[0], values) for row in pwl_rows(text, "vdiv")]
+    assert len(rises) == len(leads)
     for k, (rise, lead) in enumerate(zip(rises, leads)):
         assert rise == pytest.approx(first + k * cycle + lead, abs=1e-15)
         start = first + k * cycle - before
         # the buffered edge crosses half supply within a few hundred ps of the source's start
         assert start < rise and rise + 1e-9 < start + cycle
-    assert re.search(r"^tran 2p %.4gn 0 5p$" % (stop * 1e9), text, re.MULTILINE)
+    assert re.search(r"^tran 2p %.4gn 0 200p$" % (stop * 1e9), text, re.MULTILINE)
 
 
-def test_pump_error_deck_keeps_its_5ps_step(tmp_path, monkeypatch):
+def test_pump_error_pacer_spans_both_edges_of_every_cycle(tmp_path, monkeypatch):
     model_bench, runner = fake_runner(tmp_path, monkeypatch)
     runner.close()
-    text = model_bench.fill("pump_error", {"ped": 0}, 170e-9)
-    assert re.search(r"^tran \S+ \S+ 0 5p$", text, re.MULTILINE)
+    text, values, leads, _ = error_deck(model_bench)
+    cycle, first = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE
+    assert re.search(r"^bpace pace 0 v = v\(penv\)\*sin\(2\*pi\*30G\*time\)$", text, re.MULTILINE)
+    windows = [[spice_value(expression, values) for expression in row] for row in pwl_rows(text, "vpenv")]
+    assert len(windows) == len(leads)
+    previous = 0.0
+    for k, (times, lead) in enumerate(zip(windows, leads)):
+        reference, divider = first + k * cycle, first + k * cycle + lead
+        assert times == sorted(times) and times[0] > previous
+        assert times[1] <= min(reference, divider) and times[0] >= min(reference, divider) - 0.2e-9
+        assert times[2] >= max(reference, divider) + 3e-9
+        # quiet again before the next cycle opens
+        assert times[3] < first + (k + 1) * cycle - 1.5e-9
+        previous = times[3]
+
+
+def write_sweep(folder, frequency_of_band, cycles=20, steps=50):
+    folder.mkdir(parents=True, exist_ok=True)
+    for band in range(16):
+        frequency = frequency_of_band(band)
+        rows = ["time vd"]
+        for n in range(cycles * steps + 1):
+            t = n / (steps * frequency)
+            rows.append("%.12e %.9e" % (t, 0.5 * math.sin(2 * math.pi * frequency * t + 0.3)))
+        (folder / ("vco_sweep_b%d.dat" % band)).write_text("\n".join(rows) + "\n")
+
+
+def bench_module(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    runner.close()
+    return model_bench
+
+
+def test_sweep_reads_each_bands_frequency(tmp_path, monkeypatch):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    write_sweep(tmp_path / "sweep", lambda band: 2.4e9 + 25e6 * band)
+    found = model_bench.sweep_frequencies(tmp_path / "sweep")
+    assert sorted(found) == list(range(16))
+    for band, frequency in found.items():
+        assert frequency == pytest.approx(2.4e9 + 25e6 * band, rel=1e-6)
+
+
+def test_band_table_takes_each_band_across_the_control_points(tmp_path, monkeypatch):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    sweeps = {point: {band: 2.4e9 + 25e6 * band + 100e6 * point for band in range(16)}
+              for point in model_bench.VCTRL_POINTS}
+    table = model_bench.band_table(sweeps)
+    assert table[3] == [2.4e9 + 75e6 + 100e6 * point for point in model_bench.VCTRL_POINTS]
+
+
+@pytest.mark.parametrize("swap", [(0, 1), (3, 4)])
+def test_band_table_fails_where_a_band_falls_with_vctrl(tmp_path, monkeypatch, swap):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    sweeps = {point: {band: 2.4e9 + 25e6 * band + 100e6 * point for band in range(16)}
+              for point in model_bench.VCTRL_POINTS}
+    low, high = (model_bench.VCTRL_POINTS[k] for k in swap)
+    sweeps[low][9], sweeps[high][9] = sweeps[high][9], sweeps[low][9]
+    with pytest.raises(model_bench.BenchError, match="band 9"):
+        model_bench.band_table(sweeps)
+
+
+def test_sweep_fails_for_a_missing_band(tmp_path, monkeypatch):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    write_sweep(tmp_path / "sweep", lambda band: 2.4e9 + 25e6 * band)
+    (tmp_path / "sweep" / "vco_sweep_b12.dat").unlink()
+    with pytest.raises(model_bench.block_fits.FitError, match="vco_sweep_b12"):
+        model_bench.sweep_frequencies(tmp_path / "sweep")
+
+
+def test_sweep_fails_for_a_band_still_settling(tmp_path, monkeypatch):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    write_sweep(tmp_path / "sweep", lambda band: 2.4e9 + 25e6 * band)
+    rows = ["time vd"]
+    for n in range(1001):
+        # the frequency falls by 0.5% over the run
+        t = n * 8e-12
+        phase = 2 * math.pi * 2.5e9 * (t - 0.5 * 0.005 * t * t / 8e-9)
+        rows.append("%.12e %.9e" % (t, 0.5 * math.sin(phase)))
+    (tmp_path / "sweep" / "vco_sweep_b5.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(model_bench.BenchError, match="band 5: frequency not settled"):
+        model_bench.sweep_frequencies(tmp_path / "sweep")

@@ -216,6 +216,14 @@ def kick_times(tset, tvco, kicks, spacing):
     return [tset + k * (spacing + 1.0 / kicks) * tvco for k in range(kicks)]
 
 
+def mean_period(times, diff, after):
+    """Mean period of the rising zero crossings after a given time."""
+    edges = [t for t in crossings(times, diff, 0.0) if t > after]
+    if len(edges) < 3:
+        raise FitError("%d rising edges after %.4g s" % (len(edges), after))
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
 def kick_steps(times, diff, kick_at, kick_width=20e-12, edges_each_side=3, skip=2):
     """Time step of the zero crossings across each kick, and the kick's phase in the cycle.
 

@@ -32,11 +32,12 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 BANDS = range(16)
 VCTRL_POINTS = [0.45, 0.6375, 0.825, 1.0125, 1.2]
+VCTRL_MIDDLE = 0.825
 PUMP_POINTS = [0.45 + 0.125 * k for k in range(7)]
 ERROR_POINTS_PS = [-1000, -600, -400, -300, -200, -150, -100, -60, -30, 0, 30, 60, 100, 150, 200, 300, 400, 600, 1000]
 ERROR_WARM_CYCLES = 1
 ERROR_FIRST_EDGE = 2e-9
-ERROR_CYCLE = 8e-9
+ERROR_CYCLE = 10e-9
 ERROR_BEFORE = 1.5e-9
 # every modulus in one run
 MODULUS_SEQUENCE = (25, 23, 24, 26, 27, 28, 29)
@@ -54,8 +55,8 @@ SWEEP_CYCLES = 8
 F_TARGETS = [2.5e9, 2.5625e9, 2.625e9]
 
 # Icp R1 Kvco / N at the typical corner, the mean over its bands and lock points
-# (model bench at tt on the schematic with the 5.66 kohm R1, 13 lock points)
-TYPICAL_LOOP_GAIN_HZ = 3.025e6
+# (model bench at tt on the schematic with the 5.66 kohm R1, 13 lock points, settled sweep)
+TYPICAL_LOOP_GAIN_HZ = 3.058e6
 
 SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
 SPUR_CYCLES = 65536
@@ -154,22 +155,34 @@ class Runner:
 
 # Oscillator
 
-def band_frequencies(folder):
-    result = []
-    for point in VCTRL_POINTS:
-        columns = block_fits.read_table(folder / ("vco_sweep_%g.dat" % point))
+def sweep_frequencies(folder):
+    """Settled frequency of every band from one control point's sweep."""
+    result = {}
+    for band in BANDS:
+        columns = block_fits.read_table(folder / ("vco_sweep_b%d.dat" % band))
         try:
             settled = osc_measure.settled(columns["_scale"], columns["vd"], SWEEP_CYCLES)
         except osc_measure.OscMeasureError as problem:
-            raise BenchError("%s at vctrl %g V: %s" % (folder.name, point, problem))
-        result.append(settled["frequency"])
-    for low, high in zip(result, result[1:]):
-        if not high > low:
-            raise BenchError("%s: frequency does not rise with vctrl (%s)" % (folder.name, result))
+            raise BenchError("%s at band %d: %s" % (folder.name, band, problem))
+        result[band] = settled["frequency"]
     return result
 
 
+def band_table(sweeps):
+    """Frequencies of each band at the control points, which must rise with vctrl."""
+    table = {band: [sweeps[point][band] for point in VCTRL_POINTS] for band in BANDS}
+    for band, result in table.items():
+        for low, high in zip(result, result[1:]):
+            if not high > low:
+                raise BenchError("band %d: frequency does not rise with vctrl (%s)" % (band, result))
+    return table
+
+
 # Loop at one lock point
+
+def kick_stop(period):
+    return KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * period
+
 
 def open_loop_figures(loop):
     freqs = jitter_budget.log_grid(10e3, 20e6, 1500)
@@ -270,36 +283,41 @@ def main():
 
     # block runs, up to three at once
     runner = Runner(folder)
-    band7 = runner.submit("vco_b07", "vco_sweep", {"band": 7})
+    middle = runner.submit("vco_v%g" % VCTRL_MIDDLE, "vco_sweep", {"vctrl": VCTRL_MIDDLE})
     error_settings = {"tcycle": "%gn" % (ERROR_CYCLE * 1e9)}
     error_stop = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + len(ERROR_POINTS_PS)) * ERROR_CYCLE
     error_ped = runner.submit("pump_error_ped", "pump_error", dict(error_settings, ped=1), error_stop)
     error_conv = runner.submit("pump_error_conv", "pump_error", dict(error_settings, ped=0), error_stop)
-    band7_folder, _ = band7.result()
-    table = {7: band_frequencies(band7_folder)}
-    t_vco = 1 / table[7][VCTRL_POINTS.index(0.825)]
+    controls = {point: runner.submit("vco_v%g" % point, "vco_sweep", {"vctrl": point})
+                for point in VCTRL_POINTS if point != VCTRL_MIDDLE}
+    middle_folder, _ = middle.result()
+    sweeps = {VCTRL_MIDDLE: sweep_frequencies(middle_folder)}
+    t_vco = 1 / sweeps[VCTRL_MIDDLE][7]
 
     settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9),
                 "hold": DIVIDER_HOLD_PERIODS}
     settings.update({"m%d" % (k + 1): m for k, m in enumerate(MODULUS_SEQUENCE)})
     stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE) * t_vco
     divider = runner.submit("divider", "divider_delay", settings, stop)
-    kick_stop = KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * t_vco
-    kick_settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (KICK_SETTLE * 1e9),
-                     "spacing": KICK_SPACING}
-    kicks = runner.submit("kicks", "vco_kicks", dict(kick_settings, charge="%gf" % (KICK_CHARGE * 1e15)), kick_stop)
-    kicks_reference = runner.submit("kicks_ref", "vco_kicks", dict(kick_settings, charge="0f"), kick_stop)
+    kick_settings = {"band": 7, "vctrl": 0.825, "tset": "%gn" % (KICK_SETTLE * 1e9), "spacing": KICK_SPACING}
+    kicks_reference = runner.submit("kicks_ref", "vco_kicks", dict(kick_settings, charge="0f",
+                                                                   tvco="%.5gp" % (t_vco * 1e12)), kick_stop(t_vco))
     load = runner.submit("vctrl_load", "vctrl_load", {"band": 7, "vctrl": 0.825, "charge": "%gf" % (LOAD_CHARGE * 1e15)})
-    bands = {band: runner.submit("vco_b%02d" % band, "vco_sweep", {"band": band}) for band in BANDS if band != 7}
     pump_dc = runner.submit("pump_dc", "pump_dc", {})
     filter_ac = runner.submit("filter_ac", "filter_ac", {})
     noise = runner.submit("block_noise", "block_noise", {})
     edge_noise = runner.submit("edge_noise", "edge_noise", {})
 
     # impulse sensitivity, then the oscillator's noise at points of its cycle
-    kick_at = block_fits.kick_times(KICK_SETTLE, t_vco, KICKS, KICK_SPACING)
+    # The kick runs start from the operating point, so their period is still shorter than
+    # the settled one. The kicks are spaced at the reference run's own mean period, so that
+    # they step once round the cycle.
     reference_folder, _ = kicks_reference.result()
     columns = block_fits.read_table(reference_folder / "vco_kicks.dat")
+    t_kick = block_fits.mean_period(columns["_scale"], columns["vd"], KICK_SETTLE)
+    kicks = runner.submit("kicks", "vco_kicks", dict(kick_settings, charge="%gf" % (KICK_CHARGE * 1e15),
+                                                     tvco="%.5gp" % (t_kick * 1e12)), kick_stop(t_kick))
+    kick_at = block_fits.kick_times(KICK_SETTLE, t_kick, KICKS, KICK_SPACING)
     unkicked = block_fits.kick_steps(columns["_scale"], columns["vd"], kick_at)
     kicks_folder, _ = kicks.result()
     columns = block_fits.read_table(kicks_folder / "vco_kicks.dat")
@@ -311,9 +329,10 @@ def main():
                                                                  "vp": "%.5f" % vp, "vn": "%.5f" % vn})
                  for k, (_, vp, vn) in enumerate(points)]
 
-    for band, job in bands.items():
-        band_folder, _ = job.result()
-        table[band] = band_frequencies(band_folder)
+    for point, job in controls.items():
+        control_folder, _ = job.result()
+        sweeps[point] = sweep_frequencies(control_folder)
+    table = band_table(sweeps)
 
     # pump
     pump_folder, pump_log = pump_dc.result()

@@ -7,7 +7,7 @@ pump_error: net charge of the PFD and split pump per cycle against the edge lead
 .param ped=1
 .param vhold=0.825
 .param tref=2n
-.param tcycle=8n
+.param tcycle=10n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
@@ -15,10 +15,8 @@ xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Reference through 50 ohm into the pad and receiver, 300 ps 10-90% edges. The cycles
-* come every 8 ns rather than every 10 ns to shorten the run, with both edges high for
-* 5 ns as before. A cycle's charge leaves a tail of about 2% that decays over about 10 ns
-* into the next cycles, so the shorter spacing moves the table by up to 0.25 fC over the
-* sweep and by at most 0.05 fC within 100 ps of zero (tt, against the 10 ns spacing).
+* keep the loop's 10 ns, because a cycle's charge leaves a tail of about 2% that decays
+* over about 10 ns into the next ones (8 ns moved the table by up to 0.25 fC at tt).
 vref refs 0 pulse(0 {vdd} {tref} 375p 375p 4.625n {tcycle})
 rref refs refpad 50
 cpad refpad 0 1p
@@ -29,6 +27,36 @@ xfflog ref 0 vdd 0 0 vdd vdd qlog sky130_fd_sc_hd__dfrtp_1
 xclkbuf ref 0 0 vdd vdd clklog sky130_fd_sc_hd__buf_4
 cwref ref 0 20f
 cwclk clklog 0 20f
+
+* time-step pacer, on its own node
+* The sine on the pacer's capacitor holds the step near 5 ps from 0.1 ns before the
+* earlier of each cycle's two edges until 3 ns after the later one, when the pedestal has
+* ended, and lets the quiet rest of the cycle take up to 200 ps. Breakpoints can't do this
+* cheaply, since ngspice cuts the step to a tenth after each one and restarts with a
+* backward Euler step. The windows follow the leads of the divider edges below.
+vpenv penv 0 pwl(0 0
++ {tref+0*tcycle-100p} 0 {tref+0*tcycle+0p} 1 {tref+0*tcycle+3000p} 1 {tref+0*tcycle+3100p} 0
++ {tref+1*tcycle-1100p} 0 {tref+1*tcycle-1000p} 1 {tref+1*tcycle+3000p} 1 {tref+1*tcycle+3100p} 0
++ {tref+2*tcycle-700p} 0 {tref+2*tcycle-600p} 1 {tref+2*tcycle+3000p} 1 {tref+2*tcycle+3100p} 0
++ {tref+3*tcycle-500p} 0 {tref+3*tcycle-400p} 1 {tref+3*tcycle+3000p} 1 {tref+3*tcycle+3100p} 0
++ {tref+4*tcycle-400p} 0 {tref+4*tcycle-300p} 1 {tref+4*tcycle+3000p} 1 {tref+4*tcycle+3100p} 0
++ {tref+5*tcycle-300p} 0 {tref+5*tcycle-200p} 1 {tref+5*tcycle+3000p} 1 {tref+5*tcycle+3100p} 0
++ {tref+6*tcycle-250p} 0 {tref+6*tcycle-150p} 1 {tref+6*tcycle+3000p} 1 {tref+6*tcycle+3100p} 0
++ {tref+7*tcycle-200p} 0 {tref+7*tcycle-100p} 1 {tref+7*tcycle+3000p} 1 {tref+7*tcycle+3100p} 0
++ {tref+8*tcycle-160p} 0 {tref+8*tcycle-60p} 1 {tref+8*tcycle+3000p} 1 {tref+8*tcycle+3100p} 0
++ {tref+9*tcycle-130p} 0 {tref+9*tcycle-30p} 1 {tref+9*tcycle+3000p} 1 {tref+9*tcycle+3100p} 0
++ {tref+10*tcycle-100p} 0 {tref+10*tcycle+0p} 1 {tref+10*tcycle+3000p} 1 {tref+10*tcycle+3100p} 0
++ {tref+11*tcycle-100p} 0 {tref+11*tcycle+0p} 1 {tref+11*tcycle+3030p} 1 {tref+11*tcycle+3130p} 0
++ {tref+12*tcycle-100p} 0 {tref+12*tcycle+0p} 1 {tref+12*tcycle+3060p} 1 {tref+12*tcycle+3160p} 0
++ {tref+13*tcycle-100p} 0 {tref+13*tcycle+0p} 1 {tref+13*tcycle+3100p} 1 {tref+13*tcycle+3200p} 0
++ {tref+14*tcycle-100p} 0 {tref+14*tcycle+0p} 1 {tref+14*tcycle+3150p} 1 {tref+14*tcycle+3250p} 0
++ {tref+15*tcycle-100p} 0 {tref+15*tcycle+0p} 1 {tref+15*tcycle+3200p} 1 {tref+15*tcycle+3300p} 0
++ {tref+16*tcycle-100p} 0 {tref+16*tcycle+0p} 1 {tref+16*tcycle+3300p} 1 {tref+16*tcycle+3400p} 0
++ {tref+17*tcycle-100p} 0 {tref+17*tcycle+0p} 1 {tref+17*tcycle+3400p} 1 {tref+17*tcycle+3500p} 0
++ {tref+18*tcycle-100p} 0 {tref+18*tcycle+0p} 1 {tref+18*tcycle+3600p} 1 {tref+18*tcycle+3700p} 0
++ {tref+19*tcycle-100p} 0 {tref+19*tcycle+0p} 1 {tref+19*tcycle+4000p} 1 {tref+19*tcycle+4100p} 0)
+bpace pace 0 v = v(penv)*sin(2*pi*30G*time)
+cpace pace 0 1p
 
 * Divider edges through 50 ohm into the divider's own output buffer. One cycle in step
 * comes first, then one cycle at each phase error in ps (divider edge later by that
@@ -83,10 +111,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* A 20 ps largest step left about 0.2 fC of scatter in each cycle's charge, which the spur
-* records read as error term. 5 ps brings it to 0.05 fC.
+* A 20 ps step through the pump's edges left about 0.2 fC of scatter in each cycle's
+* charge, which the spur records read as error term. The pacer holds it near 5 ps there.
 save i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
-tran 2p 162n 0 5p
+tran 2p 202n 0 200p
 wrdata pump_error.dat i(vmeas) v(ref) v(div) v(up) v(dn) v(upp) v(dnp)
 shell sh $ROOT/benches/run_time.sh
 .endc
