@@ -45,6 +45,13 @@ step run's bandwidth from 795.6 to 775.1 kHz and its phase margin from 64.5 to 6
 into the model with the old pump table, the new oscillator table alone moves the pedestal
 margin from 265.9 to 251.8 ps and the lock time from 19.99 to 19.91 us.
 
+The pedestal margin is the pedestal width less the largest lead that any scenario sees while
+locked, so it follows the single worst transient. At fast it fell from 312.5 to 150.4 ps. With
+the new oscillator table alone the drift scenario's largest locked lead rose from 437 to 724 ps
+(149.3 ps of margin), and with the new pump table alone the reference_loss scenario's rose from
+437 to 644 ps (228.9 ps of margin). The old figures at fast are from a run of the previous
+bench on the same fast header and netlist.
+
 Kick spacing
 ------------
 
@@ -79,7 +86,10 @@ Against the run in 5 ps steps throughout (tt, pedestal mode), the charges agree 
 0.011 fC from -50 to +40 ps of lead (0.002 fC at -20 ps and 0.006 fC at +10 ps) and within
 0.037 fC over the sweep (at +180 ps), and the leads within 0.05 ps. Against the 8 ns table, the
 charges moved by -0.31 fC at -1020 ps and +0.28 fC at +980 ps of lead, and by at most 0.01 fC
-within 20 ps of zero. Put into the model alone, the 10 ns table moves the pedestal margin from
+within 20 ps of zero. At slow and fast we ran the first eleven cycles (up to zero lead) in 5 ps
+steps throughout. At zero lead the bench's charges agree with them within 0.001 fC at slow and
+0.012 fC at fast, and over the negative leads within 0.063 fC at slow (at -600 ps, 0.006 fC
+elsewhere) and 0.020 fC at fast. Put into the model alone, the 10 ns table moves the pedestal margin from
 265.9 to 267.7 ps and leaves the lock time at 19.99 us.
 
 The deck runs above were filled by the model bench's own code from its tt header and netlist
