@@ -269,3 +269,61 @@ Review of revision 3
      - medium
      - 50 uA halves, Icp 100 uA each way.
      - The pump's half currents in the model bench's parameter file.
+
+Review of the logic, the model and the drawn PFD and pump
+---------------------------------------------------------
+
+This review read the committed netlists, layout scripts, logic, model and benches once the pump
+was drawn, and reran the whole CI on a clean clone on another machine of the same kind. The rows
+of this table that concern the run time are kept here. The PFD, spur sweep and logic rows (D1 to
+D9) are covered by the work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - The clean-clone CI that landed took 4004 s on 8 cores, and the same commit took 9514 s on
+       an 8-core machine whose cores ran the loop bench 2.35 times slower, past CI's 120
+       minutes. The benches took about 910 minutes of single-run time there, most of it the loop
+       bench (241), pfd_cp (222) and the gate bench (155), and CI printed no bench's run time.
+     - high
+     - The settling run moves to the phase domain, every deck keeps only the vectors its
+       measures read and steps at what its waveform needs, a mismatch sample of pfd_cp runs only
+       its sampled row, and every run prints its own CPU and wall time, which CI tabulates with
+       the run's total.
+     - The CI log (benches/run_times.py, tests/test_run_times.py) and the README's table of each
+       bench's CPU time; doc/failures/ci_run_time.rst.
+
+Review of revision 4
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - With the measures first named, about 322 CPU-minutes at the landing machine's speed
+       remain, so a budget of 150 would cut mismatch samples or sweep points.
+     - high
+     - A budget of 200 CPU-minutes and 40 minutes wall on 8 cores, aiming at 30, with pfd_cp's
+       and the gate bench's runs made cheaper and no row, corner, sample or sweep point dropped.
+     - The CI log's total and the README's table. The budget is not met yet (pending row
+       ci_run_time).
+   * - E4
+     - The loop bench took the two-run form above a 20-minute projection, while the
+       specification allows it only above 30 minutes.
+     - medium
+     - FULL_LIMIT_S is 30 minutes, and the probe's projection is printed (projected_full_min).
+     - The loop bench's log at each corner (projected_full_min, two_run_form) and
+       tests/test_probe.py.

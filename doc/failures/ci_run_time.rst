@@ -1,0 +1,77 @@
+CI run time
+===========
+
+The clean-clone CI of the design with the extracted pump took 4004 s on 8 cores, and a rerun of
+the same commit on another 8-core machine of this kind took 9514 s, past CI's 120 minutes,
+because that machine's cores ran the loop bench 2.35 times slower. CI printed no bench's run
+time, so the cost of each bench was read from the rerun's run folders.
+
+Cause
+-----
+
+The benches had grown by accretion. Every deck carried the idle blocks of its other analyses in
+its matrix, saved every node, and ran every analysis in every mismatch sample whether or not a
+sampled row read it. Several decks ran far longer than their measures needed, or at steps that
+their error control never tightened where a charge was integrated. The settling run's 2.5 GHz
+behavioural oscillator was thought to set the loop bench's cost.
+
+The single-run times of the rerun, divided by its slowdown, put the whole run at about 410
+CPU-minutes at the landing machine's speed:
+
+=========  =====  ==================================================
+Bench      Runs   CPU-minutes, rerun divided by 2.35
+=========  =====  ==================================================
+loop       3      103
+pfd_cp     13     94
+gate       15     66
+model      3      38, and about as much again in its planted fault
+vco        4      32
+divider    3      28
+quad       13     10
+power      1      6
+=========  =====  ==================================================
+
+Fix
+---
+
+Each deck now prints its own CPU and wall time (benches/run_time.sh), and CI tabulates every run
+with the run's total CPU time (benches/run_times.py). The benches were then cut one by one,
+each against its own figures before and after at every corner, with no row, corner, mismatch
+sample or sweep point dropped. The CPU times below are each bench's own figures in design runs
+on a loaded machine, one corner at a time (seconds a run).
+
+=========  ==========================  ==========================  ================================
+Bench      Before                      After                       What changed
+=========  ==========================  ==========================  ================================
+pfd_cp     365 at tt, each sample too  118 / 155 / 141, samples    Charge runs stop after the
+                                       67 to 106                   second cycle and step near 5 ps
+                                                                   only at the pump's edges, each
+                                                                   analysis holds only its blocks,
+                                                                   a sample runs only the charge
+                                                                   runs (pfd_cp_charge_step.rst)
+gate       285 at tt                   146 / 129 / 141, sweep      Runs start from the settled
+                                       110 to 128                  operating point, three-period
+                                                                   enable states, short power-up
+                                                                   runs, KLU
+vco        454 at tt                   273 / 223 / 261, cold 243   Each run starts from its
+                                                                   neighbour's settled state and
+                                                                   lasts about 7 ns
+                                                                   (vco_start_charge.rst)
+power      308                         110                         25 ns, 8 ps step, KLU
+quad       59 at tt                    about 35 a run              200 steps a lane cycle
+model      876 at tt                   719 / 765 / 851             Pump error deck with a step
+                                                                   pacer at 10 ns cycles, settled
+                                                                   oscillator sweep
+                                                                   (model_bench_settled_sweep.rst)
+loop       2886 at tt                  3005 at tt, 2511 at slow    Settling run in the phase
+                                                                   domain, block runs side by side
+                                                                   (loop_settling_time.rst)
+=========  ==========================  ==========================  ================================
+
+The loop bench's CPU did not come down. Its settling run is set by the transistor PFD, pump,
+filter and bias at about 9 ms a time point, not by the oscillator's events, so the phase-domain
+run saves only about 15 % of it, and the ten transistor cycles cost about 16 CPU-minutes a
+corner on their own. The divider bench (about 11 CPU-minutes a run) is set by its step count
+over 300 ns passes. These two and the model bench with its planted fault now hold most of the
+CPU time, and the budget of 200 CPU-minutes and 40 minutes wall is not met yet (pending row
+ci_run_time).
