@@ -340,14 +340,14 @@ def test_the_loop_decks_fill(monkeypatch):
     text = loop_runs.transistor_deck(6, 0.9, 0.0, 1.0, 45e-9, preset_until=20e-9)
     assert [".param band%d=%d" % (k, b) for k, b in enumerate((0, 1, 1, 0))] == \
         [line for line in text.splitlines() if line.startswith(".param band")]
-    assert ".param preset_on=1" in text and "tran 2p 4.5e-08 0 7p" in text
+    assert ".param preset_on=1" in text and "tran 2p 4.5e-08 0 8p" in text
     with pytest.raises(RunError):
         loop_runs.settling_deck(table[:4], 692.4e-15, 336.457e-12, 0.825, 0.0, 1.0, 60e-9)
 
 
 def test_session_tran_comes_from_the_deck():
     assert tran_line("settle", 1.3e-5) == "tran 5p 1.3e-05 0 1n"
-    assert tran_line("cycles", 1e-6) == "tran 2p 1e-06 0 7p"
+    assert tran_line("cycles", 1e-6) == "tran 2p 1e-06 0 8p"
     with pytest.raises(RunError):
         tran_line("no_such_deck", 1e-6)
 
@@ -417,3 +417,50 @@ def test_rate_modulus_between_whole_values_fails():
     columns["v(modulus)"] = [v + 0.3 for v in columns["v(modulus)"]]
     with pytest.raises(RunError, match="between whole values"):
         rate_moduli(columns, edges)
+
+
+# Transistor cycles beside the settling run
+
+from concurrent.futures import Future  # noqa: E402
+
+
+class StubSession:
+    def __init__(self):
+        self.closed = 0
+
+    def close(self):
+        self.closed += 1
+
+
+def decided(form, reached=30.2e-9):
+    future = Future()
+    future.set_result({"form": form, "reached": reached, "projected": 1e5})
+    return future
+
+
+def test_cycles_start_from_the_probe_with_the_fixed_lead(monkeypatch):
+    calls = []
+
+    def finish(session, folder, lead, vdd, reached):
+        calls.append((lead, reached))
+        return 35.5e-9, 38.5e-9
+
+    monkeypatch.setattr(loop_runs, "finish_transistors", finish)
+    session = StubSession()
+    placed = loop_runs.place_transistors(session, "/run", loop_runs.TRANSISTOR_LEAD, 1.8, decided("two_run"))
+    assert placed == (35.5e-9, 38.5e-9)
+    assert calls == [(100e-12, 30.2e-9)] and session.closed == 1
+
+
+def test_cycles_are_left_to_the_whole_run(monkeypatch):
+    monkeypatch.setattr(loop_runs, "finish_transistors", lambda *args: pytest.fail("cycles ran"))
+    session = StubSession()
+    assert loop_runs.place_transistors(session, "/run", 100e-12, 1.8, decided("full")) is None
+    assert session.closed == 0
+
+
+def test_cycles_fail_with_the_probe():
+    failed = Future()
+    failed.set_exception(loop_runs.RunError("probe log lacks its analysis time"))
+    with pytest.raises(loop_runs.RunError):
+        loop_runs.place_transistors(StubSession(), "/run", 100e-12, 1.8, failed)

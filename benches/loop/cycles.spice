@@ -117,7 +117,7 @@ set num_threads=1
 optran 1 1 1 10p 5n 0
 set wr_singlescale
 set wr_vecnames
-tran 2p 45n 0 7p
+tran 2p 45n 0 8p
 wrdata cycles.dat v(refclk) v(divclk) v(xpll.vctrl) v(xpll.xcore.cp_out) v(xpll.outp) v(xpll.outn) v(p0) v(p1) v(p2) v(p3)
 shell sh $ROOT/benches/run_time.sh
 .endc

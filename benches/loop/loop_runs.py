@@ -22,7 +22,13 @@ FRAC_WORD = 39322
 ALPHA = INT_WORD + FRAC_WORD / 65536
 T_VCO = T_REF / ALPHA
 PHASE_ERROR = 200e-12
-STEP_ERROR = 100e-12
+# First edge difference of the transistor cycles, fixed so that they start as soon as the probe
+# has run. Their own zero-charge lead stays within about 10 ps of zero at every corner, while the
+# settling run's offset holds the phase-domain divider's fitted delay and does not carry over.
+# The modulator moves the later edges by up to 240 ps below and 70 ps above the first, so from
+# 100 ps most cycles lie well beyond the sign threshold on either side of zero and every one
+# within the pump's linear range.
+TRANSISTOR_LEAD = 100e-12
 SETTLE_TIME = 10e-6
 PHASE_STEP = 100e-12
 CHECK_EVERY = 0.25e-6
@@ -360,35 +366,17 @@ def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
 
     # Whole transistor deck in pipe mode, run with the PFD off up to FIRST_EDGE_AFTER. Its rate
     # there projects the full run. Beside it the settling deck places the reference and starts
-    # its run, which stops at its next look if the probe chooses the full run. The transistor
-    # session then waits, stopped, and gets its reference edge and PFD enable from the settled
-    # offset once the settling run first locks.
+    # its run, which stops at its next look if the probe chooses the full run. In the two-run
+    # form the transistor session goes straight on to its ten cycles, beside the settling run.
     session = spice_run.Session(folder, "cycles", transistor_deck(band, v_start, 0.0, 1.0, TRANSISTOR_LIMIT,
                                                                   interactive=True),
                                 3 * 3600, allowed=TRANSISTOR_ALLOWED)
     workers = ThreadPoolExecutor(max_workers=2)
     probe = workers.submit(probe_transistors, session)
-    decided = {}
-
-    def decide():
-        if "form" not in decided:
-            reached, probe_text = probe.result()
-            projected = projected_seconds(probe_text, SETTLE_TIME, FIRST_EDGE_AFTER)
-            decided.update(form=choose_form(projected, FULL_LIMIT_S), reached=reached, projected=projected)
-        return decided
-
-    def two_run_form():
-        return decide()["form"] == "two_run"
+    cycles = workers.submit(place_transistors, session, folder, TRANSISTOR_LEAD, vdd, probe)
 
     def keep_settling():
-        return not probe.done() or two_run_form()
-
-    started = {}
-
-    def first_lock(diffs):
-        started["offset"] = sum(diffs[-32:]) / 32
-        started["job"] = workers.submit(place_transistors, session, folder, started["offset"] + STEP_ERROR, vdd,
-                                        decide)
+        return not probe.done() or probe.result()["form"] == "two_run"
 
     try:
         place = settling_deck(table, cvctrl, delay, vmid, 0.0, 1.0, PLACING_SETTLE)
@@ -398,8 +386,9 @@ def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
         enable_at = t_ref_first - 3e-9
 
         settled = settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd,
-                               on_first_lock=first_lock, keep_going=keep_settling)
-        two_run = two_run_form()
+                               keep_going=keep_settling)
+        decided = probe.result()
+        two_run = decided["form"] == "two_run"
         emit("projected_full_min", decided["projected"] / 60)
         emit("two_run_form", 1 if two_run else 0)
         if not two_run:
@@ -414,14 +403,8 @@ def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
         if settled["step_at"] is not None:
             emit("step_at_us", settled["step_at"] * 1e6)
         emit("settle_vctrl_v", settled["vctrl"])
-
-        # a run that never locked still gets its transistor cycles, from its last offset
-        if "job" not in started:
-            first_lock(diffs)
-        lead = started["offset"] + STEP_ERROR
-        enable_at, target = started["job"].result()
-        emit("transistor_placed_offset_ps", started["offset"] * 1e12)
         emit("settled_offset_ps", sum(diffs[-32:]) / 32 * 1e12)
+        enable_at, _ = cycles.result()
     except BaseException:
         # the probe or the cycles may still be running, so the session is ended at once
         session.kill()
@@ -442,26 +425,29 @@ def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
     if len(checks["diffs"]) < TRANSISTOR_CYCLES:
         raise RunError("transistor run gave %d reference cycles" % len(checks["diffs"]))
     emit("transistor_first_lead_ps", checks["diffs"][0] * 1e12)
-    if abs(checks["diffs"][0] - lead) > T_VCO / 4:
+    if abs(checks["diffs"][0] - TRANSISTOR_LEAD) > T_VCO / 4:
         raise RunError("first transistor edge difference %.0f ps, placed for %.0f ps"
-                       % (checks["diffs"][0] * 1e12, lead * 1e12))
+                       % (checks["diffs"][0] * 1e12, TRANSISTOR_LEAD * 1e12))
     transistor_ok = checks["count_errors"] == 0 and checks["sign_errors"] == 0 and checks["judged"] >= 3
     return lock_measure.is_locked(figures, transistor_ok)
 
 
 def probe_transistors(session):
-    """Run the transistor session to FIRST_EDGE_AFTER and return the time reached and the probe's output."""
+    """Run the transistor session to FIRST_EDGE_AFTER, and choose the form from its rate there."""
     session.command(*SESSION_SETUP)
     reached = session.run_to(FIRST_EDGE_AFTER, transistor_tran(TRANSISTOR_LIMIT))
-    return reached, session.command(*control_lines())
+    projected = projected_seconds(session.command(*control_lines()), SETTLE_TIME, FIRST_EDGE_AFTER)
+    return {"form": choose_form(projected, FULL_LIMIT_S), "reached": reached, "projected": projected}
 
 
-def place_transistors(session, folder, lead, vdd, decide):
+def place_transistors(session, folder, lead, vdd, probe):
     """The ten transistor cycles, once the probe has chosen the two-run form."""
-    decided = decide()
+    decided = probe.result()
     if decided["form"] != "two_run":
         return None
-    return finish_transistors(session, folder, lead, vdd, decided["reached"])
+    placed = finish_transistors(session, folder, lead, vdd, decided["reached"])
+    session.close()
+    return placed
 
 
 def next_divider_edge(columns, vdd, reached, t_vco_cycles=16):
@@ -583,16 +569,14 @@ def plateau_after(when, ref_delay):
     return ref_delay + k * T_REF + 0.75 * T_REF
 
 
-def settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd, on_first_lock=None,
-                 keep_going=None):
+def settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd, keep_going=None):
     """Settling run in pipe mode: acquire, phase step once locked, stop once locked again.
 
     The run is looked at every CHECK_EVERY from FIRST_CHECK. Once the last 32 cycles meet the
     lock measure, the reference is delayed by PHASE_STEP in its low plateau. Once the response
     has run RESPONSE_SPAN and the last 32 cycles meet the lock measure again, the run stops. A run
     that does not lock within ACQUIRE_LIMIT, or again within RESPONSE_LIMIT of the step, stops
-    there with its figures. on_first_lock, if given, gets the edge differences at the first lock,
-    and keep_going, if given, stops the run at a look where it returns false.
+    there with its figures. keep_going, if given, stops the run at a look where it returns false.
     """
     text = settling_deck(table, cvctrl, delay, vmid, ref_delay, enable_at, SETTLE_TIME, interactive=True)
     session = spice_run.Session(folder, "settle", text, 3 * 3600, allowed=SHIM_REVERSAL)
@@ -612,8 +596,6 @@ def settling_run(folder, table, cvctrl, delay, vmid, ref_delay, enable_at, vdd, 
                 break
             if step_at is None:
                 if locked:
-                    if on_first_lock is not None:
-                        on_first_lock(result["diffs"])
                     pulse = [0, vdd, ref_delay + PHASE_STEP, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
                     session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse))
                     step_at = reached
