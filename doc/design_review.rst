@@ -216,8 +216,8 @@ clean clone. The plan went to revision 3 with these rows.
      - high
      - The settling run starts from the preset at vmid, stops once the lock measure is decided
        after the phase step, and the ten transistor cycles run in one ngspice session that also
-       gives the run-time projection, beside the settling run from its first lock. The deck benches keep only
-       the vectors that their measures read, the model bench's transient decks use KLU, and the
+       gives the run-time projection, beside the settling run from its start. The deck benches
+       keep only the vectors that their measures read, the model bench's transient decks use KLU, and the
        vco and pfd_cp benches start their oscillator runs from the settled varactor bias.
      - The CI log (wall time, longest checks) and the cpu_s figures of the loop and model benches.
    * - L12

@@ -132,7 +132,7 @@ layout scripts build.
 |---|---|
 | spice/ | One hand-written subcircuit per block, and pll.spice (top level) and divider.spice (divider chain), which the decks include |
 | rtl/ | Synthesisable SystemVerilog: the coil_logic top, registers, sequencer, counter, lock detector, watchdog and MASH modulator |
-| model/ | The real-number loop model around the logic (Verilator), co-simulation wrappers and the behavioural divider for the loop's settling run |
+| model/ | The real-number loop model around the logic (Verilator), co-simulation wrappers and the phase-domain divider of the loop's settling run (divider_phase.sv) |
 | benches/ | ngspice decks for each block, the loop bench (benches/loop/), the model bench and its decks (benches/model/), and the logic benches (benches/logic/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements and the logic; tests/cases/ holds the project's own test inputs |
@@ -156,7 +156,11 @@ The tests (unit tests of the measurements, the logic's tests) run with:
     make test
 
 CI (`.ci/run`) installs the same packages, runs `make test`, then `signoff run` on every
-configuration in signoff/, and prints its longest checks, signoff/pending and its wall time.
+configuration in signoff/, and prints signoff/pending, a table of every bench run's CPU and
+wall time (each deck prints its own through benches/run_time.sh, and benches/run_times.py reads
+them), its longest runs and checks, and the whole run's wall and CPU time.
 `make plots` remakes the committed plots from the model and loop bench run folders.
 
-One bench at one corner while designing: `make bench BENCH=vco CORNER=slow`.
+One bench at one corner while designing: `make bench BENCH=vco CORNER=slow`. A bench with a
+mismatch row runs its samples under `signoff sim` unless `--samples 0` is given, and a bench with
+rows at swept conditions runs each of them unless `--at` pins one.
