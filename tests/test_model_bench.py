@@ -50,7 +50,7 @@ def test_fails_when_the_header_is_missing(tmp_path):
     result = run(tmp_path, **signoff_settings(folder, folder / "absent_header.spice"))
     assert result.returncode != 0
     assert "model bench failed" in result.stderr
-    assert not any(line.startswith("model_bench_wall_s") for line in result.stdout.splitlines())
+    assert not any(line.startswith("wall_s") for line in result.stdout.splitlines())
 
 
 FAKE_NGSPICE = """#!/usr/bin/python3

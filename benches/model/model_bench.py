@@ -587,8 +587,8 @@ def emit_time(started):
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
         usage = resource.getrusage(who)
         used += usage.ru_utime + usage.ru_stime
-    print("model_bench_cpu_s = %.1f" % used)
-    print("model_bench_wall_s = %.1f" % (time.time() - started), flush=True)
+    print("cpu_s = %.1f" % used)
+    print("wall_s = %.1f" % (time.time() - started), flush=True)
 
 
 if __name__ == "__main__":
