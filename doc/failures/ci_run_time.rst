@@ -68,10 +68,28 @@ loop       2886 at tt                  3005 at tt, 2511 at slow    Settling run 
                                                                    (loop_settling_time.rst)
 =========  ==========================  ==========================  ================================
 
+The clean-clone CI run of 464faed took 3777 s of wall time and 409.2 CPU-minutes in all, with
+every run beside seven or more others on 8 cores. Its bench runs printed these CPU-minutes:
+
+=============================  ==========
+Bench                          CPU-minutes
+=============================  ==========
+loop, three corners            147.7
+model, three corners           47.9
+fault pfd_ramp_resistor        37.6 (the model bench again)
+divider, three corners         40.9
+gate, 15 runs                  38.0
+pfd_cp, 13 runs                29.6
+pfd_pump, 10 samples           20.2
+vco, 4 runs                    18.4
+every other bench and fault    18.2
+=============================  ==========
+
 The loop bench's CPU did not come down. Its settling run is set by the transistor PFD, pump,
 filter and bias at about 9 ms a time point, not by the oscillator's events, so the phase-domain
 run saves only about 15 % of it, and the ten transistor cycles cost about 16 CPU-minutes a
-corner on their own. The divider bench (about 11 CPU-minutes a run) is set by its step count
-over 300 ns passes. These two and the model bench with its planted fault now hold most of the
-CPU time, and the budget of 200 CPU-minutes and 40 minutes wall is not met yet (pending row
+corner on their own. They now run beside the settling run from its start, which takes them off
+the bench's wall time (doc/failures/loop_cycles_start.rst). The divider bench is set by its step
+count over 300 ns passes. These two and the model bench with its planted fault hold two thirds of
+the CPU time, and the budget of 200 CPU-minutes and 40 minutes wall is not met (pending row
 ci_run_time).

@@ -30,57 +30,74 @@ slow / fast" means one run at each corner. Model figures come from the model ben
 the blocks on transistors at the same corner and in the same run, then runs the Verilator model
 with those parameters. The jitter is an estimate from .noise and impulse-sensitivity runs, never a
 measured random jitter. Every row that is not met stands in signoff/pending with its reason. The
-figures marked "in the CI run" were read in the sign-off table of the CI run on a clean clone of
-commit 47027cf (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json after
-`make signoff`.
+figures marked "in the CI run" were read in the sign-off table and run folders of the CI run on a
+clean clone of commit 464faed (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json
+after `make signoff`.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.243 / 2.446 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (runs from the settled varactor bias, second divider cell on the first), tt / slow / fast | met |
-| band_overlap | at least 0.25 step | 2.66 / 2.12 / 2.72 steps | schematic, vco bench, tt / slow / fast | met |
-| static_phase_error | at most 100 ps, 10 samples | 27.3 / 32.8 / 24.8 ps without mismatch; 25.5 to 56.5 ps over the 10 samples | pfd_cp bench, extracted pump, tt / slow / fast and tt with 10 samples, in the CI run | met |
-| quadrature_spacing | at most 6 ps, 10 samples | 3.68 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
-| gating | at least 0.45 of period | 0.493 / 0.493 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
-| power | at most 90 mW | 32.4 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run | met |
-| lock_time | at most 40 us | 19.99 / 21.40 / 21.24 us | model, model bench, tt / slow / fast, in the CI run | met |
-| jitter | at most 1.5 ps | 1.28 / 1.40 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, in the CI run | met |
-| fractional_spur | at most -42 dBc | -42.05 / -42.29 / -41.81 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
-| pedestal_margin | at least 0 ps | 267 / 349 / 308 ps | model, model bench, tt / slow / fast, in the CI run | met |
+| band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.445 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (each run from its neighbour's settled state, second divider cell on the first), tt / slow / fast, in the CI run | met |
+| band_overlap | at least 0.25 step | 2.66 / 2.16 / 2.73 steps | schematic, vco bench, tt / slow / fast, in the CI run | met |
+| static_phase_error | at most 100 ps, 10 samples | 28.8 to 50.1 ps over the 10 samples; 28.9 / 31.9 / 26.9 ps without mismatch | pfd_cp bench, extracted pump, tt with 10 samples and tt / slow / fast, in the CI run | met |
+| quadrature_spacing | at most 6 ps, 10 samples | 3.67 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
+| gating | at least 0.45 of period | 0.493 / 0.495 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
+| power | at most 90 mW | 32.5 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run | met |
+| lock_time | at most 40 us | 19.92 / 21.74 / 22.12 us | model, model bench, tt / slow / fast, in the CI run | met |
+| jitter | at most 1.5 ps | 1.27 / 1.38 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, in the CI run | met |
+| fractional_spur | at most -42 dBc | -42.22 / -42.05 / -41.71 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
+| pedestal_margin | at least 0 ps | 253.6 / 341.2 / 150.4 ps | model, model bench, tt / slow / fast, in the CI run | met |
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
-| bandwidth | 640 to 960 kHz at tt | 797 kHz | model, model bench, tt, in the CI run | met |
-| phase_margin | at least 45 degrees | 64.4 / 64.1 / 66.4 degrees | model, model bench, tt / slow / fast, in the CI run | met |
-| lock_tt | locked = 1 | locked = 1: mean 62.4 ps and drift 1.4 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: settling run from the preset at vmid (first lock 5.2 us, stop 6.7 us), ten reference cycles on transistors beside it from its first lock (36.6 CPU-minutes, 35.1 minutes wall), in the CI run | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.4 / -17.9 / 50.8 ps, drift 1.4 / 3.6 / 2.2 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 10 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.62 / 4.28 / 1.97 %; bandwidth 1.42 / 5.77 / 1.25 %; phase margin 0.03 / 0.34 / 0.07 % | settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
-| logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench | met |
-| logic_reset | 0 unknown outputs | 0 over 11 points | RTL in Icarus, logic_reset bench | met |
+| bandwidth | 640 to 960 kHz at tt | 775 kHz | model, model bench, tt, in the CI run | met |
+| phase_margin | at least 45 degrees | 67.7 / 64.0 / 67.4 degrees | model, model bench, tt / slow / fast, in the CI run | met |
+| lock_tt | locked = 1 | locked = 1: mean 62.1 ps and drift 1.7 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (51 CPU-minutes, 36.5 minutes wall), in the CI run | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.1 / -19.6 / 50.1 ps, drift 1.7 / 4.2 / 2.4 ps; 0 wrong counts and 0 wrong signs of 9 / 9 / 9 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.54 / 3.89 / 1.83 %; bandwidth 2.12 / 3.69 / 0.07 %; phase margin 0.06 / 0.30 / 0.09 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
+| logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench, in the CI run | met |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, logic_reset bench, in the CI run | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -111.6 / -112.6 / -108.6 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
-| pedestal_spur_gain (stretch) | at least 6 dB | 1.62 / 1.35 / 1.77 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
+| reference_spur (stretch) | at most -45 dBc | -112.0 / -113.5 / -108.5 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
+| pedestal_spur_gain (stretch) | at least 6 dB | 1.60 / 1.33 / 1.72 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
+
+The settling run moved from a 2.5 GHz behavioural oscillator with a co-simulated divider to the
+phase domain (doc/failures/loop_settling_time.rst). Its figures against those of the run before,
+the CI run of commit 47027cf, at tt / slow / fast:
+
+| Figure | 2.5 GHz behavioural oscillator (CI of 47027cf) | Phase domain (CI of 464faed) |
+|---|---|---|
+| settle mean | 62.4 / -17.9 / 50.8 ps | 62.1 / -19.6 / 50.1 ps |
+| settle drift | 1.4 / 3.6 / 2.2 ps | 1.7 / 4.2 / 2.4 ps |
+| phase step at (first lock) | 5.19 us at tt | 5.19 / 6.23 / 4.15 us |
+| agreement: step, bandwidth, phase margin | 2.62 / 4.28 / 1.97 %; 1.42 / 5.77 / 1.25 %; 0.03 / 0.34 / 0.07 % | 2.54 / 3.89 / 1.83 %; 2.12 / 3.69 / 0.07 %; 0.06 / 0.30 / 0.09 % |
+| transistor cycles, wrong counts and signs | 0 and 0 of 9 / 8 / 10 | 0 and 0 of 9 / 9 / 9 |
+
+At slow the settled mean still moves about 0.35 ps a cycle when the run stops, which covers its
+move. Over a closed-loop run at tt the phase-domain divider's edges stay within 5.0 ps of the
+2.5 GHz run's (0.53 ps on average), and within 0.1 ps open loop over 1.3 us
+(tests/test_divider_phase.py).
 
 Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedestal.toml:
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | gating_sweep | at least 0.45 | 0.479 worst (-40 C, 1.71 V) | schematic, gate bench, tt at -40, 27, 85 and 125 C and 1.71, 1.8 and 1.89 V, in the CI run | met |
-| band_reach | at least 0% | +0.29 / -0.23 / +0.12% | schematic, vco bench, tt / slow / fast | pending |
-| vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast | met |
-| vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.741 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V | met |
-| kvco_agreement | at most 5% | 0.06 / 0.82 / 0.07% | schematic, loop bench, tt / slow / fast | met |
-| vmid | at most 30 mV | 0.37 / 6.80 / 0.65 mV | schematic, bias bench, tt / slow / fast | met |
-| vmid_mismatch | at most 30 mV, 10 samples | 18.3 mV worst sample | schematic, bias bench, tt with 10 samples | met |
-| icp_r1_spread | at most 2.5% | 0.31 / 0.28 / 1.27% | schematic, bias bench, tt / slow / fast | met |
-| pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 0.5 uV | schematic, pfd_en bench, tt / slow / fast | met |
-| divider_counts | 0 wrong | 0 / 0 / 0 at each of 2.2, 2.625 and 2.95 GHz | schematic, divider bench, tt / slow / fast | met |
-| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.249 to 1.274 / 1.559 to 1.570 / 1.019 to 1.052 ns | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
-| loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.79 to 1.15 / 0.90 to 1.28 / 0.62 to 1.05 | model bench, tt / slow / fast | pending (min at fast) |
-| phase_margin_lock_points | at least 50 degrees | 65.5 / 61.2 / 62.1 degrees | model, model bench, tt / slow / fast | met |
+| band_reach | at least 0% | +0.27 / -0.22 / +0.09% | schematic, vco bench, tt / slow / fast, in the CI run | pending |
+| vco_toggle | 16 bands | 16 / 16 / 16 | schematic, vco bench, tt / slow / fast, in the CI run | met |
+| vco_cold_swing, vco_cold_toggle | at least 0.2 V; 16 bands | 0.745 V; 16 | schematic, vco bench, slow at -40 C and 1.71 V, in the CI run | met |
+| kvco_agreement | at most 5% | 0.06 / 0.82 / 0.07% | schematic, loop bench, tt / slow / fast, in the CI run | met |
+| vmid | at most 30 mV | 0.37 / 6.80 / 0.65 mV | schematic, bias bench, tt / slow / fast, in the CI run | met |
+| vmid_mismatch | at most 30 mV, 10 samples | 18.3 mV worst sample | schematic, bias bench, tt with 10 samples, in the CI run | met |
+| icp_r1_spread | at most 2.5% | 0.28 to 1.27% | schematic, bias bench, tt / slow / fast, in the CI run | met |
+| pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 0.5 uV | schematic, pfd_en bench, tt / slow / fast, in the CI run | met |
+| divider_counts | 0 wrong | 0 / 0 / 0 at each of 2.2, 2.625 and 2.95 GHz | schematic, divider bench, tt / slow / fast, in the CI run | met |
+| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.021 to 1.569 ns over the corners | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
+| loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.56 to 1.24 over the corners | model bench, tt / slow / fast, in the CI run | pending (min at fast) |
+| phase_margin_lock_points | at least 50 degrees | 61.0 degrees worst (fast) | model, model bench, tt / slow / fast, in the CI run | met |
 
 The loop's filter is set for 800 kHz at tt from the measured Kvco of 154.5 MHz/V, Icp 100 uA and
 the oscillator's 0.69 pF on vctrl: R1 5.67 kohm, C1 320 pF, C2 12 pF, R3 12 kohm, C3 0.1 pF. The
 jitter budget at tt reads 1.00 ps from the MASH, 0.66 ps from the PFD and pump, 0.31 ps from the
 filter resistors, 0.21 ps from the dividers, 0.17 ps from the oscillator and 0.02 ps from the
-reference receiver (estimates, model bench at tt).
+reference receiver (estimates, model bench at tt in the CI run of 47027cf, before the oscillator sweep started settled).
 
 ![Oscillator bands](doc/tuning_tt.png) ![Phase noise by source](doc/phase_noise_tt.png)
 ![Lock transient](doc/lock_transient_tt.png)
@@ -93,6 +110,38 @@ estimate by source at the lock point with the largest jitter (band 6 at tt), at 
 run's parameters beside the transistor settling run's vctrl, both as means over each reference
 cycle. The model closes the loop with whatever phase error the search leaves, so its vctrl first
 falls to about 0.46 V, while the settling run starts with a placed phase error and swings less.
+
+## Run time
+
+Every deck prints the CPU and wall time of its own ngspice run (benches/run_time.sh), the loop and
+model benches print theirs, and CI prints them all in a table with the whole run's CPU time. The
+table below gives each bench's CPU time a run, in seconds, as printed in the CI run of 464faed on a
+clean clone with 8 cores. Every bench ran beside seven or more others, so these CPU times are
+higher than the same runs on a lighter load (the divider bench at tt took 672 s in a design run against
+831 s here).
+
+| Bench | Runs | tt | slow | fast | Other points | CPU-minutes |
+|---|---|---|---|---|---|---|
+| loop | 3 | 3050 | 2752 | 3058 | | 147.7 |
+| model | 3 | 895 | 965 | 1012 | | 47.9 |
+| divider | 3 | 831 | 774 | 851 | | 40.9 |
+| gate | 15 | 166 | 168 | 149 | 12 sweep points at tt, 124 to 188 | 38.0 |
+| pfd_cp | 13 | 173 | 176 | 177 | 10 samples at tt, 122 to 131 | 29.6 |
+| vco | 4 | 280 | 291 | 296 | slow at -40 C and 1.71 V, 239 | 18.4 |
+| quad | 10 | | | | 10 samples at tt, 36 to 43 | 6.6 |
+| power | 1 | 117 | | | | 2.0 |
+| bias | 13 | 6 | 6 | 6 | 10 samples at tt, 6 to 8 | 1.4 |
+| pfd_en | 3 | 25 | 24 | 24 | | 1.2 |
+| pfd_pump (signoff/pfd_pump.toml) | 10 | | | | 10 samples at tt, 107 to 130 | 20.2 |
+| fault pfd_ramp_resistor (model) | 3 | 739 | 758 | 759 | | 37.6 |
+| fault gate_latch_level (gate) | 3 | 134 | 134 | 128 | | 6.6 |
+
+The logic bench and reset test print no run time. The loop bench's settling run is set by the
+transistor PFD, pump, filter and bias at about 9 ms a time point, and its ten transistor cycles by
+the whole transistor deck, so the phase-domain settling run saved only about 15 % of its CPU
+(doc/failures/loop_settling_time.rst). The whole run took 3777 s of wall time and 409.2
+CPU-minutes, against the 40 minutes and 200 CPU-minutes of the run-time budget (pending row
+ci_run_time, doc/failures/ci_run_time.rst).
 
 ## Drawn blocks
 
@@ -118,7 +167,7 @@ MIM capacitors.
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
 | pfd_pump static phase error, 10 samples at tt | 54.1 to 89.6 ps | 29.6 to 70.9 ps | pfd_pump bench; extracted PFD and pump in the CI run of signoff/pfd_pump.toml (SIGNOFF PASS, 6.6 minutes on three cores beside the main configuration); the schematic figures are of the PFD before its Q_N drivers |
-| pfd_pump static phase error, tt / slow / fast | 74.0 / 85.2 / 69.2 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench, drawn PFD as committed with the extracted pump; schematic figures as above |
+| pfd_pump static phase error, tt / slow / fast | 57.8 / 65.1 / 57.3 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench, extracted PFD and pump, design runs of 003aceb; schematic figures as above |
 | pfd_cp static phase error, tt | 27.3 ps (pump extracted) | 41.9 ps | pfd_cp bench, PFD schematic in both, but of two states of the PFD a few minutes apart during its driver work, so not a strict pair |
 
 ![Drawn PFD](doc/layout_pfd.png) ![Drawn pump](doc/layout_pump.png)
