@@ -135,9 +135,10 @@ Agreement with the transistor loop
 ----------------------------------
 
 The loop bench checks the model against the transistor loop on one phase step at each corner.
-Its settling run (``settle.spice``) closes the transistor PFD, pump, bias and filter around the
-behavioural oscillator fitted in the preset band and the behavioural divider with the RTL
-modulator. Once the lock measure is met, the reference is delayed by 100 ps in its low plateau,
+Its settling run (``benches/loop/settle.spice``) closes the transistor PFD, pump, bias and filter
+around a phase-domain oscillator and divider: the divider's phase advances at the oscillator
+frequency fitted in the preset band over the cycle's modulus, and the RTL modulator
+(``model/divider_phase.sv``) sets each cycle's modulus. Once the lock measure is met, the reference is delayed by 100 ps in its low plateau,
 and ``step_response.dat`` holds the edge error that follows. We then run the model's step run on
 the same word (25 + 39322/65536) and the same 100 ps step, with a parameter file that holds only
 what the loop bench measured at that corner, and compare the two responses. The loop bench prints
