@@ -56,3 +56,6 @@ term, so it does not carry over to the transistor deck to within the 30 ps thres
 correction is now judged against the lead at which a straight line through the cycles' steps
 crosses zero, and a pump of the wrong sign gives a falling line, so all its judged cycles count
 as wrong. The four runs then read 0 wrong signs of 9 or 10.
+
+The cycles now start beside the settling run from its start, placed 100 ps ahead of their divider
+edge, since their signs are judged against their own zero-charge lead (doc/failures/loop_cycles_start.rst).

@@ -78,3 +78,7 @@ transistor session (145 ns of the whole transistor deck at 7 ps steps, about 7 s
 nanosecond here) and the settling run together stay near 40 CPU-minutes a corner on this
 machine, so a loop bench of about 12 CPU-minutes a corner is out of reach while the settling run
 keeps the transistor PFD, pump, filter and bias.
+
+The ten transistor cycles have since moved to the settling run's start, at an 8 ps largest step
+(doc/failures/loop_cycles_start.rst), so the times above are those of the placement at the first
+lock and the 7 ps step.

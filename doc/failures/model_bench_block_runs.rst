@@ -22,8 +22,8 @@ Spacing the cycles closer therefore lowers the table's slope. Against the 10 ns 
 100 ps of zero, 7 ns by 0.40 fC and 0.08 fC, and 6 ns by 0.89 fC and 0.09 fC. With each table
 put into the model on the tt parameters of the 10 ns run, the bandwidth moved by -0.20%,
 -0.31% and -0.35% and the fractional spur by -0.08, -0.08 and +0.06 dB (the 6 ns figures with
-the pedestal table alone). The deck now spaces its
-cycles 8 ns apart. One warm cycle replaces two, since the first two cycles of a run took
+the pedestal table alone). The deck spaced its cycles 8 ns apart for a while, and is back
+at the loop's own 10 ns, since that is the tail the loop sees (doc/failures/model_bench_settled_sweep.rst). One warm cycle replaces two, since the first two cycles of a run took
 charges 0.02 fC apart and the table moved by under 0.001 fC.
 
 Divider moduli held too briefly
