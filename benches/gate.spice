@@ -21,12 +21,16 @@ Cwcml ib_cml 0 100f  $ wire estimate to the CML cells
 Cwvm  vmid 0 50f  $ wire estimate to the pump
 
 * oscillator, 1.2 V differential around vdd/2
-* Trapezoids with 35% edges stand in for the tank's near-sinusoidal swing. Each side
-* comes through 160 ohm, half the 4 nH tank's parallel resistance per side at Q 10.
-* Both start halfway up an edge, at their mean, so that the operating point leaves
-* the divider's clock coupling capacitors charged as they are in steady state.
-Vop sop 0 pulse({vdd/2-0.3} {vdd/2+0.3} {-0.175/fosc} {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
-Von son 0 pulse({vdd/2+0.3} {vdd/2-0.3} {-0.175/fosc} {0.35/fosc} {0.35/fosc} {0.15/fosc} {1/fosc})
+* Sines stand in for the tank's swing. Each side comes through 160 ohm, half the 4 nH
+* tank's parallel resistance per side at Q 10. Both start at their mean, so that the
+* operating point leaves the divider's clock coupling capacitors charged as they are in
+* steady state.
+* A pulse source puts four breakpoints in every oscillator cycle, and ngspice cuts the
+* step to a tenth after each one, so trapezoids took 1.7 times the points of the sine in
+* the power-up runs. At tt, in 5 ps steps, trapezoids with 35% edges read the same
+* narrowest pulse within 0.00002.
+Vop sop 0 sin({vdd/2} 0.3 {fosc})
+Von son 0 sin({vdd/2} -0.3 {fosc})
 Rop sop clkp 160
 Ron son clkn 160
 
@@ -149,15 +153,28 @@ destroy all
 * gating at each end of the oscillator range, from the operating point
 * The runs start at the operating point, where the bias is settled. After a supply
 * ramp its bandgap takes over 200 ns to settle, and the bias current swings by up to
-* 12% while it does. Each run stops 15 ns after the reset, past the clear.
-* Keep 5 ps steps, about 150 a lane period, since these runs time the pulses.
+* 12% while it does. Each run stops three lane periods after the reset's clear has
+* reached the gate, or 15 ns after the reset if it never does.
+* The step is a hundredth of the lane period. At tt and 2.625 GHz the narrowest pulse
+* reads 0.49288 there, 0.49297 at 5 ps and 0.49299 at 3 ps.
 alterparam powerup=0
 alterparam fosc=2.625g
 reset
 let period = 2/2.625e9
-let finish = 16e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+let reset_time = 16e-9 + 16*(3*period + period/16) + 8*period
+let finish = reset_time + 15e-9
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
-tran 5p $&finish 0 5p
+stop when time > $&reset_time
+tran 7.62p $&finish 0 7.62p
+let cleared = 0.1*v(vdd)[length(time)-1]
+delete all
+stop when v(xgate.clri) < $&cleared
+resume
+let tail = time[length(time)-1] + 3*period
+delete all
+stop when time > $&tail
+resume
+delete all
 let lane_period = 0*time + 2/2.625e9
 wrdata gate_lanes_2625.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
 destroy all
@@ -165,9 +182,20 @@ destroy all
 alterparam fosc=2.5g
 reset
 let period = 2/2.5e9
-let finish = 16e-9 + 16*(3*period + period/16) + 8*period + 15e-9
+let reset_time = 16e-9 + 16*(3*period + period/16) + 8*period
+let finish = reset_time + 15e-9
 save v(vdd) v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
-tran 5p $&finish 0 5p
+stop when time > $&reset_time
+tran 8p $&finish 0 8p
+let cleared = 0.1*v(vdd)[length(time)-1]
+delete all
+stop when v(xgate.clri) < $&cleared
+resume
+let tail = time[length(time)-1] + 3*period
+delete all
+stop when time > $&tail
+resume
+delete all
 let lane_period = 0*time + 2/2.5e9
 wrdata gate_lanes_2500.txt v(vdd) lane_period v(l0_0) v(l90_0) v(l180_0) v(l270_0) v(c0) v(xgate.clri)
 
