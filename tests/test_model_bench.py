@@ -119,13 +119,15 @@ def pwl_rows(text, source):
     return rows
 
 
-def error_deck(model_bench):
+def error_deck(model_bench, mode="ped"):
     cycle, first = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE
     cycles = model_bench.ERROR_WARM_CYCLES + len(model_bench.ERROR_POINTS_PS)
     stop = first + cycles * cycle
-    text = model_bench.fill("pump_error", {"ped": 1, "tcycle": "%gn" % (cycle * 1e9)}, stop)
+    end = model_bench.ERROR_WINDOW_END[mode]
+    text = model_bench.fill("pump_error", {"ped": int(mode == "ped"), "tcycle": "%gn" % (cycle * 1e9),
+                                           "wend": "%gn" % (end * 1e9)}, stop)
     leads = [0.0] * model_bench.ERROR_WARM_CYCLES + [lead * 1e-12 for lead in model_bench.ERROR_POINTS_PS]
-    return text, {"tcycle": cycle, "tref": first}, leads, stop
+    return text, {"tcycle": cycle, "tref": first, "wend": end}, leads, stop
 
 
 def test_pump_error_deck_puts_each_divider_edge_in_its_window(tmp_path, monkeypatch):
@@ -145,10 +147,12 @@ def test_pump_error_deck_puts_each_divider_edge_in_its_window(tmp_path, monkeypa
     assert re.search(r"^tran 2p %.4gn 0 200p$" % (stop * 1e9), text, re.MULTILINE)
 
 
-def test_pump_error_pacer_spans_both_edges_of_every_cycle(tmp_path, monkeypatch):
+@pytest.mark.parametrize("mode, pulses_end", [("ped", 2.5e-9), ("conv", 1.5e-9)])
+def test_pump_error_pacer_spans_both_edges_of_every_cycle(tmp_path, monkeypatch, mode, pulses_end):
     model_bench, runner = fake_runner(tmp_path, monkeypatch)
     runner.close()
-    text, values, leads, _ = error_deck(model_bench)
+    text, values, leads, _ = error_deck(model_bench, mode)
+    assert re.search(r"^\.param ped=%d$" % (mode == "ped"), text, re.MULTILINE)
     cycle, first = model_bench.ERROR_CYCLE, model_bench.ERROR_FIRST_EDGE
     assert re.search(r"^bpace pace 0 v = v\(penv\)\*sin\(2\*pi\*30G\*time\)$", text, re.MULTILINE)
     windows = [[spice_value(expression, values) for expression in row] for row in pwl_rows(text, "vpenv")]
@@ -158,10 +162,58 @@ def test_pump_error_pacer_spans_both_edges_of_every_cycle(tmp_path, monkeypatch)
         reference, divider = first + k * cycle, first + k * cycle + lead
         assert times == sorted(times) and times[0] > previous
         assert times[1] <= min(reference, divider) and times[0] >= min(reference, divider) - 0.2e-9
-        assert times[2] >= max(reference, divider) + 3e-9
+        # past the end of the pulses, with margin for the slow corner
+        assert times[2] >= max(reference, divider) + pulses_end
+        assert times[2] == pytest.approx(max(reference, divider) + values["wend"], abs=1e-15)
         # quiet again before the next cycle opens
         assert times[3] < first + (k + 1) * cycle - 1.5e-9
         previous = times[3]
+
+
+def word_sources(text, moduli):
+    """The divider deck's word bits as functions of the register's one-hot stage and of time."""
+    def bit(m, k):
+        return ((m - 16) >> k) & 1
+    values = {"m%d" % (n + 1): m for n, m in enumerate(moduli)}
+    sources = []
+    for k in range(4):
+        match = re.search(r"^bp%d s%d 0 v = (.*(?:\n\+ .*)*)" % (k, k), text, re.MULTILINE)
+        assert match, "no word source for bit %d" % k
+        expression = re.sub(r"\n\+ ", " ", match.group(1))
+        expression = re.sub(r"\{vdd\*bit\((m\d),(\d)\)\}", lambda m: str(1.8 * bit(values[m.group(1)], int(m.group(2)))),
+                            expression)
+        condition, early, late = re.match(r"time < (\S+) \? (\S+) : (.*)$", expression).groups()
+        sources.append((float(condition), float(early), re.sub(r"v\(w(\d)\)", r"w[\1]", late)))
+    return sources, bit
+
+
+def test_divider_word_steps_through_every_modulus_once(tmp_path, monkeypatch):
+    model_bench, runner = fake_runner(tmp_path, monkeypatch)
+    runner.close()
+    moduli = model_bench.MODULUS_SEQUENCE
+    settings = {"band": 7, "vctrl": 0.825}
+    settings.update({"m%d" % (k + 1): m for k, m in enumerate(moduli)})
+    text = model_bench.fill("divider_delay", settings, model_bench.divider_stop(400e-12))
+    sources, bit = word_sources(text, moduli)
+    # the first modulus through the operating point, then two stages of it and one of each other
+    expected = [moduli[0], moduli[0]] + list(moduli[1:])
+    for stage, modulus in enumerate(expected):
+        w = [1.0 if k == stage else 0.0 for k in range(len(expected))]
+        for k, (_, early, late) in enumerate(sources):
+            assert eval(late) == pytest.approx(1.8 * bit(modulus, k))
+            assert early == pytest.approx(1.8 * bit(moduli[0], k))
+    assert all(condition > 1.5e-9 for condition, _, _ in sources)
+    assert "ast%d " % len(expected) not in text and "ast%d " % (len(expected) - 1) in text
+
+
+def test_divider_run_ends_after_the_last_modulus():
+    sys.path.insert(0, str(BENCH.parent))
+    import model_bench
+    period = 400e-12
+    first, rest = model_bench.MODULUS_SEQUENCE[0], sum(model_bench.MODULUS_SEQUENCE[1:])
+    # start-up up to one period of the first modulus, two more of it and one of each other
+    assert model_bench.divider_stop(period) > (3 * first + rest) * period
+    assert model_bench.divider_stop(period) < (3 * first + rest + 5) * period
 
 
 def write_sweep(folder, frequency_of_band, cycles=20, steps=50):

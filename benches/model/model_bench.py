@@ -39,10 +39,16 @@ ERROR_WARM_CYCLES = 1
 ERROR_FIRST_EDGE = 2e-9
 ERROR_CYCLE = 10e-9
 ERROR_BEFORE = 1.5e-9
+# Pacer window end after each cycle's later source edge. The pump current falls below 1% of
+# its peak 1.2 ns after it at tt and 1.5 ns at slow in conventional mode, and 2.1 and 2.6 ns
+# in pedestal mode.
+ERROR_WINDOW_END = {"ped": 3e-9, "conv": 1.8e-9}
 # every modulus in one run
 MODULUS_SEQUENCE = (25, 23, 24, 26, 27, 28, 29)
 DIVIDER_SETTLE = 6e-9
-DIVIDER_HOLD_PERIODS = 2.5
+# the first period from start-up, then the word's two steps at the first modulus
+DIVIDER_FIRST_PERIODS = 3
+DIVIDER_MARGIN_CYCLES = 3
 KICKS = 24
 KICK_SPACING = 6
 KICK_SETTLE = 8e-9
@@ -62,7 +68,8 @@ SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
 SPUR_CYCLES = 65536
 STEP_S = 100e-12
 STEP_CYCLES = 1500
-WORKERS = 3
+# three block runs at once in CI; MODEL_BENCH_WORKERS lowers it on a shared machine
+WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "3"))
 DECK_TIMEOUT_S = 900
 MODEL_TIMEOUT_S = 300
 
@@ -180,6 +187,12 @@ def band_table(sweeps):
 
 # Loop at one lock point
 
+def divider_stop(period):
+    """End of the divider run, after the first modulus's periods and one of each other."""
+    cycles = DIVIDER_FIRST_PERIODS * MODULUS_SEQUENCE[0] + sum(MODULUS_SEQUENCE[1:]) + DIVIDER_MARGIN_CYCLES
+    return cycles * period
+
+
 def kick_stop(period):
     return KICK_SETTLE + (KICKS * (KICK_SPACING + 1.0 / KICKS) + 3) * period
 
@@ -286,18 +299,19 @@ def main():
     middle = runner.submit("vco_v%g" % VCTRL_MIDDLE, "vco_sweep", {"vctrl": VCTRL_MIDDLE})
     error_settings = {"tcycle": "%gn" % (ERROR_CYCLE * 1e9)}
     error_stop = ERROR_FIRST_EDGE + (ERROR_WARM_CYCLES + len(ERROR_POINTS_PS)) * ERROR_CYCLE
-    error_ped = runner.submit("pump_error_ped", "pump_error", dict(error_settings, ped=1), error_stop)
-    error_conv = runner.submit("pump_error_conv", "pump_error", dict(error_settings, ped=0), error_stop)
+    error_ped = runner.submit("pump_error_ped", "pump_error",
+                              dict(error_settings, ped=1, wend="%gn" % (ERROR_WINDOW_END["ped"] * 1e9)), error_stop)
+    error_conv = runner.submit("pump_error_conv", "pump_error",
+                               dict(error_settings, ped=0, wend="%gn" % (ERROR_WINDOW_END["conv"] * 1e9)), error_stop)
     controls = {point: runner.submit("vco_v%g" % point, "vco_sweep", {"vctrl": point})
                 for point in VCTRL_POINTS if point != VCTRL_MIDDLE}
     middle_folder, _ = middle.result()
     sweeps = {VCTRL_MIDDLE: sweep_frequencies(middle_folder)}
     t_vco = 1 / sweeps[VCTRL_MIDDLE][7]
 
-    settings = {"band": 7, "vctrl": 0.825, "tvco": "%.5gp" % (t_vco * 1e12), "tset": "%gn" % (DIVIDER_SETTLE * 1e9),
-                "hold": DIVIDER_HOLD_PERIODS}
+    settings = {"band": 7, "vctrl": 0.825}
     settings.update({"m%d" % (k + 1): m for k, m in enumerate(MODULUS_SEQUENCE)})
-    stop = DIVIDER_SETTLE + DIVIDER_HOLD_PERIODS * sum(MODULUS_SEQUENCE) * t_vco
+    stop = divider_stop(t_vco)
     divider = runner.submit("divider", "divider_delay", settings, stop)
     kick_settings = {"band": 7, "vctrl": 0.825, "tset": "%gn" % (KICK_SETTLE * 1e9), "spacing": KICK_SPACING}
     kicks_reference = runner.submit("kicks_ref", "vco_kicks", dict(kick_settings, charge="0f",

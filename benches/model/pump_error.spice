@@ -8,6 +8,7 @@ pump_error: net charge of the PFD and split pump per cycle against the edge lead
 .param vhold=0.825
 .param tref=2n
 .param tcycle=10n
+.param wend=3n
 
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
@@ -30,31 +31,31 @@ cwclk clklog 0 20f
 
 * time-step pacer, on its own node
 * The sine on the pacer's capacitor holds the step near 5 ps from 0.1 ns before the
-* earlier of each cycle's two edges until 3 ns after the later one, when the pedestal has
+* earlier of each cycle's two edges until wend after the later one, when the pulses have
 * ended, and lets the quiet rest of the cycle take up to 200 ps. Breakpoints can't do this
 * cheaply, since ngspice cuts the step to a tenth after each one and restarts with a
 * backward Euler step. The windows follow the leads of the divider edges below.
 vpenv penv 0 pwl(0 0
-+ {tref+0*tcycle-100p} 0 {tref+0*tcycle+0p} 1 {tref+0*tcycle+3000p} 1 {tref+0*tcycle+3100p} 0
-+ {tref+1*tcycle-1100p} 0 {tref+1*tcycle-1000p} 1 {tref+1*tcycle+3000p} 1 {tref+1*tcycle+3100p} 0
-+ {tref+2*tcycle-700p} 0 {tref+2*tcycle-600p} 1 {tref+2*tcycle+3000p} 1 {tref+2*tcycle+3100p} 0
-+ {tref+3*tcycle-500p} 0 {tref+3*tcycle-400p} 1 {tref+3*tcycle+3000p} 1 {tref+3*tcycle+3100p} 0
-+ {tref+4*tcycle-400p} 0 {tref+4*tcycle-300p} 1 {tref+4*tcycle+3000p} 1 {tref+4*tcycle+3100p} 0
-+ {tref+5*tcycle-300p} 0 {tref+5*tcycle-200p} 1 {tref+5*tcycle+3000p} 1 {tref+5*tcycle+3100p} 0
-+ {tref+6*tcycle-250p} 0 {tref+6*tcycle-150p} 1 {tref+6*tcycle+3000p} 1 {tref+6*tcycle+3100p} 0
-+ {tref+7*tcycle-200p} 0 {tref+7*tcycle-100p} 1 {tref+7*tcycle+3000p} 1 {tref+7*tcycle+3100p} 0
-+ {tref+8*tcycle-160p} 0 {tref+8*tcycle-60p} 1 {tref+8*tcycle+3000p} 1 {tref+8*tcycle+3100p} 0
-+ {tref+9*tcycle-130p} 0 {tref+9*tcycle-30p} 1 {tref+9*tcycle+3000p} 1 {tref+9*tcycle+3100p} 0
-+ {tref+10*tcycle-100p} 0 {tref+10*tcycle+0p} 1 {tref+10*tcycle+3000p} 1 {tref+10*tcycle+3100p} 0
-+ {tref+11*tcycle-100p} 0 {tref+11*tcycle+0p} 1 {tref+11*tcycle+3030p} 1 {tref+11*tcycle+3130p} 0
-+ {tref+12*tcycle-100p} 0 {tref+12*tcycle+0p} 1 {tref+12*tcycle+3060p} 1 {tref+12*tcycle+3160p} 0
-+ {tref+13*tcycle-100p} 0 {tref+13*tcycle+0p} 1 {tref+13*tcycle+3100p} 1 {tref+13*tcycle+3200p} 0
-+ {tref+14*tcycle-100p} 0 {tref+14*tcycle+0p} 1 {tref+14*tcycle+3150p} 1 {tref+14*tcycle+3250p} 0
-+ {tref+15*tcycle-100p} 0 {tref+15*tcycle+0p} 1 {tref+15*tcycle+3200p} 1 {tref+15*tcycle+3300p} 0
-+ {tref+16*tcycle-100p} 0 {tref+16*tcycle+0p} 1 {tref+16*tcycle+3300p} 1 {tref+16*tcycle+3400p} 0
-+ {tref+17*tcycle-100p} 0 {tref+17*tcycle+0p} 1 {tref+17*tcycle+3400p} 1 {tref+17*tcycle+3500p} 0
-+ {tref+18*tcycle-100p} 0 {tref+18*tcycle+0p} 1 {tref+18*tcycle+3600p} 1 {tref+18*tcycle+3700p} 0
-+ {tref+19*tcycle-100p} 0 {tref+19*tcycle+0p} 1 {tref+19*tcycle+4000p} 1 {tref+19*tcycle+4100p} 0)
++ {tref+0*tcycle-100p} 0 {tref+0*tcycle+0p} 1 {tref+0*tcycle+wend} 1 {tref+0*tcycle+wend+100p} 0
++ {tref+1*tcycle-1100p} 0 {tref+1*tcycle-1000p} 1 {tref+1*tcycle+wend} 1 {tref+1*tcycle+wend+100p} 0
++ {tref+2*tcycle-700p} 0 {tref+2*tcycle-600p} 1 {tref+2*tcycle+wend} 1 {tref+2*tcycle+wend+100p} 0
++ {tref+3*tcycle-500p} 0 {tref+3*tcycle-400p} 1 {tref+3*tcycle+wend} 1 {tref+3*tcycle+wend+100p} 0
++ {tref+4*tcycle-400p} 0 {tref+4*tcycle-300p} 1 {tref+4*tcycle+wend} 1 {tref+4*tcycle+wend+100p} 0
++ {tref+5*tcycle-300p} 0 {tref+5*tcycle-200p} 1 {tref+5*tcycle+wend} 1 {tref+5*tcycle+wend+100p} 0
++ {tref+6*tcycle-250p} 0 {tref+6*tcycle-150p} 1 {tref+6*tcycle+wend} 1 {tref+6*tcycle+wend+100p} 0
++ {tref+7*tcycle-200p} 0 {tref+7*tcycle-100p} 1 {tref+7*tcycle+wend} 1 {tref+7*tcycle+wend+100p} 0
++ {tref+8*tcycle-160p} 0 {tref+8*tcycle-60p} 1 {tref+8*tcycle+wend} 1 {tref+8*tcycle+wend+100p} 0
++ {tref+9*tcycle-130p} 0 {tref+9*tcycle-30p} 1 {tref+9*tcycle+wend} 1 {tref+9*tcycle+wend+100p} 0
++ {tref+10*tcycle-100p} 0 {tref+10*tcycle+0p} 1 {tref+10*tcycle+wend} 1 {tref+10*tcycle+wend+100p} 0
++ {tref+11*tcycle-100p} 0 {tref+11*tcycle+0p} 1 {tref+11*tcycle+30p+wend} 1 {tref+11*tcycle+30p+wend+100p} 0
++ {tref+12*tcycle-100p} 0 {tref+12*tcycle+0p} 1 {tref+12*tcycle+60p+wend} 1 {tref+12*tcycle+60p+wend+100p} 0
++ {tref+13*tcycle-100p} 0 {tref+13*tcycle+0p} 1 {tref+13*tcycle+100p+wend} 1 {tref+13*tcycle+100p+wend+100p} 0
++ {tref+14*tcycle-100p} 0 {tref+14*tcycle+0p} 1 {tref+14*tcycle+150p+wend} 1 {tref+14*tcycle+150p+wend+100p} 0
++ {tref+15*tcycle-100p} 0 {tref+15*tcycle+0p} 1 {tref+15*tcycle+200p+wend} 1 {tref+15*tcycle+200p+wend+100p} 0
++ {tref+16*tcycle-100p} 0 {tref+16*tcycle+0p} 1 {tref+16*tcycle+300p+wend} 1 {tref+16*tcycle+300p+wend+100p} 0
++ {tref+17*tcycle-100p} 0 {tref+17*tcycle+0p} 1 {tref+17*tcycle+400p+wend} 1 {tref+17*tcycle+400p+wend+100p} 0
++ {tref+18*tcycle-100p} 0 {tref+18*tcycle+0p} 1 {tref+18*tcycle+600p+wend} 1 {tref+18*tcycle+600p+wend+100p} 0
++ {tref+19*tcycle-100p} 0 {tref+19*tcycle+0p} 1 {tref+19*tcycle+1000p+wend} 1 {tref+19*tcycle+1000p+wend+100p} 0)
 bpace pace 0 v = v(penv)*sin(2*pi*30G*time)
 cpace pace 0 1p
 
