@@ -464,3 +464,47 @@ def test_cycles_fail_with_the_probe():
     failed.set_exception(loop_runs.RunError("probe log lacks its analysis time"))
     with pytest.raises(loop_runs.RunError):
         loop_runs.place_transistors(StubSession(), "/run", 100e-12, 1.8, failed)
+
+
+class RecordingSession:
+    def __init__(self):
+        self.stops = []
+
+    def command(self, *lines):
+        return ""
+
+    def run_to(self, stop, tran):
+        self.stops.append(stop)
+        return stop
+
+
+def test_cycles_stop_once_the_last_pump_step_is_read(monkeypatch):
+    monkeypatch.setattr(loop_runs.spice_run, "read_columns", lambda *args: {})
+    monkeypatch.setattr(loop_runs, "next_divider_edge", lambda columns, vdd, reached: (38e-9, 48e-9))
+    monkeypatch.setattr(loop_runs, "edges_of", lambda *args, **kwargs: [5.3e-9, 15.3e-9, 25.3e-9])
+    session = RecordingSession()
+    enable_at, target = loop_runs.finish_transistors(session, "/run", 100e-12, 1.8, 30.2e-9)
+    assert target == pytest.approx(47.9e-9) and enable_at == pytest.approx(44.9e-9)
+    stop = session.stops[-1]
+    assert stop == pytest.approx(target + 9 * T_REF + 5e-9)
+
+    # a run that ends there reads the pump step of every one of the ten cycles
+    cycles = loop_runs.TRANSISTOR_CYCLES
+    leads = [(100e-12 if k % 2 else -100e-12) for k in range(cycles)]
+    ref = [target + k * T_REF for k in range(cycles)]
+    steps = [10.0 * d * 1e9 * 1e-3 for d in leads]
+    waveform = {"time": [], "v(xpll.xcore.cp_out)": []}
+    level, k, t = 0.8, 0, 0.0
+    while t <= stop:
+        while k < cycles and t >= ref[k] + 1e-9:
+            level += steps[k]
+            k += 1
+        waveform["time"].append(t)
+        waveform["v(xpll.xcore.cp_out)"].append(level)
+        t += 0.1e-9
+    diffs, errors, judged, _ = pump_signs(waveform, ref, [r + d for r, d in zip(ref, leads)])
+    assert (len(diffs), errors, judged) == (cycles, 0, cycles)
+    # half a nanosecond less leaves the last cycle unread
+    short = {name: [v for v, t in zip(values, waveform["time"]) if t <= stop - 0.6e-9]
+             for name, values in waveform.items()}
+    assert pump_signs(short, ref, [r + d for r, d in zip(ref, leads)])[2] == cycles - 1

@@ -5,6 +5,11 @@
 .include spice/pll.spice
 .options method=trap itl1=1000
 
+* KLU took 24% less CPU than the default solver over the operating point and the first 6 ns at
+* tt, run side by side, with the same time points and oscillator edges within 1 fs. At fast both
+* found the operating point by gmin stepping, with the same edges after 3 ns.
+.options klu
+
 * preset band (7 = 0111) and start
 .param band0=1
 .param band1=1

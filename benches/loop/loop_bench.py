@@ -50,7 +50,10 @@ NETLIST = env("SIGNOFF_NETLIST")
 VDD = float(env("SIGNOFF_VDD"))
 
 
-def prelude(title):
+KLU = ".options klu"
+
+
+def prelude(title, klu=False):
     return "\n".join([
         "* " + title,
         ".include %s" % HEADER,
@@ -58,9 +61,26 @@ def prelude(title):
         ".include %s" % (ROOT / "spice" / "divider.spice"),
         ".include %s" % (ROOT / "spice" / "pll.spice"),
         ".options method=trap itl1=1000",
+        KLU if klu else "",
         "Vdd vdd 0 {vdd}",
         "",
     ])
+
+
+def run_block(name, text, timeout_s):
+    """Run an oscillator deck with KLU, or again with the default solver where KLU's stepping
+    finds no operating point.
+
+    In 10 ns runs at fast KLU took 20% less CPU on the fit deck and 40% less on the oscillator
+    bench's fixture, with oscillator edges within 0.02 ps. A transient operating point would
+    leave the oscillator unsettled, so a run that fell back to one is repeated, not kept.
+    """
+    try:
+        return spice_run.run(FOLDER, name, text, timeout_s)
+    except spice_run.SpiceError as problem:
+        if "transient op started" not in str(problem).lower():
+            raise
+    return spice_run.run(FOLDER, name, text.replace(KLU + "\n", ""), timeout_s)
 
 
 def control(lines):
@@ -85,7 +105,7 @@ STIFF_FEED = ["Rctl vctl_src vctrl 1k"]
 def oscillator_deck(title, band, vctrl_values, stop, control_source=None, vectors=(), tran="2p %g 0 7p",
                     feed=STIFF_FEED):
     band_bits = bits(band, 4)
-    lines = [prelude(title),
+    lines = [prelude(title, klu=True),
              "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
              "Xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
              "Xload_dly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5",
@@ -129,7 +149,7 @@ def measure_band(band, vctrl_values, stop=14e-9, name=None, control_source=None,
                  tran="2p %g 0 7p", feed=STIFF_FEED):
     name = name or "osc_band%d" % band
     deck = oscillator_deck(name, band, vctrl_values, stop, control_source, vectors, tran, feed)
-    spice_run.run(FOLDER, name, deck, 900)
+    run_block(name, deck, 900)
     return [spice_run.read_columns(FOLDER / ("%s_%d.dat" % (name, k)), OSCILLATOR_VECTORS + list(vectors))
             for k in range(len(vctrl_values))]
 
@@ -142,7 +162,7 @@ def fit_point(band, value, index):
 
 def vco_bench_deck(band, values, name="vco_gain"):
     """The oscillator bench's own fixture and loads at one band, one run at each vctrl value."""
-    lines = [prelude("oscillator gain in the oscillator bench's fixture"),
+    lines = [prelude("oscillator gain in the oscillator bench's fixture", klu=True),
              "Vosc vdd_osc 0 {vdd}",
              "Xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias",
              "Xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
@@ -169,7 +189,7 @@ def vco_bench_deck(band, values, name="vco_gain"):
 
 def vco_bench_point(band, value, index):
     name = "vco_gain%d" % index
-    spice_run.run(FOLDER, name, vco_bench_deck(band, [value], name), 900)
+    run_block(name, vco_bench_deck(band, [value], name), 900)
     columns = spice_run.read_columns(FOLDER / ("%s_0.dat" % name), ["v(outp)", "v(outn)", "v(vctrl)"])
     return loop_runs.settled_point(columns, MEASURE_FROM)
 

@@ -48,6 +48,8 @@ P_SETTLED = 2e-9
 DIVIDER_LATENCY = 2
 REF_EDGE = 375e-12
 SIGN_THRESHOLD = 30e-12
+# the pump's step is read this long after each reference edge
+STEP_READ_AFTER = 4.5e-9
 ROOT = Path.cwd()
 HERE = Path(__file__).resolve().parent
 COSIM = ROOT / "build" / "rtl"
@@ -290,14 +292,14 @@ def pump_signs(columns, ref_edges, div_edges):
     read = []
     for t_div, d in zip(div_edges, diffs):
         t_ref = t_div - d
-        if t_ref + 4.5e-9 > times[-1]:
+        if t_ref + STEP_READ_AFTER > times[-1]:
             break
         # cp_out also relaxes into C1 through R1 between the pulses, and after the start
         # from .ic that drift is larger than a small correction, so the drift over the
         # 2.5 ns before the pulses is taken off the step.
         before = value_at(times, cp, t_ref - 0.5e-9)
         drift = (before - value_at(times, cp, t_ref - 3e-9)) / 2.5e-9
-        step = value_at(times, cp, t_ref + 4.5e-9) - before - drift * 5e-9
+        step = value_at(times, cp, t_ref + STEP_READ_AFTER) - before - drift * (STEP_READ_AFTER + 0.5e-9)
         read.append((d, step))
     zero = zero_charge_lead(read)
     errors, judged = 0, 0
@@ -506,7 +508,8 @@ def finish_transistors(session, folder, lead, vdd, reached):
     pulse = [0, vdd, source_delay(ref_edges, target), REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
     session.command("alter @Vrefsrc[pulse] = [ %s ]" % " ".join("%.6e" % v for v in pulse),
                     "alter @Vpfd[pulse] = [ 0 %.4f %.6e 1e-10 1e-10 1 2 ]" % (vdd, enable_at))
-    session.run_to(target + (TRANSISTOR_CYCLES + 0.6) * T_REF, tran)
+    # the last cycle is read up to its pump step, and nothing after it
+    session.run_to(target + (TRANSISTOR_CYCLES - 1) * T_REF + STEP_READ_AFTER + 0.5e-9, tran)
     session.command(vectors)
     return enable_at, target
 

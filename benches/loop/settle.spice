@@ -5,8 +5,7 @@
 .options method=trap itl1=1000
 
 * KLU runs this deck about 15% faster than the default solver, with divider edges within 0.01 ps
-* over 300 ns at tt. The decks with the transistor divider keep the default solver, whose
-* stepping finds their operating point at the fast corner where KLU's does not.
+* over 300 ns at tt.
 .options klu
 
 * oscillator fit in the preset band (tt of the CI run until filled)
