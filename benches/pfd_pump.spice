@@ -6,6 +6,20 @@
 vdd vdd 0 {vdd}
 xbias vdd 0 ib_cp ib_vco ib_cml ib_dly vmid bias
 
+* time-step pacer, on its own node
+* The sine on the pacer's capacitor holds the step near 5 ps in the second cycle, from
+* just after the reference edge until about 0.6 ns after the pedestal has ended (3 ns
+* after the edge at tt), and lets the quiet rest of each cycle take up to 200 ps.
+* Breakpoints can't do this cheaply, since ngspice cuts the step to a tenth after each one
+* and restarts with a backward Euler step. The first cycle only settles the pump, but the
+* state it leaves carries into the second, so its edges are paced too, the rising ones at
+* 5 GHz and the falling clock edges at 30 GHz. Left at 200 ps, the falling edges put the
+* second cycle's charge 0.023 fC low in a mismatch draw at tt and 0.45 V.
+vpenv penv 0 pulse(0 1 {tref+min(skew,0)+0.1n} 0.1n 0.1n {3.4n+abs(skew)} 10n)
+vpfall pfall 0 pulse(0 1 {tref+min(skew,0)+4.9n} 0.1n 0.1n {0.6n+abs(skew)} 1)
+bpace pace 0 v = (v(penv) + v(pfall))*sin(2*pi*(time < {tref+4.5n} ? 5G : 30G)*time)
+cpace pace 0 1p
+
 * the oscillator's and the CML reference's diodes on the bias outputs this bench leaves unused
 xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -47,6 +61,10 @@ xcp vdd 0 up upb dn dnb upp uppb dnp dnpb ib_cp preset vmid pout pump
 vmeas pout hold 0
 vhold hold 0 {vhold}
 
+* KLU reads each cycle's charge within 0.001 fC of the default solver, in about two thirds
+* of the CPU time
+.options klu
+
 .control
 set num_threads=1
 option method=trap
@@ -61,13 +79,14 @@ set spe = 0
 * Three runs a point, as in the pfd_cp bench: skews of 0 and 50 ps give a line, and one
 * secant step from the pair refines it. The skew that gives zero charge is then taken back
 * to the PFD pins, where the ref and div paths differ by their buffers. The charge is read
-* over the second cycle (11 to 21 ns), which at tt is within 0.07 ps of skew of the third
-* and fourth.
+* over the second cycle (11 to 21 ns), which is not yet fully settled. The stack nodes of
+* the pedestal reset gate creep from their operating point for some 50 ns, and in a
+* mismatch draw at tt and 0.45 V the charge reads 0.07 fC above that of the seventh cycle.
 foreach v 0.45 0.825 1.2
   alterparam vhold = $v
   alterparam skew = 0
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
 
   * charge by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules where two or three steps are equal, which
@@ -92,7 +111,7 @@ foreach v 0.45 0.825 1.2
 
   alterparam skew = 50p
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -118,7 +137,7 @@ foreach v 0.45 0.825 1.2
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]

@@ -33,13 +33,14 @@ set spe = 0
 * Three runs a point, as in the pfd_cp bench: skews of 0 and 50 ps give a line, and one
 * secant step from the pair refines it. The skew that gives zero charge is then taken back
 * to the PFD pins, where the ref and div paths differ by their buffers. The charge is read
-* over the second cycle (11 to 21 ns), which at tt is within 0.07 ps of skew of the third
-* and fourth.
+* over the second cycle (11 to 21 ns), which is not yet fully settled. The stack nodes of
+* the pedestal reset gate creep from their operating point for some 50 ns, and in a
+* mismatch draw at tt and 0.45 V the charge reads 0.07 fC above that of the seventh cycle.
 foreach v 1 0
   alterparam cs = $v
   alterparam skew = 0
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
 
   * charge by the trapezoid rule on the simulator's own steps
   * meas integ turns to Simpson's rules where two or three steps are equal, which
@@ -64,7 +65,7 @@ foreach v 1 0
 
   alterparam skew = 50p
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
@@ -90,7 +91,7 @@ foreach v 1 0
   set sn = "$&sn"
   alterparam skew = $sn
   reset
-  tran 2p 21n 0 20p
+  tran 2p 21n 0 200p
   let q = 1e30
   let nt = length(time)
   let tl = time[0,nt-2]
