@@ -1,5 +1,7 @@
 * pfd_cp: PFD, split pump and loop filter
 
+.options klu
+
 .param vhold=0.825 skew=0 tref=2n rhold=1m pre=0 pace=1 stat=0
 
 * kit capacitor parameters
