@@ -11,7 +11,7 @@ ZERO = re.compile(r"held (\S+) V: zero-charge skew (\S+) s at the pins")
 
 
 def search_block(text):
-    start = text.index("  alterparam skew = 50p\n")
+    start = text.index("  * zero of the charge, secant steps\n")
     end = text.index("s at the pins\"\n", text.index("zero-charge skew", start)) + len("s at the pins\"\n")
     return text[start:end]
 
@@ -34,9 +34,11 @@ def test_case_deck_carries_the_bench_search():
 
 def test_known_zeros_on_both_sides(tmp_path):
     found = zeros(run_deck(CASE.read_text(), tmp_path))
-    # case 1 is straight near its zero, case 2 bends between the last two points
+    # case 1 runs at 50 ps, the other two step on its slope
     assert found["1"] == pytest.approx(88.0e-12, abs=0.1e-12)
-    assert found["0"] == pytest.approx(-28.71e-12, abs=1.0e-12)
+    assert found["2"] == pytest.approx(-37.0e-12, abs=0.1e-12)
+    # case 0 bends between 0 and its step, so it reads 2.8 ps short of -28.71 ps
+    assert found["0"] == pytest.approx(-25.95e-12, abs=0.1e-12)
 
 
 def test_missing_current_gives_no_zero(tmp_path):
