@@ -36,10 +36,14 @@ Fix
 The first held voltage keeps its run at 50 ps, and the other two take their first secant step
 on its slope and read the zero on the line through zero skew and that step, so a sample runs
 seven charge runs in place of nine. The deck also uses KLU, which read the same charge to 1e-7.
-At tt the zero-charge skews read -28.90, 3.75 and 26.22 ps, against -28.90, 3.65 and 26.22 ps
-before, and the reference spur -111.94 against -111.97 dBc (``signoff sim`` of the bench at tt
-before and after). The 0.825 V zero moved because the line from zero skew crosses the PFD's
-charge step at zero lead (19.96 ps of skew at tt), so where the step lands matters. The two
-steps of the runs before and after, both past the charge step, put that zero at 3.53 ps, so
-both readings are high, by 0.12 and 0.22 ps. tests/cases/pfd_cp_zero_search.spice shows the
-same on ideal currents: a step that lands past a bend reads 2.8 ps short of the zero.
+Run back to back on the tt corner deck, the bench took 121.1 s of CPU before, 88.6 s with KLU
+alone and 65.0 s with both. At tt the zero-charge skews read -28.90, 3.75 and 26.22 ps, against
+-28.90, 3.65 and 26.22 ps before, and the reference spur -111.94 against -111.97 dBc (``signoff
+sim`` of the bench at tt before and after). Over the ten mismatch samples at tt the static
+phase error read 28.87 to 50.12 ps, against 28.84 to 50.14 ps, and moved by at most 0.14 ps
+(sample 6, 35.81 to 35.67 ps), in the samples whose largest zero is at 0.825 or 1.2 V. The
+0.825 V zero at tt moved because the line from zero skew crosses the PFD's charge step at zero
+lead (19.96 ps of skew at tt), so where the step lands matters. The two steps of the runs
+before and after, both past the charge step, put that zero at 3.53 ps, so both readings are
+high, by 0.12 and 0.22 ps. tests/cases/pfd_cp_zero_search.spice shows the same on ideal
+currents: a step that lands past a bend reads 2.8 ps short of the zero.
