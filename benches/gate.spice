@@ -27,8 +27,8 @@ Cwvm  vmid 0 50f  $ wire estimate to the pump
 * steady state.
 * A pulse source puts four breakpoints in every oscillator cycle, and ngspice cuts the
 * step to a tenth after each one, so trapezoids took 1.7 times the points of the sine in
-* the power-up runs. At tt, in 5 ps steps, trapezoids with 35% edges read the same
-* narrowest pulse within 0.00002.
+* the power-up runs. In 5 ps steps, trapezoids with 35% edges read the narrowest pulse
+* 0.00002 wider at tt and 0.00019 wider at -40 C and 1.71 V.
 Vop sop 0 sin({vdd/2} 0.3 {fosc})
 Von son 0 sin({vdd/2} -0.3 {fosc})
 Rop sop clkp 160
@@ -155,8 +155,10 @@ destroy all
 * ramp its bandgap takes over 200 ns to settle, and the bias current swings by up to
 * 12% while it does. Each run stops three lane periods after the reset's clear has
 * reached the gate, or 15 ns after the reset if it never does.
-* The step is a hundredth of the lane period. At tt and 2.625 GHz the narrowest pulse
-* reads 0.49288 there, 0.49297 at 5 ps and 0.49299 at 3 ps.
+* The step is a hundredth of the lane period. At 2.625 GHz the narrowest pulse reads
+* 0.49288 at tt and 0.47903 at -40 C and 1.71 V, against 0.49299 and 0.47928 at 3 ps. It
+* is an ordinary lane pulse in steady running, and the larger step scatters single widths
+* by about 0.1 ps, so the narrowest reads a little low.
 alterparam powerup=0
 alterparam fosc=2.625g
 reset
