@@ -47,8 +47,14 @@ old parameter file, the bandwidth went from 775.1 to 715.7 kHz and the phase mar
 to 65.6 deg, and with all seven delays set to their mean, 778.1 kHz and 65.55 deg. The
 bandwidth row therefore carries about 8 % of scatter from the divider run, and both values
 are inside its 640 to 960 kHz. With the same delays the fractional spur moved from -42.22 to
--42.58 dBc and the pedestal margin from 253.6 to 250.5 ps. The divider's timepoints fell from
-26,428 to 13,675.
+-42.58 dBc and the pedestal margin from 253.6 to 250.5 ps. At slow the fractional spur moved
+from -42.05 to -43.19 dBc, and with the seven new delays set to their mean it reads -43.77 dBc,
+so the same scatter is worth about 0.6 dB there. At fast the bandwidth moved from 651.3 to
+607.0 kHz and the phase margin from 67.4 to 66.3 deg.
+
+The divider's timepoints fell from 26,428 to 13,675 at tt, but each costs about a quarter
+more with the register's bridges and word sources: run side by side at fast, the old deck
+took 120.5 s of CPU for 25,559 timepoints and the new one 81.5 s for 13,783.
 
 Conventional pump window
 ------------------------
