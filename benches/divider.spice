@@ -2,7 +2,8 @@ divider testbench
 
 .include $ROOT/spice/divider.spice
 
-.param fin=2.625e9
+.options klu
+.param fin=2.625e9 pace=0
 
 * supplies
 vddd vddd 0 {vdd}
@@ -31,15 +32,17 @@ xpfd vdda 0 ib_dly ref out 0 0 up upb dn dnb upp uppb dnp dnpb win pfd
 * modulator stand-in
 * A ring of 24 flip-flops, clocked by out, steps through the moduli below. Each
 * p bit is the OR of the states that set it and reaches the divider through a
-* kit buffer about 0.5 ns after out rises, as from the modulator.
+* kit buffer about 0.5 ns after out rises, as from the modulator. The ring starts
+* in state 2, so the operating point holds 25 and the first output period is
+* already counted. States 0 and 1 come after the last counted edge.
 *   states 0 to 2     25 25 25
 *   states 3 to 16    23 23 24 24 25 25 26 26 27 27 28 28 29 29
 *   states 17 to 23   25 27 23 29 26 24 28
 aclk [out] [outd] clkbridge
 .model clkbridge adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
-a0  s23 outd null null s0  null ringset
+a0  s23 outd null null s0  null ring
 a1  s0  outd null null s1  null ring
-a2  s1  outd null null s2  null ring
+a2  s1  outd null null s2  null ringset
 a3  s2  outd null null s3  null ring
 a4  s3  outd null null s4  null ring
 a5  s4  outd null null s5  null ring
@@ -79,9 +82,41 @@ xbuf1 pi1 0 0 vdda vdda p1 sky130_fd_sc_hd__buf_2
 xbuf2 pi2 0 0 vdda vdda p2 sky130_fd_sc_hd__buf_2
 xbuf3 pi3 0 0 vdda vdda p3 sky130_fd_sc_hd__buf_2
 
+* time-step pacer, on its own node
+* In the delay pass the sine and cosine on the pacer's capacitors hold the step
+* under tin/50 (6.3 ps on average at 2.625 GHz and trtol 7) over the last four input
+* cycles or more of each period that ends in a delay edge, and the rest of the pass
+* runs at up to tin/25. The window opens 18 input cycles after the ring enters
+* states 5, 7, ..., 17 and closes when it leaves them, just after the delay edge.
+* Breakpoints can't do this cheaply, since ngspice cuts the step to a tenth after
+* each one and restarts with a backward Euler step.
+aodd [s5 s7 s9 s11 s13 s15 s17] sodd bitor
+alate sodd slate late
+.model late d_buffer(rise_delay={18/fin} fall_delay=1p)
+awin [sodd slate] swin both
+.model both d_and(rise_delay=1p fall_delay=1p)
+aenv [swin] [env] envdac
+.model envdac dac_bridge(out_low=0 out_high={pace} out_undef=0 t_rise=50p t_fall=50p)
+bpace1 pace1 0 v = v(env)*sin({2*pi*7.5*fin}*time)
+bpace2 pace2 0 v = v(env)*cos({2*pi*7.5*fin}*time)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+
+* end of pass
+* The ring enters state 1 at the 23rd output edge, the last that a measure reads,
+* and the pass stops there.
+adone [s1] [done] flagdac
+.model flagdac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
+
 .control
 set num_threads=1
 option method=trap
+
+* The XSPICE devices of the modulator stand-in would make ngspice cut trtol from 7
+* to 1 for the whole circuit, and every deck without them runs at 7. At 7 the count
+* passes' edges move by less than 3 ps (2.2 GHz, tt) and the delays by less than
+* 0.3 ps against trtol 1 with 50 steps a cycle throughout.
+set xtrtol = 7
 
 * input capacitance, one side of the tank, at the balanced operating point
 ac lin 1 2.625e9 2.625e9
@@ -100,6 +135,8 @@ let fsweep[2] = 2.95e9
 let nwords = 24
 let words = vector(24)
 compose words values 25 25 25 23 23 24 24 25 25 26 26 27 27 28 28 29 29 25 27 23 29 26 24 28
+let paces = vector(3)
+compose paces values 0 1 0
 let delays = vector(7)
 let errors = vector(3)
 let pass = 0
@@ -109,40 +146,42 @@ let supply_current_ma = 0
 while pass < nfreq
   let f = fsweep[pass]
   let tin = 1/f
+
+  * A pass only runs to tstop when the 23rd edge never comes.
   let tstop = 660*tin
 
   * time step
-  * Only the 2.625 GHz pass measures delays. The other two only count, and at 25
-  * steps a cycle their output edges land within 3 ps (at tt) of those at 50 steps, where
-  * the count allows a quarter of a cycle.
+  * Every pass counts at 25 steps a cycle, where the output edges land within 3 ps
+  * (at tt) of those at 50 steps and the count allows a quarter of a cycle. Only the
+  * 2.625 GHz pass measures delays, at 50 steps a cycle or more in the pacer's windows.
   let tstep = tin/25
-  if pass = 1
-    let tstep = tin/50
-  end
+  let pace = paces[pass]
 
   alterparam fin = $&f
+  alterparam pace = $&pace
   reset
   save v(vddd) i(vddd) v(out) v(inp) v(inn) v(xdiv.clk3)
-  save v(xdiv.q1p) v(xdiv.q1n) v(xdiv.q2p) v(xdiv.q2n)
+  save v(xdiv.q1p) v(xdiv.q1n) v(xdiv.q2p) v(xdiv.q2n) v(env) v(done)
+  stop when v(done) > 0.5
   tran $&tstep $&tstop 0 $&tstep
+  delete all
   let vhalf = 0.5*v(vddd)[0]
   let dq1 = v(xdiv.q1p) - v(xdiv.q1n)
   let dq2 = v(xdiv.q2p) - v(xdiv.q2n)
   let din = v(inp) - v(inn)
 
   * count check
-  * A word issued after edge k sets the period from edge k+1 to k+2. The first
-  * two edges come while the chain settles from its operating point.
+  * State k + 1 of the ring sets the period from edge k to k + 1.
   let nerr = 0
-  let k = 3
-  while k <= nwords
+  let k = 1
+  while k <= nwords - 2
     let k2 = k + 1
     let ta = -1
     let tb = -1
     meas tran ta when v(out)=$&vhalf rise=$&k
     meas tran tb when v(out)=$&vhalf rise=$&k2
     let cycles = (tb - ta)*f
-    let expected = words[k-1]
+    let expected = words[k+1]
     if ta < 0 or tb < 0 or abs(cycles - expected) > 0.25
       let nerr = nerr + 1
       echo "miscount at $&f Hz, edge $&k: $&cycles cycles for $&expected"
@@ -160,7 +199,7 @@ while pass < nfreq
   if pass = 1
     let m = 0
     while m < 7
-      let edge = 6 + 2*m
+      let edge = 4 + 2*m
       let tout = -1
       let tclk = -1
       let tq2 = -1
@@ -175,14 +214,29 @@ while pass < nfreq
       meas tran tq1 when dq1=0 rise=1 td=$&tw
       let tw = tq1 - tin
       meas tran tedge when din=0 rise=1 td=$&tw
-      if tout < 0 or tclk < 0 or tq2 < 0 or tq1 < 0 or tedge < 0
+
+      * the pacer's window must hold the whole walk
+      let paced = 0
+      let tw = tedge - tin
+      meas tran paced find v(env) at=$&tw
+      if tout < 0 or tclk < 0 or tq2 < 0 or tq1 < 0 or tedge < 0 or paced < 0.99
         let valid = 0
       end
       let delays[m] = (tout - tedge)*1e12
       let m = m + 1
     end
+
+    * supply current over the 22 counted periods
+    let tfirst = -1
+    let tlast = -1
     let idiv = 0
-    meas tran idiv avg i(vddd) from=20n to=$&tstop
+    meas tran tfirst when v(out)=$&vhalf rise=1
+    meas tran tlast when v(out)=$&vhalf rise=23
+    if tfirst < 0 or tlast < 0
+      let valid = 0
+    else
+      meas tran idiv avg i(vddd) from=$&tfirst to=$&tlast
+    end
     if idiv = 0
       let valid = 0
     end

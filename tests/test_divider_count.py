@@ -67,8 +67,8 @@ def run_count(tmp_path, periods, constant=False):
 
 
 def expected_periods():
-    # period k to k+1 holds word k, the first two are settling
-    return [25, 25] + WORDS[2:] + [25]
+    # the period from edge k to k + 1 holds word k + 1
+    return WORDS[2:] + [25]
 
 
 def test_right_counts_give_no_error(tmp_path):
@@ -124,11 +124,11 @@ def edges_pwl(rises, falls, low, high, stop, edge=20e-12):
     return "pwl(%s)" % " ".join("%.6e %.3f" % point for point in points)
 
 
-def run_delay(tmp_path, stages, clock_missing=False):
+def run_delay(tmp_path, stages, clock_missing=False, pacer="1"):
     # stages: first cell, second cell, converter and flip-flop with the buffer, in seconds
     first, second, converter, flop = stages
     tin = 1 / FIN
-    stop = 60e-9
+    stop = 80e-9
     count = int(stop / tin) + 2
     edge = 10e-12
     q1_rises = [2 * n * tin + first for n in range(count // 2)]
@@ -148,6 +148,7 @@ def run_delay(tmp_path, stages, clock_missing=False):
         "vinp inp 0 sin(0 0.3 %g 0 0 0)" % FIN,
         "vinn inn 0 sin(0 0.3 %g 0 0 180)" % FIN,
         "vout out 0 %s" % edges_pwl(keep(out_rises), keep(out_falls), 0, 1.8, stop, edge),
+        "venv env 0 %s" % pacer,
         ".subckt stages",
         "vq1p q1p 0 %s" % edges_pwl(keep(q1_rises), keep(q1_falls), 0.5, 1.3, stop, edge),
         "vq1n q1n 0 0.9",
@@ -207,4 +208,15 @@ def test_delay_walk_follows_a_longer_converter(tmp_path):
 
 def test_delay_walk_without_clock_is_invalid(tmp_path):
     values = run_delay(tmp_path, (60e-12, 70e-12, 250e-12, 300e-12), clock_missing=True)
+    assert values["valid"] == 0
+
+
+def test_delay_walk_outside_the_pacer_window_is_invalid(tmp_path):
+    values = run_delay(tmp_path, (60e-12, 70e-12, 250e-12, 300e-12), pacer="0")
+    assert values["valid"] == 0
+
+
+def test_one_walk_past_the_pacer_window_is_invalid(tmp_path):
+    # the window holds the first walks and closes at 30 ns, before the last
+    values = run_delay(tmp_path, (60e-12, 70e-12, 250e-12, 300e-12), pacer="pwl(0 1 30n 1 30.01n 0)")
     assert values["valid"] == 0
