@@ -76,8 +76,8 @@ set bad = 0
 set spe = 0
 
 * zero of the net charge per cycle, at each held voltage
-* Three runs a point, as in the pfd_cp bench: skews of 0 and 50 ps give a line, and one
-* secant step from the pair refines it. The skew that gives zero charge is then taken back
+* Three to five runs a point: skews of 0 and 50 ps give a line, and secant steps from the
+* pair refine it, as in the pfd_cp bench. The skew that gives zero charge is then taken back
 * to the PFD pins, where the ref and div paths differ by their buffers. The charge is read
 * over the second cycle (11 to 21 ns), which is not yet fully settled. The stack nodes of
 * the pedestal reset gate creep from their operating point for some 50 ns, and in a
@@ -126,48 +126,57 @@ foreach v 0.45 0.825 1.2
   let tline = -5e-11*($q0)/(($q1) - ($q0)) + $pin0
   echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
 
-  * secant step
-  * The charge bends near its zero, so the step keeps a pair of opposite sign once there
-  * is one, otherwise the point nearer the zero.
+  * secant steps
+  * The charge bends near its zero, so each step keeps a pair of opposite sign once there
+  * is one, otherwise the point nearer the zero. Steps go on until the pair brackets the
+  * zero, three at most, because most points are not bracketed after the first, and a
+  * zero extrapolated from there can read several ps short (-90.75 against about -96.7 ps
+  * in sample 5 at 0.45 V).
   set sa = 0
   set qa = $q0
   set sb = 5e-11
   set qb = $q1
-  let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
-  set sn = "$&sn"
-  alterparam skew = $sn
-  reset
-  tran 2p 21n 0 200p
-  let q = 1e30
-  let nt = length(time)
-  let tl = time[0,nt-2]
-  let tr = time[1,nt-1]
-  let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let q = mean(seg)*length(seg)
-  if abs(q) > 1e29
-    set bad = 1
-  end
-  set qn = "$&q"
-  let across = ($qa)*($qb) lt 0
-  let newside = ($qn)*($qa) lt 0
-  let fara = abs($qa) gt abs($qb)
-  if across
-    if newside
-      set sb = $sn
-      set qb = $qn
-    else
-      set sa = $sn
-      set qa = $qn
+  set step = 0
+  while $step < 3
+    let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+    set sn = "$&sn"
+    alterparam skew = $sn
+    reset
+    tran 2p 21n 0 200p
+    let q = 1e30
+    let nt = length(time)
+    let tl = time[0,nt-2]
+    let tr = time[1,nt-1]
+    let iw = i(vmeas)
+    let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+    let q = mean(seg)*length(seg)
+    if abs(q) > 1e29
+      set bad = 1
     end
-  else
-    if fara
-      set sa = $sn
-      set qa = $qn
+    set qn = "$&q"
+    let across = ($qa)*($qb) lt 0
+    let newside = ($qn)*($qa) lt 0
+    let fara = abs($qa) gt abs($qb)
+    if across
+      if newside
+        set sb = $sn
+        set qb = $qn
+      else
+        set sa = $sn
+        set qa = $qn
+      end
     else
-      set sb = $sn
-      set qb = $qn
+      if fara
+        set sa = $sn
+        set qa = $qn
+      else
+        set sb = $sn
+        set qb = $qn
+      end
     end
+    let across = ($qa)*($qb) lt 0
+    let step = $step + 1 + 3*across
+    set step = "$&step"
   end
   let across = ($qa)*($qb) lt 0
   if across = 0

@@ -61,6 +61,19 @@ def test_larger_negative_zero_wins(tmp_path):
         assert [float(value) for value in FIGURE.findall(log)] == [pytest.approx(124.36, abs=0.1)]
 
 
+def test_unbracketed_zero_takes_more_steps(tmp_path):
+    # A second bend at 70 ps flattens case 1 to 10 uA, so its zero moves to 178 ps (188 ps
+    # at the pins). The first secant step lands at 79.4 ps, short of it, and extrapolating
+    # from there would read 111.8 ps. Two more steps reach the straight part past 70 ps.
+    flatter = CASE.read_text().replace(
+        "vmeas a hold 0", "ik2 a 0 pulse(0 {cs*30u} 13.6n 10p 10p {max(2p, skew-68p)} 10n)\nvmeas a hold 0")
+    log = run_deck(flatter, tmp_path)
+    found = zeros(log)
+    assert found["1"] == pytest.approx(188.0e-12, abs=0.1e-12)
+    assert found["0"] == pytest.approx(-18.71e-12, abs=1.0e-12)
+    assert [float(value) for value in FIGURE.findall(log)] == [pytest.approx(188.0, abs=0.1)]
+
+
 def test_div_edge_missing_gives_no_zero(tmp_path):
     garbled = re.sub(r"(?m)^vdiv div 0 .*$", "vdiv div 0 0", CASE.read_text())
     log = run_deck(garbled, tmp_path)

@@ -78,19 +78,52 @@ The points at 1.2 V all moved up, by 0.2 to 1.1 ps. The 10 runs took 766 CPU-sec
 before and 850 after, with other runs sharing the machine. The pacer needs about 1280 time
 points a run against about 1110 at 20 ps, and KLU takes back only part of the added cost.
 
+Zero search
+-----------
+
+The search took one secant step from the skews of 0 and 50 ps and, where that did not
+bracket the zero, extrapolated from its two nearest skews. That was the case at 20 of the 30
+points (every sample at 0.45 V, eight at 0.825 V and two at 1.2 V). At 0.45 V the charge
+flattens towards its zero, so the extrapolation read short. On sample 5 at 0.45 V the reported zero (-125.66 ps of skew,
+-90.75 ps at the pins) still held +0.426 fC, and two more runs with the pacer (-0.240 fC at
+-135 ps) put the zero near -131.6 ps of skew, which is -96.7 ps at the pins.
+
+The search now takes up to three secant steps, stopping once the pair brackets the zero,
+and a case with a second bend checks it (tests/test_pfd_pump_zero_search.py). Where three
+steps still leave the pair on one side (15 of the 30 points), the two nearest skews are
+close enough that the extrapolation holds. At the reported zeros of samples 4 and 5 at
+0.45 V, runs with the pacer read -0.0003 and -0.0007 fC (signoff's draw, with its start-up
+file).
+
+Figures before and after the extra steps, both with the pacer, runs ``pfd_pump_r3_after``
+and ``pfd_pump_r3_search``:
+
+======  ===============  ===============  =============  =============  =========
+Sample  0.45 V           0.825 V          1.2 V          Figure         CPU (s)
+======  ===============  ===============  =============  =============  =========
+1       -2.60 / -3.24    50.15 / 50.15    89.93 / 89.93  89.93 / 89.93  90 / 87
+2       -24.31 / -26.29  34.23 / 34.19    73.48 / 73.48  73.48 / 73.48  81 / 116
+3       -12.76 / -13.16  45.21 / 45.21    85.06 / 85.06  85.06 / 85.06  89 / 106
+4       -59.70 / -65.30  4.89 / 4.53      41.33 / 41.30  59.70 / 65.30  100 / 141
+5       -90.75 / -96.74  -27.77 / -28.69  15.15 / 15.10  90.75 / 96.74  83 / 140
+6       -25.34 / -27.61  37.58 / 37.57    76.41 / 76.41  76.41 / 76.41  68 / 131
+7       -56.21 / -59.67  8.08 / 7.92      48.37 / 48.37  56.21 / 59.67  71 / 102
+8       -18.37 / -19.88  30.83 / 30.73    61.21 / 61.21  61.21 / 61.21  74 / 117
+9       -37.39 / -39.95  31.31 / 31.31    67.13 / 67.13  67.13 / 67.13  91 / 122
+10      -49.92 / -53.65  15.88 / 15.75    57.38 / 57.38  57.38 / 57.38  102 / 104
+======  ===============  ===============  =============  =============  =========
+
+Only the 0.45 V points and a few at 0.825 V moved, all to more negative skews, by up to
+6.0 ps. The static phase error is now 96.74 ps (sample 5) against the 100 ps limit. The 10
+runs took 1165 CPU-seconds, against 850 with one step and 766 before the pacer.
+
 Open
 ----
 
 The second cycle is not yet settled with the drawn PFD. In one run of the bench's circuit
-over 8 cycles (the mismatch draw of the table above, 0.45 V, zero skew, fine steps at every
-edge), cycles 2 to 8 read 9.0151, 8.9874, 8.9678, 8.9561, 8.9455, 8.9459 and 8.9413 fC. The
+over 8 cycles (the plain-ngspice mismatch draw of the first table, 0.45 V, zero skew, fine
+steps at every edge), cycles 2 to 8 read 9.0151, 8.9874, 8.9678, 8.9561, 8.9455, 8.9459 and 8.9413 fC. The
 second cycle therefore reads about 0.07 fC (about 0.7 ps of skew) above the settled value.
 The nodes that move most from cycle to cycle are the stack nodes of the pedestal reset gate
 (``nu1`` and ``nu2``, by 45, 21 and 14 mV over the first three cycles) and an internal node
 of the ``win`` flip-flop. They settle by leakage from their operating point.
-
-Where the secant step does not bracket the zero, the search extrapolates from its two
-nearest skews, and that can read short. On sample 5 at 0.45 V the reported zero
-(-125.66 ps of skew, -90.75 ps at the pins) still holds +0.426 fC, and two more runs with
-the pacer (-0.240 fC at -135 ps) put the zero near -131.6 ps of skew, which is -96.7 ps at
-the pins.
