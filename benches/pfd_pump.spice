@@ -76,8 +76,8 @@ set bad = 0
 set spe = 0
 
 * zero of the net charge per cycle, at each held voltage
-* Three to five runs a point: skews of 0 and 50 ps give a line, and secant steps from the
-* pair refine it, as in the pfd_cp bench. The skew that gives zero charge is then taken back
+* Three to five runs a point: skews of 0 and 50 ps give a line, as in the pfd_cp bench, and
+* secant steps from the pair refine it. The skew that gives zero charge is then taken back
 * to the PFD pins, where the ref and div paths differ by their buffers. The charge is read
 * over the second cycle (11 to 21 ns), which is not yet fully settled. The stack nodes of
 * the pedestal reset gate creep from their operating point for some 50 ns, and in a
