@@ -29,7 +29,9 @@ after each. What we found:
   2 ns before its edge. At 25 steps a cycle throughout, the delays read 1.1 to 1.4 ps longer.
 - The first two output periods of each pass were not counted, because the chain was taken to
   settle there, and nothing read the 15 cycles after the last counted edge. The first period
-  after the operating point reads 24.99 cycles at tt, so it can be counted.
+  after the operating point reads 24.99 cycles at tt and 2.625 GHz, and 24.996 at slow and
+  2.95 GHz, where every counted period lies within 0.015 cycles of its word, so it can be
+  counted.
 
 Fix
 ---
@@ -72,7 +74,7 @@ delay_29_ps            740.30      740.00    958.40    585.00
 delay_spread_ps        2.55        2.40      4.47      2.50
 supply_current_ma      1.8637      1.8633    1.8236    1.9980
 input_capacitance_ff   28.707      28.707    29.070    28.198
-cpu_s                  607, 542    370, 291  277       328
+cpu_s                  607, 542    370, 291  277, 304  328
 =====================  ==========  ========  ========  ========
 
 Each deck ran twice at tt. The first pair shared the machine with more of the other benches than
