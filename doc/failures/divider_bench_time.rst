@@ -59,23 +59,22 @@ The table gives the bench's figures from `signoff sim signoff/coil_pedestal.toml
 schematic, before the change (tt) and after it (tt, slow and fast). CPU time depends on the load
 that other runs put on the 8-core machine.
 
-=====================  ==========  ========  ========  ========
-Figure                 Before, tt  After, tt After,    After,
-                                             slow      fast
-=====================  ==========  ========  ========  ========
-count_errors           0           0         0         0
-delay_23_ps            739.95      739.80    962.35    584.25
-delay_24_ps            741.66      741.41    959.97    585.95
-delay_25_ps            740.21      740.04    958.56    585.49
-delay_26_ps            742.50      742.20    962.87    586.75
-delay_27_ps            740.20      740.10    960.90    584.80
-delay_28_ps            741.80      741.60    960.40    586.00
-delay_29_ps            740.30      740.00    958.40    585.00
-delay_spread_ps        2.55        2.40      4.47      2.50
-supply_current_ma      1.8637      1.8633    1.8236    1.9980
-input_capacitance_ff   28.707      28.707    29.070    28.198
-cpu_s                  607, 542    370, 291  277, 304  328
-=====================  ==========  ========  ========  ========
+=====================  ===========  ===========  ===========  ===========
+Figure                 Before, tt   After, tt    After, slow  After, fast
+=====================  ===========  ===========  ===========  ===========
+count_errors           0            0            0            0
+delay_23_ps            739.95       739.80       962.35       584.25
+delay_24_ps            741.66       741.41       959.97       585.95
+delay_25_ps            740.21       740.04       958.56       585.49
+delay_26_ps            742.50       742.20       962.87       586.75
+delay_27_ps            740.20       740.10       960.90       584.80
+delay_28_ps            741.80       741.60       960.40       586.00
+delay_29_ps            740.30       740.00       958.40       585.00
+delay_spread_ps        2.55         2.40         4.47         2.50
+supply_current_ma      1.8637       1.8633       1.8236       1.9980
+input_capacitance_ff   28.707       28.707       29.070       28.198
+cpu_s                  607, 542     370, 291     277, 304     328
+=====================  ===========  ===========  ===========  ===========
 
 Each deck ran twice at tt. The first pair shared the machine with more of the other benches than
 the second, which ran one after the other (the deck before the change in plain ngspice, from
