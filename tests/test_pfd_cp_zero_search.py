@@ -41,6 +41,18 @@ def test_known_zeros_on_both_sides(tmp_path):
     assert found["0"] == pytest.approx(-25.95e-12, abs=0.1e-12)
 
 
+def test_unbracketed_zero_takes_more_steps(tmp_path):
+    # A second bend at 70 ps flattens case 1 to 10 uA, so its zero moves to 178 ps, and the
+    # 0 to 50 ps slope stays as it was. The first step lands at 79.4 ps, short of the zero,
+    # and a zero extrapolated from there reads 111.8 ps. Two more steps reach 178 ps.
+    flatter = CASE.read_text().replace(
+        "vmeas a hold 0", "ik2 a 0 pulse(0 {cs*30u} 13.6n 10p 10p {max(2p, skew-68p)} 10n)\nvmeas a hold 0")
+    found = zeros(run_deck(flatter, tmp_path))
+    assert found["1"] == pytest.approx(178.0e-12, abs=0.1e-12)
+    assert found["0"] == pytest.approx(-25.95e-12, abs=0.1e-12)
+    assert found["2"] == pytest.approx(-37.0e-12, abs=0.1e-12)
+
+
 def test_missing_current_gives_no_zero(tmp_path):
     garbled = CASE.read_text().replace("vmeas a hold 0", "rmeas a hold 1")
     log = run_deck(garbled, tmp_path)

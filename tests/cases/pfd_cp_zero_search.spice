@@ -46,14 +46,16 @@ foreach v 1 0 2
 
   * zero of the charge, secant steps
   * The charge is not a straight line in the skew near its zero, so the line through 0 and
-  * 50 ps alone can miss the zero by tens of picoseconds. One more step keeps a pair of
-  * opposite sign once there is one, otherwise the point nearer the zero. Only the first
-  * held voltage runs at 50 ps. The later ones take their first step on its slope, which
-  * lies within 2% of their own at tt, and read the zero on the line through 0 and that
-  * step. The search was checked on ideal currents with a known zero
-  * (tests/cases/pfd_cp_zero_search.spice).
+  * 50 ps alone can miss the zero by tens of picoseconds. Each step keeps a pair of opposite
+  * sign once there is one, otherwise the point nearer the zero, and steps go on until the
+  * pair brackets the zero, three at most. After one step a zero extrapolated from one side
+  * reads short where the charge flattens. Only the first held voltage runs at 50 ps. The
+  * later ones take their first step on its slope, which lies within 2% of their own at tt,
+  * and pair that step with zero skew. The search was checked on ideal currents with a
+  * known zero (tests/cases/pfd_cp_zero_search.spice).
   set sa = 0
   set qa = $q0
+  set paired = 0
   if $charge_slope = 0
     alterparam skew = 50p
     reset
@@ -68,49 +70,57 @@ foreach v 1 0 2
     echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
     set sb = 5e-11
     set qb = "$&q1"
-    let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
     let charge_slope = (q1 - $q0)/5e-11
     set charge_slope = "$&charge_slope"
     set paired = 1
-  else
-    let sn = 0 - ($q0)/($charge_slope)
-    set paired = 0
   end
-  set sn = "$&sn"
-  alterparam skew = $sn
-  reset
-  tran 2p 21n 0 200p
-  let nt = length(time)
-  let tl = time[0,nt-2]
-  let tr = time[1,nt-1]
-  let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let qn = mean(seg)*length(seg)
-  set qn = "$&qn"
-  if $paired = 1
-    let across = ($qa)*($qb) lt 0
-    let newside = ($qn)*($qa) lt 0
-    let fara = abs($qa) gt abs($qb)
-    if across
-      if newside
-        set sb = $sn
-        set qb = $qn
+  set step = 0
+  while $step < 3
+    if $paired = 1
+      let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+    else
+      let sn = 0 - ($q0)/($charge_slope)
+    end
+    set sn = "$&sn"
+    alterparam skew = $sn
+    reset
+    tran 2p 21n 0 200p
+    let nt = length(time)
+    let tl = time[0,nt-2]
+    let tr = time[1,nt-1]
+    let iw = i(vmeas)
+    let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+    let qn = mean(seg)*length(seg)
+    set qn = "$&qn"
+    if $paired = 1
+      let across = ($qa)*($qb) lt 0
+      let newside = ($qn)*($qa) lt 0
+      let fara = abs($qa) gt abs($qb)
+      if across
+        if newside
+          set sb = $sn
+          set qb = $qn
+        else
+          set sa = $sn
+          set qa = $qn
+        end
       else
-        set sa = $sn
-        set qa = $qn
+        if fara
+          set sa = $sn
+          set qa = $qn
+        else
+          set sb = $sn
+          set qb = $qn
+        end
       end
     else
-      if fara
-        set sa = $sn
-        set qa = $qn
-      else
-        set sb = $sn
-        set qb = $qn
-      end
+      set sb = $sn
+      set qb = $qn
+      set paired = 1
     end
-  else
-    set sb = $sn
-    set qb = $qn
+    let across = ($qa)*($qb) lt 0
+    let step = $step + 1 + 3*across
+    set step = "$&step"
   end
   let across = ($qa)*($qb) lt 0
   if across = 0
