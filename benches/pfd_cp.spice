@@ -157,9 +157,10 @@ set td_max = 0
 set tped_min = 1
 set tped_max = 0
 
-* net charge per cycle at three to five skews, at each held voltage
+* net charge per cycle at two to five skews, at each held voltage
 * The skew that gives zero charge is taken back to the PFD pins, where the ref and div
 * paths differ by the receiver and the divider buffer.
+set charge_slope = 0
 foreach v 0.45 0.825 1.2
   alterparam vhold = $v
   alterparam skew = 0
@@ -213,27 +214,38 @@ foreach v 0.45 0.825 1.2
   * pair brackets the zero, three at most. After one step a zero extrapolated from one side
   * reads short where the charge flattens. A step within 1e-6 fC of zero also ends the
   * search, because the next one would land on it again and leave the pair without a slope.
-  * Every held voltage runs its own 50 ps point, since a first step on the slope of another
-  * voltage left more points unbracketed. The search was checked on ideal currents with a
-  * known zero (tests/cases/pfd_cp_zero_search.spice).
-  alterparam skew = 50p
-  reset
-  tran 2p 21n 0 200p
-  let nt = length(time)
-  let tl = time[0,nt-2]
-  let tr = time[1,nt-1]
-  let iw = i(vmeas)
-  let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
-  let q1 = mean(seg)*length(seg)
-  let tline = -5e-11*$q0/(q1-$q0) + $pin0
-  echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
+  * Only the first held voltage runs at 50 ps. The later ones take their first step on its
+  * slope, which lies within 2% of their own at tt, and pair that step with zero skew. The
+  * search was checked on ideal currents with a known zero
+  * (tests/cases/pfd_cp_zero_search.spice).
   set sa = 0
   set qa = $q0
-  set sb = 5e-11
-  set qb = "$&q1"
+  set paired = 0
+  if $charge_slope = 0
+    alterparam skew = 50p
+    reset
+    tran 2p 21n 0 200p
+    let nt = length(time)
+    let tl = time[0,nt-2]
+    let tr = time[1,nt-1]
+    let iw = i(vmeas)
+    let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
+    let q1 = mean(seg)*length(seg)
+    let tline = -5e-11*$q0/(q1-$q0) + $pin0
+    echo "held $v V: line through 0 and 50 ps gives $&tline s at the pins"
+    set sb = 5e-11
+    set qb = "$&q1"
+    let charge_slope = (q1 - $q0)/5e-11
+    set charge_slope = "$&charge_slope"
+    set paired = 1
+  end
   set step = 0
   while $step < 3
-    let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+    if $paired = 1
+      let sn = $sa - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+    else
+      let sn = 0 - ($q0)/($charge_slope)
+    end
     set sn = "$&sn"
     alterparam skew = $sn
     reset
@@ -245,25 +257,31 @@ foreach v 0.45 0.825 1.2
     let seg = 0.5*(iw[0,nt-2] + iw[1,nt-1])*(tr - tl)*(tl ge 11n)*(tr le 21n)
     let qn = mean(seg)*length(seg)
     set qn = "$&qn"
-    let across = ($qa)*($qb) lt 0
-    let newside = ($qn)*($qa) lt 0
-    let fara = abs($qa) gt abs($qb)
-    if across
-      if newside
-        set sb = $sn
-        set qb = $qn
+    if $paired = 1
+      let across = ($qa)*($qb) lt 0
+      let newside = ($qn)*($qa) lt 0
+      let fara = abs($qa) gt abs($qb)
+      if across
+        if newside
+          set sb = $sn
+          set qb = $qn
+        else
+          set sa = $sn
+          set qa = $qn
+        end
       else
-        set sa = $sn
-        set qa = $qn
+        if fara
+          set sa = $sn
+          set qa = $qn
+        else
+          set sb = $sn
+          set qb = $qn
+        end
       end
     else
-      if fara
-        set sa = $sn
-        set qa = $qn
-      else
-        set sb = $sn
-        set qb = $qn
-      end
+      set sb = $sn
+      set qb = $qn
+      set paired = 1
     end
     let across = ($qa)*($qb) lt 0
     let hit = abs($qn) lt 1e-21
