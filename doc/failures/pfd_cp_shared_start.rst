@@ -47,3 +47,11 @@ lead (19.96 ps of skew at tt), so where the step lands matters. The two steps of
 before and after, both past the charge step, put that zero at 3.53 ps, so both readings are
 high, by 0.12 and 0.22 ps. tests/cases/pfd_cp_zero_search.spice shows the same on ideal
 currents: a step that lands past a bend reads 2.8 ps short of the zero.
+
+Later change
+------------
+
+The search now takes up to three secant steps (pfd_cp_zero_bracket.rst), and the shared first
+step was kept. Over the ten samples and the three corners, it and a 50 ps run at every held
+voltage each left 2 of the 39 points unbracketed, and the shared step ran 14 fewer charge runs
+over the ten samples.
