@@ -119,6 +119,14 @@ Aout [pd0 pd1 pd2 pd3] [p0 p1 p2 p3] to_analog
 
 .control
 set num_threads=1
+
+* The bridges and the co-simulated modulator would cut trtol to 1 for the whole deck. The
+* oscillator fits and the vco bench run at 7 with the same 8 ps largest step, so this deck does
+* too (the bench sends the same line to its session). Over 16 ns at tt from the same start,
+* the oscillator edges at 7 and at 1 moved apart by 3.4 ps (2e-4), inside trap's own frequency
+* error at 50 steps a cycle.
+set xtrtol=7
+
 optran 1 1 1 10p 5n 0
 set wr_singlescale
 set wr_vecnames

@@ -92,6 +92,11 @@ def bits(value, width):
 
 SESSION_SETUP = ["set num_threads=1", "optran 1 1 1 10p 5n 0", "set wr_singlescale", "set wr_vecnames"]
 
+# The transistor deck's bridges and co-simulated modulator would cut trtol to 1 for the whole
+# deck, while the oscillator fits and the vco bench run at 7 with the same 8 ps largest step.
+# The settling run keeps 1, since its 1 ns largest step leaves the pump's charge to trtol.
+TRANSISTOR_SETUP = ["set xtrtol=7"]
+
 
 def fill(template, params, stop=None, plusargs=None, interactive=False, folder=HERE):
     """A deck of benches/loop with the run's includes, .param values and stop time filled in.
@@ -437,6 +442,7 @@ def run_loop(folder, band, vmid, table, delay, emit, cvctrl):
 def probe_transistors(session):
     """Run the transistor session to FIRST_EDGE_AFTER, and choose the form from its rate there."""
     session.command(*SESSION_SETUP)
+    session.command(*TRANSISTOR_SETUP)
     reached = session.run_to(FIRST_EDGE_AFTER, transistor_tran(TRANSISTOR_LIMIT))
     projected = projected_seconds(session.command(*control_lines()), SETTLE_TIME, FIRST_EDGE_AFTER)
     return {"form": choose_form(projected, FULL_LIMIT_S), "reached": reached, "projected": projected}

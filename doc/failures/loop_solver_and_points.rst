@@ -196,3 +196,23 @@ change's.
      - 3.86 / 4.07 / 0.45
      - 1.83 / 0.07 / 0.09
      - 1.86 / 0.19 / 0.10
+
+Time-step tolerance of the transistor deck
+------------------------------------------
+
+ngspice cuts trtol from 7 to 1 for the whole circuit whenever a deck holds XSPICE devices, and
+the transistor deck holds the bridges and the co-simulated modulator. The oscillator fits and
+the vco bench hold none, so they ran at 7 while the ten transistor cycles ran at 1, both with an
+8 ps largest step. The session now sends `set xtrtol=7` before its first run. Over 16 ns of the
+transistor deck at tt from the same start, the oscillator edges at 7 and at 1 moved apart by
+3.4 ps (2e-4 of the period), inside trap's own frequency error at 50 steps a cycle, and the
+points fell from 2343 to 2041. In the bench at tt (signoff sim of the loop bench after this
+change) the session took 309 CPU-s and the bench 1458 CPU-s and 1023 s wall, with 10 cycles, 0
+wrong counts and 0 wrong signs of 9 judged, a first lead of 104.50 ps (104.53 before) and a
+zero-charge lead of 11.02 ps (10.36). The settling figures are unchanged, since that run keeps
+trtol at 1.
+
+The settling run cannot take the same tolerance. Its largest step is 1 ns, so between the
+pump's edges only trtol holds the step, and over 300 ns at tt from the same start a copy at 7
+took 2794 points against 5939 but drifted away: vctrl read 0.55 V at 290 ns against 0.88 V, and
+the divider edges were 3.9 ns apart.
