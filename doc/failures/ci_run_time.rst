@@ -93,3 +93,67 @@ the bench's wall time (doc/failures/loop_cycles_start.rst). The divider bench is
 count over 300 ns passes. These two and the model bench with its planted fault hold two thirds of
 the CPU time, and the budget of 200 CPU-minutes and 40 minutes wall is not met (pending row
 ci_run_time).
+
+Second round
+------------
+
+The settling run's time points were counted first. Over 300 ns at tt each reference cycle takes
+about 204: 48 at the reference's rising edge and the receiver, 86 in the PFD, pump and pedestal,
+26 at the divider's edge, 38 at the reference's falling edge and 6 in the quiet part. Dropping the
+divider phase bits' bridges left the count at 5938, so the run is set by the transistor core, not
+by its events. Each deck with XSPICE devices also ran at trtol 1, because ngspice cuts it from 7
+for the whole circuit when such devices are present. The benches were then cut again, each
+against its own figures at every corner:
+
+========  ==================================================================  ============================
+Bench     What changed                                                        Note
+========  ==================================================================  ============================
+loop      KLU in the transistor and block decks, the transistor session        loop_solver_and_points.rst
+          stopped once its tenth pump step is read and run at trtol 7 like
+          the oscillator fits
+model     The divider word stepped by the divider's own edges, one period     model_bench_divider_word.rst
+          of each modulus; the conventional pump window ends 1.8 ns after
+          the later edge
+divider   KLU, trtol 7, the delay pass at 25 steps a cycle with a pacer over  divider_bench_time.rst
+          each delay walk, each pass stopped at its last read edge
+gate      Sine oscillator sources, which put no breakpoints in each cycle,    (comments in gate.spice)
+          gating runs at a hundredth of the lane period that stop three lane
+          periods after the clear
+pfd_cp    KLU, the later held voltages starting on the first one's slope,     pfd_cp_shared_start.rst,
+          and a zero search that steps until it brackets the zero             pfd_cp_zero_bracket.rst
+pfd_pump  Charge paced near 5 ps at the pump's edges in both cycles, KLU,     pfd_pump_charge_step.rst
+          and the bracketing search; this costs more, and corrects the
+          charge and the zeros that one secant step left unbracketed
+========  ==================================================================  ============================
+
+CI now gives signoff one slot over the cores, because signoff shares its slots among the three
+faults, and on 8 cores nine slots run the model bench's fault at its three corners at once. The
+faults took 212 s against 650 s before.
+
+One CI run (85fc056) ran the drawn block's configuration at a lower priority. The main
+configuration then took 2153 s in all and 224.4 CPU-minutes, but the pfd_pump samples, which now
+take about 2 CPU-minutes each, were starved past their 5-minute limit and the configuration
+failed. It runs at normal priority again with a 15-minute limit. The clean-clone CI run of
+80692f4 (exit 0, coil_pedestal SIGNOFF OPEN on the same six rows as before, pfd_pump SIGNOFF
+PASS) took 2479 s of wall time and 262.6 CPU-minutes, with up to 18 processes on the 8 cores:
+
+=============================  ==========================  ==========================
+Bench                          CPU-minutes, CI of 464faed  CPU-minutes, CI of 80692f4
+=============================  ==========================  ==========================
+loop, three corners            147.7                       85.1
+model, three corners           47.9                        35.5
+fault pfd_ramp_resistor        37.6                        21.1
+divider, three corners         40.9                        16.5
+gate, 15 runs                  38.0                        22.0
+pfd_cp, 13 runs                29.6                        15.6
+pfd_pump, 10 samples           20.2                        29.1
+vco, 4 runs                    18.4                        15.1
+every other bench and fault    18.2                        13.4
+packages and make test         7.4                         6.3
+=============================  ==========================  ==========================
+
+The budget is still not met. The settling run (789 to 927 CPU-s a corner) cannot take trtol 7:
+its largest step is 1 ns, so between edges only trtol holds the step, and a copy at 7 drifted
+away over 300 ns at tt (loop_solver_and_points.rst). Each run's CPU time also grows with the
+load: in design runs on a lighter load the loop bench took 1458 CPU-s at tt against 1728 s in
+CI, and the model bench 458 against 690.
