@@ -239,8 +239,10 @@ pedestal reset nets carry 8 to 18 fF each, against the 1 to 2 fF that the schema
 stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit (pfd_cp on
 the extraction of its drive-2 variant and of the first floor plan, doc/attempts.rst), so the models
 configuration still simulates the PFD's schematic. On its own, the drawn PFD with the drawn pump
-meets the static phase error limit, 54.1 to 89.6 ps over the 10 mismatch samples at tt (pfd_pump
-bench, in the CI run of signoff/pfd_pump.toml, which ends SIGNOFF PASS).
+meets the static phase error limit, 57.4 to 96.7 ps over the 10 mismatch samples at tt (pfd_pump
+bench with its charge paced near 5 ps, in the CI run of signoff/pfd_pump.toml of 80692f4, which
+ends SIGNOFF PASS). The margin is small, and the drawn PFD is to be redesigned for edge order and
+pedestal spread.
 
 .. image:: layout_pfd.png
 .. image:: layout_pump.png

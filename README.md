@@ -31,47 +31,48 @@ the blocks on transistors at the same corner and in the same run, then runs the 
 with those parameters. The jitter is an estimate from .noise and impulse-sensitivity runs, never a
 measured random jitter. Every row that is not met stands in signoff/pending with its reason. The
 figures marked "in the CI run" were read in the sign-off table and run folders of the CI run on a
-clean clone of commit 464faed (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json
+clean clone of commit 80692f4 (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json
 after `make signoff`.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.445 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (each run from its neighbour's settled state, second divider cell on the first), tt / slow / fast, in the CI run | met |
 | band_overlap | at least 0.25 step | 2.66 / 2.16 / 2.73 steps | schematic, vco bench, tt / slow / fast, in the CI run | met |
-| static_phase_error | at most 100 ps, 10 samples | 28.8 to 50.1 ps over the 10 samples; 28.9 / 31.9 / 26.9 ps without mismatch | pfd_cp bench, extracted pump, tt with 10 samples and tt / slow / fast, in the CI run | met |
+| static_phase_error | at most 100 ps, 10 samples | 28.9 to 50.1 ps over the 10 samples; 28.9 / 31.9 / 26.8 ps without mismatch | pfd_cp bench, extracted pump, tt with 10 samples and tt / slow / fast, in the CI run | met |
 | quadrature_spacing | at most 6 ps, 10 samples | 3.67 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
-| gating | at least 0.45 of period | 0.493 / 0.495 / 0.493 | schematic, gate bench, tt / slow / fast, in the CI run | met |
+| gating | at least 0.45 of period | 0.493 / 0.495 / 0.493 | schematic, gate bench (sine oscillator sources), tt / slow / fast, in the CI run | met |
 | power | at most 90 mW | 32.5 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run | met |
-| lock_time | at most 40 us | 19.92 / 21.74 / 22.12 us | model, model bench, tt / slow / fast, in the CI run | met |
+| lock_time | at most 40 us | 19.92 / 21.73 / 22.13 us | model, model bench, tt / slow / fast, in the CI run | met |
 | jitter | at most 1.5 ps | 1.27 / 1.38 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, in the CI run | met |
-| fractional_spur | at most -42 dBc | -42.22 / -42.05 / -41.71 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
-| pedestal_margin | at least 0 ps | 253.6 / 341.2 / 150.4 ps | model, model bench, tt / slow / fast, in the CI run | met |
+| fractional_spur | at most -42 dBc | -42.58 / -43.19 / -41.84 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
+| pedestal_margin | at least 0 ps | 250.5 / 341.1 / 150.4 ps | model, model bench, tt / slow / fast, in the CI run | met |
 | invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
-| bandwidth | 640 to 960 kHz at tt | 775 kHz | model, model bench, tt, in the CI run | met |
-| phase_margin | at least 45 degrees | 67.7 / 64.0 / 67.4 degrees | model, model bench, tt / slow / fast, in the CI run | met |
-| lock_tt | locked = 1 | locked = 1: mean 62.1 ps and drift 1.7 ps over the last 32 cycles of the settling run; 11 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (51 CPU-minutes, 36.5 minutes wall), in the CI run | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.1 / -19.6 / 50.1 ps, drift 1.7 / 4.2 / 2.4 ps; 0 wrong counts and 0 wrong signs of 9 / 9 / 9 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.54 / 3.89 / 1.83 %; bandwidth 2.12 / 3.69 / 0.07 %; phase margin 0.06 / 0.30 / 0.09 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
+| bandwidth | 640 to 960 kHz at tt | 716 kHz | model, model bench, tt, in the CI run | met |
+| phase_margin | at least 45 degrees | 65.6 / 64.0 / 66.3 degrees | model, model bench, tt / slow / fast, in the CI run | met |
+| lock_tt | locked = 1 | locked = 1: mean 62.6 ps and drift 1.2 ps over the last 32 cycles of the settling run; 10 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (28.8 CPU-minutes, 27.5 minutes wall), in the CI run | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.6 / -19.7 / 50.2 ps, drift 1.2 / 3.9 / 2.1 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 8 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.52 / 3.86 / 1.86 %; bandwidth 0.73 / 4.07 / 0.19 %; phase margin 0.01 / 0.45 / 0.10 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench, in the CI run | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, logic_reset bench, in the CI run | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -112.0 / -113.5 / -108.5 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
-| pedestal_spur_gain (stretch) | at least 6 dB | 1.60 / 1.33 / 1.72 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
+| reference_spur (stretch) | at most -45 dBc | -111.9 / -113.5 / -108.5 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
+| pedestal_spur_gain (stretch) | at least 6 dB | 1.73 / 1.76 / 1.74 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
 
 The settling run moved from a 2.5 GHz behavioural oscillator with a co-simulated divider to the
 phase domain (doc/failures/loop_settling_time.rst). Its figures against those of the run before,
 the CI run of commit 47027cf, at tt / slow / fast:
 
-| Figure | 2.5 GHz behavioural oscillator (CI of 47027cf) | Phase domain (CI of 464faed) |
-|---|---|---|
-| settle mean | 62.4 / -17.9 / 50.8 ps | 62.1 / -19.6 / 50.1 ps |
-| settle drift | 1.4 / 3.6 / 2.2 ps | 1.7 / 4.2 / 2.4 ps |
-| phase step at (first lock) | 5.19 us at tt | 5.19 / 6.23 / 4.15 us |
-| agreement: step, bandwidth, phase margin | 2.62 / 4.28 / 1.97 %; 1.42 / 5.77 / 1.25 %; 0.03 / 0.34 / 0.07 % | 2.54 / 3.89 / 1.83 %; 2.12 / 3.69 / 0.07 %; 0.06 / 0.30 / 0.09 % |
-| transistor cycles, wrong counts and signs | 0 and 0 of 9 / 8 / 10 | 0 and 0 of 9 / 9 / 9 |
+| Figure | 2.5 GHz behavioural oscillator (CI of 47027cf) | Phase domain (CI of 464faed) | Phase domain, KLU and trtol 7 in the transistor cycles (CI of 80692f4) |
+|---|---|---|---|
+| settle mean | 62.4 / -17.9 / 50.8 ps | 62.1 / -19.6 / 50.1 ps | 62.6 / -19.7 / 50.2 ps |
+| settle drift | 1.4 / 3.6 / 2.2 ps | 1.7 / 4.2 / 2.4 ps | 1.2 / 3.9 / 2.1 ps |
+| phase step at (first lock) | 5.19 us at tt | 5.19 / 6.23 / 4.15 us | 5.19 / 6.23 / 4.15 us |
+| agreement: step, bandwidth, phase margin | 2.62 / 4.28 / 1.97 %; 1.42 / 5.77 / 1.25 %; 0.03 / 0.34 / 0.07 % | 2.54 / 3.89 / 1.83 %; 2.12 / 3.69 / 0.07 %; 0.06 / 0.30 / 0.09 % | 2.52 / 3.86 / 1.86 %; 0.73 / 4.07 / 0.19 %; 0.01 / 0.45 / 0.10 % |
+| transistor cycles, wrong counts and signs | 0 and 0 of 9 / 8 / 10 | 0 and 0 of 9 / 9 / 9 | 0 and 0 of 9 / 8 / 8 (ten cycles read, not eleven) |
 
 At slow the settled mean still moves about 0.35 ps a cycle when the run stops, which covers its
-move. Over a closed-loop run at tt the phase-domain divider's edges stay within 5.0 ps of the
+move. KLU moved the fitted frequencies by about 1e-7 and the vctrl load by 0.1 %, and the two tt
+settling runs' 670 divider edges differ by at most 3.5 ps (doc/failures/loop_solver_and_points.rst). Over a closed-loop run at tt the phase-domain divider's edges stay within 5.0 ps of the
 2.5 GHz run's (0.53 ps on average), and within 0.1 ps open loop over 1.3 us
 (tests/test_divider_phase.py).
 
@@ -115,33 +116,34 @@ falls to about 0.46 V, while the settling run starts with a placed phase error a
 
 Every deck prints the CPU and wall time of its own ngspice run (benches/run_time.sh), the loop and
 model benches print theirs, and CI prints them all in a table with the whole run's CPU time. The
-table below gives each bench's CPU time a run, in seconds, as printed in the CI run of 464faed on a
-clean clone with 8 cores. Every bench ran beside seven or more others, so these CPU times are
-higher than the same runs on a lighter load (the divider bench at tt took 672 s in a design run against
-831 s here).
+table below gives each bench's CPU time a run, in seconds, as printed in the CI run of 80692f4 on a
+clean clone with 8 cores, beside the CPU-minutes of all its runs then and in the CI run of 464faed.
+Up to 18 processes shared the 8 cores, so these CPU times are higher than the same runs on a
+lighter load (the loop bench at tt took 1458 s in a design run against 1728 s here).
 
-| Bench | Runs | tt | slow | fast | Other points | CPU-minutes |
-|---|---|---|---|---|---|---|
-| loop | 3 | 3050 | 2752 | 3058 | | 147.7 |
-| model | 3 | 895 | 965 | 1012 | | 47.9 |
-| divider | 3 | 831 | 774 | 851 | | 40.9 |
-| gate | 15 | 166 | 168 | 149 | 12 sweep points at tt, 124 to 188 | 38.0 |
-| pfd_cp | 13 | 173 | 176 | 177 | 10 samples at tt, 122 to 131 | 29.6 |
-| vco | 4 | 280 | 291 | 296 | slow at -40 C and 1.71 V, 239 | 18.4 |
-| quad | 10 | | | | 10 samples at tt, 36 to 43 | 6.6 |
-| power | 1 | 117 | | | | 2.0 |
-| bias | 13 | 6 | 6 | 6 | 10 samples at tt, 6 to 8 | 1.4 |
-| pfd_en | 3 | 25 | 24 | 24 | | 1.2 |
-| pfd_pump (signoff/pfd_pump.toml) | 10 | | | | 10 samples at tt, 107 to 130 | 20.2 |
-| fault pfd_ramp_resistor (model) | 3 | 739 | 758 | 759 | | 37.6 |
-| fault gate_latch_level (gate) | 3 | 134 | 134 | 128 | | 6.6 |
+| Bench | Runs | tt | slow | fast | Other points | CPU-minutes | CPU-minutes, CI of 464faed |
+|---|---|---|---|---|---|---|---|
+| loop | 3 | 1728 | 1743 | 1637 | | 85.1 | 147.7 |
+| model | 3 | 690 | 688 | 754 | | 35.5 | 47.9 |
+| pfd_pump (signoff/pfd_pump.toml) | 10 | | | | 10 samples at tt, 119 to 214 | 29.1 | 20.2 |
+| gate | 15 | 97 | 103 | 88 | 12 sweep points at tt, 72 to 101 | 22.0 | 38.0 |
+| divider | 3 | 337 | 320 | 335 | | 16.5 | 40.9 |
+| pfd_cp | 13 | 99 | 90 | 107 | 10 samples at tt, 49 to 75 | 15.6 | 29.6 |
+| vco | 4 | 227 | 222 | 239 | slow at -40 C and 1.71 V, 219 | 15.1 | 18.4 |
+| quad | 10 | | | | 10 samples at tt, 26 to 40 | 5.6 | 6.6 |
+| power | 1 | 106 | | | | 1.8 | 2.0 |
+| bias | 13 | 7 | 6 | 7 | 10 samples at tt, 6 to 8 | 1.5 | 1.4 |
+| pfd_en | 3 | 30 | 28 | 29 | | 1.4 | 1.2 |
+| fault pfd_ramp_resistor (model) | 3 | 410 | 407 | 446 | | 21.1 | 37.6 |
+| fault gate_latch_level (gate) | 3 | 61 | 67 | 58 | | 3.1 | 6.6 |
 
-The logic bench and reset test print no run time. The loop bench's settling run is set by the
-transistor PFD, pump, filter and bias at about 9 ms a time point, and its ten transistor cycles by
-the whole transistor deck, so the phase-domain settling run saved only about 15 % of its CPU
-(doc/failures/loop_settling_time.rst). The whole run took 3777 s of wall time and 409.2
-CPU-minutes, against the 40 minutes and 200 CPU-minutes of the run-time budget (pending row
-ci_run_time, doc/failures/ci_run_time.rst).
+The logic bench and reset test print no run time. The loop bench's settling run (789 to 927 s a
+corner) is set by the transistor PFD, pump, filter and bias at trtol 1, which ngspice sets for
+every deck with XSPICE devices and which that run needs, because its largest step is 1 ns. The
+pfd_pump bench costs more than before, because it now paces its charge near 5 ps at the pump's
+edges and steps its zero search until it brackets the zero. The whole run took 2479 s of wall
+time and 262.6 CPU-minutes, against the 40 minutes and 200 CPU-minutes of the run-time budget
+(pending row ci_run_time, doc/failures/ci_run_time.rst).
 
 ## Drawn blocks
 
@@ -166,8 +168,8 @@ MIM capacitors.
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
-| pfd_pump static phase error, 10 samples at tt | 54.1 to 89.6 ps | 29.6 to 70.9 ps | pfd_pump bench; extracted PFD and pump in the CI run of signoff/pfd_pump.toml (SIGNOFF PASS, 6.6 minutes on three cores beside the main configuration); the schematic figures are of the PFD before its Q_N drivers |
-| pfd_pump static phase error, tt / slow / fast | 57.8 / 65.1 / 57.3 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench, extracted PFD and pump, design runs of 003aceb; schematic figures as above |
+| pfd_pump static phase error, 10 samples at tt | 57.4 to 96.7 ps | 29.6 to 70.9 ps | pfd_pump bench, charge paced near 5 ps at the pump's edges and zeros bracketed; extracted PFD and pump in the CI run of signoff/pfd_pump.toml of 80692f4 (SIGNOFF PASS); 54.1 to 89.6 ps at the 20 ps step and one secant step before (doc/failures/pfd_pump_charge_step.rst); the schematic figures are of the PFD before its Q_N drivers |
+| pfd_pump static phase error, tt / slow / fast | 57.8 / 65.1 / 57.3 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench at the 20 ps step, extracted PFD and pump, design runs of 003aceb; schematic figures as above |
 | pfd_cp static phase error, tt | 27.3 ps (pump extracted) | 41.9 ps | pfd_cp bench, PFD schematic in both, but of two states of the PFD a few minutes apart during its driver work, so not a strict pair |
 
 ![Drawn PFD](doc/layout_pfd.png) ![Drawn pump](doc/layout_pump.png)
