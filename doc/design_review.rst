@@ -318,9 +318,10 @@ Review of revision 4
      - high
      - A budget of 200 CPU-minutes and 40 minutes wall on 8 cores, aiming at 30, with pfd_cp's
        and the gate bench's runs made cheaper and no row, corner, sample or sweep point dropped.
-     - The CI log's total and the README's table. The budget is not met yet: the CI run of
-       80692f4 took 262.6 CPU-minutes and 2479 s (pending row ci_run_time,
-       doc/failures/ci_run_time.rst).
+     - The CI log's total and the README's table. The CI run of 027e543 took 148.2
+       CPU-minutes and 1373 s, but the same benches took 262.6 CPU-minutes and 2479 s an hour
+       earlier on the same machine, so the budget is not yet met with margin (pending row
+       ci_run_time, doc/failures/ci_run_time.rst).
    * - E4
      - The loop bench took the two-run form above a 20-minute projection, while the
        specification allows it only above 30 minutes.

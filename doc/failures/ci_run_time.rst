@@ -130,30 +130,39 @@ CI now gives signoff one slot over the cores, because signoff shares its slots a
 faults, and on 8 cores nine slots run the model bench's fault at its three corners at once. The
 faults took 212 s against 650 s before.
 
-One CI run (85fc056) ran the drawn block's configuration at a lower priority. The main
-configuration then took 2153 s in all and 224.4 CPU-minutes, but the pfd_pump samples, which now
-take about 2 CPU-minutes each, were starved past their 5-minute limit and the configuration
-failed. It runs at normal priority again with a 15-minute limit. The clean-clone CI run of
-80692f4 (exit 0, coil_pedestal SIGNOFF OPEN on the same six rows as before, pfd_pump SIGNOFF
-PASS) took 2479 s of wall time and 262.6 CPU-minutes, with up to 18 processes on the 8 cores:
+Three clean-clone CI runs were made of the same benches, which read the same figures in each:
 
-=============================  ==========================  ==========================
-Bench                          CPU-minutes, CI of 464faed  CPU-minutes, CI of 80692f4
-=============================  ==========================  ==========================
-loop, three corners            147.7                       85.1
-model, three corners           47.9                        35.5
-fault pfd_ramp_resistor        37.6                        21.1
-divider, three corners         40.9                        16.5
-gate, 15 runs                  38.0                        22.0
-pfd_cp, 13 runs                29.6                        15.6
-pfd_pump, 10 samples           20.2                        29.1
-vco, 4 runs                    18.4                        15.1
-every other bench and fault    18.2                        13.4
-packages and make test         7.4                         6.3
-=============================  ==========================  ==========================
+==========  ==================================  ========  ============  ==============================
+Commit      Drawn block's configuration         Wall      CPU-minutes   Result
+==========  ==================================  ========  ============  ==============================
+85fc056     lower priority, 5-minute limit      2153 s    224.4         pfd_pump samples past their
+                                                                        limit, SIGNOFF FAIL there
+80692f4     normal priority, 15-minute limit    2479 s    262.6         exit 0
+027e543     lower priority, 30-minute limit     1373 s    148.2         exit 0
+==========  ==================================  ========  ============  ==============================
 
-The budget is still not met. The settling run (789 to 927 CPU-s a corner) cannot take trtol 7:
-its largest step is 1 ns, so between edges only trtol holds the step, and a copy at 7 drifted
+The run of 027e543 is inside the budget, but its runs took about 0.55 of the CPU time of the same
+runs an hour earlier, and the ratio is the same for the 4-second bias runs as for the loop bench,
+so most of the difference is the machine's own speed at the time and not the priority. Its bench runs printed these
+CPU-minutes, beside those of 80692f4 and of 464faed:
+
+=============================  ===========  ===========  ===========
+Bench                          CI 464faed   CI 80692f4   CI 027e543
+=============================  ===========  ===========  ===========
+loop, three corners            147.7        85.1         46.8
+model, three corners           47.9         35.5         17.7
+fault pfd_ramp_resistor        37.6         21.1         15.7
+divider, three corners         40.9         16.5         9.6
+gate, 15 runs                  38.0         22.0         11.9
+pfd_cp, 13 runs                29.6         15.6         9.4
+pfd_pump, 10 samples           20.2         29.1         13.6
+vco, 4 runs                    18.4         15.1         9.4
+every other bench and fault    18.2         13.4         7.9
+packages and make test         7.4          6.3          4.4
+=============================  ===========  ===========  ===========
+
+The budget is not met with margin: at the speed of the run of 80692f4 it is missed. The settling
+run (789 to 927 CPU-s a corner in that run) cannot take trtol 7: its largest step is 1 ns, so between edges only trtol holds the step, and a copy at 7 drifted
 away over 300 ns at tt (loop_solver_and_points.rst). Each run's CPU time also grows with the
 load: in design runs on a lighter load the loop bench took 1458 CPU-s at tt against 1728 s in
 CI, and the model bench 458 against 690.

@@ -32,7 +32,7 @@ with those parameters. The jitter is an estimate from .noise and impulse-sensiti
 measured random jitter. Every row that is not met stands in signoff/pending with its reason. The
 figures marked "in the CI run" were read in the sign-off table and run folders of the CI run on a
 clean clone of commit 80692f4 (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json
-after `make signoff`.
+after `make signoff`; the CI run of 027e543, which changed only CI's priorities, read the same figures.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
@@ -117,33 +117,35 @@ falls to about 0.46 V, while the settling run starts with a placed phase error a
 Every deck prints the CPU and wall time of its own ngspice run (benches/run_time.sh), the loop and
 model benches print theirs, and CI prints them all in a table with the whole run's CPU time. The
 table below gives each bench's CPU time a run, in seconds, as printed in the CI run of 80692f4 on a
-clean clone with 8 cores, beside the CPU-minutes of all its runs then and in the CI run of 464faed.
-Up to 18 processes shared the 8 cores, so these CPU times are higher than the same runs on a
-lighter load (the loop bench at tt took 1458 s in a design run against 1728 s here).
+clean clone with 8 cores, beside the CPU-minutes of all its runs then, in the CI run of 464faed and
+in the CI run of 027e543 an hour later, whose runs took about 0.55 of the CPU time of the same runs
+in 80692f4 because the machine ran faster then. Up to 18 processes shared the 8 cores.
 
-| Bench | Runs | tt | slow | fast | Other points | CPU-minutes | CPU-minutes, CI of 464faed |
-|---|---|---|---|---|---|---|---|
-| loop | 3 | 1728 | 1743 | 1637 | | 85.1 | 147.7 |
-| model | 3 | 690 | 688 | 754 | | 35.5 | 47.9 |
-| pfd_pump (signoff/pfd_pump.toml) | 10 | | | | 10 samples at tt, 119 to 214 | 29.1 | 20.2 |
-| gate | 15 | 97 | 103 | 88 | 12 sweep points at tt, 72 to 101 | 22.0 | 38.0 |
-| divider | 3 | 337 | 320 | 335 | | 16.5 | 40.9 |
-| pfd_cp | 13 | 99 | 90 | 107 | 10 samples at tt, 49 to 75 | 15.6 | 29.6 |
-| vco | 4 | 227 | 222 | 239 | slow at -40 C and 1.71 V, 219 | 15.1 | 18.4 |
-| quad | 10 | | | | 10 samples at tt, 26 to 40 | 5.6 | 6.6 |
-| power | 1 | 106 | | | | 1.8 | 2.0 |
-| bias | 13 | 7 | 6 | 7 | 10 samples at tt, 6 to 8 | 1.5 | 1.4 |
-| pfd_en | 3 | 30 | 28 | 29 | | 1.4 | 1.2 |
-| fault pfd_ramp_resistor (model) | 3 | 410 | 407 | 446 | | 21.1 | 37.6 |
-| fault gate_latch_level (gate) | 3 | 61 | 67 | 58 | | 3.1 | 6.6 |
+| Bench | Runs | tt | slow | fast | Other points | CPU-minutes | CPU-minutes, CI of 464faed | CPU-minutes, CI of 027e543 |
+|---|---|---|---|---|---|---|---|---|
+| loop | 3 | 1728 | 1743 | 1637 | | 85.1 | 147.7 | 46.8 |
+| model | 3 | 690 | 688 | 754 | | 35.5 | 47.9 | 17.7 |
+| pfd_pump (signoff/pfd_pump.toml) | 10 | | | | 10 samples at tt, 119 to 214 | 29.1 | 20.2 | 13.6 |
+| gate | 15 | 97 | 103 | 88 | 12 sweep points at tt, 72 to 101 | 22.0 | 38.0 | 11.9 |
+| divider | 3 | 337 | 320 | 335 | | 16.5 | 40.9 | 9.6 |
+| pfd_cp | 13 | 99 | 90 | 107 | 10 samples at tt, 49 to 75 | 15.6 | 29.6 | 9.4 |
+| vco | 4 | 227 | 222 | 239 | slow at -40 C and 1.71 V, 219 | 15.1 | 18.4 | 9.4 |
+| quad | 10 | | | | 10 samples at tt, 26 to 40 | 5.6 | 6.6 | 2.9 |
+| power | 1 | 106 | | | | 1.8 | 2.0 | 1.0 |
+| bias | 13 | 7 | 6 | 7 | 10 samples at tt, 6 to 8 | 1.5 | 1.4 | 0.9 |
+| pfd_en | 3 | 30 | 28 | 29 | | 1.4 | 1.2 | 0.8 |
+| fault pfd_ramp_resistor (model) | 3 | 410 | 407 | 446 | | 21.1 | 37.6 | 15.7 |
+| fault gate_latch_level (gate) | 3 | 61 | 67 | 58 | | 3.1 | 6.6 | 2.3 |
 
 The logic bench and reset test print no run time. The loop bench's settling run (789 to 927 s a
 corner) is set by the transistor PFD, pump, filter and bias at trtol 1, which ngspice sets for
 every deck with XSPICE devices and which that run needs, because its largest step is 1 ns. The
 pfd_pump bench costs more than before, because it now paces its charge near 5 ps at the pump's
-edges and steps its zero search until it brackets the zero. The whole run took 2479 s of wall
-time and 262.6 CPU-minutes, against the 40 minutes and 200 CPU-minutes of the run-time budget
-(pending row ci_run_time, doc/failures/ci_run_time.rst).
+edges and steps its zero search until it brackets the zero. The whole run of 80692f4 took 2479 s
+of wall time and 262.6 CPU-minutes, and that of 027e543, with the same benches and figures and the
+drawn block's configuration at a lower priority, 1373 s and 148.2 CPU-minutes, against the 40
+minutes and 200 CPU-minutes of the run-time budget, which therefore holds only at the machine's
+faster speed (pending row ci_run_time, doc/failures/ci_run_time.rst).
 
 ## Drawn blocks
 
