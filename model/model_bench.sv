@@ -51,13 +51,13 @@ module model_bench;
     logic [15:0] reg_data = 0;
     logic        ref_clk, div_clk, win;
     logic [3:0]  p, band;
-    logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
+    logic        preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail;
 
     coil_logic logic_core (.*);
 
     loop_plant plant (
         .ref_clk(ref_clk), .div_clk(div_clk), .win(win), .rst_n(rst_n),
-        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(ped_en), .gate_en(gate_en)
+        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(pfd_ped_en), .gate_en(gate_en)
     );
 
     localparam real REF_PERIOD_NS = 10.0;
@@ -128,6 +128,23 @@ module model_bench;
             if (-plant.last_lead > largest_lead)
                 largest_lead = -plant.last_lead;
         end
+
+    // The PFD acquires with the pedestal: one reference cycle after lock was low, pfd_ped_en is
+    // high whatever the register holds. Lock rises only on a reference edge, so the sample taken
+    // just after the last edge still holds at this one.
+    bit lock_after_edge = 0;
+    bit pedestal_missing = 0;
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n && !lock_after_edge && !pfd_ped_en) begin
+            if (!pedestal_missing)
+                scenario_fail("PFD without the pedestal a cycle after lock was low");
+            pedestal_missing = 1;
+        end else
+            pedestal_missing = 0;
+        lock_after_edge = lock;
+    end
 
     real lock_rise_ns;
 
@@ -324,16 +341,58 @@ module model_bench;
         override_band = -1;
     endtask
 
+    // The register reads back as written, and the PFD runs without the pedestal
+    task automatic expect_conventional();
+        if (ped_en) scenario_fail("ped_en reads high after a write of 0");
+        if (pfd_ped_en || plant.pfd.pedestal) scenario_fail("PFD still in pedestal mode while locked");
+    endtask
+
+    // Conventional mode from reset: the search and acquisition run with the pedestal, and the
+    // PFD drops it once lock is declared
     task automatic scenario_conventional();
-        start_locked(scenario_params());
+        real taken_us;
+        power_up(scenario_params());
         write_register(2'd3, 16'b10);
-        run_us(1.0);
-        if (ped_en) scenario_fail("ped_en still high");
+        lock_or_fail("in conventional mode", taken_us);
+        run_us(5.0);
+        expect_conventional();
         check_frequency(25.6, 10.0);
         expect_locked_running();
         write_register(2'd3, 16'b11);
         run_us(5.0);
         expect_locked_running();
+        if (!pfd_ped_en || !plant.pfd.pedestal) scenario_fail("PFD without the pedestal in pedestal mode");
+    endtask
+
+    // A write while locked in conventional mode restarts the loop, which must lock again
+    task automatic scenario_conventional_write();
+        start_locked(scenario_params());
+        write_register(2'd3, 16'b10);
+        run_us(1.0);
+        expect_conventional();
+        write_register(2'd1, 16'd52429);
+        relock_or_fail("a frac_word write in conventional mode");
+        run_us(5.0);
+        expect_locked_running();
+        expect_conventional();
+        check_frequency(25.8, 5.0);
+    endtask
+
+    task automatic scenario_conventional_reference_loss();
+        start_locked(scenario_params());
+        write_register(2'd3, 16'b10);
+        run_us(1.0);
+        expect_conventional();
+        margin_open = 0;
+        stop_reference_and_check();
+        run_us(5.0);
+        if (plant.lanes_open) invariant_fail("lanes running with the reference gone");
+        start_reference();
+        relock_or_fail("the reference returned in conventional mode");
+        run_us(5.0);
+        expect_locked_running();
+        expect_conventional();
+        check_frequency(25.6, 5.0);
     endtask
 
     task automatic scenario_lanes();
@@ -502,6 +561,8 @@ module model_bench;
             "cold_start":         scenario_cold_start();
             "band_override":      scenario_band_override();
             "conventional":       scenario_conventional();
+            "conventional_write": scenario_conventional_write();
+            "conventional_reference_loss": scenario_conventional_reference_loss();
             "lanes":              scenario_lanes();
             "reference_loss":     scenario_reference_loss();
             "stopped_reference":  scenario_stopped_reference();
@@ -528,7 +589,8 @@ module model_bench;
 
     string scenarios[$] = '{"cold_start", "band_override", "conventional", "lanes", "reference_loss",
                              "stopped_reference", "register_write", "relock", "drift", "reset_locked", "near_integer",
-                             "double_write", "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
+                             "double_write", "conventional_write", "conventional_reference_loss",
+                             "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
 
     task automatic run_all();
         string only;

@@ -17,6 +17,7 @@ module coil_logic (
     output logic [3:0]  band,
     output logic        preset,
     output logic        pfd_en,
+    output logic        pfd_ped_en,
     output logic        ped_en,
     output logic        gate_en,
     output logic        lock,
@@ -103,5 +104,18 @@ module coil_logic (
     // Asynchronous gating on ref_lost
     assign pfd_en  = sequencer_pfd_en && !ref_lost;
     assign gate_en = locked && lock && lane_en && !ref_lost;
+
+    // PFD pedestal enable
+    // The PFD runs with the pedestal until lock, because with it off win can only fall, so
+    // conventional mode (ped_en low) takes effect only while lock is high and every restart
+    // acquires in pedestal mode. One flip-flop drives the PFD, so the input cannot glitch when
+    // lock and the register change on the same edge. It follows a lock cleared by ref_lost only
+    // at the next reference edge, but pfd_en is low from ref_lost until the loop closes again.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            pfd_ped_en <= 1'b1;
+        else
+            pfd_ped_en <= ped_en || !lock;
+    end
 
 endmodule

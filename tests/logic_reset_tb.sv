@@ -13,7 +13,7 @@ module logic_reset_tb;
     logic        win = 1'b0;
 
     logic [3:0]  p, band;
-    logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
+    logic        preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail;
     logic [15:0] outputs;
     logic [15:0] unknown_bits = 16'd0;
 
@@ -24,11 +24,11 @@ module logic_reset_tb;
     coil_logic dut (
         .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n),
         .reg_write(reg_write), .reg_addr(reg_addr), .reg_data(reg_data), .win(win),
-        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(ped_en),
+        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .pfd_ped_en(pfd_ped_en), .ped_en(ped_en),
         .gate_en(gate_en), .lock(lock), .ref_lost(ref_lost), .cal_fail(cal_fail)
     );
 
-    assign outputs = {p, band, preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail, 1'b0};
+    assign outputs = {p, band, preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail};
 
     // Clocks at slightly different rates, so their edges walk past each other
     always #5.0 if (ref_running) ref_clk = ~ref_clk;
@@ -41,8 +41,8 @@ module logic_reset_tb;
             unknown[index] = (outputs[index] !== 1'b0) && (outputs[index] !== 1'b1);
         unknown_bits |= unknown;
         points++;
-        $display("%-28s p %b band %b preset %b pfd_en %b ped_en %b gate_en %b lock %b ref_lost %b cal_fail %b",
-                 point, p, band, preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail);
+        $display("%-28s p %b band %b preset %b pfd_en %b pfd_ped_en %b ped_en %b gate_en %b lock %b ref_lost %b cal_fail %b",
+                 point, p, band, preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail);
     endtask
 
     task automatic write_register(input logic [1:0] address, input logic [15:0] data);

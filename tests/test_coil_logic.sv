@@ -10,7 +10,7 @@ module test_coil_logic;
     logic [15:0] reg_data = 16'd0;
     logic        ref_clk, div_clk, win;
     logic [3:0]  p, band;
-    logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
+    logic        preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail;
 
     // Codes of the sequencer's and the counter's states
     localparam int PRESET = 2;
@@ -26,7 +26,7 @@ module test_coil_logic;
     coil_logic dut (
         .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n),
         .reg_write(reg_write), .reg_addr(reg_addr), .reg_data(reg_data), .win(win),
-        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(ped_en),
+        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .pfd_ped_en(pfd_ped_en), .ped_en(ped_en),
         .gate_en(gate_en), .lock(lock), .ref_lost(ref_lost), .cal_fail(cal_fail)
     );
 
@@ -44,6 +44,27 @@ module test_coil_logic;
             if (real'(dut.count) > expected + 2.0 || real'(dut.count) < expected - 2.0) begin
                 count_mismatches++;
                 $display("     count %0d where %0.1f was expected, band %0d", dut.count, expected, band);
+            end
+        end
+    end
+
+    // pfd_ped_en is ped_en or not lock, one reference cycle late
+    int pedestal_checks = 0;
+    int pedestal_mismatches = 0;
+
+    always @(posedge ref_clk) begin
+        logic expected;
+        if (dut.ref_rst_n === 1'b1 && rst_n === 1'b1) begin
+            expected = ped_en || !lock;
+            #0.5;
+            if (rst_n === 1'b1) begin
+                pedestal_checks++;
+                if (pfd_ped_en !== expected) begin
+                    pedestal_mismatches++;
+                    if (pedestal_mismatches <= 5)
+                        $display("     pfd_ped_en %b where %b was expected at %0.1f ns", pfd_ped_en, expected,
+                                 $realtime);
+                end
             end
         end
     end
@@ -86,8 +107,8 @@ module test_coil_logic;
     endtask
 
     function automatic string flags();
-        return $sformatf("band %0d preset %b pfd_en %b lock %b gate_en %b ref_lost %b cal_fail %b",
-                         band, preset, pfd_en, lock, gate_en, ref_lost, cal_fail);
+        return $sformatf("band %0d preset %b pfd_en %b pfd_ped_en %b lock %b gate_en %b ref_lost %b cal_fail %b",
+                         band, preset, pfd_en, pfd_ped_en, lock, gate_en, ref_lost, cal_fail);
     endfunction
 
     // Cold start and search over oscillator offsets
@@ -256,7 +277,8 @@ module test_coil_logic;
         check("lane_disable", gate_en === 1'b0 && lock === 1'b1 && pfd_en === 1'b1 && ped_en === 1'b1, flags());
         write_register(2'd3, 16'h0002);
         repeat (4) @(posedge ref_clk);
-        check("lane_enable_conventional", gate_en === 1'b1 && ped_en === 1'b0 && pfd_en === 1'b1, flags());
+        check("lane_enable_conventional", gate_en === 1'b1 && ped_en === 1'b0 && pfd_en === 1'b1
+              && pfd_ped_en === 1'b0, flags());
         write_register(2'd3, 16'h0003);
 
         // A new fractional word opens the loop and locks again on the new target
@@ -267,9 +289,25 @@ module test_coil_logic;
         settle(60.0, elapsed);
         check("write_relocks", gate_en === 1'b1 && dut.registers.div_frac_word == 16'd26214,
               $sformatf("%s after %0.1f us", flags(), elapsed));
+
+        // The same restart in conventional mode acquires with the pedestal, and drops it at lock
+        write_register(2'd3, 16'h0002);
+        repeat (4) @(posedge ref_clk);
+        check("conventional_locked", lock === 1'b1 && ped_en === 1'b0 && pfd_ped_en === 1'b0, flags());
         plant.n_target = 25.0 + 39322.0 / 65536.0;
         write_register(2'd1, 16'd39322);
-        #100.0 settle(60.0, elapsed);
+        wait (preset === 1'b1);
+        wait (preset === 1'b0);
+        @(posedge ref_clk) #0.5;
+        check("conventional_acquires_with_pedestal", pfd_en === 1'b1 && lock === 1'b0 && ped_en === 1'b0
+              && pfd_ped_en === 1'b1, flags());
+        settle(60.0, elapsed);
+        repeat (2) @(posedge ref_clk);
+        #0.5 check("conventional_relocks", gate_en === 1'b1 && ped_en === 1'b0 && pfd_ped_en === 1'b0,
+                   $sformatf("%s after %0.1f us", flags(), elapsed));
+        write_register(2'd3, 16'h0003);
+        @(posedge ref_clk) #0.5;
+        check("pedestal_while_locked", lock === 1'b1 && ped_en === 1'b1 && pfd_ped_en === 1'b1, flags());
     endtask
 
     // Reference stopped and back
@@ -379,6 +417,8 @@ module test_coil_logic;
         failing_cases();
         override_cases();
 
+        check("pfd_ped_en_follows", pedestal_mismatches == 0 && pedestal_checks > 100000,
+              $sformatf("%0d of %0d reference edges off", pedestal_mismatches, pedestal_checks));
         check("counts_match", count_mismatches == 0 && counts_taken > 100,
               $sformatf("%0d of %0d counts off by more than 2", count_mismatches, counts_taken));
 

@@ -10,9 +10,10 @@ module test_coil_logic_gates;
     logic [15:0] reg_data = 16'd0;
     logic        ref_clk, div_clk, win;
     logic [3:0]  p, band;
-    logic        preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail;
+    logic        preset, pfd_en, pfd_ped_en, ped_en, gate_en, lock, ref_lost, cal_fail;
     logic [3:0]  gates_p, gates_band;
-    logic        gates_preset, gates_pfd_en, gates_ped_en, gates_gate_en, gates_lock, gates_ref_lost, gates_cal_fail;
+    logic        gates_preset, gates_pfd_en, gates_pfd_ped_en, gates_ped_en, gates_gate_en, gates_lock, gates_ref_lost,
+                 gates_cal_fail;
 
     bit comparing = 1'b0;
     int compared = 0;
@@ -22,14 +23,15 @@ module test_coil_logic_gates;
     coil_logic rtl (
         .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n),
         .reg_write(reg_write), .reg_addr(reg_addr), .reg_data(reg_data), .win(win),
-        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .ped_en(ped_en),
+        .p(p), .band(band), .preset(preset), .pfd_en(pfd_en), .pfd_ped_en(pfd_ped_en), .ped_en(ped_en),
         .gate_en(gate_en), .lock(lock), .ref_lost(ref_lost), .cal_fail(cal_fail)
     );
 
     coil_logic_gates gates (
         .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n),
         .reg_write(reg_write), .reg_addr(reg_addr), .reg_data(reg_data), .win(win),
-        .p(gates_p), .band(gates_band), .preset(gates_preset), .pfd_en(gates_pfd_en), .ped_en(gates_ped_en),
+        .p(gates_p), .band(gates_band), .preset(gates_preset), .pfd_en(gates_pfd_en), .pfd_ped_en(gates_pfd_ped_en),
+        .ped_en(gates_ped_en),
         .gate_en(gates_gate_en), .lock(gates_lock), .ref_lost(gates_ref_lost), .cal_fail(gates_cal_fail)
     );
 
@@ -41,9 +43,9 @@ module test_coil_logic_gates;
     // Outputs compared just after every edge of either clock
     task automatic compare();
         logic [15:0] expected, actual;
-        expected = {p, band, preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail, 1'b0};
+        expected = {p, band, preset, pfd_en, ped_en, gate_en, lock, ref_lost, cal_fail, pfd_ped_en};
         actual = {gates_p, gates_band, gates_preset, gates_pfd_en, gates_ped_en, gates_gate_en,
-                  gates_lock, gates_ref_lost, gates_cal_fail, 1'b0};
+                  gates_lock, gates_ref_lost, gates_cal_fail, gates_pfd_ped_en};
         compared++;
         if (actual !== expected) begin
             differences++;
@@ -88,12 +90,13 @@ module test_coil_logic_gates;
         write_register(2'd3, 16'h0001);
         #500.0 write_register(2'd3, 16'h0003);
 
-        // New fractional word, then a loss of lock that comes back
+        // New fractional word in conventional mode, then a loss of lock that comes back
+        write_register(2'd3, 16'h0002);
         write_register(2'd1, 16'd26214);
         plant.n_target = 25.0 + 26214.0 / 65536.0;
         #25000.0 plant.win_broken = 1'b1;
         #500.0 plant.win_broken = 1'b0;
-        #3000.0;
+        #3000.0 write_register(2'd3, 16'h0003);
 
         // Reference stopped and back
         @(negedge ref_clk) plant.ref_running = 1'b0;

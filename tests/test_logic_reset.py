@@ -56,6 +56,15 @@ def test_bit_unknown_at_one_point_only_still_counts(tmp_path):
     assert figure(output) == 1
 
 
+def test_pedestal_enable_without_reset_counts_one_bit(tmp_path):
+    # pfd_ped_en holds X until the first reference edge after the release
+    tree = make_tree(tmp_path, [("rtl/coil_logic.sv", "            pfd_ped_en <= 1'b1;\n",
+                                 "            pfd_ped_en <= pfd_ped_en;\n")])
+    status, output = run(tree)
+    assert status == 0, output
+    assert figure(output) == 1
+
+
 def test_missing_test_bench_fails(tmp_path):
     tree = make_tree(tmp_path)
     (tree / "tests" / "logic_reset_tb.sv").unlink()
