@@ -103,8 +103,9 @@ follows the registers only while the loop is open, then two flip-flops into the 
      - ped_en, lane_en
      - reg_data[0], reg_data[1]
      - 1, 1
-     - Pedestal mode (low gives the conventional PFD for measurement); lane clocks run when
-       lane_en is set, the loop is locked and the reference is present.
+     - Pedestal mode while locked (low gives the conventional PFD for measurement); lane clocks
+       run when lane_en is set, the loop is locked and the reference is present. The PFD runs with
+       the pedestal whenever lock is low, whatever ped_en holds.
 
 Flags
 -----
@@ -142,7 +143,11 @@ higher code (a faster band) is kept only while it stays within about half a band
 target. A verify count over 512 cycles then measures the chosen band. More than 3 counts fast
 steps one band down and verifies again, once. The loop then closes, and the lanes open when lock
 is declared. A loss of lock closes the gate at once; if lock does not return within 256 cycles
-the sequencer restarts from preset, and after one failed restart it raises cal_fail.
+the sequencer restarts from preset, and after one failed restart it raises cal_fail. Acquisition
+and the wait after a lost lock always run with the pedestal, because the conventional PFD's lock
+window can only close. With ped_en low the PFD drops the pedestal one reference cycle after lock
+is declared and takes it back one cycle after lock falls, so a restart in conventional mode
+acquires exactly as in pedestal mode.
 
 .. list-table::
    :header-rows: 1

@@ -81,8 +81,8 @@ Each scenario starts from power-up, and most go on from lock.
    * - band_override
      - The searched band as an override. Any other band after the write fails.
    * - conventional
-     - ped_en low while locked, then back. The drawn PFD's win can only fall with ped_en low, so
-       the conventional PFD is entered from lock.
+     - ped_en low from reset. The search and acquisition run with the pedestal, and the PFD
+       drops it once lock is declared. Then ped_en high again while locked.
    * - lanes
      - lane_en off and on while locked. Lock must stay.
    * - reference_loss
@@ -102,9 +102,21 @@ Each scenario starts from power-up, and most go on from lock.
    * - double_write
      - Two writes 1 us apart inside the first count window, then a restart timed three cycles
        before a band decision, while the count is on its way back.
+   * - conventional_write
+     - ped_en low while locked, then a new fractional word (N = 25.8). The restart must lock again
+       in conventional mode without cal_fail.
+   * - conventional_reference_loss
+     - ped_en low while locked, then the reference stops just after an edge, stays off 5 us and
+       returns. The loop must lock again in conventional mode without cal_fail.
    * - cal_slow, cal_fast, cal_no_divider, cal_int_word
      - The oscillator 10 % slow or fast, no divider output, an integer word of 30. cal_fail must
        rise.
+
+The conventional PFD's win can only fall, so the logic drives the PFD's pedestal enable
+(pfd_ped_en) from ped_en only while lock is high, and the bench fails a scenario whenever
+pfd_ped_en is low one reference cycle after lock was low. The three conventional scenarios also
+check that the logic's ped_en output stays low as written and that the PFD runs without the
+pedestal once locked.
 
 These assertions count into invariant_failures over all scenarios:
 

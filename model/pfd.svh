@@ -4,6 +4,7 @@
 // win is "U and D both low" taken when the ramp reaches T_ped. With ped_en low
 // the pedestal flip-flops reset with U and D (after T_D conventional), so the
 // ramp only reaches T_ped when a pulse lasts that long, and win can only fall.
+// That is why the logic drives pedestal (its pfd_ped_en) high until lock.
 // en low holds every output low.
 
 class pfd_model;
