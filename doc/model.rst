@@ -108,13 +108,16 @@ Each scenario starts from power-up, and most go on from lock.
    * - conventional_reference_loss
      - ped_en low while locked, then the reference stops just after an edge, stays off 5 us and
        returns. The loop must lock again in conventional mode without cal_fail.
+   * - conventional_relock
+     - ped_en low while locked, then a 5 ns reference step. Lock falls, the PFD takes the pedestal
+       back for the hold, and lock must return in conventional mode without cal_fail.
    * - cal_slow, cal_fast, cal_no_divider, cal_int_word
      - The oscillator 10 % slow or fast, no divider output, an integer word of 30. cal_fail must
        rise.
 
 The conventional PFD's win can only fall, so the logic drives the PFD's pedestal enable
 (pfd_ped_en) from ped_en only while lock is high, and the bench fails a scenario whenever
-pfd_ped_en is low one reference cycle after lock was low. The three conventional scenarios also
+pfd_ped_en is low one reference cycle after lock was low. The four conventional scenarios also
 check that the logic's ped_en output stays low as written and that the PFD runs without the
 pedestal once locked.
 

@@ -378,6 +378,22 @@ module model_bench;
         check_frequency(25.8, 5.0);
     endtask
 
+    // A half-period reference step in conventional mode: lock falls, and the hold runs with the
+    // pedestal, so lock can return
+    task automatic scenario_conventional_relock();
+        start_locked(scenario_params());
+        write_register(2'd3, 16'b10);
+        run_us(1.0);
+        expect_conventional();
+        margin_open = 0;
+        plant.shift_reference(5.0e-9);
+        relock_or_fail("a half-period reference step in conventional mode");
+        run_us(5.0);
+        expect_locked_running();
+        expect_conventional();
+        check_frequency(25.6, 5.0);
+    endtask
+
     task automatic scenario_conventional_reference_loss();
         start_locked(scenario_params());
         write_register(2'd3, 16'b10);
@@ -563,6 +579,7 @@ module model_bench;
             "conventional":       scenario_conventional();
             "conventional_write": scenario_conventional_write();
             "conventional_reference_loss": scenario_conventional_reference_loss();
+            "conventional_relock": scenario_conventional_relock();
             "lanes":              scenario_lanes();
             "reference_loss":     scenario_reference_loss();
             "stopped_reference":  scenario_stopped_reference();
@@ -589,7 +606,7 @@ module model_bench;
 
     string scenarios[$] = '{"cold_start", "band_override", "conventional", "lanes", "reference_loss",
                              "stopped_reference", "register_write", "relock", "drift", "reset_locked", "near_integer",
-                             "double_write", "conventional_write", "conventional_reference_loss",
+                             "double_write", "conventional_write", "conventional_reference_loss", "conventional_relock",
                              "cal_slow", "cal_fast", "cal_no_divider", "cal_int_word"};
 
     task automatic run_all();

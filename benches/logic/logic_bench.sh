@@ -10,7 +10,7 @@ OUT=${SIGNOFF_DIR:-build/model}
 LOG=$OUT/logic_bench.log
 SCENARIOS="cold_start band_override conventional lanes reference_loss stopped_reference
 register_write relock drift reset_locked near_integer double_write conventional_write
-conventional_reference_loss cal_slow cal_fast cal_no_divider cal_int_word"
+conventional_reference_loss conventional_relock cal_slow cal_fast cal_no_divider cal_int_word"
 
 # Build from source when anything changed
 if ! make -s model; then
