@@ -15,6 +15,13 @@ class filter_model;
     real inverse[3][3];
     real input_weight[3]; // mode content of a unit current
 
+    // The event loop asks for the same state and interval many times over, so the
+    // state's mode content and each interval's growth terms are kept until they change
+    real start_modes[3];
+    real growth_dt;
+    real growth[3], growth_integral[3];
+    real rest_growth[3], rest_growth_integral[3];
+
     function new(model_params params);
         real a[3][3];
         real trace, minors, root;
@@ -51,6 +58,14 @@ class filter_model;
         for (int k = 0; k < 3; k++)
             input_weight[k] = inverse[k][1] / c2;
 
+        for (int k = 0; k < 3; k++) begin
+            rest_growth[k] = grow(poles[k], 0.0);
+            rest_growth_integral[k] = grow_integral(poles[k], 0.0);
+        end
+        growth_dt = 0.0;
+        growth = rest_growth;
+        growth_integral = rest_growth_integral;
+
         hold(0.0);
     endfunction
 
@@ -69,6 +84,15 @@ class filter_model;
 
     function void hold(real volts);
         state = '{volts, volts, volts};
+        find_starts();
+    endfunction
+
+    function void find_starts();
+        for (int k = 0; k < 3; k++) begin
+            start_modes[k] = 0.0;
+            for (int j = 0; j < 3; j++)
+                start_modes[k] += inverse[k][j] * state[j];
+        end
     endfunction
 
     function real vctrl();
@@ -82,6 +106,7 @@ class filter_model;
     // A charge into the pump node
     function void inject(real charge);
         state[1] += charge / c2;
+        find_starts();
     endfunction
 
     // (e^(s dt) - 1) / s and its integral less dt, over s, with series for small s dt
@@ -99,43 +124,66 @@ class filter_model;
         return (($exp(x) - 1.0) / pole - dt) / pole;
     endfunction
 
-    function real mode_value(int k, real dt, real current);
-        real start = 0.0;
-        for (int j = 0; j < 3; j++)
-            start += inverse[k][j] * state[j];
-        return (1.0 + poles[k] * grow(poles[k], dt)) * start + input_weight[k] * current * grow(poles[k], dt);
+    // Same arithmetic as grow and grow_integral, with one exponential for both
+    function void find_growth(real dt);
+        real x, rise;
+        if (dt == growth_dt)
+            return;
+        growth_dt = dt;
+        if (dt == 0.0) begin
+            growth = rest_growth;
+            growth_integral = rest_growth_integral;
+            return;
+        end
+        for (int k = 0; k < 3; k++) begin
+            x = poles[k] * dt;
+            if (x > -1e-4 && x < 1e-4) begin
+                growth[k] = grow(poles[k], dt);
+                growth_integral[k] = grow_integral(poles[k], dt);
+            end else begin
+                rise = ($exp(x) - 1.0) / poles[k];
+                growth[k] = rise;
+                growth_integral[k] = (rise - dt) / poles[k];
+            end
+        end
     endfunction
 
-    function real mode_integral(int k, real dt, real current);
-        real start = 0.0;
-        for (int j = 0; j < 3; j++)
-            start += inverse[k][j] * state[j];
-        return grow(poles[k], dt) * start + input_weight[k] * current * grow_integral(poles[k], dt);
+    // Both take the growth terms of find_growth(dt)
+    function real mode_value(int k, real current);
+        return (1.0 + poles[k] * growth[k]) * start_modes[k] + input_weight[k] * current * growth[k];
+    endfunction
+
+    function real mode_integral(int k, real current);
+        return growth[k] * start_modes[k] + input_weight[k] * current * growth_integral[k];
     endfunction
 
     function void advance(real dt, real current);
         real next[3] = '{0.0, 0.0, 0.0};
         real value;
+        find_growth(dt);
         for (int k = 0; k < 3; k++) begin
-            value = mode_value(k, dt, current);
+            value = mode_value(k, current);
             for (int i = 0; i < 3; i++)
                 next[i] += modes[i][k] * value;
         end
         state = next;
+        find_starts();
     endfunction
 
     function real vctrl_after(real dt, real current);
         real value = 0.0;
+        find_growth(dt);
         for (int k = 0; k < 3; k++)
-            value += modes[2][k] * mode_value(k, dt, current);
+            value += modes[2][k] * mode_value(k, current);
         return value;
     endfunction
 
     // Integral of vctrl over the next dt
     function real vctrl_integral(real dt, real current);
         real value = 0.0;
+        find_growth(dt);
         for (int k = 0; k < 3; k++)
-            value += modes[2][k] * mode_integral(k, dt, current);
+            value += modes[2][k] * mode_integral(k, current);
         return value;
     endfunction
 

@@ -216,7 +216,7 @@ module loop_plant
     // change of those outputs follows rst_n, which the loop sees at its next
     // event, never more than half a reference period away.
     initial begin
-        real t_next, target, dt, quarter_phase, lane_period, wait_time;
+        real t_next, target, dt, quarter_phase, frequency_now, lane_period, wait_time;
         int plan;
         bit crossing, settle;
 
@@ -278,9 +278,10 @@ module loop_plant
             end
 
             // Oscillator phase events
-            lane_period = 2.0 / frequency_after(0.0);
+            frequency_now = frequency_after(0.0);
+            lane_period = 2.0 / frequency_now;
             if (phase >= divider.count_end_phase() - 1e-9)
-                divider.count_end(now, frequency_after(0.0), int'(p));
+                divider.count_end(now, frequency_now, int'(p));
             if (!gate.settled() && !clear_active && phase >= quarter_phase - 1e-9)
                 gate.quarter(int'(2.0 * quarter_phase) % 4, now, lane_period);
 

@@ -5,6 +5,8 @@ class pump_model;
 
     pwl_table up1, up2, down1, down2;
     pwl_table error_pedestal, error_conventional;
+    pwl_array up1_array, up2_array, down1_array, down2_array;
+    pwl_array error_pedestal_array, error_conventional_array;
     real vmid;
 
     function new(model_params params, real t_d, real t_ped, real t_d_conv);
@@ -30,12 +32,19 @@ class pump_model;
             error_pedestal.y[e] -= ideal_charge(errors[e], vmid, t_d, t_ped, 1'b1);
             error_conventional.y[e] -= ideal_charge(errors[e], vmid, t_d_conv, t_ped, 1'b0);
         end
+
+        up1_array = new(up1);
+        up2_array = new(up2);
+        down1_array = new(down1);
+        down2_array = new(down2);
+        error_pedestal_array = new(error_pedestal);
+        error_conventional_array = new(error_conventional);
     endfunction
 
     // Net current into the filter for the switch states
     function real current(real vout, bit up, bit up_ped, bit down, bit down_ped);
-        return (up ? up1.value_clamped(vout) : 0.0) + (up_ped ? up2.value_clamped(vout) : 0.0)
-             - (down ? down1.value_clamped(vout) : 0.0) - (down_ped ? down2.value_clamped(vout) : 0.0);
+        return (up ? up1_array.value_clamped(vout) : 0.0) + (up_ped ? up2_array.value_clamped(vout) : 0.0)
+             - (down ? down1_array.value_clamped(vout) : 0.0) - (down_ped ? down2_array.value_clamped(vout) : 0.0);
     endfunction
 
     // Charge of one cycle from the half currents, for an edge difference
@@ -62,7 +71,7 @@ class pump_model;
 
     // Measured charge less the half currents' own, held at the table ends
     function real error_charge(real lead, bit pedestal);
-        return pedestal ? error_pedestal.value_clamped(lead) : error_conventional.value_clamped(lead);
+        return pedestal ? error_pedestal_array.value_clamped(lead) : error_conventional_array.value_clamped(lead);
     endfunction
 
 endclass
