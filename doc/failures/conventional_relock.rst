@@ -5,9 +5,9 @@ What failed
 -----------
 
 The logic drove the PFD's ped_en input straight from the register. In conventional mode (ped_en
-low) a restart never reached lock. With the model bench's new scenarios and the old wiring,
-built in a private copy and run at the typed typical parameters (tests/cases/model_tt.params,
-model, not transistors):
+low) a restart never reached lock. We ran the model bench's new scenarios against that wiring
+(the PFD's input taken from ped_en alone), built in a private copy and run at the typed typical
+parameters (tests/cases/model_tt.params, model, not transistors):
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +20,14 @@ model, not transistors):
    * - conventional_reference_loss
      - ped_en low while locked, then the reference off for 5 us: no lock within 60 us of its
        return
+   * - conventional_relock
+     - ped_en low while locked, then a 5 ns reference step: lock falls and does not return, the
+       restart does not lock either, and cal_fail rises
    * - conventional
      - ped_en low from reset: no lock within 60 us, then cal_fail
 
-That run printed invariant_failures = 2 and scenario_failures = 3. The bench used to enter
-conventional mode only from lock, so it never saw a restart there.
+That run printed invariant_failures = 3 and scenario_failures = 4. The bench used to enter
+conventional mode only from lock and never left lock there, so it never saw a restart or a hold.
 
 Cause
 -----
