@@ -65,6 +65,100 @@ conventional mode at a word 1/64 from an integer is::
 A missing or garbled parameter, a missing option or a lost lock during a record stops the run
 with a non-zero exit.
 
+Spur sweep
+----------
+
+The fractional_spur row reads the largest tone of the oscillator's phase over a sweep of
+fractional words, in pedestal and in conventional mode. Next to an integer the divider edge
+crosses the reference edge slowly, so a step in the PFD's charge at zero lead makes tones inside
+the loop bandwidth, and the sweep covers those words closely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Words
+     - N
+   * - k LSB above an integer
+     - 25 + k/65536 and 26 + k/65536, for k = 1, 4, 16, 64, 256, 512 and 1024
+   * - k LSB below an integer
+     - 25 + (65536 - k)/65536, for the same k
+   * - Far from an integer
+     - 25 + 32768/65536, 25 + 21845/65536, 25 + 16384/65536 and 25 + 39322/65536 (1/2, 1/3, 1/4
+       and 0.6 of a step)
+
+That is 25 words and 50 records. Each record locks from reset at its word. In conventional mode
+ped_en is written low before the lock wait, so the loop acquires with the pedestal and the PFD
+leaves it at the first reference edge after lock. The record starts 20 us (2,000 reference
+cycles) after lock, 1,999 cycles after the PFD changed mode, and it stops with a failure if lock
+falls or the PFD leaves its mode. With 60 us of settling instead of 20, the records of 25 + 1/65536
+(pedestal), 25 + 65535/65536 and 26 + 4/65536 (conventional) moved by at most 0.011 dB (model at
+the model bench's tt parameters).
+
+For a fractional word w the MASH's first accumulator repeats after 2^16 / gcd(w, 2^16) cycles.
+Over that span its residues add up to half the second accumulator's range, so the modulus
+sequence repeats only after P = 2^17 / gcd(w, 2^16) cycles, and the word's lowest tone is
+f_ref / P (763 Hz at 1 LSB). A record holds 8 periods of that tone, which is 16 periods of the
+first accumulator's, and at least 65,536 cycles, so the noise in a bin is never higher than in a
+65,536-cycle record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Words
+     - Lowest tone
+     - Record, cycles
+   * - 1 LSB from an integer, 1/3 of a step
+     - 763 Hz
+     - 1,048,576
+   * - 0.6 of a step
+     - 1.53 kHz
+     - 524,288
+   * - 4 LSB from an integer
+     - 3.05 kHz
+     - 262,144
+   * - 16 LSB and more, 1/4 and 1/2 of a step
+     - 12.2 kHz to 25 MHz
+     - 65,536
+
+``benches/model/spur_measure.py`` removes the record's mean and slope, applies a flat-top window
+and takes the largest line at or above the word's lowest tone, in dBc as half its peak phase. A
+noise bin can be that line, so the level is an upper bound on the tones. A record with fewer
+than 8 periods of its lowest tone fails. Lines below the lowest tone are not tones of the word
+(noise and dither sidebands), and they are left out: at 1/2 of a step the old 10 kHz floor read
+-56.4 dBc at 99 kHz, where the word's own tones read -61.4 dBc at 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - frac_spur_dbc
+     - Largest tone over all 50 records, both modes (the fractional_spur row)
+   * - frac_spur_ped_dbc, frac_spur_conv_dbc
+     - Largest tone of each mode
+   * - pedestal_spur_gain_db
+     - frac_spur_conv_dbc less frac_spur_ped_dbc (the pedestal_spur_gain row)
+   * - spur_unlocked_runs
+     - Records that never locked, lost lock or left their PFD mode
+   * - spur_unresolved_runs
+     - Records that the measure refused
+
+A failed record prints a ``spur word failed`` line with its mode and word. frac_spur_dbc and
+pedestal_spur_gain_db are then not printed, so both rows fail, and neither is the failed mode's
+own figure. The bench prints every record's tone, then the five largest with their words, modes
+and frequencies, and keeps only those five records and any failed one, because a record of 2^20
+cycles takes about 50 MB.
+
+The records run on the bench's workers (three by default), longest first. The event loop keeps
+the filter's mode content and growth terms between events and looks up its tables in fixed
+arrays, which made a record about 1.6 times faster than before with byte-identical output. In a
+``signoff sim`` run of the model bench at tt (schematic PFD, extracted pump), the sweep took
+101.9 s of model CPU and 9.7 s of measure CPU, 43 s of wall time on three workers, and a record
+of 2^20 cycles about 8 s.
+
 Scenarios and assertions
 ------------------------
 

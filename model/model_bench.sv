@@ -640,7 +640,7 @@ module model_bench;
             $fatal(1, "model: cannot write %s", path);
     endtask
 
-    task automatic lock_with_words(output int int_word, output int frac_word);
+    task automatic lock_with_words(output int int_word, output int frac_word, input bit pedestal = 1'b1);
         real taken_us;
         int_word = 25;
         frac_word = 39322;
@@ -653,6 +653,8 @@ module model_bench;
             write_register(2'd0, 16'(int_word));
         if (frac_word != 39322)
             write_register(2'd1, 16'(frac_word));
+        if (!pedestal)
+            write_register(2'd3, 16'b10);
         wait_lock(LOCK_LIMIT_US, taken_us);
         if (taken_us < 0.0)
             $fatal(1, "model: no lock at N = %0d + %0d/65536", int_word, frac_word);
@@ -669,9 +671,10 @@ module model_bench;
         if (mode != "pedestal" && mode != "conventional")
             $fatal(1, "model: +mode=%s is neither pedestal nor conventional", mode);
         open_record();
-        lock_with_words(int_word, frac_word);
-        if (mode == "conventional")
-            write_register(2'd3, 16'b10);
+
+        // In conventional mode the loop acquires with the pedestal, and the PFD leaves it at
+        // the first reference edge after lock, so the record starts settle_us less a cycle later
+        lock_with_words(int_word, frac_word, mode == "pedestal");
         run_us(settle_us);
         n_ratio = int_word + frac_word / 65536.0;
 
@@ -684,6 +687,8 @@ module model_bench;
                 @(plant.ref_rose);
             if (!lock)
                 $fatal(1, "model: lock lost in the spur record at cycle %0d", k);
+            if (plant.pfd.pedestal != (mode == "pedestal"))
+                $fatal(1, "model: the PFD left %s mode in the spur record at cycle %0d", mode, k);
             if (plant.last_lead > largest)
                 largest = plant.last_lead;
             if (-plant.last_lead > largest)

@@ -281,3 +281,109 @@ def test_sweep_fails_for_a_band_still_settling(tmp_path, monkeypatch):
     (tmp_path / "sweep" / "vco_sweep_b5.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(model_bench.BenchError, match="band 5: frequency not settled"):
         model_bench.sweep_frequencies(tmp_path / "sweep")
+
+
+def test_spur_sweep_words():
+    sys.path.insert(0, str(BENCH.parent))
+    import model_bench
+    words = model_bench.spur_words()
+    assert len(words) == len(set(words)) == 25
+    for steps in (1, 4, 16, 64, 256, 512, 1024):
+        assert {(25, steps), (26, steps), (25, 65536 - steps)} <= set(words)
+    assert {(25, 32768), (25, 21845), (25, 16384), (25, 39322)} <= set(words)
+    assert model_bench.SPUR_MODES == ("pedestal", "conventional")
+    cycles = sum(model_bench.spur_measure.record_cycles(word) for _, word in words)
+    assert cycles == 6619136
+
+
+# A stand-in for the model's spur run: one tone at twice the word's MASH tone, whose level is
+# set by the word and mode, or the failure that SPUR_FAKE names for one word
+FAKE_MODEL = """#!/usr/bin/python3
+import math, os, sys
+options = dict(argument[1:].split("=", 1) for argument in sys.argv[1:])
+word, integer, mode = int(options["frac_word"]), int(options["int_word"]), options["mode"]
+cycles = int(options["cycles"])
+fault = os.environ.get("SPUR_FAKE", "").split()
+if fault and fault[:3] == [mode, str(integer), str(word)]:
+    if fault[3] == "unlock":
+        print("model: no lock at N = %d + %d/65536" % (integer, word))
+        sys.exit(1)
+    if fault[3] == "crash":
+        print("Segmentation fault")
+        sys.exit(139)
+    if fault[3] == "short":
+        cycles = 2000
+level = -45.0 - (integer - 25) - word / 65536.0 + (3.0 if mode == "conventional" else 0.0)
+tone = 2 * 1e8 * math.gcd(word, 65536) / 131072
+peak = 2 * 10 ** (level / 20) / (2 * math.pi)
+with open(options["out"], "w") as record:
+    record.write("# cycle phase_cycles lead_s vctrl_v\\n")
+    for k in range(cycles):
+        record.write("%d %.12e 0 0.8\\n" % (k, peak * math.sin(2 * math.pi * tone * k / 1e8 + 0.3)))
+print("spur_cycles = %d" % cycles)
+"""
+
+
+def fake_sweep(tmp_path, monkeypatch, fault=""):
+    model_bench = bench_module(tmp_path, monkeypatch)
+    fake = tmp_path / "fake_model"
+    fake.write_text(FAKE_MODEL)
+    fake.chmod(0o755)
+    monkeypatch.setattr(model_bench, "MODEL", fake)
+    monkeypatch.setattr(model_bench, "SPUR_STEPS", (256, 1024))
+    monkeypatch.setattr(model_bench, "SPUR_FAR_WORDS", (32768,))
+    monkeypatch.setattr(model_bench, "WORKERS", 2)
+    monkeypatch.setenv("SPUR_FAKE", fault)
+    folder = tmp_path / "model"
+    folder.mkdir()
+    return model_bench, folder
+
+
+def report(model_bench, results, capsys):
+    figures = {}
+
+    def emit(name, value, digits=6):
+        figures[name] = value
+    model_bench.report_spur_sweep(results, emit, 1.0)
+    return figures, capsys.readouterr().out
+
+
+def test_spur_sweep_reports_the_worst_word_of_both_modes(tmp_path, monkeypatch, capsys):
+    model_bench, folder = fake_sweep(tmp_path, monkeypatch)
+    results = model_bench.run_spur_sweep(tmp_path / "none.params", folder)
+    assert len(results) == 14
+    assert [(r["mode"], r["int_word"], r["frac_word"]) for r in results[:3]] == [
+        ("pedestal", 25, 256), ("pedestal", 26, 256), ("pedestal", 25, 65280)]
+    figures, printed = report(model_bench, results, capsys)
+    # the fake's worst word is 25 + 256/65536 in both modes, 3 dB higher in conventional mode
+    assert figures["frac_spur_dbc"] == pytest.approx(-42.0 - 256 / 65536, abs=0.05)
+    assert figures["frac_spur_conv_dbc"] == pytest.approx(figures["frac_spur_dbc"])
+    assert figures["frac_spur_ped_dbc"] == pytest.approx(-45.0 - 256 / 65536, abs=0.05)
+    assert figures["pedestal_spur_gain_db"] == pytest.approx(3.0, abs=0.02)
+    assert figures["spur_unlocked_runs"] == 0 and figures["spur_unresolved_runs"] == 0
+    worst = [line for line in printed.splitlines() if line.startswith("# spur worst")]
+    assert len(worst) == 5
+    assert "conventional mode, word 25 + 256/65536" in worst[0]
+    assert "largest tone -45.00 dBc at 390625 Hz" in printed
+    # only the five worst records stay
+    assert len(list(folder.glob("spur_*.txt"))) == 5
+
+
+@pytest.mark.parametrize("fault, unlocked, unresolved", [("conventional 26 1024 unlock", 1, 0),
+                                                         ("pedestal 25 256 short", 0, 1)])
+def test_a_failed_word_fails_the_row_and_is_named(tmp_path, monkeypatch, capsys, fault, unlocked, unresolved):
+    model_bench, folder = fake_sweep(tmp_path, monkeypatch, fault)
+    figures, printed = report(model_bench, model_bench.run_spur_sweep(tmp_path / "none.params", folder), capsys)
+    mode, integer, word = fault.split()[:3]
+    assert "spur word failed: %s mode, word %s + %s/65536" % (mode, integer, word) in printed
+    assert "frac_spur_dbc" not in figures and "pedestal_spur_gain_db" not in figures
+    names = {"pedestal": "frac_spur_ped_dbc", "conventional": "frac_spur_conv_dbc"}
+    assert names[mode] not in figures
+    assert names["pedestal" if mode == "conventional" else "conventional"] in figures
+    assert figures["spur_unlocked_runs"] == unlocked and figures["spur_unresolved_runs"] == unresolved
+
+
+def test_a_crashed_model_stops_the_sweep(tmp_path, monkeypatch):
+    model_bench, folder = fake_sweep(tmp_path, monkeypatch, "pedestal 25 1024 crash")
+    with pytest.raises(model_bench.BenchError, match="exit 139"):
+        model_bench.run_spur_sweep(tmp_path / "none.params", folder)

@@ -64,8 +64,16 @@ F_TARGETS = [2.5e9, 2.5625e9, 2.625e9]
 # (model bench at tt on the schematic with the 5.66 kohm R1, 13 lock points, settled sweep)
 TYPICAL_LOOP_GAIN_HZ = 3.058e6
 
-SPUR_WORDS = [1024, 16384, 32768, 39322, 64512]
-SPUR_CYCLES = 65536
+# Spur sweep: k LSB above integer words 25 and 26 and below 26, where the edges cross
+# slowly and the tones fall inside the loop bandwidth, and words far from an integer
+# at 25 (1/2, 1/3, 1/4 and 0.6 of a step), each in both modes
+SPUR_STEPS = (1, 4, 16, 64, 256, 512, 1024)
+SPUR_FAR_WORDS = (32768, 21845, 16384, 39322)
+SPUR_MODES = ("pedestal", "conventional")
+# The record starts 2,000 reference cycles after lock (in conventional mode 1,999 after
+# the PFD leaves the pedestal), about eight time constants of the filter zero at slow
+SPUR_SETTLE_US = 20
+SPUR_WORST_COUNT = 5
 STEP_S = 100e-12
 STEP_CYCLES = 1500
 # three block runs at once in CI; MODEL_BENCH_WORKERS lowers it on a shared machine
@@ -244,7 +252,12 @@ def lock_points(table, pump):
 
 # Model
 
-def run_model(arguments, name, folder):
+# Endings of a model run that never locked, lost lock or left its PFD mode, which are results of the design
+UNLOCKED_MESSAGES = ("no lock at N", "lock lost in the", "the PFD left")
+
+
+def model_process(arguments, name, folder):
+    """Output and CPU seconds of one model run; raises BenchError when it fails."""
     command = [str(MODEL)] + arguments
     log = folder / (name + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -254,13 +267,22 @@ def run_model(arguments, name, folder):
     except subprocess.TimeoutExpired:
         raise BenchError("model %s ran past %d s" % (name, MODEL_TIMEOUT_S))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("# model %s: %.2f s of CPU" % (name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime),
-          flush=True)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log.write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.strip().splitlines()[-5:])
         raise BenchError("model %s exit %d, see %s:\n%s" % (name, result.returncode, log, tail))
-    return result.stdout
+    return result.stdout, cpu
+
+
+def unlocked(problem):
+    return any(message in str(problem) for message in UNLOCKED_MESSAGES)
+
+
+def run_model(arguments, name, folder):
+    text, cpu = model_process(arguments, name, folder)
+    print("# model %s: %.2f s of CPU" % (name, cpu), flush=True)
+    return text
 
 
 def run_model_locking(arguments, name, folder):
@@ -268,10 +290,119 @@ def run_model_locking(arguments, name, folder):
     try:
         return run_model(arguments, name, folder)
     except BenchError as problem:
-        if "no lock at N" in str(problem) or "lock lost in the" in str(problem):
+        if unlocked(problem):
             print("# %s: the model did not lock, so this run gives no figure" % name)
             return None
         raise
+
+
+# Spur sweep
+
+def spur_words():
+    """(int_word, frac_word) of every word of the sweep."""
+    words = []
+    for steps in SPUR_STEPS:
+        words += [(25, steps), (26, steps), (25, spur_measure.FRACTION_STEPS - steps)]
+    return words + [(25, word) for word in SPUR_FAR_WORDS]
+
+
+def word_name(int_word, frac_word):
+    return "%d + %d/%d" % (int_word, frac_word, spur_measure.FRACTION_STEPS)
+
+
+def spur_record(params_path, folder, mode, int_word, frac_word):
+    """One record in a worker: the model's run and its largest tone, or why there is none."""
+    started = time.time()
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    name = "spur_%s_%d_%d" % (mode, int_word, frac_word)
+    record = folder / (name + ".txt")
+    cycles = spur_measure.record_cycles(frac_word)
+    floor = spur_measure.lowest_tone_hz(frac_word, F_REF)
+    result = {"mode": mode, "int_word": int_word, "frac_word": frac_word, "cycles": cycles, "floor_hz": floor,
+              "record": str(record)}
+    try:
+        _, model_cpu = model_process(["+params=%s" % params_path, "+run=spur", "+out=%s" % record,
+                                      "+int_word=%d" % int_word, "+frac_word=%d" % frac_word, "+mode=%s" % mode,
+                                      "+cycles=%d" % cycles, "+settle_us=%g" % SPUR_SETTLE_US], name, folder)
+    except BenchError as problem:
+        if not unlocked(problem):
+            raise
+        result.update(failure="the loop did not lock or did not hold lock in its mode (%s)" % (folder / (name + ".log")),
+                      unlocked=True)
+        return result
+    try:
+        frequency, level = spur_measure.largest_tone(spur_measure.read_phase(record), F_REF, floor)
+    except spur_measure.SpurError as problem:
+        result.update(failure="the record was not resolved: %s" % problem, unlocked=False)
+        return result
+    done = resource.getrusage(resource.RUSAGE_SELF)
+    result.update(frequency_hz=frequency, level_dbc=level, model_cpu_s=model_cpu,
+                  measure_cpu_s=done.ru_utime + done.ru_stime - used.ru_utime - used.ru_stime,
+                  wall_s=time.time() - started)
+    return result
+
+
+def run_spur_sweep(params_path, folder):
+    """Every word in both modes, longest records first, WORKERS at a time."""
+    jobs = [(mode, int_word, frac_word) for mode in SPUR_MODES for int_word, frac_word in spur_words()]
+    jobs.sort(key=lambda job: -spur_measure.record_cycles(job[2]))
+    pool = ProcessPoolExecutor(max_workers=WORKERS)
+    try:
+        futures = [pool.submit(spur_record, params_path, folder, *job) for job in jobs]
+        results = [future.result() for future in futures]
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    order = {job: k for k, job in enumerate((mode, i, f) for mode in SPUR_MODES for i, f in spur_words())}
+    results.sort(key=lambda result: order[(result["mode"], result["int_word"], result["frac_word"])])
+    return results
+
+
+def describe_tone(result):
+    return "%.2f dBc at %.6g Hz, %s mode, word %s" % (result["level_dbc"], result["frequency_hz"], result["mode"],
+                                                       word_name(result["int_word"], result["frac_word"]))
+
+
+def report_spur_sweep(results, emit, wall):
+    """Every record's tone, the worst five and the sweep's figures; the row's figure only when every word resolved."""
+    for result in results:
+        head = "# %s mode, word %s, %d cycles from %.4g Hz:" % (result["mode"], word_name(result["int_word"],
+                                                                 result["frac_word"]), result["cycles"],
+                                                                 result["floor_hz"])
+        if result.get("failure"):
+            print("%s failed, %s" % (head, result["failure"]))
+        else:
+            print("%s largest tone %.2f dBc at %.6g Hz (%.1f s of model CPU)" % (head, result["level_dbc"],
+                                                                                result["frequency_hz"],
+                                                                                result["model_cpu_s"]))
+    summary = spur_measure.sweep_summary(results, SPUR_MODES, SPUR_WORST_COUNT)
+    print("# spur sweep: %d records, %d cycles, %.1f s of model CPU, %.1f s of measure CPU, %.0f s wall"
+          % (len(results), sum(r["cycles"] for r in results), sum(r.get("model_cpu_s", 0.0) for r in results),
+             sum(r.get("measure_cpu_s", 0.0) for r in results), wall))
+    for rank, result in enumerate(summary["worst"], start=1):
+        print("# spur worst %d: %s" % (rank, describe_tone(result)))
+    for result in summary["failed"]:
+        print("spur word failed: %s mode, word %s (frac_word %d), %s" % (result["mode"], word_name(
+            result["int_word"], result["frac_word"]), result["frac_word"], result["failure"]))
+
+    failed_modes = {result["mode"] for result in summary["failed"]}
+    emit("spur_unlocked_runs", sum(1 for result in summary["failed"] if result["unlocked"]))
+    emit("spur_unresolved_runs", sum(1 for result in summary["failed"] if not result["unlocked"]))
+    if "pedestal" not in failed_modes:
+        emit("frac_spur_ped_dbc", summary["by_mode"]["pedestal"]["level_dbc"], 4)
+    if "conventional" not in failed_modes:
+        emit("frac_spur_conv_dbc", summary["by_mode"]["conventional"]["level_dbc"], 4)
+    if not failed_modes:
+        emit("frac_spur_dbc", summary["worst"][0]["level_dbc"], 4)
+        emit("pedestal_spur_gain_db", summary["by_mode"]["conventional"]["level_dbc"]
+             - summary["by_mode"]["pedestal"]["level_dbc"], 4)
+
+    # Records are large (about 50 MB at 2^20 cycles), so only the worst and the failed stay
+    kept = {result["record"] for result in summary["worst"] + summary["failed"]}
+    for result in results:
+        if result["record"] not in kept:
+            Path(result["record"]).unlink(missing_ok=True)
 
 
 def model_figures(text, names):
@@ -555,25 +686,10 @@ def main():
     for name in ("lock_time_us", "ped_margin_ps", "invariant_failures", "scenario_failures"):
         emit(name, found[name])
 
-    # A word at which the loop does not lock has no spur figure, so the row reads no value
-    largest = {}
-    unlocked = 0
-    for mode in ("pedestal", "conventional"):
-        for word in SPUR_WORDS:
-            record = model_folder / ("spur_%s_%d.txt" % (mode, word))
-            if run_model_locking(["+params=%s" % params_path, "+run=spur", "+out=%s" % record,
-                                  "+frac_word=%d" % word, "+mode=%s" % mode, "+cycles=%d" % SPUR_CYCLES],
-                                 "spur_%s_%d" % (mode, word), model_folder) is None:
-                unlocked += 1
-                continue
-            frequency, level = spur_measure.largest_tone(spur_measure.read_phase(record), F_REF)
-            print("# %s mode, word %d: largest tone %.4g dBc at %.4g Hz" % (mode, word, level, frequency))
-            largest[mode] = max(largest.get(mode, -400.0), level)
-    emit("spur_unlocked_runs", unlocked)
-    if unlocked == 0:
-        emit("frac_spur_dbc", largest["pedestal"], 4)
-        emit("frac_spur_conv_dbc", largest["conventional"], 4)
-        emit("pedestal_spur_gain_db", largest["conventional"] - largest["pedestal"], 4)
+    # A word that does not lock or cannot be resolved has no tone, so the row reads no value
+    sweep_started = time.time()
+    results = run_spur_sweep(params_path, model_folder)
+    report_spur_sweep(results, emit, time.time() - sweep_started)
 
     record = model_folder / "step.txt"
     if run_model_locking(["+params=%s" % params_path, "+run=step", "+out=%s" % record, "+step_s=%g" % STEP_S,
