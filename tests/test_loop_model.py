@@ -73,7 +73,7 @@ def test_scenarios_pass_at_typical(model):
     found = figures(result.stdout)
     assert found["invariant_failures"] == 0
     assert found["scenario_failures"] == 0
-    assert len(re.findall(r"^PASS scenario ", result.stdout, re.M)) == 16
+    assert len(re.findall(r"^PASS scenario ", result.stdout, re.M)) == 19
     # Bias wait, four decisions, verify and the lock count alone take 18.7 us
     assert 18.7 < found["lock_time_us"] < 40
     assert 0 < found["ped_margin_ps"] < 1000
@@ -170,7 +170,7 @@ def test_logic_bench_counts_missing_and_failed_scenarios(tmp_path):
     result = fake_model_bench(tmp_path, "echo 'PASS scenario cold_start (x)'\necho 'FAIL scenario lanes (x)'\n"
                                         "echo 'invariant_failures = 2'\necho 'scenario_failures = 1'\n")
     assert result.returncode == 0
-    assert "failures = 17" in result.stdout.splitlines()
+    assert "failures = 20" in result.stdout.splitlines()
     assert "FAIL scenario relock: no result" in result.stdout
 
 
