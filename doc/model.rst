@@ -154,10 +154,39 @@ cycles takes about 50 MB.
 
 The records run on the bench's workers (three by default), longest first. The event loop keeps
 the filter's mode content and growth terms between events and looks up its tables in fixed
-arrays, which made a record about 1.6 times faster than before with byte-identical output. In a
-``signoff sim`` run of the model bench at tt (schematic PFD, extracted pump), the sweep took
-101.9 s of model CPU and 9.7 s of measure CPU, 43 s of wall time on three workers, and a record
-of 2^20 cycles about 8 s.
+arrays, which made a record about 1.6 times faster than before with byte-identical output. A
+record of 2^20 cycles takes about 8 s of CPU.
+
+``signoff sim`` runs of the model bench at each corner (model with that corner's block
+parameters, schematic PFD, extracted pump) gave these figures. Every word from 1 to 512 LSB off
+an integer reads -29.1 to -38.7 dBc in both modes, against the specification's -42 dBc, which is the
+PFD's charge step at zero lead that the design review found. The words of the earlier sweep read
+as they did before (25 + 64512/65536 in pedestal mode: -42.58, -43.19 and -41.84 dBc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 14 14 22
+
+   * - Corner
+     - frac_spur_dbc and its record
+     - frac_spur_ped_dbc
+     - pedestal_spur_gain_db
+     - Sweep CPU (model, measure)
+   * - tt
+     - -30.17 dBc, 26 + 64/65536, conventional, 97.7 kHz
+     - -31.83 dBc
+     - 1.67 dB
+     - 101.9 s, 9.7 s
+   * - slow
+     - -31.02 dBc, 26 + 64/65536, conventional, 97.7 kHz
+     - -32.69 dBc
+     - 1.67 dB
+     - 103.6 s, 9.3 s
+   * - fast
+     - -29.09 dBc, 26 + 64/65536, conventional, 97.7 kHz
+     - -30.77 dBc
+     - 1.68 dB
+     - 108.9 s, 10.5 s
 
 Scenarios and assertions
 ------------------------
