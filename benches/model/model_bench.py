@@ -327,8 +327,8 @@ def spur_record(params_path, folder, mode, int_word, frac_word):
     except BenchError as problem:
         if not unlocked(problem):
             raise
-        result.update(failure="the loop did not lock or did not hold lock in its mode (%s)" % (folder / (name + ".log")),
-                      unlocked=True)
+        log = folder / (name + ".log")
+        result.update(failure="the loop did not lock or did not hold lock in its mode (%s)" % log, unlocked=True)
         return result
     try:
         frequency, level = spur_measure.largest_tone(spur_measure.read_phase(record), F_REF, floor)
