@@ -148,9 +148,10 @@ than 8 periods of its lowest tone fails. Lines below the lowest tone are not ton
 
 A failed record prints a ``spur word failed`` line with its mode and word. frac_spur_dbc and
 pedestal_spur_gain_db are then not printed, so the fractional_spur row fails and the
-pedestal_spur_gain row reads no value, and neither is the failed mode's own figure. The bench prints every record's tone, then the five largest with their words, modes
-and frequencies, and keeps only those five records and any failed one, because a record of 2^20
-cycles takes about 50 MB.
+pedestal_spur_gain row reads no value, and neither is the failed mode's own figure. The bench
+prints every record's tone, then the five largest with their words, modes and frequencies, and
+keeps only those five records and any failed one, because a record of 2^20 cycles takes about 50
+MB.
 
 The records run on the bench's workers (three by default), longest first. The event loop keeps
 the filter's mode content and growth terms between events and looks up its tables in fixed
