@@ -26,6 +26,8 @@ proc v2 {x y} {
     pad via2 $x $y 0.28 0.28; pad metal2 $x $y 0.28 0.38; pad metal3 $x $y 0.34 0.34
 }
 proc v3 {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.32 0.40; pad metal4 $x $y 0.34 0.34 }
+# m2 up to m4 in one stack, its m3 widened to the minimum area
+proc v24 {x y} { v2 $x $y; v3 $x $y; pad metal3 $x $y 0.6 0.42 }
 
 # A kit pin on li: mcon and via1 stacked on the pin, then an m2 stub to a track
 proc pin {x y {ytrack ""} {flat 0}} {
@@ -221,7 +223,9 @@ pin [expr {$xwin + 8.965}] [expr {$y + 1.53}] [t1 5]
 # Row 2: U and D flip-flops, reset gate, pedestal flip-flops
 # ---------------------------------------------------------------
 
+# rstb runs on m4 over the row's vdd rail, clear of the ref line that runs beside t2 0 on m3.
 set y $row2
+set yrst [expr {$y + 3.08}]
 cell tap2a tapvpwrvgnd_1 0 $y
 set xffu [cell xffu dfrbp_1 1 $y]
 cell tap2b tapvpwrvgnd_1 24 $y
@@ -243,16 +247,23 @@ foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2
     pin [expr {$x + 8.84}] [expr {$y + 1.14}] [t1 $q]
     pin [expr {$x + 10.33}] [expr {$y + 1.12}] [t1 $qn]
     lassign [resetb $x $y] rx ry
-    if {$rst eq "up"} {set yt [t2 0]} else {set yt [t1 17]}
-    vw metal2 $rx $ry $yt
-    v2 $rx $yt
+    if {$rst eq "up"} {
+        vw metal2 $rx $ry $yrst
+        v24 $rx $yrst
+    } else {
+        vw metal2 $rx $ry [t1 17]
+        v2 $rx [t1 17]
+    }
 }
 
 # reset gate
 pin [expr {$xrst + 1.15}] [expr {$y + 1.19}] [t1 13]
 pin [expr {$xrst + 1.61}] [expr {$y + 1.19}] [t1 14]
 pin [expr {$xrst + 0.23}] [expr {$y + 0.85}] [t1 12]
-pin [expr {$xrst + 0.23}] [expr {$y + 1.87}] [t2 0]
+mc [expr {$xrst + 0.23}] [expr {$y + 1.87}]
+v1 [expr {$xrst + 0.23}] [expr {$y + 1.87}]
+vw metal2 [expr {$xrst + 0.23}] [expr {$y + 1.87}] $yrst
+v24 [expr {$xrst + 0.23}] $yrst
 
 # ---------------------------------------------------------------
 # Analog part: comparator, ramp and pedestal reset devices
@@ -335,19 +346,25 @@ v1h 13.0 [ng $yn 4 1]
 vw metal2 13.0 [ng $yn 4 1] 13.6
 v1 13.0 13.6
 
+# ramp resistor length, centred at x 8.5 between the supply buses
+# Its two ends follow the length, so it can be shortened in place.
+set lramp 9.8
+set xramp [expr {8.5 + $lramp / 2 + 1.0}]
+set xnsrc [expr {8.5 - $lramp / 2 - 1.0}]
+
 # ramp node on m3, from the pair's gate over to the resistor
 v1 10.8 6.0
 v2 10.8 6.0
 vw metal3 3.2 9.275 10.0 0.3
-hw metal3 3.05 14.55 10.0 0.3
+hw metal3 3.05 [expr {$xramp + 0.15}] 10.0 0.3
 vw metal3 10.8 6.0 10.0 0.3
-vw metal3 14.4 10.0 12.24 0.3
+vw metal3 $xramp 10.0 12.24 0.3
 
 # ramp resistor, between the supply buses
-dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l 9.8 guard 0
-v1 14.4 12.24
-v2 14.4 12.24
-term 2.6 12.24 [t1 2]
+dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l $lramp guard 0
+v1 $xramp 12.24
+v2 $xramp 12.24
+term $xnsrc 12.24 [t1 2]
 
 # pedestal reset pull-downs
 fet xmnr sky130_fd_pr__nfet_01v8 2 0.15 16.5 $yn
@@ -542,7 +559,7 @@ v1 28.8 29.24
 
 track 0 5.0 5.78
 track 1 4.22 7.35
-track 2 2.6 10.72
+track 2 $xnsrc 10.72
 track 3 0.0 [expr {$xwin + 7.19}]
 track 4 0.0 [expr {$xpedinv + 0.445}]
 track 5 0.0 [expr {$xwin + 8.965}]
@@ -569,7 +586,7 @@ track 0 [expr {$xffu + 10.33}] [expr {[lindex $front 0 0] + 0.445}]
 track 2 [expr {$xffd + 10.33}] [expr {[lindex $front 1 0] + 0.445}]
 track 10 [expr {$xffup + 10.03}] [expr {[lindex $front 2 0] + 0.445}]
 track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.33}]
-track2 0 [expr {$xffu + 7.19}] [expr {$xrst + 0.23}]
+hw metal4 [expr {$xffu + 7.19 - 0.17}] [expr {$xrst + 0.23 + 0.17}] $yrst 0.34
 track2 1 0.0 [expr {$xffup + 0.235}]
 track2 2 0.0 [expr {$xffdp + 0.235}]
 
