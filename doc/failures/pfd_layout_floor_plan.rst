@@ -97,6 +97,11 @@ L3's sample 6 also shows a charge curve far from its straight line (zero at -150
 where the line through 0 and 50 ps gives -78 ps), which looks like the pedestal race of the
 second review.
 
+A second wiring change was tried on top of W: pedrstb on m4 above row 2 and the clock
+tracks, away from the uped and dped tracks that it had 3 fF to. It kept the device order
+and shortened T_ped by 8 / 10 / 9 ps at tt / slow / fast, but its ten samples read 56.2 to
+98.1 ps (97.1 ps with W), so it is left out while the row has so little margin.
+
 The compact placements are kept out until the PFD's timing mismatch is reduced in the
 schematic. The planned inverters after Q will renumber every device as well, so the
 ten-sample row has to be judged again on that schematic whatever the floor plan.
