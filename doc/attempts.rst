@@ -154,10 +154,20 @@ Fractional spur (model bench, at most -42 dBc)
      - -44.2 / -43.9 / -44.0 dBc at tt / slow / fast. About 0.2 fC of the charge scatter in each
        cycle was the deck's 20 ps step, which the spur record read as error term.
 
-The design now carries attempt 1 with drive-2 flip-flops and reset gate, inv_1 first stages and the
-ramp resistor at 9.45 um, which holds the pedestal width inside its window at slow on the
-schematic, and the bench carries attempt 5. Runs of the model bench (schematic, folders spur/model_*
-of the design work) and the details are in doc/failures/pump_fractional_spur.rst.
+   * - 6
+     - Q and Q_N each drive one inverter only, the reset logic on the buffered Q, the drivers on a
+       regenerated Q_N, a reset gate pair with swapped stack inputs, and a drive-2 first stage of
+       its own for each transmission-gate complement.
+     - Charge step at zero lead 0.071 / 0.157 / 0.048 fC in pedestal mode and 0.196 / 0.248 /
+       0.153 fC in conventional mode at tt / slow / fast, against 1.27 and 1.64 fC at tt before
+       (pump_error deck, schematic PFD, doc/failures/pfd_edge_order.rst). The model bench reads
+       -50.92 / -49.19 dBc in pedestal mode and -51.0 / -49.7 dBc in conventional mode at tt /
+       slow over its five-word sweep, against -42.58 and -40.85 dBc at tt before.
+
+Attempt 1 went in with drive-1 flip-flops and reset gate and the ramp resistor at 9.8 um. The
+design now carries attempt 6, and the bench carries attempt 5. Runs of the model bench (schematic,
+folders spur/model_* of the design work) and the details of attempts 1 to 5 are in
+doc/failures/pump_fractional_spur.rst.
 
 Pedestal width and reset delay of the drawn PFD (pfd_cp on the extracted PFD)
 --------------------------------------------------------------------------------
@@ -193,3 +203,13 @@ next design places the comparator, ramp and pedestal reset devices beside the pe
 and then shortens the ramp resistor for the slow corner (doc/failures/pfd_drawn_drivers_reset.rst).
 Runs are the pfd_cp and pfd_pump benches on the extracted PFD, folders pfd2/cp_s4_* and pp_s4_*
 of the design work.
+
+Before the compact floor plan, the schematic was changed so that the gate delays in the pedestal
+path no longer widen T_ped's spread (doc/failures/pfd_pedestal_end.rst). The pedestal now ends in
+the first stage of its drivers, straight from the comparator, instead of through the flip-flops'
+reset to Q_N. On the schematic T_ped spreads 1.40 from fast to slow, as its ramp does, and
+``pfd_cp`` reads 1054.8 to 1505.7 ps over the corners with the resistor at 11.2 um. With 3 fF on
+every internal net and 5 fF on each flip-flop's Q and Q_N, T_ped reads 1198 / 1408 / 1677 ps at
+fast / tt / slow at 10.95 um, still a spread of 1.40, so the drawn cell can be centred by the
+resistor's length alone (about 9.3 um for that allowance). T_D with the allowance reads 648 ps at
+slow, over the 500 ps allowed, which the floor plan has to bring down.

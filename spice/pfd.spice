@@ -24,7 +24,7 @@ xbnd2 d_nb vss vss vdd vdd d_nc sky130_fd_sc_hd__inv_1
 
 * reset
 * Two gates with their stack inputs swapped drive rstb, so its falling edge has the same
-* shape whichever of u and d came last. One gate alone left 1 to 2 ps of edge-order
+* shape whichever of u and d came last. One gate alone left about 1 ps of edge-order
 * dependence in the flip-flops' reset to Q_N.
 xrst u d enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1 $ drive 1 for the same reason as xbqu2
 xrst2 d u enb vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1 $ same as xrst, stack inputs swapped
@@ -52,7 +52,7 @@ xmtail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * ramp, because its oxide moves by a few percent over the corners where a MIM moves 14 %.
 xpedor uped dped vss vss vdd vdd idle_ped sky130_fd_sc_hd__nor2_1
 xmchg nsrc idle_ped vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so its slow-corner resistance stays out of the ramp
-xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=10.95 $ sets T_ped, 1.265 ns at tt on the schematic
+xrramp nsrc ramp vss sky130_fd_pr__res_high_po_0p35 l=11.2 $ sets T_ped, 1.05 to 1.51 ns over the corners on the schematic
 xmdis ramp idle_ped vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the ramp well inside one cycle
 xmcramp ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, still inverted with vdd/2 across it at the threshold
 
@@ -78,10 +78,10 @@ xmen expired cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * would add to the ramp's. The flip-flops still reset through pedrstb, and ped_end holds
 * until the ramp has emptied, which starts only once they have.
 xendx idle ped_en vss vss vdd vdd endhold sky130_fd_sc_hd__nand2_1
-xmep1 endp endhold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide pair in series, so ped_end rises early on the falling cmpo
-xmep2 ped_end cmpo endp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xmep1, on the output side so endp is already high
-xmen1 ped_end cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the release is not timed
-xmen2 ped_end endhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xmen1
+xmendp1 endp endhold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide pair in series, so ped_end rises early on the falling cmpo
+xmendp2 ped_end cmpo endp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xmendp1, on the output side so endp is already high
+xmendn1 ped_end cmpo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the release is not timed
+xmendn2 ped_end endhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xmendn1
 
 * pedestal reset
 * pedrstb = !(expired idle + u d pedoff + enb) drives the pedestal flip-flops' reset.
