@@ -81,3 +81,16 @@ case, and the schematic is the one that CI simulates, so it keeps 10.95 um. T_D 
 allowance is over the 500 ps allowed at slow. The reset loop has six stages (clock to Q, two
 buffers, the reset gate, reset to Q_N and the regenerating pair), and the allowance adds about
 190 ps to them at slow.
+
+Planted ramp fault
+------------------
+
+With the ramp resistor at a quarter length (2.8 um) the comparator trips before U and D end, so
+the pedestal ends through ``idle``, about 300 ps after U and D. The model bench at tt then
+measures T_ped of 658 ps and T_D of 352 ps, the model's loop never locks, and its band_override
+scenario does not end, so the bench stops at its 300 s limit for the model scenarios and every
+model row, pedestal_margin included, is left without a figure (run ``h_pfd_final/model_fault_tt``
+of the design work). An eighth of the length gives the same T_ped and the same end. Runs of the
+model alone on the tt parameters of the committed design, with only T_ped changed, end in
+seconds for 720 ps and above (pedestal margin -37.5 ps at 720 ps, -0.9 ps at 750 ps) and do not
+end for 680 ps and below.
