@@ -161,8 +161,9 @@ Fractional spur (model bench, at most -42 dBc)
      - Charge step at zero lead 0.071 / 0.157 / 0.048 fC in pedestal mode and 0.196 / 0.248 /
        0.153 fC in conventional mode at tt / slow / fast, against 1.27 and 1.64 fC at tt before
        (pump_error deck, schematic PFD, doc/failures/pfd_edge_order.rst). The model bench reads
-       -50.92 / -49.19 dBc in pedestal mode and -51.0 / -49.7 dBc in conventional mode at tt /
-       slow over its five-word sweep, against -42.58 and -40.85 dBc at tt before.
+       -50.92 / -49.19 / -51.45 dBc in pedestal mode and -51.0 / -49.7 / -51.7 dBc in
+       conventional mode at tt / slow / fast over its five-word sweep, against -42.58 and
+       -40.85 dBc at tt before.
 
 Attempt 1 went in with drive-1 flip-flops and reset gate and the ramp resistor at 9.8 um. The
 design now carries attempt 6, and the bench carries attempt 5. Runs of the model bench (schematic,

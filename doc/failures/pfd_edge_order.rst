@@ -75,8 +75,8 @@ they were and the charge at -1.2 fC, but raised the conventional-mode step at sl
 so they were not taken.
 
 With the resistor at 11.2 um the model bench (schematic PFD, extracted pump, its five-word spur
-sweep) reads a fractional spur of -50.92 / -49.19 dBc in pedestal mode and -51.0 / -49.7 dBc in
-conventional mode at tt / slow, against -42.58 and -40.85 dBc at tt before. The pedestal margin
-reads 305.2 / 228.0 ps and the jitter estimate 1.298 / 1.406 ps (250.5 / 341.1 ps and 1.272 /
-1.38 ps before). Over the ten mismatch samples at tt the ``pfd_cp`` bench reads a static phase
+sweep) reads a fractional spur of -50.92 / -49.19 / -51.45 dBc in pedestal mode and -51.0 /
+-49.7 / -51.7 dBc in conventional mode at tt / slow / fast, against -42.58 and -40.85 dBc at tt
+before. The pedestal margin reads 305.2 / 228.0 / 243.2 ps and the jitter estimate 1.298 /
+1.406 / 1.255 ps (250.5 / 341.1 / 150.4 ps and 1.272 / 1.38 / 1.23 ps before). Over the ten mismatch samples at tt the ``pfd_cp`` bench reads a static phase
 error of 20.8 to 65.9 ps (28.9 to 50.1 ps before).
