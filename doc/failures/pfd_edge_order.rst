@@ -78,5 +78,7 @@ With the resistor at 11.2 um the model bench (schematic PFD, extracted pump, its
 sweep) reads a fractional spur of -50.92 / -49.19 / -51.45 dBc in pedestal mode and -51.0 /
 -49.7 / -51.7 dBc in conventional mode at tt / slow / fast, against -42.58 and -40.85 dBc at tt
 before. The pedestal margin reads 305.2 / 228.0 / 243.2 ps and the jitter estimate 1.298 /
-1.406 / 1.255 ps (250.5 / 341.1 / 150.4 ps and 1.272 / 1.38 / 1.23 ps before). Over the ten mismatch samples at tt the ``pfd_cp`` bench reads a static phase
-error of 20.8 to 65.9 ps (28.9 to 50.1 ps before).
+1.406 / 1.255 ps. Before the change they read 250.5 ps and 1.272 ps at tt (model bench on the
+design before) and 341.1 / 150.4 ps and 1.38 / 1.23 ps at slow / fast (the clean-clone CI run of
+80692f4). Over the ten mismatch samples at tt the ``pfd_cp`` bench reads a static phase
+error of 20.8 to 65.9 ps (28.9 to 50.1 ps in the CI run of 80692f4).
