@@ -64,7 +64,7 @@ allowed at slow on the schematic.
 Static phase error
 ------------------
 
-The ``pfd_cp`` bench's static phase error (no mismatch) moved from 28.9 / 31.9 / 26.8 ps to
+The ``pfd_cp`` bench's static phase error (no mismatch) moved from 28.9 / 31.9 / 26.8 ps (CI run of 80692f4) to
 42.8 / 57.7 / 31.0 ps at tt / slow / fast. Each pump switch pair crosses according to its true
 and complement drive, and with a first stage of its own the complement no longer keeps the
 timing it had on the shared stage. At zero lead the U and D complements now turn off 3.5 and
