@@ -196,6 +196,20 @@ module model_bench;
         taken_us = lock ? (lock_rise_ns - start) / 1000.0 : -1.0;
     endtask
 
+    // The preset ends on a falling edge, so the wait is an event with a time limit beside it
+    task automatic wait_preset_end(real limit_us, output bit ended);
+        bit fell = 0;
+        fork
+            begin
+                @(negedge preset);
+                fell = 1;
+            end
+            #(limit_us * 1000.0);
+        join_any
+        disable fork;
+        ended = fell;
+    endtask
+
     task automatic wait_cal_fail(real limit_us, output bit seen);
         real start = $realtime;
         while (!cal_fail && $realtime - start < limit_us * 1000.0)
@@ -329,10 +343,15 @@ module model_bench;
 
     task automatic scenario_band_override();
         real taken_us;
+        bit ended;
         int chosen = locked_band >= 0 ? locked_band : 6;
         power_up(scenario_params());
         write_register(2'd2, 16'h10 | 16'(chosen));
-        @(negedge preset);
+        wait_preset_end(LOCK_LIMIT_US, ended);
+        if (!ended) begin
+            scenario_fail($sformatf("preset still high %.0f us after the band override", LOCK_LIMIT_US));
+            return;
+        end
         override_band = chosen;
         lock_or_fail("with the band override", taken_us);
         run_us(5.0);
