@@ -29,23 +29,6 @@ proc v3 {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.32 0.40; pad metal4
 # m2 up to m4 in one stack, its m3 widened to the minimum area
 proc v24 {x y} { v2 $x $y; v3 $x $y; pad metal3 $x $y 0.6 0.42 }
 
-# A kit pin on li: mcon and via1 stacked on the pin, then an m2 stub to a track
-proc pin {x y {ytrack ""} {flat 0}} {
-    if {$flat} {mch $x $y; v1h $x $y} else {mc $x $y; v1 $x $y}
-    if {$ytrack ne ""} {
-        vw metal2 $x $y $ytrack
-        v2 $x $ytrack
-    }
-}
-# An m1 terminal of a drawn device, taken to a track the same way
-proc term {x y {ytrack ""}} {
-    v1 $x $y
-    if {$ytrack ne ""} {
-        vw metal2 $x $y $ytrack
-        v2 $x $ytrack
-    }
-}
-
 # Devices from the kit's generators, placed by their origin
 set generated {}
 proc dev {inst model x y {rot 0} args} {
@@ -62,7 +45,7 @@ proc fet {inst model w l x y args} {
 }
 
 # Kit cells, by site in a row
-set xd 30.0
+set xd 33.0
 set site 0.46
 set row1 10.88
 set row2 26.52
@@ -73,6 +56,7 @@ proc cell {inst type s y} {
     identify $inst
     return [expr {$xd + $s * $site}]
 }
+proc sx {s} { global xd site; return [expr {$xd + $s * $site}] }
 
 # Tracks
 proc t1 {i} { return [expr {14.30 + 0.64 * $i}] }
@@ -80,60 +64,60 @@ proc t2 {j} { return [expr {30.00 + 0.64 * $j}] }
 # Every other long track between the analog part and the rows is on m4, so that no two
 # of these nets run side by side on one layer (u and d had 6.2 fF between them on m3).
 set m4tracks {9 11 13 15 17}
-proc track {i x1 x2} {
-    global m4tracks
+set spans {}
+proc track {i x1 x2 {net ""}} {
+    global m4tracks spans
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    lappend spans [list $i $x1 $x2 $net]
     set layer [expr {[lsearch $m4tracks $i] < 0 ? "metal3" : "metal4"}]
     hw $layer [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t1 $i] 0.34
 }
 proc v3h {x y} { pad via3 $x $y 0.32 0.32; pad metal3 $x $y 0.72 0.34; pad metal4 $x $y 0.34 0.34 }
 proc track2 {j x1 x2} { hw metal3 [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] [t2 $j] 0.34 }
 
-# ---------------------------------------------------------------
-# Row 1: enable inverters, idle gates, lock window flip-flop,
-# switch-driver front ends and the output inverter bank
-# ---------------------------------------------------------------
-
-set y $row1
-cell tap1a tapvpwrvgnd_1 0 $y
-set xeninv [cell xeninv inv_1 1 $y]
-set xpedinv [cell xpedinv inv_1 4 $y]
-set xidle [cell xidle nor2_1 7 $y]
-set xpedor [cell xpedor nor2_1 10 $y]
-cell tap1b tapvpwrvgnd_1 13 $y
-set xwin [cell xwin dfrtp_1 14 $y]
-cell tap1c tapvpwrvgnd_1 34 $y
-# Each chain keeps its two output inverters beside its front end, so that the inner nets
-# (u1, u2 and their kin) stay a few um long. Their drawn wires to a shared bank had cost the
-# complement pulses most of their width, and the inv_2 outputs carry the long wires instead.
-set front {}
-set bank {}
-foreach chain {u d up dp} buf {xbufu xbufd xbufuped xbufdped} inv {xupa xdna xuppa xdnpa} \
-        true {xupt xdnt xuppt xdnpt} comp {xupc xdnc xuppc xdnpc} s {35 55 75 95} {
-    lappend front [list [cell $buf inv_1 $s $y] [cell $inv inv_1 [expr {$s + 3}] $y] [expr {$s + 6}]]
-    lappend bank [cell $true inv_2 [expr {$s + 13}] $y]
-    lappend bank [cell $comp inv_2 [expr {$s + 16}] $y]
-    cell tap1$chain tapvpwrvgnd_1 [expr {$s + 19}] $y
+# Stubs are kept for a spacing check at the end of the script.
+set stubs {}
+proc pin {x y {ytrack ""} {flat 0}} {
+    global stubs
+    if {$flat} {mch $x $y; v1h $x $y} else {mc $x $y; v1 $x $y}
+    if {$ytrack ne ""} {
+        vw metal2 $x $y $ytrack
+        v2 $x $ytrack
+        lappend stubs [list $x $y $ytrack]
+    }
 }
-set e 83.26
+proc term {x y {ytrack ""}} {
+    global stubs
+    v1 $x $y
+    if {$ytrack ne ""} {
+        vw metal2 $x $y $ytrack
+        v2 $x $ytrack
+        lappend stubs [list $x $y $ytrack]
+    }
+}
 
-# transmission gates, seven sites each, in place of the complement's second inverter
+# li link from an output pin to the input of the cell that abuts it
+proc lilink {x1 x2 y} { p locali $x1 [expr {$y + 1.10}] $x2 [expr {$y + 1.29}] }
+
+# row rails and well across a drawn gap
+proc rails {x0 x1 y} {
+    p metal1 $x0 [expr {$y - 0.24}] $x1 [expr {$y + 0.24}]
+    p metal1 $x0 [expr {$y + 2.48}] $x1 [expr {$y + 2.96}]
+    p locali $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    p locali $x0 [expr {$y + 2.635}] $x1 [expr {$y + 2.805}]
+    p nwell [expr {$x0 - 0.19}] [expr {$y + 1.42}] [expr {$x1 + 0.19}] [expr {$y + 2.91}]
+}
+
+# transmission gate, seven sites, in place of the complement's second inverter
 # The nfet gate is tied up on li and the pfet gate down on m1 at the left end, which
 # leaves the right end for the output loop.
-proc tgate {name x0} {
-    global row1
-    set y $row1
+proc tgate {name x0 y} {
     set xc [expr {$x0 + 1.61}]
     dev ${name}n sky130_fd_pr__nfet_01v8 [expr {$xc - 0.155}] [expr {$y + 0.715}] 90 \
         w 0.65 l 0.15 nf 1 guard 0 topc 0
     dev ${name}p sky130_fd_pr__pfet_01v8 [expr {$xc - 0.18}] [expr {$y + 1.965}] 270 \
         w 1 l 0.15 nf 1 guard 0 botc 0
-
-    # rails and well across the gap
-    p metal1 $x0 [expr {$y - 0.24}] [expr {$x0 + 3.22}] [expr {$y + 0.24}]
-    p metal1 $x0 [expr {$y + 2.48}] [expr {$x0 + 3.22}] [expr {$y + 2.96}]
-    p locali $x0 [expr {$y - 0.085}] [expr {$x0 + 3.22}] [expr {$y + 0.085}]
-    p locali $x0 [expr {$y + 2.635}] [expr {$x0 + 3.22}] [expr {$y + 2.805}]
-    p nwell [expr {$x0 - 0.19}] [expr {$y + 1.42}] [expr {$x0 + 3.41}] [expr {$y + 2.91}]
+    rails $x0 [expr {$x0 + 3.22}] $y
 
     # nfet gate to vdd on li
     p locali [expr {$xc - 1.5}] [expr {$y + 0.63}] [expr {$xc - 0.6}] [expr {$y + 0.8}]
@@ -158,52 +142,179 @@ proc tgate {name x0} {
     return $xc
 }
 
-# driver chains: first inverter from Q_N, inverter and gate, then the inverter pair in the bank
-# ubuf runs on m1 inside the row and steps onto m2 to cross the gate's pfet tie.
-set u1track {0 2 4 6}
-set u2track {1 3 5 7}
-set intrack {0 2 10 9}
-foreach f $front k {0 1 2 3} name {tgu tgd tgup tgdp} {
-    lassign $f xbuf xinv s
-    set x0 [expr {$xd + $s * $site}]
-    set xc [tgate $name $x0]
-    set y $row1
-    pin [expr {$xbuf + 0.445}] [expr {$y + 1.19}] [t1 [lindex $intrack $k]]
-    mc [expr {$xbuf + 0.885}] [expr {$y + 1.83}]
-    hw metal1 [expr {$xbuf + 0.885}] [expr {$x0 + 0.08}] [expr {$y + 1.75}] 0.23
-    mc [expr {$xinv + 0.445}] [expr {$y + 1.19}]
-    vw metal1 [expr {$xinv + 0.445}] [expr {$y + 1.19}] [expr {$y + 1.86}] 0.23
+# nor gate of drawn devices, in a row
+# The vdd-side pfet and the nfet on input a have their gates at the left end, the
+# output-side pfet and the nfet on input b at the right end. Each device is turned so
+# that its width runs along the row. Returns the two gate columns and the output column.
+proc nor {name x0 y wp wna wnb pa pb na nb} {
+    set g1 [expr {$x0 + 0.55}]
+    set g2 [expr {$g1 + 1.14 + 2 * $wp}]
+    set yp [expr {$y + 1.965}]
+    set yn [expr {$y + 0.715}]
+    dev $pa sky130_fd_pr__pfet_01v8 [expr {$g1 + $wp / 2.0 + 0.14}] $yp 270 \
+        w $wp l 0.15 nf 1 guard 0 botc 0
+    dev $pb sky130_fd_pr__pfet_01v8 [expr {$g1 + 1.00 + 1.5 * $wp}] $yp 90 \
+        w $wp l 0.15 nf 1 guard 0 botc 0
+    dev $na sky130_fd_pr__nfet_01v8 [expr {$g1 + 0.12 + $wna / 2.0}] $yn 90 \
+        w $wna l 0.15 nf 1 guard 0 topc 0
+    dev $nb sky130_fd_pr__nfet_01v8 [expr {$g2 - 0.12 - $wnb / 2.0}] $yn 270 \
+        w $wnb l 0.15 nf 1 guard 0 topc 0
+    set width [expr {ceil(($g2 + 0.46 - $x0) / 0.46 - 1e-6) * 0.46}]
+    rails $x0 [expr {$x0 + $width}] $y
+
+    # pfets: vdd to the rail, series node joined
+    set a1 [expr {$g1 + 0.32}]
+    set a2 [expr {$a1 + $wp}]
+    set b1 [expr {$a2 + 0.50}]
+    set b2 [expr {$b1 + $wp}]
+    p metal1 $a1 [expr {$y + 2.07}] $a2 [expr {$y + 2.72}]
+    p metal1 $a1 [expr {$y + 1.63}] $b2 [expr {$y + 1.86}]
+
+    # nfets: sources to the rail, drains joined
+    p metal1 [expr {$g1 + 0.275}] [expr {$y + 0.0}] [expr {$g1 + 0.275 + $wna}] [expr {$y + 0.61}]
+    p metal1 [expr {$g2 - 0.275 - $wnb}] [expr {$y + 0.0}] [expr {$g2 - 0.275}] [expr {$y + 0.61}]
+    p metal1 [expr {$g1 + 0.275}] [expr {$y + 0.82}] [expr {$g2 - 0.275}] [expr {$y + 1.05}]
+
+    # gate columns
+    foreach g [list $g1 $g2] {
+        p metal1 [expr {$g - 0.115}] [expr {$y + 0.57}] [expr {$g + 0.115}] [expr {$y + 2.11}]
+    }
+
+    # output on m2, from the pfet strip down to the nfet drains
+    set xo [expr {($b1 + $b2) / 2.0}]
+    v1h $xo [expr {$y + 2.185}]
+    v1h $xo [expr {$y + 0.935}]
+    vw metal2 $xo [expr {$y + 0.935}] [expr {$y + 2.185}]
+    return [list $g1 $g2 $xo $width]
+}
+
+# nor output over to the next input on m2, at a height clear of the gate vias
+proc link {xo xin y} {
+    hw metal2 $xo $xin [expr {$y + 1.45}]
+    vw metal2 $xin [expr {$y + 1.19}] [expr {$y + 1.45}]
+}
+
+# ---------------------------------------------------------------
+# Row 1: enable inverters, idle and pedestal end gates, lock window
+# flip-flop and the four switch-driver chains
+# ---------------------------------------------------------------
+
+set y $row1
+cell tap1a tapvpwrvgnd_1 0 $y
+set xeninv [cell xeninv inv_1 1 $y]
+set xpedinv [cell xpedinv inv_1 4 $y]
+set xidle [cell xidle nor2_1 7 $y]
+set xendx [cell xendx nand2_1 10 $y]
+lassign [nor pedend [sx 13] $y 3 0.42 0.42 xmendp1 xmendp2 xmendn2 xmendn1] peg1 peg2 peo pew
+cell tap1b tapvpwrvgnd_1 31 $y
+
+# U and D chains, 44 sites apart as their flip-flops are
+# inv_1 and inv_1 to the true output pair, inv_2 and transmission gate to the complement.
+set chains {}
+foreach chain {u d} s {32 76} buf {xbufu xbufd} inv {xupa xdna} buf2 {xbufu2 xbufd2} \
+        true {xupt xdnt} comp {xupc xdnc} tg {tgu tgd} {
+    set xb [cell $buf inv_1 $s $y]
+    set xi [cell $inv inv_1 [expr {$s + 3}] $y]
+    set xb2 [cell $buf2 inv_2 [expr {$s + 6}] $y]
+    set x0 [sx [expr {$s + 9}]]
+    set xc [tgate $tg $x0 $y]
+    set xt [cell $true inv_2 [expr {$s + 16}] $y]
+    set xm [cell $comp inv_2 [expr {$s + 19}] $y]
+    cell tap1$chain tapvpwrvgnd_1 [expr {$s + 22}] $y
+    lilink [expr {$xb + 0.9}] [expr {$xi + 0.5}] $y
+    mc [expr {$xb2 + 0.69}] [expr {$y + 1.83}]
+    hw metal1 [expr {$xb2 + 0.69}] [expr {$x0 + 0.08}] [expr {$y + 1.75}] 0.23
     v1h [expr {$x0 - 0.05}] [expr {$y + 1.75}]
     hw metal2 [expr {$x0 - 0.05}] $xc [expr {$y + 1.75}]
     vw metal2 $xc [expr {$y + 1.34}] [expr {$y + 1.75}]
-    pin [expr {$xinv + 0.905}] [expr {$y + 1.19}] [t1 [lindex $u1track $k]]
-    term [expr {$xc + 0.785}] [expr {$y + 1.34}] [t1 [lindex $u2track $k]]
+    # inputs, first inner, then outer
+    lappend chains [list $chain [expr {$xb + 0.445}] [expr {$xb2 + 0.27}] \
+        [expr {$xi + 0.905}] [expr {$xt + 0.23}] [expr {$xc + 0.785}] [expr {$xm + 0.23}] $xt $xm]
 }
 
-# output inverters: inputs from the tracks above, outputs to the east edge below
-# Each output drops 1.38 um below its western neighbour, so the eight m3 lines run
-# side by side to the ports. A true line and its complement differ by 1.4 um.
-foreach x $bank k {0 1 2 3 4 5 6 7} {
-    set y $row1
-    pin [expr {$x + 0.23}] [expr {$y + 1.19}] [t1 $k]
+set xwin [cell xwin dfrtp_1 55 $y]
+cell tap1w tapvpwrvgnd_1 75 $y
+
+# pedestal chains, 45 sites apart as their flip-flops are
+# nor gate and inv_1 to the true output pair, nor gate and transmission gate to the complement
+set pchains {}
+foreach chain {up dp} s {99 144} n1 {{xmupf1 xmupf2 xmunf2 xmunf1} {xmdpf1 xmdpf2 xmdnf2 xmdnf1}} \
+        n2 {{xmupf3 xmupf4 xmunf4 xmunf3} {xmdpf3 xmdpf4 xmdnf4 xmdnf3}} \
+        inv {xuppa xdnpa} true {xuppt xdnpt} comp {xuppc xdnpc} tg {tgup tgdp} {
+    lassign [nor ${chain}nor1 [sx $s] $y 2 1.5 0.65 {*}$n1] a1 b1 o1 w1
+    set xi [cell $inv inv_1 [expr {$s + 14}] $y]
+    lassign [nor ${chain}nor2 [sx [expr {$s + 17}]] $y 2 1.5 0.65 {*}$n2] a2 b2 o2 w2
+    set x0 [sx [expr {$s + 31}]]
+    set xc [tgate $tg $x0 $y]
+    set xt [cell $true inv_2 [expr {$s + 38}] $y]
+    set xm [cell $comp inv_2 [expr {$s + 41}] $y]
+    cell tap1$chain tapvpwrvgnd_1 [expr {$s + 44}] $y
+    pin [expr {$xi + 0.445}] [expr {$y + 1.19}]
+    link $o1 [expr {$xi + 0.445}] $y
+    link $o2 $xc $y
+    lappend pchains [list $chain $a1 $b1 $a2 $b2 [expr {$xi + 0.905}] [expr {$xt + 0.23}] \
+        [expr {$xc + 0.785}] [expr {$xm + 0.23}] $xt $xm]
+}
+set e [sx 189]
+
+# output inverters down to the east edge
+# Each output drops 1.38 um below the one before, so the eight m3 lines run side by side
+# to the ports in the order of the pump.
+set banks {}
+foreach c $chains { lappend banks [lindex $c 7] [lindex $c 8] }
+foreach c $pchains { lappend banks [lindex $c 9] [lindex $c 10] }
+foreach x $banks k {0 1 2 3 4 5 6 7} {
     set yout [expr {9.88 - 1.38 * $k}]
     pin [expr {$x + 0.69}] [expr {$y + 0.85}] $yout
     hw metal3 [expr {$x + 0.69}] $e $yout 0.3
 }
 
+# chain inputs and inner nets
+foreach c $chains qn {0 2} net {u_nc d_nc} {
+    lassign $c chain xa xa2 xi1 xt1 xo2 xm1
+    pin $xa [expr {$y + 1.19}] [t1 $qn]
+    pin $xa2 [expr {$y + 1.19}] [t1 $qn]
+    pin $xi1 [expr {$y + 1.19}] [t1 6]
+    pin $xt1 [expr {$y + 1.19}] [t1 6]
+    term $xo2 [expr {$y + 1.34}] [t1 7]
+    pin $xm1 [expr {$y + 1.19}] [t1 7]
+    track 6 $xi1 $xt1 ${chain}1
+    track 7 $xo2 $xm1 ${chain}2
+}
+foreach c $pchains qn {10 9} {
+    lassign $c chain a1 b1 a2 b2 xi1 xt1 xo2 xm1
+    foreach g [list $a1 $a2] { term $g [expr {$y + 1.965}] [t1 18] }
+    foreach g [list $b1 $b2] { term $g [expr {$y + 1.965}] [t1 $qn] }
+    pin $xi1 [expr {$y + 1.19}] [t1 6]
+    pin $xt1 [expr {$y + 1.19}] [t1 6]
+    term $xo2 [expr {$y + 1.34}] [t1 7]
+    pin $xm1 [expr {$y + 1.19}] [t1 7]
+    track 6 $xi1 $xt1 ${chain}1
+    track 7 $xo2 $xm1 ${chain}2
+}
+
 # left of row 1
-set y $row1
 pin [expr {$xeninv + 0.445}] [expr {$y + 1.19}] [t1 3]
 pin [expr {$xeninv + 0.905}] [expr {$y + 1.19}] [t1 12]
 pin [expr {$xpedinv + 0.445}] [expr {$y + 1.19}] [t1 4]
 pin [expr {$xpedinv + 0.905}] [expr {$y + 1.19}] [t1 11]
-foreach x [list $xidle $xpedor] ta {13 15} tb {14 16} ty {10 9} {
-    pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 $ta]
-    mc [expr {$x + 0.23}] [expr {$y + 1.19}]
-    hw metal1 [expr {$x + 0.23}] [expr {$x + 0.69}] [expr {$y + 1.19}] 0.23
-    term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 $tb]
-    pin [expr {$x + 0.235}] [expr {$y + 2.21}] [t1 $ty] 1
-}
+set x $xidle
+pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 13]
+mc [expr {$x + 0.23}] [expr {$y + 1.19}]
+hw metal1 [expr {$x + 0.23}] [expr {$x + 0.69}] [expr {$y + 1.19}] 0.23
+term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 14]
+pin [expr {$x + 0.235}] [expr {$y + 2.21}] [t1 10] 1
+
+# endhold straight into the pedestal end gate
+set x $xendx
+pin [expr {$x + 1.11}] [expr {$y + 1.19}] [t1 10]
+pin [expr {$x + 0.26}] [expr {$y + 1.19}] [t1 4]
+mc [expr {$x + 0.70}] [expr {$y + 1.9}]
+hw metal1 [expr {$x + 0.70}] $peg1 [expr {$y + 1.9}] 0.23
+term $peg2 [expr {$y + 1.965}] [t1 1]
+vw metal2 $peo [expr {$y + 2.185}] [t1 18]
+v2 $peo [t1 18]
+lappend stubs [list $peo [expr {$y + 2.185}] [t1 18]]
 
 # lock window flip-flop
 # RESET_B is reached on the cell's own m1, lengthened upwards for the via's overlap.
@@ -217,35 +328,67 @@ pin [expr {$xwin + 1.61}] [expr {$y + 1.53}] [t1 10] 1
 lassign [resetb $xwin $y] rx ry
 vw metal2 $rx $ry [t1 3]
 v2 $rx [t1 3]
+lappend stubs [list $rx $ry [t1 3]]
 pin [expr {$xwin + 8.965}] [expr {$y + 1.53}] [t1 5]
 
 # ---------------------------------------------------------------
-# Row 2: U and D flip-flops, reset gate, pedestal flip-flops
+# Row 2: U and D flip-flops with their reset gates, pedestal
+# flip-flops with the idle_ped gate
 # ---------------------------------------------------------------
 
-# rstb runs on m4 over the row's vdd rail, clear of the ref line that runs beside t2 0 on m3.
+# Each flip-flop has its four buffers east of Q_N: Q_N feeds the first on li, Q crosses
+# to the third on m1. rstb runs on m4 over the row's vdd rail, clear of the ref line.
 set y $row2
 set yrst [expr {$y + 3.08}]
-cell tap2a tapvpwrvgnd_1 0 $y
-set xffu [cell xffu dfrbp_1 1 $y]
-cell tap2b tapvpwrvgnd_1 24 $y
-set xffd [cell xffd dfrbp_1 25 $y]
-cell tap2c tapvpwrvgnd_1 48 $y
-set xrst [cell xrst a21oi_1 49 $y]
-set xffup [cell xffup dfrbp_1 53 $y]
-cell tap2d tapvpwrvgnd_1 76 $y
-set xffdp [cell xffdp dfrbp_1 77 $y]
-cell tap2e tapvpwrvgnd_1 100 $y
-
-# clocks up to the second channel, D tied to the rail, Q and Q_N down to the first
-foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2 10 9} rst {up up down down} {
-    pin [expr {$x + 0.235}] [expr {$y + 1.53}] [t2 $clk]
+cell fill2a fill_2 0 $y
+cell fill2b fill_2 2 $y
+cell fill2c fill_2 4 $y
+cell tap2a tapvpwrvgnd_1 6 $y
+proc ffgroup {ff bq1 bq2 bn1 bn2 s y} {
+    global xd site
+    set x [cell $ff dfrbp_1 $s $y]
+    set e1 [cell $bn1 inv_1 [expr {$s + 23}] $y]
+    set e2 [cell $bn2 inv_1 [expr {$s + 26}] $y]
+    set e3 [cell $bq1 inv_1 [expr {$s + 29}] $y]
+    set e4 [cell $bq2 inv_1 [expr {$s + 32}] $y]
+    lilink [expr {$x + 10.30}] [expr {$e1 + 0.5}] $y
+    lilink [expr {$e1 + 0.9}] [expr {$e2 + 0.5}] $y
+    lilink [expr {$e3 + 0.9}] [expr {$e4 + 0.5}] $y
+    mc [expr {$x + 8.84}] [expr {$y + 0.6}]
+    hw metal1 [expr {$x + 8.84}] [expr {$e3 + 0.445}] [expr {$y + 0.6}] 0.23
+    vw metal1 [expr {$e3 + 0.445}] [expr {$y + 0.6}] [expr {$y + 1.19}] 0.23
+    mc [expr {$e3 + 0.445}] [expr {$y + 1.19}]
+    # clock pin and D tied to the rail
     mch [expr {$x + 1.61}] [expr {$y + 1.53}]
     v1h [expr {$x + 1.61}] [expr {$y + 1.53}]
     vw metal2 [expr {$x + 1.61}] [expr {$y + 1.53}] [expr {$y + 2.72}]
     v1 [expr {$x + 1.61}] [expr {$y + 2.72}]
-    pin [expr {$x + 8.84}] [expr {$y + 1.14}] [t1 $q]
-    pin [expr {$x + 10.33}] [expr {$y + 1.12}] [t1 $qn]
+    return [list $x [expr {$e2 + 0.935}] [expr {$e4 + 0.935}]]
+}
+lassign [ffgroup xffu xbqu1 xbqu2 xbnu1 xbnu2 7 $y] xffu unc uout
+cell tap2b tapvpwrvgnd_1 42 $y
+set xrst [cell xrst a21oi_1 43 $y]
+set xrst2 [cell xrst2 a21oi_1 47 $y]
+lassign [ffgroup xffd xbqd1 xbqd2 xbnd1 xbnd2 51 $y] xffd dnc dout
+cell tap2c tapvpwrvgnd_1 86 $y
+cell fill2d fill_2 87 $y
+cell fill2e fill_2 89 $y
+lassign [ffgroup xffup xbqup1 xbqup2 xbnup1 xbnup2 91 $y] xffup upnc upout
+cell tap2d tapvpwrvgnd_1 126 $y
+cell fill2f fill_2 127 $y
+set xpedor [cell xpedor nor2_1 129 $y]
+cell tap2e tapvpwrvgnd_1 132 $y
+cell fill2g fill_2 133 $y
+cell fill2h fill_1 135 $y
+lassign [ffgroup xffdp xbqdp1 xbqdp2 xbndp1 xbndp2 136 $y] xffdp dpnc dpout
+cell tap2f tapvpwrvgnd_1 171 $y
+
+# clocks up to the second channel, buffered Q and Q_N down to the first
+foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q [list $uout $dout $upout $dpout] \
+        qi {13 14 15 16} qn [list $unc $dnc $upnc $dpnc] qni {0 2 10 9} rst {up up down down} {
+    pin [expr {$x + 0.235}] [expr {$y + 1.53}] [t2 $clk]
+    pin $q [expr {$y + 1.19}] [t1 $qi]
+    pin $qn [expr {$y + 1.19}] [t1 $qni]
     lassign [resetb $x $y] rx ry
     if {$rst eq "up"} {
         vw metal2 $rx $ry $yrst
@@ -253,17 +396,29 @@ foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q {13 14 15 16} qn {0 2
     } else {
         vw metal2 $rx $ry [t1 17]
         v2 $rx [t1 17]
+        lappend stubs [list $rx $ry [t1 17]]
     }
 }
 
-# reset gate
-pin [expr {$xrst + 1.15}] [expr {$y + 1.19}] [t1 13]
-pin [expr {$xrst + 1.61}] [expr {$y + 1.19}] [t1 14]
-pin [expr {$xrst + 0.23}] [expr {$y + 0.85}] [t1 12]
-mc [expr {$xrst + 0.23}] [expr {$y + 1.87}]
-v1 [expr {$xrst + 0.23}] [expr {$y + 1.87}]
-vw metal2 [expr {$xrst + 0.23}] [expr {$y + 1.87}] $yrst
-v24 [expr {$xrst + 0.23}] $yrst
+# reset gates, stack inputs swapped in the second
+foreach x [list $xrst $xrst2] a1 {13 14} a2 {14 13} {
+    pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 $a1]
+    pin [expr {$x + 1.61}] [expr {$y + 1.19}] [t1 $a2]
+    pin [expr {$x + 0.23}] [expr {$y + 0.85}] [t1 12]
+    mc [expr {$x + 0.23}] [expr {$y + 1.87}]
+    v1 [expr {$x + 0.23}] [expr {$y + 1.87}]
+    vw metal2 [expr {$x + 0.23}] [expr {$y + 1.87}] $yrst
+    v24 [expr {$x + 0.23}] $yrst
+}
+hw metal4 [expr {$xffu + 7.19 - 0.17}] [expr {$xffd + 7.19 + 0.17}] $yrst 0.34
+
+# idle_ped gate
+set x $xpedor
+pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 15]
+mc [expr {$x + 0.23}] [expr {$y + 1.19}]
+hw metal1 [expr {$x + 0.23}] [expr {$x + 0.69}] [expr {$y + 1.19}] 0.23
+term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 16]
+pin [expr {$x + 0.235}] [expr {$y + 2.21}] [t1 9] 1
 
 # ---------------------------------------------------------------
 # Analog part: comparator, ramp and pedestal reset devices
@@ -283,7 +438,7 @@ proc spare {x y} { p metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.
 # tail, on its side under the n row; its upper strip is ctail, the lower one vss
 dev xmtail sky130_fd_pr__nfet_01v8 11.875 1.4 90 w 20 l 1 nf 1 guard 0
 p metal1 0.1 0.3 2.3 0.75
-p metal1 21.5 0.3 27.1 0.75
+p metal1 21.5 0.3 31.1 0.75
 
 # bias termination
 fet xmbd sky130_fd_pr__nfet_01v8 2 1 1.6 $yn
@@ -348,7 +503,7 @@ v1 13.0 13.6
 
 # ramp resistor length, centred at x 8.5 between the supply buses
 # Its two ends follow the length, so it can be shortened in place.
-set lramp 9.8
+set lramp 11.2
 set xramp [expr {8.5 + $lramp / 2 + 1.0}]
 set xnsrc [expr {8.5 - $lramp / 2 - 1.0}]
 
@@ -371,13 +526,15 @@ fet xmnr sky130_fd_pr__nfet_01v8 2 0.15 16.5 $yn
 fet xmni sky130_fd_pr__nfet_01v8 2 0.15 18.5 $yn
 fet xmnu sky130_fd_pr__nfet_01v8 1 0.15 20.5 $yn
 fet xmnd sky130_fd_pr__nfet_01v8 1 0.15 22.5 $yn
-fet xmno sky130_fd_pr__nfet_01v8 1 0.15 24.5 $yn
-fet xmne sky130_fd_pr__nfet_01v8 0.65 0.15 26.5 $yn
+fet xmnu3 sky130_fd_pr__nfet_01v8 1 0.15 24.5 $yn
+fet xmnd3 sky130_fd_pr__nfet_01v8 1 0.15 26.5 $yn
+fet xmno sky130_fd_pr__nfet_01v8 1 0.15 28.5 $yn
+fet xmne sky130_fd_pr__nfet_01v8 0.65 0.15 30.5 $yn
 foreach x {16.5 18.5} { spare $x [ng $yn 2 -1] }
-foreach x {20.5 22.5 24.5} { spare $x [ng $yn 1 -1] }
-p metal1 26.2 5.285 26.645 5.515
+foreach x {20.5 22.5 24.5 26.5 28.5} { spare $x [ng $yn 1 -1] }
+p metal1 30.2 5.285 30.645 5.515
 
-# nr1, nu1 and nu2
+# nr1, nu1, nu3 on m2, nu2 over to xmno on m3
 v1 16.28 5.75
 v1 18.72 5.75
 hw metal2 16.28 18.72 5.75
@@ -387,38 +544,47 @@ hw metal2 20.28 22.72 6.33
 v1 22.28 5.67
 v1 24.28 5.67
 hw metal2 22.28 24.28 5.67
+v1 24.72 6.33
+v1 26.28 6.33
+hw metal2 24.72 26.28 6.33
+v2 24.28 5.67
+v1 28.28 5.67
+v2 28.28 5.67
+hw metal3 24.28 28.28 5.67 0.3
 
 # sources to vss
 v1 18.28 5.17
 vw metal2 18.28 0.5 5.17
 v1 18.28 0.5
-v1 24.72 5.67
-vw metal2 24.72 0.5 5.67
-v1 24.72 0.5
-p metal1 26.79 0.3 27.02 6.325
+v1 28.72 5.67
+vw metal2 28.72 0.5 5.67
+v1 28.72 0.5
+p metal1 30.79 0.3 31.02 6.325
 
 # pedrstb drains gathered on m3 below the row
-foreach {x yv} {16.72 5.17 20.72 5.67 26.28 6.0} {
+foreach {x yv} {16.72 5.17 20.72 5.67 26.72 5.67 30.28 6.0} {
     v1 $x $yv
     vw metal2 $x 3.0 $yv
     v2 $x 3.0
 }
-hw metal3 16.57 27.75 3.0 0.3
-v2 27.6 3.0
-vw metal2 27.6 3.0 [t1 17]
-v2 27.6 [t1 17]
+hw metal3 16.57 31.65 3.0 0.3
+v2 31.5 3.0
+vw metal2 31.5 3.0 [t1 17]
+v2 31.5 [t1 17]
+lappend stubs [list 31.5 3.0 [t1 17]]
 
 # gates up to the tracks
-foreach {x w i} {16.5 2 8 18.5 2 10 20.5 1 13 22.5 1 14 24.5 1 11 26.5 0.65 12} {
+foreach {x w i} {16.5 2 8 18.5 2 10 20.5 1 13 22.5 1 14 24.5 1 13 26.5 1 14 28.5 1 11 30.5 0.65 12} {
     v1h $x [ng $yn $w 1]
     vw metal2 $x [ng $yn $w 1] [t1 $i]
     v2 $x [t1 $i]
+    lappend stubs [list $x [ng $yn $w 1] [t1 $i]]
 }
 
 # p row: mirror load, output inverter pfet, ramp switch, pedestal reset pull-ups
 fet xmld sky130_fd_pr__pfet_01v8 4 0.15 4.0 $yp
 fet xmlo sky130_fd_pr__pfet_01v8 4 0.15 6.0 $yp
-fet xmep sky130_fd_pr__pfet_01v8 2 0.15 8.0 $yp
+fet xmep sky130_fd_pr__pfet_01v8 1 0.15 8.0 $yp
 fet xmchg sky130_fd_pr__pfet_01v8 6 0.15 10.5 $yp
 fet xmpe sky130_fd_pr__pfet_01v8 1 0.15 12.5 $yp
 fet xmpu sky130_fd_pr__pfet_01v8 1 0.15 14.5 $yp
@@ -427,7 +593,7 @@ fet xmpo sky130_fd_pr__pfet_01v8 1 0.15 18.5 $yp
 fet xmpr sky130_fd_pr__pfet_01v8 1 0.15 20.5 $yp
 fet xmpi sky130_fd_pr__pfet_01v8 1 0.15 22.5 $yp
 p nwell 1.5 26.0 24.3 34.9
-foreach {x w} {4.0 4 6.0 4 8.0 2 10.5 6 12.5 1 14.5 1 16.5 1 18.5 1 20.5 1 22.5 1} {
+foreach {x w} {4.0 4 6.0 4 8.0 1 10.5 6 12.5 1 14.5 1 16.5 1 18.5 1 20.5 1 22.5 1} {
     spare $x [pg $yp $w 1]
 }
 
@@ -440,11 +606,11 @@ v2 5.0 [t1 0]
 
 # cmpo: load drain to the output pfet gate
 term 6.22 28.17 [t1 1]
-p metal1 7.1 28.565 8.145 28.795
-v1h 7.25 28.68
+p metal1 7.1 29.065 8.145 29.295
+v1h 7.25 29.18
 hw metal2 6.22 7.25 28.17
-vw metal2 7.25 28.17 28.68
-term 7.78 29.17 [t1 8]
+vw metal2 7.25 28.17 29.18
+term 7.78 29.67 [t1 8]
 
 # ramp switch gate and source
 p metal1 9.6 26.565 10.645 26.795
@@ -473,7 +639,7 @@ vw metal2 23.6 [t1 17] 30.33
 v2 23.6 [t1 17]
 
 # sources to the vdd bus
-foreach {x yv} {3.78 31.83 5.78 31.83 8.22 30.83 10.28 32.83 12.28 30.33} {
+foreach {x yv} {3.78 31.83 5.78 31.83 8.22 30.33 10.28 32.83 12.28 30.33} {
     v1 $x $yv
     vw metal2 $x $yv 34.25
     v1 $x 34.25
@@ -522,12 +688,10 @@ v1 73.6 26.52
 # ---------------------------------------------------------------
 
 # analog vss and vdd buses continue the row 1 rails to the west edge
-p metal1 0.1 10.64 30.0 11.12
-p metal1 0.1 13.36 30.0 13.84
-p metal1 28.5 26.28 30.0 26.76
-p metal1 28.5 29.0 30.0 29.48
-p metal1 70.94 26.28 74.0 26.76
-p metal1 70.94 29.0 74.0 29.48
+p metal1 0.1 10.64 33.0 11.12
+p metal1 0.1 13.36 33.0 13.84
+p metal1 28.5 26.28 33.0 26.76
+p metal1 28.5 29.0 33.0 29.48
 
 # substrate tap under the vss bus, well tap under the p row's vdd bus
 p psd 1.0 10.70 27.0 11.06
@@ -546,47 +710,44 @@ foreach yv {0.5 6.5 10.88} { v1 0.35 $yv }
 vw metal2 0.85 13.6 34.25
 v1 0.85 13.6
 v1 0.85 34.25
-vw metal2 29.4 10.88 26.52
-v1 29.4 10.88
-v1 29.4 26.52
-vw metal2 28.8 13.6 29.24
-v1 28.8 13.6
-v1 28.8 29.24
+vw metal2 32.1 10.88 26.52
+v1 32.1 10.88
+v1 32.1 26.52
+vw metal2 32.6 13.6 29.24
+v1 32.6 13.6
+v1 32.6 29.24
 
 # ---------------------------------------------------------------
 # Tracks
 # ---------------------------------------------------------------
 
-track 0 5.0 5.78
-track 1 4.22 7.35
-track 2 $xnsrc 10.72
-track 3 0.0 [expr {$xwin + 7.19}]
-track 4 0.0 [expr {$xpedinv + 0.445}]
-track 5 0.0 [expr {$xwin + 8.965}]
-foreach f $front k {0 1 2 3} {
-    lassign $f xbuf xinv s
-    set xc [expr {$xd + $s * $site + 1.61}]
-    track [lindex $u1track $k] [expr {$xinv + 0.905}] [expr {[lindex $bank [expr {2 * $k}]] + 0.23}]
-    track [lindex $u2track $k] [expr {$xc + 0.785}] [expr {[lindex $bank [expr {2 * $k + 1}]] + 0.23}]
-}
-track 8 7.78 [expr {$xwin + 0.235}]
-track 9 9.75 [expr {$xpedor + 0.235}]
-track 10 18.5 [expr {$xwin + 1.61}]
-track 11 17.75 [expr {$xpedinv + 0.905}]
-track 12 11.75 [expr {$xrst + 0.23}]
-track 13 13.75 [expr {$xrst + 1.15}]
-track 14 15.75 [expr {$xrst + 1.61}]
-track 15 [expr {$xpedor + 1.15}] [expr {$xffup + 8.84}]
-track 16 [expr {$xpedor + 0.69}] [expr {$xffdp + 8.84}]
-track 17 23.6 [expr {$xffdp + 7.19}]
+proc most {args} { return [tcl::mathfunc::max {*}$args] }
+proc least {args} { return [tcl::mathfunc::min {*}$args] }
+track 0 5.0 5.78 cmpd
+track 1 4.22 $peg2 cmpo
+track 2 $xnsrc 10.72 nsrc
+track 3 0.0 [expr {$xwin + 7.19}] en
+track 4 0.0 [expr {$xendx + 0.26}] ped_en
+track 5 0.0 [expr {$xwin + 8.965}] win
+track 8 7.78 [expr {$xwin + 0.235}] expired
+track 9 9.75 [expr {$xpedor + 0.235}] idle_ped
+track 10 18.5 [expr {$xwin + 1.61}] idle
+track 11 17.75 [expr {$xpedinv + 0.905}] pedoff
+track 12 11.75 [expr {$xrst2 + 0.23}] enb
+track 13 13.75 [most $uout [expr {$xrst2 + 1.61}]] u
+track 14 15.75 [most $dout [expr {$xrst2 + 1.15}]] d
+track 15 $upout [expr {$xpedor + 1.15}] uped
+track 16 [expr {$xpedor + 0.69}] $dpout dped
+track 17 23.6 [expr {$xffdp + 7.19}] pedrstb
+track 18 $peo [lindex $pchains end 3] ped_end
 
-# Q_N to the first driver inverters, in the gaps that tracks 0, 2, 9 and 10 leave
-# The uped_n piece is held 0.3 um long to the west, for the m3 minimum area.
-track 0 [expr {$xffu + 10.33}] [expr {[lindex $front 0 0] + 0.445}]
-track 2 [expr {$xffd + 10.33}] [expr {[lindex $front 1 0] + 0.445}]
-track 10 [expr {$xffup + 10.03}] [expr {[lindex $front 2 0] + 0.445}]
-track 9 [expr {[lindex $front 3 0] + 0.445}] [expr {$xffdp + 10.33}]
-hw metal4 [expr {$xffu + 7.19 - 0.17}] [expr {$xrst + 0.23 + 0.17}] $yrst 0.34
+# Q_N lines, the same shape for U and D and for U_ped and D_ped
+foreach c $chains qn [list $unc $dnc] i {0 2} {
+    track $i [least [lindex $c 1] $qn] [most [lindex $c 2] $qn] [lindex $c 0]_nc
+}
+foreach c $pchains qn [list $upnc $dpnc] i {10 9} {
+    track $i [least [lindex $c 2] $qn] [most [lindex $c 4] $qn] [lindex $c 0]_nc
+}
 track2 1 0.0 [expr {$xffup + 0.235}]
 track2 2 0.0 [expr {$xffdp + 0.235}]
 
@@ -595,6 +756,30 @@ foreach at $via2s {
     lassign $at x yv
     foreach i $m4tracks {
         if {abs($yv - [t1 $i]) < 0.001} { v3h $x $yv }
+    }
+}
+
+# spacing check of the generated routing
+foreach s1 $spans {
+    foreach s2 $spans {
+        lassign $s1 i1 a1 b1 n1
+        lassign $s2 i2 a2 b2 n2
+        if {$i1 == $i2 && $n1 ne $n2 && $a1 < $b2 + 0.6 && $a2 < $b1 + 0.6} {
+            puts "TRACK CLASH $s1 / $s2"
+        }
+    }
+}
+set k 0
+foreach s1 $stubs {
+    incr k
+    foreach s2 [lrange $stubs $k end] {
+        lassign $s1 x1 ya1 yb1
+        lassign $s2 x2 ya2 yb2
+        set lo1 [least $ya1 $yb1]; set hi1 [most $ya1 $yb1]
+        set lo2 [least $ya2 $yb2]; set hi2 [most $ya2 $yb2]
+        if {abs($x1 - $x2) < 0.45 && $lo1 < $hi2 + 0.45 && $lo2 < $hi1 + 0.45} {
+            puts "STUB CLASH $s1 / $s2"
+        }
     }
 }
 
