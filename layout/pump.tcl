@@ -140,7 +140,7 @@ proc fet {name gencell cx w l nf row a b g {flip 0} {gates ""}} {
 
 # floor plan (um)
 # From the bottom: nfet gate channel, nfet row, drain channel of the nfet row, drain
-# channel of the pfet row, pfet row, pfet gate channel, decoupling capacitors. The
+# channel of the pfet row, pfet row with the capacitors over it, pfet gate channel. The
 # steering pairs sit at the left end, next to the driver ports, and take their gates
 # from short driver tracks of their own (pd, nd) beside them rather than from the gate
 # channels. Each driver line is an inv_2 output of the PFD, and the longer lines of the
@@ -156,7 +156,7 @@ tracks nd 18.6 1.8 {dnpb dnp dn dnb}
 tracks mn 30.8 0.9 {vss cn1 nr1 cn2 dn1 dn2 nm1 nb cp pb tn ap an presetb vmid dump out}
 tracks mp 46.4 0.9 {out dump vmid presetb an ap tp pb dp2 dp1 cp2 pr1 cp1 vdd}
 tracks pd 69.9 1.8 {uppb upp upb up}
-tracks t 103.0 0.9 {vss out preset presetb an dump vdd pb cp ib nb vsscap}
+tracks t 103.0 0.9 {vss out preset presetb an dump vdd pb cp ib vsscap}
 
 # pfet steering pairs, mirror images about x = 17.5
 # The pedestal pair is the one nearer the ports, because the pedestal width is read
@@ -172,15 +172,14 @@ fet xmcp0 sky130_fd_pr__pfet_01v8 35 10 0.5 1 p pr1 pb cp
 fet xmkp2 sky130_fd_pr__pfet_01v8 41 5 0.5 5 p cp2 dp2 cp
 
 # pfet mirror
-# Ip1 (a) and Ip2 (b) fingers in the order a b b a a, reference, b b a a b, between
-# dummies. Five fingers a side can't share one centroid, so the two sit 0.4 pitch apart,
-# either side of the reference.
+# Ip1 (a) and Ip2 (b) fingers in the order a b b a a, reference, b b a b a, between
+# dummies, so both halves share the reference's centroid.
 set x 48
 foreach {name a b g} {
     xmdmp1 vdd vdd vdd
     xmsp1a vdd cp1 pb  xmsp2a vdd cp2 pb  xmsp2b vdd cp2 pb  xmsp1b vdd cp1 pb  xmsp1c vdd cp1 pb
     xmp0 vdd pr1 pb
-    xmsp2c vdd cp2 pb  xmsp2d vdd cp2 pb  xmsp1d vdd cp1 pb  xmsp1e vdd cp1 pb  xmsp2e vdd cp2 pb
+    xmsp2c vdd cp2 pb  xmsp2d vdd cp2 pb  xmsp1d vdd cp1 pb  xmsp2e vdd cp2 pb  xmsp1e vdd cp1 pb
     xmdmp2 vdd vdd vdd
 } {
     set w [expr {$name eq "xmp0" ? 40 : 20}]
@@ -250,26 +249,25 @@ drop mn nb metal1 181.7 27.5
 drop mn pb metal1 156.8 25.0
 drop mn cp metal1 184.2 25.0
 
-# decoupling capacitors
-# Plates reach the gate channel through metal3 and metal4 tabs below each capacitor,
-# at x chosen clear of the gate stubs and tap risers.
-set capY 134.95
+# capacitors over the pfet row
+# They sit where the row has no via2, and their plates rise to the gate channel through
+# metal3 and metal4 tabs above them. The cascode gates ib and cp take the top plates, so
+# that neither carries a bottom plate's substrate capacitance.
+set capY 79.0
 foreach {name cx top bottom tabtop tabbottom} {
-    xcdump 27.5 dump vsscap 38.0 32.0
-    xdcnb 62.5 nb vsscap 66.0 62.0
-    xdcib 97.5 ib vsscap 101.0 99.0
-    xdcpb 132.5 vdd pb 140.0 133.5
-    xdccp 167.5 vdd cp 171.5 159.5
+    xdcib 62.0 ib vsscap 58.0 54.0
+    xdccp 98.0 cp vdd 86.0 90.0
+    xcdump 160.0 dump vsscap 154.0 146.0
 } {
     place $name sky130_fd_pr__cap_mim_m3_1 0 $cx $capY {w 31.5 l 31.5 wmax 0 lmax 0}
-    set plate [expr {$capY - 15.95}]
-    vline metal3 $tabbottom 117.3 [expr {$plate + 0.5}] 0.5
-    via2 $tabbottom 117.3
-    drop t $bottom metal2 $tabbottom 117.3
-    vline metal4 $tabtop 117.3 [expr {$capY - 15.0}] 0.5
-    via3 $tabtop 117.3
-    via2 $tabtop 117.3
-    drop t $top metal2 $tabtop 117.3
+    set plate [expr {$capY + 15.95}]
+    vline metal3 $tabbottom [expr {$plate - 0.5}] 99.0 0.5
+    via2 $tabbottom 99.0
+    drop t $bottom metal2 $tabbottom 99.0
+    vline metal4 $tabtop [expr {$capY + 15.0}] 99.0 0.5
+    via3 $tabtop 99.0
+    via2 $tabtop 99.0
+    drop t $top metal2 $tabtop 99.0
 }
 
 # well and substrate taps
@@ -380,7 +378,8 @@ foreach net {vdd vss nb ib pb cp out dump an ap preset presetb vmid} {
         if {[info exists pins($key)]} { lappend pins($key) $riser }
     }
     set low [tcl::mathfunc::min {*}$ys]
-    vline metal2 $riser $low [tcl::mathfunc::max {*}$ys]
+    set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.6)}]
+    vline metal2 $riser $low $high
     set riserx($net) $riser
     set risery($net) [expr {$low + 0.45}]
     set riser [expr {$riser + 0.9}]

@@ -61,13 +61,12 @@ xmlp2 dump ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF takes the short dump imbalance at the edges
 
-* bias decoupling
-* The steering nodes couple into the shared bias lines through the large sources, so
-* every bias line is held by 2 pF.
-xdcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* cascode gate decoupling
+* The steering nodes kick the cascode gates through their gate-drain capacitance at each
+* edge. Without these, ib moves 12 mV and the net charge a cycle 0.3 fC (3 ps of static
+* phase error) at tt. The mirror gates nb and pb need none.
 xdcib ib vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xdcpb vdd pb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xdccp vdd cp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xdccp cp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * preset switch to vmid
 xmpi presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
