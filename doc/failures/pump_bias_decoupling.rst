@@ -4,11 +4,11 @@ Pump: bias decoupling without a figure that needed it
 What failed
 -----------
 
-The drawn pump carried four 2 pF MIM capacitors on its bias nets (nb and ib to vss, pb and cp
-to vdd), 31.5 um squares in a row of their own above the cell with the dump capacitor. No figure
-showed that they were needed, pb and cp sat on the bottom plates (38 and 31 fF to the substrate),
-and the row set a quarter of the cell's height. The p mirror's comment also said that five fingers
-a side could not share a centroid.
+The drawn pump carried four 2 pF MIM capacitors on its bias nets (nb and ib to vss, pb and cp to
+vdd), 31.5 um squares in a row of their own above the cell with the dump capacitor. No figure
+showed that they were needed, pb and cp sat on the bottom plates (38.4 and 30.8 fF to vss in the
+pex check of the old cell), and the row set a quarter of the cell's height. The p mirror's comment
+also said that five fingers a side could not share a centroid.
 
 Cause
 -----
@@ -49,27 +49,27 @@ and 1 % ripple at 100 MHz.
      - 0.08 / 0.05 uA
      - 0.30 / 0.003 uA
 
-The steering nodes kick the cascode gates (ib on the n side, cp on the p side) through their
-gate-drain capacitance at every edge. Without decoupling, the kick adds 0.31 fC to every cycle at
-any skew, which is a 3 ps offset of the zero-charge skew. The pfd_cp bench at tt read 31.6 ps
-without any of the four (28.9 ps with them), every held voltage moving by 2.7 to 3.1 ps, and the
-pfd_pump bench read 55.5 ps (57.5 ps with them), its zero-charge skews moving by -1.8 to -4.2 ps. The
-mirror gates nb and pb carry a few picofarads of gate capacitance of their own and barely move.
-Removing only the nb and pb capacitors from the old extraction left the charge at 4.491 fC, and
-removing all four capacitor devices while keeping their plates' parasitics gave 4.663 fC. The
-largest move of the current just after the supply step (46 to 73 uA, through the switches' and
-wiring's capacitance to the supply) is the same within 3 uA in every case, so the capacitors do
-not set it. The supply figures do not need the capacitors. The offset does, because the drawn
-block's ten-sample static phase error row has little margin. Its last recorded run read 57.4 to
-96.7 ps, and the worst sample's zero-charge skew was negative (at 0.45 V), where the 3 ps shift
-adds to it.
+The steering nodes kick the cascode gates (ib on the n side, cp on the p side) through their gate-
+drain capacitance at every edge. Without decoupling, the kick adds 0.31 fC to every cycle at any
+skew, which is a 3 ps offset of the zero-charge skew. The pfd_cp bench at tt read 31.6 ps without
+any of the four (28.9 ps with them), every held voltage moving by 2.7 to 3.1 ps, and the pfd_pump
+bench read 55.5 ps (57.5 ps with them), its zero-charge skews moving by -1.8 to -4.2 ps. The mirror
+gates nb and pb carry a few picofarads of gate capacitance of their own and barely move. Removing
+only the nb and pb capacitors from the old extraction left the charge at 4.491 fC, and removing all
+four capacitor devices while keeping their plates' parasitics gave 4.663 fC. The largest move of
+the current just after the supply step (46 to 73 uA, through the switches' and wiring's capacitance
+to the supply) is the same within 3 uA in every case, so the capacitors do not set it. The supply
+figures do not need the capacitors. The offset does, because the drawn block's ten-sample static
+phase error row has little margin. Its last recorded run read 57.4 to 96.7 ps, and the worst
+sample's zero-charge skew was negative (at 0.45 V), where the 3 ps shift adds to it.
 
 Fix
 ---
 
-The ib and cp capacitors stay, with ib and cp on the top plates, and the nb and pb capacitors
-are removed. The three remaining capacitors are drawn over the empty ends of the pfet row, where
-the row has no via2, so they take no area of their own. The p mirror is drawn in the order
+The ib and cp capacitors stay, with ib and cp on the top plates, and the nb and pb capacitors are
+removed. The three remaining capacitors are drawn over the empty ends of the pfet row, where the
+row has no via2, so they take no area of their own. In the pex check of the new cell cp takes
+14.0 fF to vss and pb, without a capacitor, 30.9 fF of wiring. The p mirror is drawn in the order
 a b b a a R b b a b a (Ip1 as a, Ip2 as b), which gives both halves the reference's centroid. The
 n mirror's order a b b a R b a a b already did.
 
