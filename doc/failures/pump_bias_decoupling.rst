@@ -49,8 +49,8 @@ and 1 % ripple at 100 MHz.
      - 0.08 / 0.05 uA
      - 0.30 / 0.003 uA
 
-The steering nodes kick the cascode gates (ib on the n side, cp on the p side) through their gate-
-drain capacitance at every edge. Without decoupling, the kick adds 0.31 fC to every cycle at any
+The steering nodes kick the cascode gates (ib on the n side, cp on the p side) through their
+gate-drain capacitance at every edge. Without decoupling, the kick adds 0.31 fC to every cycle at any
 skew, which is a 3 ps offset of the zero-charge skew. The pfd_cp bench at tt read 31.6 ps without
 any of the four (28.9 ps with them), every held voltage moving by 2.7 to 3.1 ps, and the pfd_pump
 bench read 55.5 ps (57.5 ps with them), its zero-charge skews moving by -1.8 to -4.2 ps. The mirror
