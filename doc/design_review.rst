@@ -274,9 +274,7 @@ Review of the logic, the model and the drawn PFD and pump
 ---------------------------------------------------------
 
 This review read the committed netlists, layout scripts, logic, model and benches once the pump
-was drawn, and reran the whole CI on a clean clone on another machine of the same kind. The rows
-of this table that concern the run time are kept here. The PFD, spur sweep and logic rows (D1 to
-D9) are covered by the work that follows.
+was drawn, and reran the whole CI on a clean clone on another machine of the same kind.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +285,74 @@ D9) are covered by the work that follows.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - The spur sweep took five words at integer word 25, none nearer an integer than 1/64.
+       Words 16 to 512 LSB from an integer read -32 to -38 dBc at tt, from the PFD's charge
+       step of about 1.1 fC at zero lead.
+     - high
+     - The sweep takes 1 to 1024 LSB above 25 and 26 and below 26 and four words far from an
+       integer, in both modes, each measured down to its lowest tone. The PFD's outputs no
+       longer depend on the edge order (doc/failures/pfd_edge_order.rst).
+     - fractional_spur over the full sweep (model bench), tests/test_spur_measure.py and
+       tests/test_model_bench.py, doc/failures/spur_lowest_tone.rst.
+   * - D2
+     - The pedestal gain was put down to the charge step alone, while the pump's halves differ
+       by 1.2 to 2.3 % up against down over the whole window.
+     - medium
+     - The pending reason of pedestal_spur_gain states both. With the step gone both modes
+       read about -50 dBc, so the pedestal gains nothing on the sweep.
+     - pedestal_spur_gain and the per-word lines of the model bench. The gain over the
+       mismatch samples is not run (pending row pedestal_spur_gain).
+   * - D3
+     - The drawn PFD's devices alone gave T_ped 1044 ps at fast and 1651 ps at slow, because
+       the gate delays in its end path spread about 2 over the corners.
+     - high
+     - The pedestal ends in the first stage of its drivers through ped_end, so T_ped spreads
+       1.40 like its R C part (doc/failures/pfd_pedestal_end.rst), and the cell is redrawn.
+     - pedestal_width_min and pedestal_width_max on the extracted PFD (pfd_cp bench).
+   * - D4
+     - With ped_en low win never rose, so a restart in conventional mode ended in cal_fail.
+     - high
+     - The PFD's pedestal enable is pfd_ped_en, a flip-flop on ped_en or not lock, so
+       acquisition and hold run with the pedestal in both modes
+       (doc/failures/conventional_relock.rst).
+     - The invariants row with the scenarios conventional_write, conventional_reference_loss and
+       conventional_relock, and tests/test_coil_logic.sv.
+   * - D5
+     - The reference-loss assertion counts 16 divider edges from the stop, not from the last
+       reference edge, and lets a 17th pass.
+     - medium
+     - Not built yet.
+     - Pending.
+   * - D6
+     - The model reads the plant's time through ``$realtime * 1e-9``, which Verilator truncates
+       to whole nanoseconds.
+     - medium
+     - Not built yet.
+     - Pending.
+   * - D7
+     - The attempts record and the spur note stated a design that was not committed, and the
+       README put most of the pump's area in its MIMs.
+     - medium
+     - Each states the committed design with its run.
+     - Reading doc/attempts.rst, doc/failures/pump_fractional_spur.rst and the README's
+       drawn-cells table.
+   * - D8
+     - The pump carried 8 pF of bias decoupling that no figure needed, and the p mirror was not
+       in a common-centroid order.
+     - low
+     - The nb and pb capacitors are gone. The ib and cp capacitors stay, on their top plates,
+       because without them each pump edge kicks ib by 12 mV and adds 0.31 fC to every cycle,
+       about 3 ps of static phase error. The p mirror is drawn a b b a a R b b a b a
+       (doc/failures/pump_bias_decoupling.rst).
+     - The pfd_cp and pfd_pump benches, tests/cases/pump_bias_supply.spice (run by hand), and
+       the pump's area (22,169 um2 against 29,870 um2).
+   * - D9
+     - The stopped_reference scenario stops the reference where reference_loss does, and the
+       MASH mean test allows 6.5 LSB.
+     - low
+     - Not built yet.
+     - Pending.
    * - D10
      - The clean-clone CI that landed took 4004 s on 8 cores, and the same commit took 9514 s on
        an 8-core machine whose cores ran the loop bench 2.35 times slower, past CI's 120
@@ -312,6 +378,19 @@ Review of revision 4
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - A spread of 1.55 inside the 1.0 to 1.6 ns window left no room for centring or the 3 %
+       spread of the mismatch samples.
+     - high
+     - T_ped is centred near 1.265 ns at tt and its spread held at that of its R C part, 1.40.
+     - pedestal_width_min and pedestal_width_max on the extracted PFD, and T_ped over the
+       mismatch samples of pfd_cp.
+   * - E2
+     - Buffering Q lengthens the reset delay, and T_D reaches about 500 ps at slow.
+     - medium
+     - T_D may reach 500 ps and T_D + T_ped 2.1 ns at slow, held by the pedestal margin and
+       the jitter rows.
+     - pedestal_margin and jitter (model bench), t_d_ps and t_on_ps of pfd_cp.
    * - E3
      - With the measures first named, about 322 CPU-minutes at the landing machine's speed
        remain, so a budget of 150 would cut mismatch samples or sweep points.
