@@ -95,8 +95,9 @@ T_D at the slow corner stays open against the architecture's 400 ps.
 State
 -----
 
-The design carries the Q_N drivers with dfrbp_1 flip-flops and inv_1 first stages on every path,
-not the narrow pfet of attempt 3, and the pump is simulated from its extracted layout. The model
-bench reads -42.0 / -42.3 / -41.8 dBc at tt / slow / fast (runs final2/model_*, with the ramp
-resistor at 9.45 um during those runs; the design keeps 9.8 um), so the fast corner still misses by
-0.2 dB.
+The Q_N drivers of this note left a step of 1.1 to 1.6 fC at zero lead, which words next to an
+integer cross slowly (-30.2 / -31.0 / -29.1 dBc at tt / slow / fast over the full word sweep,
+model bench runs h_spur_after_* with the PFD of this note). The committed PFD buffers Q and Q_N of
+every flip-flop before any other load and ends the pedestal in its drivers' first stage
+(pfd_edge_order.rst, pfd_pedestal_end.rst), which brings the step to 0.04 to 0.25 fC at the three
+corners in both modes.
