@@ -204,14 +204,15 @@ cell tap1a tapvpwrvgnd_1 0 $y
 set xeninv [cell xeninv inv_1 1 $y]
 set xpedinv [cell xpedinv inv_1 4 $y]
 set xidle [cell xidle nor2_1 7 $y]
-set xendx [cell xendx nand2_1 10 $y]
-lassign [nor pedend [sx 13] $y 3 0.42 0.42 xmendp1 xmendp2 xmendn2 xmendn1] peg1 peg2 peo pew
-cell tap1b tapvpwrvgnd_1 31 $y
+cell fill1d fill_2 10 $y
+set xendx [cell xendx nand2_1 12 $y]
+lassign [nor pedend [sx 15] $y 3 0.42 0.42 xmendp1 xmendp2 xmendn2 xmendn1] peg1 peg2 peo pew
+cell tap1b tapvpwrvgnd_1 33 $y
 
-# U and D chains, 44 sites apart as their flip-flops are
+# U and D chains, 50 sites apart as their flip-flops are
 # inv_1 and inv_1 to the true output pair, inv_2 and transmission gate to the complement.
 set chains {}
-foreach chain {u d} s {32 76} buf {xbufu xbufd} inv {xupa xdna} buf2 {xbufu2 xbufd2} \
+foreach chain {u d} s {34 84} buf {xbufu xbufd} inv {xupa xdna} buf2 {xbufu2 xbufd2} \
         true {xupt xdnt} comp {xupc xdnc} tg {tgu tgd} {
     set xb [cell $buf inv_1 $s $y]
     set xi [cell $inv inv_1 [expr {$s + 3}] $y]
@@ -232,13 +233,16 @@ foreach chain {u d} s {32 76} buf {xbufu xbufd} inv {xupa xdna} buf2 {xbufu2 xbu
         [expr {$xi + 0.905}] [expr {$xt + 0.23}] [expr {$xc + 0.785}] [expr {$xm + 0.23}] $xt $xm]
 }
 
-set xwin [cell xwin dfrtp_1 55 $y]
-cell tap1w tapvpwrvgnd_1 75 $y
+set xwin [cell xwin dfrtp_1 57 $y]
+cell tap1w tapvpwrvgnd_1 77 $y
+cell fill1a fill_2 78 $y
+cell fill1b fill_2 80 $y
+cell fill1c fill_2 82 $y
 
 # pedestal chains, 45 sites apart as their flip-flops are
 # nor gate and inv_1 to the true output pair, nor gate and transmission gate to the complement
 set pchains {}
-foreach chain {up dp} s {99 144} n1 {{xmupf1 xmupf2 xmunf2 xmunf1} {xmdpf1 xmdpf2 xmdnf2 xmdnf1}} \
+foreach chain {up dp} s {107 152} n1 {{xmupf1 xmupf2 xmunf2 xmunf1} {xmdpf1 xmdpf2 xmdnf2 xmdnf1}} \
         n2 {{xmupf3 xmupf4 xmunf4 xmunf3} {xmdpf3 xmdpf4 xmdnf4 xmdnf3}} \
         inv {xuppa xdnpa} true {xuppt xdnpt} comp {xuppc xdnpc} tg {tgup tgdp} {
     lassign [nor ${chain}nor1 [sx $s] $y 2 1.5 0.65 {*}$n1] a1 b1 o1 w1
@@ -255,7 +259,7 @@ foreach chain {up dp} s {99 144} n1 {{xmupf1 xmupf2 xmunf2 xmunf1} {xmdpf1 xmdpf
     lappend pchains [list $chain $a1 $b1 $a2 $b2 [expr {$xi + 0.905}] [expr {$xt + 0.23}] \
         [expr {$xc + 0.785}] [expr {$xm + 0.23}] $xt $xm]
 }
-set e [sx 189]
+set e [sx 197]
 
 # output inverters down to the east edge
 # Each output drops 1.38 um below the one before, so the eight m3 lines run side by side
@@ -268,6 +272,16 @@ foreach x $banks k {0 1 2 3 4 5 6 7} {
     pin [expr {$x + 0.69}] [expr {$y + 0.85}] $yout
     hw metal3 [expr {$x + 0.69}] $e $yout 0.3
 }
+
+# vss lines between the output pairs, on one riser west of the U bank
+# Neighbouring lines of the U and D chains had up to 2.3 fF between them.
+set xs [expr {[lindex $chains 0 7] - 0.4}]
+foreach ys {7.81 5.05 2.29} {
+    hw metal3 $xs $e $ys 0.3
+    v2 $xs $ys
+}
+vw metal2 $xs 2.29 $row1
+v1 $xs $row1
 
 # chain inputs and inner nets
 foreach c $chains qn {0 2} net {u_nc d_nc} {
@@ -283,7 +297,10 @@ foreach c $chains qn {0 2} net {u_nc d_nc} {
 }
 foreach c $pchains qn {10 9} {
     lassign $c chain a1 b1 a2 b2 xi1 xt1 xo2 xm1
-    foreach g [list $a1 $a2] { term $g [expr {$y + 1.965}] [t1 18] }
+    foreach g [list $a1 $a2] {
+        v1 $g [expr {$y + 1.965}]
+        v24 $g [expr {$y + 2.185}]
+    }
     foreach g [list $b1 $b2] { term $g [expr {$y + 1.965}] [t1 $qn] }
     pin $xi1 [expr {$y + 1.19}] [t1 6]
     pin $xt1 [expr {$y + 1.19}] [t1 6]
@@ -295,14 +312,14 @@ foreach c $pchains qn {10 9} {
 
 # left of row 1
 pin [expr {$xeninv + 0.445}] [expr {$y + 1.19}] [t1 3]
-pin [expr {$xeninv + 0.905}] [expr {$y + 1.19}] [t1 12]
+pin [expr {$xeninv + 0.905}] [expr {$y + 1.19}] [t1 13]
 pin [expr {$xpedinv + 0.445}] [expr {$y + 1.19}] [t1 4]
 pin [expr {$xpedinv + 0.905}] [expr {$y + 1.19}] [t1 11]
 set x $xidle
-pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 13]
+pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 12]
 mc [expr {$x + 0.23}] [expr {$y + 1.19}]
 hw metal1 [expr {$x + 0.23}] [expr {$x + 0.69}] [expr {$y + 1.19}] 0.23
-term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 14]
+term [expr {$x + 0.69}] [expr {$y + 1.19}] [t1 16]
 pin [expr {$x + 0.235}] [expr {$y + 2.21}] [t1 10] 1
 
 # endhold straight into the pedestal end gate
@@ -312,9 +329,11 @@ pin [expr {$x + 0.26}] [expr {$y + 1.19}] [t1 4]
 mc [expr {$x + 0.70}] [expr {$y + 1.9}]
 hw metal1 [expr {$x + 0.70}] $peg1 [expr {$y + 1.9}] 0.23
 term $peg2 [expr {$y + 1.965}] [t1 1]
-vw metal2 $peo [expr {$y + 2.185}] [t1 18]
-v2 $peo [t1 18]
-lappend stubs [list $peo [expr {$y + 2.185}] [t1 18]]
+
+# ped_end runs on m4 over the row, straight above the gate columns it drives, because
+# in the channel its track and stubs carried 20 fF and delayed the pedestal end by 130 ps.
+v24 $peo [expr {$y + 2.185}]
+hw metal4 [expr {$peo - 0.17}] [expr {[lindex $pchains end 3] + 0.17}] [expr {$y + 2.185}] 0.3
 
 # lock window flip-flop
 # RESET_B is reached on the cell's own m1, lengthened upwards for the via's overlap.
@@ -343,17 +362,20 @@ set yrst [expr {$y + 3.08}]
 cell fill2a fill_2 0 $y
 cell fill2b fill_2 2 $y
 cell fill2c fill_2 4 $y
-cell tap2a tapvpwrvgnd_1 6 $y
-proc ffgroup {ff bq1 bq2 bn1 bn2 s y} {
+cell fill2i fill_2 6 $y
+cell tap2a tapvpwrvgnd_1 8 $y
+proc ffgroup {ff bq1 bq2 bn1 bn2 s y {out inv_1}} {
     global xd site
     set x [cell $ff dfrbp_1 $s $y]
     set e1 [cell $bn1 inv_1 [expr {$s + 23}] $y]
     set e2 [cell $bn2 inv_1 [expr {$s + 26}] $y]
     set e3 [cell $bq1 inv_1 [expr {$s + 29}] $y]
-    set e4 [cell $bq2 inv_1 [expr {$s + 32}] $y]
+    set e4 [cell $bq2 $out [expr {$s + 32}] $y]
+    set ya [expr {$out eq "inv_1" ? 0.5 : 0.27}]
+    set yo [expr {$out eq "inv_1" ? 0.935 : 0.73}]
     lilink [expr {$x + 10.30}] [expr {$e1 + 0.5}] $y
     lilink [expr {$e1 + 0.9}] [expr {$e2 + 0.5}] $y
-    lilink [expr {$e3 + 0.9}] [expr {$e4 + 0.5}] $y
+    lilink [expr {$e3 + 0.9}] [expr {$e4 + $ya}] $y
     mc [expr {$x + 8.84}] [expr {$y + 0.6}]
     hw metal1 [expr {$x + 8.84}] [expr {$e3 + 0.445}] [expr {$y + 0.6}] 0.23
     vw metal1 [expr {$e3 + 0.445}] [expr {$y + 0.6}] [expr {$y + 1.19}] 0.23
@@ -363,29 +385,33 @@ proc ffgroup {ff bq1 bq2 bn1 bn2 s y} {
     v1h [expr {$x + 1.61}] [expr {$y + 1.53}]
     vw metal2 [expr {$x + 1.61}] [expr {$y + 1.53}] [expr {$y + 2.72}]
     v1 [expr {$x + 1.61}] [expr {$y + 2.72}]
-    return [list $x [expr {$e2 + 0.935}] [expr {$e4 + 0.935}]]
+    return [list $x [expr {$e2 + 0.935}] [expr {$e4 + $yo}]]
 }
-lassign [ffgroup xffu xbqu1 xbqu2 xbnu1 xbnu2 7 $y] xffu unc uout
-cell tap2b tapvpwrvgnd_1 42 $y
-set xrst [cell xrst a21oi_1 43 $y]
-set xrst2 [cell xrst2 a21oi_1 47 $y]
-lassign [ffgroup xffd xbqd1 xbqd2 xbnd1 xbnd2 51 $y] xffd dnc dout
-cell tap2c tapvpwrvgnd_1 86 $y
-cell fill2d fill_2 87 $y
-cell fill2e fill_2 89 $y
-lassign [ffgroup xffup xbqup1 xbqup2 xbnup1 xbnup2 91 $y] xffup upnc upout
-cell tap2d tapvpwrvgnd_1 126 $y
-cell fill2f fill_2 127 $y
-set xpedor [cell xpedor nor2_1 129 $y]
-cell tap2e tapvpwrvgnd_1 132 $y
-cell fill2g fill_2 133 $y
-cell fill2h fill_1 135 $y
-lassign [ffgroup xffdp xbqdp1 xbqdp2 xbndp1 xbndp2 136 $y] xffdp dpnc dpout
-cell tap2f tapvpwrvgnd_1 171 $y
+lassign [ffgroup xffu xbqu1 xbqu2 xbnu1 xbnu2 9 $y] xffu unc uout
+cell tap2b tapvpwrvgnd_1 44 $y
+set xrst [cell xrst a21oi_1 45 $y]
+cell fill2j fill_2 49 $y
+cell fill2k fill_1 51 $y
+set xrst2 [cell xrst2 a21oi_1 52 $y]
+cell fill2l fill_2 56 $y
+cell fill2m fill_1 58 $y
+lassign [ffgroup xffd xbqd1 xbqd2 xbnd1 xbnd2 59 $y] xffd dnc dout
+cell tap2c tapvpwrvgnd_1 94 $y
+cell fill2d fill_2 95 $y
+cell fill2e fill_2 97 $y
+lassign [ffgroup xffup xbqup1 xbqup2 xbnup1 xbnup2 99 $y] xffup upnc upout
+cell tap2d tapvpwrvgnd_1 134 $y
+cell fill2f fill_2 135 $y
+set xpedor [cell xpedor nor2_1 137 $y]
+cell tap2e tapvpwrvgnd_1 140 $y
+cell fill2g fill_2 141 $y
+cell fill2h fill_1 143 $y
+lassign [ffgroup xffdp xbqdp1 xbqdp2 xbndp1 xbndp2 144 $y] xffdp dpnc dpout
+cell tap2f tapvpwrvgnd_1 179 $y
 
 # clocks up to the second channel, buffered Q and Q_N down to the first
-foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q [list $uout $dout $upout $dpout] \
-        qi {13 14 15 16} qn [list $unc $dnc $upnc $dpnc] qni {0 2 10 9} rst {up up down down} {
+foreach x [list $xffu $xffd $xffup $xffdp] clk {1 3 1 3} q [list $uout $dout $upout $dpout] \
+        qi {12 16 15 16} qn [list $unc $dnc $upnc $dpnc] qni {0 2 10 9} rst {up up down down} {
     pin [expr {$x + 0.235}] [expr {$y + 1.53}] [t2 $clk]
     pin $q [expr {$y + 1.19}] [t1 $qi]
     pin $qn [expr {$y + 1.19}] [t1 $qni]
@@ -401,10 +427,10 @@ foreach x [list $xffu $xffd $xffup $xffdp] clk {1 2 1 2} q [list $uout $dout $up
 }
 
 # reset gates, stack inputs swapped in the second
-foreach x [list $xrst $xrst2] a1 {13 14} a2 {14 13} {
+foreach x [list $xrst $xrst2] a1 {12 16} a2 {16 12} {
     pin [expr {$x + 1.15}] [expr {$y + 1.19}] [t1 $a1]
     pin [expr {$x + 1.61}] [expr {$y + 1.19}] [t1 $a2]
-    pin [expr {$x + 0.23}] [expr {$y + 0.85}] [t1 12]
+    pin [expr {$x + 0.23}] [expr {$y + 0.85}] [t1 13]
     mc [expr {$x + 0.23}] [expr {$y + 1.87}]
     v1 [expr {$x + 0.23}] [expr {$y + 1.87}]
     vw metal2 [expr {$x + 0.23}] [expr {$y + 1.87}] $yrst
@@ -501,11 +527,13 @@ v1h 13.0 [ng $yn 4 1]
 vw metal2 13.0 [ng $yn 4 1] 13.6
 v1 13.0 13.6
 
-# ramp resistor length, centred at x 8.5 between the supply buses
-# Its two ends follow the length, so it can be shortened in place.
+# ramp resistor length, centred between the supply buses
+# The terminals stay where an 11.2 um resistor puts them, and a shorter one reaches them
+# on m1, so that its length can change without moving any other wire.
 set lramp 11.2
-set xramp [expr {8.5 + $lramp / 2 + 1.0}]
-set xnsrc [expr {8.5 - $lramp / 2 - 1.0}]
+set xrc 8.5
+set xramp [expr {$xrc + 11.2 / 2 + 1.0}]
+set xnsrc [expr {$xrc - 11.2 / 2 - 1.0}]
 
 # ramp node on m3, from the pair's gate over to the resistor
 v1 10.8 6.0
@@ -516,7 +544,11 @@ vw metal3 10.8 6.0 10.0 0.3
 vw metal3 $xramp 10.0 12.24 0.3
 
 # ramp resistor, between the supply buses
-dev xrramp sky130_fd_pr__res_high_po_0p35 8.5 12.24 90 l $lramp guard 0
+dev xrramp sky130_fd_pr__res_high_po_0p35 $xrc 12.24 90 l $lramp guard 0
+if {$lramp < 11.2} {
+    hw metal1 $xnsrc [expr {$xrc - $lramp / 2 - 1.0}] 12.24 0.3
+    hw metal1 [expr {$xrc + $lramp / 2 + 1.0}] $xramp 12.24 0.3
+}
 v1 $xramp 12.24
 v2 $xramp 12.24
 term $xnsrc 12.24 [t1 2]
@@ -574,7 +606,7 @@ v2 31.5 [t1 17]
 lappend stubs [list 31.5 3.0 [t1 17]]
 
 # gates up to the tracks
-foreach {x w i} {16.5 2 8 18.5 2 10 20.5 1 13 22.5 1 14 24.5 1 13 26.5 1 14 28.5 1 11 30.5 0.65 12} {
+foreach {x w i} {16.5 2 8 18.5 2 10 20.5 1 12 22.5 1 16 24.5 1 12 26.5 1 16 28.5 1 11 30.5 0.65 13} {
     v1h $x [ng $yn $w 1]
     vw metal2 $x [ng $yn $w 1] [t1 $i]
     v2 $x [t1 $i]
@@ -620,7 +652,7 @@ v2 9.75 [t1 9]
 term 10.72 27.17 [t1 2]
 
 # pull-up gates down to the tracks
-foreach {x i} {12.5 12 14.5 13 16.5 14 18.5 11 20.5 8 22.5 10} {
+foreach {x i} {12.5 13 14.5 12 16.5 16 18.5 11 20.5 8 22.5 10} {
     p metal1 [expr {$x - 0.9}] 29.065 [expr {$x + 0.145}] 29.295
     v1h [expr {$x - 0.75}] 29.18
     vw metal2 [expr {$x - 0.75}] [t1 $i] 29.18
@@ -733,13 +765,14 @@ track 8 7.78 [expr {$xwin + 0.235}] expired
 track 9 9.75 [expr {$xpedor + 0.235}] idle_ped
 track 10 18.5 [expr {$xwin + 1.61}] idle
 track 11 17.75 [expr {$xpedinv + 0.905}] pedoff
-track 12 11.75 [expr {$xrst2 + 0.23}] enb
-track 13 13.75 [most $uout [expr {$xrst2 + 1.61}]] u
-track 14 15.75 [most $dout [expr {$xrst2 + 1.15}]] d
+# u and d run 2.6 um apart with static tracks beside u, because the 4.8 fF between them
+# on neighbouring tracks made the reset timing depend on which edge came last.
+track 12 13.75 [most $uout [expr {$xrst2 + 1.61}]] u
+track 13 11.75 [expr {$xrst2 + 0.23}] enb
+track 16 15.75 [most $dout [expr {$xrst2 + 1.15}]] d
 track 15 $upout [expr {$xpedor + 1.15}] uped
 track 16 [expr {$xpedor + 0.69}] $dpout dped
 track 17 23.6 [expr {$xffdp + 7.19}] pedrstb
-track 18 $peo [lindex $pchains end 3] ped_end
 
 # Q_N lines, the same shape for U and D and for U_ped and D_ped
 foreach c $chains qn [list $unc $dnc] i {0 2} {
@@ -748,8 +781,14 @@ foreach c $chains qn [list $unc $dnc] i {0 2} {
 foreach c $pchains qn [list $upnc $dpnc] i {10 9} {
     track $i [least [lindex $c 2] $qn] [most [lindex $c 4] $qn] [lindex $c 0]_nc
 }
-track2 1 0.0 [expr {$xffup + 0.235}]
-track2 2 0.0 [expr {$xffdp + 0.235}]
+# ref and div with a vdd line between them, tied to the divider's vdd end at x 73
+# Side by side they had 8.4 fF between them, which moved each clock edge by the other's.
+# Each starts at its first flip-flop, where its port is, so that both carry about 40 um;
+# from the west edge div had 18 fF against 15 fF on ref and clocked D 34 ps after U.
+track2 1 [expr {$xffu + 0.235}] [expr {$xffup + 0.235}]
+track2 2 [expr {$xffu + 0.235}] [expr {$xffdp + 0.235}]
+track2 3 [expr {$xffd + 0.235}] [expr {$xffdp + 0.235}]
+v2 73.0 [t2 2]
 
 # stubs that land on an m4 track go on up through via3
 foreach at $via2s {
@@ -795,8 +834,10 @@ proc port_label {name index layer x1 y1 x2 y2} {
 port_label vdd 1 metal1 0.1 13.36 0.6 13.84
 port_label vss 2 metal1 0.1 10.64 0.6 11.12
 port_label ib 3 metal3 0.0 2.85 0.3 3.15
-port_label ref 4 metal3 0.0 [expr {[t2 1] - 0.15}] 0.3 [expr {[t2 1] + 0.15}]
-port_label div 5 metal3 0.0 [expr {[t2 2] - 0.15}] 0.3 [expr {[t2 2] + 0.15}]
+set xr [expr {$xffu + 0.235}]
+set xv [expr {$xffd + 0.235}]
+port_label ref 4 metal3 [expr {$xr - 0.15}] [expr {[t2 1] - 0.15}] [expr {$xr + 0.15}] [expr {[t2 1] + 0.15}]
+port_label div 5 metal3 [expr {$xv - 0.15}] [expr {[t2 3] - 0.15}] [expr {$xv + 0.15}] [expr {[t2 3] + 0.15}]
 port_label en 6 metal3 0.0 [expr {[t1 3] - 0.15}] 0.3 [expr {[t1 3] + 0.15}]
 port_label ped_en 7 metal3 0.0 [expr {[t1 4] - 0.15}] 0.3 [expr {[t1 4] + 0.15}]
 foreach name {up upb dn dnb upp uppb dnp dnpb} k {0 1 2 3 4 5 6 7} {
