@@ -100,6 +100,23 @@ Every sample fell by 7 to 16 ps. The row (at most 100 ps) now holds by 13.7 ps o
 draw, against a standard deviation of about 20 ps over the samples, so a new placement
 could still miss it.
 
+With the layout key in a working copy, the committed drawing (ramp resistor 11.2 um, as the
+schematic) reads in ``pfd_cp`` (``--samples 0``, pump of c6faed7):
+
+======  ========  =================  =================
+Corner  T_D (ps)  T_ped (ps)         static phase (ps)
+======  ========  =================  =================
+fast    587.9     1326.5 to 1333.9   40.8
+tt      750.9     1584.7 to 1614.5   57.8
+slow    1030.2    2028.5 to 2104.0   66.0
+======  ========  =================  =================
+
+``pfd_pump`` without samples reads 75.3 ps at slow and 39.1 ps at fast, and ``pfd_en`` at tt
+holds win below 56 uV and every switch below 1 uV. The model bench at tt with the same key
+reads a fractional spur of -42.50 dBc in pedestal mode and -32.94 dBc in conventional mode
+(word 25 + 64/65536), a pedestal margin of 278.0 ps, a jitter estimate of 1.403 ps and a
+lock time of 20.0 us (run ``h_pfdlay_model_tt``).
+
 Sized variant
 -------------
 
