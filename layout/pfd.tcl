@@ -816,6 +816,8 @@ foreach s1 $stubs {
         lassign $s2 x2 ya2 yb2
         set lo1 [least $ya1 $yb1]; set hi1 [most $ya1 $yb1]
         set lo2 [least $ya2 $yb2]; set hi2 [most $ya2 $yb2]
+        # two stubs that end on one track belong to its net
+        if {abs($yb1 - $yb2) < 0.001} continue
         if {abs($x1 - $x2) < 0.45 && $lo1 < $hi2 + 0.45 && $lo2 < $hi1 + 0.45} {
             puts "STUB CLASH $s1 / $s2"
         }
