@@ -263,24 +263,26 @@ set e [sx 197]
 
 # output inverters down to the east edge
 # Each output drops 1.38 um below the one before, so the eight m3 lines run side by side
-# to the ports in the order of the pump.
+# to the ports in the order of the pump. Every line starts under the U chain's bank, so
+# that all eight have one length whichever bank drives them.
 set banks {}
 foreach c $chains { lappend banks [lindex $c 7] [lindex $c 8] }
 foreach c $pchains { lappend banks [lindex $c 9] [lindex $c 10] }
 foreach x $banks k {0 1 2 3 4 5 6 7} {
     set yout [expr {9.88 - 1.38 * $k}]
     pin [expr {$x + 0.69}] [expr {$y + 0.85}] $yout
-    hw metal3 [expr {$x + 0.69}] $e $yout 0.3
+    hw metal3 [expr {[lindex $banks 0] + 0.69}] $e $yout 0.3
 }
 
-# vss lines between the output pairs, on one riser west of the U bank
+# vss lines between the output pairs, above up and below dnpb, on one riser west of the
+# U bank, so that every output line has the same neighbours
 # Neighbouring lines of the U and D chains had up to 2.3 fF between them.
 set xs [expr {[lindex $chains 0 7] - 0.4}]
-foreach ys {7.81 5.05 2.29} {
+foreach ys {10.57 7.81 5.05 2.29 -0.47} {
     hw metal3 $xs $e $ys 0.3
     v2 $xs $ys
 }
-vw metal2 $xs 2.29 $row1
+vw metal2 $xs -0.47 $row1
 v1 $xs $row1
 
 # chain inputs and inner nets

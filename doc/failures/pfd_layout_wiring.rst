@@ -11,7 +11,7 @@ the kit's device generators with each device turned so that its width runs along
 Each driver chain sits at the same offset from its flip-flop as its partner, so the Q_N
 lines of U and D (4.26 and 4.07 fF) and of U_ped and D_ped (5.15 and 4.96 fF) have one
 shape. The block is clean in DRC and LVS (``signoff run signoff/pfd_pump.toml --only
-drc,lvs,pex``), 124.0 x 45.2 um (5600.2 um2) with 462.6 fF of wiring.
+drc,lvs,pex``), 124.0 x 45.9 um (5685.7 um2) with 502.9 fF of wiring.
 
 What failed
 -----------
@@ -76,7 +76,8 @@ Fixes in the drawing
   driver in the benches, and the D flip-flop switched 34 ps after the U flip-flop at zero
   skew. Both now carry about 9 fF.
 * vss lines separate the output pairs of the four chains (dn to upb 2.3 fF to below
-  0.06 fF).
+  0.06 fF), and every output line starts under the U chain's bank, with a vss line above
+  up and below dnpb, so that all eight carry 12.0 to 12.6 fF (2.2 to 11.7 fF before).
 * u and d run 2.6 um apart with static tracks beside u. Their coupling only fell from 4.8
   to 4.3 fF in the sized variant below (4.7 fF in the committed drawing), so most of it
   sits in the reset gates, the idle gate and the pedestal reset stubs.
@@ -94,11 +95,13 @@ Drawing                            10 samples at tt (ps)     worst sample
 =================================  ========================  ===================
 ref and div from the west edge     33.1 to 100.8             sample 1, 100.8
 ref and div from their flip-flops  22.5 to 86.3              sample 8, 86.3
+output lines of one length         24.7 to 90.2              sample 8, 90.2
 =================================  ========================  ===================
 
-Every sample fell by 7 to 16 ps. The row (at most 100 ps) now holds by 13.7 ps on this
-draw, against a standard deviation of about 20 ps over the samples, so a new placement
-could still miss it.
+Moving ref and div lowered every sample by 7 to 16 ps. The output lines of one length
+moved them by -1.7 to +5.9 ps, and are kept because the pump's switch pairs must see the
+same load. The row (at most 100 ps) holds by 9.8 ps on this draw, against a standard
+deviation of about 21 ps over the samples, so a new placement could still miss it.
 
 With the layout key in a working copy, the committed drawing (ramp resistor 11.2 um, as the
 schematic) reads in ``pfd_cp`` (``--samples 0``, pump of c6faed7):
@@ -111,7 +114,12 @@ tt      750.9     1584.7 to 1614.5   57.8
 slow    1030.2    2028.5 to 2104.0   66.0
 ======  ========  =================  =================
 
-``pfd_pump`` without samples reads 75.3 ps at slow and 39.1 ps at fast, and ``pfd_en`` at tt
+With the output lines of one length it reads 742.6 ps, 1565.2 to 1594.9 ps and 61.8 ps at
+tt, but that run's oscillator transient (the oscillator gain for the reference spur) then
+stopped at 20 ns with a time step too small at vband, so the bench gave no row figures.
+
+``pfd_pump`` without samples reads 80.8 ps at slow and 39.7 ps at fast (75.3 and 39.1 ps
+before the output lines were made one length), and ``pfd_en`` at tt
 holds win below 56 uV and every switch below 1 uV. The model bench at tt with the same key
 reads a fractional spur of -42.50 dBc in pedestal mode and -32.94 dBc in conventional mode
 (word 25 + 64/65536), a pedestal margin of 278.0 ps, a jitter estimate of 1.403 ps and a
