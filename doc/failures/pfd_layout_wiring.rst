@@ -143,14 +143,16 @@ slow    855.4     1490.2 to 1544.0   87.2
 ======  ========  =================  =================
 
 So T_ped fits the window, but T_D is 355 ps over its 500 ps at slow and T_D + T_ped reaches
-2.40 ns there. The model bench at slow with the resistor at 7.65 um, the vdd line between ref
-and div, the vss lines between the output pairs and u and d apart (but ref and div still
-from the west edge and the output lines of different lengths) read a pedestal margin of 143.9 ps, a jitter estimate of 1.478 ps and a lock time of
-22.5 us, but a fractional spur of -42.02 dBc in pedestal mode and -23.15 dBc in conventional
-mode (run ``h_pfdlay_model3_slow``). The conventional-mode charge still jumps by 1 to 2 fC
-between neighbouring leads all over the sweep. With the layout key every bench of
-signoff/coil_pedestal.toml would miss the fractional spur row, so the key stays out and the
-committed schematic is the merged one, which the drawing matches.
+2.40 ns there. The model bench at slow with the resistor at 7.65 um, the vdd line between
+ref and div, the vss lines between the output pairs and u and d apart (but ref and div
+still from the west edge and the output lines of different lengths) read a pedestal margin
+of 143.9 ps, a jitter estimate of 1.478 ps and a lock time of 22.5 us, but a fractional spur
+of -42.02 dBc in pedestal mode and -23.15 dBc in conventional mode (run
+``h_pfdlay_model3_slow``). The conventional-mode charge still jumps by 1 to 2 fC between
+neighbouring leads all over the sweep. With the layout key the model bench would miss the
+fractional spur row, and the committed drawing would also miss the pedestal width at tt and
+slow, so the key stays out and the committed schematic is the merged one, which the drawing
+matches.
 
 What is open
 ------------
