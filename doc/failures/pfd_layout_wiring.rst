@@ -160,10 +160,10 @@ What is open
 A contribution run on the committed drawing at tt (the model bench's conventional-mode
 pump error deck, run by hand with the extracted netlist, once as extracted and once without
 the 4.7 fF between u and d) points at more than the coupling. Against a straight line over
--700 to 700 ps of lead, the conventional-mode charge sits about 0.4 fC low from -190 to
-+7 ps of lead and 0.2 to 0.35 fC high from 37 to 157 ps. Without the u to d coupling the low
-part shrinks to about 0.1 fC, but residuals of 0.2 to 0.5 fC remain from 37 to 307 ps, where
-the two edges are far apart. In pedestal mode the same fit leaves at most 0.16 fC within
+-700 to 700 ps of lead, the conventional-mode charge sits 0.2 to 0.4 fC low from -190 to
+-20 ps of lead and 0.2 to 0.35 fC high from 37 to 157 ps. Without the u to d coupling the low
+part shrinks to at most 0.23 fC, but residuals of 0.15 to 0.47 fC remain from 37 to 307 ps,
+where the two edges are far apart. In pedestal mode the same fit leaves at most 0.16 fC within
 700 ps.
 
 The drawn block needs a floor plan in which the comparator, the ramp and the pedestal reset
