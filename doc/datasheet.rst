@@ -197,8 +197,11 @@ set for 800 kHz at tt from the measured gain and the oscillator's load on vctrl.
    * - Pump
      - Icp = 100 uA each way, four cascoded halves of 50 uA
    * - PFD
-     - T_D about 240 ps at tt (181 to 360 ps over the corners); T_ped = R C ln 2 of a ramp read
-       against half the supply by a comparator, 1.03 to 1.57 ns over the corners
+     - Q and Q_N of every flip-flop buffered before any other load, so its edges do not move with
+       the edge order (charge step at zero lead 0.04 to 0.25 fC); T_D 358 ps at tt (290 to
+       497 ps over the corners); T_ped from a ramp read against half the supply by a
+       comparator and ended in the drivers' first stage, 1.05 to 1.51 ns over the corners,
+       spreading 1.40 like its R C part
    * - Filter
      - C1 320 pF, R1 5.67 kohm, C2 12 pF, R3 12 kohm, C3 0.1 pF plus about 0.7 pF of varactor
        load
@@ -225,29 +228,30 @@ and match their schematics (signoff/pfd_pump.toml, in the CI run).
      - Size
      - Floor plan
    * - pfd
-     - 3768.5 um2
-     - 83.43 x 45.17 um
-     - Two rows of standard cells (flip-flops and reset gate, then the driver chains with each
-       chain's output inverters beside its front end), an 18-track channel between them, and the
-       ramp, threshold divider and comparator on their own supply buses at the west end. The
-       eight switch lines leave on the east edge in the pump's order.
+     - 5685.7 um2
+     - 124.0 x 45.9 um
+     - Two rows of standard cells (flip-flops, each with its four buffer inverters after Q_N,
+       the two reset gates between the U and D flip-flops, then the enable, idle and ped_end
+       gates and the four driver chains, each at the same offset from its flip-flop), a channel
+       between them, and the ramp, threshold divider and comparator on their own supply buses
+       at the west end. The eight switch lines have one length, with a vss line on each side.
    * - pump
-     - 29869.9 um2
-     - 199.0 x 150.1 um
-     - Mirror fingers interdigitated around their reference devices with dummies at the array
-       ends, mirror-image steering pairs beside the driver ports on the west edge, a grounded
-       column between the driver tracks and the drain channels, and the five 2 pF MIM
-       capacitors in their own row.
+     - 22168.6 um2
+     - 199.0 x 111.4 um
+     - Mirror fingers in common-centroid order around their reference devices with dummies at
+       the array ends, mirror-image steering pairs beside the driver ports on the west edge, a
+       grounded column between the driver tracks and the drain channels, and the three 2 pF MIM
+       capacitors (the dump node and the cascode gates ib and cp) over the empty stretches of
+       the pfet row.
 
-The pump runs from its extraction in every bench of the models configuration. The PFD's drawn
-pedestal reset nets carry 8 to 18 fF each, against the 1 to 2 fF that the schematic assumed, and
-stretch the pedestal to about 1.7 ns at tt and 2.2 ns at slow, past the 1.6 ns limit (pfd_cp on
-the extraction of its drive-2 variant and of the first floor plan, doc/attempts.rst), so the models
-configuration still simulates the PFD's schematic. On its own, the drawn PFD with the drawn pump
-meets the static phase error limit, 57.4 to 96.7 ps over the 10 mismatch samples at tt (pfd_pump
-bench with its charge paced near 5 ps, in the CI run of signoff/pfd_pump.toml of 80692f4, which
-ends SIGNOFF PASS). The margin is small, and the drawn PFD is to be redesigned for edge order and
-pedestal spread.
+The pump runs from its extraction in every bench of the models configuration. The PFD does not
+yet: on its extraction the nets that cross the channel to the analog part double T_D (743 ps at
+tt) and stretch T_ped to about 1.6 ns at tt and 2.1 ns at slow, and the coupling between the U
+and D sides brings back an edge-order step in conventional mode (model bench spur -32.9 dBc at
+tt), so the models configuration still simulates the PFD's schematic
+(doc/failures/pfd_layout_wiring.rst). On its own, the drawn PFD with the drawn pump meets the
+static phase error limit, 24.7 to 90.2 ps over the 10 mismatch samples at tt (pfd_pump bench,
+design run h_pfdlay_pp3_tt10 of 080766a).
 
 .. image:: layout_pfd.png
 .. image:: layout_pump.png

@@ -33,30 +33,35 @@ measured random jitter. Every row that is not met stands in signoff/pending with
 figures marked "in the CI run" were read in the sign-off table and run folders of the CI run on a
 clean clone of commit 80692f4 (SIGNOFF OPEN), whose report is build/signoff/coil_pedestal/report.json
 after `make signoff`; the CI run of 027e543, which changed only CI's priorities, read the same figures.
+Since then the PFD's flip-flop outputs are buffered so that its edges do not depend on the edge
+order, the pump keeps only two of its bias capacitors, and the model bench sweeps 25 words in both
+modes. The rows that these changes move give design runs of commit 15fe997 instead, one
+`signoff sim` of the bench at each corner, named lead_pfdcp (pfd_cp), lead_model (model) and
+lead_loop (loop); the rows marked "in the CI run" were not rerun since.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | band_low / band_high | at most 2.5 / at least 2.625 GHz | 2.343 / 2.244 / 2.445 GHz; 2.834 / 2.736 / 2.923 GHz | schematic, vco bench (each run from its neighbour's settled state, second divider cell on the first), tt / slow / fast, in the CI run | met |
 | band_overlap | at least 0.25 step | 2.66 / 2.16 / 2.73 steps | schematic, vco bench, tt / slow / fast, in the CI run | met |
-| static_phase_error | at most 100 ps, 10 samples | 28.9 to 50.1 ps over the 10 samples; 28.9 / 31.9 / 26.8 ps without mismatch | pfd_cp bench, extracted pump, tt with 10 samples and tt / slow / fast, in the CI run | met |
+| static_phase_error | at most 100 ps, 10 samples | 12.3 to 58.4 ps over the 10 samples; 42.9 / 57.8 / 31.0 ps without mismatch | pfd_cp bench, extracted pump, tt with 10 samples and tt / slow / fast, design runs lead_pfdcp | met |
 | quadrature_spacing | at most 6 ps, 10 samples | 3.67 ps worst sample | schematic, quad bench, tt with 10 samples, in the CI run | met |
 | gating | at least 0.45 of period | 0.493 / 0.495 / 0.493 | schematic, gate bench (sine oscillator sources), tt / slow / fast, in the CI run | met |
-| power | at most 90 mW | 32.5 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run | met |
-| lock_time | at most 40 us | 19.92 / 21.73 / 22.13 us | model, model bench, tt / slow / fast, in the CI run | met |
-| jitter | at most 1.5 ps | 1.27 / 1.38 / 1.23 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, in the CI run | met |
-| fractional_spur | at most -42 dBc | -42.58 / -43.19 / -41.84 dBc | model, model bench with the extracted pump's error term, tt / slow / fast, in the CI run | pending (fast) |
-| pedestal_margin | at least 0 ps | 250.5 / 341.1 / 150.4 ps | model, model bench, tt / slow / fast, in the CI run | met |
-| invariants | 0 failures | 0 / 0 / 0 | model, model bench, tt / slow / fast, in the CI run | met |
-| bandwidth | 640 to 960 kHz at tt | 716 kHz | model, model bench, tt, in the CI run | met |
-| phase_margin | at least 45 degrees | 65.6 / 64.0 / 66.3 degrees | model, model bench, tt / slow / fast, in the CI run | met |
-| lock_tt | locked = 1 | locked = 1: mean 62.6 ps and drift 1.2 ps over the last 32 cycles of the settling run; 10 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (28.8 CPU-minutes, 27.5 minutes wall), in the CI run | met |
-| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.6 / -19.7 / 50.2 ps, drift 1.2 / 3.9 / 2.1 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 8 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run | met |
-| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.52 / 3.86 / 1.86 %; bandwidth 0.73 / 4.07 / 0.19 %; phase margin 0.01 / 0.45 / 0.10 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run | met |
+| power | at most 90 mW | 32.5 mW, logic not included | power bench, extracted pump, control pins driven by kit buffers on their own supply, tt, in the CI run (PFD and pump as before) | met |
+| lock_time | at most 40 us | 19.96 / 21.87 / 20.53 us | model, model bench, tt / slow / fast, design runs lead_model | met |
+| jitter | at most 1.5 ps | 1.30 / 1.40 / 1.25 ps (estimate) | model and schematic .noise, model bench, tt / slow / fast, design runs lead_model | met |
+| fractional_spur | at most -42 dBc | -41.57 / -38.21 / -41.23 dBc, worst at 26 + 64/65536 in pedestal mode (97.7 kHz) at every corner | model, model bench over 25 words in both modes with the extracted pump's error term, tt / slow / fast, design runs lead_model | pending |
+| pedestal_margin | at least 0 ps | 304.9 / 227.6 / 261.0 ps | model, model bench, tt / slow / fast, design runs lead_model | met |
+| invariants | 0 failures | 0 / 0 / 0 over 19 scenarios | model, model bench, tt / slow / fast, design runs lead_model | met |
+| bandwidth | 640 to 960 kHz at tt | 773 kHz | model, model bench, tt, design run lead_model | met |
+| phase_margin | at least 45 degrees | 67.1 / 65.3 / 64.2 degrees | model, model bench, tt / slow / fast, design runs lead_model | met |
+| lock_tt | locked = 1 | locked = 1: mean 62.6 ps and drift 1.2 ps over the last 32 cycles of the settling run; 10 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (28.8 CPU-minutes, 27.5 minutes wall), in the CI run, with the PFD before its outputs were buffered | met |
+| lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.6 / -19.7 / 50.2 ps, drift 1.2 / 3.9 / 2.1 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 8 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run, with the PFD before its outputs were buffered | met |
+| agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.52 / 3.86 / 1.86 %; bandwidth 0.73 / 4.07 / 0.19 %; phase margin 0.01 / 0.45 / 0.10 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run, with the PFD before its outputs were buffered | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench, in the CI run | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, logic_reset bench, in the CI run | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | pending |
-| reference_spur (stretch) | at most -45 dBc | -111.9 / -113.5 / -108.5 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
-| pedestal_spur_gain (stretch) | at least 6 dB | 1.73 / 1.76 / 1.74 dB | model, model bench, tt / slow / fast, in the CI run | unmet |
+| reference_spur (stretch) | at most -45 dBc | -116.6 / -137.7 / -110.9 dBc, with each corner's measured Kvco | pfd_cp bench, extracted pump, tt / slow / fast, design runs lead_pfdcp | met |
+| pedestal_spur_gain (stretch) | at least 6 dB | -1.93 / -0.79 / -3.70 dB | model, model bench, tt / slow / fast, design runs lead_model | unmet |
 
 The settling run moved from a 2.5 GHz behavioural oscillator with a co-simulated divider to the
 phase domain (doc/failures/loop_settling_time.rst). Its figures against those of the run before,
@@ -90,9 +95,9 @@ Rows of the design reviews (doc/design_review.rst), kept in signoff/coil_pedesta
 | icp_r1_spread | at most 2.5% | 0.28 to 1.27% | schematic, bias bench, tt / slow / fast, in the CI run | met |
 | pfd_disabled_win, pfd_disabled_switches | at most 0.1 V | below 0.5 uV | schematic, pfd_en bench, tt / slow / fast, in the CI run | met |
 | divider_counts | 0 wrong | 0 / 0 / 0 at each of 2.2, 2.625 and 2.95 GHz | schematic, divider bench, tt / slow / fast, in the CI run | met |
-| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.021 to 1.569 ns over the corners | pfd_cp bench, extracted pump, tt / slow / fast, in the CI run | met |
-| loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.56 to 1.24 over the corners | model bench, tt / slow / fast, in the CI run | pending (min at fast) |
-| phase_margin_lock_points | at least 50 degrees | 61.0 degrees worst (fast) | model, model bench, tt / slow / fast, in the CI run | met |
+| pedestal_width_min, pedestal_width_max | 1.0 to 1.6 ns | 1.055 to 1.506 ns over the corners | schematic PFD, pfd_cp bench, extracted pump, tt / slow / fast, design runs lead_pfdcp | met |
+| loop_gain_ratio_max, loop_gain_ratio_min | 0.7 to 1.3 of typical | 0.56 to 1.24 over the corners | model bench, tt / slow / fast, design runs lead_model | pending (min at fast) |
+| phase_margin_lock_points | at least 50 degrees | 61.0 degrees worst (fast) | model, model bench, tt / slow / fast, design runs lead_model | met |
 
 The loop's filter is set for 800 kHz at tt from the measured Kvco of 154.5 MHz/V, Icp 100 uA and
 the oscillator's 0.69 pF on vctrl: R1 5.67 kohm, C1 320 pF, C2 12 pF, R3 12 kohm, C3 0.1 pF. The
@@ -154,25 +159,30 @@ cells, each by a short script in layout/ that `make layout` runs (the .mag and G
 committed). signoff/pfd_pump.toml judges them on their own: DRC in the kit's KLayout deck and in
 Magic's full rules, LVS, extraction (capacitance only) and the static phase error of the two blocks
 alone in the pfd_pump bench, over 10 mismatch samples at tt. The pump is simulated from its
-extracted layout in every bench of signoff/coil_pedestal.toml. The PFD is not yet: its drawn
-pedestal reset nets carry 8 to 18 fF each against the 1 to 2 fF the schematic assumed, which
-stretches the pedestal past 1.6 ns at tt and slow in the extractions measured (doc/attempts.rst),
-so the models configuration still simulates its schematic (pending row layout_pfd_pump, doc/attempts.rst).
+extracted layout in every bench of signoff/coil_pedestal.toml. The PFD is not yet: on its
+extraction the nets that cross the channel between its analog part and its rows double T_D (743 ps
+at tt against 358 ps on the schematic) and stretch T_ped to 1.57 to 1.60 ns at tt and up to
+2.10 ns at slow, and the coupling between its U and D sides brings back an edge-order step in
+conventional mode (model bench spur -32.9 dBc at tt), so the models configuration still
+simulates its schematic (pending row layout_pfd_pump, doc/failures/pfd_layout_wiring.rst).
 
-| Cell | Area | Size | Wiring | DRC, LVS |
-|---|---|---|---|---|
-| pfd | 3768.5 um2 | 83.43 x 45.17 um | 344.6 fF | clean |
-| pump | 29869.9 um2 | 199.0 x 150.1 um | 2196.7 fF | clean |
+| Cell | Area | Size | Wiring | DRC, LVS | What takes the area |
+|---|---|---|---|---|---|
+| pfd | 5685.7 um2 | 124.0 x 45.9 um | 502.9 fF | clean | two rows of standard cells (the four flip-flops with their buffers, reset gates and driver chains), the channel between them, and the ramp, comparator and threshold divider with its two 8 um MIMs |
+| pump | 22168.6 um2 | 199.0 x 111.4 um | 2030.3 fF | clean | the mirror and cascode arrays with their dummies and the steering pairs; the three 2 pF MIMs (dump node, ib and cp) sit over the pfet row and add no area |
 
-The areas and wiring are the lvs and pex figures of the CI run of signoff/pfd_pump.toml on the
-layouts as committed. The pump's area is mostly its five 2 pF
-MIM capacitors.
+The areas and wiring are the lvs and pex figures of `signoff run signoff/pfd_pump.toml --only
+drc,lvs,pex` on the committed layouts (design runs h_pfdlay_final_chk of 080766a and
+h_pump_main_checks of c6faed7). The pump was 29869.9 um2 with four bias MIMs in a row of their
+own; two of them, on nb and pb, are gone, and the two on the cascode gates stay because without
+them each pump edge kicks ib by 12 mV and adds 0.31 fC to every cycle
+(doc/failures/pump_bias_decoupling.rst).
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
-| pfd_pump static phase error, 10 samples at tt | 57.4 to 96.7 ps | 29.6 to 70.9 ps | pfd_pump bench, charge paced near 5 ps at the pump's edges and zeros bracketed; extracted PFD and pump in the CI run of signoff/pfd_pump.toml of 80692f4 (SIGNOFF PASS); 54.1 to 89.6 ps at the 20 ps step and one secant step before (doc/failures/pfd_pump_charge_step.rst); the schematic figures are of the PFD before its Q_N drivers |
-| pfd_pump static phase error, tt / slow / fast | 57.8 / 65.1 / 57.3 ps | 39.7 / 34.8 / 38.1 ps | pfd_pump bench at the 20 ps step, extracted PFD and pump, design runs of 003aceb; schematic figures as above |
-| pfd_cp static phase error, tt | 27.3 ps (pump extracted) | 41.9 ps | pfd_cp bench, PFD schematic in both, but of two states of the PFD a few minutes apart during its driver work, so not a strict pair |
+| pfd_pump static phase error, 10 samples at tt | 24.7 to 90.2 ps | | pfd_pump bench, drawn PFD of 080766a and drawn pump of c6faed7, design run h_pfdlay_pp3_tt10 (the row of signoff/pfd_pump.toml) |
+| pfd_pump static phase error, slow / fast | 80.8 / 39.7 ps | | the same drawings, no mismatch, design runs of 080766a |
+| pfd_cp T_D, T_ped and static phase error, tt | 743 ps, 1.565 to 1.595 ns, 61.8 ps | 358 ps, 1.248 to 1.275 ns, 42.9 ps | pfd_cp bench with the PFD's layout key in a working copy of the configuration (h_pfdlay_cp5_tt), against design run lead_pfdcp |
 
 ![Drawn PFD](doc/layout_pfd.png) ![Drawn pump](doc/layout_pump.png)
 
