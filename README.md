@@ -54,7 +54,7 @@ lead_loop (loop); the rows marked "in the CI run" were not rerun since.
 | invariants | 0 failures | 0 / 0 / 0 over 19 scenarios | model, model bench, tt / slow / fast, design runs lead_model | met |
 | bandwidth | 640 to 960 kHz at tt | 773 kHz | model, model bench, tt, design run lead_model | met |
 | phase_margin | at least 45 degrees | 67.1 / 65.3 / 64.2 degrees | model, model bench, tt / slow / fast, design runs lead_model | met |
-| lock_tt | locked = 1 | locked = 1: mean 62.6 ps and drift 1.2 ps over the last 32 cycles of the settling run; 10 transistor cycles with 0 wrong counts and 0 wrong pump signs of 9 judged; .ac loop 800 kHz and 64.9 degrees | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 5.19 us, stop 6.70 us), ten reference cycles on transistors beside it from its start (28.8 CPU-minutes, 27.5 minutes wall), in the CI run, with the PFD before its outputs were buffered | met |
+| lock_tt | locked = 1 | locked = 1: mean 33.7 ps and drift 3.0 ps over the last 32 cycles of the settling run; 10 transistor cycles with 0 wrong counts and 0 wrong pump signs of 8 judged; .ac loop 800 kHz and 64.9 degrees; agreement: step 2.30 %, bandwidth 0.67 %, phase margin 0.03 % | loop bench, extracted pump, tt, two-run form: phase-domain settling run from the preset at vmid (phase step at 4.93 us, stop 6.44 us), ten reference cycles on transistors beside it from its start (19.9 CPU-minutes, 14.3 minutes wall), design run lead_loop | met |
 | lock_corners | locked = 1 | locked = 1 at tt, slow and fast: mean 62.6 / -19.7 / 50.2 ps, drift 1.2 / 3.9 / 2.1 ps; 0 wrong counts and 0 wrong signs of 9 / 8 / 8 | loop bench, extracted pump, tt / slow / fast, two-run form from the preset, in the CI run, with the PFD before its outputs were buffered | met |
 | agree_step, agree_bandwidth, agree_phase_margin | at most 20% | step 2.52 / 3.86 / 1.86 %; bandwidth 0.73 / 4.07 / 0.19 %; phase margin 0.01 / 0.45 / 0.10 % | phase-domain settling run from the preset against the model's step run with the corner's one-band parameters, loop bench, extracted pump, tt / slow / fast, in the CI run, with the PFD before its outputs were buffered | met |
 | logic_bench | 0 failures | 0 | model at typed typical parameters, logic bench, in the CI run | met |
