@@ -165,6 +165,17 @@ Fractional spur (model bench, at most -42 dBc)
        conventional mode at tt / slow / fast over its five-word sweep, against -42.58 and
        -40.85 dBc at tt before.
 
+Over the whole sweep of 25 words in both modes, which takes the words 1 to 1024 LSB from
+integer words 25 and 26, attempt 6 reads -41.57 / -38.21 / -41.23 dBc at tt / slow / fast, worst
+at 26 + 64/65536 in pedestal mode (97.7 kHz), against -30.17 / -31.02 / -29.09 dBc with the
+design before it (model bench design runs lead_model_* and h_spur_after_*). What is left is a
+gain about 5 % higher within 60 ps of zero lead, worth 9 dB at slow: the U and D ends still
+follow each flip-flop's own reset to Q_N and move by 2.0 ps with the edge order at slow, the
+pedestal starts by about 1 ps, and the pump's steering pairs pass the dump node's movement to the
+output where a drive and its complement overlap (doc/failures/spur_near_integer_gain.rst). The
+next design ends U and D in their first driver stage from one net, as ped_end ends the pedestal,
+and matches each steering pair's crossings.
+
 Attempt 1 went in with drive-1 flip-flops and reset gate and the ramp resistor at 9.8 um. The
 design now carries attempt 6, and the bench carries attempt 5. Runs of the model bench (schematic,
 folders spur/model_* of the design work) and the details of attempts 1 to 5 are in
