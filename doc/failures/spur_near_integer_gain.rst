@@ -153,6 +153,11 @@ If a PFD with equal ends still leaves the words next to an integer short of -42 
 capacitor can be raised to about 8 pF (about 3000 um2 more MIM). That change must then be checked
 in the loop bench's transistor cycles as well, because of the memory.
 
+The split at tt is not settled. There the ideal drive (T_D 340 ps, T_ped 1400 ps) gave a table
+bent down at both ends (-0.37 and -0.54 fC from its line at -1000 and +1000 ps), worth
+-43.10 dBc at 26 + 64 by itself, which the measured tt table does not show. With the measured
+width errors added it read -45.44 dBc.
+
 Runs
 ----
 
