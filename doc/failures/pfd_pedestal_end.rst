@@ -86,11 +86,11 @@ Planted ramp fault
 ------------------
 
 With the ramp resistor at a quarter length (2.8 um) the comparator trips before U and D end, so
-the pedestal ends through ``idle``, about 300 ps after U and D. The model bench at tt then
-measures T_ped of 658 ps and T_D of 352 ps, the model's loop never locks, and its band_override
-scenario does not end, so the bench stops at its 300 s limit for the model scenarios and every
-model row, pedestal_margin included, is left without a figure (run ``h_pfd_final/model_fault_tt``
-of the design work). An eighth of the length gives the same T_ped and the same end. Runs of the
-model alone on the tt parameters of the committed design, with only T_ped changed, end in
-seconds for 720 ps and above (pedestal margin -37.5 ps at 720 ps, -0.9 ps at 750 ps) and do not
-end for 680 ps and below.
+the pedestal ends through ``idle``, about 300 ps after U and D. The model's loop then never
+locks, and the model bench gives no pedestal margin at all, which signoff counts as an error of
+the row rather than a catch. The planted fault therefore shortens the resistor to half its length
+(5.6 um). The model bench then reads T_ped 780 ps and a pedestal margin of +32.9 ps at tt, and
+T_ped 663 ps and -1.2 ps at fast, where the fault is caught (design runs of a1264a0 with the patch
+applied). A ramp fault is caught only narrowly, because the lock detector declares
+lock only while both edges fall inside the pedestal, so the largest locked lead shrinks with T_ped
+and the margin settles near zero.

@@ -152,6 +152,13 @@ drawn block's configuration at a lower priority, 1373 s and 148.2 CPU-minutes, a
 minutes and 200 CPU-minutes of the run-time budget, which therefore holds only at the machine's
 faster speed (pending row ci_run_time, doc/failures/ci_run_time.rst).
 
+The clean-clone CI run of a1264a0, with the PFD whose outputs are buffered and the model bench's
+sweep of 25 words, took 1951 s of wall time and 199.2 CPU-minutes (4.0 of them packages and make
+test): loop 70.4, model 28.3, pfd_pump 14.4, divider 14.1, gate 13.1, pfd_cp 10.8, vco 9.7, the
+model fault 8.1 (it failed early there, so that run did not catch it), quad 3.0 and the rest 4.3
+CPU-minutes. Its loop runs took 1343 to 1484 CPU-seconds a corner, against 789 to 927 s for the
+settling run alone in 80692f4, so the machine ran at about its slower speed then.
+
 ## Drawn blocks
 
 The PFD and the split pump are drawn in Magic from the kit's device generators and standard
