@@ -51,7 +51,8 @@ Ports
      - Active-low reset. The bias and oscillator keep running; the lane gate closes first.
    * - ph0, ph90, ph180, ph270
      - out
-     - Lane clocks at 1.25 to 1.3125 GHz, each driving four lanes of 100 ohm and 150 fF
+     - Lane clocks at 1.25 to 1.3125 GHz, each driving four lanes, each 100 ohm in series with
+       150 fF to ground
    * - lock
      - out
      - Lock flag
@@ -250,8 +251,8 @@ tt) and stretch T_ped to about 1.6 ns at tt and 2.1 ns at slow, and the coupling
 and D sides brings back an edge-order step in conventional mode (model bench spur -32.9 dBc at
 tt), so the models configuration still simulates the PFD's schematic
 (doc/failures/pfd_layout_wiring.rst). On its own, the drawn PFD with the drawn pump meets the
-static phase error limit, 24.7 to 90.2 ps over the 10 mismatch samples at tt (pfd_pump bench,
-design run h_pfdlay_pp3_tt10 of 080766a).
+static phase error limit at tt, 24.7 to 90.2 ps over the 10 mismatch samples (pfd_pump bench,
+design run h_pfdlay_pp3_tt10 of 080766a), and fails it at the slow corner with mismatch samples.
 
 .. image:: layout_pfd.png
 .. image:: layout_pump.png

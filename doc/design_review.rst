@@ -365,6 +365,13 @@ was drawn, and reran the whole CI on a clean clone on another machine of the sam
        the run's total.
      - The CI log (benches/run_times.py, tests/test_run_times.py) and the README's table of each
        bench's CPU time; doc/failures/ci_run_time.rst.
+   * - D11
+     - The drawn PFD and pump exceed 100 ps at slow with mismatch samples, since extraction
+       doubles T_D and stretches T_ped.
+     - medium
+     - Stated in the datasheet and README. The models configuration simulates the PFD's
+       schematic.
+     - Pending row layout_pfd_pump.
 
 Review of revision 4
 --------------------
