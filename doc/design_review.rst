@@ -366,12 +366,11 @@ was drawn, and reran the whole CI on a clean clone on another machine of the sam
      - The CI log (benches/run_times.py, tests/test_run_times.py) and the README's table of each
        bench's CPU time; doc/failures/ci_run_time.rst.
    * - D11
-     - The drawn PFD and pump exceed 100 ps at slow with mismatch samples, since extraction
-       doubles T_D and stretches T_ped.
+     - At slow, some mismatch samples of the drawn PFD and pump exceed 100 ps at 0.45 V,
+       as extraction doubles T_D and stretches T_ped.
      - medium
-     - Stated in the datasheet and README. The models configuration simulates the PFD's
-       schematic.
-     - Pending row layout_pfd_pump.
+     - Datasheet and README say so. The models configuration keeps the schematic PFD.
+     - layout_pfd_pump (pending).
 
 Review of revision 4
 --------------------

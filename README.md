@@ -191,8 +191,8 @@ them each pump edge kicks ib by 12 mV and adds 0.31 fC to every cycle
 | pfd_pump static phase error, slow / fast | 80.8 / 39.7 ps | | the same drawings, no mismatch, design runs of 080766a |
 | pfd_cp T_D, T_ped and static phase error, tt | 743 ps, 1.565 to 1.595 ns, 61.8 ps | 358 ps, 1.248 to 1.275 ns, 42.9 ps | pfd_cp bench with the PFD's layout key in a working copy of the configuration (h_pfdlay_cp5_tt), against design run lead_pfdcp |
 
-The drawn PFD with the drawn pump meets the static phase error limit at tt with mismatch samples
-and fails it at the slow corner with mismatch samples.
+With mismatch samples, the drawn PFD with the drawn pump meets the static phase error limit at tt
+and fails it at the slow corner.
 
 ![Drawn PFD](doc/layout_pfd.png) ![Drawn pump](doc/layout_pump.png)
 
